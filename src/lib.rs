@@ -1,0 +1,11 @@
+pub mod card;
+pub mod config;
+pub mod expr;
+pub mod fit;
+pub mod flow;
+pub mod kit;
+pub mod metric;
+pub mod ngspice;
+pub mod playback;
+pub mod pool;
+pub mod sweep;

@@ -1,0 +1,83 @@
+use std::path::PathBuf;
+
+use anyhow::Result;
+use clap::{Parser, Subcommand};
+
+use ifcard::config::Config;
+use ifcard::{flow, playback, pool};
+
+#[derive(Parser)]
+#[command(name = "ifcard", about = "Isothermal SKY130 cards and Liberty from ngspice runs")]
+struct Cli {
+    /// Run configuration; the embedded ifcard.toml when absent
+    #[arg(long, global = true)]
+    config: Option<PathBuf>,
+    #[command(subcommand)]
+    command: Action,
+}
+
+#[derive(Subcommand)]
+enum Action {
+    /// Sweep the kit, fit the cards and write them
+    Run {
+        #[arg(long = "corner")]
+        corners: Vec<String>,
+        /// Folder for the cards; the configuration's when absent
+        #[arg(long)]
+        out: Option<PathBuf>,
+        #[arg(long, default_value = "build")]
+        build: PathBuf,
+        #[arg(long)]
+        jobs: Option<usize>,
+    },
+    /// Play the cards back against the kit (a signoff bench)
+    Playback,
+    /// Serve jobs of the pool on standard input
+    #[command(hide = true)]
+    Worker {
+        #[arg(long)]
+        folder: PathBuf,
+    },
+}
+
+fn config(path: &Option<PathBuf>) -> Result<Config> {
+    match path {
+        Some(p) => Config::load(p),
+        None => Config::default_run(),
+    }
+}
+
+fn main() -> Result<()> {
+    let cli = Cli::parse();
+    match &cli.command {
+        Action::Run { corners, out, build, jobs } => {
+            let config = config(&cli.config)?;
+            let jobs = jobs.unwrap_or_else(|| config.jobs());
+            let pool = pool::Pool::new(std::env::current_exe()?, jobs, build.join("runs"));
+            let mut generator = String::from("ifcard run");
+            for corner in corners {
+                generator.push_str(&format!(" --corner {corner}"));
+            }
+            let options = flow::Options {
+                corners: corners.clone(),
+                out: out.clone().unwrap_or_else(|| config.cards.clone()),
+                build: build.clone(),
+                generator,
+            };
+            let reports = flow::run(&config, &pool, &options)?;
+            flow::print_reports(&reports);
+        }
+        Action::Playback => {
+            let config = config(&cli.config)?;
+            let figures = playback::from_environment(&config)?;
+            for line in &figures.detail {
+                eprintln!("{line}");
+            }
+            for (name, value) in &figures.lines {
+                println!("{name} = {value:.4}");
+            }
+        }
+        Action::Worker { folder } => pool::serve(folder)?,
+    }
+    Ok(())
+}

@@ -1,0 +1,295 @@
+use std::collections::HashMap;
+use std::ffi::{CStr, CString, c_char, c_int, c_void};
+use std::path::Path;
+use std::sync::atomic::{AtomicBool, Ordering};
+use std::sync::{Arc, Mutex};
+
+use anyhow::{Context, Result, anyhow, bail};
+use libloading::{Library, Symbol};
+
+#[repr(C)]
+struct VecValue {
+    name: *const c_char,
+    creal: f64,
+    cimag: f64,
+    is_scale: bool,
+    is_complex: bool,
+}
+
+#[repr(C)]
+struct VecValuesAll {
+    count: c_int,
+    index: c_int,
+    values: *const *const VecValue,
+}
+
+#[repr(C)]
+struct VecInfo {
+    number: c_int,
+    name: *const c_char,
+    is_real: bool,
+    pdvec: *const c_void,
+    pdvecscale: *const c_void,
+}
+
+#[repr(C)]
+struct VecInfoAll {
+    name: *const c_char,
+    title: *const c_char,
+    date: *const c_char,
+    kind: *const c_char,
+    count: c_int,
+    vecs: *const *const VecInfo,
+}
+
+type SendChar = extern "C" fn(*const c_char, c_int, *mut c_void) -> c_int;
+type SendStat = extern "C" fn(*const c_char, c_int, *mut c_void) -> c_int;
+type ControlledExit = extern "C" fn(c_int, bool, bool, c_int, *mut c_void) -> c_int;
+type SendData = extern "C" fn(*const VecValuesAll, c_int, c_int, *mut c_void) -> c_int;
+type SendInitData = extern "C" fn(*const VecInfoAll, c_int, *mut c_void) -> c_int;
+type BgRunning = extern "C" fn(bool, c_int, *mut c_void) -> c_int;
+type Init = unsafe extern "C" fn(
+    Option<SendChar>,
+    Option<SendStat>,
+    Option<ControlledExit>,
+    Option<SendData>,
+    Option<SendInitData>,
+    Option<BgRunning>,
+    *mut c_void,
+) -> c_int;
+type Command = unsafe extern "C" fn(*const c_char) -> c_int;
+type Circ = unsafe extern "C" fn(*const *const c_char) -> c_int;
+
+/// What the callbacks share with the session. ngspice calls them on its own thread during a
+/// background run, so everything sits behind a mutex or an atomic.
+#[derive(Default)]
+pub struct Shared {
+    pub log: Mutex<Vec<String>>,
+    pub errors: Mutex<Vec<String>>,
+    pub status: Mutex<(String, f64)>,
+    pub names: Mutex<Vec<String>>,
+    pub rows: Mutex<Vec<Vec<(f64, f64)>>>,
+    pub dead: AtomicBool,
+    pub running: AtomicBool,
+    pub decided: AtomicBool,
+    pub watch: Mutex<Option<Box<dyn Fn(&[String], &[(f64, f64)]) -> bool + Send>>>,
+    pub on_status: Mutex<Option<Box<dyn Fn(&str, f64) + Send>>>,
+}
+
+/// ngspice marks its own errors on stderr; these are the phrases that void a point.
+pub fn is_error_line(line: &str) -> bool {
+    let lower = line.to_ascii_lowercase();
+    let text = lower.strip_prefix("stderr ").unwrap_or(&lower);
+    if !lower.starts_with("stderr") && !text.contains("error") {
+        return false;
+    }
+    ["error", "could not find", "interrupted", "aborted", "fatal", "singular matrix", "timestep too small", "unknown"]
+        .iter()
+        .any(|phrase| text.contains(phrase))
+}
+
+extern "C" fn on_char(text: *const c_char, _id: c_int, user: *mut c_void) -> c_int {
+    let shared = unsafe { &*(user as *const Shared) };
+    let line = unsafe { CStr::from_ptr(text) }.to_string_lossy().into_owned();
+    if is_error_line(&line) {
+        shared.errors.lock().unwrap().push(line.clone());
+    }
+    shared.log.lock().unwrap().push(line);
+    0
+}
+
+extern "C" fn on_stat(text: *const c_char, _id: c_int, user: *mut c_void) -> c_int {
+    let shared = unsafe { &*(user as *const Shared) };
+    let line = unsafe { CStr::from_ptr(text) }.to_string_lossy().into_owned();
+    let percent = line.rsplit(':').next().and_then(|p| p.trim().trim_end_matches('%').parse().ok()).unwrap_or(0.0);
+    if let Some(sink) = shared.on_status.lock().unwrap().as_ref() {
+        sink(&line, percent);
+    }
+    *shared.status.lock().unwrap() = (line, percent);
+    0
+}
+
+extern "C" fn on_exit(status: c_int, _immediate: bool, _quit: bool, _id: c_int, user: *mut c_void) -> c_int {
+    let shared = unsafe { &*(user as *const Shared) };
+    shared.dead.store(true, Ordering::SeqCst);
+    shared.errors.lock().unwrap().push(format!("ngspice asked to exit with status {status}"));
+    0
+}
+
+extern "C" fn on_data(all: *const VecValuesAll, count: c_int, _id: c_int, user: *mut c_void) -> c_int {
+    let shared = unsafe { &*(user as *const Shared) };
+    let all = unsafe { &*all };
+    let count = count.min(all.count).max(0) as usize;
+    let mut row = Vec::with_capacity(count);
+    for index in 0..count {
+        let value = unsafe { &**all.values.add(index) };
+        row.push((value.creal, if value.is_complex { value.cimag } else { 0.0 }));
+    }
+    if let Some(watch) = shared.watch.lock().unwrap().as_ref() {
+        let names = shared.names.lock().unwrap();
+        // the worker thread halts the run once it sees the flag; a halt from here would block
+        if watch(&names, &row) {
+            shared.decided.store(true, Ordering::SeqCst);
+        }
+    }
+    shared.rows.lock().unwrap().push(row);
+    0
+}
+
+extern "C" fn on_init_data(info: *const VecInfoAll, _id: c_int, user: *mut c_void) -> c_int {
+    let shared = unsafe { &*(user as *const Shared) };
+    let info = unsafe { &*info };
+    let mut names = Vec::with_capacity(info.count as usize);
+    for index in 0..info.count.max(0) as usize {
+        let vec = unsafe { &**info.vecs.add(index) };
+        names.push(unsafe { CStr::from_ptr(vec.name) }.to_string_lossy().to_ascii_lowercase());
+    }
+    *shared.names.lock().unwrap() = names;
+    shared.rows.lock().unwrap().clear();
+    0
+}
+
+extern "C" fn on_bg(running: bool, _id: c_int, user: *mut c_void) -> c_int {
+    let shared = unsafe { &*(user as *const Shared) };
+    // ngspice reports "not running" as true
+    shared.running.store(!running, Ordering::SeqCst);
+    0
+}
+
+/// The vectors of one analysis, by lower-case name.
+#[derive(Debug, Default, Clone)]
+pub struct Table {
+    pub names: Vec<String>,
+    pub rows: Vec<Vec<(f64, f64)>>,
+}
+
+impl Table {
+    pub fn column(&self, name: &str) -> Result<Vec<f64>> {
+        Ok(self.complex(name)?.into_iter().map(|v| v.0).collect())
+    }
+
+    pub fn complex(&self, name: &str) -> Result<Vec<(f64, f64)>> {
+        let wanted = name.to_ascii_lowercase();
+        let node = wanted.strip_prefix("v(").and_then(|n| n.strip_suffix(')'));
+        let index = self
+            .names
+            .iter()
+            .position(|n| {
+                *n == wanted
+                    || Some(n.as_str()) == node
+                    || n.strip_suffix("#branch").map(|b| format!("i({b})")) == Some(wanted.clone())
+            })
+            .ok_or_else(|| anyhow!("no vector {name} among the {} of the plot", self.names.len()))?;
+        self.rows
+            .iter()
+            .map(|row| row.get(index).copied().ok_or_else(|| anyhow!("vector {name} is short")))
+            .collect()
+    }
+}
+
+/// One libngspice instance. A process holds at most one, because the library keeps global state.
+pub struct Session {
+    _library: Library,
+    command: Command,
+    circ: Circ,
+    pub shared: Arc<Shared>,
+}
+
+static TAKEN: AtomicBool = AtomicBool::new(false);
+
+impl Session {
+    pub fn open() -> Result<Session> {
+        if TAKEN.swap(true, Ordering::SeqCst) {
+            bail!("this process already holds an ngspice session");
+        }
+        let name = std::env::var("IFCARD_LIBNGSPICE").unwrap_or_else(|_| "libngspice.so.0".into());
+        let library = unsafe { Library::new(&name) }.with_context(|| format!("cannot load {name}"))?;
+        let shared = Arc::new(Shared::default());
+        let (init, command, circ) = unsafe {
+            let init: Symbol<Init> = library.get(b"ngSpice_Init")?;
+            let command: Symbol<Command> = library.get(b"ngSpice_Command")?;
+            let circ: Symbol<Circ> = library.get(b"ngSpice_Circ")?;
+            (*init, *command, *circ)
+        };
+        let user = Arc::as_ptr(&shared) as *mut c_void;
+        let status =
+            unsafe { init(Some(on_char), Some(on_stat), Some(on_exit), Some(on_data), Some(on_init_data), Some(on_bg), user) };
+        if status != 0 {
+            bail!("ngSpice_Init returned {status}");
+        }
+        let session = Session { _library: library, command, circ, shared };
+        session.command("set noaskquit")?;
+        session.command("set nomoremode")?;
+        // ngspice sizes its OpenMP team from this variable, not from OMP_NUM_THREADS
+        session.command("set num_threads=1")?;
+        Ok(session)
+    }
+
+    fn check(&self, what: &str) -> Result<()> {
+        if self.shared.dead.load(Ordering::SeqCst) {
+            bail!("ngspice died during '{what}'");
+        }
+        let errors = std::mem::take(&mut *self.shared.errors.lock().unwrap());
+        if !errors.is_empty() {
+            bail!("ngspice reported during '{what}': {}", errors.join(" | "));
+        }
+        Ok(())
+    }
+
+    pub fn command(&self, line: &str) -> Result<()> {
+        let text = CString::new(line)?;
+        let status = unsafe { (self.command)(text.as_ptr()) };
+        self.check(line)?;
+        if status != 0 {
+            bail!("ngspice returned {status} for '{line}'");
+        }
+        Ok(())
+    }
+
+    /// Loads a deck given as text; the previous circuit is removed first.
+    pub fn load(&self, deck: &str) -> Result<()> {
+        let _ = self.command("remcirc");
+        self.shared.errors.lock().unwrap().clear();
+        let lines: Vec<CString> = deck.lines().map(|l| CString::new(l.replace('\t', " "))).collect::<Result<_, _>>()?;
+        let mut pointers: Vec<*const c_char> = lines.iter().map(|l| l.as_ptr()).collect();
+        pointers.push(std::ptr::null());
+        let status = unsafe { (self.circ)(pointers.as_ptr()) };
+        let title = deck.lines().next().unwrap_or("").to_string();
+        self.check(&format!("load {title}"))?;
+        if status != 0 {
+            bail!("ngspice could not load deck '{title}' (status {status})");
+        }
+        Ok(())
+    }
+
+    pub fn load_file(&self, path: &Path) -> Result<()> {
+        let text = std::fs::read_to_string(path).with_context(|| format!("cannot read deck {}", path.display()))?;
+        self.load(&text)
+    }
+
+    /// Runs one analysis in the foreground and returns the points that SendData delivered.
+    pub fn analyse(&self, line: &str) -> Result<Table> {
+        self.shared.rows.lock().unwrap().clear();
+        self.command(line)?;
+        let table = Table {
+            names: self.shared.names.lock().unwrap().clone(),
+            rows: std::mem::take(&mut *self.shared.rows.lock().unwrap()),
+        };
+        // a kept plot costs memory for the rest of the session
+        self.command("destroy")?;
+        if table.rows.is_empty() {
+            bail!("'{line}' gave no points");
+        }
+        Ok(table)
+    }
+
+    pub fn log_lines(&self) -> Vec<String> {
+        std::mem::take(&mut *self.shared.log.lock().unwrap())
+    }
+
+    pub fn status(&self) -> (String, f64) {
+        self.shared.status.lock().unwrap().clone()
+    }
+}
+
+pub type Values = HashMap<String, Vec<f64>>;
