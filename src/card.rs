@@ -230,3 +230,75 @@ pub fn check_temperature(cards: &[CardFile], temp: f64) -> Result<()> {
     }
     Ok(())
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use std::path::PathBuf;
+
+    fn kit() -> Kit {
+        let lib = PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("tests/cases/kit/sky130.lib.spice");
+        Kit::from_lib("small", &lib, "tt").unwrap()
+    }
+
+    #[test]
+    fn restated_card_states_tnom_and_zeroes_every_coefficient() {
+        let card = Card::restated(&kit(), "nfet_01v8", "tt_125C_1v80", 125.0, &[[0.65, 0.15], [1.5, 0.15]]).unwrap();
+        let text = card.render("test");
+        let written = read_card_text(&text).unwrap();
+        assert_eq!(written.tnom, 125.0);
+        for model in &card.subckt.models {
+            assert_eq!(model.number("tnom").unwrap(), 125.0);
+            for coefficient in TEMPERATURE_COEFFICIENTS {
+                assert_eq!(model.number(coefficient).unwrap(), 0.0, "{coefficient} in {}", model.name);
+            }
+        }
+        let first = card.bin("nshort_model.1").unwrap();
+        for binned in ["lkt1", "wkt1", "pkt1"] {
+            assert_eq!(first.number(binned).unwrap(), 0.0);
+        }
+        // parameters outside the list stay as the kit has them
+        assert_eq!(first.number("vth0").unwrap(), 0.5);
+        assert!(text.contains("rsh = {swx_nrds}"));
+        assert!(text.contains(".subckt sky130_fd_pr__nfet_01v8"));
+    }
+
+    #[test]
+    fn every_bin_of_the_fitted_sizes_and_no_other() {
+        let sizes = [[0.42, 0.15], [0.65, 0.15], [1.0, 0.15], [2.0, 0.15]];
+        let card = Card::restated(&kit(), "nfet_01v8", "c", 25.0, &sizes).unwrap();
+        let names: Vec<&str> = card.subckt.models.iter().map(|m| m.name.as_str()).collect();
+        assert_eq!(names, ["nshort_model.1", "nshort_model.2", "nshort_model.3"]);
+        let written = read_card_text(&card.render("test")).unwrap();
+        assert_eq!(written.bins, ["nshort_model.1", "nshort_model.2", "nshort_model.3"]);
+        assert!(Card::restated(&kit(), "nfet_01v8", "c", 25.0, &[[5.0, 0.15]]).is_err());
+    }
+
+    #[test]
+    fn fitted_values_replace_the_kit_values() {
+        let mut card = Card::restated(&kit(), "nfet_01v8", "c", -40.0, &[[0.65, 0.15]]).unwrap();
+        card.apply("nshort_model.2", &[("vth0".into(), 0.61), ("k2".into(), -0.05)]).unwrap();
+        let bin = card.bin("nshort_model.2").unwrap();
+        assert_eq!(bin.number("vth0").unwrap(), 0.61);
+        assert_eq!(bin.number("k2").unwrap(), -0.05);
+        assert!(card.apply("nshort_model.2", &[("vth0".into(), f64::NAN)]).is_err());
+        assert!(card.apply("nshort_model.9", &[("vth0".into(), 0.6)]).is_err());
+    }
+
+    #[test]
+    fn a_bench_at_another_temperature_is_refused() {
+        let card = Card::restated(&kit(), "nfet_01v8", "c", 125.0, &[[0.65, 0.15]]).unwrap();
+        let written = read_card_text(&card.render("test")).unwrap();
+        assert!(check_temperature(std::slice::from_ref(&written), 125.0).is_ok());
+        let error = check_temperature(std::slice::from_ref(&written), 25.0).err().unwrap().to_string();
+        assert!(error.contains("no temperature equations"), "{error}");
+        assert!(check_temperature(&[written], 125.1).is_err());
+    }
+
+    #[test]
+    fn a_card_without_tnom_or_model_is_refused() {
+        assert!(read_card_text(".subckt x d g s b\n.ends\n").is_err());
+        assert!(read_card_text(".subckt x d g s b\n.model m.1 nmos level = 54\n.ends\n").is_err());
+        assert!(read_card_text(".subckt x d g s b\n.model m.1 nmos tnom = 25\n.model m.2 nmos tnom = 26\n.ends\n").is_err());
+    }
+}

@@ -126,3 +126,34 @@ pub fn pdk_root() -> PathBuf {
 pub fn is_pmos(flavour: &str) -> bool {
     flavour.starts_with('p') || flavour.starts_with("special_p")
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn the_default_run_reads() {
+        let config = Config::default_run().unwrap();
+        assert_eq!(config.corners.len(), 3);
+        assert_eq!(config.devices.len(), 6);
+        assert_eq!(config.fit.max_evaluations, 200);
+    }
+
+    #[test]
+    fn k2_needs_a_body_biased_fit_curve() {
+        let text = DEFAULT.replace("idvg_fit = [[0.05, 0.0], [1.8, 0.0], [0.05, -0.9]]", "idvg_fit = [[0.05, 0.0], [1.8, 0.0]]");
+        let error = format!("{:#}", Config::parse(&text, "test").err().unwrap());
+        assert!(error.contains("body-biased"), "{error}");
+        let without_k2 = text.replace("dc = [\"vth0\", \"k2\", ", "dc = [\"vth0\", ");
+        assert!(Config::parse(&without_k2, "test").is_ok());
+    }
+
+    #[test]
+    fn a_held_out_size_cannot_be_fitted_and_garbled_files_fail() {
+        let text = DEFAULT.replace("held = [0.84, 0.15]", "held = [0.65, 0.15]");
+        assert!(Config::parse(&text, "test").is_err());
+        assert!(Config::parse("kit = 3", "test").is_err());
+        assert!(Config::parse(&DEFAULT.replace("[sweep]", "[sweep]\nspeed = 2"), "test").is_err());
+        assert!(Config::load(Path::new("tests/cases/no_such_run.toml")).is_err());
+    }
+}

@@ -381,7 +381,7 @@ mod tests {
     fn precedence_and_suffixes() {
         let e = parse("{1+2*3^2-4/2}").unwrap();
         assert_eq!(e.value(&HashMap::new()).unwrap(), 17.0);
-        assert_eq!(parse("2.5u").unwrap().value(&HashMap::new()).unwrap(), 2.5e-6);
+        assert!((parse("2.5u").unwrap().value(&HashMap::new()).unwrap() - 2.5e-6).abs() < 1e-18);
         assert_eq!(parse("1meg").unwrap().value(&HashMap::new()).unwrap(), 1e6);
         assert_eq!(parse("-2**2").unwrap().value(&HashMap::new()).unwrap(), -4.0);
         assert!((parse("1.2E-7").unwrap().value(&HashMap::new()).unwrap() - 1.2e-7).abs() < 1e-20);

@@ -30,6 +30,7 @@ pub struct FitResult {
     pub flavour: String,
     pub bin: String,
     pub values: Vec<(String, f64)>,
+    pub fitted: Vec<(String, f64)>,
     pub dc_start_pct: f64,
     pub dc_rrms_pct: f64,
     pub dc_evaluations: usize,
@@ -474,10 +475,13 @@ pub fn fit_bin(session: &Session, job: &FitJob, folder: &std::path::Path) -> Res
     })?;
     let mut values = dc.values.clone();
     values.extend(cv.values.clone());
+    let mut fitted = dc.xs.clone();
+    fitted.extend(cv.xs.clone());
     Ok(FitResult {
         flavour: job.flavour.clone(),
         bin: job.bin.clone(),
         values,
+        fitted,
         dc_start_pct: 100.0 * dc.start_rrms,
         dc_rrms_pct: 100.0 * dc.rrms,
         dc_evaluations: dc.evaluations,

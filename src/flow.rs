@@ -136,7 +136,8 @@ pub fn run(config: &Config, pool: &Pool, options: &Options) -> Result<Vec<Corner
         corners.iter().map(|c| CornerReport { corner: c.name.clone(), fits: Vec::new() }).collect();
     for ((c, d), reply) in owners.into_iter().zip(replies) {
         let Reply::Fitted(result) = reply else { bail!("a fit came back as another kind") };
-        cards[c][d].apply(&result.bin, &result.values)?;
+        let values = card_values(&cards[c][d], &result.bin, &result.fitted)?;
+        cards[c][d].apply(&result.bin, &values)?;
         reports[c].fits.push(result);
     }
     for (c, corner) in corners.iter().enumerate() {
@@ -150,6 +151,16 @@ pub fn run(config: &Config, pool: &Pool, options: &Options) -> Result<Vec<Corner
         std::fs::write(report_folder.join(format!("{}.json", corner.name)), serde_json::to_string_pretty(&reports[c])?)?;
     }
     Ok(reports)
+}
+
+/// The values of a bin from the fit's own variables, each a shift or a factor on the kit's value.
+pub fn card_values(card: &Card, bin: &str, fitted: &[(String, f64)]) -> Result<Vec<(String, f64)>> {
+    let model = card.bin(bin)?;
+    let mut out = Vec::new();
+    for (name, x) in fitted {
+        out.extend(Param::from_model(model, name)?.at(*x));
+    }
+    Ok(out)
 }
 
 pub fn print_reports(reports: &[CornerReport]) {
@@ -166,4 +177,45 @@ pub fn print_reports(reports: &[CornerReport]) {
 
 pub fn default_build() -> PathBuf {
     Path::new("build").to_path_buf()
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::sweep::{Curve, target_instances};
+
+    #[test]
+    fn the_fit_never_sees_a_held_out_curve_or_size() {
+        let config = Config::default_run().unwrap();
+        let instances = target_instances(&config);
+        let mut swept = Vec::new();
+        for (id, instance) in instances.iter().enumerate() {
+            let curves: Vec<Curve> = match instance.junction {
+                None => sweep::dc_curves(&config.sweep).into_iter().map(|(c, _)| c).collect(),
+                Some(j) => vec![Curve::Cv(j)],
+            };
+            for curve in curves {
+                swept.push((id, curve, vec![0.0, 1.0], vec![1e-6, 2e-6]));
+            }
+        }
+        let data = sweep::assign_roles(&config, &instances, swept).unwrap();
+        for device in &config.devices {
+            let held: Vec<&Data> = data.iter().filter(|d| d.flavour == device.flavour && [d.w, d.l] == device.held).collect();
+            assert!(!held.is_empty() && held.iter().all(|d| d.role == Role::Held));
+            let targets = fit_targets(&data, &device.flavour, &device.fitted);
+            assert!(!targets.is_empty());
+            for target in &targets {
+                assert_eq!(target.role, Role::Fit);
+                assert_ne!([target.w, target.l], device.held);
+                if let Curve::IdVg { vds, vbs } = target.curve {
+                    assert!(config.sweep.idvg_fit.contains(&[vds, vbs]));
+                }
+                if let Curve::IdVd { vgs } = target.curve {
+                    assert!(config.sweep.idvd_fit.contains(&vgs));
+                }
+            }
+            // the body-biased fit curve reaches the fit, so K2 has something to fit
+            assert!(targets.iter().any(|t| matches!(t.curve, Curve::IdVg { vbs, .. } if vbs != 0.0)));
+        }
+    }
 }

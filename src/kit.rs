@@ -416,3 +416,60 @@ impl Subckt {
 pub fn number_text(value: f64) -> String {
     expr::number(value)
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn cases(name: &str) -> PathBuf {
+        Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases").join(name)
+    }
+
+    fn small() -> Kit {
+        Kit::from_lib("small", &cases("kit/sky130.lib.spice"), "tt").unwrap()
+    }
+
+    #[test]
+    fn corner_parameters_fold_into_the_wrapper() {
+        let kit = small();
+        assert_eq!(kit.params["sw_nsd_pw_cj"], 0.00135);
+        let subckt = kit.subckt("nfet_01v8").unwrap().at_corner(&kit.params).unwrap();
+        let swx = subckt.params.iter().find(|(n, _)| n == "swx_vth").unwrap();
+        assert_eq!(swx.1, Expr::Number(0.01));
+        let rsh = subckt.models[0].get("rsh").unwrap().to_string();
+        assert_eq!(rsh, "swx_nrds");
+        assert_eq!(subckt.models[0].number("cjs").unwrap(), 0.00135);
+    }
+
+    #[test]
+    fn bins_just_inside_and_just_past_each_edge() {
+        let subckt = small().subckt("nfet_01v8").unwrap();
+        let bin = |w: f64, l: f64| subckt.bin_for(w, l).map(|i| subckt.models[i].name.clone());
+        // W edges of nshort_model.3 (0.42 to 0.55 um) and the shared edge at 0.55 um
+        assert_eq!(bin(0.4195, 0.15).unwrap(), "nshort_model.3");
+        assert!(bin(0.418, 0.15).is_err());
+        assert_eq!(bin(0.55, 0.15).unwrap(), "nshort_model.3");
+        assert_eq!(bin(0.552, 0.15).unwrap(), "nshort_model.2");
+        // top W edge of nshort_model.1 (3 um)
+        assert_eq!(bin(3.0005, 0.15).unwrap(), "nshort_model.1");
+        assert!(bin(3.002, 0.15).is_err());
+        // L edges: 0.15 to 0.18 um, and nshort_model.4 above it only at narrow widths
+        assert_eq!(bin(0.65, 0.1495).unwrap(), "nshort_model.2");
+        assert!(bin(0.65, 0.148).is_err());
+        assert_eq!(bin(0.45, 0.182).unwrap(), "nshort_model.4");
+        assert!(bin(0.65, 0.182).is_err());
+    }
+
+    #[test]
+    fn wrong_kit_missing_file_and_garbled_file_fail_clearly() {
+        let error = Kit::open(&cases("."), "nokit", "tt").err().unwrap().to_string();
+        assert!(error.contains("kit nokit not found"), "{error}");
+        let error = format!("{:#}", Kit::from_lib("small", &cases("kit/sky130.lib.spice"), "ff").err().unwrap());
+        assert!(error.contains("missing_corner_file.spice"), "{error}");
+        let error = format!("{:#}", Kit::from_lib("small", &cases("kit/sky130.lib.spice"), "ss").err().unwrap());
+        assert!(error.contains("no section ss"), "{error}");
+        let error = format!("{:#}", Kit::from_lib("garbled", &cases("garbled/sky130.lib.spice"), "tt").err().unwrap());
+        assert!(error.contains("unbalanced"), "{error}");
+        assert!(small().subckt("nfet_01v8_hvt_nokit").is_err());
+    }
+}

@@ -49,7 +49,11 @@ pub fn from_environment(config: &Config) -> Result<Figures> {
     let netlist = PathBuf::from(env("SIGNOFF_NETLIST")?);
     let corner = env("SIGNOFF_CORNER")?;
     let temp: f64 = env("SIGNOFF_TEMP")?.parse().context("SIGNOFF_TEMP is not a number")?;
-    let cards = config.cards.join(&corner);
+    let cards = std::path::absolute(config.cards.join(&corner))?;
+    // BSIM4 writes its parameter check file into the working folder
+    if let Ok(folder) = std::env::var("SIGNOFF_DIR") {
+        std::env::set_current_dir(&folder).with_context(|| format!("cannot work in {folder}"))?;
+    }
     playback(config, &header, &netlist, &cards, temp)
 }
 

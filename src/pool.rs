@@ -137,11 +137,14 @@ impl Pool {
     }
 
     fn start(&self, index: usize) -> Result<Worker> {
-        let folder = self.runs.join(format!("w{index}"));
+        let folder = std::path::absolute(self.runs.join(format!("w{index}")))?;
+        std::fs::create_dir_all(&folder)?;
+        // BSIM4 writes its parameter check file into the working folder
         let mut child = Command::new(&self.exe)
             .arg("worker")
             .arg("--folder")
             .arg(&folder)
+            .current_dir(&folder)
             .env("OMP_NUM_THREADS", "1")
             .stdin(Stdio::piped())
             .stdout(Stdio::piped())
