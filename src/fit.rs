@@ -31,6 +31,7 @@ pub struct FitResult {
     pub bin: String,
     pub values: Vec<(String, f64)>,
     pub fitted: Vec<(String, f64)>,
+    pub sensitivity: Vec<(String, f64)>,
     pub dc_start_pct: f64,
     pub dc_rrms_pct: f64,
     pub dc_evaluations: usize,
@@ -281,6 +282,7 @@ pub struct Outcome {
     pub stop: String,
     pub dropped: Vec<String>,
     pub xs: Vec<(String, f64)>,
+    pub sensitivity: Vec<(String, f64)>,
 }
 
 /// Levenberg-Marquardt from `start`, limited to `budget` model evaluations; returns the best point seen.
@@ -334,6 +336,7 @@ pub fn minimise(
         bail!("the fit's first Jacobian failed: {}", problem.failure.borrow().clone().unwrap_or_default());
     };
     let norms: Vec<f64> = jacobian.column_iter().map(|c| c.norm()).collect();
+    let sensitivity: Vec<(String, f64)> = start.iter().zip(&norms).map(|(p, n)| (p.name.clone(), n / count.sqrt())).collect();
     let largest = norms.iter().cloned().fold(0.0, f64::max);
     let keep: Vec<bool> = norms.iter().map(|n| *n >= SCREEN * largest).collect();
     let mut kept = Vec::new();
@@ -384,7 +387,7 @@ pub fn minimise(
     }
     let mut xs: Vec<(String, f64)> = problem.params.iter().zip(best_x.iter()).map(|(p, x)| (p.name.clone(), *x)).collect();
     xs.extend(held.iter().map(|p| (p.name.clone(), p.x0)));
-    Ok(Outcome { values, start_rrms, rrms: best_norm / count.sqrt(), evaluations: problem.used.get(), stop, dropped, xs })
+    Ok(Outcome { values, start_rrms, rrms: best_norm / count.sqrt(), evaluations: problem.used.get(), stop, dropped, xs, sensitivity })
 }
 
 /// Residuals of the DC fit curves against their targets.
@@ -482,6 +485,7 @@ pub fn fit_bin(session: &Session, job: &FitJob, folder: &std::path::Path) -> Res
         bin: job.bin.clone(),
         values,
         fitted,
+        sensitivity: dc.sensitivity.clone(),
         dc_start_pct: 100.0 * dc.start_rrms,
         dc_rrms_pct: 100.0 * dc.rrms,
         dc_evaluations: dc.evaluations,

@@ -163,6 +163,16 @@ pub fn card_values(card: &Card, bin: &str, fitted: &[(String, f64)]) -> Result<V
     Ok(out)
 }
 
+pub fn print_sensitivity(reports: &[CornerReport]) {
+    println!("\nRMS change of e (%) for one unit of each fitted variable, at the start of the full fit");
+    for report in reports {
+        for fit in &report.fits {
+            let row: Vec<String> = fit.sensitivity.iter().map(|(n, v)| format!("{n} {:.2}", 100.0 * v)).collect();
+            println!("{:<14} {:<18} {:<22} {}", report.corner, fit.flavour, fit.bin, row.join("  "));
+        }
+    }
+}
+
 pub fn print_reports(reports: &[CornerReport]) {
     println!("{:<14} {:<18} {:<22} {:>9} {:>9} {:>5} {:>9} {:>9} {:>5}", "corner", "flavour", "bin", "dc0 %", "dc %", "evals", "cv0 %", "cv %", "evals");
     for report in reports {

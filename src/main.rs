@@ -66,6 +66,7 @@ fn main() -> Result<()> {
             };
             let reports = flow::run(&config, &pool, &options)?;
             flow::print_reports(&reports);
+            flow::print_sensitivity(&reports);
         }
         Action::Playback => {
             let config = config(&cli.config)?;

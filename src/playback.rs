@@ -123,6 +123,7 @@ pub fn judge(config: &Config, instances: &[Instance], cell: &BTreeMap<String, Ve
     let mut detail = Vec::new();
     for device in &config.devices {
         let mut held: Vec<(String, f64)> = Vec::new();
+        let mut held_size_curves: Vec<(String, f64)> = Vec::new();
         let mut slope_x = Vec::new();
         let mut slope_e = Vec::new();
         for (id, instance) in instances.iter().enumerate() {
@@ -145,6 +146,9 @@ pub fn judge(config: &Config, instances: &[Instance], cell: &BTreeMap<String, Ve
                 let r = 100.0 * metric::rrms(&e)?;
                 let label = format!("{} {}/{} {}", device.flavour, instance.w, instance.l, curve.label());
                 detail.push(format!("held-out {label}: {r:.3} %"));
+                if held_size {
+                    held_size_curves.push((label.clone(), r));
+                }
                 held.push((label, r));
                 if let Curve::IdVd { .. } = curve {
                     slope_x.extend(x);
@@ -153,9 +157,15 @@ pub fn judge(config: &Config, instances: &[Instance], cell: &BTreeMap<String, Ve
             }
         }
         let (label, value) = metric::worst(&held).with_context(|| format!("{} has no held-out curve", device.flavour))?;
+        let (_, size_value) = metric::worst(&held_size_curves)?;
+        let slope = metric::slope(&slope_x, &slope_e)?;
         detail.push(format!("worst of {}: {label}", device.flavour));
+        detail.push(format!(
+            "summary {}: worst held-out {value:.3} %, held-out size {size_value:.3} %, slope {slope:.3} %/V",
+            device.flavour
+        ));
         lines.push((format!("{}_rrms_pct", device.flavour), *value));
-        lines.push((format!("{}_slope_pct_per_v", device.flavour), metric::slope(&slope_x, &slope_e)?));
+        lines.push((format!("{}_slope_pct_per_v", device.flavour), slope));
     }
 
     // CELL SIZES
