@@ -496,3 +496,37 @@ pub fn fit_bin(session: &Session, job: &FitJob, folder: &std::path::Path) -> Res
         fixed: job.fixed.iter().chain(&dc.dropped).chain(&cv.dropped).cloned().collect(),
     })
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn vsat() -> Param {
+        Param { name: "vsat".into(), terms: vec![("vsat".into(), -1.2e6), ("lvsat".into(), 0.25), ("wvsat".into(), -0.6)], x0: 0.0 }
+    }
+
+    #[test]
+    fn a_factor_moves_every_term_and_keeps_the_sign() {
+        let moved = vsat().at(0.5f64.ln());
+        assert_eq!(moved, vec![("vsat".into(), -0.6e6), ("lvsat".into(), 0.125), ("wvsat".into(), -0.3)]);
+        let shift = Param { name: "vth0".into(), terms: vec![("vth0".into(), 0.5)], x0: 0.0 };
+        assert_eq!(shift.at(2.0), vec![("vth0".to_string(), 0.5 + 2.0 * 0.1)]);
+    }
+
+    #[test]
+    fn steps_keep_every_intermediate_value_between_old_and_new() {
+        // growing: positive terms first; shrinking: negative terms first
+        let grow: Vec<String> = vsat().steps(0.0, 1.0).into_iter().map(|(n, _)| n).collect();
+        assert_eq!(grow, ["lvsat", "vsat", "wvsat"]);
+        let shrink: Vec<String> = vsat().steps(1.0, 0.0).into_iter().map(|(n, _)| n).collect();
+        assert_eq!(shrink, ["vsat", "wvsat", "lvsat"]);
+    }
+
+    #[test]
+    fn a_zero_factor_parameter_cannot_move() {
+        let zero = Param { name: "eta0".into(), terms: vec![("eta0".into(), 0.0)], x0: 0.0 };
+        assert!(!zero.is_movable());
+        let additive = Param { name: "vth0".into(), terms: vec![("vth0".into(), 0.0)], x0: 0.0 };
+        assert!(additive.is_movable());
+    }
+}

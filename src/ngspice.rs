@@ -1,6 +1,5 @@
 use std::collections::HashMap;
 use std::ffi::{CStr, CString, c_char, c_int, c_void};
-use std::path::Path;
 use std::sync::atomic::{AtomicBool, Ordering};
 use std::sync::{Arc, Mutex};
 
@@ -66,13 +65,9 @@ type Circ = unsafe extern "C" fn(*const *const c_char) -> c_int;
 pub struct Shared {
     pub log: Mutex<Vec<String>>,
     pub errors: Mutex<Vec<String>>,
-    pub status: Mutex<(String, f64)>,
     pub names: Mutex<Vec<String>>,
     pub rows: Mutex<Vec<Vec<(f64, f64)>>>,
     pub dead: AtomicBool,
-    pub running: AtomicBool,
-    pub decided: AtomicBool,
-    pub watch: Mutex<Option<Box<dyn Fn(&[String], &[(f64, f64)]) -> bool + Send>>>,
     pub on_status: Mutex<Option<Box<dyn Fn(&str, f64) + Send>>>,
 }
 
@@ -105,7 +100,6 @@ extern "C" fn on_stat(text: *const c_char, _id: c_int, user: *mut c_void) -> c_i
     if let Some(sink) = shared.on_status.lock().unwrap().as_ref() {
         sink(&line, percent);
     }
-    *shared.status.lock().unwrap() = (line, percent);
     0
 }
 
@@ -125,13 +119,6 @@ extern "C" fn on_data(all: *const VecValuesAll, count: c_int, _id: c_int, user: 
         let value = unsafe { &**all.values.add(index) };
         row.push((value.creal, if value.is_complex { value.cimag } else { 0.0 }));
     }
-    if let Some(watch) = shared.watch.lock().unwrap().as_ref() {
-        let names = shared.names.lock().unwrap();
-        // the worker thread halts the run once it sees the flag; a halt from here would block
-        if watch(&names, &row) {
-            shared.decided.store(true, Ordering::SeqCst);
-        }
-    }
     shared.rows.lock().unwrap().push(row);
     0
 }
@@ -149,10 +136,7 @@ extern "C" fn on_init_data(info: *const VecInfoAll, _id: c_int, user: *mut c_voi
     0
 }
 
-extern "C" fn on_bg(running: bool, _id: c_int, user: *mut c_void) -> c_int {
-    let shared = unsafe { &*(user as *const Shared) };
-    // ngspice reports "not running" as true
-    shared.running.store(!running, Ordering::SeqCst);
+extern "C" fn on_bg(_not_running: bool, _id: c_int, _user: *mut c_void) -> c_int {
     0
 }
 
@@ -262,11 +246,6 @@ impl Session {
         Ok(())
     }
 
-    pub fn load_file(&self, path: &Path) -> Result<()> {
-        let text = std::fs::read_to_string(path).with_context(|| format!("cannot read deck {}", path.display()))?;
-        self.load(&text)
-    }
-
     /// Runs one analysis in the foreground and returns the points that SendData delivered.
     pub fn analyse(&self, line: &str) -> Result<Table> {
         self.shared.rows.lock().unwrap().clear();
@@ -287,9 +266,23 @@ impl Session {
         std::mem::take(&mut *self.shared.log.lock().unwrap())
     }
 
-    pub fn status(&self) -> (String, f64) {
-        self.shared.status.lock().unwrap().clone()
-    }
 }
 
 pub type Values = HashMap<String, Vec<f64>>;
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn error_lines_void_a_point_and_others_do_not() {
+        assert!(is_error_line("stderr Error on line 4 or its substitute:"));
+        assert!(is_error_line("stderr could not find a valid modelname"));
+        assert!(is_error_line("stderr Fatal: Vsat at current temperature = -4e4 is not positive."));
+        assert!(is_error_line("stderr dc simulation(s) aborted"));
+        assert!(is_error_line("stdout Error: no such vector"));
+        assert!(!is_error_line("stdout No. of Data Rows : 73"));
+        assert!(!is_error_line("stderr Given pbsws is less than 0.1. Pbsws is set to 0.1."));
+        assert!(!is_error_line("stdout Doing analysis at TEMP = 125.000000 and TNOM = 27.000000"));
+    }
+}

@@ -199,3 +199,32 @@ pub fn judge(config: &Config, instances: &[Instance], cell: &BTreeMap<String, Ve
     lines.push(("cell_devices_ion_pct".into(), *value));
     Ok(Figures { lines, detail })
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn netlist_sizes_by_flavour() {
+        let text = "\
+.subckt cell A Y VGND VNB VPB VPWR
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 ad=0.1 pd=1 w=0.65 l=0.15
+X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+X2 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+X3 A Y sub_cell
+Cw0 A VGND 1e-16
+.ends
+";
+        let sizes = netlist_sizes(text).unwrap();
+        assert_eq!(sizes["nfet_01v8"], vec![[0.65, 0.15]]);
+        assert_eq!(sizes["pfet_01v8_hvt"], vec![[1.0, 0.15]]);
+        assert_eq!(sizes.len(), 2);
+    }
+
+    #[test]
+    fn a_netlist_without_devices_or_sizes_fails() {
+        assert!(netlist_sizes(".subckt cell A Y\n.ends\n").is_err());
+        assert!(netlist_sizes("X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 l=0.15\n").is_err());
+        assert!(netlist_sizes("X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w={0.65 l=0.15\n").is_err());
+    }
+}
