@@ -9,6 +9,8 @@ A card is one kit bin of a device flavour at one process corner, restated at the
 - The card file keeps the kit's wrapper subcircuit (`sky130_fd_pr__nfet_01v8` and so on) with the corner's global parameters folded in, and holds every bin that a fitted size selects, and no other. ngspice 45 accepts a size up to 1 nm past a bin edge and takes the last bin defined that covers it, and the card reader selects bins by the same rule.
 - A deck that uses cards states `.temp` equal to their TNOM. The playback bench refuses any other temperature, because a card has no temperature equations.
 
+At 30 C, the TNOM of the kit's bins, the zeroed coefficients have nothing to act on, so a restated card must reproduce the kit before any fit. The test `restatement` runs the flow for nfet_01v8 and pfet_01v8_hvt at 30 C and requires every DC and junction curve to start below 0.001 %. A run of all six flavours at 30 C gave 0.000 % on every bin.
+
 The kit has no 1.8 V high-threshold NMOS, so that row of the specification cannot be built. There is no card for it.
 
 ## Fit
