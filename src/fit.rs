@@ -161,9 +161,6 @@ impl Problem<'_> {
             Ok(e) => {
                 let r = DVector::from_vec(e);
                 let norm = r.norm();
-                if std::env::var_os("IFCARD_TRACE").is_some() {
-                    eprintln!("evaluation {} rms {:.5} x {:?}", self.used.get(), norm / (r.len() as f64).sqrt(), x.as_slice());
-                }
                 let mut best = self.best.borrow_mut();
                 if best.as_ref().is_none_or(|(b, _)| norm < *b) {
                     *best = Some((norm, x.clone()));
@@ -254,12 +251,6 @@ impl LeastSquaresProblem<f64, Dyn, Dyn> for Problem<'_> {
             moved[column] += step;
             let r = self.run(&moved)?;
             jacobian.set_column(column, &((r - &base) / step));
-        }
-        if std::env::var_os("IFCARD_TRACE").is_some() {
-            let norms: Vec<String> = jacobian.column_iter().map(|c| format!("{:.3e}", c.norm())).collect();
-            let svd = jacobian.clone().svd(true, true);
-            let step = svd.solve(&base, 1e-12).ok();
-            eprintln!("jacobian columns {} residual {:.3e} gauss-newton step {:?}", norms.join(" "), base.norm(), step.map(|s| s.as_slice().iter().map(|v| format!("{v:.3}")).collect::<Vec<_>>()));
         }
         Some(jacobian)
     }
