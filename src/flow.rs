@@ -1,5 +1,5 @@
 use std::collections::{BTreeMap, BTreeSet};
-use std::path::{Path, PathBuf};
+use std::path::PathBuf;
 
 use anyhow::{Context, Result, bail};
 use serde::{Deserialize, Serialize};
@@ -31,7 +31,7 @@ fn selected<'a>(config: &'a Config, names: &[String]) -> Result<Vec<&'a Corner>>
     names.iter().map(|n| config.corner(n)).collect()
 }
 
-/// The fitted sizes of each bin, in the kit's order of bins.
+/// The fitted sizes of each bin, by bin name.
 pub fn bins_of(card: &Card, fitted: &[[f64; 2]]) -> Result<BTreeMap<String, Vec<[f64; 2]>>> {
     let mut out: BTreeMap<String, Vec<[f64; 2]>> = BTreeMap::new();
     for size in fitted {
@@ -183,10 +183,6 @@ pub fn print_reports(reports: &[CornerReport]) {
             );
         }
     }
-}
-
-pub fn default_build() -> PathBuf {
-    Path::new("build").to_path_buf()
 }
 
 #[cfg(test)]

@@ -413,10 +413,6 @@ impl Subckt {
     }
 }
 
-pub fn number_text(value: f64) -> String {
-    expr::number(value)
-}
-
 #[cfg(test)]
 mod tests {
     use super::*;

@@ -89,11 +89,6 @@ pub fn junctions() -> [Junction; 3] {
     [Junction::Edge, Junction::Area, Junction::Side]
 }
 
-pub fn points(sweep: &Sweep) -> Vec<f64> {
-    let count = (sweep.top / sweep.step).round() as usize;
-    (0..=count).map(|i| i as f64 * sweep.step).collect()
-}
-
 // DECKS
 
 fn instance_lines(instances: &[Instance], sweep: &Sweep) -> String {
