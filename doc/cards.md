@@ -82,6 +82,8 @@ The 0.915 % at 125 C meets the 1 % row but not the 0.6 % that a second review of
 | Cards of one corner, all six flavours | 18 s wall on 8 workers, 58 s of CPU | `ifcard run --corner tt_125C_1v80 --jobs 8` |
 | Cards of all three corners | 31 s wall on 8 workers, 148 s of CPU | `make cards JOBS=8` |
 | One DC fit evaluation (seven sweeps of 73 points, one size) | about 15 ms | libngspice, one thread |
-| `signoff run`, whole, with both faults | 58 s wall on 8 cores | `signoff run signoff/sky130_hd.toml` |
+| `signoff run`, whole, with both faults | 58 s wall on 8 cores; 1 min 42 s pinned to two cores, the fault copies recompiling the crate | `signoff run signoff/sky130_hd.toml`, and the same under `taskset -c 0,1` |
+| Playback of one corner | 0.9 s | `ifcard playback` at tt_125C_1v80 |
+| `.ci/run` on a clean clone, empty HOME, pinned to two cores | 5 min 38 s, of which the crate's first build is about 2 min | `taskset -c 0,1 bash .ci/run` on commit 634ab5d |
 
 The `destroy` of the plot just read costs 0.1 ms, while `destroy all` after every sweep took 96 ms a sweep once a few hundred plots had been made, so a worker destroys only the current plot. ngspice sizes its OpenMP team from its own variable `num_threads`, not from OMP_NUM_THREADS, so every session sets it to 1. Without it a second thread spun at full load and a fit took 270 s instead of 18 s.
