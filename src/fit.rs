@@ -29,7 +29,6 @@ pub struct FitJob {
 pub struct FitResult {
     pub flavour: String,
     pub bin: String,
-    pub values: Vec<(String, f64)>,
     pub fitted: Vec<(String, f64)>,
     pub sensitivity: Vec<(String, f64)>,
     pub dc_start_pct: f64,
@@ -143,10 +142,6 @@ struct Problem<'a> {
 }
 
 impl Problem<'_> {
-    fn values(&self, x: &DVector<f64>) -> Vec<(String, f64)> {
-        self.params.iter().enumerate().flat_map(|(i, p)| p.at(x[i])).collect()
-    }
-
     fn run(&self, x: &DVector<f64>) -> Option<DVector<f64>> {
         // a step this far out is refused without a simulation, so that the trust region shrinks
         if x.iter().any(|v| v.abs() > REACH) {
@@ -266,7 +261,6 @@ pub const SCREEN: f64 = 1e-3;
 pub const REACH: f64 = 4.0;
 
 pub struct Outcome {
-    pub values: Vec<(String, f64)>,
     pub start_rrms: f64,
     pub rrms: f64,
     pub evaluations: usize,
@@ -340,8 +334,6 @@ pub fn minimise(
     let used = problem.used.get();
     let applied = problem.applied.borrow().clone();
     let dropped: Vec<String> = held.iter().map(|p| p.name.clone()).collect();
-    // a parameter left out keeps its start value, which the card must carry too
-    let fixed_values: Vec<(String, f64)> = held.iter().flat_map(|p| p.at(p.x0)).collect();
     let problem = build(kept, used);
     let mut moved = DVector::zeros(problem.params.len());
     {
@@ -366,8 +358,6 @@ pub fn minimise(
 
     let (problem, report) = LevenbergMarquardt::new().with_ftol(1e-6).with_xtol(1e-6).with_patience(1000).minimize(problem);
     let (best_norm, best_x) = problem.best.borrow().clone().unwrap();
-    let mut values = problem.values(&best_x);
-    values.extend(fixed_values);
     problem.move_to(&best_x)?;
     let mut stop = format!("{:?}", report.termination);
     if let Some(failure) = problem.failure.borrow().as_ref() {
@@ -376,9 +366,10 @@ pub fn minimise(
     if !dropped.is_empty() {
         stop.push_str(&format!("; no effect, left at the kit's value: {}", dropped.join(" ")));
     }
+    // a parameter left out keeps its start value, which the card must carry too
     let mut xs: Vec<(String, f64)> = problem.params.iter().zip(best_x.iter()).map(|(p, x)| (p.name.clone(), *x)).collect();
     xs.extend(held.iter().map(|p| (p.name.clone(), p.x0)));
-    Ok(Outcome { values, start_rrms, rrms: best_norm / count.sqrt(), evaluations: problem.used.get(), stop, dropped, xs, sensitivity })
+    Ok(Outcome { start_rrms, rrms: best_norm / count.sqrt(), evaluations: problem.used.get(), stop, dropped, xs, sensitivity })
 }
 
 /// Residuals of the DC fit curves against their targets.
@@ -467,14 +458,11 @@ pub fn fit_bin(session: &Session, job: &FitJob, folder: &std::path::Path) -> Res
     let cv = minimise(session, &models, &job.junction, job.max_evaluations, &|s: &Session| {
         cv_residuals(s, &instances, &job.targets, &job.sweep)
     })?;
-    let mut values = dc.values.clone();
-    values.extend(cv.values.clone());
     let mut fitted = dc.xs.clone();
     fitted.extend(cv.xs.clone());
     Ok(FitResult {
         flavour: job.flavour.clone(),
         bin: job.bin.clone(),
-        values,
         fitted,
         sensitivity: dc.sensitivity.clone(),
         dc_start_pct: 100.0 * dc.start_rrms,
