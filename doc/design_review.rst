@@ -21,7 +21,7 @@ First review
      - serious
      - K2 fitted from zero-bias curves drifts, and the held-out Id-Vg curve at Vbs = -0.45 V misses by about 30 % at 125 C and -40 C.
      - The Id-Vg curve at Vds = 0.05 V, Vbs = -0.9 V (PMOS +0.9 V) is a fit curve; -0.45 V stays held out. The configuration reader refuses K2 without a body-biased fit curve.
-     - Spec rows ``*_rrms`` at all three corners (worst held-out 3.09 %, special_nfet_01v8 at tt_n40C_1v80). Unit tests ``config::tests::k2_needs_a_body_biased_fit_curve`` and ``flow::tests::the_fit_never_sees_a_held_out_curve_or_size``.
+     - Spec rows ``*_rrms`` at all three corners (worst held-out 3.60 %, pfet_01v8_hvt at tt_n40C_1v80). Unit tests ``config::tests::k2_needs_a_body_biased_fit_curve`` and ``flow::tests::the_fit_never_sees_a_held_out_curve_or_size``.
    * - 2
      - ordinary, limits
      - moderate
@@ -39,7 +39,7 @@ First review
      - serious
      - A kelvin fault planted in the card benches moves clock-to-Q by 1 to 3 % only, inside the arc bound.
      - The fault sits in the decks that sweep the kit's targets; a deck on cards refuses a temperature other than their TNOM.
-     - ``[[fault]]`` kelvin_targets, caught by ``spec:nfet_01v8_rrms`` (3275 % at tt_025C_1v80). Unit test ``card::tests::a_bench_at_another_temperature_is_refused``.
+     - ``[[fault]]`` kelvin_targets, caught by ``spec:nfet_01v8_rrms`` (5130 % at tt_n40C_1v80). It rebuilds tt_n40C_1v80, because at 25 C the error puts the kit at 298 C, where the kit's own VSAT is negative at some of the bin-edge sizes, and the targets sweep stops on ngspice's fatal error before any card is written. Unit test ``card::tests::a_bench_at_another_temperature_is_refused``.
    * - 5
      - limits
      - serious
@@ -50,14 +50,14 @@ First review
      - limits
      - serious
      - A card that misses, dropped from the card file, leaves the flop's devices without a bin.
-     - Cards are always written whole; a miss fails its spec row and CI.
-     - Unit test ``card::tests::every_bin_of_the_fitted_sizes_and_no_other``; the spec rows fail CI when missed.
+     - Cards are always written whole, apart from a narrowing that keeps every named size; a miss fails its spec row and CI.
+     - Unit tests ``card::tests::every_bin_of_the_fitted_sizes_and_no_other`` and ``plan::tests::a_narrowing_that_leaves_a_cell_size_outside_is_refused``; the spec rows fail CI when missed.
    * - 7
      - limits
      - moderate
      - A subset exchange that makes the NMOS threshold negative only crashes the Liberty benches.
-     - The exchange is between nfet_01v8 and pfet_01v8_hvt and must be caught by ``spec:nfet_01v8_rrms``. The writer applies each fit as shifts and factors on the kit's bin, so the exchanged cards still simulate.
-     - ``[[fault]]`` subset_exchange, caught by ``spec:nfet_01v8_rrms`` (98.9 % at tt_125C_1v80). An exchange of absolute values made ngspice stop on a negative VSAT, which is no catch.
+     - The exchange is between nfet_01v8 and pfet_01v8_hvt. The writer applies each fit as shifts and factors on the kit's bin. Since the subset holds binning terms, the exchanged shifts make VSAT or U0 negative inside nfet_01v8's bins, so the card writer refuses the card with a named error instead of writing one that stops ngspice.
+     - ``[[fault]]`` subset_exchange, caught by the writer's check in ``make cards CORNER=tt_125C_1v80`` (``card nfet_01v8 bin nshort_model.40: VSAT is -5.881186845421702e4 at W/L = 0.55/0.15 um``). Before the binning terms it was caught by ``spec:nfet_01v8_rrms`` (98.9 %).
    * - 8
      - budgets
      - serious
@@ -69,7 +69,7 @@ First review
      - serious
      - Cell devices 4.5 % slow pass the card rows yet move removal by 6 to 15 ps.
      - Budget split; cell devices held to 1 % on-current error (``cell_devices_ion_pct``).
-     - Stretch row met: 0.915 % worst, tt_125C_1v80. The removal sensitivity test is not built yet (constraint bench).
+     - Stretch row met: 0.933 % worst, pfet_01v8_hvt 0.42/0.15 um at tt_n40C_1v80. The removal sensitivity test is not built yet (constraint bench).
    * - 10
      - budgets
      - serious
@@ -81,7 +81,7 @@ First review
      - moderate
      - Fault rebuilds that redo the Liberty at three corners leave nothing of the CI budget.
      - Faults are caught by spec rows or own commands, and each rebuilds one corner.
-     - Both faults rebuild one corner with ``make cards CORNER=...``; signoff's fault check took 54 s on 8 cores.
+     - Both faults rebuild one corner with ``make cards CORNER=...``; signoff's fault check took 132 s on 8 cores.
 
 Second review
 -------------
@@ -108,5 +108,69 @@ Second review
      - ``signoff/pending`` row ``ifcard:constraints_between_points``.
    * - 4
      - The 1 % on-current target allows up to 3.3 ps of removal error against a 3 ps bound.
-     - Still open. The cards meet 1 % (0.915 % at tt_125C_1v80, pfet_01v8_hvt 0.64/0.15 um) but not the 0.6 % the case derives. The sensitivity that decides the target needs the constraint bench, which is not built yet.
+     - Still open. The cards meet 1 % (0.933 % at tt_n40C_1v80, pfet_01v8_hvt 0.42/0.15 um) but not the 0.6 % the case derives. The sensitivity that decides the target needs the constraint bench, which is not built yet.
      - ``signoff/pending`` row ``ifcard:removal_ion_budget`` with the measured figure.
+
+Review of the change to whole bins
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 12 8 30 26 26
+
+   * - #
+     - Kind
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - 12
+     - limits
+     - serious
+     - Narrowing nfet_01v8's 0.55 to 1.0 um bin to wmin = 0.65 um leaves dfrtp_1's 0.64 um device outside every bin.
+     - A narrowed bin must keep every cell, fit and held-out size and its interior held-out size, or the bin is written whole and its spec row fails.
+     - Unit tests ``plan::tests::a_narrowing_that_leaves_a_cell_size_outside_is_refused`` and ``plan::tests::a_narrowing_that_would_drop_a_named_size_is_impossible_and_a_missing_probe_fails``. The kelvin fault is still caught by ``spec:nfet_01v8_rrms``.
+   * - 13
+     - ordinary
+     - moderate
+     - A fit size on the shared edge at W = 0.55 um runs in the lower bin, so the upper bin's W terms are extrapolation down to 0.6 um.
+     - Edge fit sizes 5 % of the span inside each edge, 2 nm at least; a fit size that no cell uses on a shared edge is refused, naming the bin that ngspice selects; every fit, held-out and probe size is checked to run in the same bin in card and kit.
+     - Unit test ``plan::tests::a_fit_size_on_a_shared_edge_that_no_cell_uses_is_refused``; the bin checks of the flow and of the playback bench, from ``showmod``.
+   * - 14
+     - budgets
+     - serious
+     - nfet_01v8 0.64/0.15 um is a cell size that no fit sees, and pfet_01v8_hvt 0.84/0.15 um is both a cell size and the held-out size.
+     - Every cell size is a fit size (``cells`` in ``ifcard.toml``); held-out sizes are no cell sizes; pfet_01v8_hvt is held out at 0.74/0.15 um.
+     - Unit test ``config::tests::a_held_out_size_cannot_be_fitted_or_a_cell_size_and_garbled_files_fail``; the playback bench fails on a cell size not in ``cells``; ``cell_devices_ion`` 0.933 % at worst. The tighter target stays on ``signoff/pending``.
+   * - 15
+     - budgets
+     - moderate
+     - With binning terms free a bin has up to three times the unknowns, and a 200-evaluation cap would stop fits that only look like misses.
+     - Cap of 25 x (unknowns + 1) evaluations; a capped fit is reported and never narrowed on that ground.
+     - Unit test ``fit::tests::the_cap_grows_with_the_unknowns``; evaluations against the cap per bin in ``cards.md``.
+   * - 16
+     - limits
+     - moderate
+     - nfet_01v8_lvt's PBSWS starts on ngspice's 0.1 V floor, so a fit step below it is clamped and the written value is not the simulated one.
+     - PB fits stay at 0.1 V or above; the junction playback rows judge ``capbd`` directly.
+     - Unit test ``fit::tests::the_guard_keeps_junction_potentials_at_the_floor_and_split_parameters_positive``; ``tests/cards.rs`` junction terms against their closed forms; spec rows ``*_junction_rrms``.
+
+Planted bugs that a random draw left uncaught
+---------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Case
+     - Check now
+     - Test
+   * - ``held_bias_fitted``: the held-out Id-Vd curve appended to the fit curves when the configuration is read.
+     - The configuration reader refuses a bias curve in both the fit and the held-out list, Id-Vg and Id-Vd.
+     - Unit test ``config::tests::fit_and_held_out_bias_lists_may_not_overlap``.
+   * - ``junction_forward``: the junction C-V sweep run from 0 to -1.8 V.
+     - The sweep fails unless both drains are reverse-biased from 0 to 1.8 V; the playback bench compares ``capbd`` of card and kit at the held-out geometries in spec rows ``*_junction_rrms`` (at most 5 %).
+     - Unit test ``sweep::tests::a_forward_biased_or_short_junction_sweep_fails``; spec rows at all three corners.
+   * - A temperature coefficient dropped from the writer's list.
+     - Every committed card is read against BSIM4v5's own list of temperature parameters.
+     - ``tests/cards.rs``: every such parameter that a card states is zero, and every one that the kit's bin sets is stated.

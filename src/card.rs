@@ -6,12 +6,28 @@ use anyhow::{Context, Result, anyhow, bail};
 
 use crate::expr::{Expr, number};
 use crate::kit::{self, Kit, Model, Subckt};
+use crate::plan::Span;
 
-/// Temperature coefficients that a card sets to zero, each with its L, W and P terms.
+/// Temperature coefficients that a card always states as zero, each with its L, W and P terms.
 pub const TEMPERATURE_COEFFICIENTS: [&str; 17] = [
     "kt1", "kt1l", "kt2", "ute", "ua1", "ub1", "uc1", "at", "prt", "tvoff", "xtis", "tpb", "tpbsw", "tpbswg", "tcj", "tcjsw",
     "tcjswg",
 ];
+
+/// Every model parameter of ngspice's BSIM4v5 that acts only through the temperature equations
+/// (its parameter table, b4v5.c, and b4v5temp.c). A card zeroes each one that the kit's bin sets.
+pub const BSIM4_TEMPERATURE: [&str; 30] = [
+    "at", "kt1", "kt1l", "kt2", "ua1", "ub1", "uc1", "ud1", "ute", "prt", "xtis", "xtid", "tpb", "tcj", "tpbsw", "tcjsw", "tpbswg",
+    "tcjswg", "tvfbsdoff", "tvoff", "xtss", "xtsd", "xtssws", "xtsswd", "xtsswgs", "xtsswgd", "tnjts", "tnjtssw", "tnjtsswg", "tku0",
+];
+
+#[derive(Clone, Debug)]
+pub struct Narrowed {
+    pub bin: String,
+    pub declared: Span,
+    pub span: Span,
+    pub full_range_pct: f64,
+}
 
 #[derive(Clone, Debug)]
 pub struct Card {
@@ -21,12 +37,15 @@ pub struct Card {
     pub kit: String,
     pub tnom: f64,
     pub subckt: Subckt,
+    pub narrowed: Vec<Narrowed>,
 }
 
 pub fn restate(model: &mut Model, temp: f64) {
     model.set("tnom", Expr::Number(temp));
-    for coefficient in TEMPERATURE_COEFFICIENTS {
-        model.set(coefficient, Expr::Number(0.0));
+    for coefficient in BSIM4_TEMPERATURE {
+        if TEMPERATURE_COEFFICIENTS.contains(&coefficient) || model.get(coefficient).is_some() {
+            model.set(coefficient, Expr::Number(0.0));
+        }
         for prefix in ["l", "w", "p"] {
             let binned = format!("{prefix}{coefficient}");
             if model.get(&binned).is_some() {
@@ -57,7 +76,24 @@ impl Card {
             kit: kit.name.clone(),
             tnom: temp,
             subckt: folded,
+            narrowed: Vec::new(),
         })
+    }
+
+    /// Writes a narrower range into a bin, so that ngspice refuses a size outside it.
+    pub fn narrow(&mut self, bin: &str, span: Span, full_range_pct: f64) -> Result<()> {
+        let flavour = self.flavour.clone();
+        let model = self.subckt.models.iter_mut().find(|m| m.name == bin).ok_or_else(|| anyhow!("card {flavour} has no bin {bin}"))?;
+        let declared = Span::of(model)?;
+        if !declared.contains_span(&span) {
+            bail!("card {flavour} bin {bin}: {span} reaches past the declared {declared}");
+        }
+        for (name, value) in [("wmin", span.w[0]), ("wmax", span.w[1]), ("lmin", span.l[0]), ("lmax", span.l[1])] {
+            model.set(name, Expr::Number(value * 1e-6));
+        }
+        self.narrowed.retain(|n| n.bin != bin);
+        self.narrowed.push(Narrowed { bin: bin.to_string(), declared, span, full_range_pct });
+        Ok(())
     }
 
     pub fn bin(&self, name: &str) -> Result<&Model> {
@@ -85,6 +121,38 @@ impl Card {
         Ok(())
     }
 
+    /// U0 and VSAT must stay positive over every written bin, because ngspice stops for good on an
+    /// instance where either is not. BSIM4's binning is bilinear in 1/Leff and 1/Weff, so the four
+    /// corners of the range decide it.
+    pub fn check_positive(&self) -> Result<()> {
+        for model in &self.subckt.models {
+            let span = Span::of(model)?;
+            let geometry = crate::fit::Geometry::of(model, &span)?;
+            let values = |name: &str| model.get(name).and_then(|_| model.number(name).ok()).unwrap_or(0.0);
+            for name in ["u0", "vsat"] {
+                for (corner, inverse) in [[span.w[0], span.l[0]], [span.w[0], span.l[1]], [span.w[1], span.l[0]], [span.w[1], span.l[1]]]
+                    .iter()
+                    .zip(geometry.corners())
+                {
+                    let value = crate::fit::binned_value(&values, name, inverse);
+                    if !(value > 0.0) {
+                        bail!(
+                            "card {} bin {}: {} is {} at W/L = {}/{} um, and ngspice stops on an instance with a {} that is not positive",
+                            self.flavour,
+                            model.name,
+                            name.to_ascii_uppercase(),
+                            number(value),
+                            corner[0],
+                            corner[1],
+                            name.to_ascii_uppercase()
+                        );
+                    }
+                }
+            }
+        }
+        Ok(())
+    }
+
     pub fn device_name(&self) -> String {
         self.subckt.device.first().cloned().unwrap_or_default().to_ascii_lowercase()
     }
@@ -101,6 +169,18 @@ impl Card {
             self.kit,
             self.process
         );
+        let _ = writeln!(
+            out,
+            "* Valid at {} C only. BSIM4 still applies kT/q, the band gap and n_i at .temp while this card has no temperature coefficients, so 20 C away it is 7 to 21 % off (doc/cards.md)",
+            number(self.tnom)
+        );
+        for narrowed in &self.narrowed {
+            let _ = writeln!(
+                out,
+                "* Bin {} narrowed from {} to {}; worst error {:.2} % over the declared range",
+                narrowed.bin, narrowed.declared, narrowed.span, narrowed.full_range_pct
+            );
+        }
         let _ = writeln!(out, ".option scale=1.0u");
         let _ = writeln!(out, ".options parser scale=1.0u\n");
         let _ = writeln!(out, "{}", self.subckt.header.split_whitespace().collect::<Vec<_>>().join(" "));
@@ -174,7 +254,7 @@ fn braced(value: &Expr) -> String {
 pub struct CardFile {
     pub subckt: String,
     pub tnom: f64,
-    pub bins: Vec<String>,
+    pub bins: Vec<(String, Span)>,
 }
 
 pub fn read_card(path: &Path) -> Result<CardFile> {
@@ -206,7 +286,13 @@ pub fn read_card_text(text: &str) -> Result<CardFile> {
                 }
             }
             tnom = Some(value);
-            bins.push(name.to_ascii_lowercase());
+            let mut model = Model { name: name.to_ascii_lowercase(), kind: String::new(), params: Vec::new() };
+            for key in ["lmin", "lmax", "wmin", "wmax"] {
+                let (_, text) = pairs.iter().find(|(n, _)| n == key).ok_or_else(|| anyhow!("bin {name} states no {key}"))?;
+                model.set(key, crate::expr::parse(text).with_context(|| format!("bin {name} {key}"))?);
+            }
+            let span = Span::of(&model)?;
+            bins.push((model.name, span));
         }
     }
     Ok(CardFile {
@@ -270,7 +356,8 @@ mod tests {
         let names: Vec<&str> = card.subckt.models.iter().map(|m| m.name.as_str()).collect();
         assert_eq!(names, ["nshort_model.1", "nshort_model.2", "nshort_model.3"]);
         let written = read_card_text(&card.render("test")).unwrap();
-        assert_eq!(written.bins, ["nshort_model.1", "nshort_model.2", "nshort_model.3"]);
+        let bins: Vec<&str> = written.bins.iter().map(|b| b.0.as_str()).collect();
+        assert_eq!(bins, ["nshort_model.1", "nshort_model.2", "nshort_model.3"]);
         assert!(Card::restated(&kit(), "nfet_01v8", "c", 25.0, &[[5.0, 0.15]]).is_err());
     }
 
@@ -299,6 +386,11 @@ mod tests {
     fn a_card_without_tnom_or_model_is_refused() {
         assert!(read_card_text(".subckt x d g s b\n.ends\n").is_err());
         assert!(read_card_text(".subckt x d g s b\n.model m.1 nmos level = 54\n.ends\n").is_err());
-        assert!(read_card_text(".subckt x d g s b\n.model m.1 nmos tnom = 25\n.model m.2 nmos tnom = 26\n.ends\n").is_err());
+        let range = "lmin = 1.5e-7 lmax = 1.8e-7 wmin = 5.5e-7 wmax = 1e-6";
+        let text = format!(".subckt x d g s b\n.model m.1 nmos tnom = 25 {range}\n.model m.2 nmos tnom = 26 {range}\n.ends\n");
+        assert!(read_card_text(&text).is_err());
+        assert!(read_card_text(".subckt x d g s b\n.model m.1 nmos tnom = 25 lmin = 1.5e-7\n.ends\n").is_err());
+        let text = format!(".subckt x d g s b\n.model m.1 nmos tnom = 25 {range}\n.ends\n");
+        assert_eq!(read_card_text(&text).unwrap().bins[0].1, Span { w: [0.55, 1.0], l: [0.15, 0.18] });
     }
 }

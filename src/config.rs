@@ -1,6 +1,6 @@
 use std::path::{Path, PathBuf};
 
-use anyhow::{Context, Result, bail};
+use anyhow::{Context, Result, anyhow, bail};
 use serde::{Deserialize, Serialize};
 
 pub const DEFAULT: &str = include_str!("../ifcard.toml");
@@ -45,9 +45,12 @@ pub struct Sweep {
 #[derive(Clone, Debug, Deserialize, Serialize)]
 #[serde(deny_unknown_fields)]
 pub struct Fit {
-    pub max_evaluations: usize,
+    pub evaluations_per_unknown: usize,
     pub floor_amps: f64,
+    pub limit_pct: f64,
+    pub edge_inset: f64,
     pub dc: Vec<String>,
+    pub binned: Vec<String>,
     pub junction: Vec<String>,
 }
 
@@ -55,8 +58,24 @@ pub struct Fit {
 #[serde(deny_unknown_fields)]
 pub struct Device {
     pub flavour: String,
+    #[serde(default)]
+    pub cells: Vec<[f64; 2]>,
+    #[serde(default)]
     pub fitted: Vec<[f64; 2]>,
-    pub held: [f64; 2],
+    pub held: Vec<[f64; 2]>,
+}
+
+impl Device {
+    /// Sizes named for the fit: every size the cells instantiate, then the other listed ones.
+    pub fn named_fit_sizes(&self) -> Vec<[f64; 2]> {
+        let mut out = self.cells.clone();
+        for size in &self.fitted {
+            if !out.contains(size) {
+                out.push(*size);
+            }
+        }
+        out
+    }
 }
 
 impl Config {
@@ -82,16 +101,60 @@ impl Config {
         if self.sweep.step <= 0.0 || self.sweep.top <= 0.0 {
             bail!("sweep step and top must be positive");
         }
-        if self.fit.max_evaluations == 0 {
-            bail!("fit.max_evaluations must be positive");
+        if self.fit.evaluations_per_unknown == 0 {
+            bail!("fit.evaluations_per_unknown must be positive");
+        }
+        if !(self.fit.limit_pct > 0.0) {
+            bail!("fit.limit_pct must be positive");
+        }
+        if !(self.fit.edge_inset > 0.0 && self.fit.edge_inset <= 0.25) {
+            bail!("fit.edge_inset is a share of a bin's span, above 0 and at most 0.25, not {}", self.fit.edge_inset);
+        }
+        for name in &self.fit.binned {
+            let base = crate::fit::binned_term(name).ok_or_else(|| anyhow!("fit.binned: {name} is not an L, W or P term of a fitted parameter"))?;
+            if !self.fit.dc.iter().any(|p| p == base) {
+                bail!("fit.binned: {name} is fitted only together with {base} in fit.dc");
+            }
         }
         if self.fit.dc.iter().any(|p| p == "k2") && !self.sweep.idvg_fit.iter().any(|b| b[1] != 0.0) {
             bail!("k2 is fitted only together with a body-biased Id-Vg fit curve");
         }
+        self.check_bias_lists()?;
         for device in &self.devices {
-            if device.fitted.iter().any(|size| *size == device.held) {
-                bail!("{}: the held-out size is also a fitted size", device.flavour);
+            if device.held.is_empty() {
+                bail!("{}: no held-out size", device.flavour);
             }
+            for size in device.named_fit_sizes().iter().chain(&device.held) {
+                if !(size[0] > 0.0 && size[1] > 0.0) {
+                    bail!("{}: size {size:?} is not positive", device.flavour);
+                }
+            }
+            for size in &device.held {
+                if device.cells.contains(size) {
+                    bail!("{}: the held-out size {}/{} um is a cell size, so it cannot be held out", device.flavour, size[0], size[1]);
+                }
+                if device.fitted.contains(size) {
+                    bail!("{}: the held-out size {}/{} um is also a fitted size", device.flavour, size[0], size[1]);
+                }
+            }
+        }
+        Ok(())
+    }
+
+    /// A bias curve may be fitted or held out, never both.
+    fn check_bias_lists(&self) -> Result<()> {
+        for pair in &self.sweep.idvg_fit {
+            if self.sweep.idvg_held.contains(pair) {
+                bail!("the Id-Vg curve at Vds = {} V, Vbs = {} V is in both the fit and the held-out list", pair[0], pair[1]);
+            }
+        }
+        for vgs in &self.sweep.idvd_fit {
+            if self.sweep.idvd_held.contains(vgs) {
+                bail!("the Id-Vd curve at Vgs = {vgs} V is in both the fit and the held-out list");
+            }
+        }
+        if self.sweep.idvd_held.is_empty() || self.sweep.idvg_held.is_empty() {
+            bail!("the held-out bias lists must name at least one Id-Vg and one Id-Vd curve");
         }
         Ok(())
     }
@@ -123,6 +186,12 @@ pub fn pdk_root() -> PathBuf {
     std::env::var_os("PDK_ROOT").map(PathBuf::from).unwrap_or_else(|| PathBuf::from("/opt/pdk"))
 }
 
+/// The parameter that an L, W or P binning term belongs to (`lvth0` gives `vth0`).
+pub fn binned_base(name: &str) -> Option<&str> {
+    let base = name.strip_prefix(['l', 'w', 'p'])?;
+    if base.is_empty() { None } else { Some(base) }
+}
+
 pub fn is_pmos(flavour: &str) -> bool {
     flavour.starts_with('p') || flavour.starts_with("special_p")
 }
@@ -136,7 +205,7 @@ mod tests {
         let config = Config::default_run().unwrap();
         assert_eq!(config.corners.len(), 3);
         assert_eq!(config.devices.len(), 6);
-        assert_eq!(config.fit.max_evaluations, 200);
+        assert_eq!(config.fit.evaluations_per_unknown, 25);
     }
 
     #[test]
@@ -149,11 +218,39 @@ mod tests {
     }
 
     #[test]
-    fn a_held_out_size_cannot_be_fitted_and_garbled_files_fail() {
-        let text = DEFAULT.replace("held = [0.84, 0.15]", "held = [0.65, 0.15]");
+    fn a_held_out_size_cannot_be_fitted_or_a_cell_size_and_garbled_files_fail() {
+        let text = DEFAULT.replacen("held = [[0.84, 0.15],", "held = [[0.65, 0.15],", 1);
+        let error = format!("{:#}", Config::parse(&text, "test").err().unwrap());
+        assert!(error.contains("cell size"), "{error}");
+        let text = DEFAULT.replacen("held = [[0.84, 0.15],", "held = [[0.42, 0.15],", 2);
         assert!(Config::parse(&text, "test").is_err());
         assert!(Config::parse("kit = 3", "test").is_err());
         assert!(Config::parse(&DEFAULT.replace("[sweep]", "[sweep]\nspeed = 2"), "test").is_err());
         assert!(Config::load(Path::new("tests/cases/no_such_run.toml")).is_err());
+    }
+
+    #[test]
+    fn fit_and_held_out_bias_lists_may_not_overlap() {
+        let text = DEFAULT.replace("idvd_fit = [0.6, 1.0, 1.4, 1.8]", "idvd_fit = [0.6, 1.0, 1.2, 1.4, 1.8]");
+        let error = format!("{:#}", Config::parse(&text, "test").err().unwrap());
+        assert!(error.contains("Vgs = 1.2 V is in both"), "{error}");
+        let text = DEFAULT.replace("idvg_held = [[0.9, 0.0], [0.05, -0.45]]", "idvg_held = [[0.9, 0.0], [0.05, -0.9]]");
+        let error = format!("{:#}", Config::parse(&text, "test").err().unwrap());
+        assert!(error.contains("Vbs = -0.9 V is in both"), "{error}");
+        let text = DEFAULT.replace("idvd_held = [1.2]", "idvd_held = []");
+        assert!(Config::parse(&text, "test").is_err());
+    }
+
+    #[test]
+    fn binned_terms_need_their_parameter_and_a_sane_inset() {
+        let text = DEFAULT.replace("binned = [", "binned = [\"lcjs\", ");
+        let error = format!("{:#}", Config::parse(&text, "test").err().unwrap());
+        assert!(error.contains("lcjs"), "{error}");
+        let text = DEFAULT.replace("binned = [", "binned = [\"vth0\", ");
+        assert!(Config::parse(&text, "test").is_err());
+        assert!(Config::parse(&DEFAULT.replace("edge_inset = 0.05", "edge_inset = 0.5"), "test").is_err());
+        assert!(Config::parse(&DEFAULT.replace("edge_inset = 0.05", "edge_inset = 0"), "test").is_err());
+        assert_eq!(binned_base("lvth0"), Some("vth0"));
+        assert_eq!(binned_base("p"), None);
     }
 }

@@ -326,10 +326,13 @@ pub fn number(value: f64) -> String {
     if value.fract() == 0.0 && value.abs() < 1e9 {
         return format!("{}", value as i64);
     }
-    let text = format!("{value:.10e}");
-    let (mantissa, exponent) = text.split_once('e').unwrap();
-    let mantissa = mantissa.trim_end_matches('0').trim_end_matches('.');
-    if exponent == "0" { mantissa.to_string() } else { format!("{mantissa}e{exponent}") }
+    // the shortest text that reads back as the same double, because some bins' terms cancel
+    // to 1e-15 and a rounded term changes the sign of their sum
+    let text = format!("{value:e}");
+    match text.split_once('e') {
+        Some((mantissa, "0")) => mantissa.to_string(),
+        _ => text,
+    }
 }
 
 impl fmt::Display for Expr {

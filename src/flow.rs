@@ -6,15 +6,35 @@ use serde::{Deserialize, Serialize};
 
 use crate::card::Card;
 use crate::config::{Config, Corner, pdk_root};
-use crate::fit::{FitJob, FitResult, Param};
+use crate::fit::{FitJob, FitResult, Geometry, Param};
 use crate::kit::{self, Kit};
+use crate::metric;
+use crate::plan::{self, FlavourPlan, Narrowing, Reported, Span};
 use crate::pool::{Job, Pool, Reply};
-use crate::sweep::{self, Data, Role};
+use crate::sweep::{self, Curve, Data, Instance, Role};
+
+/// A bin that still misses after this many fits is written as it stands, so that its spec row fails.
+pub const ROUNDS: usize = 3;
+
+#[derive(Clone, Debug, Serialize, Deserialize)]
+pub struct BinReport {
+    pub flavour: String,
+    pub bin: String,
+    pub declared: Span,
+    pub span: Span,
+    pub full_range_pct: f64,
+    pub range_pct: f64,
+    pub worst: String,
+    pub held_pct: f64,
+    pub capped: bool,
+    pub outcome: String,
+}
 
 #[derive(Debug, Serialize, Deserialize)]
 pub struct CornerReport {
     pub corner: String,
     pub fits: Vec<FitResult>,
+    pub bins: Vec<BinReport>,
 }
 
 pub struct Options {
@@ -31,15 +51,6 @@ fn selected<'a>(config: &'a Config, names: &[String]) -> Result<Vec<&'a Corner>>
     names.iter().map(|n| config.corner(n)).collect()
 }
 
-/// The fitted sizes of each bin, by bin name.
-pub fn bins_of(card: &Card, fitted: &[[f64; 2]]) -> Result<BTreeMap<String, Vec<[f64; 2]>>> {
-    let mut out: BTreeMap<String, Vec<[f64; 2]>> = BTreeMap::new();
-    for size in fitted {
-        out.entry(card.bin_for(size[0], size[1])?).or_default().push(*size);
-    }
-    Ok(out)
-}
-
 pub fn fit_targets(targets: &[Data], flavour: &str, sizes: &[[f64; 2]]) -> Vec<Data> {
     targets
         .iter()
@@ -48,107 +59,305 @@ pub fn fit_targets(targets: &[Data], flavour: &str, sizes: &[[f64; 2]]) -> Vec<D
         .collect()
 }
 
+type Key = (String, String);
+
+/// Every DC instance must run in the bin that the plan gives its size, with the kit's range in the
+/// kit and the planned range in the card.
+fn check_bins(plans: &[FlavourPlan], kit_bins: &BTreeMap<String, Vec<(String, Span)>>, instances: &[Instance], bins: &[Option<Reported>], card: bool) -> Result<()> {
+    for (instance, bin) in instances.iter().zip(bins) {
+        if instance.junction.is_some() {
+            continue;
+        }
+        let size = [instance.w, instance.l];
+        let list = &kit_bins[&instance.flavour];
+        let Some(index) = plan::select(list, size) else { bail!("{} {}/{} um lies in no bin", instance.flavour, size[0], size[1]) };
+        let (expected, declared) = &list[index];
+        let Some(planned) = plans.iter().find(|p| p.flavour == instance.flavour).and_then(|p| p.bin(expected)) else { continue };
+        let span = if card { planned.span } else { *declared };
+        if !bin.as_ref().is_some_and(|b| b.is(expected, &span)) {
+            let what = if card { "card" } else { "kit" };
+            bail!("{} {}/{} um runs in {what} bin {bin:?}, while the plan puts it in {expected} ({span})", instance.flavour, size[0], size[1]);
+        }
+    }
+    Ok(())
+}
+
+fn data_of(instances: &[Instance], swept: Vec<(usize, Curve, Vec<f64>, Vec<f64>)>) -> Vec<Data> {
+    swept
+        .into_iter()
+        .map(|(id, curve, x, y)| {
+            let i = &instances[id];
+            Data { flavour: i.flavour.clone(), w: i.w, l: i.l, curve, role: Role::Held, x, y }
+        })
+        .collect()
+}
+
+/// Relative RMS error of every listed curve at one size, card against kit.
+pub fn errors_at(kit: &[Data], card: &[Data], flavour: &str, size: [f64; 2], curves: &[Curve], floor_amps: f64) -> Result<Vec<(String, f64)>> {
+    let find = |set: &[Data], curve: Curve| -> Result<Vec<f64>> {
+        set.iter()
+            .find(|d| d.flavour == flavour && [d.w, d.l] == size && d.curve == curve)
+            .map(|d| d.y.clone())
+            .with_context(|| format!("no run of {flavour} {}/{} um {}", size[0], size[1], curve.label()))
+    };
+    let mut out = Vec::new();
+    for curve in curves {
+        let e = metric::errors(&find(card, *curve)?, &find(kit, *curve)?, metric::floor(floor_amps, size[0], size[1]))?;
+        out.push((format!("{flavour} {}/{} {}", size[0], size[1], curve.label()), 100.0 * metric::rrms(&e)?));
+    }
+    Ok(out)
+}
+
 pub fn run(config: &Config, pool: &Pool, options: &Options) -> Result<Vec<CornerReport>> {
     let corners = selected(config, &options.corners)?;
     let root = pdk_root();
     let lib = kit::lib_path(&root, &config.kit)?;
-    let instances = sweep::target_instances(config);
-    let curves: Vec<_> = sweep::dc_curves(&config.sweep).into_iter().map(|(c, _)| c).collect();
+    let all_curves: Vec<(Curve, Role)> = sweep::dc_curves(&config.sweep);
+    let curves: Vec<Curve> = all_curves.iter().map(|(c, _)| *c).collect();
+    let held_curves: Vec<Curve> = all_curves.iter().filter(|(_, r)| *r == Role::Held).map(|(c, _)| *c).collect();
 
-    // KIT TARGETS
-    let mut jobs = Vec::new();
-    for corner in &corners {
-        let deck = sweep::targets_deck(config, &lib.display().to_string(), &corner.process, corner.temp, &instances);
-        jobs.push((
-            format!("targets {}", corner.name),
-            Job::Targets { deck, instances: instances.clone(), sweep: config.sweep.clone(), curves: curves.clone() },
-        ));
-    }
-    let replies = pool.run(jobs)?;
-    let mut targets = Vec::new();
-    for (corner, reply) in corners.iter().zip(replies) {
-        let Reply::Swept(swept) = reply else { bail!("targets of {} came back as another kind", corner.name) };
-        let data = sweep::assign_roles(config, &instances, swept)?;
-        let folder = options.build.join("targets");
-        std::fs::create_dir_all(&folder)?;
-        std::fs::write(folder.join(format!("{}.json", corner.name)), serde_json::to_string(&data)?)?;
-        targets.push(data);
-    }
-
-    // RESTATED CARDS AND FIT JOBS
     let mut kits: BTreeMap<String, Kit> = BTreeMap::new();
-    let mut cards: Vec<Vec<Card>> = Vec::new();
-    let mut jobs = Vec::new();
-    let mut owners = Vec::new();
-    for (c, corner) in corners.iter().enumerate() {
+    for corner in &corners {
         if !kits.contains_key(&corner.process) {
             kits.insert(corner.process.clone(), Kit::from_lib(&config.kit, &lib, &corner.process)?);
         }
-        let kit = &kits[&corner.process];
-        let mut corner_cards = Vec::new();
-        for (d, device) in config.devices.iter().enumerate() {
-            let card = Card::restated(kit, &device.flavour, &corner.name, corner.temp, &device.fitted)?;
-            let bins = bins_of(&card, &device.fitted)?;
-            let held_bin = card.bin_for(device.held[0], device.held[1]);
-            if held_bin.is_err() {
-                bail!("{}: the held-out size {:?} lies in no fitted bin", device.flavour, device.held);
-            }
-            let text = card.render(&options.generator);
-            for (bin, sizes) in bins {
-                let model = card.bin(&bin)?;
-                let params = |names: &[String]| -> Result<Vec<Param>> {
-                    names.iter().map(|n| Param::from_model(model, n).with_context(|| format!("{} {bin}", device.flavour))).collect()
-                };
-                let mut dc_names = config.fit.dc.clone();
-                let widths: BTreeSet<u64> = sizes.iter().map(|s| s[0].to_bits()).collect();
-                if widths.len() > 1 && dc_names.iter().any(|n| n == "vth0") {
-                    dc_names.push("wvth0".into());
-                }
-                let dc_params = params(&dc_names)?;
-                let (dc, dc_fixed): (Vec<Param>, Vec<Param>) = dc_params.into_iter().partition(|p| p.is_movable());
-                let (junction, junction_fixed): (Vec<Param>, Vec<Param>) =
-                    params(&config.fit.junction)?.into_iter().partition(|p| p.is_movable());
-                let job = FitJob {
-                    flavour: device.flavour.clone(),
-                    bin: bin.clone(),
-                    device: card.device_name(),
-                    card: text.clone(),
-                    tnom: card.tnom,
-                    dc,
-                    junction,
-                    fixed: dc_fixed.iter().chain(&junction_fixed).map(|p| p.name.clone()).collect(),
-                    max_evaluations: config.fit.max_evaluations,
-                    floor_amps: config.fit.floor_amps,
-                    sweep: config.sweep.clone(),
-                    targets: fit_targets(&targets[c], &device.flavour, &sizes),
-                };
-                jobs.push((format!("fit {} {} {bin}", corner.name, device.flavour), Job::Fit(Box::new(job))));
-                owners.push((c, d));
-            }
-            corner_cards.push(card);
-        }
-        cards.push(corner_cards);
     }
-    let replies = pool.run(jobs)?;
+    let mut kit_bins: BTreeMap<String, Vec<(String, Span)>> = BTreeMap::new();
+    for device in &config.devices {
+        let subckt = kits[&corners[0].process].subckt(&device.flavour)?;
+        kit_bins.insert(device.flavour.clone(), plan::kit_bins(&subckt)?);
+    }
+
+    let count = corners.len();
+    let mut narrowed: Vec<BTreeMap<Key, Span>> = vec![BTreeMap::new(); count];
+    let mut full_range: Vec<BTreeMap<Key, f64>> = vec![BTreeMap::new(); count];
+    let mut results: Vec<BTreeMap<Key, FitResult>> = vec![BTreeMap::new(); count];
+    let mut done: Vec<BTreeMap<Key, BinReport>> = vec![BTreeMap::new(); count];
+    let mut cards: Vec<Vec<Card>> = vec![Vec::new(); count];
+    let mut plans: Vec<Vec<FlavourPlan>> = vec![Vec::new(); count];
+
+    for round in 0..ROUNDS {
+        let open: Vec<usize> = (0..count).filter(|c| round == 0 || !narrowed[*c].keys().all(|k| done[*c].contains_key(k))).collect();
+        if open.is_empty() {
+            break;
+        }
+
+        // KIT TARGETS
+        let mut jobs = Vec::new();
+        let mut instances: Vec<Vec<Instance>> = vec![Vec::new(); count];
+        for &c in &open {
+            let corner = corners[c];
+            plans[c] = plan::plans(config, &kits[&corner.process], &narrowed[c]).with_context(|| format!("corner {}", corner.name))?;
+            instances[c] = sweep::target_instances(&plans[c]);
+            let deck = sweep::targets_deck(config, &lib.display().to_string(), &corner.process, corner.temp, &instances[c]);
+            jobs.push((format!("targets {}", corner.name), Job::Targets { deck, instances: instances[c].clone(), sweep: config.sweep.clone(), curves: curves.clone() }));
+        }
+        let replies = pool.run(jobs)?;
+        let mut targets: Vec<Vec<Data>> = vec![Vec::new(); count];
+        for (&c, reply) in open.iter().zip(replies) {
+            let Reply::Swept(swept, bins) = reply else { bail!("targets of {} came back as another kind", corners[c].name) };
+            check_bins(&plans[c], &kit_bins, &instances[c], &bins, false)?;
+            targets[c] = sweep::assign_roles(config, &plans[c], &instances[c], swept)?;
+            let folder = options.build.join("targets");
+            std::fs::create_dir_all(&folder)?;
+            std::fs::write(folder.join(format!("{}.json", corners[c].name)), serde_json::to_string(&targets[c])?)?;
+        }
+
+        // CARDS AND FIT JOBS
+        let mut jobs = Vec::new();
+        let mut owners: Vec<(usize, usize)> = Vec::new();
+        for &c in &open {
+            let corner = corners[c];
+            let kit = &kits[&corner.process];
+            cards[c].clear();
+            for (d, device) in config.devices.iter().enumerate() {
+                let flavour_plan = &plans[c][d];
+                let mut card = Card::restated(kit, &device.flavour, &corner.name, corner.temp, &device.named_fit_sizes())?;
+                for bin in flavour_plan.bins.iter().filter(|b| b.is_narrowed()) {
+                    let key = (device.flavour.clone(), bin.name.clone());
+                    card.narrow(&bin.name, bin.span, full_range[c].get(&key).copied().unwrap_or(f64::NAN))?;
+                }
+                let text = card.render(&options.generator);
+                for bin in &flavour_plan.bins {
+                    let key = (device.flavour.clone(), bin.name.clone());
+                    if round > 0 && !(narrowed[c].contains_key(&key) && !done[c].contains_key(&key)) {
+                        continue;
+                    }
+                    let model = card.bin(&bin.name)?;
+                    let geometry = Geometry::of(model, &bin.span)?;
+                    let alone: Vec<String> = config.fit.binned.clone();
+                    let params = |names: &[String]| -> Result<Vec<Param>> {
+                        names
+                            .iter()
+                            .map(|n| Param::from_model(model, n, &alone, &geometry).with_context(|| format!("{} {}", device.flavour, bin.name)))
+                            .collect()
+                    };
+                    let mut dc_names = config.fit.dc.clone();
+                    dc_names.extend(config.fit.binned.iter().cloned());
+                    let (dc, dc_fixed): (Vec<Param>, Vec<Param>) = params(&dc_names)?.into_iter().partition(|p| p.is_movable());
+                    let (junction, junction_fixed): (Vec<Param>, Vec<Param>) = params(&config.fit.junction)?.into_iter().partition(|p| p.is_movable());
+                    let job = FitJob {
+                        flavour: device.flavour.clone(),
+                        bin: bin.name.clone(),
+                        device: card.device_name(),
+                        card: text.clone(),
+                        tnom: card.tnom,
+                        dc,
+                        junction,
+                        fixed: dc_fixed.iter().chain(&junction_fixed).map(|p| p.name.clone()).collect(),
+                        evaluations_per_unknown: config.fit.evaluations_per_unknown,
+                        floor_amps: config.fit.floor_amps,
+                        sweep: config.sweep.clone(),
+                        sizes: bin.fit.clone(),
+                        span: bin.span,
+                        corners: geometry.corners(),
+                        targets: fit_targets(&targets[c], &device.flavour, &bin.fit),
+                    };
+                    jobs.push((format!("fit {} {} {}", corner.name, device.flavour, bin.name), Job::Fit(Box::new(job))));
+                    owners.push((c, d));
+                }
+                cards[c].push(card);
+            }
+        }
+        let replies = pool.run(jobs)?;
+        for ((c, _), reply) in owners.iter().zip(replies) {
+            let Reply::Fitted(result) = reply else { bail!("a fit came back as another kind") };
+            results[*c].insert((result.flavour.clone(), result.bin.clone()), result);
+        }
+        for &c in &open {
+            for card in &mut cards[c] {
+                let flavour = card.flavour.clone();
+                for (key, result) in results[c].iter().filter(|(k, _)| k.0 == flavour) {
+                    if card.bin(&key.1).is_ok() {
+                        let values = card_values(card, &result.bin, &result.fitted)?;
+                        card.apply(&result.bin, &values)?;
+                    }
+                }
+            }
+        }
+
+        for &c in &open {
+            for card in &cards[c] {
+                card.check_positive()?;
+            }
+        }
+
+        // PROBES OVER EVERY WRITTEN BIN
+        let mut jobs = Vec::new();
+        let mut probed: Vec<Vec<Instance>> = vec![Vec::new(); count];
+        for &c in &open {
+            probed[c] = instances[c].iter().filter(|i| i.junction.is_none()).cloned().collect();
+            let files = cards[c].iter().map(|card| (card.file_name(), card.render(&options.generator))).collect();
+            jobs.push((
+                format!("probe {}", corners[c].name),
+                Job::Probe {
+                    files,
+                    title: format!("probe cards {}", corners[c].name),
+                    temp: corners[c].temp,
+                    instances: probed[c].clone(),
+                    sweep: config.sweep.clone(),
+                    curves: curves.clone(),
+                },
+            ));
+        }
+        let replies = pool.run(jobs)?;
+        for (&c, reply) in open.iter().zip(replies) {
+            let Reply::Swept(swept, bins) = reply else { bail!("probe of {} came back as another kind", corners[c].name) };
+            check_bins(&plans[c], &kit_bins, &probed[c], &bins, true)?;
+            let played = data_of(&probed[c], swept);
+            for (d, device) in config.devices.iter().enumerate() {
+                for bin in &plans[c][d].bins {
+                    let key = (device.flavour.clone(), bin.name.clone());
+                    if done[c].contains_key(&key) {
+                        continue;
+                    }
+                    let mut per_size = Vec::new();
+                    let mut every = Vec::new();
+                    for size in &bin.probes {
+                        let list = errors_at(&targets[c], &played, &device.flavour, *size, &curves, config.fit.floor_amps)?;
+                        per_size.push((*size, metric::worst(&list)?.1));
+                        every.extend(list);
+                    }
+                    let (worst, range_pct) = metric::worst(&every)?.clone();
+                    let mut held = Vec::new();
+                    for size in &bin.fit {
+                        held.extend(errors_at(&targets[c], &played, &device.flavour, *size, &held_curves, config.fit.floor_amps)?);
+                    }
+                    for size in &bin.held {
+                        held.extend(errors_at(&targets[c], &played, &device.flavour, *size, &curves, config.fit.floor_amps)?);
+                    }
+                    let held_pct = metric::worst(&held)?.1;
+                    if round == 0 {
+                        full_range[c].insert(key.clone(), range_pct);
+                    }
+                    let capped = results[c][&key].capped;
+                    let report = |outcome: String| BinReport {
+                        flavour: device.flavour.clone(),
+                        bin: bin.name.clone(),
+                        declared: bin.declared,
+                        span: bin.span,
+                        full_range_pct: full_range[c][&key],
+                        range_pct,
+                        worst: worst.clone(),
+                        held_pct,
+                        capped,
+                        outcome,
+                    };
+                    let outcome = if range_pct <= config.fit.limit_pct {
+                        Some(if bin.is_narrowed() { "narrowed".to_string() } else { "whole".to_string() })
+                    } else if capped {
+                        Some("misses; the fit stopped on its cap, so the bin is not narrowed".to_string())
+                    } else if round + 1 == ROUNDS {
+                        Some(format!("misses after {ROUNDS} fits"))
+                    } else {
+                        let mut required = device.named_fit_sizes();
+                        required.extend(device.held.iter().copied());
+                        required.retain(|s| plan::select(&kit_bins[&device.flavour], *s).is_some_and(|k| kit_bins[&device.flavour][k].0 == bin.name));
+                        match plan::narrowing(&bin.span, &per_size, config.fit.limit_pct, &required) {
+                            Narrowing::Narrow(span) => {
+                                // the narrowed bin must still meet every rule of the planner
+                                let mut trial: BTreeMap<String, Span> =
+                                    narrowed[c].iter().filter(|(k, _)| k.0 == device.flavour).map(|(k, s)| (k.1.clone(), *s)).collect();
+                                trial.insert(bin.name.clone(), span);
+                                match plan::plan(device, &config.fit, &kit_bins[&device.flavour], &trial) {
+                                    Ok(_) => {
+                                        narrowed[c].insert(key.clone(), span);
+                                        None
+                                    }
+                                    Err(error) => Some(format!("misses and is written whole: narrowing it to {span} breaks a rule: {error:#}")),
+                                }
+                            }
+                            Narrowing::Keep => Some("whole".to_string()),
+                            Narrowing::Impossible(reason) => Some(format!("misses and is written whole: {reason}")),
+                        }
+                    };
+                    if let Some(outcome) = outcome {
+                        done[c].insert(key.clone(), report(outcome));
+                    }
+                }
+            }
+        }
+    }
 
     // WRITE
-    let mut reports: Vec<CornerReport> =
-        corners.iter().map(|c| CornerReport { corner: c.name.clone(), fits: Vec::new() }).collect();
-    for ((c, d), reply) in owners.into_iter().zip(replies) {
-        let Reply::Fitted(result) = reply else { bail!("a fit came back as another kind") };
-        let values = card_values(&cards[c][d], &result.bin, &result.fitted)?;
-        cards[c][d].apply(&result.bin, &values)?;
-        reports[c].fits.push(result);
-    }
+    let mut reports = Vec::new();
     for (c, corner) in corners.iter().enumerate() {
         let folder = options.out.join(&corner.name);
-        std::fs::create_dir_all(&folder)?;
+        std::fs::create_dir_all(&folder).with_context(|| format!("cannot make {}", folder.display()))?;
         for card in &cards[c] {
             std::fs::write(folder.join(card.file_name()), card.render(&options.generator))?;
         }
+        let fits: Vec<FitResult> = results[c].values().cloned().collect();
+        let bins: Vec<BinReport> = done[c].values().cloned().collect();
+        let missing: BTreeSet<&Key> = results[c].keys().filter(|k| !done[c].contains_key(*k)).collect();
+        if !missing.is_empty() {
+            bail!("corner {}: bins left without a judgement: {missing:?}", corner.name);
+        }
+        let report = CornerReport { corner: corner.name.clone(), fits, bins };
         let report_folder = options.build.join("fit");
         std::fs::create_dir_all(&report_folder)?;
-        std::fs::write(report_folder.join(format!("{}.json", corner.name)), serde_json::to_string_pretty(&reports[c])?)?;
+        std::fs::write(report_folder.join(format!("{}.json", corner.name)), serde_json::to_string_pretty(&report)?)?;
+        reports.push(report);
     }
     Ok(reports)
 }
@@ -157,8 +366,11 @@ pub fn run(config: &Config, pool: &Pool, options: &Options) -> Result<Vec<Corner
 pub fn card_values(card: &Card, bin: &str, fitted: &[(String, f64)]) -> Result<Vec<(String, f64)>> {
     let model = card.bin(bin)?;
     let mut out = Vec::new();
+    let alone: Vec<String> = fitted.iter().map(|(n, _)| n.clone()).filter(|n| crate::fit::binned_term(n).is_some()).collect();
+    let span = Span::of(model)?;
+    let geometry = Geometry::of(model, &span)?;
     for (name, x) in fitted {
-        out.extend(Param::from_model(model, name)?.at(*x));
+        out.extend(Param::from_model(model, name, &alone, &geometry)?.at(*x));
     }
     Ok(out)
 }
@@ -174,13 +386,36 @@ pub fn print_sensitivity(reports: &[CornerReport]) {
 }
 
 pub fn print_reports(reports: &[CornerReport]) {
-    println!("{:<14} {:<18} {:<22} {:>9} {:>9} {:>5} {:>9} {:>9} {:>5}", "corner", "flavour", "bin", "dc0 %", "dc %", "evals", "cv0 %", "cv %", "evals");
+    println!(
+        "{:<14} {:<18} {:<42} {:>8} {:>7} {:>9} {:>7} {:>7} {:>8} {:>8} {:>8}",
+        "corner", "flavour", "bin", "dc0 %", "dc %", "evals", "cv %", "evals", "range %", "full %", "held %"
+    );
     for report in reports {
         for fit in &report.fits {
+            let bin = report.bins.iter().find(|b| b.flavour == fit.flavour && b.bin == fit.bin);
+            let (range, full, held) = bin.map_or((f64::NAN, f64::NAN, f64::NAN), |b| (b.range_pct, b.full_range_pct, b.held_pct));
             println!(
-                "{:<14} {:<18} {:<22} {:>9.3} {:>9.3} {:>5} {:>9.3} {:>9.3} {:>5}",
-                report.corner, fit.flavour, fit.bin, fit.dc_start_pct, fit.dc_rrms_pct, fit.dc_evaluations, fit.cv_start_pct, fit.cv_rrms_pct, fit.cv_evaluations
+                "{:<14} {:<18} {:<42} {:>8.2} {:>7.3} {:>4}/{:<4} {:>7.3} {:>3}/{:<3} {:>8.3} {:>8.3} {:>8.3}{}",
+                report.corner,
+                fit.flavour,
+                fit.bin,
+                fit.dc_start_pct,
+                fit.dc_rrms_pct,
+                fit.dc_evaluations,
+                fit.dc_cap,
+                fit.cv_rrms_pct,
+                fit.cv_evaluations,
+                fit.cv_cap,
+                range,
+                full,
+                held,
+                if fit.capped { "  capped" } else { "" }
             );
+        }
+        for bin in &report.bins {
+            if bin.outcome != "whole" {
+                println!("{:<14} {:<18} {:<42} {}: {}", report.corner, bin.flavour, bin.bin, bin.outcome, bin.span);
+            }
         }
     }
 }
@@ -188,12 +423,13 @@ pub fn print_reports(reports: &[CornerReport]) {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::sweep::{Curve, target_instances};
 
     #[test]
     fn the_fit_never_sees_a_held_out_curve_or_size() {
         let config = Config::default_run().unwrap();
-        let instances = target_instances(&config);
+        let kit = Kit::open(&pdk_root(), &config.kit, "tt").unwrap();
+        let plans = plan::plans(&config, &kit, &BTreeMap::new()).unwrap();
+        let instances = sweep::target_instances(&plans);
         let mut swept = Vec::new();
         for (id, instance) in instances.iter().enumerate() {
             let curves: Vec<Curve> = match instance.junction {
@@ -204,24 +440,37 @@ mod tests {
                 swept.push((id, curve, vec![0.0, 1.0], vec![1e-6, 2e-6]));
             }
         }
-        let data = sweep::assign_roles(&config, &instances, swept).unwrap();
-        for device in &config.devices {
-            let held: Vec<&Data> = data.iter().filter(|d| d.flavour == device.flavour && [d.w, d.l] == device.held).collect();
-            assert!(!held.is_empty() && held.iter().all(|d| d.role == Role::Held));
-            let targets = fit_targets(&data, &device.flavour, &device.fitted);
-            assert!(!targets.is_empty());
-            for target in &targets {
-                assert_eq!(target.role, Role::Fit);
-                assert_ne!([target.w, target.l], device.held);
-                if let Curve::IdVg { vds, vbs } = target.curve {
-                    assert!(config.sweep.idvg_fit.contains(&[vds, vbs]));
+        let data = sweep::assign_roles(&config, &plans, &instances, swept).unwrap();
+        for (device, flavour_plan) in config.devices.iter().zip(&plans) {
+            for held in &device.held {
+                let at: Vec<&Data> = data.iter().filter(|d| d.flavour == device.flavour && [d.w, d.l] == *held).collect();
+                assert!(!at.is_empty() && at.iter().all(|d| d.role == Role::Held), "{} {held:?}", device.flavour);
+            }
+            for bin in &flavour_plan.bins {
+                let targets = fit_targets(&data, &device.flavour, &bin.fit);
+                assert!(!targets.is_empty());
+                for target in &targets {
+                    assert_eq!(target.role, Role::Fit);
+                    assert!(!device.held.contains(&[target.w, target.l]));
+                    assert!(!bin.probes.contains(&[target.w, target.l]) || bin.fit.contains(&[target.w, target.l]));
+                    if let Curve::IdVg { vds, vbs } = target.curve {
+                        assert!(config.sweep.idvg_fit.contains(&[vds, vbs]));
+                    }
+                    if let Curve::IdVd { vgs } = target.curve {
+                        assert!(config.sweep.idvd_fit.contains(&vgs));
+                    }
                 }
-                if let Curve::IdVd { vgs } = target.curve {
-                    assert!(config.sweep.idvd_fit.contains(&vgs));
+                // the body-biased fit curve reaches the fit, so K2 has something to fit
+                assert!(targets.iter().any(|t| matches!(t.curve, Curve::IdVg { vbs, .. } if vbs != 0.0)));
+                // every cell size of the bin is a fit size
+                for size in &device.cells {
+                    if plan::select(&plan::kit_bins(&kit.subckt(&device.flavour).unwrap()).unwrap(), *size)
+                        .is_some_and(|k| plan::kit_bins(&kit.subckt(&device.flavour).unwrap()).unwrap()[k].0 == bin.name)
+                    {
+                        assert!(bin.fit.contains(size));
+                    }
                 }
             }
-            // the body-biased fit curve reaches the fit, so K2 has something to fit
-            assert!(targets.iter().any(|t| matches!(t.curve, Curve::IdVg { vbs, .. } if vbs != 0.0)));
         }
     }
 }

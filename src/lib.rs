@@ -7,5 +7,6 @@ pub mod kit;
 pub mod metric;
 pub mod ngspice;
 pub mod playback;
+pub mod plan;
 pub mod pool;
 pub mod sweep;

@@ -262,6 +262,21 @@ impl Session {
         Ok(table)
     }
 
+    /// The lines that one command prints, kept in the log as well.
+    pub fn output(&self, line: &str) -> Result<Vec<String>> {
+        let start = self.shared.log.lock().unwrap().len();
+        self.command(line)?;
+        let log = self.shared.log.lock().unwrap();
+        Ok(log.get(start..).unwrap_or_default().to_vec())
+    }
+
+    /// The model that ngspice runs an instance on, as far as `showmod` prints its name (it cuts
+    /// names at 20 characters, instance prefix included), with the model's W and L range in m.
+    pub fn model_of(&self, device: &str) -> Result<(String, [f64; 4])> {
+        let lines = self.output(&format!("showmod {device} : lmin lmax wmin wmax"))?;
+        model_in_show(&lines).with_context(|| format!("'showmod {device}' named no model and range"))
+    }
+
     pub fn log_lines(&self) -> Vec<String> {
         std::mem::take(&mut *self.shared.log.lock().unwrap())
     }
@@ -269,6 +284,33 @@ impl Session {
 }
 
 pub type Values = HashMap<String, Vec<f64>>;
+
+/// Reads `model x1:nshort_model.40` and the `lmin`, `lmax`, `wmin` and `wmax` lines out of what
+/// `showmod` printed; the part ahead of the colon is the subcircuit instance.
+pub fn model_in_show(lines: &[String]) -> Option<(String, [f64; 4])> {
+    let mut name = None;
+    let mut range = [f64::NAN; 4];
+    for line in lines {
+        let text = line.strip_prefix("stdout").unwrap_or(line);
+        let words: Vec<&str> = text.split_whitespace().collect();
+        match words.as_slice() {
+            ["model", value] if name.is_none() && !value.starts_with('?') => {
+                name = Some(value.rsplit(':').next().unwrap_or(value).to_ascii_lowercase());
+            }
+            [key, value] => {
+                if let Some(slot) = ["lmin", "lmax", "wmin", "wmax"].iter().position(|k| k == key) {
+                    range[slot] = value.parse().ok()?;
+                }
+            }
+            _ => {}
+        }
+    }
+    let name = name.filter(|n| !n.is_empty())?;
+    if range.iter().any(|v| !v.is_finite()) {
+        return None;
+    }
+    Some((name, range))
+}
 
 #[cfg(test)]
 mod tests {
@@ -284,5 +326,30 @@ mod tests {
         assert!(!is_error_line("stdout No. of Data Rows : 73"));
         assert!(!is_error_line("stderr Given pbsws is less than 0.1. Pbsws is set to 0.1."));
         assert!(!is_error_line("stdout Doing analysis at TEMP = 125.000000 and TNOM = 27.000000"));
+    }
+
+    #[test]
+    fn the_bin_is_read_from_what_showmod_prints() {
+        let lines: Vec<String> = [
+            "stdout  BSIM4v5 models (Berkeley Short Channel IGFET Model-4)",
+            "stdout       model x1:sky130_fd_pr__spec",
+            "stdout ",
+            "stdout        lmin               1.5e-07",
+            "stdout        lmax               1.8e-07",
+            "stdout        wmin               3.9e-07",
+            "stdout        wmax               4.2e-07",
+        ]
+        .iter()
+        .map(|s| s.to_string())
+        .collect();
+        let (name, range) = model_in_show(&lines).unwrap();
+        assert_eq!(name, "sky130_fd_pr__spec");
+        assert_eq!(range, [1.5e-7, 1.8e-7, 3.9e-7, 4.2e-7]);
+        // a missing range line or a garbled value names nothing
+        assert_eq!(model_in_show(&lines[..6]), None);
+        let mut garbled = lines.clone();
+        garbled[4] = "stdout        lmax               1.8e-0x".into();
+        assert_eq!(model_in_show(&garbled), None);
+        assert_eq!(model_in_show(&[]), None);
     }
 }

@@ -5,8 +5,10 @@ use anyhow::{Context, Result, anyhow, bail};
 
 use crate::card::{self, CardFile};
 use crate::config::Config;
+use crate::fit;
 use crate::metric;
 use crate::ngspice::Session;
+use crate::plan::{self, FlavourPlan};
 use crate::sweep::{self, Curve, Instance, Role};
 
 /// Device sizes that a cell netlist instantiates, by flavour.
@@ -60,112 +62,163 @@ pub fn from_environment(config: &Config) -> Result<Figures> {
 pub fn playback(config: &Config, header: &Path, netlist: &Path, cards: &Path, temp: f64) -> Result<Figures> {
     let text = std::fs::read_to_string(netlist).with_context(|| format!("cannot read netlist {}", netlist.display()))?;
     let cell = netlist_sizes(&text)?;
+    for (flavour, sizes) in &cell {
+        let device = config.device(flavour).with_context(|| format!("the cell instantiates {flavour}"))?;
+        for size in sizes {
+            if !device.cells.contains(size) {
+                bail!("{flavour} {}/{} um is a size of the cell that ifcard.toml does not list in cells, so no fit saw it", size[0], size[1]);
+            }
+        }
+    }
+
+    // CARDS AND PLANS
+    let mut files: Vec<CardFile> = Vec::new();
+    let mut includes = String::new();
+    let mut plans = Vec::new();
+    for device in &config.devices {
+        let path = cards.join(format!("{}.spice", device.flavour));
+        let file = card::read_card(&path)?;
+        includes.push_str(&format!(".include {}\n", path.canonicalize()?.display()));
+        plans.push(plan::plan(device, &config.fit, &file.bins, &Default::default()).with_context(|| format!("card {}", path.display()))?);
+        files.push(file);
+    }
+    card::check_temperature(&files, temp)?;
 
     // INSTANCES
     let mut instances: Vec<Instance> = Vec::new();
-    let mut add = |flavour: &str, size: [f64; 2]| {
-        let instance = Instance { flavour: flavour.to_string(), w: size[0], l: size[1], junction: None };
+    let mut add = |instance: Instance| {
         if !instances.contains(&instance) {
             instances.push(instance);
         }
     };
-    for device in &config.devices {
-        for size in device.fitted.iter().chain(std::iter::once(&device.held)) {
-            add(&device.flavour, *size);
+    for flavour_plan in &plans {
+        for size in flavour_plan.sizes() {
+            add(Instance { flavour: flavour_plan.flavour.clone(), w: size[0], l: size[1], junction: None });
         }
     }
     for (flavour, sizes) in &cell {
         for size in sizes {
-            add(flavour, *size);
+            add(Instance { flavour: flavour.clone(), w: size[0], l: size[1], junction: None });
         }
     }
-
-    // CARDS
-    let mut flavours: Vec<String> = config.devices.iter().map(|d| d.flavour.clone()).collect();
-    for flavour in cell.keys() {
-        if !flavours.contains(flavour) {
-            flavours.push(flavour.clone());
+    for device in &config.devices {
+        for size in &device.held {
+            for junction in sweep::junctions() {
+                add(Instance { flavour: device.flavour.clone(), w: size[0], l: size[1], junction: Some(junction) });
+            }
         }
     }
-    let mut files: Vec<CardFile> = Vec::new();
-    let mut includes = String::new();
-    for flavour in &flavours {
-        let path = cards.join(format!("{flavour}.spice"));
-        files.push(card::read_card(&path)?);
-        includes.push_str(&format!(".include {}\n", path.canonicalize()?.display()));
-    }
-    card::check_temperature(&files, temp)?;
 
     // SWEEPS
-    let curves: Vec<(Curve, Role)> = sweep::dc_curves(&config.sweep);
-    let list: Vec<Curve> = curves.iter().map(|(c, _)| *c).collect();
+    let list: Vec<Curve> = sweep::dc_curves(&config.sweep).iter().map(|(c, _)| *c).collect();
     let session = Session::open()?;
     let kit_deck = sweep::render("playback kit", &format!(".include {}", header.display()), temp, &instances, &config.sweep);
     session.load(&kit_deck)?;
-    let kit = sweep::run(&session, &instances, &config.sweep, &list, false)?;
+    let kit = sweep::run(&session, &instances, &config.sweep, &list, true)?;
+    let kit_bins = fit::bins_in_session(&session, &instances)?;
     let card_deck = sweep::render("playback cards", &includes, temp, &instances, &config.sweep);
     session.load(&card_deck)?;
-    let played = sweep::run(&session, &instances, &config.sweep, &list, false)?;
-    judge(config, &instances, &cell, &kit, &played)
+    let played = sweep::run(&session, &instances, &config.sweep, &list, true)?;
+    let card_bins = fit::bins_in_session(&session, &instances)?;
+    for ((instance, kit_bin), card_bin) in instances.iter().zip(&kit_bins).zip(&card_bins) {
+        let (Some(kit_bin), Some(card_bin)) = (kit_bin, card_bin) else { continue };
+        let flavour = config.devices.iter().position(|d| d.flavour == instance.flavour);
+        let written = flavour.map(|d| &files[d].bins).into_iter().flatten().find(|(name, span)| card_bin.is(name, span));
+        let same = written.is_some_and(|(name, span)| name.starts_with(&kit_bin.name) && kit_bin.span.contains_span(span));
+        if !same {
+            bail!("{} {}/{} um runs in kit bin {kit_bin:?} but in card bin {card_bin:?}", instance.flavour, instance.w, instance.l);
+        }
+    }
+    judge(config, &plans, &instances, &cell, &kit, &played)
 }
 
 type Swept = Vec<(usize, Curve, Vec<f64>, Vec<f64>)>;
 
-pub fn judge(config: &Config, instances: &[Instance], cell: &BTreeMap<String, Vec<[f64; 2]>>, kit: &Swept, played: &Swept) -> Result<Figures> {
+pub fn judge(config: &Config, plans: &[FlavourPlan], instances: &[Instance], cell: &BTreeMap<String, Vec<[f64; 2]>>, kit: &Swept, played: &Swept) -> Result<Figures> {
     let roles = sweep::dc_curves(&config.sweep);
-    let find = |set: &Swept, id: usize, curve: Curve| -> Result<Vec<f64>> {
+    let find = |set: &Swept, id: usize, curve: Curve| -> Result<(Vec<f64>, Vec<f64>)> {
         set.iter()
             .find(|(i, c, _, _)| *i == id && *c == curve)
-            .map(|(_, _, _, y)| y.clone())
+            .map(|(_, _, x, y)| (x.clone(), y.clone()))
             .ok_or_else(|| anyhow!("no run of {} at {} {}/{}", curve.label(), instances[id].flavour, instances[id].w, instances[id].l))
+    };
+    let id_of = |flavour: &str, size: [f64; 2], junction: Option<sweep::Junction>| -> Result<usize> {
+        instances
+            .iter()
+            .position(|i| i.flavour == flavour && [i.w, i.l] == size && i.junction == junction)
+            .ok_or_else(|| anyhow!("no instance of {flavour} {}/{}", size[0], size[1]))
+    };
+    let curve_error = |flavour: &str, size: [f64; 2], curve: Curve| -> Result<(String, f64, Vec<f64>, Vec<f64>)> {
+        let id = id_of(flavour, size, None)?;
+        let (x, k) = find(kit, id, curve)?;
+        let (_, c) = find(played, id, curve)?;
+        let e = metric::errors(&c, &k, metric::floor(config.fit.floor_amps, size[0], size[1]))?;
+        let label = format!("{flavour} {}/{} {}", size[0], size[1], curve.label());
+        Ok((label, 100.0 * metric::rrms(&e)?, x, e))
     };
     let mut lines = Vec::new();
     let mut detail = Vec::new();
-    for device in &config.devices {
+    for (device, flavour_plan) in config.devices.iter().zip(plans) {
+        let flavour = &device.flavour;
         let mut held: Vec<(String, f64)> = Vec::new();
-        let mut held_size_curves: Vec<(String, f64)> = Vec::new();
+        let mut probes: Vec<(String, f64)> = Vec::new();
+        let mut junction: Vec<(String, f64)> = Vec::new();
         let mut slope_x = Vec::new();
         let mut slope_e = Vec::new();
-        for (id, instance) in instances.iter().enumerate() {
-            if instance.flavour != device.flavour {
-                continue;
+        for bin in &flavour_plan.bins {
+            let mut bin_held = Vec::new();
+            let mut judged: Vec<([f64; 2], bool)> = bin.fit.iter().map(|s| (*s, false)).collect();
+            judged.extend(bin.held.iter().map(|s| (*s, true)));
+            for (size, held_size) in judged {
+                for (curve, role) in &roles {
+                    if !held_size && *role == Role::Fit {
+                        continue;
+                    }
+                    let (label, r, x, e) = curve_error(flavour, size, *curve)?;
+                    detail.push(format!("held-out {label}: {r:.3} %"));
+                    if let Curve::IdVd { .. } = curve {
+                        slope_x.extend(x);
+                        slope_e.extend(e.iter().map(|v| 100.0 * v));
+                    }
+                    bin_held.push((label, r));
+                }
             }
-            let size = [instance.w, instance.l];
-            let held_size = size == device.held;
-            if !held_size && !device.fitted.contains(&size) {
-                continue;
+            let mut bin_probes = Vec::new();
+            for size in &bin.probes {
+                for (curve, _) in &roles {
+                    let (label, r, _, _) = curve_error(flavour, *size, *curve)?;
+                    bin_probes.push((label, r));
+                }
             }
-            for (curve, role) in &roles {
-                if !held_size && *role == Role::Fit {
-                    continue;
-                }
-                let k = find(kit, id, *curve)?;
-                let c = find(played, id, *curve)?;
-                let x = kit.iter().find(|(i, cv, _, _)| *i == id && cv == curve).unwrap().2.clone();
-                let e = metric::errors(&c, &k, metric::floor(config.fit.floor_amps, instance.w, instance.l))?;
-                let r = 100.0 * metric::rrms(&e)?;
-                let label = format!("{} {}/{} {}", device.flavour, instance.w, instance.l, curve.label());
-                detail.push(format!("held-out {label}: {r:.3} %"));
-                if held_size {
-                    held_size_curves.push((label.clone(), r));
-                }
-                held.push((label, r));
-                if let Curve::IdVd { .. } = curve {
-                    slope_x.extend(x);
-                    slope_e.extend(e.iter().map(|v| 100.0 * v));
-                }
+            let (held_label, held_value) = metric::worst(&bin_held)?;
+            let (probe_label, probe_value) = metric::worst(&bin_probes)?;
+            detail.push(format!("bin {} ({}): worst held-out {held_value:.3} % at {held_label}; worst over its range {probe_value:.3} % at {probe_label}", bin.name, bin.span));
+            held.extend(bin_held);
+            probes.extend(bin_probes);
+        }
+        for size in &device.held {
+            for kind in sweep::junctions() {
+                let id = id_of(flavour, *size, Some(kind))?;
+                let (_, k) = find(kit, id, Curve::Cv(kind))?;
+                let (_, c) = find(played, id, Curve::Cv(kind))?;
+                let e = metric::errors(&c, &k, JUNCTION_FLOOR)?;
+                junction.push((format!("{flavour} {}/{} {}", size[0], size[1], Curve::Cv(kind).label()), 100.0 * metric::rrms(&e)?));
             }
         }
-        let (label, value) = metric::worst(&held).with_context(|| format!("{} has no held-out curve", device.flavour))?;
-        let (_, size_value) = metric::worst(&held_size_curves)?;
+        let (label, value) = metric::worst(&held).with_context(|| format!("{flavour} has no held-out curve"))?;
+        let (probe_label, probe_value) = metric::worst(&probes)?;
+        let (junction_label, junction_value) = metric::worst(&junction)?;
         let slope = metric::slope(&slope_x, &slope_e)?;
-        detail.push(format!("worst of {}: {label}", device.flavour));
+        detail.push(format!("worst of {flavour}: {label}"));
+        detail.push(format!("worst of {flavour} over its bins: {probe_label}"));
+        detail.push(format!("worst junction of {flavour}: {junction_label}"));
         detail.push(format!(
-            "summary {}: worst held-out {value:.3} %, held-out size {size_value:.3} %, slope {slope:.3} %/V",
-            device.flavour
+            "summary {flavour}: worst held-out {value:.3} %, over its bins {probe_value:.3} %, junction {junction_value:.3} %, slope {slope:.3} %/V"
         ));
-        lines.push((format!("{}_rrms_pct", device.flavour), *value));
-        lines.push((format!("{}_slope_pct_per_v", device.flavour), slope));
+        lines.push((format!("{flavour}_rrms_pct"), *value));
+        lines.push((format!("{flavour}_slope_pct_per_v"), slope));
+        lines.push((format!("{flavour}_bin_rrms_pct"), *probe_value));
+        lines.push((format!("{flavour}_junction_rrms_pct"), *junction_value));
     }
 
     // CELL SIZES
@@ -173,17 +226,14 @@ pub fn judge(config: &Config, instances: &[Instance], cell: &BTreeMap<String, Ve
     let mut on: Vec<(String, f64)> = Vec::new();
     for (flavour, sizes) in cell {
         for size in sizes {
-            let id = instances
-                .iter()
-                .position(|i| i.flavour == *flavour && [i.w, i.l] == *size)
-                .ok_or_else(|| anyhow!("no instance of {flavour} {size:?}"))?;
             for (curve, _) in &roles {
-                let k = find(kit, id, *curve)?;
-                let c = find(played, id, *curve)?;
-                let e = metric::errors(&c, &k, metric::floor(config.fit.floor_amps, size[0], size[1]))?;
-                every.push((format!("{flavour} {}/{} {}", size[0], size[1], curve.label()), 100.0 * metric::rrms(&e)?));
+                let (label, r, _, _) = curve_error(flavour, *size, *curve)?;
+                every.push((label, r));
                 if let Curve::IdVd { vgs } = curve {
                     if (*vgs - config.sweep.top).abs() < 1e-9 {
+                        let id = id_of(flavour, *size, None)?;
+                        let (_, k) = find(kit, id, *curve)?;
+                        let (_, c) = find(played, id, *curve)?;
                         let (ck, cc) = (k[k.len() - 1], c[c.len() - 1]);
                         on.push((format!("{flavour} {}/{}", size[0], size[1]), 100.0 * ((cc - ck) / ck).abs()));
                     }
@@ -199,6 +249,10 @@ pub fn judge(config: &Config, instances: &[Instance], cell: &BTreeMap<String, Ve
     lines.push(("cell_devices_ion_pct".into(), *value));
     Ok(Figures { lines, detail })
 }
+
+/// Junction capacitances never come near zero on a reverse-biased sweep, so the floor only guards
+/// against a zero read.
+pub const JUNCTION_FLOOR: f64 = 1e-21;
 
 #[cfg(test)]
 mod tests {

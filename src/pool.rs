@@ -16,6 +16,7 @@ use crate::sweep::{self, Curve, Instance};
 #[derive(Clone, Debug, Serialize, Deserialize)]
 pub enum Job {
     Targets { deck: String, instances: Vec<Instance>, sweep: Sweep, curves: Vec<Curve> },
+    Probe { files: Vec<(String, String)>, title: String, temp: f64, instances: Vec<Instance>, sweep: Sweep, curves: Vec<Curve> },
     Fit(Box<FitJob>),
     Deck { deck: String, analyses: Vec<String>, vectors: Vec<String> },
 }
@@ -24,7 +25,8 @@ pub type Swept = Vec<(usize, Curve, Vec<f64>, Vec<f64>)>;
 
 #[derive(Clone, Debug, Serialize, Deserialize)]
 pub enum Reply {
-    Swept(Swept),
+    /// The curves, and the bin that ngspice ran each DC instance on.
+    Swept(Swept, Vec<Option<crate::plan::Reported>>),
     Fitted(FitResult),
     Vectors(Vec<Vec<f64>>),
 }
@@ -89,7 +91,20 @@ fn work(session: &Session, job: &Job, folder: &Path, loaded: &mut Option<String>
                 session.load(deck)?;
                 *loaded = Some(deck.clone());
             }
-            Ok(Reply::Swept(sweep::run(session, instances, sweep, curves, true)?))
+            let swept = sweep::run(session, instances, sweep, curves, true)?;
+            Ok(Reply::Swept(swept, fit::bins_in_session(session, instances)?))
+        }
+        Job::Probe { files, title, temp, instances, sweep, curves } => {
+            *loaded = None;
+            let mut includes = String::new();
+            for (name, text) in files {
+                let path = folder.join(name);
+                std::fs::write(&path, text).with_context(|| format!("cannot write {}", path.display()))?;
+                includes.push_str(&format!(".include {}\n", path.display()));
+            }
+            session.load(&sweep::render(title, &includes, *temp, instances, sweep))?;
+            let swept = sweep::run(session, instances, sweep, curves, true)?;
+            Ok(Reply::Swept(swept, fit::bins_in_session(session, instances)?))
         }
         Job::Fit(fit_job) => {
             *loaded = None;

@@ -5,6 +5,7 @@ use serde::{Deserialize, Serialize};
 
 use crate::config::{Config, Sweep, is_pmos};
 use crate::ngspice::Session;
+use crate::plan::FlavourPlan;
 
 pub const TEMPLATE: &str = include_str!("../decks/sweep.sp");
 
@@ -179,6 +180,7 @@ pub fn run(session: &Session, instances: &[Instance], sweep: &Sweep, dc: &[Curve
             }
             let table = session.analyse(&format!("dc vjn 0 {top} {step}")).context("junction C-V")?;
             let x = table.column("v-sweep")?;
+            check_reverse(&table.column("v(jn)")?, &table.column("v(jp)")?, top)?;
             for &id in &cv_ids {
                 let y = table.column(&capacitance_vector(id, &instances[id].flavour))?;
                 out.push((id, Curve::Cv(instances[id].junction.unwrap()), x.clone(), y));
@@ -188,31 +190,61 @@ pub fn run(session: &Session, instances: &[Instance], sweep: &Sweep, dc: &[Curve
     Ok(out)
 }
 
-/// Instances for every device of the run: DC at fitted and held-out sizes, junctions at fitted sizes.
-pub fn target_instances(config: &Config) -> Vec<Instance> {
+/// The junction sweep must reverse-bias both drains, from 0 V to `top`: the NMOS drain node
+/// rises and the PMOS one falls.
+pub fn check_reverse(nmos: &[f64], pmos: &[f64], top: f64) -> Result<()> {
+    let (Some(first), Some(last)) = (nmos.first(), nmos.last()) else { bail!("the junction sweep gave no points") };
+    if nmos.len() != pmos.len() {
+        bail!("the junction sweep gave {} NMOS and {} PMOS drain points", nmos.len(), pmos.len());
+    }
+    let reverse = first.abs() < 1e-9
+        && (last - top).abs() < 1e-6
+        && nmos.windows(2).all(|p| p[1] >= p[0])
+        && nmos.iter().zip(pmos).all(|(n, p)| (n + p).abs() < 1e-9);
+    if !reverse {
+        bail!("the junction sweep does not reverse-bias the drains from 0 to {top} V (NMOS drain {first} to {last} V)");
+    }
+    Ok(())
+}
+
+/// DC instances at every size of the plans, and junction instances at their fit sizes.
+pub fn target_instances(plans: &[FlavourPlan]) -> Vec<Instance> {
     let mut out = Vec::new();
-    for device in &config.devices {
-        for size in device.fitted.iter().chain(std::iter::once(&device.held)) {
-            out.push(Instance { flavour: device.flavour.clone(), w: size[0], l: size[1], junction: None });
+    for plan in plans {
+        for size in plan.sizes() {
+            out.push(Instance { flavour: plan.flavour.clone(), w: size[0], l: size[1], junction: None });
         }
-        for size in &device.fitted {
+        let mut fits: Vec<[f64; 2]> = Vec::new();
+        for bin in &plan.bins {
+            for size in &bin.fit {
+                if !fits.contains(size) {
+                    fits.push(*size);
+                }
+            }
+        }
+        for size in fits {
             for junction in junctions() {
-                out.push(Instance { flavour: device.flavour.clone(), w: size[0], l: size[1], junction: Some(junction) });
+                out.push(Instance { flavour: plan.flavour.clone(), w: size[0], l: size[1], junction: Some(junction) });
             }
         }
     }
     out
 }
 
-/// Gives each swept curve its role: held-out bias at fitted sizes, and every curve of the held-out size.
-pub fn assign_roles(config: &Config, instances: &[Instance], swept: Vec<(usize, Curve, Vec<f64>, Vec<f64>)>) -> Result<Vec<Data>> {
+/// Gives each swept curve its role: at a fit size the fit bias curves and the junction are fitted
+/// and the others held out; at every other size every curve is held out.
+pub fn assign_roles(config: &Config, plans: &[FlavourPlan], instances: &[Instance], swept: Vec<(usize, Curve, Vec<f64>, Vec<f64>)>) -> Result<Vec<Data>> {
     let roles = dc_curves(&config.sweep);
     let mut out = Vec::new();
     for (id, curve, x, y) in swept {
         let instance = &instances[id];
-        let device = config.device(&instance.flavour)?;
-        let held_size = device.held == [instance.w, instance.l];
-        let role = if held_size {
+        let plan = plans
+            .iter()
+            .find(|p| p.flavour == instance.flavour)
+            .with_context(|| format!("no plan for {}", instance.flavour))?;
+        let size = [instance.w, instance.l];
+        let fit_size = plan.bins.iter().any(|b| b.fit.contains(&size));
+        let role = if !fit_size {
             Role::Held
         } else if curve.is_dc() {
             roles.iter().find(|(c, _)| *c == curve).map(|(_, r)| *r).unwrap_or(Role::Held)
@@ -222,4 +254,21 @@ pub fn assign_roles(config: &Config, instances: &[Instance], swept: Vec<(usize, 
         out.push(Data { flavour: instance.flavour.clone(), w: instance.w, l: instance.l, curve, role, x, y });
     }
     Ok(out)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn a_forward_biased_or_short_junction_sweep_fails() {
+        let up: Vec<f64> = (0..=72).map(|k| k as f64 * 0.025).collect();
+        let down: Vec<f64> = up.iter().map(|v| -v).collect();
+        assert!(check_reverse(&up, &down, 1.8).is_ok());
+        let error = check_reverse(&down, &up, 1.8).err().unwrap().to_string();
+        assert!(error.contains("does not reverse-bias"), "{error}");
+        assert!(check_reverse(&up[..60], &down[..60], 1.8).is_err());
+        assert!(check_reverse(&up, &up, 1.8).is_err());
+        assert!(check_reverse(&[], &[], 1.8).is_err());
+    }
 }
