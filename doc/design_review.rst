@@ -21,7 +21,7 @@ First review
      - serious
      - K2 fitted from zero-bias curves drifts, and the held-out Id-Vg curve at Vbs = -0.45 V misses by about 30 % at 125 C and -40 C.
      - The Id-Vg curve at Vds = 0.05 V, Vbs = -0.9 V (PMOS +0.9 V) is a fit curve; -0.45 V stays held out. The configuration reader refuses K2 without a body-biased fit curve.
-     - Spec rows ``*_rrms`` at all three corners (worst held-out 3.60 %, pfet_01v8_hvt at tt_n40C_1v80). Unit tests ``config::tests::k2_needs_a_body_biased_fit_curve`` and ``flow::tests::the_fit_never_sees_a_held_out_curve_or_size``.
+     - Spec rows ``*_rrms`` at all three corners (worst held-out 3.63 %, pfet_01v8_hvt at tt_n40C_1v80). Unit tests ``config::tests::k2_needs_a_body_biased_fit_curve`` and ``flow::tests::the_fit_never_sees_a_held_out_curve_or_size``.
    * - 2
      - ordinary, limits
      - moderate
@@ -69,7 +69,7 @@ First review
      - serious
      - Cell devices 4.5 % slow pass the card rows yet move removal by 6 to 15 ps.
      - Budget split; cell devices held to 1 % on-current error (``cell_devices_ion_pct``).
-     - Stretch row met: 0.933 % worst, pfet_01v8_hvt 0.42/0.15 um at tt_n40C_1v80. The removal sensitivity test is not built yet (constraint bench).
+     - Stretch row met: 0.929 % worst, pfet_01v8_hvt 0.42/0.15 um at tt_n40C_1v80. The removal sensitivity test is not built yet (constraint bench).
    * - 10
      - budgets
      - serious
@@ -108,7 +108,7 @@ Second review
      - ``signoff/pending`` row ``ifcard:constraints_between_points``.
    * - 4
      - The 1 % on-current target allows up to 3.3 ps of removal error against a 3 ps bound.
-     - Still open. The cards meet 1 % (0.933 % at tt_n40C_1v80, pfet_01v8_hvt 0.42/0.15 um) but not the 0.6 % the case derives. The sensitivity that decides the target needs the constraint bench, which is not built yet.
+     - Still open. The cards meet 1 % (0.929 % at tt_n40C_1v80, pfet_01v8_hvt 0.42/0.15 um) but not the 0.6 % the case derives. The sensitivity that decides the target needs the constraint bench, which is not built yet.
      - ``signoff/pending`` row ``ifcard:removal_ion_budget`` with the measured figure.
 
 Review of the change to whole bins
@@ -141,7 +141,7 @@ Review of the change to whole bins
      - serious
      - nfet_01v8 0.64/0.15 um is a cell size that no fit sees, and pfet_01v8_hvt 0.84/0.15 um is both a cell size and the held-out size.
      - Every cell size is a fit size (``cells`` in ``ifcard.toml``); held-out sizes are no cell sizes; pfet_01v8_hvt is held out at 0.74/0.15 um.
-     - Unit test ``config::tests::a_held_out_size_cannot_be_fitted_or_a_cell_size_and_garbled_files_fail``; the playback bench fails on a cell size not in ``cells``; ``cell_devices_ion`` 0.933 % at worst. The tighter target stays on ``signoff/pending``.
+     - Unit test ``config::tests::a_held_out_size_cannot_be_fitted_or_a_cell_size_and_garbled_files_fail``; the playback bench fails on a cell size not in ``cells``; ``cell_devices_ion`` 0.929 % at worst. The tighter target stays on ``signoff/pending``.
    * - 15
      - budgets
      - moderate

@@ -413,7 +413,12 @@ pub fn print_reports(reports: &[CornerReport]) {
             );
         }
         for bin in &report.bins {
-            if bin.outcome != "whole" {
+            if bin.outcome == "narrowed" {
+                println!(
+                    "{:<14} {:<18} {:<42} narrowed to {}; list it as ifcard:bin:{}/{}/{} with {:.2} % over {}",
+                    report.corner, bin.flavour, bin.bin, bin.span, report.corner, bin.flavour, bin.bin, bin.full_range_pct, bin.declared
+                );
+            } else if bin.outcome != "whole" {
                 println!("{:<14} {:<18} {:<42} {}: {}", report.corner, bin.flavour, bin.bin, bin.outcome, bin.span);
             }
         }

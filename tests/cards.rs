@@ -203,3 +203,30 @@ fn junction_terms_follow_the_kit_to_the_new_tnom() {
     }
     assert!(failures.is_empty(), "junction terms:\n{}", failures.join("\n"));
 }
+
+// A narrowed bin is listed until it holds its whole range, and a listed bin is a narrowed one.
+#[test]
+fn every_narrowed_bin_stands_on_the_pending_list() {
+    let pending = std::fs::read_to_string(PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("signoff/pending")).expect("cannot read signoff/pending");
+    let listed: BTreeSet<String> = pending
+        .lines()
+        .filter(|line| !line.trim_start().starts_with('#'))
+        .filter_map(|line| line.split_whitespace().next())
+        .filter(|key| key.starts_with("ifcard:bin:"))
+        .map(String::from)
+        .collect();
+    let mut narrowed = BTreeSet::new();
+    for card in cards() {
+        for (bin, values) in &card.bins {
+            let kit = kit_bin(&card, bin);
+            let range = |set: &BTreeMap<String, f64>| ["lmin", "lmax", "wmin", "wmax"].map(|k| set.get(k).copied());
+            if range(values) != range(kit) {
+                narrowed.insert(format!("ifcard:bin:{}/{bin}", card.label));
+            }
+        }
+    }
+    let unlisted: Vec<&String> = narrowed.difference(&listed).collect();
+    let stale: Vec<&String> = listed.difference(&narrowed).collect();
+    assert!(unlisted.is_empty(), "narrowed bins missing from signoff/pending: {unlisted:?}");
+    assert!(stale.is_empty(), "signoff/pending lists bins that are not narrowed: {stale:?}");
+}

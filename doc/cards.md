@@ -38,7 +38,7 @@ Every fit, held-out and probe size is checked to run in the same bin in card and
 
 ### Narrowing
 
-After the fit the flow plays every card of the corner back over each bin's probe grid. A bin whose worst relative RMS error over the grid exceeds 5 % is narrowed to the largest part of it, bounded by its own edges or by probe lines, on which every probe passes and which still covers every cell, listed and held-out size of the bin. The card then states the narrower `lmin`, `lmax`, `wmin` or `wmax`, so that ngspice refuses a size outside it (`could not find a valid modelname`, `tests/narrowed.rs`), and the bin is fitted and probed again on the narrowed range, with new edge sizes. The title comment of the card names the narrowed range and the worst error over the declared one.
+After the fit the flow plays every card of the corner back over each bin's probe grid. A bin whose worst relative RMS error over the grid exceeds 5 % is narrowed to the largest part of it, bounded by its own edges or by probe lines, on which every probe passes and which still covers every cell, listed and held-out size of the bin. The card then states the narrower `lmin`, `lmax`, `wmin` or `wmax`, so that ngspice refuses a size outside it (`could not find a valid modelname`, `tests/narrowed.rs`), and the bin is fitted and probed again on the narrowed range, with new edge sizes. The title comment of the card names the narrowed range and the worst error over the declared one, and the run prints the row `ifcard:bin:<corner>/<flavour>/<bin>` that `signoff/pending` must then hold with that error. `tests/cards.rs` fails while a narrowed bin of a committed card is not listed, or a listed one is not narrowed.
 
 - A bin whose fit stopped on its evaluation cap is reported as such and never narrowed on that ground.
 - A bin for which no part holds 5 % while keeping its named sizes is written whole, so that its spec row fails CI with the measured figure. Narrowing nfet_01v8's 0.55 to 1.0 um bin to wmin = 0.65 um is refused this way, because dfrtp_1's 0.64 um device would fall outside every bin.
@@ -61,7 +61,7 @@ The DC subset is fitted by Levenberg-Marquardt (MINPACK's method, `levenberg-mar
 
 ### Subset
 
-The DC candidates of the architecture are kept whole: VTH0, K2, VOFF, NFACTOR, U0, UA, UB, VSAT, ETA0 and RDSW. K2 is fitted only together with the Id-Vg curve at Vbs = -0.9 V (PMOS +0.9 V), and the configuration reader refuses K2 without a body-biased fit curve.
+The DC candidates of the architecture are kept whole: VTH0, K2, VOFF, NFACTOR, U0, UA, UB, VSAT, ETA0 and RDSW. Every bin gets the same subset, apart from what cannot act there: the screening leaves PBSWS at the kit's value in every NMOS bin (MJSWS is about 1e-3, so PBSWS has no effect on `capbd`) and ETA0 in both pfet_01v8_lvt bins, and ETA0 is zero in the special_nfet_01v8 bins, so its factor cannot move. A run prints what it left out in each bin's stop reason. K2 is fitted only together with the Id-Vg curve at Vbs = -0.9 V (PMOS +0.9 V), and the configuration reader refuses K2 without a body-biased fit curve.
 
 The binning terms LVTH0, WVTH0, PVTH0, LU0, LUA, LUB, LVSAT and WVSAT join the subset. Each takes up a binned temperature coefficient of the kit that the restatement zeroes: the three VTH0 terms absorb LKT1, WKT1 and PKT1, LU0 absorbs LUTE, LUA and LUB absorb LUA1 and LUB1, and LVSAT and WVSAT absorb LAT and WAT. At tt_125C_1v80, LAT/Leff alone moves VSAT by about 10 % across the L range of nshort_model.40. LK2, which would absorb LKT2, was tried and left out, because the cards meet every figure without it.
 
@@ -185,10 +185,11 @@ The 0.929 % at -40 C meets the 1 % row but not the 0.6 % that a second review of
 | --- | --- | --- |
 | Cards of all three corners | 1 min 34 s wall on 8 workers, 7 min 48 s of CPU | `make cards JOBS=8` |
 | Sample flow of all three corners | 1 min 25 s wall on 8 workers | `make sample JOBS=8` |
+| Cards of one corner | 36 s wall and 79 s of CPU at tt_025C_1v80, 53 s and 161 s at tt_n40C_1v80, 49 s and 144 s at tt_125C_1v80, on 6 workers | `ifcard run --corner C --jobs 6` on six cores |
 | Fit of one bin | 71 to 475 DC and 27 to 37 junction evaluations, against caps of 475 (450) and 175 | `make cards` |
 | Playback of three corners | 12 s | `signoff run signoff/sky130_hd.toml --only spec` |
 | `signoff run`, whole, with both faults | 2 min 5 s wall on 8 cores | `signoff run signoff/sky130_hd.toml` |
-| `.ci/run` on a clean clone, empty HOME, pinned to two cores | CIRUN | `taskset -c 0,1 bash .ci/run` |
+| `.ci/run` on a clean clone, empty HOME, pinned to two cores | 12 min 43 s, of which the crate's first build is 1 min 56 s and signoff's fault check 5 min 16 s | `taskset -c 0,1 bash .ci/run` |
 
 The fits cost twice the CPU of the first cards (58 s a corner then, 2 to 3 min now) because each bin now has five to eight fit sizes and up to 18 unknowns.
 
