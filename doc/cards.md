@@ -189,7 +189,7 @@ The 0.929 % at -40 C meets the 1 % row but not the 0.6 % that a second review of
 | Fit of one bin | 71 to 475 DC and 27 to 37 junction evaluations, against caps of 475 (450) and 175 | `make cards` |
 | Playback of three corners | 12 s | `signoff run signoff/sky130_hd.toml --only spec` |
 | `signoff run`, whole, with both faults | 2 min 5 s wall on 8 cores | `signoff run signoff/sky130_hd.toml` |
-| `.ci/run` on a clean clone, empty HOME, pinned to two cores | 12 min 43 s, of which the crate's first build is 1 min 56 s and signoff's fault check 5 min 16 s | `taskset -c 0,1 bash .ci/run` |
+| `.ci/run` on a clean clone, empty HOME, pinned to two cores | 12 min 4 s and 12 min 43 s in two runs, of which the crate's first build is about 2 min and signoff's fault check 4 min 34 s to 5 min 16 s | `taskset -c 0,1 bash .ci/run` |
 
 The fits cost twice the CPU of the first cards (58 s a corner then, 2 to 3 min now) because each bin now has five to eight fit sizes and up to 18 unknowns.
 
