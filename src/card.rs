@@ -128,24 +128,26 @@ impl Card {
         for model in &self.subckt.models {
             let span = Span::of(model)?;
             let geometry = crate::fit::Geometry::of(model, &span)?;
-            let values = |name: &str| model.get(name).and_then(|_| model.number(name).ok()).unwrap_or(0.0);
             for name in ["u0", "vsat"] {
-                for (corner, inverse) in [[span.w[0], span.l[0]], [span.w[0], span.l[1]], [span.w[1], span.l[0]], [span.w[1], span.l[1]]]
-                    .iter()
-                    .zip(geometry.corners())
-                {
-                    let value = crate::fit::binned_value(&values, name, inverse);
-                    if !(value > 0.0) {
-                        bail!(
-                            "card {} bin {}: {} is {} at W/L = {}/{} um, and ngspice stops on an instance with a {} that is not positive",
-                            self.flavour,
-                            model.name,
-                            name.to_ascii_uppercase(),
-                            number(value),
-                            corner[0],
-                            corner[1],
-                            name.to_ascii_uppercase()
-                        );
+                let mut terms = std::collections::HashMap::new();
+                for term in [name.to_string(), format!("l{name}"), format!("w{name}"), format!("p{name}")] {
+                    if model.get(&term).is_some() {
+                        terms.insert(term.clone(), model.number(&term).with_context(|| format!("card {} bin {}", self.flavour, model.name))?);
+                    }
+                }
+                let values = |term: &str| terms.get(term).copied().unwrap_or(0.0);
+                for w in span.w {
+                    for l in span.l {
+                        let value = crate::fit::binned_value(&values, name, geometry.inverse(w * 1e-6, l * 1e-6));
+                        if !(value > 0.0) {
+                            let upper = name.to_ascii_uppercase();
+                            bail!(
+                                "card {} bin {}: {upper} is {} at W/L = {w}/{l} um, and ngspice stops on an instance with a {upper} that is not positive",
+                                self.flavour,
+                                model.name,
+                                number(value)
+                            );
+                        }
                     }
                 }
             }
@@ -380,6 +382,27 @@ mod tests {
         let error = check_temperature(std::slice::from_ref(&written), 25.0).err().unwrap().to_string();
         assert!(error.contains("no temperature equations"), "{error}");
         assert!(check_temperature(&[written], 125.1).is_err());
+    }
+
+    #[test]
+    fn a_card_whose_vsat_turns_negative_at_a_corner_is_refused() {
+        let card = Card::restated(&kit(), "nfet_01v8", "c", 25.0, &[[0.65, 0.15]]).unwrap();
+        assert!(card.check_positive().is_ok());
+        // nshort_model.2 spans W 0.55 to 1 um and L 0.15 to 0.18 um with lint = wint = 0, so an
+        // LVSAT of -v x 0.15e-6 puts VSAT at zero at the shortest length and nowhere else
+        let vsat = card.bin("nshort_model.2").unwrap().number("vsat").unwrap();
+        let at = |share: f64| {
+            let mut moved = card.clone();
+            moved.apply("nshort_model.2", &[("lvsat".into(), -vsat * 0.15e-6 * share)]).unwrap();
+            moved.check_positive()
+        };
+        assert!(at(0.999).is_ok());
+        let error = at(1.001).err().unwrap().to_string();
+        assert!(error.contains("bin nshort_model.2: VSAT") && error.contains("/0.15 um"), "{error}");
+        // a garbled term fails instead of counting as zero
+        let mut garbled = card.clone();
+        garbled.subckt.models[0].set("wvsat", Expr::Name("nowhere".into()));
+        assert!(garbled.check_positive().is_err());
     }
 
     #[test]

@@ -209,7 +209,6 @@ pub fn binned_term(name: &str) -> Option<&str> {
 fn floor(name: &str) -> f64 {
     match name {
         "vth0" | "voff" | "k2" => 0.1,
-        "wvth0" => 5e-8,
         "nfactor" => 0.5,
         "u0" => 0.005,
         "ua" => 1e-10,
@@ -227,7 +226,7 @@ fn floor(name: &str) -> f64 {
 
 /// The step of one unit of x for a parameter that moves additively.
 pub fn scale(name: &str, start: f64) -> f64 {
-    if matches!(name, "vth0" | "voff" | "k2" | "wvth0") { floor(name) } else { start.abs().max(floor(name)) }
+    if matches!(name, "vth0" | "voff" | "k2") { floor(name) } else { start.abs().max(floor(name)) }
 }
 
 struct Problem<'a> {
@@ -251,16 +250,17 @@ struct Problem<'a> {
 impl Problem<'_> {
     fn run(&self, x: &DVector<f64>) -> Option<DVector<f64>> {
         // a step this far out is refused without a simulation, so that the trust region shrinks
-        if x.iter().any(|v| v.abs() > REACH) || !self.allowed(x) {
+        let lines = if x.iter().any(|v| v.abs() > REACH) { None } else { self.allowed(x) };
+        let Some(lines) = lines else {
             let size = self.last.borrow().as_ref().map_or(1, |(_, r)| r.len());
             return Some(DVector::from_element(size, 1e3));
-        }
+        };
         if self.used.get() >= self.budget {
             self.capped.set(true);
             return None;
         }
         self.used.set(self.used.get() + 1);
-        match self.evaluate_at(x) {
+        match self.evaluate_at(x, &lines) {
             Ok(e) => {
                 let r = DVector::from_vec(e);
                 let norm = r.norm();
@@ -285,8 +285,12 @@ impl Problem<'_> {
         values
     }
 
-    fn allowed(&self, x: &DVector<f64>) -> bool {
-        (self.guard)(&self.values_at(x)) && self.order(x).is_some()
+    /// The altermod lines to x, or none where the guard refuses x itself or every order to it.
+    fn allowed(&self, x: &DVector<f64>) -> Option<Vec<(String, f64)>> {
+        if !(self.guard)(&self.values_at(x)) {
+            return None;
+        }
+        self.order(x)
     }
 
     /// The altermod lines from the applied point to x, in an order whose every intermediate
@@ -315,16 +319,20 @@ impl Problem<'_> {
         Some(out)
     }
 
-    fn evaluate_at(&self, x: &DVector<f64>) -> Result<Vec<f64>> {
-        self.move_to(x)?;
+    fn evaluate_at(&self, x: &DVector<f64>, lines: &[(String, f64)]) -> Result<Vec<f64>> {
+        self.apply(x, lines)?;
         (self.evaluate)(self.session)
+    }
+
+    fn apply(&self, x: &DVector<f64>, lines: &[(String, f64)]) -> Result<()> {
+        set(self.session, &self.models, lines)?;
+        *self.applied.borrow_mut() = x.clone();
+        Ok(())
     }
 
     fn move_to(&self, x: &DVector<f64>) -> Result<()> {
         let lines = self.order(x).ok_or_else(|| anyhow::anyhow!("no order of altermod lines keeps U0 and VSAT positive"))?;
-        set(self.session, &self.models, &lines)?;
-        *self.applied.borrow_mut() = x.clone();
-        Ok(())
+        self.apply(x, &lines)
     }
 }
 
@@ -577,7 +585,6 @@ pub fn guard(params: &[Param], corners: &[[f64; 3]]) -> impl Fn(&HashMap<String,
             checked.push((name.to_string(), positive));
         }
     }
-    let starts = starts.clone();
     move |values: &HashMap<String, f64>| {
         for name in ["pbs", "pbsws", "pbswgs"] {
             if let (Some(value), Some(start)) = (values.get(name), starts.get(name)) {
