@@ -6,9 +6,9 @@ JOBS ?=
 corner_args := $(if $(CORNER),--corner $(CORNER))
 job_args := $(if $(JOBS),--jobs $(JOBS))
 
-.PHONY: all cards check test sample signoff $(IFCARD)
+.PHONY: all cards lib check test sample signoff $(IFCARD)
 
-all: cards
+all: cards lib
 
 $(IFCARD):
 	$(CARGO) build --release --locked
@@ -17,12 +17,16 @@ $(IFCARD):
 cards: $(IFCARD)
 	$(IFCARD) run $(corner_args) $(job_args)
 
+lib: $(IFCARD)
+	$(IFCARD) liberty $(corner_args) $(job_args)
+
 # TESTS
 test:
 	$(CARGO) test --release --locked
 
 sample: $(IFCARD)
 	$(IFCARD) run --out build/cards $(job_args)
+	$(IFCARD) liberty --cards build/cards --out build/lib $(job_args)
 
 signoff: $(IFCARD)
 	signoff run signoff/sky130_hd.toml

@@ -62,8 +62,8 @@ First review
      - budgets
      - serious
      - A 20 ps step puts Q slew 2 to 8 ps high at light load.
-     - Largest step a tenth of the fastest input edge, and a step-halving test.
-     - Not built yet (cell benches).
+     - Largest step a tenth of the fastest edge in the run: the input's full swing, or an output's 20 to 80 % transition where that is shorter, and at most 10 ps. The input rule alone left the Q transition 12 ps high at 0.2823 ns and 1.327 fF, and the step-halving test moved the delay at the 1.5 ns, 0.1749 pF corner by 7.1 ps without the cap and by 0.82 ps with a cap of 20 ps (``characterisation.md``).
+     - ``tests/liberty.rs`` halves the step at the four table corners at tt_025C_1v80: largest move 0.156 ps against 0.2 ps. signoff's arcs check passes every delay and slew item at the three corners.
    * - 9
      - budgets
      - serious
@@ -96,8 +96,8 @@ Second review
      - Test, run or row
    * - 1
      - No input pin capacitance is measured, so OpenSTA underloads nets that drive many flops.
-     - Not built yet. The rule is in ``characterisation.md``: capacitance of each input pin, rise and fall, from the charge over the swing with each card set.
-     - ``signoff/pending`` row ``ifcard:pin_capacitance``.
+     - Built for dfrtp_1 with the fitted cards: rise and fall capacitance of CLK, D and RESET_B from the charge over the swing, written at every corner. The same measurement with the full models and its comparison in ``ifcard compare`` are not built yet.
+     - signoff's arcs check (2.071 fF on CLK at tt_025C_1v80, signoff's runs 2.07 to 2.071 fF); ``signoff/pending`` row ``ifcard:pin_capacitance`` for the comparison.
    * - 2
      - Pulse-width searches that fix no CLK or D state can report a width that fails in the other state.
      - Not built yet. The rule is in ``characterisation.md``: RESET_B low with CLK low and with CLK high holding 1 in the master, CLK high and low capturing 0 and 1, the largest written.

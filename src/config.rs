@@ -18,6 +18,28 @@ pub struct Config {
     pub fit: Fit,
     #[serde(rename = "device")]
     pub devices: Vec<Device>,
+    pub liberty: Liberty,
+}
+
+#[derive(Clone, Debug, Deserialize, Serialize)]
+#[serde(deny_unknown_fields)]
+pub struct Liberty {
+    pub library: String,
+    pub lef: String,
+    pub extract: Vec<String>,
+    pub netlist: String,
+    pub out: PathBuf,
+    pub cells: Vec<String>,
+    #[serde(default)]
+    pub extra_slews: Vec<f64>,
+    #[serde(default)]
+    pub extra_loads: Vec<f64>,
+    pub options: String,
+    pub steps_per_edge: f64,
+    pub max_step_ps: f64,
+    pub settle_ns: f64,
+    pub settle_ns_per_pf: f64,
+    pub capacitance_slew_ns: f64,
 }
 
 #[derive(Clone, Debug, Deserialize, Serialize, PartialEq)]
@@ -120,6 +142,19 @@ impl Config {
             bail!("k2 is fitted only together with a body-biased Id-Vg fit curve");
         }
         self.check_bias_lists()?;
+        let liberty = &self.liberty;
+        if liberty.cells.is_empty() {
+            bail!("liberty.cells names no cell");
+        }
+        if !(liberty.max_step_ps > 0.0) {
+            bail!("liberty.max_step_ps must be positive");
+        }
+        if !(liberty.steps_per_edge >= 1.0) {
+            bail!("liberty.steps_per_edge must be 1 or more, not {}", liberty.steps_per_edge);
+        }
+        if !(liberty.settle_ns > 0.0 && liberty.settle_ns_per_pf >= 0.0 && liberty.capacitance_slew_ns > 0.0) {
+            bail!("liberty.settle_ns and capacitance_slew_ns must be positive, settle_ns_per_pf not negative");
+        }
         for device in &self.devices {
             if device.held.is_empty() {
                 bail!("{}: no held-out size", device.flavour);

@@ -1,9 +1,12 @@
+pub mod bench;
 pub mod card;
+pub mod characterise;
 pub mod config;
 pub mod expr;
 pub mod fit;
 pub mod flow;
 pub mod kit;
+pub mod liberty;
 pub mod metric;
 pub mod ngspice;
 pub mod playback;

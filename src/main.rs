@@ -4,7 +4,7 @@ use anyhow::Result;
 use clap::{Parser, Subcommand};
 
 use ifcard::config::Config;
-use ifcard::{flow, playback, pool};
+use ifcard::{characterise, flow, playback, pool};
 
 #[derive(Parser)]
 #[command(name = "ifcard", about = "Isothermal SKY130 cards and Liberty from ngspice runs")]
@@ -23,6 +23,21 @@ enum Action {
         #[arg(long = "corner")]
         corners: Vec<String>,
         /// Folder for the cards; the configuration's when absent
+        #[arg(long)]
+        out: Option<PathBuf>,
+        #[arg(long, default_value = "build")]
+        build: PathBuf,
+        #[arg(long)]
+        jobs: Option<usize>,
+    },
+    /// Characterise the cells on the fitted cards and write their Liberty
+    Liberty {
+        #[arg(long = "corner")]
+        corners: Vec<String>,
+        /// Folder of the cards, one subfolder a corner; the configuration's when absent
+        #[arg(long)]
+        cards: Option<PathBuf>,
+        /// Folder for the Liberty; the configuration's when absent
         #[arg(long)]
         out: Option<PathBuf>,
         #[arg(long, default_value = "build")]
@@ -67,6 +82,20 @@ fn main() -> Result<()> {
             let reports = flow::run(&config, &pool, &options)?;
             flow::print_reports(&reports);
             flow::print_sensitivity(&reports);
+        }
+        Action::Liberty { corners, cards, out, build, jobs } => {
+            let config = config(&cli.config)?;
+            let jobs = jobs.unwrap_or_else(|| config.jobs());
+            let pool = pool::Pool::new(std::env::current_exe()?, jobs, build.join("runs"));
+            let options = characterise::Options {
+                corners: corners.clone(),
+                cards: cards.clone().unwrap_or_else(|| config.cards.clone()),
+                out: out.clone().unwrap_or_else(|| config.liberty.out.clone()),
+                build: build.clone(),
+                generator: "ifcard liberty".into(),
+            };
+            let reports = characterise::run(&config, &pool, &options)?;
+            characterise::print_reports(&reports);
         }
         Action::Playback => {
             let config = config(&cli.config)?;

@@ -8,6 +8,7 @@ use anyhow::{Context, Result, anyhow, bail};
 use indicatif::{ProgressBar, ProgressStyle};
 use serde::{Deserialize, Serialize};
 
+use crate::bench::{Bench, Point, PointResult};
 use crate::config::Sweep;
 use crate::fit::{self, FitJob, FitResult};
 use crate::ngspice::Session;
@@ -19,6 +20,7 @@ pub enum Job {
     Probe { files: Vec<(String, String)>, title: String, temp: f64, instances: Vec<Instance>, sweep: Sweep, curves: Vec<Curve> },
     Fit(Box<FitJob>),
     Deck { deck: String, analyses: Vec<String>, vectors: Vec<String> },
+    Cell { bench: Box<Bench>, points: Vec<Point> },
 }
 
 pub type Swept = Vec<(usize, Curve, Vec<f64>, Vec<f64>)>;
@@ -29,6 +31,7 @@ pub enum Reply {
     Swept(Swept, Vec<Option<crate::plan::Reported>>),
     Fitted(FitResult),
     Vectors(Vec<Vec<f64>>),
+    Cell(Vec<PointResult>),
 }
 
 #[derive(Debug, Serialize, Deserialize)]
@@ -109,6 +112,15 @@ fn work(session: &Session, job: &Job, folder: &Path, loaded: &mut Option<String>
         Job::Fit(fit_job) => {
             *loaded = None;
             Ok(Reply::Fitted(fit::fit_bin(session, fit_job, folder)?))
+        }
+        Job::Cell { bench, points } => {
+            if loaded.as_deref() != Some(bench.deck.as_str()) {
+                *loaded = None;
+                session.load(&bench.deck)?;
+                *loaded = Some(bench.deck.clone());
+            }
+            let results = points.iter().map(|point| bench.run(session, point)).collect::<Result<Vec<_>>>()?;
+            Ok(Reply::Cell(results))
         }
         Job::Deck { deck, analyses, vectors } => {
             *loaded = None;

@@ -1,0 +1,871 @@
+use std::collections::BTreeMap;
+use std::fmt::Write;
+use std::path::{Path, PathBuf};
+
+use anyhow::{Context, Result, anyhow, bail};
+use liberty_db::{DefaultCtx, Library};
+use serde::{Deserialize, Serialize};
+
+// UNITS
+
+/// A unit as the library writes it, with its size in SI units.
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct Unit {
+    pub text: String,
+    pub scale: f64,
+}
+
+/// Reads `1ns`, `100ps`, `1kohm` or `1mA` against the base unit that it must end in.
+pub fn unit(text: &str, base: &str) -> Result<Unit> {
+    let lower = text.trim().to_ascii_lowercase();
+    let stem = lower.strip_suffix(&base.to_ascii_lowercase()).ok_or_else(|| anyhow!("unit '{text}' is not in {base}"))?;
+    let split = stem.find(|c: char| !(c.is_ascii_digit() || c == '.')).unwrap_or(stem.len());
+    let (number, prefix) = stem.split_at(split);
+    let number: f64 = number.parse().map_err(|_| anyhow!("unit '{text}' has no number"))?;
+    let prefix = match prefix {
+        "" => 1.0,
+        "k" => 1e3,
+        "m" => 1e-3,
+        "u" => 1e-6,
+        "n" => 1e-9,
+        "p" => 1e-12,
+        "f" => 1e-15,
+        _ => bail!("unit '{text}' has an unknown prefix '{prefix}'"),
+    };
+    Ok(Unit { text: text.trim().to_string(), scale: number * prefix })
+}
+
+// HEADER
+
+/// Rise and fall values of one threshold, in percent of the swing.
+#[derive(Clone, Copy, Debug, PartialEq, Serialize, Deserialize)]
+pub struct Pair {
+    pub rise: f64,
+    pub fall: f64,
+}
+
+/// The library's normalized driver waveform: times (library unit) at which an input edge of a
+/// given transition reaches each share of the swing.
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct Waveform {
+    pub template: String,
+    pub variables: [String; 2],
+    pub name: String,
+    pub table: Table2,
+}
+
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct Header {
+    pub source: PathBuf,
+    pub time: Unit,
+    pub capacitance: Unit,
+    pub capacitance_text: (f64, String),
+    pub voltage: Unit,
+    pub current: Unit,
+    pub leakage_power: Unit,
+    pub resistance: Unit,
+    pub input_threshold: Pair,
+    pub output_threshold: Pair,
+    pub slew_lower: Pair,
+    pub slew_upper: Pair,
+    pub slew_derate: f64,
+    pub waveform: Waveform,
+    pub process: f64,
+    pub tree_type: String,
+}
+
+/// Attributes that the library group itself states, with the text of each simple one, so that a
+/// value the parser fills in by default is never taken for one that the file gives.
+pub fn library_names(text: &str) -> Result<BTreeMap<String, String>> {
+    let bytes = text.as_bytes();
+    let mut names = BTreeMap::new();
+    let mut depth = 0i32;
+    let mut word = String::new();
+    let mut last_word = String::new();
+    let mut simple: Option<(String, String)> = None;
+    let mut index = 0;
+    while index < bytes.len() {
+        let c = bytes[index] as char;
+        if c == '/' && bytes.get(index + 1) == Some(&b'*') {
+            let end = text[index + 2..].find("*/").ok_or_else(|| anyhow!("a comment is not closed"))?;
+            index += end + 4;
+            continue;
+        }
+        if let Some((_, value)) = simple.as_mut() {
+            if c == ';' || c == '\n' {
+                let (name, value) = simple.take().unwrap();
+                names.insert(name, value.trim().trim_matches('"').to_string());
+            } else {
+                value.push(c);
+            }
+            index += 1;
+            continue;
+        }
+        if c == '"' {
+            let end = text[index + 1..].find('"').ok_or_else(|| anyhow!("a string is not closed"))?;
+            index += end + 2;
+            continue;
+        }
+        if c.is_ascii_alphanumeric() || c == '_' {
+            word.push(c);
+        } else {
+            if !word.is_empty() {
+                last_word = std::mem::take(&mut word);
+            }
+            match c {
+                '{' => depth += 1,
+                '}' => {
+                    depth -= 1;
+                    if depth < 0 {
+                        bail!("a group closes that never opened");
+                    }
+                }
+                ':' if depth == 1 && !last_word.is_empty() => simple = Some((std::mem::take(&mut last_word), String::new())),
+                '(' if depth == 1 && !last_word.is_empty() => {
+                    names.insert(std::mem::take(&mut last_word), String::new());
+                }
+                ';' | '\n' => last_word.clear(),
+                _ => {}
+            }
+        }
+        index += 1;
+    }
+    if depth != 0 {
+        bail!("the library group is not closed");
+    }
+    Ok(names)
+}
+
+const HEADER_NAMES: [&str; 16] = [
+    "time_unit",
+    "capacitive_load_unit",
+    "voltage_unit",
+    "current_unit",
+    "leakage_power_unit",
+    "pulling_resistance_unit",
+    "input_threshold_pct_rise",
+    "input_threshold_pct_fall",
+    "output_threshold_pct_rise",
+    "output_threshold_pct_fall",
+    "slew_lower_threshold_pct_rise",
+    "slew_lower_threshold_pct_fall",
+    "slew_upper_threshold_pct_rise",
+    "slew_upper_threshold_pct_fall",
+    "slew_derate_from_library",
+    "normalized_driver_waveform",
+];
+
+pub struct Shipped {
+    pub path: PathBuf,
+    pub library: Library<DefaultCtx>,
+    pub names: BTreeMap<String, String>,
+}
+
+impl Shipped {
+    pub fn open(path: &Path) -> Result<Shipped> {
+        let bytes = std::fs::read(path).with_context(|| format!("cannot read the shipped library {}", path.display()))?;
+        let text = String::from_utf8_lossy(&bytes).into_owned();
+        Shipped::parse(&text, path)
+    }
+
+    pub fn parse(text: &str, path: &Path) -> Result<Shipped> {
+        let library = Library::<DefaultCtx>::parse_lib(text, Some(path)).map_err(|e| anyhow!("{} is not a Liberty library: {e}", path.display()))?;
+        let names = library_names(text).with_context(|| format!("{} is garbled", path.display()))?;
+        Ok(Shipped { path: path.to_path_buf(), library, names })
+    }
+
+    pub fn header(&self) -> Result<Header> {
+        let missing: Vec<&str> = HEADER_NAMES.iter().copied().filter(|n| !self.names.contains_key(*n)).collect();
+        if !missing.is_empty() {
+            bail!("{} states no {} in its library group", self.path.display(), missing.join(", "));
+        }
+        let lib = &self.library;
+        let need = |value: Option<String>, name: &str| value.ok_or_else(|| anyhow!("{} gives no value for {name}", self.path.display()));
+        let (cap_value, cap_unit) = match lib.capacitive_load_unit.as_ref() {
+            Some(liberty_db::units::CapacitiveLoadUnit::PF(v)) => (*v, "pf"),
+            Some(liberty_db::units::CapacitiveLoadUnit::FF(v)) => (*v, "ff"),
+            None => bail!("{} gives no capacitive_load_unit", self.path.display()),
+        };
+        let mut capacitance = unit(&format!("1{cap_unit}"), "f")?;
+        capacitance.scale *= cap_value;
+        capacitance.text = format!("{cap_value}{cap_unit}");
+        let percent = |value: f64, name: &str| -> Result<f64> {
+            if !(value > 0.0 && value < 100.0) {
+                bail!("{}: {name} is {value}, not a share of the swing in percent", self.path.display());
+            }
+            Ok(value)
+        };
+        let waveforms: Vec<_> = lib.normalized_driver_waveform.iter().collect();
+        let [shape] = waveforms.as_slice() else {
+            bail!("{} has {} normalized_driver_waveform groups, where one is read", self.path.display(), waveforms.len())
+        };
+        let columns = shape.index_2.len();
+        let rows: Vec<Vec<f64>> = shape.values.inner.chunks(columns.max(1)).map(|c| c.to_vec()).collect();
+        let table = Table2::new(shape.index_1.clone(), shape.index_2.clone(), rows).context("normalized_driver_waveform")?;
+        let conditions: Vec<_> = lib.operating_conditions.iter().collect();
+        let Some(conditions) = conditions.first() else { bail!("{} has no operating_conditions group", self.path.display()) };
+        // the parser takes a value that it cannot read for its default, so each one must agree
+        // with the file's own text
+        for name in &HEADER_NAMES[6..15] {
+            let text = &self.names[*name];
+            let number: f64 = text.parse().map_err(|_| anyhow!("{}: {name} is '{text}', not a number", self.path.display()))?;
+            let parsed = match *name {
+                "input_threshold_pct_rise" => lib.input_threshold_pct_rise,
+                "input_threshold_pct_fall" => lib.input_threshold_pct_fall,
+                "output_threshold_pct_rise" => lib.output_threshold_pct_rise,
+                "output_threshold_pct_fall" => lib.output_threshold_pct_fall,
+                "slew_lower_threshold_pct_rise" => lib.slew_lower_threshold_pct_rise,
+                "slew_lower_threshold_pct_fall" => lib.slew_lower_threshold_pct_fall,
+                "slew_upper_threshold_pct_rise" => lib.slew_upper_threshold_pct_rise,
+                "slew_upper_threshold_pct_fall" => lib.slew_upper_threshold_pct_fall,
+                _ => lib.slew_derate_from_library,
+            };
+            if parsed != number {
+                bail!("{}: {name} reads {parsed} in the parser and '{text}' in the file", self.path.display());
+            }
+        }
+        let raw_unit = |name: &str, parsed: String, base: &str| -> Result<Unit> {
+            let text = &self.names[name];
+            let own = unit(text, base).with_context(|| format!("{}: {name}", self.path.display()))?;
+            if unit(&parsed, base)?.scale != own.scale {
+                bail!("{}: {name} reads {parsed} in the parser and '{text}' in the file", self.path.display());
+            }
+            Ok(own)
+        };
+        let header = Header {
+            source: self.path.clone(),
+            time: raw_unit("time_unit", lib.time_unit.to_string(), "s")?,
+            capacitance,
+            capacitance_text: (cap_value, cap_unit.to_string()),
+            voltage: raw_unit("voltage_unit", lib.voltage_unit.to_string(), "v")?,
+            current: raw_unit("current_unit", need(lib.current_unit.map(|u| u.to_string()), "current_unit")?, "a")?,
+            leakage_power: raw_unit("leakage_power_unit", need(lib.leakage_power_unit.map(|u| u.to_string()), "leakage_power_unit")?, "w")?,
+            resistance: raw_unit("pulling_resistance_unit", need(lib.pulling_resistance_unit.map(|u| u.to_string()), "pulling_resistance_unit")?, "ohm")?,
+            input_threshold: Pair {
+                rise: percent(lib.input_threshold_pct_rise, "input_threshold_pct_rise")?,
+                fall: percent(lib.input_threshold_pct_fall, "input_threshold_pct_fall")?,
+            },
+            output_threshold: Pair {
+                rise: percent(lib.output_threshold_pct_rise, "output_threshold_pct_rise")?,
+                fall: percent(lib.output_threshold_pct_fall, "output_threshold_pct_fall")?,
+            },
+            slew_lower: Pair {
+                rise: percent(lib.slew_lower_threshold_pct_rise, "slew_lower_threshold_pct_rise")?,
+                fall: percent(lib.slew_lower_threshold_pct_fall, "slew_lower_threshold_pct_fall")?,
+            },
+            slew_upper: Pair {
+                rise: percent(lib.slew_upper_threshold_pct_rise, "slew_upper_threshold_pct_rise")?,
+                fall: percent(lib.slew_upper_threshold_pct_fall, "slew_upper_threshold_pct_fall")?,
+            },
+            slew_derate: lib.slew_derate_from_library,
+            waveform: Waveform {
+                template: shape.name.clone(),
+                variables: self.variables_of(&shape.name)?,
+                name: need(shape.driver_waveform_name.clone(), "driver_waveform_name")?,
+                table,
+            },
+            process: conditions.process,
+            tree_type: conditions.tree_type.map(|t| t.to_string()).unwrap_or_default(),
+        };
+        if header.slew_lower.rise >= header.slew_upper.rise || header.slew_lower.fall >= header.slew_upper.fall {
+            bail!("{}: a lower slew threshold is not below its upper one", self.path.display());
+        }
+        if !(header.slew_derate > 0.0 && header.slew_derate <= 1.0) {
+            bail!("{}: slew_derate_from_library is {}, not in (0, 1]", self.path.display(), header.slew_derate);
+        }
+        if header.waveform.table.y.first() != Some(&0.0) || header.waveform.table.y.last() != Some(&1.0) {
+            bail!("{}: the driver waveform does not run from 0 to 1 of the swing", self.path.display());
+        }
+        Ok(header)
+    }
+
+    /// The logical view of one cell: pins, power pins, the flop and the grid of its output tables.
+    pub fn cell(&self, name: &str) -> Result<CellView> {
+        let cell = self
+            .library
+            .cell
+            .iter()
+            .find(|c| c.name.as_str() == name)
+            .ok_or_else(|| anyhow!("{} has no cell {name}", self.path.display()))?;
+        let mut pins = Vec::new();
+        let mut grid: Option<(Vec<f64>, Vec<f64>)> = None;
+        let mut degrade: Vec<f64> = Vec::new();
+        for pin in cell.pin.iter() {
+            let direction = pin.direction.map(|d| d.to_string()).ok_or_else(|| anyhow!("{name}: pin {} has no direction", pin.name))?;
+            for timing in pin.timing.iter() {
+                if let Some(value) = timing.attributes.get("violation_delay_degrade_pct") {
+                    let text = format!("{value:?}");
+                    let number = text
+                        .split(|c: char| !(c.is_ascii_digit() || c == '.' || c == '-'))
+                        .find(|s| !s.is_empty() && s.parse::<f64>().is_ok())
+                        .ok_or_else(|| anyhow!("{name}: violation_delay_degrade_pct of pin {} is not a number", pin.name))?;
+                    degrade.push(number.parse()?);
+                }
+                let kind = timing.timing_type.map(|t| t.to_string()).unwrap_or_default();
+                if kind == "rising_edge" {
+                    let table = timing.cell_rise.as_ref().or(timing.cell_fall.as_ref()).ok_or_else(|| anyhow!("{name}: the rising_edge arc of {} has no table", pin.name))?;
+                    let this = (table.index_1.clone(), table.index_2.clone());
+                    if grid.as_ref().is_some_and(|g| *g != this) {
+                        bail!("{name}: the outputs' delay tables have different grids");
+                    }
+                    grid = Some(this);
+                }
+            }
+            pins.push(PinView {
+                name: pin.name.to_string(),
+                direction,
+                clock: pin.clock == Some(true),
+                function: pin.function.as_ref().map(|f| f.to_string()),
+                related_power: pin.related_power_pin.clone(),
+                related_ground: pin.related_ground_pin.clone(),
+            });
+        }
+        let (slews, loads) = grid.ok_or_else(|| anyhow!("{name}: no rising_edge delay table gives the grid"))?;
+        if slews.len() < 2 || loads.len() < 2 {
+            bail!("{name}: the delay grid needs two points in each axis");
+        }
+        let flops: Vec<_> = cell.ff.iter().collect();
+        let [ff] = flops.as_slice() else { bail!("{name} has {} ff groups, where one is read", flops.len()) };
+        let text = |e: &Option<liberty_db::expression::LogicBooleanExpression>| e.as_ref().map(|x| x.to_string());
+        let flop = FlopView {
+            state: ff.variable1.clone(),
+            state_inverted: ff.variable2.clone(),
+            clocked_on: text(&ff.clocked_on).ok_or_else(|| anyhow!("{name}: the ff group has no clocked_on"))?,
+            next_state: text(&ff.next_state).ok_or_else(|| anyhow!("{name}: the ff group has no next_state"))?,
+            clear: text(&ff.clear),
+            preset: text(&ff.preset),
+        };
+        let pg_pins = cell
+            .pg_pin
+            .iter()
+            .map(|p| {
+                let kind = p.pg_type.to_string();
+                Ok(PgPinView { name: p.name.clone(), pg_type: kind, voltage_name: p.voltage_name.clone() })
+            })
+            .collect::<Result<Vec<_>>>()?;
+        if degrade.is_empty() {
+            bail!("{name}: no timing group of the shipped cell states violation_delay_degrade_pct");
+        }
+        if degrade.iter().any(|d| (d - degrade[0]).abs() > 1e-9) {
+            bail!("{name}: the shipped cell states violation_delay_degrade_pct {degrade:?}, where one value is read");
+        }
+        Ok(CellView {
+            name: name.to_string(),
+            pins,
+            pg_pins,
+            flop,
+            slews,
+            loads,
+            degrade_pct: degrade[0],
+            driver_waveform: [cell.driver_waveform_rise.clone(), cell.driver_waveform_fall.clone()],
+        })
+    }
+
+    fn variables_of(&self, template: &str) -> Result<[String; 2]> {
+        let found = self
+            .library
+            .lu_table_template
+            .iter()
+            .find(|t| t.name == template)
+            .ok_or_else(|| anyhow!("{}: table template {template} is not defined", self.path.display()))?;
+        let variable = |v: &Option<liberty_db::table::Variable>| v.as_ref().map(|x| x.to_string()).ok_or_else(|| anyhow!("template {template} lacks a variable"));
+        Ok([variable(&found.variable_1)?, variable(&found.variable_2)?])
+    }
+
+    /// The variables of the template that the cell's delay tables use.
+    pub fn template_variables(&self, cell: &str) -> Result<[String; 2]> {
+        let found = self.library.cell.iter().find(|c| c.name.as_str() == cell).ok_or_else(|| anyhow!("no cell {cell}"))?;
+        for pin in found.pin.iter() {
+            for timing in pin.timing.iter() {
+                if let Some(table) = timing.cell_rise.as_ref().or(timing.cell_fall.as_ref()) {
+                    return self.variables_of(&table.name);
+                }
+            }
+        }
+        bail!("{cell} has no delay table")
+    }
+}
+
+// CELL VIEW
+
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct PinView {
+    pub name: String,
+    pub direction: String,
+    pub clock: bool,
+    pub function: Option<String>,
+    pub related_power: String,
+    pub related_ground: String,
+}
+
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct PgPinView {
+    pub name: String,
+    pub pg_type: String,
+    pub voltage_name: String,
+}
+
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct FlopView {
+    pub state: String,
+    pub state_inverted: String,
+    pub clocked_on: String,
+    pub next_state: String,
+    pub clear: Option<String>,
+    pub preset: Option<String>,
+}
+
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct CellView {
+    pub name: String,
+    pub pins: Vec<PinView>,
+    pub pg_pins: Vec<PgPinView>,
+    pub flop: FlopView,
+    pub slews: Vec<f64>,
+    pub loads: Vec<f64>,
+    pub degrade_pct: f64,
+    pub driver_waveform: [Option<String>; 2],
+}
+
+impl CellView {
+    pub fn pin(&self, name: &str) -> Result<&PinView> {
+        self.pins.iter().find(|p| p.name == name).ok_or_else(|| anyhow!("{} has no pin {name}", self.name))
+    }
+
+    pub fn is_power(&self, pg_pin: &str) -> Result<bool> {
+        let pin = self.pg_pins.iter().find(|p| p.name == pg_pin).ok_or_else(|| anyhow!("{} has no pg_pin {pg_pin}", self.name))?;
+        match pin.pg_type.as_str() {
+            "primary_power" | "nwell" => Ok(true),
+            "primary_ground" | "pwell" => Ok(false),
+            other => bail!("{}: pg_pin {pg_pin} is {other}, which the benches do not drive", self.name),
+        }
+    }
+}
+
+// TABLES
+
+/// A table over two sorted axes, read by bilinear interpolation inside its range and refused
+/// outside it.
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct Table2 {
+    pub x: Vec<f64>,
+    pub y: Vec<f64>,
+    pub values: Vec<Vec<f64>>,
+}
+
+fn interval(axis: &[f64], at: f64, name: &str) -> Result<(usize, f64)> {
+    let first = axis[0];
+    let last = axis[axis.len() - 1];
+    let tolerance = 1e-9 * (last - first).abs().max(1e-30);
+    if !(at >= first - tolerance && at <= last + tolerance) {
+        bail!("{name} = {at} lies outside the table's {first} to {last}");
+    }
+    let mut index = 0;
+    while index + 2 < axis.len() && at > axis[index + 1] {
+        index += 1;
+    }
+    let share = ((at - axis[index]) / (axis[index + 1] - axis[index])).clamp(0.0, 1.0);
+    Ok((index, share))
+}
+
+impl Table2 {
+    pub fn new(x: Vec<f64>, y: Vec<f64>, values: Vec<Vec<f64>>) -> Result<Table2> {
+        if x.len() < 2 || y.len() < 2 {
+            bail!("a table needs two points in each axis");
+        }
+        for axis in [&x, &y] {
+            if axis.windows(2).any(|w| !(w[1] > w[0])) {
+                bail!("a table axis is not rising: {axis:?}");
+            }
+        }
+        if values.len() != x.len() || values.iter().any(|row| row.len() != y.len()) {
+            bail!("a table of {} by {} points holds {} rows", x.len(), y.len(), values.len());
+        }
+        if values.iter().flatten().any(|v| !v.is_finite()) {
+            bail!("a table holds a value that is not a number");
+        }
+        Ok(Table2 { x, y, values })
+    }
+
+    pub fn at(&self, x: f64, y: f64) -> Result<f64> {
+        let (i, a) = interval(&self.x, x, "x")?;
+        let (j, b) = interval(&self.y, y, "y")?;
+        let v = &self.values;
+        let low = v[i][j] + b * (v[i][j + 1] - v[i][j]);
+        let high = v[i + 1][j] + b * (v[i + 1][j + 1] - v[i + 1][j]);
+        Ok(low + a * (high - low))
+    }
+}
+
+// WRITING
+
+/// Values written in the library's units, enough digits for 0.1 fs and 0.01 aF.
+pub fn value(number: f64) -> String {
+    let text = format!("{number:.10}");
+    let trimmed = text.trim_end_matches('0');
+    let trimmed = trimmed.strip_suffix('.').unwrap_or(trimmed);
+    if trimmed == "-0" { "0".into() } else { trimmed.to_string() }
+}
+
+fn list(values: &[f64]) -> String {
+    values.iter().map(|v| value(*v)).collect::<Vec<_>>().join(", ")
+}
+
+pub struct Arc2 {
+    pub name: &'static str,
+    pub values: Vec<Vec<f64>>,
+}
+
+pub struct Timing {
+    pub related_pin: String,
+    pub timing_type: String,
+    pub timing_sense: String,
+    pub tables: Vec<Arc2>,
+}
+
+pub struct OutputPin {
+    pub name: String,
+    pub timings: Vec<Timing>,
+}
+
+pub struct InputPin {
+    pub name: String,
+    pub rise_capacitance: f64,
+    pub fall_capacitance: f64,
+}
+
+pub struct Corner<'a> {
+    pub name: &'a str,
+    pub vdd: f64,
+    pub temp: f64,
+}
+
+pub struct Written<'a> {
+    pub generator: &'a str,
+    pub header: &'a Header,
+    pub corner: Corner<'a>,
+    pub view: &'a CellView,
+    pub variables: &'a [String; 2],
+    pub area: f64,
+    pub slews: &'a [f64],
+    pub loads: &'a [f64],
+    pub inputs: Vec<InputPin>,
+    pub outputs: Vec<OutputPin>,
+}
+
+fn table(out: &mut String, name: &str, template: &str, slews: &[f64], loads: &[f64], values: &[Vec<f64>]) {
+    let _ = writeln!(out, "                {name} (\"{template}\") {{");
+    let _ = writeln!(out, "                    index_1 (\"{}\");", list(slews));
+    let _ = writeln!(out, "                    index_2 (\"{}\");", list(loads));
+    let rows: Vec<String> = values.iter().map(|row| format!("\"{}\"", list(row))).collect();
+    let _ = writeln!(out, "                    values ({});", rows.join(", \\\n                        "));
+    let _ = writeln!(out, "                }}");
+}
+
+impl Written<'_> {
+    pub fn library_name(&self) -> String {
+        format!("{}__{}", self.view.name, self.corner.name)
+    }
+
+    pub fn render(&self) -> String {
+        let h = self.header;
+        let mut out = String::new();
+        let _ = writeln!(out, "/* Generated by `{}`; do not edit. Cell {} at {} from the fitted cards of that corner, header from {} */", self.generator, self.view.name, self.corner.name, h.source.file_name().map(|n| n.to_string_lossy().into_owned()).unwrap_or_default());
+        let _ = writeln!(out, "library (\"{}\") {{", self.library_name());
+        let _ = writeln!(out, "    technology (\"cmos\");");
+        let _ = writeln!(out, "    delay_model : \"table_lookup\";");
+        let _ = writeln!(out, "    time_unit : \"{}\";", h.time.text);
+        let _ = writeln!(out, "    voltage_unit : \"{}\";", h.voltage.text);
+        let _ = writeln!(out, "    current_unit : \"{}\";", h.current.text);
+        let _ = writeln!(out, "    leakage_power_unit : \"{}\";", h.leakage_power.text);
+        let _ = writeln!(out, "    pulling_resistance_unit : \"{}\";", h.resistance.text);
+        let _ = writeln!(out, "    capacitive_load_unit ({}, \"{}\");", value(h.capacitance_text.0), h.capacitance_text.1);
+        for (name, pair) in [("input_threshold_pct", h.input_threshold), ("output_threshold_pct", h.output_threshold), ("slew_lower_threshold_pct", h.slew_lower), ("slew_upper_threshold_pct", h.slew_upper)] {
+            let _ = writeln!(out, "    {name}_rise : {};", value(pair.rise));
+            let _ = writeln!(out, "    {name}_fall : {};", value(pair.fall));
+        }
+        let _ = writeln!(out, "    slew_derate_from_library : {};", value(h.slew_derate));
+        let _ = writeln!(out, "    nom_process : {};", value(h.process));
+        let _ = writeln!(out, "    nom_voltage : {};", value(self.corner.vdd));
+        let _ = writeln!(out, "    nom_temperature : {};", value(self.corner.temp));
+        let _ = writeln!(out, "    default_operating_conditions : \"{}\";", self.corner.name);
+        let _ = writeln!(out, "    operating_conditions (\"{}\") {{", self.corner.name);
+        let _ = writeln!(out, "        process : {};", value(h.process));
+        let _ = writeln!(out, "        voltage : {};", value(self.corner.vdd));
+        let _ = writeln!(out, "        temperature : {};", value(self.corner.temp));
+        if !h.tree_type.is_empty() {
+            let _ = writeln!(out, "        tree_type : \"{}\";", h.tree_type);
+        }
+        let _ = writeln!(out, "    }}");
+        for pg in &self.view.pg_pins {
+            let level = if self.view.is_power(&pg.name).unwrap_or(false) { self.corner.vdd } else { 0.0 };
+            let _ = writeln!(out, "    voltage_map (\"{}\", {});", pg.voltage_name, value(level));
+        }
+        let template = format!("delay_{}x{}", self.slews.len(), self.loads.len());
+        let _ = writeln!(out, "    lu_table_template (\"{template}\") {{");
+        let _ = writeln!(out, "        variable_1 : \"{}\";", self.variables[0]);
+        let _ = writeln!(out, "        variable_2 : \"{}\";", self.variables[1]);
+        let _ = writeln!(out, "        index_1 (\"{}\");", (1..=self.slews.len()).map(|i| i.to_string()).collect::<Vec<_>>().join(", "));
+        let _ = writeln!(out, "        index_2 (\"{}\");", (1..=self.loads.len()).map(|i| i.to_string()).collect::<Vec<_>>().join(", "));
+        let _ = writeln!(out, "    }}");
+        let shape = &h.waveform;
+        let _ = writeln!(out, "    lu_table_template (\"{}\") {{", shape.template);
+        let _ = writeln!(out, "        variable_1 : \"{}\";", shape.variables[0]);
+        let _ = writeln!(out, "        variable_2 : \"{}\";", shape.variables[1]);
+        let _ = writeln!(out, "        index_1 (\"{}\");", (1..=shape.table.x.len()).map(|i| i.to_string()).collect::<Vec<_>>().join(", "));
+        let _ = writeln!(out, "        index_2 (\"{}\");", (1..=shape.table.y.len()).map(|i| i.to_string()).collect::<Vec<_>>().join(", "));
+        let _ = writeln!(out, "    }}");
+        let _ = writeln!(out, "    normalized_driver_waveform (\"{}\") {{", shape.template);
+        let _ = writeln!(out, "        driver_waveform_name : \"{}\";", shape.name);
+        let _ = writeln!(out, "        index_1 (\"{}\");", list(&shape.table.x));
+        let _ = writeln!(out, "        index_2 (\"{}\");", list(&shape.table.y));
+        let rows: Vec<String> = shape.table.values.iter().map(|row| format!("\"{}\"", list(row))).collect();
+        let _ = writeln!(out, "        values ({});", rows.join(", \\\n            "));
+        let _ = writeln!(out, "    }}");
+
+        // CELL
+        let view = self.view;
+        let _ = writeln!(out, "    cell (\"{}\") {{", view.name);
+        let _ = writeln!(out, "        area : {};", value(self.area));
+        if let Some(rise) = &view.driver_waveform[0] {
+            let _ = writeln!(out, "        driver_waveform_rise : \"{rise}\";");
+        }
+        if let Some(fall) = &view.driver_waveform[1] {
+            let _ = writeln!(out, "        driver_waveform_fall : \"{fall}\";");
+        }
+        let flop = &view.flop;
+        let _ = writeln!(out, "        ff (\"{}\", \"{}\") {{", flop.state, flop.state_inverted);
+        if let Some(clear) = &flop.clear {
+            let _ = writeln!(out, "            clear : \"{clear}\";");
+        }
+        if let Some(preset) = &flop.preset {
+            let _ = writeln!(out, "            preset : \"{preset}\";");
+        }
+        let _ = writeln!(out, "            clocked_on : \"{}\";", flop.clocked_on);
+        let _ = writeln!(out, "            next_state : \"{}\";", flop.next_state);
+        let _ = writeln!(out, "        }}");
+        for pg in &view.pg_pins {
+            let _ = writeln!(out, "        pg_pin (\"{}\") {{", pg.name);
+            let _ = writeln!(out, "            pg_type : \"{}\";", pg.pg_type);
+            let _ = writeln!(out, "            voltage_name : \"{}\";", pg.voltage_name);
+            let _ = writeln!(out, "        }}");
+        }
+        let max_slew = self.slews[self.slews.len() - 1];
+        let max_load = self.loads[self.loads.len() - 1];
+        for pin in &view.pins {
+            let _ = writeln!(out, "        pin (\"{}\") {{", pin.name);
+            let _ = writeln!(out, "            direction : \"{}\";", pin.direction);
+            if pin.clock {
+                let _ = writeln!(out, "            clock : \"true\";");
+            }
+            let _ = writeln!(out, "            related_power_pin : \"{}\";", pin.related_power);
+            let _ = writeln!(out, "            related_ground_pin : \"{}\";", pin.related_ground);
+            if let Some(input) = self.inputs.iter().find(|i| i.name == pin.name) {
+                let mean = 0.5 * (input.rise_capacitance + input.fall_capacitance);
+                let _ = writeln!(out, "            capacitance : {};", value(mean));
+                let _ = writeln!(out, "            rise_capacitance : {};", value(input.rise_capacitance));
+                let _ = writeln!(out, "            fall_capacitance : {};", value(input.fall_capacitance));
+                let _ = writeln!(out, "            max_transition : {};", value(max_slew));
+            }
+            if let Some(output) = self.outputs.iter().find(|o| o.name == pin.name) {
+                if let Some(function) = &pin.function {
+                    let _ = writeln!(out, "            function : \"{function}\";");
+                }
+                let _ = writeln!(out, "            max_capacitance : {};", value(max_load));
+                for timing in &output.timings {
+                    let _ = writeln!(out, "            timing () {{");
+                    let _ = writeln!(out, "                related_pin : \"{}\";", timing.related_pin);
+                    let _ = writeln!(out, "                timing_type : \"{}\";", timing.timing_type);
+                    let _ = writeln!(out, "                timing_sense : \"{}\";", timing.timing_sense);
+                    for arc in &timing.tables {
+                        table(&mut out, arc.name, &template, self.slews, self.loads, &arc.values);
+                    }
+                    let _ = writeln!(out, "            }}");
+                }
+            }
+            let _ = writeln!(out, "        }}");
+        }
+        let _ = writeln!(out, "    }}");
+        let _ = writeln!(out, "}}");
+        out
+    }
+}
+
+/// The cell's area from the kit's LEF, width times height of its SIZE statement.
+pub fn lef_area(text: &str, cell: &str) -> Result<f64> {
+    let mut inside = false;
+    for line in text.lines() {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        match words.as_slice() {
+            ["MACRO", name] => inside = *name == cell,
+            ["SIZE", w, "BY", h, ..] if inside => {
+                let w: f64 = w.parse().map_err(|_| anyhow!("{cell}: garbled SIZE line '{}'", line.trim()))?;
+                let h: f64 = h.parse().map_err(|_| anyhow!("{cell}: garbled SIZE line '{}'", line.trim()))?;
+                return Ok(w * h);
+            }
+            _ => {}
+        }
+    }
+    bail!("the LEF has no SIZE for macro {cell}")
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const CASE: &str = include_str!("../tests/cases/liberty/header.lib");
+
+    fn shipped(text: &str) -> Result<Shipped> {
+        Shipped::parse(text, Path::new("tests/cases/liberty/header.lib"))
+    }
+
+    #[test]
+    fn units_and_thresholds_are_read_from_the_header() {
+        let header = shipped(CASE).unwrap().header().unwrap();
+        assert_eq!(header.time, Unit { text: "1ns".into(), scale: 1e-9 });
+        assert!((header.capacitance.scale - 1e-12).abs() < 1e-27);
+        assert_eq!(header.voltage.scale, 1.0);
+        assert!((header.current.scale - 1e-3).abs() < 1e-18);
+        assert!((header.leakage_power.scale - 1e-9).abs() < 1e-24);
+        assert!((header.resistance.scale - 1e3).abs() < 1e-9);
+        assert_eq!(header.input_threshold, Pair { rise: 50.0, fall: 50.0 });
+        assert_eq!(header.slew_lower, Pair { rise: 20.0, fall: 20.0 });
+        assert_eq!(header.slew_upper, Pair { rise: 80.0, fall: 80.0 });
+        assert_eq!(header.slew_derate, 1.0);
+        assert_eq!(header.waveform.name, "ramp");
+        assert_eq!(header.waveform.table.x, vec![0.02, 1.2]);
+        assert_eq!(header.waveform.variables, ["input_net_transition".to_string(), "normalized_voltage".to_string()]);
+        assert_eq!(header.process, 1.0);
+    }
+
+    #[test]
+    fn a_changed_unit_or_threshold_is_read_back() {
+        let text = CASE.replace("time_unit : \"1ns\"", "time_unit : \"1ps\"");
+        assert!((shipped(&text).unwrap().header().unwrap().time.scale - 1e-12).abs() < 1e-27);
+        let text = CASE.replace("capacitive_load_unit (1.0, \"pf\")", "capacitive_load_unit (1.0, \"ff\")");
+        assert!((shipped(&text).unwrap().header().unwrap().capacitance.scale - 1e-15).abs() < 1e-30);
+        let text = CASE.replace("input_threshold_pct_rise : 50.0", "input_threshold_pct_rise : 40.0");
+        assert_eq!(shipped(&text).unwrap().header().unwrap().input_threshold, Pair { rise: 40.0, fall: 50.0 });
+        let text = CASE.replace("slew_upper_threshold_pct_fall : 80.0", "slew_upper_threshold_pct_fall : 70.0");
+        assert_eq!(shipped(&text).unwrap().header().unwrap().slew_upper, Pair { rise: 80.0, fall: 70.0 });
+    }
+
+    #[test]
+    fn a_missing_or_garbled_header_fails() {
+        let start = CASE.find("    normalized_driver_waveform").unwrap();
+        let end = start + CASE[start..].find("    }\n").unwrap() + 6;
+        let without_waveform = format!("{}{}", &CASE[..start], &CASE[end..]);
+        let error = format!("{:#}", shipped(&without_waveform).unwrap().header().err().unwrap());
+        assert!(error.contains("normalized_driver_waveform"), "{error}");
+        let without_current = CASE.replace("    current_unit : \"1mA\";\n", "");
+        let error = format!("{:#}", shipped(&without_current).unwrap().header().err().unwrap());
+        assert!(error.contains("current_unit"), "{error}");
+        // a value inside a cell does not stand for the library's
+        let moved = CASE.replace("    slew_derate_from_library : 1.0;\n", "").replace("        area : 12.5;", "        area : 12.5;\n        slew_derate_from_library : 1.0;");
+        assert!(shipped(&moved).and_then(|s| s.header()).is_err());
+        assert!(shipped(&CASE.replace("output_threshold_pct_fall : 50.0", "output_threshold_pct_fall : 5O.0")).and_then(|s| s.header()).is_err());
+        assert!(shipped(&CASE.replace("time_unit : \"1ns\"", "time_unit : \"1fortnight\"")).and_then(|s| s.header()).is_err());
+        assert!(shipped(&CASE[..CASE.len() - 3]).and_then(|s| s.header()).is_err());
+        assert!(shipped("cell (x) { }").is_err());
+        assert!(shipped(&CASE.replace("slew_lower_threshold_pct_rise : 20.0", "slew_lower_threshold_pct_rise : 85.0")).unwrap().header().is_err());
+    }
+
+    #[test]
+    fn the_cell_view_gives_pins_flop_and_grid() {
+        let lib = shipped(CASE).unwrap();
+        let view = lib.cell("case_dff").unwrap();
+        assert_eq!(view.flop.clocked_on, "CK");
+        assert_eq!(view.flop.next_state, "DIN");
+        assert_eq!(view.flop.clear.as_deref(), Some("!RB"));
+        assert_eq!(view.slews, vec![0.02, 1.2]);
+        assert_eq!(view.loads, vec![0.001, 0.01, 0.1]);
+        assert_eq!(view.degrade_pct, 10.0);
+        assert!(view.pin("CK").unwrap().clock);
+        assert_eq!(view.pin("QO").unwrap().function.as_deref(), Some("IQ"));
+        assert!(view.is_power("VPWR").unwrap() && !view.is_power("VGND").unwrap());
+        assert_eq!(lib.template_variables("case_dff").unwrap()[1], "total_output_net_capacitance");
+        assert!(lib.cell("nokit_dff").is_err());
+        let without_degrade = CASE.replace("                violation_delay_degrade_pct : 10.0;\n", "");
+        assert!(shipped(&without_degrade).unwrap().cell("case_dff").is_err());
+    }
+
+    #[test]
+    fn units_need_a_number_a_known_prefix_and_their_base() {
+        assert!((unit("100ps", "s").unwrap().scale - 1e-10).abs() < 1e-25);
+        assert!((unit("1kohm", "ohm").unwrap().scale - 1e3).abs() < 1e-9);
+        assert!(unit("1xs", "s").is_err());
+        assert!(unit("ns", "s").is_err());
+        assert!(unit("1ns", "ohm").is_err());
+    }
+
+    #[test]
+    fn interpolation_off_the_grid_in_both_axes_and_in_the_last_interval() {
+        // every corner differs, and the value is not linear across intervals
+        let table = Table2::new(vec![1.0, 2.0, 4.0], vec![10.0, 20.0, 40.0], vec![vec![1.0, 2.0, 5.0], vec![3.0, 7.0, 11.0], vec![13.0, 17.0, 29.0]]).unwrap();
+        assert_eq!(table.at(2.0, 20.0).unwrap(), 7.0);
+        // off the grid in both axes, first intervals: x = 1.5, y = 15
+        let expected = 0.25 * (1.0 + 2.0 + 3.0 + 7.0);
+        assert!((table.at(1.5, 15.0).unwrap() - expected).abs() < 1e-12);
+        // last interval in both axes: x = 3 (half of 2..4), y = 25 (a quarter of 20..40)
+        let low = 7.0 + 0.25 * (11.0 - 7.0);
+        let high = 17.0 + 0.25 * (29.0 - 17.0);
+        assert!((table.at(3.0, 25.0).unwrap() - (low + 0.5 * (high - low))).abs() < 1e-12);
+        // the last corner exactly, and nothing outside
+        assert_eq!(table.at(4.0, 40.0).unwrap(), 29.0);
+        assert!(table.at(4.1, 20.0).is_err());
+        assert!(table.at(2.0, 9.0).is_err());
+        assert!(Table2::new(vec![1.0, 1.0], vec![1.0, 2.0], vec![vec![0.0; 2]; 2]).is_err());
+        assert!(Table2::new(vec![1.0, 2.0], vec![1.0, 2.0], vec![vec![0.0; 2]]).is_err());
+    }
+
+    #[test]
+    fn the_area_is_read_from_the_lef() {
+        let lef = "MACRO other_cell\n  SIZE 1.0 BY 2.72 ;\nEND other_cell\nMACRO case_dff\n  CLASS CORE ;\n  SIZE 9.200 BY 2.720 ;\nEND case_dff\n";
+        assert!((lef_area(lef, "case_dff").unwrap() - 25.024).abs() < 1e-12);
+        assert!(lef_area(lef, "nokit_dff").is_err());
+        assert!(lef_area(&lef.replace("9.200", "9.2x0"), "case_dff").is_err());
+    }
+
+    #[test]
+    fn a_written_library_reads_back() {
+        let lib = shipped(CASE).unwrap();
+        let header = lib.header().unwrap();
+        let view = lib.cell("case_dff").unwrap();
+        let variables = lib.template_variables("case_dff").unwrap();
+        let written = Written {
+            generator: "test",
+            header: &header,
+            corner: Corner { name: "tt_n40C_1v80", vdd: 1.8, temp: -40.0 },
+            view: &view,
+            variables: &variables,
+            area: 25.024,
+            slews: &[0.02, 1.2],
+            loads: &[0.001, 0.01, 0.1],
+            inputs: vec![InputPin { name: "CK".into(), rise_capacitance: 0.0019, fall_capacitance: 0.0017 }],
+            outputs: vec![OutputPin {
+                name: "QO".into(),
+                timings: vec![Timing {
+                    related_pin: "CK".into(),
+                    timing_type: "rising_edge".into(),
+                    timing_sense: "non_unate".into(),
+                    tables: vec![Arc2 { name: "cell_rise", values: vec![vec![0.21, 0.31, 0.91], vec![0.41, 0.51, 1.11]] }],
+                }],
+            }],
+        };
+        let text = written.render();
+        assert!(text.starts_with("/* Generated by `test`"));
+        let back = Library::<DefaultCtx>::parse_lib(&text, None).unwrap();
+        assert_eq!(back.time_unit.to_string(), "1ns");
+        let conditions: Vec<_> = back.operating_conditions.iter().collect();
+        assert_eq!(conditions[0].temperature, -40.0);
+        let cell = back.cell.iter().next().unwrap();
+        assert_eq!(cell.area, Some(25.024));
+        let pin = cell.pin.iter().find(|p| p.name.to_string() == "QO").unwrap();
+        let timing = pin.timing.iter().next().unwrap();
+        assert_eq!(timing.cell_rise.as_ref().unwrap().values, vec![0.21, 0.31, 0.91, 0.41, 0.51, 1.11]);
+        let ck = cell.pin.iter().find(|p| p.name.to_string() == "CK").unwrap();
+        assert_eq!(ck.capacitance, Some(0.0018));
+        assert_eq!(value(0.0018000000001), "0.0018");
+        assert_eq!(value(-0.0), "0");
+    }
+}

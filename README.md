@@ -1,6 +1,6 @@
 # Ifcard
 
-Ifcard characterises SKY130 devices and standard cells at the temperature edges of the kit with ngspice, driven through the libngspice shared API. This first slice fits isothermal BSIM4 cards for the six 1.8 V device flavours at tt_025C_1v80, tt_n40C_1v80 and tt_125C_1v80 by the method of *DC Cryogenic Modeling of Open-Source SkyWater 130 nm MOSFETs at 77 K Using BSIM4* (abstract and review notes), and plays them back against the kit through `signoff`. Every bin that a card writes is fitted across its W and L range and held to 5 % over all of it, and a bin that cannot hold is narrowed and listed (`doc/cards.md`). Liberty for the flops is not built yet and stands on `signoff/pending`.
+Ifcard characterises SKY130 devices and standard cells at the temperature edges of the kit with ngspice, driven through the libngspice shared API. It fits isothermal BSIM4 cards for the six 1.8 V device flavours at tt_025C_1v80, tt_n40C_1v80 and tt_125C_1v80 by the method of *DC Cryogenic Modeling of Open-Source SkyWater 130 nm MOSFETs at 77 K Using BSIM4* (abstract and review notes), and plays them back against the kit through `signoff`. Every bin that a card writes is fitted across its W and L range and held to 5 % over all of it, and a bin that cannot hold is narrowed and listed (`doc/cards.md`). sky130_fd_sc_hd__dfrtp_1 is characterised on its extracted netlist with the fitted cards of each corner, and its delay, slew and pin capacitance are written as one Liberty library a corner (`lib/<corner>/sky130_fd_sc_hd__dfrtp_1.lib`, `doc/characterisation.md`). Its recovery, removal and pulse width, and all of dfrbp_2, stand on `signoff/pending`.
 
 ## Commands
 
@@ -8,10 +8,10 @@ On a fresh machine with the tools below, from the project root:
 
 | Command | What it does |
 | --- | --- |
-| `make` | the main job on the default configuration (`ifcard.toml`): sweeps the kit, fits every card and writes `cards/<corner>/<flavour>.spice` |
-| `make check` | `cargo test`, the sample flow (all cards rebuilt into `build/cards`) and `signoff run signoff/sky130_hd.toml`, then prints `signoff/pending` |
+| `make` | the main job on the default configuration (`ifcard.toml`): sweeps the kit, fits every card and writes `cards/<corner>/<flavour>.spice`, then characterises the cells on those cards and writes `lib/<corner>/<cell>.lib` |
+| `make check` | `cargo test`, the sample flow (all cards rebuilt into `build/cards` and the Liberty from them into `build/lib`) and `signoff run signoff/sky130_hd.toml`, then prints `signoff/pending` |
 
-`make cards CORNER=tt_125C_1v80` remakes one corner, and `JOBS=N` sets the number of workers (one a core by default). `.ci/run` installs what it needs and runs `make check`.
+`make cards CORNER=tt_125C_1v80` remakes the cards of one corner and `make lib CORNER=tt_125C_1v80` its Liberty; `JOBS=N` sets the number of workers (one a core by default). `make lib` runs `signoff extract` for each cell first, so the benches use the very netlist that signoff simulates. `.ci/run` installs what it needs and runs `make check`.
 
 ## Sign-off
 
@@ -24,7 +24,7 @@ The project needs `signoff`, the workplace's sign-off command, configured in `si
 | Rust (cargo) | the `ifcard` crate |
 | ngspice 45 with libngspice | every simulation; the library is loaded at run time (`IFCARD_LIBNGSPICE` overrides the name `libngspice.so.0`) |
 | sky130A under `$PDK_ROOT` | the kit's combined models, `libs.tech/combined/sky130.lib.spice` |
-| signoff | sign-off and the spec rows that judge the cards |
+| signoff | sign-off, the spec rows that judge the cards, and the extracted cell netlists (`signoff extract`) |
 
 ## Crates
 
@@ -35,15 +35,17 @@ The project needs `signoff`, the workplace's sign-off command, configured in `si
 | clap, serde, toml, serde_json | command line, the run configuration, and the messages between the pool and its workers |
 | indicatif | the progress bar, fed by ngspice's status callback |
 | anyhow | errors that name the job, deck and point |
+| liberty-db | reads the shipped sky130_fd_sc_hd library: the header (units, thresholds, slew derating, driver waveform), the cell's index grid, pins, power pins and `ff` group, and `violation_delay_degrade_pct`. It parses a whole Liberty library into typed groups, and read the 12.8 MB file in 0.45 s here. It fills a value that it cannot read with the format's default, so the reader also takes each header attribute's own text from the library group and refuses a file where the two differ or one is missing |
 
 ## Layout
 
 | Path | Contents |
 | --- | --- |
-| `src/` | `ngspice` (binding and session), `pool` (worker processes), `kit` (model reader), `expr` (SPICE expressions), `plan` (fit, held-out and probe sizes of every written bin, and narrowing), `card`, `sweep`, `fit`, `metric`, `playback`, `flow`, `main` |
-| `decks/` | the sweep deck template |
+| `src/` | `ngspice` (binding and session), `pool` (worker processes), `kit` (model reader), `expr` (SPICE expressions), `plan` (fit, held-out and probe sizes of every written bin, and narrowing), `card`, `sweep`, `fit`, `metric`, `playback`, `flow`, `liberty` (shipped header and cell view, tables, writer), `bench` (flop sequence and measurement), `characterise`, `main` |
+| `decks/` | the sweep deck template and the flop bench template |
 | `cards/` | the fitted cards, generated by `make` |
+| `lib/` | the Liberty fragments, generated by `make` |
 | `signoff/` | sign-off configuration, the locked limits and `pending` |
 | `doc/` | the card method and results, the design review table |
-| `tests/` | integration tests: libngspice against batch ngspice, the pool, restatement at the kit's TNOM, the committed cards against the kit, a narrowed card, the junction figure against a hand calculation |
+| `tests/` | integration tests: libngspice against batch ngspice, the pool, restatement at the kit's TNOM, the committed cards against the kit, a narrowed card, the junction figure against a hand calculation, step halving of the flop bench at the table's corners |
 | `tests/cases/` | inputs written for the tests, including the fault patches |
