@@ -30,6 +30,7 @@ pub struct CellReport {
     pub tables: Vec<ArcTables>,
     /// (pin, rise capacitance, fall capacitance) in F
     pub capacitance: Vec<(String, f64, f64)>,
+    /// Wall time of the pool run that made every corner of this cell
     pub wall_seconds: f64,
 }
 
@@ -236,7 +237,7 @@ pub fn run(config: &Config, pool: &Pool, options: &Options) -> Result<Vec<CellRe
                 points,
                 tables: arc_tables,
                 capacitance,
-                wall_seconds: wall / corners.len() as f64,
+                wall_seconds: wall,
             };
             let text = render(&report, &header, &view, &variables, area, corner, &slews, &loads, &options.generator)?;
             let folder = options.out.join(&corner.name);
@@ -302,7 +303,7 @@ pub fn render(report: &CellReport, header: &Header, view: &CellView, variables: 
 }
 
 pub fn print_reports(reports: &[CellReport]) {
-    println!("{:<28} {:<14} {:>6} {:>10} {:>10} {:>6} {:>10} {:>10}", "cell", "corner", "points", "max delay", "max slew", "runs", "point s", "wall s");
+    println!("{:<28} {:<14} {:>6} {:>10} {:>10} {:>6} {:>10} {:>10}", "cell", "corner", "points", "max delay", "max slew", "runs", "point s", "cell wall s");
     for report in reports {
         let max = |f: fn(&ArcTables) -> &Vec<Vec<f64>>| report.tables.iter().flat_map(|t| f(t).iter().flatten()).fold(0.0f64, |a, b| a.max(*b));
         let runs: usize = report.points.iter().map(|p| p.runs).sum();
