@@ -30,8 +30,25 @@ pub struct CellReport {
     pub tables: Vec<ArcTables>,
     /// (pin, rise capacitance, fall capacitance) in F
     pub capacitance: Vec<(String, f64, f64)>,
+    pub between: Vec<Between>,
     /// Wall time of the pool run that made every corner of this cell
     pub wall_seconds: f64,
+}
+
+/// The worst point between the grid of one table: the measured value against the table
+/// interpolated there, as OpenSTA reads it.
+#[derive(Clone, Debug, Serialize, Deserialize)]
+pub struct Between {
+    pub table: String,
+    pub points: usize,
+    pub slew: f64,
+    pub load: f64,
+    pub measured: f64,
+    pub interpolated: f64,
+    /// error over its bound (5 % or 2 ps of the measured value); above 1 misses
+    pub share: f64,
+    /// the largest error of the table between its grid points, in percent of the measured value
+    pub largest_pct: f64,
 }
 
 #[derive(Clone, Debug, Serialize, Deserialize)]
@@ -129,7 +146,20 @@ fn same(a: f64, b: f64) -> bool {
     (a - b).abs() <= 1e-9 * a.abs().max(b.abs())
 }
 
-/// Tables of one output and arc: the slowest of the measured side states at each point.
+/// Delay and transition of one output and arc at one point: the largest of the measured side
+/// states, each on its own. The transition of the slowest state alone jumps where another
+/// state becomes the slowest (6.2 % between grid points at -40 C), while the largest one is
+/// continuous. Also gives the slowest state's name.
+pub fn worst_state(result: &PointResult, output: &str, kind: &str, rise: bool) -> Result<(f64, f64, String, String)> {
+    let candidates: Vec<_> = result.measured.iter().filter(|m| m.output == output && m.rise == rise && m.arc.starts_with(kind)).collect();
+    let Some(slowest) = candidates.iter().max_by(|a, b| a.delay.total_cmp(&b.delay)) else {
+        bail!("no {kind} arc of {output} {} at transition {:e} s and load {:e} F", if rise { "rising" } else { "falling" }, result.point.slew, result.point.load);
+    };
+    let transition = candidates.iter().map(|m| m.slew).fold(f64::NEG_INFINITY, f64::max);
+    Ok((slowest.delay, transition, slowest.arc.clone(), slowest.related.clone()))
+}
+
+/// Tables of one output and arc, from the worst side states at each point.
 pub fn tables(points: &[PointResult], slews: &[f64], loads: &[f64], output: &str, kind: &str, rise: bool) -> Result<ArcTables> {
     let mut delay = vec![vec![f64::NAN; loads.len()]; slews.len()];
     let mut transition = delay.clone();
@@ -138,19 +168,79 @@ pub fn tables(points: &[PointResult], slews: &[f64], loads: &[f64], output: &str
     for result in points {
         let i = slews.iter().position(|s| same(*s, result.point.slew)).ok_or_else(|| anyhow!("a result at transition {:e} s is off the grid", result.point.slew))?;
         let j = loads.iter().position(|l| same(*l, result.point.load)).ok_or_else(|| anyhow!("a result at load {:e} F is off the grid", result.point.load))?;
-        let candidates: Vec<_> = result.measured.iter().filter(|m| m.output == output && m.rise == rise && m.arc.starts_with(kind)).collect();
-        let Some(slowest) = candidates.iter().max_by(|a, b| a.delay.total_cmp(&b.delay)) else {
-            bail!("no {kind} arc of {output} {} at transition {:e} s and load {:e} F", if rise { "rising" } else { "falling" }, result.point.slew, result.point.load);
-        };
-        delay[i][j] = slowest.delay;
-        transition[i][j] = slowest.slew;
-        states[i][j] = slowest.arc.clone();
-        related = slowest.related.clone();
+        let (worst_delay, worst_transition, state, pin) = worst_state(result, output, kind, rise)?;
+        delay[i][j] = worst_delay;
+        transition[i][j] = worst_transition;
+        states[i][j] = state;
+        related = pin;
     }
     if delay.iter().flatten().chain(transition.iter().flatten()).any(|v| !v.is_finite()) {
         bail!("the {kind} tables of {output} miss a point");
     }
     Ok(ArcTables { output: output.to_string(), related, kind: kind.to_string(), rise, delay, transition, states })
+}
+
+/// Every point halfway between neighbouring indices, in either axis or both, that is not on the
+/// grid.
+pub fn between_points(slews: &[f64], loads: &[f64]) -> Vec<Point> {
+    let fine = |axis: &[f64]| -> Vec<(f64, bool)> {
+        let mut out = Vec::new();
+        for (k, value) in axis.iter().enumerate() {
+            out.push((*value, true));
+            if let Some(next) = axis.get(k + 1) {
+                out.push((0.5 * (value + next), false));
+            }
+        }
+        out
+    };
+    let mut points = Vec::new();
+    for (slew, slew_on_grid) in fine(slews) {
+        for (load, load_on_grid) in fine(loads) {
+            if !(slew_on_grid && load_on_grid) {
+                points.push(Point { slew, load });
+            }
+        }
+    }
+    points
+}
+
+/// The worst between point of each table, and every point that misses 5 % or 2 ps.
+pub fn check_between(tables: &[ArcTables], slews: &[f64], loads: &[f64], points: &[PointResult], bound: (f64, f64)) -> Result<(Vec<Between>, Vec<String>)> {
+    let mut worst = Vec::new();
+    let mut misses = Vec::new();
+    for table in tables {
+        for (what, values) in [("delay", &table.delay), ("transition", &table.transition)] {
+            let name = format!("{} {} {} {what}", table.output, table.kind, if table.rise { "rise" } else { "fall" });
+            let grid = crate::liberty::Table2::new(slews.to_vec(), loads.to_vec(), values.clone())?;
+            let mut found: Option<Between> = None;
+            let mut largest_pct = 0.0f64;
+            for result in points {
+                let (delay, transition, _, _) = worst_state(result, &table.output, &table.kind, table.rise)?;
+                let measured = if what == "delay" { delay } else { transition };
+                let interpolated = grid.at(result.point.slew, result.point.load)?;
+                let allowed = (bound.0 / 100.0 * measured.abs()).max(bound.1);
+                let share = (interpolated - measured).abs() / allowed;
+                largest_pct = largest_pct.max(100.0 * (interpolated - measured).abs() / measured.abs());
+                if share > 1.0 {
+                    misses.push(format!(
+                        "{name} at {:.4} ns, {:.3} fF: table {:.2} ps, ngspice {:.2} ps ({:+.2} %)",
+                        result.point.slew * 1e9,
+                        result.point.load * 1e15,
+                        interpolated * 1e12,
+                        measured * 1e12,
+                        100.0 * (interpolated - measured) / measured
+                    ));
+                }
+                if found.as_ref().is_none_or(|f| share > f.share) {
+                    found = Some(Between { table: name.clone(), points: points.len(), slew: result.point.slew, load: result.point.load, measured, interpolated, share, largest_pct: 0.0 });
+                }
+            }
+            let mut found = found.ok_or_else(|| anyhow!("no point between the grid of {name}"))?;
+            found.largest_pct = largest_pct;
+            worst.push(found);
+        }
+    }
+    Ok((worst, misses))
 }
 
 /// Rise and fall capacitance of each input pin: the driver's charge over the swing, at the
@@ -194,6 +284,7 @@ pub fn run(config: &Config, pool: &Pool, options: &Options) -> Result<Vec<CellRe
         let slews_s: Vec<f64> = slews.iter().map(|s| s * header.time.scale).collect();
         let loads_f: Vec<f64> = loads.iter().map(|l| l * header.capacitance.scale).collect();
 
+        let between = between_points(&slews_s, &loads_f);
         let mut jobs = Vec::new();
         let mut benches = Vec::new();
         for corner in &corners {
@@ -203,8 +294,13 @@ pub fn run(config: &Config, pool: &Pool, options: &Options) -> Result<Vec<CellRe
                 let points: Vec<Point> = loads_f.iter().map(|&load| Point { slew, load }).collect();
                 jobs.push((format!("{cell} {} transition {slew:e}", corner.name), Job::Cell { bench: Box::new(bench.clone()), points }));
             }
+            for chunk in between.chunks(loads_f.len()) {
+                jobs.push((format!("{cell} {} between, transition {:e}", corner.name, chunk[0].slew), Job::Cell { bench: Box::new(bench.clone()), points: chunk.to_vec() }));
+            }
             benches.push(bench);
         }
+        let between_jobs = between.len().div_ceil(loads_f.len());
+        let mut failures = Vec::new();
         let started = std::time::Instant::now();
         let replies = pool.run(jobs)?;
         let wall = started.elapsed().as_secs_f64();
@@ -212,9 +308,11 @@ pub fn run(config: &Config, pool: &Pool, options: &Options) -> Result<Vec<CellRe
 
         for (corner, bench) in corners.iter().zip(&benches) {
             let mut points = Vec::new();
-            for _ in &slews_s {
+            let mut between_results = Vec::new();
+            for index in 0..slews_s.len() + between_jobs {
                 match replies.next() {
-                    Some(Reply::Cell(results)) => points.extend(results),
+                    Some(Reply::Cell(results)) if index < slews_s.len() => points.extend(results),
+                    Some(Reply::Cell(results)) => between_results.extend(results),
                     _ => bail!("a job of {cell} at {} came back as another kind", corner.name),
                 }
             }
@@ -229,6 +327,8 @@ pub fn run(config: &Config, pool: &Pool, options: &Options) -> Result<Vec<CellRe
                 .min_by(|a, b| (*a - config.liberty.capacitance_slew_ns * 1e-9).abs().total_cmp(&(*b - config.liberty.capacitance_slew_ns * 1e-9).abs()))
                 .unwrap();
             let capacitance = capacitances(&points, cap_slew, loads_f[0], corner.vdd, &bench.flop.inputs())?;
+            let bound = (config.liberty.between_pct, config.liberty.between_ps * 1e-12);
+            let (worst_between, misses) = check_between(&arc_tables, &slews_s, &loads_f, &between_results, bound)?;
             let report = CellReport {
                 cell: cell.clone(),
                 corner: corner.name.clone(),
@@ -237,17 +337,31 @@ pub fn run(config: &Config, pool: &Pool, options: &Options) -> Result<Vec<CellRe
                 points,
                 tables: arc_tables,
                 capacitance,
+                between: worst_between,
                 wall_seconds: wall,
             };
+            let folder = options.build.join("liberty").join(&corner.name);
+            std::fs::create_dir_all(&folder)?;
+            std::fs::write(folder.join(format!("{cell}.json")), serde_json::to_string_pretty(&report)?)?;
+            if !misses.is_empty() {
+                let stale = options.out.join(&corner.name).join(format!("{cell}.lib"));
+                if stale.exists() {
+                    std::fs::remove_file(&stale).with_context(|| format!("cannot remove {}", stale.display()))?;
+                }
+                failures.push(format!("{cell} at {} misses between its grid points, so its Liberty is not written:\n  {}", corner.name, misses.join("\n  ")));
+                reports.push(report);
+                continue;
+            }
             let text = render(&report, &header, &view, &variables, area, corner, &slews, &loads, &options.generator)?;
             let folder = options.out.join(&corner.name);
             std::fs::create_dir_all(&folder).with_context(|| format!("cannot make {}", folder.display()))?;
             let path = folder.join(format!("{cell}.lib"));
             std::fs::write(&path, text).with_context(|| format!("cannot write {}", path.display()))?;
-            let folder = options.build.join("liberty").join(&corner.name);
-            std::fs::create_dir_all(&folder)?;
-            std::fs::write(folder.join(format!("{cell}.json")), serde_json::to_string_pretty(&report)?)?;
             reports.push(report);
+        }
+        if !failures.is_empty() {
+            print_reports(&reports);
+            bail!("{}", failures.join("\n"));
         }
     }
     Ok(reports)
@@ -323,6 +437,23 @@ pub fn print_reports(reports: &[CellReport]) {
             report.wall_seconds
         );
     }
+    println!("worst point between the grid, error over its bound (5 % or 2 ps), and the largest error in %:");
+    for report in reports {
+        for between in &report.between {
+            println!(
+                "  {:<14} {:<28} {:.2} at {:.4} ns, {:.3} fF ({:.2} ps against {:.2} ps, {} points), largest {:.2} %",
+                report.corner,
+                between.table,
+                between.share,
+                between.slew * 1e9,
+                between.load * 1e15,
+                between.interpolated * 1e12,
+                between.measured * 1e12,
+                between.points,
+                between.largest_pct
+            );
+        }
+    }
 }
 
 #[cfg(test)]
@@ -339,14 +470,14 @@ mod tests {
     }
 
     #[test]
-    fn the_slowest_side_state_sets_the_entry_in_either_order() {
+    fn the_largest_delay_and_transition_over_side_states_set_the_entry_in_either_order() {
         let slow = clear("clear clock=0 data=1", 2.0e-10, 5.0e-11);
         let fast = clear("clear clock=1 data=1", 1.5e-10, 6.0e-11);
         for measured in [vec![slow.clone(), fast.clone()], vec![fast.clone(), slow.clone()]] {
             let points = vec![result(1e-11, 1e-15, measured)];
             let t = tables(&points, &[1e-11], &[1e-15], "Q", "clear", false).unwrap();
             assert_eq!(t.delay[0][0], 2.0e-10);
-            assert_eq!(t.transition[0][0], 5.0e-11);
+            assert_eq!(t.transition[0][0], 6.0e-11);
             assert_eq!(t.states[0][0], "clear clock=0 data=1");
         }
         // a missing point or arc fails
@@ -354,6 +485,58 @@ mod tests {
         assert!(tables(&points, &[1e-11], &[1e-15, 2e-15], "Q", "clear", false).is_err());
         assert!(tables(&points, &[1e-11], &[1e-15], "Q", EDGE, true).is_err());
         assert!(tables(&points, &[2e-11], &[1e-15], "Q", "clear", false).is_err());
+    }
+
+    #[test]
+    fn between_points_halve_every_interval_and_leave_the_grid_out() {
+        let points = between_points(&[1.0, 2.0, 4.0], &[10.0, 30.0]);
+        // a 5 by 3 fine grid less the 3 by 2 grid
+        assert_eq!(points.len(), 15 - 6);
+        assert!(points.contains(&Point { slew: 3.0, load: 20.0 }));
+        assert!(points.contains(&Point { slew: 4.0, load: 20.0 }));
+        assert!(!points.contains(&Point { slew: 2.0, load: 30.0 }));
+    }
+
+    /// A table whose corners all differ, and one point between them that is measured off the
+    /// table's plane by a chosen amount.
+    fn between_case(measured_delay: f64) -> (Vec<ArcTables>, Vec<PointResult>) {
+        let table = ArcTables {
+            output: "Q".into(),
+            related: "RESET_B".into(),
+            kind: "clear".into(),
+            rise: false,
+            delay: vec![vec![100e-12, 300e-12], vec![200e-12, 600e-12]],
+            transition: vec![vec![40e-12, 80e-12], vec![50e-12, 120e-12]],
+            states: vec![vec![String::new(); 2]; 2],
+        };
+        // interpolated at the centre: delay 300 ps, transition 72.5 ps
+        let point = result(1.5e-11, 1.5e-15, vec![clear("clear clock=0 data=0", measured_delay, 72.5e-12)]);
+        (vec![table], vec![point])
+    }
+
+    #[test]
+    fn a_point_between_the_grid_is_judged_against_5_percent_or_2_ps() {
+        let bound = (5.0, 2e-12);
+        // the table gives 300 ps; 5 % of the measured value allows 285.7 to 315.8 ps
+        for (measured, misses) in [(300e-12 / 0.951, 0), (300e-12 / 0.949, 1), (300e-12 / 1.049, 0), (300e-12 / 1.051, 1)] {
+            let (tables, points) = between_case(measured);
+            let (worst, found) = check_between(&tables, &[1e-11, 2e-11], &[1e-15, 2e-15], &points, bound).unwrap();
+            assert_eq!(found.len(), misses, "{measured:e}: {found:?}");
+            assert_eq!(worst.len(), 2);
+            assert!((worst[0].interpolated - 300e-12).abs() < 1e-18);
+        }
+        // below 40 ps the 2 ps floor rules
+        let mut tables = between_case(300e-12).0;
+        tables[0].delay = vec![vec![10e-12, 12e-12], vec![14e-12, 16e-12]];
+        let inside = vec![result(1.5e-11, 1.5e-15, vec![clear("clear clock=0 data=0", 14.9e-12, 72.5e-12)])];
+        assert!(check_between(&tables, &[1e-11, 2e-11], &[1e-15, 2e-15], &inside, bound).unwrap().1.is_empty());
+        let past = vec![result(1.5e-11, 1.5e-15, vec![clear("clear clock=0 data=0", 10.9e-12, 72.5e-12)])];
+        assert_eq!(check_between(&tables, &[1e-11, 2e-11], &[1e-15, 2e-15], &past, bound).unwrap().1.len(), 1);
+        // a point off the table, or one without the arc, fails
+        let outside = vec![result(3e-11, 1.5e-15, vec![clear("clear clock=0 data=0", 300e-12, 72.5e-12)])];
+        assert!(check_between(&tables, &[1e-11, 2e-11], &[1e-15, 2e-15], &outside, bound).is_err());
+        let empty = vec![result(1.5e-11, 1.5e-15, Vec::new())];
+        assert!(check_between(&tables, &[1e-11, 2e-11], &[1e-15, 2e-15], &empty, bound).is_err());
     }
 
     #[test]

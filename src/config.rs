@@ -40,6 +40,8 @@ pub struct Liberty {
     pub settle_ns: f64,
     pub settle_ns_per_pf: f64,
     pub capacitance_slew_ns: f64,
+    pub between_pct: f64,
+    pub between_ps: f64,
 }
 
 #[derive(Clone, Debug, Deserialize, Serialize, PartialEq)]
@@ -145,6 +147,9 @@ impl Config {
         let liberty = &self.liberty;
         if liberty.cells.is_empty() {
             bail!("liberty.cells names no cell");
+        }
+        if !(liberty.between_pct > 0.0 && liberty.between_ps > 0.0) {
+            bail!("liberty.between_pct and between_ps must be positive");
         }
         if !(liberty.max_step_ps > 0.0) {
             bail!("liberty.max_step_ps must be positive");

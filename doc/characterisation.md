@@ -35,7 +35,7 @@ Within one transient the inputs play a fixed sequence of 25 edges, each in its o
 | RESET_B rises, CLK falls, D rises, CLK rises and falls, RESET_B falls | clear with CLK = 0, D = 1 |
 | RESET_B rises, CLK rises and falls, D falls, RESET_B falls | clear with CLK = 0, D = 0 |
 
-The `clear` arc has no `when`, so its table holds the slowest of the four side states at every point, with the transition of that state. At tt_025C_1v80 the slowest state is CLK = 1 at the two largest loads and CLK = 0, D = 0 at the others (`build/liberty/<corner>/<cell>.json` lists the state of every entry). The two data levels with CLK = 1 differ by about 0.01 ps. The sequence is checked in a unit test that plays it on a logical flop.
+The `clear` arc has no `when`, so its delay table holds the slowest of the four side states at every point, and its transition table the largest transition of the four. At tt_025C_1v80 the slowest state is CLK = 1 at the two largest loads and CLK = 0, D = 0 at the others (`build/liberty/<corner>/<cell>.json` lists the state of every entry). The two data levels with CLK = 1 differ by about 0.01 ps. The transition of the slowest state alone was tried first. It jumps where another state becomes the slowest, and between the 24.8 and 65.9 fF indices at -40 C it was 6.2 % off the table. The sequence is checked in a unit test that plays it on a logical flop.
 
 A slot lasts the input's full swing plus 1 ns, and an edge that moves the outputs adds 40 ns per pF of load. Each measurement requires the output to start within 10 % of the opposite rail, to cross every threshold inside its slot, and to have settled within 2 % of the rail when the slot ends. A point that fails any of these is an error naming the cell, corner, transition, load and edge.
 
@@ -45,7 +45,19 @@ Pin capacitance is the charge that each input's source delivers over the slot of
 
 The largest step of a transient is a tenth of the fastest edge in it and at most 10 ps. The input edge counts with its full swing (1.67 ps at the 0.01 ns index), and an output with its 20 to 80 % transition, which the run itself measures, so a point runs again with the smaller step until the step holds (four runs at most). A tenth of the input's swing alone was not enough: at 0.2823 ns and 1.327 fF the Q transition was 52.7 ps with a 47 ps step and 40.8 ps with a 1 ps step, and signoff's arcs check failed 14 slew items by 7 to 160 %. The cap came from the step-halving test at the 1.5 ns, 0.1749 pF corner, whose clock-to-Q fall delay moved by 7.1 ps when its 75 ps step was halved, by 0.82 ps from 20 ps and by 0.156 ps from 10 ps.
 
-`tests/liberty.rs` halves the step at the four corners of the table at tt_025C_1v80 and requires every delay and transition of every arc and side state to move by less than 0.2 ps. The largest move was 0.156 ps, that clock-to-Q fall delay at 1.5 ns and 0.1749 pF.
+`tests/liberty.rs` halves the step at the four corners of the table at tt_025C_1v80 and requires every delay and transition of every arc and side state to move by less than 0.2 ps. The largest move was 0.159 ps, that clock-to-Q fall delay at 1.5 ns and 0.1749 pF. The deck runs at ngspice's default `reltol=1e-3`, stated in `liberty.options`. At `reltol=1e-4` no table value of tt_025C_1v80 moved by more than 0.011 ps, for 28 % more CPU.
+
+### Between the grid points
+
+Every run also measures each point halfway between neighbouring indices, in one axis or both (120 points for the 7 by 7 grid), and compares it with the table interpolated there, bilinearly as OpenSTA reads it. A point that misses 5 % of the measured value or 2 ps, whichever is larger, fails the run, and the cell's fragment at that corner is not written. The reference is the same fitted-card run as the table, so this gate judges the index and not the cards, which the spec rows and signoff's arcs check judge against the full models.
+
+| Corner | Table nearest its bound | Error over bound | Largest error of any table |
+| --- | --- | --- | --- |
+| tt_025C_1v80 | clear fall transition at 1.0754 ns, 6.437 fF (83.62 ps against 86.53 ps) | 0.67 | 3.36 % (clear transition) |
+| tt_n40C_1v80 | clear fall transition at 0.4665 ns, 1.327 fF (38.40 ps against 36.56 ps) | 0.92 | 5.03 % (clear transition, 1.84 ps) |
+| tt_125C_1v80 | clear fall transition at 1.0754 ns, 6.437 fF (90.07 ps against 93.48 ps) | 0.73 | 3.65 % (clear transition) |
+
+The clock-to-Q tables stay within 1.53 % between points. The clear arc exceeds the 2 % share of the bound that the plan gives interpolation, by up to 2.40 % in delay and 5.03 % in transition, and stands on `signoff/pending` as `ifcard:interpolation_share` until the index gains points there.
 
 ## Results
 
@@ -53,7 +65,7 @@ Figures from `signoff run signoff/sky130_hd.toml` on the committed fragments; ar
 
 | Corner | Arcs items | Worst arc error against ngspice | Kit median |
 | --- | --- | --- | --- |
-| tt_025C_1v80 | 15 of 15 | -1.22 % (-0.50 ps), CLK to Q fall transition between grid points | 4.869 % of 294 entries (bound 10 %) |
+| tt_025C_1v80 | 15 of 15 | -1.22 % (-0.50 ps), CLK to Q fall transition between grid points | 4.959 % of 294 entries (bound 10 %) |
 | tt_n40C_1v80 | 15 of 15 | +4.19 % (+1.76 ps of an allowed 2.1 ps), RESET_B to Q fall transition between grid points at 0.4665 ns, 2.425 fF | not compared, the kit ships no tt table at -40 C |
 | tt_125C_1v80 | 15 of 15 | +1.20 % (+5.41 ps of 22.6 ps), CLK to Q rise transition between grid points | not compared, the kit ships no tt table at 125 C |
 
@@ -68,11 +80,11 @@ The kit's own clock-to-Q rise table of dfrtp_1 lies up to 17 % below these runs 
 | Item | Figure | Run |
 | --- | --- | --- |
 | dfrtp_1 at one corner, 49 points | 2 min 32 s wall, 4 min 18 s of CPU on two cores | `taskset -c 0,1 ifcard liberty --corner tt_025C_1v80 --jobs 2` |
-| dfrtp_1 at all three corners | 2 min 8 s wall, 12 min 26 s of CPU on 8 workers; 70, 71 and 70 transients for the 49 points of each corner | `ifcard liberty` |
+| dfrtp_1 at all three corners, grid and between points | 4 min 55 s wall, 35 min 42 s of CPU on 8 workers; 70, 71 and 70 transients for the 49 grid points of each corner | `ifcard liberty` |
 | Step-halving test | 34 s wall on 8 cores | `cargo test --release --test liberty` |
 | `signoff run`, whole, with both faults | 3 min 27 s wall on 8 cores, of which the fault check 187 s | `signoff run signoff/sky130_hd.toml` |
 
-A point took 1.4 to 18.5 s of wall time on that run, with every core busy. Each corner ran 21 or 22 transients more than its 49 points, where an output edge was faster than the input's. The points at the smallest transitions and largest loads cost most, because the input rule keeps the step at 1.67 ps over slots that grow with the load.
+A grid point took 1.4 to 17.7 s of wall time on that run, with every core busy. Each corner ran 21 or 22 transients more than its 49 grid points, where an output edge was faster than the input's. The 120 points between the grid cost about twice the grid. The points at the smallest transitions and largest loads cost most, because the input rule keeps the step at 1.67 ps over slots that grow with the load.
 
 ## Rules of the next slices
 
