@@ -81,7 +81,7 @@ First review
      - moderate
      - Fault rebuilds that redo the Liberty at three corners leave nothing of the CI budget.
      - Faults are caught by spec rows or own commands, and each rebuilds one corner.
-     - Both faults rebuild one corner with ``make cards CORNER=...``; signoff's fault check took 132 s on 8 cores.
+     - Both faults rebuild one corner with ``make cards CORNER=...`` and no Liberty; signoff's fault check took 575 s on two cores in the clean-clone run of the Liberty slice, whose ``.ci/run`` took 39 min 49 s.
 
 Second review
 -------------

@@ -79,10 +79,11 @@ The kit's own clock-to-Q rise table of dfrtp_1 lies up to 17 % below these runs 
 
 | Item | Figure | Run |
 | --- | --- | --- |
-| dfrtp_1 at one corner, 49 points | 2 min 32 s wall, 4 min 18 s of CPU on two cores | `taskset -c 0,1 ifcard liberty --corner tt_025C_1v80 --jobs 2` |
+| dfrtp_1 at one corner, 49 grid and 120 between points | 6 min 0 s wall, 11 min 17 s of CPU on two cores | `taskset -c 2,3 ifcard liberty --corner tt_025C_1v80 --jobs 2` |
 | dfrtp_1 at all three corners, grid and between points | 4 min 55 s wall, 35 min 42 s of CPU on 8 workers; 70, 71 and 70 transients for the 49 grid points of each corner | `ifcard liberty` |
 | Step-halving test | 34 s wall on 8 cores | `cargo test --release --test liberty` |
-| `signoff run`, whole, with both faults | 3 min 27 s wall on 8 cores, of which the fault check 187 s | `signoff run signoff/sky130_hd.toml` |
+| `signoff run`, whole, with both faults | about 11 min 11 s on two cores by its checks' times, of which the fault check 575 s | the `signoff run` of the clean-clone `.ci/run` below |
+| `.ci/run` on a clean clone, empty HOME, two cores | 39 min 49 s, of which the sample Liberty of three corners 16 min 46 s | `taskset -c 0,1 bash .ci/run` at 5df0bbe |
 
 A grid point took 1.4 to 17.7 s of wall time on that run, with every core busy. Each corner ran 21 or 22 transients more than its 49 grid points, where an output edge was faster than the input's. The 120 points between the grid cost about twice the grid. The points at the smallest transitions and largest loads cost most, because the input rule keeps the step at 1.67 ps over slots that grow with the load.
 
