@@ -63,13 +63,6 @@ pub struct ArcTables {
     pub states: Vec<Vec<String>>,
 }
 
-fn selected<'a>(config: &'a Config, names: &[String]) -> Result<Vec<&'a Corner>> {
-    if names.is_empty() {
-        return Ok(config.corners.iter().collect());
-    }
-    names.iter().map(|n| config.corner(n)).collect()
-}
-
 /// The index of a cell: the shipped grid with the configured points added.
 pub fn grid(view: &CellView, extra_slews: &[f64], extra_loads: &[f64]) -> Result<(Vec<f64>, Vec<f64>)> {
     let merge = |base: &[f64], extra: &[f64], what: &str| -> Result<Vec<f64>> {
@@ -266,7 +259,7 @@ pub fn capacitances(points: &[PointResult], slew: f64, load: f64, vdd: f64, inpu
 }
 
 pub fn run(config: &Config, pool: &Pool, options: &Options) -> Result<Vec<CellReport>> {
-    let corners = selected(config, &options.corners)?;
+    let corners = config.selected(&options.corners)?;
     let kit_root = pdk_root().join(&config.kit);
     let shipped_path = kit_root.join(&config.liberty.library);
     let shipped = Shipped::open(&shipped_path)?;

@@ -206,6 +206,14 @@ impl Config {
         }
     }
 
+    /// The named corners, or every corner where none is named.
+    pub fn selected(&self, names: &[String]) -> Result<Vec<&Corner>> {
+        if names.is_empty() {
+            return Ok(self.corners.iter().collect());
+        }
+        names.iter().map(|n| self.corner(n)).collect()
+    }
+
     pub fn device(&self, flavour: &str) -> Result<&Device> {
         match self.devices.iter().find(|d| d.flavour == flavour) {
             Some(device) => Ok(device),

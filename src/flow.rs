@@ -5,7 +5,7 @@ use anyhow::{Context, Result, bail};
 use serde::{Deserialize, Serialize};
 
 use crate::card::Card;
-use crate::config::{Config, Corner, pdk_root};
+use crate::config::{Config, pdk_root};
 use crate::fit::{FitJob, FitResult, Geometry, Param};
 use crate::kit::{self, Kit};
 use crate::metric;
@@ -42,13 +42,6 @@ pub struct Options {
     pub out: PathBuf,
     pub build: PathBuf,
     pub generator: String,
-}
-
-fn selected<'a>(config: &'a Config, names: &[String]) -> Result<Vec<&'a Corner>> {
-    if names.is_empty() {
-        return Ok(config.corners.iter().collect());
-    }
-    names.iter().map(|n| config.corner(n)).collect()
 }
 
 pub fn fit_targets(targets: &[Data], flavour: &str, sizes: &[[f64; 2]]) -> Vec<Data> {
@@ -109,7 +102,7 @@ pub fn errors_at(kit: &[Data], card: &[Data], flavour: &str, size: [f64; 2], cur
 }
 
 pub fn run(config: &Config, pool: &Pool, options: &Options) -> Result<Vec<CornerReport>> {
-    let corners = selected(config, &options.corners)?;
+    let corners = config.selected(&options.corners)?;
     let root = pdk_root();
     let lib = kit::lib_path(&root, &config.kit)?;
     let all_curves: Vec<(Curve, Role)> = sweep::dc_curves(&config.sweep);

@@ -189,11 +189,25 @@ impl Shipped {
         let mut capacitance = unit(&format!("1{cap_unit}"), "f")?;
         capacitance.scale *= cap_value;
         capacitance.text = format!("{cap_value}{cap_unit}");
-        let percent = |value: f64, name: &str| -> Result<f64> {
+        // the parser takes a value that it cannot read for its default, so each one must agree
+        // with the file's own text
+        let number = |name: &str, parsed: f64| -> Result<f64> {
+            let text = &self.names[name];
+            let own: f64 = text.parse().map_err(|_| anyhow!("{}: {name} is '{text}', not a number", self.path.display()))?;
+            if parsed != own {
+                bail!("{}: {name} reads {parsed} in the parser and '{text}' in the file", self.path.display());
+            }
+            Ok(own)
+        };
+        let percent = |name: &str, parsed: f64| -> Result<f64> {
+            let value = number(name, parsed)?;
             if !(value > 0.0 && value < 100.0) {
                 bail!("{}: {name} is {value}, not a share of the swing in percent", self.path.display());
             }
             Ok(value)
+        };
+        let pair = |name: &str, rise: f64, fall: f64| -> Result<Pair> {
+            Ok(Pair { rise: percent(&format!("{name}_rise"), rise)?, fall: percent(&format!("{name}_fall"), fall)? })
         };
         let waveforms: Vec<_> = lib.normalized_driver_waveform.iter().collect();
         let [shape] = waveforms.as_slice() else {
@@ -204,26 +218,6 @@ impl Shipped {
         let table = Table2::new(shape.index_1.clone(), shape.index_2.clone(), rows).context("normalized_driver_waveform")?;
         let conditions: Vec<_> = lib.operating_conditions.iter().collect();
         let Some(conditions) = conditions.first() else { bail!("{} has no operating_conditions group", self.path.display()) };
-        // the parser takes a value that it cannot read for its default, so each one must agree
-        // with the file's own text
-        for name in &HEADER_NAMES[6..15] {
-            let text = &self.names[*name];
-            let number: f64 = text.parse().map_err(|_| anyhow!("{}: {name} is '{text}', not a number", self.path.display()))?;
-            let parsed = match *name {
-                "input_threshold_pct_rise" => lib.input_threshold_pct_rise,
-                "input_threshold_pct_fall" => lib.input_threshold_pct_fall,
-                "output_threshold_pct_rise" => lib.output_threshold_pct_rise,
-                "output_threshold_pct_fall" => lib.output_threshold_pct_fall,
-                "slew_lower_threshold_pct_rise" => lib.slew_lower_threshold_pct_rise,
-                "slew_lower_threshold_pct_fall" => lib.slew_lower_threshold_pct_fall,
-                "slew_upper_threshold_pct_rise" => lib.slew_upper_threshold_pct_rise,
-                "slew_upper_threshold_pct_fall" => lib.slew_upper_threshold_pct_fall,
-                _ => lib.slew_derate_from_library,
-            };
-            if parsed != number {
-                bail!("{}: {name} reads {parsed} in the parser and '{text}' in the file", self.path.display());
-            }
-        }
         let raw_unit = |name: &str, parsed: String, base: &str| -> Result<Unit> {
             let text = &self.names[name];
             let own = unit(text, base).with_context(|| format!("{}: {name}", self.path.display()))?;
@@ -241,23 +235,11 @@ impl Shipped {
             current: raw_unit("current_unit", need(lib.current_unit.map(|u| u.to_string()), "current_unit")?, "a")?,
             leakage_power: raw_unit("leakage_power_unit", need(lib.leakage_power_unit.map(|u| u.to_string()), "leakage_power_unit")?, "w")?,
             resistance: raw_unit("pulling_resistance_unit", need(lib.pulling_resistance_unit.map(|u| u.to_string()), "pulling_resistance_unit")?, "ohm")?,
-            input_threshold: Pair {
-                rise: percent(lib.input_threshold_pct_rise, "input_threshold_pct_rise")?,
-                fall: percent(lib.input_threshold_pct_fall, "input_threshold_pct_fall")?,
-            },
-            output_threshold: Pair {
-                rise: percent(lib.output_threshold_pct_rise, "output_threshold_pct_rise")?,
-                fall: percent(lib.output_threshold_pct_fall, "output_threshold_pct_fall")?,
-            },
-            slew_lower: Pair {
-                rise: percent(lib.slew_lower_threshold_pct_rise, "slew_lower_threshold_pct_rise")?,
-                fall: percent(lib.slew_lower_threshold_pct_fall, "slew_lower_threshold_pct_fall")?,
-            },
-            slew_upper: Pair {
-                rise: percent(lib.slew_upper_threshold_pct_rise, "slew_upper_threshold_pct_rise")?,
-                fall: percent(lib.slew_upper_threshold_pct_fall, "slew_upper_threshold_pct_fall")?,
-            },
-            slew_derate: lib.slew_derate_from_library,
+            input_threshold: pair("input_threshold_pct", lib.input_threshold_pct_rise, lib.input_threshold_pct_fall)?,
+            output_threshold: pair("output_threshold_pct", lib.output_threshold_pct_rise, lib.output_threshold_pct_fall)?,
+            slew_lower: pair("slew_lower_threshold_pct", lib.slew_lower_threshold_pct_rise, lib.slew_lower_threshold_pct_fall)?,
+            slew_upper: pair("slew_upper_threshold_pct", lib.slew_upper_threshold_pct_rise, lib.slew_upper_threshold_pct_fall)?,
+            slew_derate: number("slew_derate_from_library", lib.slew_derate_from_library)?,
             waveform: Waveform {
                 template: shape.name.clone(),
                 variables: self.variables_of(&shape.name)?,
@@ -294,12 +276,7 @@ impl Shipped {
             let direction = pin.direction.map(|d| d.to_string()).ok_or_else(|| anyhow!("{name}: pin {} has no direction", pin.name))?;
             for timing in pin.timing.iter() {
                 if let Some(value) = timing.attributes.get("violation_delay_degrade_pct") {
-                    let text = format!("{value:?}");
-                    let number = text
-                        .split(|c: char| !(c.is_ascii_digit() || c == '.' || c == '-'))
-                        .find(|s| !s.is_empty() && s.parse::<f64>().is_ok())
-                        .ok_or_else(|| anyhow!("{name}: violation_delay_degrade_pct of pin {} is not a number", pin.name))?;
-                    degrade.push(number.parse()?);
+                    degrade.push(degrade_pct(value).with_context(|| format!("{name}: violation_delay_degrade_pct of pin {}", pin.name))?);
                 }
                 let kind = timing.timing_type.map(|t| t.to_string()).unwrap_or_default();
                 if kind == "rising_edge" {
@@ -383,6 +360,22 @@ impl Shipped {
             }
         }
         bail!("{cell} has no delay table")
+    }
+}
+
+/// `violation_delay_degrade_pct` is a user attribute, so the parser keeps it as the text or
+/// number that the file gives.
+fn degrade_pct(value: &liberty_db::ast::AttriValues) -> Result<f64> {
+    use liberty_db::ast::{AttriValues, SimpleDefined};
+    let number = match value {
+        AttriValues::Simple(SimpleDefined::String(texts)) if texts.len() == 1 => texts[0].trim().parse::<f64>().ok(),
+        AttriValues::Simple(SimpleDefined::Float(values)) if values.len() == 1 => values[0].as_ref().ok().copied(),
+        AttriValues::Simple(SimpleDefined::Integer(values)) if values.len() == 1 => values[0].as_ref().ok().map(|v| *v as f64),
+        _ => None,
+    };
+    match number {
+        Some(pct) if pct > 0.0 && pct < 100.0 => Ok(pct),
+        _ => bail!("'{value:?}' is not one percentage"),
     }
 }
 
@@ -764,6 +757,8 @@ mod tests {
         let moved = CASE.replace("    slew_derate_from_library : 1.0;\n", "").replace("        area : 12.5;", "        area : 12.5;\n        slew_derate_from_library : 1.0;");
         assert!(shipped(&moved).and_then(|s| s.header()).is_err());
         assert!(shipped(&CASE.replace("output_threshold_pct_fall : 50.0", "output_threshold_pct_fall : 5O.0")).and_then(|s| s.header()).is_err());
+        assert!(shipped(&CASE.replace("capacitive_load_unit (1.0, \"pf\")", "capacitive_load_unit (1.0, \"pq\")")).and_then(|s| s.header()).is_err());
+        assert!(shipped(&CASE.replace("slew_derate_from_library : 1.0", "slew_derate_from_library : 1.5")).and_then(|s| s.header()).is_err());
         assert!(shipped(&CASE.replace("time_unit : \"1ns\"", "time_unit : \"1fortnight\"")).and_then(|s| s.header()).is_err());
         assert!(shipped(&CASE[..CASE.len() - 3]).and_then(|s| s.header()).is_err());
         assert!(shipped("cell (x) { }").is_err());
@@ -787,6 +782,10 @@ mod tests {
         assert!(lib.cell("nokit_dff").is_err());
         let without_degrade = CASE.replace("                violation_delay_degrade_pct : 10.0;\n", "");
         assert!(shipped(&without_degrade).unwrap().cell("case_dff").is_err());
+        let garbled = CASE.replace("violation_delay_degrade_pct : 10.0;", "violation_delay_degrade_pct : \"1O.0\";");
+        assert!(shipped(&garbled).unwrap().cell("case_dff").is_err());
+        let exponent = CASE.replace("violation_delay_degrade_pct : 10.0;", "violation_delay_degrade_pct : \"1e1\";");
+        assert_eq!(shipped(&exponent).unwrap().cell("case_dff").unwrap().degrade_pct, 10.0);
     }
 
     #[test]
