@@ -406,7 +406,7 @@ pub fn render(report: &CellReport, header: &Header, view: &CellView, variables: 
         inputs: report.capacitance.iter().map(|(pin, rise, fall)| InputPin { name: pin.clone(), rise_capacitance: rise / cap, fall_capacitance: fall / cap }).collect(),
         outputs: outputs.into_iter().map(|(name, timings)| OutputPin { name, timings }).collect(),
     };
-    Ok(written.render())
+    written.render()
 }
 
 pub fn print_reports(reports: &[CellReport]) {
