@@ -2,11 +2,13 @@ CARGO ?= cargo
 IFCARD := target/release/ifcard
 CORNER ?=
 JOBS ?=
+KIND ?= recovery
+RELATED ?= 0.01
 
 corner_args := $(if $(CORNER),--corner $(CORNER))
 job_args := $(if $(JOBS),--jobs $(JOBS))
 
-.PHONY: all cards lib check test sample signoff $(IFCARD)
+.PHONY: all cards lib check test sample compare search signoff $(IFCARD)
 
 all: cards lib
 
@@ -20,6 +22,10 @@ cards: $(IFCARD)
 lib: $(IFCARD)
 	$(IFCARD) liberty $(corner_args) $(job_args)
 
+# one constraint search on the fitted cards, for example: make search CORNER=tt_025C_1v80 KIND=removal RELATED=0.5
+search: $(IFCARD)
+	$(IFCARD) search --corner $(CORNER) --kind $(KIND) --related $(RELATED)
+
 # TESTS
 test:
 	$(CARGO) test --release --locked
@@ -28,8 +34,12 @@ sample: $(IFCARD)
 	$(IFCARD) run --out build/cards $(job_args)
 	$(IFCARD) liberty --cards build/cards --out build/lib $(job_args)
 
+# the committed constraints against the full-model runs of the sample flow
+compare: $(IFCARD)
+	$(IFCARD) compare
+
 signoff: $(IFCARD)
 	signoff run signoff/sky130_hd.toml
 
-check: test sample signoff
+check: test sample compare signoff
 	@echo "signoff/pending:"; grep -v '^\s*#' signoff/pending

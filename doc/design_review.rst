@@ -26,14 +26,14 @@ First review
      - ordinary, limits
      - moderate
      - Recovery is negative at most kit points, so a must-fail trial at zero lead still captures and the bracket rejects a correct bench.
-     - Signed offsets and brackets at -3 ns and +1.5 ns, as the architecture states.
-     - Not built yet (constraint bench). The reset-polarity fault stands on ``signoff/pending``.
+     - Signed offsets and brackets at -3 ns and +1.5 ns, as the architecture states. Recovery is negative at 7 of 9 points of dfrtp_1 at tt_025C_1v80 (-201.69 ps at 0.01 ns), and its Liberty value is -t.
+     - Every search of ``make lib`` checks its bracket, 18 recovery and removal points a corner and card set, and all held. Unit tests ``constraint::tests::a_bracket_that_does_not_hold_is_an_error`` and ``constraint::tests::recovery_and_removal_offsets_keep_their_sign``. ``[[fault]]`` reset_polarity: ``make search CORNER=tt_025C_1v80 KIND=recovery RELATED=0.01`` gives -0.2017 ns on a clean copy and stops with ``bracket does not hold`` on the faulty one.
    * - 3
      - ordinary
      - moderate
      - At related slews of 0.5 and 1.5 ns the kit's pulse widths are the full ramp time, far from a push-out width.
      - Pulse width is the larger of the push-out width and the full swing time of the driver edge.
-     - Not built yet (constraint bench).
+     - Unit test ``constraint::tests::pulse_width_is_the_larger_of_push_out_width_and_full_swing``. Every pulse width at 0.5 and 1.5 ns is the full swing time, and signoff's reference check puts the constraints 6.97 % from the kit's at the median at tt_025C_1v80 (goal 25 %).
    * - 4
      - limits
      - serious
@@ -69,19 +69,19 @@ First review
      - serious
      - Cell devices 4.5 % slow pass the card rows yet move removal by 6 to 15 ps.
      - Budget split; cell devices held to 1 % on-current error (``cell_devices_ion_pct``).
-     - Stretch row met: 0.929 % worst, pfet_01v8_hvt 0.42/0.15 um at tt_n40C_1v80. The removal sensitivity test is not built yet (constraint bench).
+     - Stretch row met: 0.929 % worst, pfet_01v8_hvt 0.42/0.15 um at tt_n40C_1v80. ``tests/constraints.rs`` records removal's sensitivity: 3.6 to 3.7 ps per 1 % of on-current at 0.01 ns and 6.6 to 7.5 ps at 1.5 ns, at tt_025C_1v80 and tt_125C_1v80. ``ifcard compare`` finds recovery and removal 3.4 to 7.3 ps off at tt_n40C_1v80 and tt_125C_1v80, so those tables are left out and listed.
    * - 10
      - budgets
      - serious
      - ``bg_halt`` from inside SendData blocks for about 1 s and prints an error.
      - SendData only sets a flag; the worker thread sends ``bg_halt``.
-     - Not built yet (constraint bench). The sweeps of this slice run in the foreground, and SendData only collects their points.
+     - ``tests/halt.rs``: a halted run returns within 50 ms of the decision (about 10 ms here) and logs no error besides ngspice's own notice of the halt, which is dropped only from a run that was halted.
    * - 11
      - budgets
      - moderate
      - Fault rebuilds that redo the Liberty at three corners leave nothing of the CI budget.
      - Faults are caught by spec rows or own commands, and each rebuilds one corner.
-     - Both faults rebuild one corner with ``make cards CORNER=...`` and no Liberty; signoff's fault check took 575 s on two cores in the clean-clone run of the Liberty slice, whose ``.ci/run`` took 39 min 49 s.
+     - Two faults rebuild one corner with ``make cards CORNER=...`` and no Liberty, and the reset-polarity fault runs one recovery search. Signoff's fault check took 575 s on two cores in the clean-clone run of the Liberty slice, and 228 s for the three faults on 8 cores in this slice's ``signoff run``. CI times are in ``characterisation.md``.
 
 Second review
 -------------
@@ -108,7 +108,7 @@ Second review
      - ``signoff/pending`` row ``ifcard:constraints_between_points``.
    * - 4
      - The 1 % on-current target allows up to 3.3 ps of removal error against a 3 ps bound.
-     - Still open. The cards meet 1 % (0.929 % at tt_n40C_1v80, pfet_01v8_hvt 0.42/0.15 um) but not the 0.6 % the case derives. The sensitivity that decides the target needs the constraint bench, which is not built yet.
+     - Confirmed and still open. Removal moves 3.6 to 7.5 ps per 1 % of on-current (``tests/constraints.rs``), more than the case assumed, so the cards would need about 0.4 % on the flop's devices. They hold 0.929 % (tt_n40C_1v80, pfet_01v8_hvt 0.42/0.15 um), and recovery and removal at tt_n40C_1v80 and tt_125C_1v80 miss ``ifcard compare`` by up to 7.28 ps.
      - ``signoff/pending`` row ``ifcard:removal_ion_budget`` with the measured figure.
 
 Review of the change to whole bins

@@ -263,6 +263,12 @@ pub fn load(pin: &str) -> String {
 
 /// The deck for one corner and card set: models, netlist, supplies, sources and loads.
 pub fn deck(title: &str, models: &str, netlist_text: &str, netlist_path: &str, view: &CellView, flop: &Flop, temp: f64, vdd: f64, options: &str) -> Result<String> {
+    deck_from(TEMPLATE, title, models, netlist_text, netlist_path, view, flop, temp, vdd, options, true)
+}
+
+/// A deck on another template; `currents` saves the input sources' currents as well.
+#[allow(clippy::too_many_arguments)]
+pub fn deck_from(template: &str, title: &str, models: &str, netlist_text: &str, netlist_path: &str, view: &CellView, flop: &Flop, temp: f64, vdd: f64, options: &str, currents: bool) -> Result<String> {
     let ports = subckt_ports(netlist_text, &view.name)?;
     let mut instance = String::from("x1");
     for port in &ports {
@@ -286,9 +292,12 @@ pub fn deck(title: &str, models: &str, netlist_text: &str, netlist_path: &str, v
         let _ = write!(saves, " v({})", node(pin));
     }
     for pin in flop.inputs() {
-        let _ = write!(saves, " v({}) i({})", node(&pin), source(&pin));
+        let _ = write!(saves, " v({})", node(&pin));
+        if currents {
+            let _ = write!(saves, " i({})", source(&pin));
+        }
     }
-    Ok(TEMPLATE
+    Ok(template
         .replace("{title}", title)
         .replace("{models}", models)
         .replace("{netlist}", netlist_path)

@@ -6,6 +6,8 @@ use serde::{Deserialize, Serialize};
 
 use crate::bench::{self, Bench, Driver, EDGE, Flop, Point, PointResult, Thresholds};
 use crate::card;
+use crate::compare;
+use crate::constraint;
 use crate::config::{Config, Corner, pdk_root};
 use crate::liberty::{self, Arc2, CellView, Header, InputPin, OutputPin, Shipped, Timing, Written};
 use crate::pool::{Job, Pool, Reply};
@@ -31,6 +33,11 @@ pub struct CellReport {
     /// (pin, rise capacitance, fall capacitance) in F
     pub capacitance: Vec<(String, f64, f64)>,
     pub between: Vec<Between>,
+    /// recovery, removal and pulse width from the fitted cards, each against the full models
+    pub constraints: Vec<constraint::Value>,
+    pub comparisons: Vec<compare::Comparison>,
+    /// constraint tables left out of the fragment, each with its worst point
+    pub left_out: Vec<String>,
     /// Wall time of the pool run that made every corner of this cell
     pub wall_seconds: f64,
 }
@@ -132,6 +139,80 @@ pub fn bench_for(config: &Config, header: &Header, view: &CellView, corner: &Cor
         steps_per_edge: config.liberty.steps_per_edge,
         max_step: config.liberty.max_step_ps * 1e-12,
     })
+}
+
+/// The kit's own models at the corner's process, for the direct runs.
+pub fn full_models(config: &Config, corner: &Corner) -> Result<String> {
+    let lib = crate::kit::lib_path(&pdk_root(), &config.kit)?;
+    Ok(format!(".lib {} {}", lib.display(), corner.process))
+}
+
+/// The constraint bench of one corner and card set, loaded with the smallest load of the grid.
+#[allow(clippy::too_many_arguments)]
+pub fn constraint_bench_for(config: &Config, header: &Header, view: &CellView, corner: &Corner, models: &str, netlist: &Path, label: &str, load: f64) -> Result<constraint::Bench> {
+    let flop = Flop::of(view)?;
+    let text = std::fs::read_to_string(netlist).with_context(|| format!("cannot read netlist {}", netlist.display()))?;
+    let netlist = std::path::absolute(netlist)?;
+    let title = format!("{} {} {label} constraints", view.name, corner.name);
+    let lib = &config.liberty;
+    let deck = bench::deck_from(constraint::TEMPLATE, &title, models, &text, &netlist.display().to_string(), view, &flop, corner.temp, corner.vdd, &lib.options, false)?;
+    Ok(constraint::Bench {
+        title,
+        deck,
+        vdd: corner.vdd,
+        flop,
+        thresholds: Thresholds::of(header),
+        driver: Driver::of(header)?,
+        degrade_pct: view.degrade_pct,
+        load,
+        lead: lib.lead_ns * 1e-9,
+        settle: lib.settle_ns * 1e-9,
+        steps_per_edge: lib.steps_per_edge,
+        max_step: lib.constraint_max_step_ps * 1e-12,
+        recovery_bracket: [lib.recovery_bracket_ns[0] * 1e-9, lib.recovery_bracket_ns[1] * 1e-9],
+        pulse_margin: lib.pulse_margin_ns * 1e-9,
+        resolution: lib.resolution_ps * 1e-12,
+        trial_limit: lib.bisection_trials,
+    })
+}
+
+/// One search on one corner's fitted cards or full models, in a pool of one worker.
+#[allow(clippy::too_many_arguments)]
+pub fn search_one(config: &Config, cards: &Path, build: &Path, corner: &str, cell: &str, kind: &str, related: f64, constrained: f64, full: bool) -> Result<constraint::Value> {
+    let kind = constraint::Kind::ALL.into_iter().find(|k| k.key() == kind).ok_or_else(|| anyhow!("no constraint kind {kind}; the kinds are recovery, removal, clock_high, clock_low and clear_low"))?;
+    let corner = config.corner(corner)?;
+    let kit_root = pdk_root().join(&config.kit);
+    let shipped = Shipped::open(&kit_root.join(&config.liberty.library))?;
+    let header = shipped.header()?;
+    let view = shipped.cell(cell)?;
+    let netlist = extract(config, cell)?;
+    let (models, label) = if full { (full_models(config, corner)?, "full models") } else { (card_models(&cards.join(&corner.name), config, corner.temp)?, "fitted cards") };
+    let load = view.loads[0] * header.capacitance.scale;
+    let bench = constraint_bench_for(config, &header, &view, corner, &models, &netlist, label, load)?;
+    let scale = header.time.scale;
+    let request = constraint::Request { kind, related: related * scale, constrained: constrained * scale };
+    let pool = Pool::new(std::env::current_exe()?, 1, build.join("runs"));
+    match pool.run(vec![(format!("{cell} {} {label} {}", corner.name, kind.key()), Job::Constraint { bench: Box::new(bench), requests: vec![request] })])?.pop() {
+        Some(Reply::Constraint(mut values)) if values.len() == 1 => Ok(values.remove(0)),
+        _ => bail!("the search came back as another kind of reply"),
+    }
+}
+
+pub fn describe(value: &constraint::Value) -> String {
+    let r = &value.request;
+    let ns = |s: f64| format!("{:.4} ns", s * 1e9);
+    let mut text = format!("{} at related {}, constrained {}: {} (", r.kind.name(), ns(r.related), ns(r.constrained), ns(value.value));
+    if r.kind.is_pulse() && !value.pushout {
+        text.push_str(&format!("the full swing time; a pulse of {} passes", ns(value.pass)));
+    } else {
+        text.push_str(&format!("{} passes, {} fails", ns(value.pass), ns(value.fail)));
+    }
+    text.push_str(&format!("), {} trials, {} halted early", value.trials, value.halted));
+    if let Some(delay) = value.reference {
+        text.push_str(&format!(", settled clock-to-output {}", ns(delay)));
+    }
+    text.push_str(&format!(", {:.1} s", value.seconds));
+    text
 }
 
 /// Grid values come back from the workers through JSON, which keeps them to a few ulps.
@@ -278,11 +359,22 @@ pub fn run(config: &Config, pool: &Pool, options: &Options) -> Result<Vec<CellRe
         let loads_f: Vec<f64> = loads.iter().map(|l| l * header.capacitance.scale).collect();
 
         let between = between_points(&slews_s, &loads_f);
+        let flop = Flop::of(&view)?;
+        let requests = compare::requests(&view, &flop, header.time.scale)?;
         let mut jobs = Vec::new();
+        let mut constraint_jobs = Vec::new();
         let mut benches = Vec::new();
         for corner in &corners {
             let models = card_models(&options.cards.join(&corner.name), config, corner.temp).with_context(|| format!("cards of {}", corner.name))?;
             let bench = bench_for(config, &header, &view, corner, &models, &netlist, "fitted cards")?;
+            let full = full_models(config, corner)?;
+            for (label, models) in [("fitted cards", &models), ("full models", &full)] {
+                let constraint_bench = constraint_bench_for(config, &header, &view, corner, models, &netlist, label, loads_f[0])?;
+                for request in &requests {
+                    let name = format!("{cell} {} {label} {} {:e} {:e}", corner.name, request.kind.key(), request.related, request.constrained);
+                    constraint_jobs.push((name, Job::Constraint { bench: Box::new(constraint_bench.clone()), requests: vec![*request] }));
+                }
+            }
             for &slew in &slews_s {
                 let points: Vec<Point> = loads_f.iter().map(|&load| Point { slew, load }).collect();
                 jobs.push((format!("{cell} {} transition {slew:e}", corner.name), Job::Cell { bench: Box::new(bench.clone()), points }));
@@ -293,10 +385,16 @@ pub fn run(config: &Config, pool: &Pool, options: &Options) -> Result<Vec<CellRe
             benches.push(bench);
         }
         let between_jobs = between.len().div_ceil(loads_f.len());
+        let delay_jobs = jobs.len();
+        jobs.extend(constraint_jobs);
         let mut failures = Vec::new();
         let started = std::time::Instant::now();
-        let replies = pool.run(jobs)?;
+        let mut replies = pool.run(jobs)?;
         let wall = started.elapsed().as_secs_f64();
+        let mut searched = replies.split_off(delay_jobs).into_iter().map(|reply| match reply {
+            Reply::Constraint(mut values) if values.len() == 1 => Ok(values.remove(0)),
+            _ => Err(anyhow!("a constraint job of {cell} came back as another kind")),
+        });
         let mut replies = replies.into_iter();
 
         for (corner, bench) in corners.iter().zip(&benches) {
@@ -322,6 +420,27 @@ pub fn run(config: &Config, pool: &Pool, options: &Options) -> Result<Vec<CellRe
             let capacitance = capacitances(&points, cap_slew, loads_f[0], corner.vdd, &bench.flop.inputs())?;
             let bound = (config.liberty.between_pct, config.liberty.between_ps * 1e-12);
             let (worst_between, misses) = check_between(&arc_tables, &slews_s, &loads_f, &between_results, bound)?;
+
+            // CONSTRAINTS
+            let fitted = (&mut searched).take(requests.len()).collect::<Result<Vec<_>>>()?;
+            let direct = (&mut searched).take(requests.len()).collect::<Result<Vec<_>>>()?;
+            if fitted.len() != requests.len() || direct.len() != requests.len() {
+                bail!("the constraint jobs of {cell} at {} came back short", corner.name);
+            }
+            let record = compare::Direct { cell: cell.clone(), corner: corner.name.clone(), models: full_models(config, corner)?, values: direct.clone() };
+            let direct_path = compare::direct_path(&options.build.join("direct"), &corner.name, cell);
+            std::fs::create_dir_all(direct_path.parent().unwrap())?;
+            std::fs::write(&direct_path, serde_json::to_string_pretty(&record)?)?;
+            let pairs: Vec<(constraint::Request, f64)> = fitted.iter().map(|v| (v.request, v.value)).collect();
+            let comparisons = compare::compare(&pairs, &direct, &compare::Bounds::of(config))?;
+            let missed = compare::misses(&comparisons);
+            let left_out: Vec<String> = missed
+                .values()
+                .map(|worst| format!("{} {}", compare::key(cell, &corner.name, worst.request.kind), compare::line(&corner.name, worst)))
+                .collect();
+            let omit: Vec<constraint::Kind> = missed.keys().copied().collect();
+            let groups = compare::groups(&view, &flop, &pairs, header.time.scale, &omit)?;
+
             let report = CellReport {
                 cell: cell.clone(),
                 corner: corner.name.clone(),
@@ -331,6 +450,9 @@ pub fn run(config: &Config, pool: &Pool, options: &Options) -> Result<Vec<CellRe
                 tables: arc_tables,
                 capacitance,
                 between: worst_between,
+                constraints: fitted,
+                comparisons,
+                left_out,
                 wall_seconds: wall,
             };
             let folder = options.build.join("liberty").join(&corner.name);
@@ -345,7 +467,7 @@ pub fn run(config: &Config, pool: &Pool, options: &Options) -> Result<Vec<CellRe
                 reports.push(report);
                 continue;
             }
-            let text = render(&report, &header, &view, &variables, area, corner, &slews, &loads, &options.generator)?;
+            let text = render(&report, &header, &view, &variables, area, corner, &slews, &loads, &options.generator, groups)?;
             let folder = options.out.join(&corner.name);
             std::fs::create_dir_all(&folder).with_context(|| format!("cannot make {}", folder.display()))?;
             let path = folder.join(format!("{cell}.lib"));
@@ -361,7 +483,7 @@ pub fn run(config: &Config, pool: &Pool, options: &Options) -> Result<Vec<CellRe
 }
 
 #[allow(clippy::too_many_arguments)]
-pub fn render(report: &CellReport, header: &Header, view: &CellView, variables: &[String; 2], area: f64, corner: &Corner, slews: &[f64], loads: &[f64], generator: &str) -> Result<String> {
+pub fn render(report: &CellReport, header: &Header, view: &CellView, variables: &[String; 2], area: f64, corner: &Corner, slews: &[f64], loads: &[f64], generator: &str, constraints: Vec<liberty::ConstraintOut>) -> Result<String> {
     let time = header.time.scale;
     let in_time = |t: &Vec<Vec<f64>>| -> Vec<Vec<f64>> { t.iter().map(|row| row.iter().map(|v| v / time).collect()).collect() };
     let mut outputs: BTreeMap<String, Vec<Timing>> = BTreeMap::new();
@@ -405,6 +527,7 @@ pub fn render(report: &CellReport, header: &Header, view: &CellView, variables: 
         loads,
         inputs: report.capacitance.iter().map(|(pin, rise, fall)| InputPin { name: pin.clone(), rise_capacitance: rise / cap, fall_capacitance: fall / cap }).collect(),
         outputs: outputs.into_iter().map(|(name, timings)| OutputPin { name, timings }).collect(),
+        constraints,
     };
     written.render()
 }
@@ -429,6 +552,22 @@ pub fn print_reports(reports: &[CellReport]) {
             most,
             report.wall_seconds
         );
+    }
+    println!("constraints, fitted cards against full models, the largest difference of each kind:");
+    println!("  {}", compare::HEADING);
+    for report in reports {
+        for kind in constraint::Kind::ALL {
+            let worst = report.comparisons.iter().filter(|c| c.request.kind == kind).max_by(|a, b| (a.error().abs() / a.allowed).total_cmp(&(b.error().abs() / b.allowed)));
+            let values: Vec<&constraint::Value> = report.constraints.iter().filter(|v| v.request.kind == kind).collect();
+            let trials: usize = values.iter().map(|v| v.trials).sum();
+            let most = values.iter().map(|v| v.trials).max().unwrap_or(0);
+            if let Some(worst) = worst {
+                println!("  {}   {} values, {:.1} trials a value, {most} at most", compare::line(&report.corner, worst), values.len(), trials as f64 / values.len().max(1) as f64);
+            }
+        }
+        for row in &report.left_out {
+            println!("  left out of the fragment: {row}");
+        }
     }
     println!("worst point between the grid, error over its bound (5 % or 2 ps), and the largest error in %:");
     for report in reports {

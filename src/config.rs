@@ -42,6 +42,15 @@ pub struct Liberty {
     pub capacitance_slew_ns: f64,
     pub between_pct: f64,
     pub between_ps: f64,
+    pub lead_ns: f64,
+    pub constraint_max_step_ps: f64,
+    pub recovery_bracket_ns: [f64; 2],
+    pub pulse_margin_ns: f64,
+    pub resolution_ps: f64,
+    pub bisection_trials: usize,
+    pub compare_ps: f64,
+    pub compare_pulse_pct: f64,
+    pub compare_pulse_ps: f64,
 }
 
 #[derive(Clone, Debug, Deserialize, Serialize, PartialEq)]
@@ -150,6 +159,16 @@ impl Config {
         }
         if !(liberty.between_pct > 0.0 && liberty.between_ps > 0.0) {
             bail!("liberty.between_pct and between_ps must be positive");
+        }
+        let [pass, fail] = liberty.recovery_bracket_ns;
+        if !(pass < fail) {
+            bail!("liberty.recovery_bracket_ns: recovery passes at the first offset, so it must lie below the second, not {pass} and {fail}");
+        }
+        if !(liberty.lead_ns > 0.0 && liberty.constraint_max_step_ps > 0.0 && liberty.pulse_margin_ns > 0.0 && liberty.resolution_ps > 0.0 && liberty.bisection_trials > 0) {
+            bail!("liberty.lead_ns, constraint_max_step_ps, pulse_margin_ns, resolution_ps and bisection_trials must be positive");
+        }
+        if !(liberty.compare_ps > 0.0 && liberty.compare_pulse_pct > 0.0 && liberty.compare_pulse_ps > 0.0) {
+            bail!("liberty.compare_ps, compare_pulse_pct and compare_pulse_ps must be positive");
         }
         if !(liberty.max_step_ps > 0.0) {
             bail!("liberty.max_step_ps must be positive");

@@ -1,7 +1,9 @@
 pub mod bench;
 pub mod card;
 pub mod characterise;
+pub mod compare;
 pub mod config;
+pub mod constraint;
 pub mod expr;
 pub mod fit;
 pub mod flow;

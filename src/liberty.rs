@@ -272,9 +272,14 @@ impl Shipped {
         let mut pins = Vec::new();
         let mut grid: Option<(Vec<f64>, Vec<f64>)> = None;
         let mut degrade: Vec<f64> = Vec::new();
+        let mut constraints = Vec::new();
         for pin in cell.pin.iter() {
             let direction = pin.direction.map(|d| d.to_string()).ok_or_else(|| anyhow!("{name}: pin {} has no direction", pin.name))?;
             for timing in pin.timing.iter() {
+                let kind = timing.timing_type.map(|t| t.to_string()).unwrap_or_default();
+                if CONSTRAINTS.contains(&kind.as_str()) {
+                    constraints.push(self.constraint_of(name, &pin.name.to_string(), &kind, timing)?);
+                }
                 if let Some(value) = timing.attributes.get("violation_delay_degrade_pct") {
                     degrade.push(degrade_pct(value).with_context(|| format!("{name}: violation_delay_degrade_pct of pin {}", pin.name))?);
                 }
@@ -335,18 +340,60 @@ impl Shipped {
             loads,
             degrade_pct: degrade[0],
             driver_waveform: [cell.driver_waveform_rise.clone(), cell.driver_waveform_fall.clone()],
+            constraints,
         })
     }
 
-    fn variables_of(&self, template: &str) -> Result<[String; 2]> {
+    /// The index of one constraint group. Its template must put the related pin's transition
+    /// first and the constrained pin's second, as the benches read them.
+    fn constraint_of(&self, cell: &str, pin: &str, kind: &str, timing: &liberty_db::timing::Timing<DefaultCtx>) -> Result<ConstraintView> {
+        let what = format!("{cell}: {kind} of pin {pin}");
+        let related = timing.related_pin.to_string();
+        if related.split_whitespace().count() != 1 {
+            bail!("{what} is related to '{related}', not to one pin");
+        }
+        let (rise, fall) = (timing.rise_constraint.as_ref(), timing.fall_constraint.as_ref());
+        let table = rise.or(fall).ok_or_else(|| anyhow!("{what} has no constraint table"))?;
+        if let (Some(a), Some(b)) = (rise, fall)
+            && (a.index_1 != b.index_1 || a.index_2 != b.index_2)
+        {
+            bail!("{what}: the rise and fall tables have different indices");
+        }
+        let variables = self.template_variables_of(&table.name).with_context(|| what.clone())?;
+        let expected: &[&str] = if table.index_2.is_empty() { &["related_pin_transition"] } else { &["related_pin_transition", "constrained_pin_transition"] };
+        if variables != expected {
+            bail!("{what}: template {} has variables {variables:?}, where {expected:?} is read", table.name);
+        }
+        if table.index_1.is_empty() {
+            bail!("{what}: the table has no index_1");
+        }
+        Ok(ConstraintView {
+            pin: pin.to_string(),
+            related: related.trim().to_string(),
+            kind: kind.to_string(),
+            related_output: timing.related_output_pin.clone(),
+            rise: rise.is_some(),
+            fall: fall.is_some(),
+            related_slews: table.index_1.clone(),
+            constrained_slews: table.index_2.clone(),
+        })
+    }
+
+    fn template_variables_of(&self, template: &str) -> Result<Vec<String>> {
         let found = self
             .library
             .lu_table_template
             .iter()
             .find(|t| t.name == template)
             .ok_or_else(|| anyhow!("{}: table template {template} is not defined", self.path.display()))?;
-        let variable = |v: &Option<liberty_db::table::Variable>| v.as_ref().map(|x| x.to_string()).ok_or_else(|| anyhow!("template {template} lacks a variable"));
-        Ok([variable(&found.variable_1)?, variable(&found.variable_2)?])
+        Ok([&found.variable_1, &found.variable_2, &found.variable_3].into_iter().flatten().map(|v| v.to_string()).collect())
+    }
+
+    fn variables_of(&self, template: &str) -> Result<[String; 2]> {
+        match self.template_variables_of(template)?.as_slice() {
+            [first, second] => Ok([first.clone(), second.clone()]),
+            other => bail!("template {template} has the variables {other:?}, where two are read"),
+        }
     }
 
     /// The variables of the template that the cell's delay tables use.
@@ -380,6 +427,23 @@ fn degrade_pct(value: &liberty_db::ast::AttriValues) -> Result<f64> {
 }
 
 // CELL VIEW
+
+/// Timing types of the constraint groups that the cell view reads.
+pub const CONSTRAINTS: [&str; 5] = ["recovery_rising", "removal_rising", "min_pulse_width", "setup_rising", "hold_rising"];
+
+/// One constraint group of the shipped cell: which pins, which tables, and its index.
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct ConstraintView {
+    pub pin: String,
+    pub related: String,
+    pub kind: String,
+    pub related_output: Option<String>,
+    pub rise: bool,
+    pub fall: bool,
+    pub related_slews: Vec<f64>,
+    /// empty for a table over the related transition only
+    pub constrained_slews: Vec<f64>,
+}
 
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
 pub struct PinView {
@@ -418,11 +482,20 @@ pub struct CellView {
     pub loads: Vec<f64>,
     pub degrade_pct: f64,
     pub driver_waveform: [Option<String>; 2],
+    pub constraints: Vec<ConstraintView>,
 }
 
 impl CellView {
     pub fn pin(&self, name: &str) -> Result<&PinView> {
         self.pins.iter().find(|p| p.name == name).ok_or_else(|| anyhow!("{} has no pin {name}", self.name))
+    }
+
+    /// The shipped constraint group of a pin, by timing type and related pin.
+    pub fn constraint(&self, pin: &str, kind: &str, related: &str) -> Result<&ConstraintView> {
+        self.constraints
+            .iter()
+            .find(|c| c.pin == pin && c.kind == kind && c.related == related)
+            .ok_or_else(|| anyhow!("{}: the shipped cell has no {kind} of pin {pin} related to {related}", self.name))
     }
 
     pub fn is_power(&self, pg_pin: &str) -> Result<bool> {
@@ -504,11 +577,13 @@ fn list(values: &[f64]) -> String {
     values.iter().map(|v| value(*v)).collect::<Vec<_>>().join(", ")
 }
 
+#[derive(Clone)]
 pub struct Arc2 {
     pub name: &'static str,
     pub values: Vec<Vec<f64>>,
 }
 
+#[derive(Clone)]
 pub struct Timing {
     pub related_pin: String,
     pub timing_type: String,
@@ -516,23 +591,47 @@ pub struct Timing {
     pub tables: Vec<Arc2>,
 }
 
+#[derive(Clone)]
 pub struct OutputPin {
     pub name: String,
     pub timings: Vec<Timing>,
 }
 
+#[derive(Clone)]
 pub struct InputPin {
     pub name: String,
     pub rise_capacitance: f64,
     pub fall_capacitance: f64,
 }
 
+/// A constraint group of an input pin, with its tables in the library's time unit.
+#[derive(Clone, Debug)]
+pub struct ConstraintOut {
+    pub pin: String,
+    pub related: String,
+    pub timing_type: String,
+    pub related_output: Option<String>,
+    pub related_slews: Vec<f64>,
+    /// empty for a table over the related transition only
+    pub constrained_slews: Vec<f64>,
+    /// (rise_constraint or fall_constraint, values [related][constrained])
+    pub tables: Vec<(&'static str, Vec<Vec<f64>>)>,
+}
+
+impl ConstraintOut {
+    fn template(&self) -> String {
+        if self.constrained_slews.is_empty() { format!("constraint_{}", self.related_slews.len()) } else { format!("constraint_{}x{}", self.related_slews.len(), self.constrained_slews.len()) }
+    }
+}
+
+#[derive(Clone)]
 pub struct Corner<'a> {
     pub name: &'a str,
     pub vdd: f64,
     pub temp: f64,
 }
 
+#[derive(Clone)]
 pub struct Written<'a> {
     pub generator: &'a str,
     pub header: &'a Header,
@@ -544,6 +643,7 @@ pub struct Written<'a> {
     pub loads: &'a [f64],
     pub inputs: Vec<InputPin>,
     pub outputs: Vec<OutputPin>,
+    pub constraints: Vec<ConstraintOut>,
 }
 
 fn table(out: &mut String, name: &str, template: &str, slews: &[f64], loads: &[f64], values: &[Vec<f64>]) {
@@ -553,6 +653,35 @@ fn table(out: &mut String, name: &str, template: &str, slews: &[f64], loads: &[f
     let rows: Vec<String> = values.iter().map(|row| format!("\"{}\"", list(row))).collect();
     let _ = writeln!(out, "                    values ({});", rows.join(", \\\n                        "));
     let _ = writeln!(out, "                }}");
+}
+
+fn constraint_group(out: &mut String, constraint: &ConstraintOut) -> Result<()> {
+    let template = constraint.template();
+    let _ = writeln!(out, "            timing () {{");
+    let _ = writeln!(out, "                related_pin : \"{}\";", constraint.related);
+    if let Some(output) = &constraint.related_output {
+        let _ = writeln!(out, "                related_output_pin : \"{output}\";");
+    }
+    let _ = writeln!(out, "                timing_type : \"{}\";", constraint.timing_type);
+    for (name, values) in &constraint.tables {
+        let columns = constraint.constrained_slews.len().max(1);
+        if values.len() != constraint.related_slews.len() || values.iter().any(|row| row.len() != columns || row.iter().any(|v| !v.is_finite())) {
+            bail!("the {name} table of {} {} is not {} by {columns} numbers", constraint.pin, constraint.timing_type, constraint.related_slews.len());
+        }
+        let _ = writeln!(out, "                {name} (\"{template}\") {{");
+        let _ = writeln!(out, "                    index_1 (\"{}\");", list(&constraint.related_slews));
+        if constraint.constrained_slews.is_empty() {
+            let flat: Vec<f64> = values.iter().map(|row| row[0]).collect();
+            let _ = writeln!(out, "                    values (\"{}\");", list(&flat));
+        } else {
+            let _ = writeln!(out, "                    index_2 (\"{}\");", list(&constraint.constrained_slews));
+            let rows: Vec<String> = values.iter().map(|row| format!("\"{}\"", list(row))).collect();
+            let _ = writeln!(out, "                    values ({});", rows.join(", \\\n                        "));
+        }
+        let _ = writeln!(out, "                }}");
+    }
+    let _ = writeln!(out, "            }}");
+    Ok(())
 }
 
 impl Written<'_> {
@@ -601,6 +730,25 @@ impl Written<'_> {
         let _ = writeln!(out, "        index_1 (\"{}\");", (1..=self.slews.len()).map(|i| i.to_string()).collect::<Vec<_>>().join(", "));
         let _ = writeln!(out, "        index_2 (\"{}\");", (1..=self.loads.len()).map(|i| i.to_string()).collect::<Vec<_>>().join(", "));
         let _ = writeln!(out, "    }}");
+        let mut shapes: Vec<&ConstraintOut> = Vec::new();
+        for constraint in &self.constraints {
+            if !shapes.iter().any(|c| c.template() == constraint.template()) {
+                shapes.push(constraint);
+            }
+        }
+        for constraint in shapes {
+            let count = |n: usize| (1..=n).map(|i| i.to_string()).collect::<Vec<_>>().join(", ");
+            let _ = writeln!(out, "    lu_table_template (\"{}\") {{", constraint.template());
+            let _ = writeln!(out, "        variable_1 : \"related_pin_transition\";");
+            if !constraint.constrained_slews.is_empty() {
+                let _ = writeln!(out, "        variable_2 : \"constrained_pin_transition\";");
+            }
+            let _ = writeln!(out, "        index_1 (\"{}\");", count(constraint.related_slews.len()));
+            if !constraint.constrained_slews.is_empty() {
+                let _ = writeln!(out, "        index_2 (\"{}\");", count(constraint.constrained_slews.len()));
+            }
+            let _ = writeln!(out, "    }}");
+        }
         let shape = &h.waveform;
         let _ = writeln!(out, "    lu_table_template (\"{}\") {{", shape.template);
         let _ = writeln!(out, "        variable_1 : \"{}\";", shape.variables[0]);
@@ -659,6 +807,9 @@ impl Written<'_> {
                 let _ = writeln!(out, "            rise_capacitance : {};", value(input.rise_capacitance));
                 let _ = writeln!(out, "            fall_capacitance : {};", value(input.fall_capacitance));
                 let _ = writeln!(out, "            max_transition : {};", value(max_slew));
+            }
+            for constraint in self.constraints.iter().filter(|c| c.pin == pin.name) {
+                constraint_group(&mut out, constraint)?;
             }
             if let Some(output) = self.outputs.iter().find(|o| o.name == pin.name) {
                 if let Some(function) = &pin.function {
@@ -789,6 +940,30 @@ mod tests {
     }
 
     #[test]
+    fn constraint_groups_give_their_pins_and_indices() {
+        let view = shipped(CASE).unwrap().cell("case_dff").unwrap();
+        assert_eq!(view.constraints.len(), 4);
+        let recovery = view.constraint("RB", "recovery_rising", "CK").unwrap();
+        assert_eq!((recovery.related_slews.clone(), recovery.constrained_slews.clone()), (vec![0.02, 1.2], vec![0.03, 1.1]));
+        assert!(recovery.rise && !recovery.fall);
+        let pulse = view.constraint("RB", "min_pulse_width", "RB").unwrap();
+        assert_eq!(pulse.related_output.as_deref(), Some("QO"));
+        assert!(pulse.constrained_slews.is_empty() && pulse.fall && !pulse.rise);
+        let clock = view.constraint("CK", "min_pulse_width", "CK").unwrap();
+        assert!(clock.rise && clock.fall);
+        assert!(view.constraint("RB", "removal_rising", "RB").is_err());
+        // a template with the transitions the other way round is refused
+        let swapped = CASE.replacen("variable_1 : \"related_pin_transition\";\n        variable_2 : \"constrained_pin_transition\";", "variable_1 : \"constrained_pin_transition\";\n        variable_2 : \"related_pin_transition\";", 1);
+        assert_ne!(swapped, CASE);
+        let error = format!("{:#}", shipped(&swapped).unwrap().cell("case_dff").unwrap_err());
+        assert!(error.contains("recovery_rising") && error.contains("variables"), "{error}");
+        // rise and fall tables on different indices are refused
+        let uneven = CASE.replacen("index_1 (\"0.02, 1.2\");\n                    values (\"0.35, 2.0\");", "index_1 (\"0.02, 1.1\");\n                    values (\"0.35, 2.0\");", 1);
+        assert_ne!(uneven, CASE);
+        assert!(shipped(&uneven).unwrap().cell("case_dff").is_err());
+    }
+
+    #[test]
     fn units_need_a_number_a_known_prefix_and_their_base() {
         assert!((unit("100ps", "s").unwrap().scale - 1e-10).abs() < 1e-25);
         assert!((unit("1kohm", "ohm").unwrap().scale - 1e3).abs() < 1e-9);
@@ -850,6 +1025,26 @@ mod tests {
                     tables: vec![Arc2 { name: "cell_rise", values: vec![vec![0.21, 0.31, 0.91], vec![0.41, 0.51, 1.11]] }],
                 }],
             }],
+            constraints: vec![
+                ConstraintOut {
+                    pin: "RB".into(),
+                    related: "CK".into(),
+                    timing_type: "recovery_rising".into(),
+                    related_output: None,
+                    related_slews: vec![0.02, 1.2],
+                    constrained_slews: vec![0.03, 1.1],
+                    tables: vec![("rise_constraint", vec![vec![-0.21, 0.11], vec![-0.41, -0.12]])],
+                },
+                ConstraintOut {
+                    pin: "RB".into(),
+                    related: "RB".into(),
+                    timing_type: "min_pulse_width".into(),
+                    related_output: Some("QO".into()),
+                    related_slews: vec![0.04, 1.2],
+                    constrained_slews: Vec::new(),
+                    tables: vec![("fall_constraint", vec![vec![0.25], vec![2.0]])],
+                },
+            ],
         };
         let text = written.render().unwrap();
         assert!(text.starts_with("/* Generated by `test`"));
@@ -863,10 +1058,23 @@ mod tests {
         let timing = pin.timing.iter().next().unwrap();
         assert_eq!(timing.cell_rise.as_ref().unwrap().values, vec![0.21, 0.31, 0.91, 0.41, 0.51, 1.11]);
         let ck = cell.pin.iter().find(|p| p.name.to_string() == "CK").unwrap();
+        let rb = cell.pin.iter().find(|p| p.name.to_string() == "RB").unwrap();
+        let recovery = rb.timing.iter().find(|t| t.timing_type.map(|k| k.to_string()).as_deref() == Some("recovery_rising")).unwrap();
+        assert_eq!(recovery.related_pin.to_string(), "CK");
+        let table = recovery.rise_constraint.as_ref().unwrap();
+        assert_eq!((table.index_1.clone(), table.index_2.clone(), table.values.clone()), (vec![0.02, 1.2], vec![0.03, 1.1], vec![-0.21, 0.11, -0.41, -0.12]));
+        let pulse = rb.timing.iter().find(|t| t.timing_type.map(|k| k.to_string()).as_deref() == Some("min_pulse_width")).unwrap();
+        assert_eq!(pulse.related_output_pin.as_deref(), Some("QO"));
+        assert_eq!(pulse.fall_constraint.as_ref().unwrap().values, vec![0.25, 2.0]);
+        assert!(pulse.rise_constraint.is_none());
+        // a constraint table of the wrong size fails
+        let mut short = written.constraints.clone();
+        short[0].tables[0].1.pop();
+        assert!(Written { constraints: short, inputs: Vec::new(), outputs: Vec::new(), ..written.clone() }.render().is_err());
         // a power pin of a kind that the writer cannot give a voltage fails
         let mut odd = view.clone();
         odd.pg_pins[0].pg_type = "internal_ground".into();
-        assert!(Written { view: &odd, inputs: Vec::new(), outputs: Vec::new(), ..written }.render().is_err());
+        assert!(Written { view: &odd, inputs: Vec::new(), outputs: Vec::new(), constraints: Vec::new(), ..written }.render().is_err());
         assert_eq!(ck.capacitance, Some(0.0018));
         assert_eq!(value(0.0018000000001), "0.0018");
         assert_eq!(value(-0.0), "0");

@@ -4,7 +4,7 @@ use anyhow::Result;
 use clap::{Parser, Subcommand};
 
 use ifcard::config::Config;
-use ifcard::{characterise, flow, playback, pool};
+use ifcard::{characterise, compare, flow, playback, pool};
 
 #[derive(Parser)]
 #[command(name = "ifcard", about = "Isothermal SKY130 cards and Liberty from ngspice runs")]
@@ -47,6 +47,40 @@ enum Action {
     },
     /// Play the cards back against the kit (a signoff bench)
     Playback,
+    /// Compare the written constraints with the full-model runs, point by point
+    Compare {
+        #[arg(long = "corner")]
+        corners: Vec<String>,
+        /// Folder of the Liberty fragments; the configuration's when absent
+        #[arg(long)]
+        lib: Option<PathBuf>,
+        #[arg(long, default_value = "build")]
+        build: PathBuf,
+        #[arg(long, default_value = "signoff/pending")]
+        pending: PathBuf,
+    },
+    /// One constraint search of one cell at one corner, printed with its trials
+    Search {
+        #[arg(long)]
+        corner: String,
+        #[arg(long)]
+        cell: Option<String>,
+        /// recovery, removal, clock_high, clock_low or clear_low
+        #[arg(long)]
+        kind: String,
+        /// related and constrained pin transitions in the library's time unit
+        #[arg(long)]
+        related: f64,
+        #[arg(long)]
+        constrained: Option<f64>,
+        /// the kit's full models instead of the fitted cards
+        #[arg(long)]
+        full: bool,
+        #[arg(long)]
+        cards: Option<PathBuf>,
+        #[arg(long, default_value = "build")]
+        build: PathBuf,
+    },
     /// Serve jobs of the pool on standard input
     #[command(hide = true)]
     Worker {
@@ -106,6 +140,18 @@ fn main() -> Result<()> {
             for (name, value) in &figures.lines {
                 println!("{name} = {value:.4}");
             }
+        }
+        Action::Compare { corners, lib, build, pending } => {
+            let config = config(&cli.config)?;
+            let options = compare::Options { corners: corners.clone(), lib: lib.clone().unwrap_or_else(|| config.liberty.out.clone()), direct: build.join("direct"), pending: pending.clone() };
+            compare::run(&config, &options)?;
+        }
+        Action::Search { corner, cell, kind, related, constrained, full, cards, build } => {
+            let config = config(&cli.config)?;
+            let cell = cell.clone().unwrap_or_else(|| config.liberty.cells[0].clone());
+            let cards = cards.clone().unwrap_or_else(|| config.cards.clone());
+            let value = characterise::search_one(&config, &cards, build, corner, &cell, kind, *related, constrained.unwrap_or(*related), *full)?;
+            println!("{}", characterise::describe(&value));
         }
         Action::Worker { folder } => pool::serve(folder)?,
     }

@@ -2,6 +2,7 @@ use std::collections::HashMap;
 use std::ffi::{CStr, CString, c_char, c_int, c_void};
 use std::sync::atomic::{AtomicBool, Ordering};
 use std::sync::{Arc, Mutex};
+use std::time::Duration;
 
 use anyhow::{Context, Result, anyhow, bail};
 use libloading::{Library, Symbol};
@@ -69,7 +70,14 @@ pub struct Shared {
     pub rows: Mutex<Vec<Vec<(f64, f64)>>>,
     pub dead: AtomicBool,
     pub on_status: Mutex<Option<Box<dyn Fn(&str, f64) + Send>>>,
+    /// Judges each new row of a watched run; true once the run's outcome is decided.
+    pub watch: Mutex<Option<Watch>>,
+    pub decided: AtomicBool,
+    pub finished: AtomicBool,
 }
+
+/// Reads the vector names and one new row of a watched run.
+pub type Watch = Box<dyn FnMut(&[String], &[(f64, f64)]) -> bool + Send>;
 
 /// ngspice marks its own errors on stderr; these are the phrases that void a point.
 pub fn is_error_line(line: &str) -> bool {
@@ -119,6 +127,12 @@ extern "C" fn on_data(all: *const VecValuesAll, count: c_int, _id: c_int, user: 
         let value = unsafe { &**all.values.add(index) };
         row.push((value.creal, if value.is_complex { value.cimag } else { 0.0 }));
     }
+    // only a flag here: a halt sent from this thread would wait for itself
+    if let Some(watch) = shared.watch.lock().unwrap().as_mut()
+        && watch(&shared.names.lock().unwrap(), &row)
+    {
+        shared.decided.store(true, Ordering::SeqCst);
+    }
     shared.rows.lock().unwrap().push(row);
     0
 }
@@ -136,7 +150,11 @@ extern "C" fn on_init_data(info: *const VecInfoAll, _id: c_int, user: *mut c_voi
     0
 }
 
-extern "C" fn on_bg(_not_running: bool, _id: c_int, _user: *mut c_void) -> c_int {
+extern "C" fn on_bg(not_running: bool, _id: c_int, user: *mut c_void) -> c_int {
+    let shared = unsafe { &*(user as *const Shared) };
+    if not_running {
+        shared.finished.store(true, Ordering::SeqCst);
+    }
     0
 }
 
@@ -250,6 +268,11 @@ impl Session {
     pub fn analyse(&self, line: &str) -> Result<Table> {
         self.shared.rows.lock().unwrap().clear();
         self.command(line)?;
+        self.take_table(line)
+    }
+
+    /// The rows that SendData delivered for the last analysis; its plot is destroyed.
+    fn take_table(&self, line: &str) -> Result<Table> {
         let table = Table {
             names: self.shared.names.lock().unwrap().clone(),
             rows: std::mem::take(&mut *self.shared.rows.lock().unwrap()),
@@ -260,6 +283,51 @@ impl Session {
             bail!("'{line}' gave no points");
         }
         Ok(table)
+    }
+
+    /// Runs one analysis in ngspice's background thread while `watch` reads every new row, and
+    /// halts it from this thread once `watch` has decided. Gives the rows up to the halt, and
+    /// whether the run was halted. An analysis that nothing decides runs to its stop time.
+    pub fn analyse_watched(&self, line: &str, watch: Watch) -> Result<(Table, bool)> {
+        self.shared.rows.lock().unwrap().clear();
+        self.shared.decided.store(false, Ordering::SeqCst);
+        self.shared.finished.store(false, Ordering::SeqCst);
+        *self.shared.watch.lock().unwrap() = Some(watch);
+        let outcome = self.background(line);
+        *self.shared.watch.lock().unwrap() = None;
+        let halted = outcome?;
+        Ok((self.take_table(line)?, halted))
+    }
+
+    fn background(&self, line: &str) -> Result<bool> {
+        self.command(&format!("bg_{line}"))?;
+        let mut halted = false;
+        while !self.shared.finished.load(Ordering::SeqCst) {
+            if !halted && self.shared.decided.load(Ordering::SeqCst) {
+                self.send("bg_halt")?;
+                halted = true;
+                continue;
+            }
+            std::thread::sleep(Duration::from_micros(200));
+        }
+        if halted {
+            // ngspice reports the halt that we asked for as an interrupted analysis
+            let analysis = line.split_whitespace().next().unwrap_or_default().to_ascii_lowercase();
+            let notice = format!("stderr {analysis} simulation interrupted");
+            self.shared.errors.lock().unwrap().retain(|e| e.trim().to_ascii_lowercase() != notice);
+        }
+        self.check(line)?;
+        Ok(halted)
+    }
+
+    /// A command whose printed errors are judged later by the caller.
+    fn send(&self, line: &str) -> Result<()> {
+        let text = CString::new(line)?;
+        let status = unsafe { (self.command)(text.as_ptr()) };
+        if status != 0 {
+            bail!("ngspice returned {status} for '{line}'");
+        }
+        Ok(())
     }
 
     /// The lines that one command prints, kept in the log as well.

@@ -21,6 +21,7 @@ pub enum Job {
     Fit(Box<FitJob>),
     Deck { deck: String, analyses: Vec<String>, vectors: Vec<String> },
     Cell { bench: Box<Bench>, points: Vec<Point> },
+    Constraint { bench: Box<crate::constraint::Bench>, requests: Vec<crate::constraint::Request> },
 }
 
 pub type Swept = Vec<(usize, Curve, Vec<f64>, Vec<f64>)>;
@@ -32,6 +33,7 @@ pub enum Reply {
     Fitted(FitResult),
     Vectors(Vec<Vec<f64>>),
     Cell(Vec<PointResult>),
+    Constraint(Vec<crate::constraint::Value>),
 }
 
 #[derive(Debug, Serialize, Deserialize)]
@@ -121,6 +123,16 @@ fn work(session: &Session, job: &Job, folder: &Path, loaded: &mut Option<String>
             }
             let results = points.iter().map(|point| bench.run(session, point)).collect::<Result<Vec<_>>>()?;
             Ok(Reply::Cell(results))
+        }
+        Job::Constraint { bench, requests } => {
+            if loaded.as_deref() != Some(bench.deck.as_str()) {
+                *loaded = None;
+                session.load(&bench.deck)?;
+                *loaded = Some(bench.deck.clone());
+            }
+            bench.prepare(session)?;
+            let values = requests.iter().map(|request| bench.search(session, request)).collect::<Result<Vec<_>>>()?;
+            Ok(Reply::Constraint(values))
         }
         Job::Deck { deck, analyses, vectors } => {
             *loaded = None;

@@ -36,6 +36,12 @@ library ("header_case") {
         index_1 ("1, 2");
         index_2 ("1, 2, 3");
     }
+    lu_table_template ("check_2x2") {
+        variable_1 : "related_pin_transition";
+        variable_2 : "constrained_pin_transition";
+        index_1 ("1, 2");
+        index_2 ("1, 2");
+    }
     lu_table_template ("check_2") {
         variable_1 : "related_pin_transition";
         index_1 ("1, 2");
@@ -76,6 +82,10 @@ library ("header_case") {
                     index_1 ("0.02, 1.2");
                     values ("0.3, 2.0");
                 }
+                fall_constraint ("check_2") {
+                    index_1 ("0.02, 1.2");
+                    values ("0.35, 2.0");
+                }
             }
         }
         pin ("DIN") {
@@ -87,6 +97,36 @@ library ("header_case") {
             direction : "input";
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
+            timing () {
+                related_pin : "CK";
+                timing_type : "recovery_rising";
+                violation_delay_degrade_pct : 10.0;
+                rise_constraint ("check_2x2") {
+                    index_1 ("0.02, 1.2");
+                    index_2 ("0.03, 1.1");
+                    values ("-0.2, 0.1", "-0.4, -0.1");
+                }
+            }
+            timing () {
+                related_pin : "CK";
+                timing_type : "removal_rising";
+                violation_delay_degrade_pct : 10.0;
+                rise_constraint ("check_2x2") {
+                    index_1 ("0.02, 1.2");
+                    index_2 ("0.03, 1.1");
+                    values ("0.3, 0.7", "0.5, 0.9");
+                }
+            }
+            timing () {
+                related_pin : "RB";
+                related_output_pin : "QO";
+                timing_type : "min_pulse_width";
+                violation_delay_degrade_pct : 10.0;
+                fall_constraint ("check_2") {
+                    index_1 ("0.04, 1.2");
+                    values ("0.2, 2.0");
+                }
+            }
         }
         pin ("QO") {
             direction : "output";

@@ -1,0 +1,456 @@
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+
+use anyhow::{Context, Result, anyhow, bail};
+use liberty_db::{DefaultCtx, Library};
+use serde::{Deserialize, Serialize};
+
+use crate::bench::Flop;
+use crate::config::{Config, pdk_root};
+use crate::constraint::{Kind, Request, Value};
+use crate::liberty::{CellView, ConstraintOut, Shipped};
+
+/// How far the fitted cards' constraints may lie from the full models'.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Bounds {
+    /// recovery and removal (s)
+    pub offset: f64,
+    /// pulse width: a share of the full-model value (%) or a floor (s), whichever is larger
+    pub pulse_pct: f64,
+    pub pulse_floor: f64,
+}
+
+impl Bounds {
+    pub fn of(config: &Config) -> Bounds {
+        let lib = &config.liberty;
+        Bounds { offset: lib.compare_ps * 1e-12, pulse_pct: lib.compare_pulse_pct, pulse_floor: lib.compare_pulse_ps * 1e-12 }
+    }
+
+    pub fn allowed(&self, kind: Kind, direct: f64) -> f64 {
+        if kind.is_pulse() { (self.pulse_pct / 100.0 * direct.abs()).max(self.pulse_floor) } else { self.offset }
+    }
+}
+
+/// One constraint point with both card sets.
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct Comparison {
+    pub request: Request,
+    pub fitted: f64,
+    pub direct: f64,
+    pub allowed: f64,
+}
+
+impl Comparison {
+    pub fn error(&self) -> f64 {
+        self.fitted - self.direct
+    }
+
+    pub fn passes(&self) -> bool {
+        self.error().abs() <= self.allowed
+    }
+}
+
+/// The full-model runs of one cell at one corner, as `ifcard liberty` writes them.
+#[derive(Clone, Debug, Serialize, Deserialize)]
+pub struct Direct {
+    pub cell: String,
+    pub corner: String,
+    pub models: String,
+    pub values: Vec<Value>,
+}
+
+pub fn direct_path(folder: &Path, corner: &str, cell: &str) -> PathBuf {
+    folder.join(corner).join(format!("{cell}.json"))
+}
+
+pub fn read_direct(path: &Path) -> Result<Direct> {
+    let text = std::fs::read_to_string(path).with_context(|| format!("cannot read the full-model runs {}", path.display()))?;
+    let direct: Direct = serde_json::from_str(&text).with_context(|| format!("{} is not a record of full-model runs", path.display()))?;
+    if direct.values.iter().any(|v| !v.value.is_finite()) {
+        bail!("{} holds a value that is not a number", path.display());
+    }
+    Ok(direct)
+}
+
+/// Grid values pass through JSON, which keeps them to a few ulps.
+fn same(a: f64, b: f64) -> bool {
+    (a - b).abs() <= 1e-9 * a.abs().max(b.abs())
+}
+
+fn same_request(a: &Request, b: &Request) -> bool {
+    a.kind == b.kind && same(a.related, b.related) && same(a.constrained, b.constrained)
+}
+
+/// Pairs every fitted value with the full-model value of the same request.
+pub fn compare(fitted: &[(Request, f64)], direct: &[Value], bounds: &Bounds) -> Result<Vec<Comparison>> {
+    let mut out = Vec::new();
+    for (request, value) in fitted {
+        let matches: Vec<&Value> = direct.iter().filter(|d| same_request(&d.request, request)).collect();
+        let [full] = matches.as_slice() else {
+            bail!(
+                "{} full-model values for {} at related {:.4} ns, constrained {:.4} ns, where one is needed",
+                matches.len(),
+                request.kind.name(),
+                request.related * 1e9,
+                request.constrained * 1e9
+            );
+        };
+        out.push(Comparison { request: *request, fitted: *value, direct: full.value, allowed: bounds.allowed(request.kind, full.value) });
+    }
+    Ok(out)
+}
+
+/// Each kind with a point that misses, with its largest error over the bound.
+pub fn misses(comparisons: &[Comparison]) -> BTreeMap<Kind, Comparison> {
+    let mut worst: BTreeMap<Kind, Comparison> = BTreeMap::new();
+    for comparison in comparisons.iter().filter(|c| !c.passes()) {
+        let share = |c: &Comparison| c.error().abs() / c.allowed;
+        if worst.get(&comparison.request.kind).is_none_or(|w| share(comparison) > share(w)) {
+            worst.insert(comparison.request.kind, comparison.clone());
+        }
+    }
+    worst
+}
+
+pub fn line(corner: &str, comparison: &Comparison) -> String {
+    let r = &comparison.request;
+    format!(
+        "{:<14} {:<17} {:>8.4} {:>8.4} {:>10.2} {:>10.2} {:>+8.2} {:>7.2} {}",
+        corner,
+        r.kind.name(),
+        r.related * 1e9,
+        r.constrained * 1e9,
+        comparison.fitted * 1e12,
+        comparison.direct * 1e12,
+        comparison.error() * 1e12,
+        comparison.allowed * 1e12,
+        if comparison.passes() { "ok" } else { "MISS" }
+    )
+}
+
+pub const HEADING: &str = "corner         constraint         related  constr.  fitted ps  direct ps  diff ps  bound";
+
+// THE CELL'S CONSTRAINT GROUPS
+
+/// Where each kind sits in Liberty: (constrained pin, related pin, related output).
+pub fn pins(kind: Kind, flop: &Flop) -> (String, String, Option<String>) {
+    let watched = flop.outputs.iter().find(|(_, inverted)| !inverted).map(|(p, _)| p.clone());
+    match kind {
+        Kind::Recovery | Kind::Removal => (flop.clear.clone(), flop.clock.clone(), None),
+        Kind::ClockHigh | Kind::ClockLow => (flop.clock.clone(), flop.clock.clone(), None),
+        Kind::ClearLow => (flop.clear.clone(), flop.clear.clone(), watched),
+    }
+}
+
+/// The requests of every constraint of a cell, on the shipped indices (in s).
+pub fn requests(view: &CellView, flop: &Flop, time_scale: f64) -> Result<Vec<Request>> {
+    let mut out = Vec::new();
+    for kind in Kind::ALL {
+        let (pin, related, _) = pins(kind, flop);
+        let (timing_type, table) = kind.liberty();
+        let group = view.constraint(&pin, timing_type, &related)?;
+        let present = if table == "rise_constraint" { group.rise } else { group.fall };
+        if !present {
+            bail!("{}: the shipped {timing_type} of {pin} has no {table}, so the {} index is unknown", view.name, kind.name());
+        }
+        for &a in &group.related_slews {
+            if kind.is_pulse() {
+                out.push(Request { kind, related: a * time_scale, constrained: a * time_scale });
+            } else {
+                if group.constrained_slews.is_empty() {
+                    bail!("{}: the shipped {timing_type} of {pin} has no constrained index", view.name);
+                }
+                for &b in &group.constrained_slews {
+                    out.push(Request { kind, related: a * time_scale, constrained: b * time_scale });
+                }
+            }
+        }
+    }
+    Ok(out)
+}
+
+/// The Liberty groups of the values, leaving out every kind in `omit`; values in the library's
+/// time unit.
+pub fn groups(view: &CellView, flop: &Flop, values: &[(Request, f64)], time_scale: f64, omit: &[Kind]) -> Result<Vec<ConstraintOut>> {
+    let mut out: Vec<ConstraintOut> = Vec::new();
+    for kind in Kind::ALL {
+        if omit.contains(&kind) {
+            continue;
+        }
+        let (pin, related, related_output) = pins(kind, flop);
+        let (timing_type, table) = kind.liberty();
+        let group = view.constraint(&pin, timing_type, &related)?;
+        let columns: Vec<f64> = if kind.is_pulse() { vec![f64::NAN] } else { group.constrained_slews.clone() };
+        let mut rows = Vec::new();
+        for &a in &group.related_slews {
+            let mut row = Vec::new();
+            for &b in &columns {
+                let request = Request { kind, related: a * time_scale, constrained: if kind.is_pulse() { a * time_scale } else { b * time_scale } };
+                let found = values
+                    .iter()
+                    .find(|(r, _)| same_request(r, &request))
+                    .ok_or_else(|| anyhow!("no {} value at related {a}, constrained {b}", kind.name()))?;
+                row.push(found.1 / time_scale);
+            }
+            rows.push(row);
+        }
+        let constrained = if kind.is_pulse() { Vec::new() } else { group.constrained_slews.clone() };
+        match out.iter_mut().find(|g| g.pin == pin && g.related == related && g.timing_type == timing_type) {
+            Some(existing) => existing.tables.push((table, rows)),
+            None => out.push(ConstraintOut { pin, related, timing_type: timing_type.into(), related_output, related_slews: group.related_slews.clone(), constrained_slews: constrained, tables: vec![(table, rows)] }),
+        }
+    }
+    Ok(out)
+}
+
+/// The constraint values that a written fragment holds, by kind, in s.
+pub fn written(text: &str, cell: &str, flop: &Flop, time_scale: f64) -> Result<Vec<(Request, f64)>> {
+    let library = Library::<DefaultCtx>::parse_lib(text, None).map_err(|e| anyhow!("the fragment does not parse: {e}"))?;
+    let found = library.cell.iter().find(|c| c.name.as_str() == cell).ok_or_else(|| anyhow!("the fragment has no cell {cell}"))?;
+    let mut out = Vec::new();
+    for pin in found.pin.iter() {
+        let name = pin.name.to_string();
+        for timing in pin.timing.iter() {
+            let timing_type = timing.timing_type.map(|t| t.to_string()).unwrap_or_default();
+            if !crate::liberty::CONSTRAINTS.contains(&timing_type.as_str()) {
+                continue;
+            }
+            let related = timing.related_pin.to_string();
+            for (table_name, table) in [("rise_constraint", &timing.rise_constraint), ("fall_constraint", &timing.fall_constraint)] {
+                let Some(table) = table else { continue };
+                let kind = Kind::ALL
+                    .into_iter()
+                    .find(|k| {
+                        let (p, r, _) = pins(*k, flop);
+                        k.liberty() == (timing_type.as_str(), table_name) && p == name && r == related.trim()
+                    })
+                    .ok_or_else(|| anyhow!("{cell}: {table_name} of {timing_type} on {name} related to {related} is not a constraint that ifcard measures"))?;
+                let columns = if kind.is_pulse() { 1 } else { table.index_2.len() };
+                if columns == 0 || table.values.len() != table.index_1.len() * columns || (kind.is_pulse() && !table.index_2.is_empty()) {
+                    bail!("{cell}: the {} table holds {} values over its {} by {columns} index", kind.name(), table.values.len(), table.index_1.len());
+                }
+                for (i, a) in table.index_1.iter().enumerate() {
+                    for j in 0..columns {
+                        let b = if kind.is_pulse() { *a } else { table.index_2[j] };
+                        out.push((Request { kind, related: a * time_scale, constrained: b * time_scale }, table.values[i * columns + j] * time_scale));
+                    }
+                }
+            }
+        }
+    }
+    Ok(out)
+}
+
+// THE COMMAND
+
+pub struct Options {
+    pub corners: Vec<String>,
+    pub lib: PathBuf,
+    pub direct: PathBuf,
+    pub pending: PathBuf,
+}
+
+/// The pending key of a kind left out of a cell's fragment at a corner.
+pub fn key(cell: &str, corner: &str, kind: Kind) -> String {
+    format!("ifcard:compare:{cell}/{corner}/{}", kind.key())
+}
+
+/// Compares every written constraint with the full-model runs and prints every point. A written
+/// point that misses fails; so does a kind left out of a fragment without its pending row, or a
+/// pending row whose kind is written and passes.
+pub fn run(config: &Config, options: &Options) -> Result<()> {
+    let corners = config.selected(&options.corners)?;
+    let shipped = Shipped::open(&pdk_root().join(&config.kit).join(&config.liberty.library))?;
+    let header = shipped.header()?;
+    let scale = header.time.scale;
+    let bounds = Bounds::of(config);
+    let pending = std::fs::read_to_string(&options.pending).with_context(|| format!("cannot read {}", options.pending.display()))?;
+    let listed: Vec<&str> = pending.lines().filter(|l| !l.trim_start().starts_with('#')).filter_map(|l| l.split_whitespace().next()).collect();
+    let mut failures = Vec::new();
+    let mut points = 0;
+    println!("{HEADING}");
+    for cell in &config.liberty.cells {
+        let view = shipped.cell(cell)?;
+        let flop = Flop::of(&view)?;
+        for corner in &corners {
+            let path = options.lib.join(&corner.name).join(format!("{cell}.lib"));
+            let text = std::fs::read_to_string(&path).with_context(|| format!("cannot read {}", path.display()))?;
+            let written = written(&text, cell, &flop, scale).with_context(|| path.display().to_string())?;
+            let direct = read_direct(&direct_path(&options.direct, &corner.name, cell))?;
+            if direct.cell != *cell || direct.corner != corner.name {
+                bail!("the full-model record for {cell} at {} names {} at {}", corner.name, direct.cell, direct.corner);
+            }
+            let comparisons = compare(&written, &direct.values, &bounds).with_context(|| format!("{cell} at {}", corner.name))?;
+            for comparison in &comparisons {
+                println!("{}", line(&corner.name, comparison));
+                points += 1;
+                if !comparison.passes() {
+                    failures.push(format!("{cell} at {}: {}", corner.name, line(&corner.name, comparison)));
+                }
+            }
+            for kind in Kind::ALL {
+                let present = written.iter().any(|(r, _)| r.kind == kind);
+                let row = key(cell, &corner.name, kind);
+                let is_listed = listed.contains(&row.as_str());
+                if !present && !is_listed {
+                    failures.push(format!("{cell} at {}: the {} table is left out of the fragment and {row} is not on {}", corner.name, kind.name(), options.pending.display()));
+                }
+                if present && is_listed {
+                    failures.push(format!("{row} stands on {} while the fragment holds that table", options.pending.display()));
+                }
+            }
+        }
+    }
+    println!("{points} points compared, bounds {} ps for recovery and removal, {} % or {} ps for pulse width", bounds.offset * 1e12, bounds.pulse_pct, bounds.pulse_floor * 1e12);
+    if !failures.is_empty() {
+        bail!("ifcard compare:\n  {}", failures.join("\n  "));
+    }
+    Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn request(kind: Kind) -> Request {
+        Request { kind, related: 0.01e-9, constrained: 0.5e-9 }
+    }
+
+    fn value(request: Request, value: f64) -> Value {
+        Value { request, value, pass: 0.0, fail: 0.0, swing: 0.0, pushout: false, reference: None, trials: 17, halted: 0, seconds: 0.0 }
+    }
+
+    const BOUNDS: Bounds = Bounds { offset: 3e-12, pulse_pct: 5.0, pulse_floor: 2e-12 };
+
+    #[test]
+    fn recovery_and_removal_hold_3_ps_in_both_orders() {
+        for kind in [Kind::Recovery, Kind::Removal] {
+            for (fitted, direct, passes) in [(-200.0e-12, -202.99e-12, true), (-200.0e-12, -203.01e-12, false), (-203.01e-12, -200.0e-12, false), (-202.99e-12, -200.0e-12, true)] {
+                let found = compare(&[(request(kind), fitted)], &[value(request(kind), direct)], &BOUNDS).unwrap();
+                assert_eq!(found[0].passes(), passes, "{kind:?} {fitted:e} against {direct:e}");
+            }
+        }
+    }
+
+    #[test]
+    fn pulse_width_holds_5_percent_or_2_ps() {
+        let kind = Kind::ClockHigh;
+        // 5 % of 200 ps is 10 ps
+        for (fitted, passes) in [(209.99e-12, true), (210.01e-12, false), (190.01e-12, true), (189.99e-12, false)] {
+            let found = compare(&[(request(kind), fitted)], &[value(request(kind), 200e-12)], &BOUNDS).unwrap();
+            assert_eq!(found[0].passes(), passes, "{fitted:e}");
+        }
+        // below 40 ps the 2 ps floor rules
+        for (fitted, passes) in [(31.99e-12, true), (32.01e-12, false)] {
+            let found = compare(&[(request(kind), fitted)], &[value(request(kind), 30e-12)], &BOUNDS).unwrap();
+            assert_eq!(found[0].passes(), passes, "{fitted:e}");
+        }
+    }
+
+    #[test]
+    fn a_point_without_its_full_model_value_fails() {
+        let fitted = [(request(Kind::Recovery), -200e-12)];
+        assert!(compare(&fitted, &[], &BOUNDS).is_err());
+        assert!(compare(&fitted, &[value(request(Kind::Removal), -200e-12)], &BOUNDS).is_err());
+        let twice = [value(request(Kind::Recovery), -200e-12), value(request(Kind::Recovery), -201e-12)];
+        assert!(compare(&fitted, &twice, &BOUNDS).is_err());
+    }
+
+    #[test]
+    fn the_worst_miss_of_each_kind_is_kept_in_either_order() {
+        let a = Comparison { request: request(Kind::Removal), fitted: 5e-12, direct: 0.0, allowed: 3e-12 };
+        let b = Comparison { request: request(Kind::Removal), fitted: 9e-12, direct: 0.0, allowed: 3e-12 };
+        let fine = Comparison { request: request(Kind::Recovery), fitted: 1e-12, direct: 0.0, allowed: 3e-12 };
+        for list in [vec![a.clone(), b.clone(), fine.clone()], vec![b.clone(), fine.clone(), a.clone()]] {
+            let worst = misses(&list);
+            assert_eq!(worst.len(), 1);
+            assert_eq!(worst[&Kind::Removal].fitted, 9e-12);
+        }
+    }
+
+    fn case() -> (Shipped, CellView, Flop) {
+        let shipped = Shipped::parse(include_str!("../tests/cases/liberty/header.lib"), Path::new("header.lib")).unwrap();
+        let view = shipped.cell("case_dff").unwrap();
+        let flop = Flop::of(&view).unwrap();
+        (shipped, view, flop)
+    }
+
+    #[test]
+    fn requests_follow_the_shipped_indices() {
+        let (_, view, flop) = case();
+        let all = requests(&view, &flop, 1e-9).unwrap();
+        let count = |kind: Kind| all.iter().filter(|r| r.kind == kind).count();
+        assert_eq!([count(Kind::Recovery), count(Kind::Removal), count(Kind::ClockHigh), count(Kind::ClockLow), count(Kind::ClearLow)], [4, 4, 2, 2, 2]);
+        assert!(all.iter().any(|r| r.kind == Kind::Recovery && same(r.related, 1.2e-9) && same(r.constrained, 0.03e-9)));
+        assert!(all.iter().any(|r| r.kind == Kind::ClearLow && same(r.related, 0.04e-9)));
+        // a cell without a clear pulse group cannot be searched
+        let mut other = view.clone();
+        other.constraints.retain(|c| !(c.pin == "RB" && c.kind == "min_pulse_width"));
+        assert!(requests(&other, &flop, 1e-9).is_err());
+    }
+
+    /// Every value written is read back from the fragment at its own point, and a left-out kind
+    /// is absent.
+    #[test]
+    fn written_constraints_read_back_at_their_points() {
+        let (shipped, view, flop) = case();
+        let header = shipped.header().unwrap();
+        let variables = shipped.template_variables("case_dff").unwrap();
+        let fragment = |constraints: Vec<ConstraintOut>| {
+            crate::liberty::Written {
+                generator: "test",
+                header: &header,
+                corner: crate::liberty::Corner { name: "tt_025C_1v80", vdd: 1.8, temp: 25.0 },
+                view: &view,
+                variables: &variables,
+                area: 1.0,
+                slews: &[0.02, 1.2],
+                loads: &[0.001, 0.1],
+                inputs: Vec::new(),
+                outputs: Vec::new(),
+                constraints,
+            }
+            .render()
+            .unwrap()
+        };
+        let all = requests(&view, &flop, 1e-9).unwrap();
+        let values: Vec<(Request, f64)> = all.iter().enumerate().map(|(k, r)| (*r, (k as f64 + 1.0) * 1e-11 - 5e-11)).collect();
+        for omit in [vec![], vec![Kind::Removal, Kind::ClockLow]] {
+            let text = fragment(groups(&view, &flop, &values, 1e-9, &omit).unwrap());
+            let back = written(&text, "case_dff", &flop, 1e-9).unwrap();
+            let kept: Vec<&(Request, f64)> = values.iter().filter(|(r, _)| !omit.contains(&r.kind)).collect();
+            assert_eq!(back.len(), kept.len());
+            for (request, value) in kept {
+                let found = back.iter().find(|(r, _)| same_request(r, request)).unwrap();
+                assert!((found.1 - value).abs() < 1e-19, "{request:?}: {} against {value}", found.1);
+            }
+        }
+        // a value missing from the results fails
+        assert!(groups(&view, &flop, &values[1..], 1e-9, &[]).is_err());
+        // a garbled fragment, a table short of a value and a group that ifcard does not measure fail
+        let text = fragment(groups(&view, &flop, &values, 1e-9, &[]).unwrap());
+        assert!(written(&text[..text.len() / 2], "case_dff", &flop, 1e-9).is_err());
+        assert!(written(&text, "nokit_dff", &flop, 1e-9).is_err());
+        let short = text.replacen("values (\"-0.04, -0.03\", \\\n                        \"-0.02, -0.01\");", "values (\"-0.04, -0.03\", \\\n                        \"-0.02\");", 1);
+        assert_ne!(short, text);
+        assert!(written(&short, "case_dff", &flop, 1e-9).is_err());
+        let other = text.replacen("timing_type : \"removal_rising\"", "timing_type : \"hold_rising\"", 1);
+        assert!(written(&other, "case_dff", &flop, 1e-9).is_err());
+    }
+
+    #[test]
+    fn a_missing_or_garbled_record_fails() {
+        let folder = std::env::temp_dir().join(format!("ifcard_direct_{}", std::process::id()));
+        std::fs::create_dir_all(&folder).unwrap();
+        assert!(read_direct(&folder.join("absent.json")).is_err());
+        let path = folder.join("garbled.json");
+        std::fs::write(&path, "{\"cell\": \"c\", \"corner\": \"k\", \"models\": \"m\", \"values\": [").unwrap();
+        assert!(read_direct(&path).is_err());
+        let record = Direct { cell: "c".into(), corner: "k".into(), models: "m".into(), values: vec![value(request(Kind::Recovery), -2e-10)] };
+        std::fs::write(&path, serde_json::to_string(&record).unwrap()).unwrap();
+        assert_eq!(read_direct(&path).unwrap().values.len(), 1);
+        std::fs::write(&path, serde_json::to_string(&record).unwrap().replace("-2e-10", "\"x\"")).unwrap();
+        assert!(read_direct(&path).is_err());
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+}

@@ -1,0 +1,800 @@
+use std::time::Instant;
+
+use anyhow::{Context, Result, anyhow, bail};
+use serde::{Deserialize, Serialize};
+
+use crate::bench::{Driver, Flop, Thresholds, load, node, source};
+use crate::ngspice::{Session, Table};
+
+pub const TEMPLATE: &str = include_str!("../decks/constraint.sp");
+
+/// The constraints of a flop with an active-low clear, each with the Liberty group that holds it.
+#[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord, Hash, Serialize, Deserialize)]
+pub enum Kind {
+    Recovery,
+    Removal,
+    ClockHigh,
+    ClockLow,
+    ClearLow,
+}
+
+impl Kind {
+    pub const ALL: [Kind; 5] = [Kind::Recovery, Kind::Removal, Kind::ClockHigh, Kind::ClockLow, Kind::ClearLow];
+
+    pub fn name(self) -> &'static str {
+        match self {
+            Kind::Recovery => "recovery",
+            Kind::Removal => "removal",
+            Kind::ClockHigh => "clock high pulse",
+            Kind::ClockLow => "clock low pulse",
+            Kind::ClearLow => "clear low pulse",
+        }
+    }
+
+    /// The name on the command line and in reports.
+    pub fn key(self) -> &'static str {
+        match self {
+            Kind::Recovery => "recovery",
+            Kind::Removal => "removal",
+            Kind::ClockHigh => "clock_high",
+            Kind::ClockLow => "clock_low",
+            Kind::ClearLow => "clear_low",
+        }
+    }
+
+    pub fn is_pulse(self) -> bool {
+        matches!(self, Kind::ClockHigh | Kind::ClockLow | Kind::ClearLow)
+    }
+
+    /// (Liberty timing_type, table) of the value
+    pub fn liberty(self) -> (&'static str, &'static str) {
+        match self {
+            Kind::Recovery => ("recovery_rising", "rise_constraint"),
+            Kind::Removal => ("removal_rising", "rise_constraint"),
+            Kind::ClockHigh => ("min_pulse_width", "rise_constraint"),
+            Kind::ClockLow => ("min_pulse_width", "fall_constraint"),
+            Kind::ClearLow => ("min_pulse_width", "fall_constraint"),
+        }
+    }
+}
+
+// SEARCH
+
+/// A bracketed bisection that ended: the passing end is the value.
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct Found {
+    pub pass: f64,
+    pub fail: f64,
+    pub trials: usize,
+}
+
+/// Bisects between a passing and a failing end until they lie `resolution` apart, with at most
+/// `limit` trials after the bracket. With `check` the bracket is tried first, and an end that
+/// does not give its outcome is an error.
+pub fn bisect(pass: f64, fail: f64, resolution: f64, limit: usize, check: bool, trial: &mut dyn FnMut(f64) -> Result<bool>) -> Result<Found> {
+    let mut trials = 0;
+    if check {
+        if !trial(pass).with_context(|| format!("bracket does not hold: {pass:e} must pass and gives no verdict"))? {
+            bail!("bracket does not hold: {pass:e} must pass and fails");
+        }
+        if trial(fail).with_context(|| format!("bracket does not hold: {fail:e} must fail and gives no verdict"))? {
+            bail!("bracket does not hold: {fail:e} must fail and passes");
+        }
+        trials += 2;
+    }
+    let (mut pass, mut fail) = (pass, fail);
+    let mut halvings = 0;
+    while (fail - pass).abs() > resolution {
+        if halvings == limit {
+            bail!("no value within {resolution:e} after {limit} trials: {pass:e} passes and {fail:e} fails");
+        }
+        let middle = 0.5 * (pass + fail);
+        if trial(middle)? {
+            pass = middle;
+        } else {
+            fail = middle;
+        }
+        halvings += 1;
+    }
+    Ok(Found { pass, fail, trials: trials + halvings })
+}
+
+/// The larger of the push-out width and the full swing time. The wide pulse must pass; where a
+/// pulse of the full swing time passes too, that time is the value and no bisection runs.
+pub fn pulse_search(swing: f64, wide: f64, resolution: f64, limit: usize, trial: &mut dyn FnMut(f64) -> Result<bool>) -> Result<(Found, bool)> {
+    if !trial(wide).with_context(|| format!("bracket does not hold: a pulse of {wide:e} s must pass and gives no verdict"))? {
+        bail!("bracket does not hold: a pulse of {wide:e} s must pass and fails");
+    }
+    if trial(swing)? {
+        return Ok((Found { pass: swing, fail: swing, trials: 2 }, false));
+    }
+    let mut found = bisect(wide, swing, resolution, limit, false, trial)?;
+    found.trials += 2;
+    Ok((found, true))
+}
+
+// TRIAL WAVEFORMS
+
+/// One input edge, placed by the time at which it crosses the input threshold.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Edge {
+    pub at: f64,
+    pub rise: bool,
+    pub slew: f64,
+}
+
+/// The driver's edge at a transition, as (time from its start, share of the swing), and the
+/// time from its start to the input threshold of its sense.
+fn shaped(driver: &Driver, thresholds: &Thresholds, edge: &Edge) -> Result<(Vec<(f64, f64)>, f64)> {
+    let shape = driver.edge(edge.slew)?;
+    let level = if edge.rise { thresholds.input.rise } else { thresholds.input.fall } / 100.0;
+    let share = |s: f64| if edge.rise { s } else { 1.0 - s };
+    for pair in shape.windows(2) {
+        let (a, b) = (share(pair[0].1), share(pair[1].1));
+        if (a - level) * (b - level) <= 0.0 && a != b {
+            let at = pair[0].0 + (level - a) / (b - a) * (pair[1].0 - pair[0].0);
+            return Ok((shape, at));
+        }
+    }
+    bail!("the driver waveform at {:e} s never crosses the input threshold", edge.slew)
+}
+
+/// Where an edge starts and ends.
+pub fn span(driver: &Driver, thresholds: &Thresholds, edge: &Edge) -> Result<(f64, f64)> {
+    let (shape, to_threshold) = shaped(driver, thresholds, edge)?;
+    let start = edge.at - to_threshold;
+    Ok((start, start + shape.last().map(|p| p.0).unwrap_or(0.0)))
+}
+
+/// The PWL of one input from its level at time zero through alternating edges. Each edge takes
+/// over from its start, so two edges closer than their swing make a pulse that turns before it
+/// reaches the rail.
+pub fn pwl(driver: &Driver, thresholds: &Thresholds, vdd: f64, start_high: bool, edges: &[Edge], stop: f64) -> Result<Vec<(f64, f64)>> {
+    let mut pieces: Vec<Vec<(f64, f64)>> = Vec::new();
+    let mut level = start_high;
+    for edge in edges {
+        if edge.rise == level {
+            bail!("an edge drives the input to the level that it holds already");
+        }
+        let (shape, to_threshold) = shaped(driver, thresholds, edge)?;
+        let start = edge.at - to_threshold;
+        if start < 0.0 {
+            bail!("an edge starts before time zero");
+        }
+        pieces.push(shape.iter().map(|(t, s)| (start + t, if edge.rise { *s } else { 1.0 - *s })).collect());
+        level = edge.rise;
+    }
+    // the value at t and the piece in charge there (none before the first edge)
+    let value = |t: f64| -> (f64, Option<usize>) {
+        let mut v = if start_high { 1.0 } else { 0.0 };
+        let mut charge = None;
+        for (k, (piece, edge)) in pieces.iter().zip(edges).enumerate() {
+            let own = along(piece, t);
+            if (edge.rise && own >= v) || (!edge.rise && own <= v) {
+                v = own;
+                charge = Some(k);
+            }
+        }
+        (v, charge)
+    };
+    let mut times: Vec<f64> = vec![0.0, stop];
+    for piece in &pieces {
+        times.extend(piece.iter().map(|p| p.0));
+    }
+    times.retain(|t| *t >= 0.0 && *t <= stop);
+    times.sort_by(f64::total_cmp);
+    times.dedup_by(|a, b| (*a - *b).abs() < 1e-16);
+    // every piece is straight between these times, so where the piece in charge changes the
+    // envelope turns where the two lines meet
+    let mut points: Vec<(f64, f64)> = Vec::new();
+    for pair in times.windows(2) {
+        let (a, b) = (pair[0], pair[1]);
+        let (va, first) = value(a);
+        points.push((a, va));
+        let (_, second) = value(b);
+        if let (Some(i), Some(j)) = (first, second)
+            && i != j
+        {
+            let gap_a = along(&pieces[i], a) - along(&pieces[j], a);
+            let gap_b = along(&pieces[i], b) - along(&pieces[j], b);
+            if gap_a != gap_b {
+                let turn = a + (b - a) * gap_a / (gap_a - gap_b);
+                if turn > a && turn < b {
+                    points.push((turn, value(turn).0));
+                }
+            }
+        }
+    }
+    points.push((stop, value(stop).0));
+    Ok(points.into_iter().map(|(t, v)| (t, v * vdd)).collect())
+}
+
+fn along(piece: &[(f64, f64)], t: f64) -> f64 {
+    if t <= piece[0].0 {
+        return piece[0].1;
+    }
+    for pair in piece.windows(2) {
+        if t <= pair[1].0 {
+            return pair[0].1 + (t - pair[0].0) / (pair[1].0 - pair[0].0) * (pair[1].1 - pair[0].1);
+        }
+    }
+    piece[piece.len() - 1].1
+}
+
+// JUDGING A TRIAL
+
+/// What a trial asks of the watched output.
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub enum Rule {
+    /// rises through the output threshold after `clock` and no later than `deadline`
+    Capture { clock: f64, deadline: f64 },
+    /// stays below `limit` (V) until `until`
+    Stay { limit: f64, until: f64 },
+    /// is high at `ready`, then falls below `low` (V) and stays there until `until`
+    Clear { ready: f64, low: f64, until: f64 },
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub enum Verdict {
+    Pending,
+    /// passed; for a capture, the time at which the output crossed its threshold
+    Pass(Option<f64>),
+    Fail,
+    /// the bench itself is wrong: the output was not where the sequence puts it
+    Broken(String),
+}
+
+/// Reads the output one sample at a time, in the data callback and again on the finished rows.
+#[derive(Clone, Debug)]
+pub struct Judge {
+    pub rule: Rule,
+    pub vdd: f64,
+    pub level: f64,
+    last: Option<(f64, f64)>,
+    fallen: bool,
+    checked: bool,
+    pub verdict: Verdict,
+}
+
+impl Judge {
+    pub fn new(rule: Rule, vdd: f64, threshold_pct: f64) -> Judge {
+        Judge { rule, vdd, level: threshold_pct / 100.0 * vdd, last: None, fallen: false, checked: false, verdict: Verdict::Pending }
+    }
+
+    pub fn feed(&mut self, t: f64, v: f64) -> &Verdict {
+        if self.verdict != Verdict::Pending {
+            return &self.verdict;
+        }
+        let previous = self.last.replace((t, v));
+        self.verdict = match self.rule.clone() {
+            Rule::Capture { clock, deadline } => {
+                if previous.is_none() && v > 0.1 * self.vdd {
+                    Verdict::Broken(format!("the output starts at {v:.3} V, not low"))
+                } else if let Some((t0, v0)) = previous.filter(|(_, v0)| *v0 < self.level && v >= self.level) {
+                    let crossed = t0 + (self.level - v0) / (v - v0) * (t - t0);
+                    if crossed < clock {
+                        Verdict::Broken(format!("the output rises at {crossed:e} s, before the clock edge at {clock:e} s"))
+                    } else if crossed <= deadline {
+                        Verdict::Pass(Some(crossed))
+                    } else {
+                        Verdict::Fail
+                    }
+                } else if t > deadline {
+                    Verdict::Fail
+                } else {
+                    Verdict::Pending
+                }
+            }
+            Rule::Stay { limit, until } => {
+                if v > limit {
+                    Verdict::Fail
+                } else if t >= until {
+                    Verdict::Pass(None)
+                } else {
+                    Verdict::Pending
+                }
+            }
+            Rule::Clear { ready, low, until } => {
+                if t < ready {
+                    Verdict::Pending
+                } else if !self.checked && v < 0.9 * self.vdd {
+                    Verdict::Broken(format!("the output is at {v:.3} V when the clear pulse starts, not high"))
+                } else {
+                    self.checked = true;
+                    if !self.fallen && v < low {
+                        self.fallen = true;
+                    }
+                    if self.fallen && v > low {
+                        Verdict::Fail
+                    } else if t >= until {
+                        if self.fallen { Verdict::Pass(None) } else { Verdict::Fail }
+                    } else {
+                        Verdict::Pending
+                    }
+                }
+            }
+        };
+        &self.verdict
+    }
+
+    /// The verdict over a whole run; a run that ends before its rule can decide is an error.
+    pub fn over(mut self, time: &[f64], output: &[f64]) -> Result<Verdict> {
+        for (t, v) in time.iter().zip(output) {
+            if self.feed(*t, *v) != &Verdict::Pending {
+                break;
+            }
+        }
+        match self.verdict {
+            Verdict::Pending => bail!("the run ended at {:e} s, before the trial was decided", time.last().copied().unwrap_or(0.0)),
+            Verdict::Broken(why) => bail!("{why}"),
+            verdict => Ok(verdict),
+        }
+    }
+
+    /// Time by which the rule has decided every trial.
+    pub fn end(&self) -> f64 {
+        match self.rule {
+            Rule::Capture { deadline, .. } => deadline,
+            Rule::Stay { until, .. } | Rule::Clear { until, .. } => until,
+        }
+    }
+}
+
+// BENCH
+
+#[derive(Clone, Copy, Debug, PartialEq, Serialize, Deserialize)]
+pub struct Request {
+    pub kind: Kind,
+    /// transition of the related pin and of the constrained pin (s); equal for a pulse
+    pub related: f64,
+    pub constrained: f64,
+}
+
+/// One constraint value, with the search that found it.
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct Value {
+    pub request: Request,
+    /// what Liberty holds (s): -t for recovery, t for removal, the width for a pulse
+    pub value: f64,
+    /// the passing and failing ends of the search, as offsets or widths (s)
+    pub pass: f64,
+    pub fail: f64,
+    /// for a pulse: the full swing time of the driver edge, and whether the push-out width was
+    /// larger and so bisected
+    pub swing: f64,
+    pub pushout: bool,
+    /// the settled clock-to-output delay of the bracket's passing trial (s), where it captures
+    pub reference: Option<f64>,
+    pub trials: usize,
+    pub halted: usize,
+    pub seconds: f64,
+}
+
+#[derive(Clone, Debug, Serialize, Deserialize)]
+pub struct Bench {
+    pub title: String,
+    pub deck: String,
+    pub vdd: f64,
+    pub flop: Flop,
+    pub thresholds: Thresholds,
+    pub driver: Driver,
+    /// push-out allowed on a capture, in percent of the settled delay
+    pub degrade_pct: f64,
+    /// load on every output (F)
+    pub load: f64,
+    /// quiet time ahead of the first edge, and settling time after an edge (s)
+    pub lead: f64,
+    pub settle: f64,
+    pub steps_per_edge: f64,
+    pub max_step: f64,
+    /// offsets of the recovery bracket, passing then failing (s); removal takes them reversed
+    pub recovery_bracket: [f64; 2],
+    /// the wide pulse of a pulse search is this much longer than the full swing (s)
+    pub pulse_margin: f64,
+    pub resolution: f64,
+    pub trial_limit: usize,
+}
+
+/// One trial: the inputs' edges, its rule and its run.
+pub struct Trial {
+    pub sources: Vec<(String, Vec<(f64, f64)>)>,
+    pub rule: Rule,
+    pub stop: f64,
+    pub step: f64,
+}
+
+pub struct Outcome {
+    pub pass: bool,
+    pub crossed: Option<f64>,
+    pub halted: bool,
+}
+
+impl Bench {
+    /// The output that the flop's state drives without inversion.
+    pub fn watched(&self) -> Result<&str> {
+        self.flop.outputs.iter().find(|(_, inverted)| !inverted).map(|(pin, _)| pin.as_str()).ok_or_else(|| anyhow!("{}: the flop has no true output to watch", self.title))
+    }
+
+    fn ends(&self, edge: &Edge) -> Result<(f64, f64)> {
+        span(&self.driver, &self.thresholds, edge)
+    }
+
+    fn to_threshold(&self, rise: bool, slew: f64) -> Result<f64> {
+        let (start, _) = self.ends(&Edge { at: 0.0, rise, slew })?;
+        Ok(-start)
+    }
+
+    fn swing(&self, slew: f64) -> Result<f64> {
+        self.driver.full_swing(slew)
+    }
+
+    /// The edges and rule of one trial at offset or width `x`. `reference` is the settled delay
+    /// of a capture; without it the trial is the bracket's passing one and gives that delay.
+    pub fn trial(&self, request: &Request, x: f64, reference: Option<f64>) -> Result<Trial> {
+        let (clock, data, clear) = (&self.flop.clock, &self.flop.data, &self.flop.clear);
+        let push = 1.0 + self.degrade_pct / 100.0;
+        let capture = |clock_at: f64, ready: f64| match reference {
+            Some(delay) => Rule::Capture { clock: clock_at, deadline: clock_at + push * delay },
+            None => Rule::Capture { clock: clock_at, deadline: ready + self.settle },
+        };
+        let mut levels: Vec<(String, bool, Vec<Edge>)> = vec![(data.clone(), true, Vec::new())];
+        let slews = [request.related, request.constrained];
+        let rule = match request.kind {
+            Kind::Recovery | Kind::Removal => {
+                let to_clock = self.to_threshold(true, request.related)?;
+                let to_clear = self.to_threshold(true, request.constrained)?;
+                let clock_at = self.lead + to_clock.max(to_clear - x);
+                let clock_edge = Edge { at: clock_at, rise: true, slew: request.related };
+                let clear_edge = Edge { at: clock_at + x, rise: true, slew: request.constrained };
+                let both_done = self.ends(&clock_edge)?.1.max(self.ends(&clear_edge)?.1);
+                levels.push((clock.clone(), false, vec![clock_edge]));
+                levels.push((clear.clone(), false, vec![clear_edge]));
+                if request.kind == Kind::Recovery {
+                    capture(clock_at, both_done)
+                } else {
+                    Rule::Stay { limit: 0.1 * self.vdd, until: both_done + self.settle }
+                }
+            }
+            Kind::ClockHigh | Kind::ClockLow => {
+                let slew = request.related;
+                let release = Edge { at: self.lead + self.to_threshold(true, slew)?, rise: true, slew };
+                let free = self.ends(&release)?.1 + self.settle;
+                let (start_high, first, clock_at) = if request.kind == Kind::ClockHigh {
+                    let rise = free + self.to_threshold(true, slew)?;
+                    (false, Edge { at: rise, rise: true, slew }, rise)
+                } else {
+                    let fall = free + self.to_threshold(false, slew)?;
+                    (true, Edge { at: fall, rise: false, slew }, fall + x)
+                };
+                let second = Edge { at: first.at + x, rise: !first.rise, slew };
+                let last = self.ends(&first)?.1.max(self.ends(&second)?.1);
+                levels.push((clock.clone(), start_high, vec![first, second]));
+                levels.push((clear.clone(), false, vec![release]));
+                capture(clock_at, last)
+            }
+            Kind::ClearLow => {
+                let slew = request.related;
+                let release = Edge { at: self.lead + self.to_threshold(true, slew)?, rise: true, slew };
+                let clock_edge = Edge { at: self.ends(&release)?.1 + self.settle + self.to_threshold(true, slew)?, rise: true, slew };
+                let ready = self.ends(&clock_edge)?.1 + self.settle;
+                let fall = Edge { at: ready + self.to_threshold(false, slew)?, rise: false, slew };
+                let rise = Edge { at: fall.at + x, rise: true, slew };
+                let until = self.ends(&fall)?.1.max(self.ends(&rise)?.1) + self.settle;
+                levels.push((clock.clone(), false, vec![clock_edge]));
+                levels.push((clear.clone(), false, vec![release, fall, rise]));
+                Rule::Clear { ready, low: 0.1 * self.vdd, until }
+            }
+        };
+        let judge = Judge::new(rule.clone(), self.vdd, self.thresholds.output.rise);
+        let stop = judge.end();
+        let fastest = slews.iter().map(|s| self.swing(*s)).collect::<Result<Vec<_>>>()?.into_iter().fold(f64::INFINITY, f64::min);
+        let step = (fastest / self.steps_per_edge).min(self.max_step);
+        let mut sources = Vec::new();
+        for (pin, start_high, edges) in levels {
+            sources.push((pin, pwl(&self.driver, &self.thresholds, self.vdd, start_high, &edges, stop + 2.0 * step)?));
+        }
+        Ok(Trial { sources, rule, stop: stop + 2.0 * step, step })
+    }
+
+    /// Runs one trial in the background and stops it once the output has decided it.
+    pub fn run(&self, session: &Session, trial: &Trial) -> Result<Outcome> {
+        for (pin, points) in &trial.sources {
+            let list: Vec<String> = points.iter().map(|(t, v)| format!("{t:e} {v:e}")).collect();
+            session.command(&format!("alter @{}[pwl] = [ {} ]", source(pin), list.join(" ")))?;
+        }
+        let output = format!("v({})", node(self.watched()?));
+        let bare = node(self.watched()?);
+        let mut judge = Judge::new(trial.rule.clone(), self.vdd, self.thresholds.output.rise);
+        let mut columns: Option<(usize, usize)> = None;
+        let watch = Box::new(move |names: &[String], row: &[(f64, f64)]| {
+            if columns.is_none() {
+                let time = names.iter().position(|n| n == "time");
+                let out = names.iter().position(|n| *n == output || *n == bare);
+                if let (Some(t), Some(o)) = (time, out) {
+                    columns = Some((t, o));
+                }
+            }
+            match columns {
+                Some((t, o)) if t < row.len() && o < row.len() => judge.feed(row[t].0, row[o].0) != &Verdict::Pending,
+                _ => false,
+            }
+        });
+        let (table, halted) = session.analyse_watched(&format!("tran {:e} {:e} 0 {:e}", trial.step, trial.stop, trial.step), watch)?;
+        let verdict = self.judge(&table, trial)?;
+        Ok(Outcome { pass: matches!(verdict, Verdict::Pass(_)), crossed: if let Verdict::Pass(c) = verdict { c } else { None }, halted })
+    }
+
+    pub fn judge(&self, table: &Table, trial: &Trial) -> Result<Verdict> {
+        let time = table.column("time")?;
+        let output = table.column(&format!("v({})", node(self.watched()?)))?;
+        Judge::new(trial.rule.clone(), self.vdd, self.thresholds.output.rise).over(&time, &output)
+    }
+
+    /// Sets the output loads; every trial of a session shares them.
+    pub fn prepare(&self, session: &Session) -> Result<()> {
+        for (pin, _) in &self.flop.outputs {
+            session.command(&format!("alter {} = {:e}", load(pin), self.load))?;
+        }
+        Ok(())
+    }
+
+    /// The value of one request, from its bracket and bisection.
+    pub fn search(&self, session: &Session, request: &Request) -> Result<Value> {
+        let started = Instant::now();
+        let what = format!("{} {} at related transition {:e} s, constrained {:e} s", self.title, request.kind.name(), request.related, request.constrained);
+        let mut reference: Option<f64> = None;
+        let mut halted = 0;
+        let mut clock_at = 0.0;
+        let mut trial = |x: f64| -> Result<bool> {
+            let built = self.trial(request, x, reference)?;
+            if let Rule::Capture { clock, .. } = built.rule {
+                clock_at = clock;
+            }
+            let outcome = self.run(session, &built).with_context(|| format!("trial at {x:e} s"))?;
+            halted += outcome.halted as usize;
+            if reference.is_none()
+                && matches!(built.rule, Rule::Capture { .. })
+                && let Some(crossed) = outcome.crossed
+            {
+                reference = Some(crossed - clock_at);
+            }
+            Ok(outcome.pass)
+        };
+        let swing = self.swing(request.related)?;
+        let (found, pushout) = match request.kind {
+            Kind::Recovery => (bisect(self.recovery_bracket[0], self.recovery_bracket[1], self.resolution, self.trial_limit, true, &mut trial), false),
+            Kind::Removal => (bisect(self.recovery_bracket[1], self.recovery_bracket[0], self.resolution, self.trial_limit, true, &mut trial), false),
+            _ => match pulse_search(swing, swing + self.pulse_margin, self.resolution, self.trial_limit, &mut trial) {
+                Ok((found, pushout)) => (Ok(found), pushout),
+                Err(error) => (Err(error), false),
+            },
+        };
+        let found = found.with_context(|| what.clone())?;
+        let value = if request.kind == Kind::Recovery { -found.pass } else { found.pass };
+        Ok(Value {
+            request: *request,
+            value,
+            pass: found.pass,
+            fail: found.fail,
+            swing,
+            pushout,
+            reference,
+            trials: found.trials,
+            halted,
+            seconds: started.elapsed().as_secs_f64(),
+        })
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::liberty::{Pair, Table2};
+
+    fn thresholds() -> Thresholds {
+        let half = Pair { rise: 50.0, fall: 50.0 };
+        Thresholds { input: half, output: half, lower: Pair { rise: 20.0, fall: 20.0 }, upper: Pair { rise: 80.0, fall: 80.0 }, derate: 1.0 }
+    }
+
+    /// The library's ramp: the full swing is the transition over 0.6.
+    fn driver() -> Driver {
+        let x = vec![0.01e-9, 1.5e-9];
+        let values = x.iter().map(|t| vec![0.0, t / 1.2, t / 0.6]).collect();
+        Driver { table: Table2::new(x, vec![0.0, 0.5, 1.0], values).unwrap() }
+    }
+
+    /// A bench whose flop never runs: enough for the trials' waveforms and rules.
+    fn bench() -> Bench {
+        Bench {
+            title: "case".into(),
+            deck: String::new(),
+            vdd: 1.8,
+            flop: Flop { clock: "CK".into(), data: "DIN".into(), clear: "RB".into(), outputs: vec![("QO".into(), false)] },
+            thresholds: thresholds(),
+            driver: driver(),
+            degrade_pct: 10.0,
+            load: 0.5e-15,
+            lead: 0.1e-9,
+            settle: 1e-9,
+            steps_per_edge: 10.0,
+            max_step: 10e-12,
+            recovery_bracket: [-3e-9, 1.5e-9],
+            pulse_margin: 3e-9,
+            resolution: 0.25e-12,
+            trial_limit: 16,
+        }
+    }
+
+    /// A cell whose trials pass at or below `edge` (recovery sense), counting its trials.
+    fn cell(edge: f64) -> impl FnMut(f64) -> Result<bool> {
+        move |x: f64| Ok(x <= edge)
+    }
+
+    #[test]
+    fn bisection_finds_the_edge_from_a_bracket_that_holds() {
+        let mut count = 0;
+        let mut trial = |x: f64| {
+            count += 1;
+            Ok(x <= 0.2e-9)
+        };
+        let found = bisect(-3e-9, 1.5e-9, 0.25e-12, 16, true, &mut trial).unwrap();
+        assert!(found.pass <= 0.2e-9 && 0.2e-9 - found.pass <= 0.25e-12, "{found:?}");
+        assert!(found.fail > 0.2e-9 && found.fail - found.pass <= 0.25e-12);
+        // 4.5 ns to 0.25 ps takes 15 halvings, after the two trials of the bracket
+        assert_eq!(found.trials, 17);
+        assert_eq!(count, 17);
+        // the reverse sense, as removal searches it
+        let found = bisect(1.5e-9, -3e-9, 0.25e-12, 16, true, &mut |x| Ok(x >= 0.3e-9)).unwrap();
+        assert!(found.pass >= 0.3e-9 && found.pass - 0.3e-9 <= 0.25e-12, "{found:?}");
+    }
+
+    #[test]
+    fn a_bracket_that_does_not_hold_is_an_error() {
+        let error = bisect(-3e-9, 1.5e-9, 0.25e-12, 16, true, &mut cell(-4e-9)).unwrap_err().to_string();
+        assert!(error.contains("bracket does not hold") && error.contains("must pass"), "{error}");
+        let error = bisect(-3e-9, 1.5e-9, 0.25e-12, 16, true, &mut cell(2e-9)).unwrap_err().to_string();
+        assert!(error.contains("bracket does not hold") && error.contains("must fail"), "{error}");
+        let error = format!("{:#}", bisect(-3e-9, 1.5e-9, 0.25e-12, 16, true, &mut |_| Err(anyhow!("the trial crashed"))).unwrap_err());
+        assert!(error.contains("bracket does not hold") && error.contains("crashed"), "{error}");
+    }
+
+    #[test]
+    fn bisection_stops_at_the_resolution_and_the_limit_is_an_error() {
+        // a bracket just inside the resolution needs no halving, one just past it needs one
+        let found = bisect(0.0, 0.25e-12, 0.25e-12, 16, false, &mut cell(0.1e-12)).unwrap();
+        assert_eq!((found.pass, found.trials), (0.0, 0));
+        let found = bisect(0.0, 0.2501e-12, 0.25e-12, 16, false, &mut cell(0.1e-12)).unwrap();
+        assert_eq!(found.trials, 1);
+        assert_eq!(found.fail, 0.5 * 0.2501e-12);
+        // a bracket that 16 halvings cannot bring to 0.25 ps gives no value
+        let error = bisect(-30e-9, 15e-9, 0.25e-12, 16, true, &mut cell(0.2e-9)).unwrap_err().to_string();
+        assert!(error.contains("after 16 trials"), "{error}");
+        assert!(bisect(-30e-9, 15e-9, 0.25e-12, 18, true, &mut cell(0.2e-9)).is_ok());
+    }
+
+    #[test]
+    fn pulse_width_is_the_larger_of_push_out_width_and_full_swing() {
+        let swing = 0.833e-9;
+        // push-out width above the swing time: bisected
+        let (found, pushout) = pulse_search(swing, swing + 3e-9, 0.25e-12, 16, &mut |w| Ok(w >= 1.2e-9)).unwrap();
+        assert!(pushout && found.pass >= 1.2e-9 && found.pass - 1.2e-9 <= 0.25e-12, "{found:?}");
+        // below it: the swing time, from two trials
+        let (found, pushout) = pulse_search(swing, swing + 3e-9, 0.25e-12, 16, &mut |w| Ok(w >= 0.32e-9)).unwrap();
+        assert!(!pushout);
+        assert_eq!((found.pass, found.trials), (swing, 2));
+        // a wide pulse that fails is an error
+        assert!(pulse_search(swing, swing + 3e-9, 0.25e-12, 16, &mut |w| Ok(w >= 5e-9)).unwrap_err().to_string().contains("bracket does not hold"));
+    }
+
+    fn crossing(points: &[(f64, f64)], level: f64) -> f64 {
+        for pair in points.windows(2) {
+            let ((t0, v0), (t1, v1)) = (pair[0], pair[1]);
+            if (v0 - level) * (v1 - level) <= 0.0 && v0 != v1 {
+                return t0 + (level - v0) / (v1 - v0) * (t1 - t0);
+            }
+        }
+        panic!("no crossing of {level}");
+    }
+
+    fn pin<'a>(trial: &'a Trial, name: &str) -> &'a [(f64, f64)] {
+        &trial.sources.iter().find(|(p, _)| p == name).unwrap().1
+    }
+
+    #[test]
+    fn recovery_and_removal_offsets_keep_their_sign() {
+        let bench = bench();
+        for offset in [-0.2e-9, 0.3e-9] {
+            for kind in [Kind::Recovery, Kind::Removal] {
+                let request = Request { kind, related: 0.01e-9, constrained: 0.5e-9 };
+                let trial = bench.trial(&request, offset, Some(0.3e-9)).unwrap();
+                let clock = crossing(pin(&trial, "CK"), 0.9);
+                let clear = crossing(pin(&trial, "RB"), 0.9);
+                assert!((clear - clock - offset).abs() < 1e-16, "{kind:?} at {offset:e}: {:e}", clear - clock);
+                // the data input holds 1 throughout
+                assert!(pin(&trial, "DIN").iter().all(|p| p.1 == 1.8));
+            }
+        }
+        // the Liberty value of recovery is -t, so it is positive where the clear must rise first
+        let mut session_free = |x: f64| Ok(x <= -0.2e-9);
+        let found = bisect(-3e-9, 1.5e-9, 0.25e-12, 16, true, &mut session_free).unwrap();
+        assert!(-found.pass > 0.0);
+    }
+
+    #[test]
+    fn a_capture_trial_has_its_deadline_at_the_push_out() {
+        let bench = bench();
+        let request = Request { kind: Kind::Recovery, related: 0.01e-9, constrained: 0.01e-9 };
+        let trial = bench.trial(&request, 0.1e-9, Some(0.3e-9)).unwrap();
+        let Rule::Capture { clock, deadline } = trial.rule else { panic!("recovery is a capture") };
+        assert!((deadline - clock - 0.33e-9).abs() < 1e-18);
+        assert!((crossing(pin(&trial, "CK"), 0.9) - clock).abs() < 1e-18);
+        assert!(trial.step <= 0.01e-9 / 0.6 / 10.0 + 1e-18);
+    }
+
+    #[test]
+    fn a_pulse_narrower_than_its_swing_turns_before_the_rail() {
+        let bench = bench();
+        for (kind, start_high) in [(Kind::ClockHigh, false), (Kind::ClockLow, true)] {
+            let request = Request { kind, related: 0.5e-9, constrained: 0.5e-9 };
+            // a settled delay long enough that the run outlasts the pulse
+            let trial = bench.trial(&request, 0.4e-9, Some(1e-9)).unwrap();
+            let clock = pin(&trial, "CK");
+            assert_eq!(clock[0].1, if start_high { 1.8 } else { 0.0 });
+            // 0.4 ns at 50 % with a 0.833 ns swing: the pulse peaks 0.24 of the swing past 50 %
+            let peak = if start_high { clock.iter().map(|p| p.1).fold(f64::INFINITY, f64::min) } else { clock.iter().map(|p| p.1).fold(0.0, f64::max) };
+            let expected = 0.9 + 0.2 / 0.8333333 * 1.8;
+            let expected = if start_high { 1.8 - expected } else { expected };
+            assert!((peak - expected).abs() < 1e-6, "{kind:?}: {peak} against {expected}");
+            let rise = crossing(clock, 0.9);
+            let after: Vec<(f64, f64)> = clock.iter().copied().filter(|p| p.0 > rise + 1e-15).collect();
+            assert!((crossing(&after, 0.9) - rise - 0.4e-9).abs() < 1e-15);
+        }
+        // a wide clear pulse reaches the rail and lasts its width at 50 %
+        let request = Request { kind: Kind::ClearLow, related: 0.01e-9, constrained: 0.01e-9 };
+        let trial = bench.trial(&request, 0.2e-9, None).unwrap();
+        let clear = pin(&trial, "RB");
+        assert_eq!(clear.iter().map(|p| p.1).fold(f64::INFINITY, f64::min), 0.0);
+        let Rule::Clear { ready, .. } = trial.rule else { panic!("the clear pulse has its own rule") };
+        let fall = crossing(&clear.iter().copied().filter(|p| p.0 >= ready).collect::<Vec<_>>(), 0.9);
+        let rise = crossing(&clear.iter().copied().filter(|p| p.0 > fall + 1e-15).collect::<Vec<_>>(), 0.9);
+        assert!((rise - fall - 0.2e-9).abs() < 1e-15);
+    }
+
+    fn judged(rule: Rule, samples: &[(f64, f64)]) -> Result<Verdict> {
+        let (time, v): (Vec<f64>, Vec<f64>) = samples.iter().copied().unzip();
+        Judge::new(rule, 1.8, 50.0).over(&time, &v)
+    }
+
+    #[test]
+    fn a_capture_passes_up_to_its_deadline() {
+        let rule = Rule::Capture { clock: 1.0, deadline: 2.0 };
+        assert_eq!(judged(rule.clone(), &[(0.0, 0.0), (1.5, 0.0), (1.9, 1.8)]).unwrap(), Verdict::Pass(Some(1.5 + 0.4 * 0.5)));
+        assert_eq!(judged(rule.clone(), &[(0.0, 0.0), (1.99, 0.0), (2.01, 1.8)]).unwrap(), Verdict::Pass(Some(2.0)));
+        assert_eq!(judged(rule.clone(), &[(0.0, 0.0), (2.0, 0.0), (2.02, 1.8)]).unwrap(), Verdict::Fail);
+        assert_eq!(judged(rule.clone(), &[(0.0, 0.0), (2.1, 0.8)]).unwrap(), Verdict::Fail);
+        // an output that is high at the start or rises before the clock means a broken bench
+        assert!(judged(rule.clone(), &[(0.0, 1.8), (2.1, 1.8)]).is_err());
+        assert!(judged(rule.clone(), &[(0.0, 0.0), (0.9, 1.8)]).is_err());
+        // a run that ends undecided is an error
+        assert!(judged(rule, &[(0.0, 0.0), (1.5, 0.0)]).is_err());
+    }
+
+    #[test]
+    fn an_output_that_must_stay_low_fails_past_10_percent() {
+        let rule = Rule::Stay { limit: 0.18, until: 3.0 };
+        assert_eq!(judged(rule.clone(), &[(0.0, 0.0), (1.0, 0.179), (3.0, 0.0)]).unwrap(), Verdict::Pass(None));
+        assert_eq!(judged(rule.clone(), &[(0.0, 0.0), (1.0, 0.181), (3.0, 0.0)]).unwrap(), Verdict::Fail);
+        assert!(judged(rule, &[(0.0, 0.0), (2.0, 0.0)]).is_err());
+    }
+
+    #[test]
+    fn a_clear_pulse_must_bring_the_output_down_and_keep_it_there() {
+        let rule = Rule::Clear { ready: 1.0, low: 0.18, until: 3.0 };
+        assert_eq!(judged(rule.clone(), &[(0.0, 0.0), (1.0, 1.8), (1.5, 0.1), (3.0, 0.05)]).unwrap(), Verdict::Pass(None));
+        // a dip that comes back, or one that never reaches 10 %
+        assert_eq!(judged(rule.clone(), &[(0.0, 0.0), (1.0, 1.8), (1.5, 0.1), (2.0, 0.5), (3.0, 1.8)]).unwrap(), Verdict::Fail);
+        assert_eq!(judged(rule.clone(), &[(0.0, 0.0), (1.0, 1.8), (1.5, 0.3), (3.0, 1.8)]).unwrap(), Verdict::Fail);
+        // the output must be high when the pulse starts
+        assert!(judged(rule, &[(0.0, 0.0), (1.0, 1.5), (3.0, 0.0)]).is_err());
+    }
+}

@@ -1,6 +1,6 @@
 # Ifcard
 
-Ifcard characterises SKY130 devices and standard cells at the temperature edges of the kit with ngspice, driven through the libngspice shared API. It fits isothermal BSIM4 cards for the six 1.8 V device flavours at tt_025C_1v80, tt_n40C_1v80 and tt_125C_1v80 by the method of *DC Cryogenic Modeling of Open-Source SkyWater 130 nm MOSFETs at 77 K Using BSIM4* (abstract and review notes), and plays them back against the kit through `signoff`. Every bin that a card writes is fitted across its W and L range and held to 5 % over all of it, and a bin that cannot hold is narrowed and listed (`doc/cards.md`). sky130_fd_sc_hd__dfrtp_1 is characterised on its extracted netlist with the fitted cards of each corner, and its delay, slew and pin capacitance are written as one Liberty library a corner (`lib/<corner>/sky130_fd_sc_hd__dfrtp_1.lib`, `doc/characterisation.md`). Its recovery, removal and pulse width, and all of dfrbp_2, stand on `signoff/pending`.
+Ifcard characterises SKY130 devices and standard cells at the temperature edges of the kit with ngspice, driven through the libngspice shared API. It fits isothermal BSIM4 cards for the six 1.8 V device flavours at tt_025C_1v80, tt_n40C_1v80 and tt_125C_1v80 by the method of *DC Cryogenic Modeling of Open-Source SkyWater 130 nm MOSFETs at 77 K Using BSIM4* (abstract and review notes), and plays them back against the kit through `signoff`. Every bin that a card writes is fitted across its W and L range and held to 5 % over all of it, and a bin that cannot hold is narrowed and listed (`doc/cards.md`). sky130_fd_sc_hd__dfrtp_1 is characterised on its extracted netlist with the fitted cards of each corner, and its delay, slew, pin capacitance, recovery, removal and pulse width are written as one Liberty library a corner (`lib/<corner>/sky130_fd_sc_hd__dfrtp_1.lib`, `doc/characterisation.md`). The constraints are measured again with the kit's full models, and `ifcard compare` holds the written ones to them. Recovery and removal at tt_n40C_1v80 and tt_125C_1v80 miss that comparison and are left out of those fragments, and they stand on `signoff/pending` with their errors, as does all of dfrbp_2.
 
 ## Commands
 
@@ -9,13 +9,13 @@ On a fresh machine with the tools below, from the project root:
 | Command | What it does |
 | --- | --- |
 | `make` | the main job on the default configuration (`ifcard.toml`): sweeps the kit, fits every card and writes `cards/<corner>/<flavour>.spice`, then characterises the cells on those cards and writes `lib/<corner>/<cell>.lib` |
-| `make check` | `cargo test`, the sample flow (all cards rebuilt into `build/cards` and the Liberty from them into `build/lib`) and `signoff run signoff/sky130_hd.toml`, then prints `signoff/pending` |
+| `make check` | `cargo test`, the sample flow (all cards rebuilt into `build/cards`, the Liberty from them into `build/lib` and the full-model constraint runs into `build/direct`), `ifcard compare` of the committed fragments against those runs, and `signoff run signoff/sky130_hd.toml`, then prints `signoff/pending` |
 
-`make cards CORNER=tt_125C_1v80` remakes the cards of one corner and `make lib CORNER=tt_125C_1v80` its Liberty; `JOBS=N` sets the number of workers (one a core by default). `make lib` runs `signoff extract` for each cell first, so the benches use the very netlist that signoff simulates. `.ci/run` installs what it needs and runs `make check`.
+`make cards CORNER=tt_125C_1v80` remakes the cards of one corner and `make lib CORNER=tt_125C_1v80` its Liberty; `JOBS=N` sets the number of workers (one a core by default). `make lib` runs `signoff extract` for each cell first, so the benches use the very netlist that signoff simulates. `make search CORNER=tt_025C_1v80 KIND=removal RELATED=0.5` runs one constraint search on the committed cards and prints its value and trials (`ifcard search --help` gives the other arguments, `--full` for the kit's models). `.ci/run` installs what it needs and runs `make check`.
 
 ## Sign-off
 
-The project needs `signoff`, the workplace's sign-off command, configured in `signoff/sky130_hd.toml`. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. The locked specification is `signoff/sky130_hd.limits.toml`, an unchanged copy of the locked file. The playback bench `ifcard playback` is its `[[bench]]` named `cards`. Besides the locked rows, the project's configuration holds every flavour's card to 5 % over a grid across each written bin (`*_bin_rrms`) and its drain junction capacitance to 5 % of the kit's (`*_junction_rrms`). Every part of the specification that is not built yet is a row of `signoff/pending`, and no release is cut while it holds one.
+The project needs `signoff`, the workplace's sign-off command, configured in `signoff/sky130_hd.toml`. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. The locked specification is `signoff/sky130_hd.limits.toml`, an unchanged copy of the locked file. The playback bench `ifcard playback` is its `[[bench]]` named `cards`. The `[[goal]]` holds the constraints within 25 % of the kit's tables at the median at tt_025C_1v80, and the `[[fault]]` reset_polarity runs one recovery search with the clear inverted. Besides the locked rows, the project's configuration holds every flavour's card to 5 % over a grid across each written bin (`*_bin_rrms`) and its drain junction capacitance to 5 % of the kit's (`*_junction_rrms`). Every part of the specification that is not built yet is a row of `signoff/pending`, and no release is cut while it holds one.
 
 ## Tools
 
@@ -41,11 +41,11 @@ The project needs `signoff`, the workplace's sign-off command, configured in `si
 
 | Path | Contents |
 | --- | --- |
-| `src/` | `ngspice` (binding and session), `pool` (worker processes), `kit` (model reader), `expr` (SPICE expressions), `plan` (fit, held-out and probe sizes of every written bin, and narrowing), `card`, `sweep`, `fit`, `metric`, `playback`, `flow`, `liberty` (shipped header and cell view, tables, writer), `bench` (flop sequence and measurement), `characterise`, `main` |
-| `decks/` | the sweep deck template and the flop bench template |
+| `src/` | `ngspice` (binding, session, background runs halted by a watch), `pool` (worker processes), `kit` (model reader), `expr` (SPICE expressions), `plan` (fit, held-out and probe sizes of every written bin, and narrowing), `card`, `sweep`, `fit`, `metric`, `playback`, `flow`, `liberty` (shipped header and cell view, tables, writer), `bench` (flop sequence and measurement), `constraint` (trials, their rules and the bracketed bisection), `compare` (constraint tables and the comparison with the full models), `characterise`, `main` |
+| `decks/` | the sweep deck template, the flop bench template and the constraint bench template |
 | `cards/` | the fitted cards, generated by `make` |
 | `lib/` | the Liberty fragments, generated by `make` |
 | `signoff/` | sign-off configuration, the locked limits and `pending` |
 | `doc/` | the card method and results, the design review table |
-| `tests/` | integration tests: libngspice against batch ngspice, the pool, restatement at the kit's TNOM, the committed cards against the kit, a narrowed card, the junction figure against a hand calculation, step halving of the flop bench at the table's corners |
+| `tests/` | integration tests: libngspice against batch ngspice, the pool, restatement at the kit's TNOM, the committed cards against the kit, a narrowed card, the junction figure against a hand calculation, step halving of the flop bench at the table's corners, a halted run, constraint searches against a fine sweep in batch ngspice, step halving of the constraint searches, removal against device current |
 | `tests/cases/` | inputs written for the tests, including the fault patches |
