@@ -561,15 +561,12 @@ impl Bench {
             Ok(outcome.pass)
         };
         let swing = self.swing(request.related)?;
+        let [early, late] = self.recovery_bracket;
         let (found, pushout) = match request.kind {
-            Kind::Recovery => (bisect(self.recovery_bracket[0], self.recovery_bracket[1], self.resolution, self.trial_limit, true, &mut trial), false),
-            Kind::Removal => (bisect(self.recovery_bracket[1], self.recovery_bracket[0], self.resolution, self.trial_limit, true, &mut trial), false),
-            _ => match pulse_search(swing, swing + self.pulse_margin, self.resolution, self.trial_limit, &mut trial) {
-                Ok((found, pushout)) => (Ok(found), pushout),
-                Err(error) => (Err(error), false),
-            },
+            Kind::Recovery => (bisect(early, late, self.resolution, self.trial_limit, true, &mut trial).context(what)?, false),
+            Kind::Removal => (bisect(late, early, self.resolution, self.trial_limit, true, &mut trial).context(what)?, false),
+            _ => pulse_search(swing, swing + self.pulse_margin, self.resolution, self.trial_limit, &mut trial).context(what)?,
         };
-        let found = found.with_context(|| what.clone())?;
         let value = if request.kind == Kind::Recovery { -found.pass } else { found.pass };
         Ok(Value {
             request: *request,

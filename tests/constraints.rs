@@ -61,7 +61,8 @@ type Wave = Vec<[f64; 4]>;
 /// `ngspice -b` session, and reads the waveforms back from `wrdata` files.
 fn sweep(bench: &constraint::Bench, request: &Request, points: &[f64], folder: &Path) -> Vec<Wave> {
     let (q, clock, clear) = (node(bench.watched().unwrap()), node(&bench.flop.clock), node(&bench.flop.clear));
-    let mut control = String::from(".control\nset noaskquit\n");
+    // one thread a run: ngspice's OpenMP team spins, and three of them on two cores crawl
+    let mut control = String::from(".control\nset noaskquit\nset num_threads=1\n");
     for (pin, _) in &bench.flop.outputs {
         control.push_str(&format!("alter {} = {:e}\n", load(pin), bench.load));
     }
@@ -79,7 +80,7 @@ fn sweep(bench: &constraint::Bench, request: &Request, points: &[f64], folder: &
     let deck = bench.deck.trim_end().strip_suffix(".end").unwrap().to_string() + &control + ".end\n";
     let path = folder.join("sweep.sp");
     std::fs::write(&path, deck).unwrap();
-    let output = Command::new("ngspice").arg("-b").arg(&path).current_dir(folder).output().expect("cannot run ngspice");
+    let output = Command::new("ngspice").arg("-b").arg(&path).current_dir(folder).env("OMP_NUM_THREADS", "1").output().expect("cannot run ngspice");
     assert!(output.status.success(), "ngspice -b failed:\n{}", String::from_utf8_lossy(&output.stderr));
     (0..points.len())
         .map(|index| {
@@ -197,7 +198,7 @@ fn on_currents(config: &Config, cards: &Path, temp: f64, folder: &Path) -> Vec<f
     deck.push_str("quit\n.endc\n.end\n");
     let path = folder.join("on_current.sp");
     std::fs::write(&path, deck).unwrap();
-    let output = Command::new("ngspice").arg("-b").arg(&path).current_dir(folder).output().expect("cannot run ngspice");
+    let output = Command::new("ngspice").arg("-b").arg(&path).current_dir(folder).env("OMP_NUM_THREADS", "1").output().expect("cannot run ngspice");
     let text = String::from_utf8_lossy(&output.stdout);
     let currents: Vec<f64> = text.lines().filter(|l| l.trim_start().starts_with("i(vm")).map(|l| l.split('=').nth(1).unwrap().trim().parse::<f64>().unwrap().abs()).collect();
     assert_eq!(currents.len(), count, "ngspice printed {} currents of {count}:\n{text}", currents.len());

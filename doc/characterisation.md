@@ -143,8 +143,13 @@ The kit's own clock-to-Q rise table of dfrtp_1 lies up to 17 % below these runs 
 
 | Item | Figure | Run |
 | --- | --- | --- |
-| dfrtp_1 at one corner, 49 grid and 120 between points | 6 min 0 s wall, 11 min 17 s of CPU on two cores | `taskset -c 2,3 ifcard liberty --corner tt_025C_1v80 --jobs 2` |
-| dfrtp_1 at all three corners, grid and between points | 4 min 55 s wall, 35 min 42 s of CPU on 8 workers; 70, 71 and 70 transients for the 49 grid points of each corner | `ifcard liberty` |
+| dfrtp_1 at one corner, 49 grid and 120 between points, before the constraints | 6 min 0 s wall, 11 min 17 s of CPU on two cores | `taskset -c 2,3 ifcard liberty --corner tt_025C_1v80 --jobs 2`, Liberty slice |
+| dfrtp_1 at one corner, grid and between points and the constraints with both card sets | 5 min 43 s wall, 10 min 31 s of CPU on two cores | `taskset -c 2,3 ifcard liberty --corner tt_025C_1v80 --jobs 2`, this slice |
+| The 27 constraint searches of one corner | 70.7 s with the fitted cards and 100.5 s with the full models (their own times, kit model loading included), 366 trials each | the same run |
+| dfrtp_1 at all three corners, everything | 6 min 25 s wall, 40 min 33 s of CPU on 8 workers | `make lib` |
+| One trial | 0.09 s (recovery at the 0.01 ns transitions, 17 trials in 1.5 s) to 0.28 s (CLK 0.01 ns, RESET_B 1.5 ns, 17 trials in 4.7 s) | `ifcard search` on one core |
+| Trials a value | 17 for recovery and removal (the bracket and 15 halvings), 2 for a pulse width that is the full swing time, 16 for one that is bisected (2 and 14 halvings) | `make lib` |
+| Constraint tests (`tests/constraints.rs`, `tests/halt.rs`) | 23 s wall, 2 min 15 s of CPU on 8 cores | `cargo test --release --test constraints` |
 | Step-halving test | 34 s wall on 8 cores | `cargo test --release --test liberty` |
 | `signoff run`, whole, with both faults | about 11 min 11 s on two cores by its checks' times, of which the fault check 575 s | the `signoff run` of the clean-clone `.ci/run` below |
 | `.ci/run` on a clean clone, empty HOME, two cores | 39 min 49 s, of which the sample Liberty of three corners 16 min 46 s | `taskset -c 0,1 bash .ci/run` at 5df0bbe |
@@ -156,6 +161,6 @@ A grid point took 1.4 to 17.7 s of wall time on that run, with every core busy. 
 These rules belong to the constraint benches and to dfrbp_2. A second review of the plan found the cases below, and each stands on `signoff/pending` until its bench exists.
 
 - **Pin capacitance with both card sets.** The measurement above runs with the fitted cards. The same measurement with the kit's full models, and its comparison in `ifcard compare` to 5 % or 0.05 fF, are not built yet.
-- **Pulse width states.** RESET_B low is measured with CLK low and with CLK high while the master holds 1, so that the pulse must clear both latches. CLK high and CLK low are measured capturing 0 and capturing 1, each from the opposite state. The Liberty value is the largest of these widths, and never below the full swing time of the driver edge.
-- **Constraints between grid points.** `ifcard compare` also measures recovery, removal and pulse width with the full models between the grid points in each slew axis, and compares them with the Liberty table interpolated there, to 3 ps for recovery and removal and 5 % or 2 ps for pulse width. A point that misses gets the table a point more.
-- **On-current and removal.** Removal moves by 1.3 to 3.3 ps for each 1 % of device current on the plan's numbers, so the 1 % on-current row can leave removal outside its 3 ps bound. The constraint bench records the sensitivity at tt_025C_1v80 and tt_125C_1v80. If it confirms the case, the cards hold the flop's devices to 0.6 % on-current error, checked before characterisation starts. The locked row and the 3 ps gate stay as they are.
+- **Pulse width states.** RESET_B low is measured with CLK high while the master holds 1, and CLK high and low capture 1. RESET_B low with CLK low, and the CLK pulses capturing 0, are not measured yet. The Liberty value will be the largest of these widths, and never below the full swing time of the driver edge.
+- **Constraints between grid points.** `ifcard compare` will also measure recovery, removal and pulse width with the full models between the grid points in each slew axis, and compare them with the Liberty table interpolated there, to 3 ps for recovery and removal and 5 % or 2 ps for pulse width. A point that misses gets the table a point more.
+- **On-current and removal.** Removal moves by 3.6 to 7.5 ps for each 1 % of device current (the table above), so the cards must hold the flop's devices to about 0.4 % on-current error before recovery and removal at -40 C and 125 C can be written. The locked row and the 3 ps gate stay as they are.
