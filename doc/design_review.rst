@@ -81,7 +81,7 @@ First review
      - moderate
      - Fault rebuilds that redo the Liberty at three corners leave nothing of the CI budget.
      - Faults are caught by spec rows or own commands, and each rebuilds one corner.
-     - Two faults rebuild one corner with ``make cards CORNER=...`` and no Liberty, and the reset-polarity fault runs one recovery search. Signoff's fault check took 575 s on two cores in the clean-clone run of the Liberty slice, and 228 s for the three faults on 8 cores in this slice's ``signoff run``. CI times are in ``characterisation.md``.
+     - Two faults rebuild one corner with ``make cards CORNER=...`` and no Liberty, and the reset-polarity fault runs one recovery search. Signoff's fault check took 575 s on two cores in the clean-clone run of the Liberty slice, and 418 s for the three faults in the clean-clone run of the constraint slice, whose ``.ci/run`` took 33 min 47 s on two cores.
 
 Second review
 -------------

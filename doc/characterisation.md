@@ -84,7 +84,7 @@ Most trials are decided long before their run would end. The data callback feeds
 
 ### Step
 
-The largest step of a trial is a tenth of its fastest input edge's full swing and at most 5 ps. The delay bench's 10 ps cap moved recovery at 1.5 ns by 0.4 ps (-84.55 ps at 10 ps, -84.14 ps at 5 ps, -84.04 ps at 2.5 and 1.25 ps), so the trials have their own cap. `tests/constraints.rs` halves the step for recovery and removal at the fastest and slowest transitions, and the largest move was 0.137 ps, one halving of the bisection.
+The largest step of a trial is a tenth of its fastest input edge's full swing and at most 5 ps. The delay bench's 10 ps cap moved recovery at 1.5 ns by 0.4 ps (-84.55 ps at 10 ps and -84.14 ps at 5 ps in `ifcard liberty`, and -84.0 ps at 2.5 and 1.25 ps in `ifcard search`), so the trials have their own cap. `tests/constraints.rs` halves the step for recovery and removal at the fastest and slowest transitions, and the largest move was 0.137 ps, one halving of the bisection.
 
 ### Second simulation
 
@@ -151,8 +151,10 @@ The kit's own clock-to-Q rise table of dfrtp_1 lies up to 17 % below these runs 
 | Trials a value | 17 for recovery and removal (the bracket and 15 halvings), 2 for a pulse width that is the full swing time, 16 for one that is bisected (2 and 14 halvings) | `make lib` |
 | Constraint tests (`tests/constraints.rs`, `tests/halt.rs`) | 23 s wall, 2 min 15 s of CPU on 8 cores | `cargo test --release --test constraints` |
 | Step-halving test | 34 s wall on 8 cores | `cargo test --release --test liberty` |
-| `signoff run`, whole, with both faults | about 11 min 11 s on two cores by its checks' times, of which the fault check 575 s | the `signoff run` of the clean-clone `.ci/run` below |
-| `.ci/run` on a clean clone, empty HOME, two cores | 39 min 49 s, of which the sample Liberty of three corners 16 min 46 s | `taskset -c 0,1 bash .ci/run` at 5df0bbe |
+| `signoff run`, whole, with both faults | about 11 min 11 s on two cores by its checks' times, of which the fault check 575 s | the `signoff run` of the clean-clone `.ci/run` at 5df0bbe |
+| `signoff run`, whole, with three faults | 7 min 19 s on two cores, of which the fault check 418 s | the `signoff run` of the clean-clone `.ci/run` at 2afe6e4 |
+| `.ci/run` on a clean clone, empty HOME, two cores, before the constraints | 39 min 49 s, of which the sample Liberty of three corners 16 min 46 s | `taskset -c 0,1 bash .ci/run` at 5df0bbe |
+| `.ci/run` on a clean clone, empty HOME, two cores, with the constraints | 33 min 47 s: build and tests about 6 min 30 s, sample cards about 3 min, sample Liberty with both constraint sets 17 min 2 s, `ifcard compare` under 5 s, `signoff run` 7 min 19 s (faults 418 s) | `taskset -c 0,1 bash .ci/run` at 2afe6e4 |
 
 A grid point took 1.4 to 17.7 s of wall time on that run, with every core busy. Each corner ran 21 or 22 transients more than its 49 grid points, where an output edge was faster than the input's. The 120 points between the grid cost about twice the grid. The points at the smallest transitions and largest loads cost most, because the input rule keeps the step at 1.67 ps over slots that grow with the load.
 
