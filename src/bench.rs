@@ -249,6 +249,11 @@ pub struct PointResult {
     pub seconds: f64,
 }
 
+/// Grid values come back from the workers through JSON, which keeps them to a few ulps.
+pub fn same(a: f64, b: f64) -> bool {
+    (a - b).abs() <= 1e-9 * a.abs().max(b.abs())
+}
+
 pub fn node(pin: &str) -> String {
     pin.to_ascii_lowercase()
 }

@@ -4,7 +4,7 @@ use std::path::{Path, PathBuf};
 use anyhow::{Context, Result, anyhow, bail};
 use serde::{Deserialize, Serialize};
 
-use crate::bench::{self, Bench, Driver, EDGE, Flop, Point, PointResult, Thresholds};
+use crate::bench::{self, Bench, Driver, EDGE, Flop, Point, PointResult, Thresholds, same};
 use crate::card;
 use crate::compare;
 use crate::constraint;
@@ -121,12 +121,17 @@ pub fn card_models(cards: &Path, config: &Config, temp: f64) -> Result<String> {
     Ok(includes.trim_end().to_string())
 }
 
+/// The netlist's text, and its absolute path as a deck includes it.
+fn netlist_for_deck(netlist: &Path) -> Result<(String, String)> {
+    let text = std::fs::read_to_string(netlist).with_context(|| format!("cannot read netlist {}", netlist.display()))?;
+    Ok((text, std::path::absolute(netlist)?.display().to_string()))
+}
+
 pub fn bench_for(config: &Config, header: &Header, view: &CellView, corner: &Corner, models: &str, netlist: &Path, label: &str) -> Result<Bench> {
     let flop = Flop::of(view)?;
-    let text = std::fs::read_to_string(netlist).with_context(|| format!("cannot read netlist {}", netlist.display()))?;
-    let netlist = std::path::absolute(netlist)?;
+    let (text, path) = netlist_for_deck(netlist)?;
     let title = format!("{} {} {label}", view.name, corner.name);
-    let deck = bench::deck(&title, models, &text, &netlist.display().to_string(), view, &flop, corner.temp, corner.vdd, &config.liberty.options)?;
+    let deck = bench::deck(&title, models, &text, &path, view, &flop, corner.temp, corner.vdd, &config.liberty.options)?;
     Ok(Bench {
         title,
         deck,
@@ -151,11 +156,10 @@ pub fn full_models(config: &Config, corner: &Corner) -> Result<String> {
 #[allow(clippy::too_many_arguments)]
 pub fn constraint_bench_for(config: &Config, header: &Header, view: &CellView, corner: &Corner, models: &str, netlist: &Path, label: &str, load: f64) -> Result<constraint::Bench> {
     let flop = Flop::of(view)?;
-    let text = std::fs::read_to_string(netlist).with_context(|| format!("cannot read netlist {}", netlist.display()))?;
-    let netlist = std::path::absolute(netlist)?;
+    let (text, path) = netlist_for_deck(netlist)?;
     let title = format!("{} {} {label} constraints", view.name, corner.name);
     let lib = &config.liberty;
-    let deck = bench::deck_from(constraint::TEMPLATE, &title, models, &text, &netlist.display().to_string(), view, &flop, corner.temp, corner.vdd, &lib.options, false)?;
+    let deck = bench::deck_from(constraint::TEMPLATE, &title, models, &text, &path, view, &flop, corner.temp, corner.vdd, &lib.options, false)?;
     Ok(constraint::Bench {
         title,
         deck,
@@ -213,11 +217,6 @@ pub fn describe(value: &constraint::Value) -> String {
     }
     text.push_str(&format!(", {:.1} s", value.seconds));
     text
-}
-
-/// Grid values come back from the workers through JSON, which keeps them to a few ulps.
-fn same(a: f64, b: f64) -> bool {
-    (a - b).abs() <= 1e-9 * a.abs().max(b.abs())
 }
 
 /// Delay and transition of one output and arc at one point: the largest of the measured side
@@ -382,7 +381,7 @@ pub fn run(config: &Config, pool: &Pool, options: &Options) -> Result<Vec<CellRe
             for chunk in between.chunks(loads_f.len()) {
                 jobs.push((format!("{cell} {} between, transition {:e}", corner.name, chunk[0].slew), Job::Cell { bench: Box::new(bench.clone()), points: chunk.to_vec() }));
             }
-            benches.push(bench);
+            benches.push((bench, full));
         }
         let between_jobs = between.len().div_ceil(loads_f.len());
         let delay_jobs = jobs.len();
@@ -397,7 +396,7 @@ pub fn run(config: &Config, pool: &Pool, options: &Options) -> Result<Vec<CellRe
         });
         let mut replies = replies.into_iter();
 
-        for (corner, bench) in corners.iter().zip(&benches) {
+        for (corner, (bench, full)) in corners.iter().zip(&benches) {
             let mut points = Vec::new();
             let mut between_results = Vec::new();
             for index in 0..slews_s.len() + between_jobs {
@@ -427,7 +426,7 @@ pub fn run(config: &Config, pool: &Pool, options: &Options) -> Result<Vec<CellRe
             if fitted.len() != requests.len() || direct.len() != requests.len() {
                 bail!("the constraint jobs of {cell} at {} came back short", corner.name);
             }
-            let record = compare::Direct { cell: cell.clone(), corner: corner.name.clone(), models: full_models(config, corner)?, values: direct.clone() };
+            let record = compare::Direct { cell: cell.clone(), corner: corner.name.clone(), models: full.clone(), values: direct.clone() };
             let direct_path = compare::direct_path(&options.build.join("direct"), &corner.name, cell);
             std::fs::create_dir_all(direct_path.parent().unwrap())?;
             std::fs::write(&direct_path, serde_json::to_string_pretty(&record)?)?;

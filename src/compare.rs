@@ -5,7 +5,7 @@ use anyhow::{Context, Result, anyhow, bail};
 use liberty_db::{DefaultCtx, Library};
 use serde::{Deserialize, Serialize};
 
-use crate::bench::Flop;
+use crate::bench::{Flop, same};
 use crate::config::{Config, pdk_root};
 use crate::constraint::{Kind, Request, Value};
 use crate::liberty::{CellView, ConstraintOut, Shipped};
@@ -70,11 +70,6 @@ pub fn read_direct(path: &Path) -> Result<Direct> {
         bail!("{} holds a value that is not a number", path.display());
     }
     Ok(direct)
-}
-
-/// Grid values pass through JSON, which keeps them to a few ulps.
-fn same(a: f64, b: f64) -> bool {
-    (a - b).abs() <= 1e-9 * a.abs().max(b.abs())
 }
 
 fn same_request(a: &Request, b: &Request) -> bool {

@@ -238,9 +238,13 @@ impl Session {
         Ok(())
     }
 
-    pub fn command(&self, line: &str) -> Result<()> {
+    fn call(&self, line: &str) -> Result<c_int> {
         let text = CString::new(line)?;
-        let status = unsafe { (self.command)(text.as_ptr()) };
+        Ok(unsafe { (self.command)(text.as_ptr()) })
+    }
+
+    pub fn command(&self, line: &str) -> Result<()> {
+        let status = self.call(line)?;
         self.check(line)?;
         if status != 0 {
             bail!("ngspice returned {status} for '{line}'");
@@ -322,8 +326,7 @@ impl Session {
 
     /// A command whose printed errors are judged later by the caller.
     fn send(&self, line: &str) -> Result<()> {
-        let text = CString::new(line)?;
-        let status = unsafe { (self.command)(text.as_ptr()) };
+        let status = self.call(line)?;
         if status != 0 {
             bail!("ngspice returned {status} for '{line}'");
         }

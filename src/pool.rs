@@ -88,14 +88,20 @@ pub fn serve(folder: &Path) -> Result<()> {
     Ok(())
 }
 
+/// Loads a deck unless the session holds it already from the last job.
+fn keep_loaded(session: &Session, deck: &str, loaded: &mut Option<String>) -> Result<()> {
+    if loaded.as_deref() != Some(deck) {
+        *loaded = None;
+        session.load(deck)?;
+        *loaded = Some(deck.to_string());
+    }
+    Ok(())
+}
+
 fn work(session: &Session, job: &Job, folder: &Path, loaded: &mut Option<String>) -> Result<Reply> {
     match job {
         Job::Targets { deck, instances, sweep, curves } => {
-            if loaded.as_deref() != Some(deck.as_str()) {
-                *loaded = None;
-                session.load(deck)?;
-                *loaded = Some(deck.clone());
-            }
+            keep_loaded(session, deck, loaded)?;
             let swept = sweep::run(session, instances, sweep, curves, true)?;
             Ok(Reply::Swept(swept, fit::bins_in_session(session, instances)?))
         }
@@ -116,20 +122,12 @@ fn work(session: &Session, job: &Job, folder: &Path, loaded: &mut Option<String>
             Ok(Reply::Fitted(fit::fit_bin(session, fit_job, folder)?))
         }
         Job::Cell { bench, points } => {
-            if loaded.as_deref() != Some(bench.deck.as_str()) {
-                *loaded = None;
-                session.load(&bench.deck)?;
-                *loaded = Some(bench.deck.clone());
-            }
+            keep_loaded(session, &bench.deck, loaded)?;
             let results = points.iter().map(|point| bench.run(session, point)).collect::<Result<Vec<_>>>()?;
             Ok(Reply::Cell(results))
         }
         Job::Constraint { bench, requests } => {
-            if loaded.as_deref() != Some(bench.deck.as_str()) {
-                *loaded = None;
-                session.load(&bench.deck)?;
-                *loaded = Some(bench.deck.clone());
-            }
+            keep_loaded(session, &bench.deck, loaded)?;
             bench.prepare(session)?;
             let values = requests.iter().map(|request| bench.search(session, request)).collect::<Result<Vec<_>>>()?;
             Ok(Reply::Constraint(values))
