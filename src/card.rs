@@ -4,6 +4,7 @@ use std::path::Path;
 
 use anyhow::{Context, Result, anyhow, bail};
 
+use crate::bsim4;
 use crate::expr::{Expr, number};
 use crate::kit::{self, Kit, Model, Subckt};
 use crate::plan::Span;
@@ -67,7 +68,17 @@ impl Card {
         check_names(&folded)?;
         folded.models = chosen.into_iter().map(|index| folded.models[index].clone()).collect();
         for model in &mut folded.models {
+            let tnom = model.number("tnom").with_context(|| format!("{flavour} bin {}", model.name))?;
+            let kit = model.clone();
+            let span = Span::of(&kit)?;
+            let corners: [[f64; 3]; 4] = crate::fit::Geometry::of(&kit, &span)?.corners().try_into().map_err(|_| anyhow!("a bin has four corners"))?;
+            let value = |name: &str| -> Result<f64> { if kit.get(name).is_some() { kit.number(name) } else { Ok(0.0) } };
+            let given = |name: &str| kit.get(name).is_some();
+            let terms = bsim4::restated_terms(&value, &given, &corners, crate::config::is_pmos(flavour), tnom, temp).with_context(|| format!("{flavour} bin {}", kit.name))?;
             restate(model, temp);
+            for (name, value) in terms {
+                model.set(&name, Expr::Number(value));
+            }
         }
         Ok(Card {
             flavour: flavour.to_string(),
@@ -345,8 +356,20 @@ mod tests {
         for binned in ["lkt1", "wkt1", "pkt1"] {
             assert_eq!(first.number(binned).unwrap(), 0.0);
         }
-        // parameters outside the list stay as the kit has them
-        assert_eq!(first.number("vth0").unwrap(), 0.5);
+        // the zeroed terms move their parameters: at 125 C from 30 C, TRatio - 1 is 95 / 303.15
+        let moved = 95.0 / 303.15;
+        let close = |name: &str, expected: f64| {
+            let value = first.number(name).unwrap();
+            assert!((value - expected).abs() <= 1e-12 * expected.abs(), "{name} = {value}, expected {expected}");
+        };
+        close("vth0", 0.5 - 0.3 * moved);
+        close("lvth0", 1e-9 + 1e-9 * moved);
+        close("pvth0", 1e-16 * moved);
+        close("k2", -0.03 + 0.04 * moved);
+        close("vsat", 8e4 - 1.4e5 * moved);
+        close("u0", 0.03 * (1.0 + moved).powf(-1.8));
+        // and parameters outside every family stay as the kit has them
+        assert_eq!(first.number("version").unwrap(), 4.5);
         assert!(text.contains("rsh = {swx_nrds}"));
         assert!(text.contains(".subckt sky130_fd_pr__nfet_01v8"));
     }

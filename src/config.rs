@@ -73,6 +73,8 @@ pub struct Sweep {
     pub idvd_held: Vec<f64>,
     pub junction_area_um2: f64,
     pub junction_side_um: f64,
+    pub switching_vds: Vec<f64>,
+    pub switching_vgs: [f64; 2],
 }
 
 #[derive(Clone, Debug, Deserialize, Serialize)]
@@ -153,6 +155,10 @@ impl Config {
             bail!("k2 is fitted only together with a body-biased Id-Vg fit curve");
         }
         self.check_bias_lists()?;
+        let [low, high] = self.sweep.switching_vgs;
+        if !(0.0 <= low && low < high && high <= self.sweep.top) || self.sweep.switching_vds.is_empty() || self.sweep.switching_vds.iter().any(|v| !(*v > 0.0 && *v <= self.sweep.top)) {
+            bail!("sweep.switching_vgs must rise within 0 to {} V and switching_vds hold drain voltages in that range", self.sweep.top);
+        }
         let liberty = &self.liberty;
         if liberty.cells.is_empty() {
             bail!("liberty.cells names no cell");
@@ -306,6 +312,15 @@ mod tests {
         assert!(error.contains("Vbs = -0.9 V is in both"), "{error}");
         let text = DEFAULT.replace("idvd_held = [1.2]", "idvd_held = []");
         assert!(Config::parse(&text, "test").is_err());
+    }
+
+    #[test]
+    fn the_switching_window_must_lie_inside_the_sweep() {
+        assert!(Config::parse(&DEFAULT.replace("switching_vgs = [0.4, 1.8]", "switching_vgs = [0.4, 1.825]"), "test").is_err());
+        assert!(Config::parse(&DEFAULT.replace("switching_vgs = [0.4, 1.8]", "switching_vgs = [1.8, 0.4]"), "test").is_err());
+        assert!(Config::parse(&DEFAULT.replace("switching_vds = [0.1, 0.9, 1.8]", "switching_vds = []"), "test").is_err());
+        assert!(Config::parse(&DEFAULT.replace("switching_vds = [0.1, 0.9, 1.8]", "switching_vds = [0.0, 0.9]"), "test").is_err());
+        assert!(Config::parse(&DEFAULT.replace("switching_vgs = [0.4, 1.8]", "switching_vgs = [0.4, 1.75]"), "test").is_ok());
     }
 
     #[test]

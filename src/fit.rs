@@ -60,7 +60,7 @@ pub const PB_FLOOR: f64 = 0.1;
 
 /// Parameters that BSIM4 needs positive move as start * exp(x); the others as start + x * scale.
 pub fn is_positive(name: &str) -> bool {
-    matches!(name, "u0" | "vsat" | "nfactor" | "rdsw" | "eta0" | "cjs" | "cjsws" | "cjswgs" | "pbs" | "pbsws" | "pbswgs")
+    matches!(name, "u0" | "vsat" | "nfactor" | "rdsw" | "eta0" | "nsd" | "cjs" | "cjsws" | "cjswgs" | "pbs" | "pbsws" | "pbswgs")
 }
 
 /// One fitted parameter of a bin. A positive one is fitted as a single factor on the value and
@@ -208,7 +208,7 @@ pub fn binned_term(name: &str) -> Option<&str> {
 
 fn floor(name: &str) -> f64 {
     match name {
-        "vth0" | "voff" | "k2" => 0.1,
+        "vth0" | "voff" | "k2" | "phin" => 0.1,
         "nfactor" => 0.5,
         "u0" => 0.005,
         "ua" => 1e-10,
@@ -217,6 +217,7 @@ fn floor(name: &str) -> f64 {
         "vsat" => 1e4,
         "eta0" => 0.01,
         "rdsw" => 10.0,
+        "nsd" => 1e18,
         "cjs" => 1e-4,
         "cjsws" | "cjswgs" => 1e-11,
         "pbs" | "pbsws" | "pbswgs" => 0.1,
@@ -226,7 +227,7 @@ fn floor(name: &str) -> f64 {
 
 /// The step of one unit of x for a parameter that moves additively.
 pub fn scale(name: &str, start: f64) -> f64 {
-    if matches!(name, "vth0" | "voff" | "k2") { floor(name) } else { start.abs().max(floor(name)) }
+    if matches!(name, "vth0" | "voff" | "k2" | "phin") { floor(name) } else { start.abs().max(floor(name)) }
 }
 
 struct Problem<'a> {
@@ -305,18 +306,7 @@ impl Problem<'_> {
                 pending.extend(param.steps(from[i], x[i]));
             }
         }
-        let mut out = Vec::new();
-        while !pending.is_empty() {
-            let pick = pending.iter().position(|(name, value)| {
-                let mut trial = current.clone();
-                trial.insert(name.clone(), *value);
-                (self.guard)(&trial)
-            })?;
-            let (name, value) = pending.remove(pick);
-            current.insert(name.clone(), value);
-            out.push((name, value));
-        }
-        Some(out)
+        safe_order(&mut current, pending, self.guard)
     }
 
     fn evaluate_at(&self, x: &DVector<f64>, lines: &[(String, f64)]) -> Result<Vec<f64>> {
@@ -334,6 +324,23 @@ impl Problem<'_> {
         let lines = self.order(x).ok_or_else(|| anyhow::anyhow!("no order of altermod lines keeps U0 and VSAT positive"))?;
         self.apply(x, &lines)
     }
+}
+
+/// The altermod lines in an order whose every intermediate state the guard accepts, from the
+/// values in `current`; none where no such order is found.
+fn safe_order(current: &mut HashMap<String, f64>, mut pending: Vec<(String, f64)>, guard: &Guard<'_>) -> Option<Vec<(String, f64)>> {
+    let mut out = Vec::new();
+    while !pending.is_empty() {
+        let pick = pending.iter().position(|(name, value)| {
+            let mut trial = current.clone();
+            trial.insert(name.clone(), *value);
+            guard(&trial)
+        })?;
+        let (name, value) = pending.remove(pick);
+        current.insert(name.clone(), value);
+        out.push((name, value));
+    }
+    Some(out)
 }
 
 pub fn set(session: &Session, models: &[String], values: &[(String, f64)]) -> Result<()> {
@@ -426,7 +433,8 @@ pub struct Outcome {
     pub sensitivity: Vec<(String, f64)>,
 }
 
-/// Levenberg-Marquardt from `start`, limited to `budget` model evaluations; returns the best point seen.
+/// Levenberg-Marquardt from `start`, where the session must already stand, limited to `budget` model
+/// evaluations; returns the best point seen.
 pub fn minimise(
     session: &Session,
     models: &[String],
@@ -457,21 +465,15 @@ pub fn minimise(
         seed: RefCell::new(None),
         failure: RefCell::new(None),
     };
+    // the session already stands at the start values
     let problem = build(start.to_vec(), Vec::new(), 0);
-    let Some(kit_point) = problem.run(&DVector::zeros(start.len())) else {
-        bail!("the fit's kit point failed: {}", problem.failure.borrow().clone().unwrap_or_default());
-    };
-    let count = kit_point.len() as f64;
-    let start_rrms = kit_point.norm() / count.sqrt();
     let x0 = problem.x.clone();
-    let first = if x0.iter().all(|v| *v == 0.0) {
-        kit_point
-    } else {
-        match problem.run(&x0) {
-            Some(r) => r,
-            None => bail!("the fit's start point failed: {}", problem.failure.borrow().clone().unwrap_or_default()),
-        }
+    *problem.applied.borrow_mut() = x0.clone();
+    let Some(first) = problem.run(&x0) else {
+        bail!("the fit's start point failed: {}", problem.failure.borrow().clone().unwrap_or_default());
     };
+    let count = first.len() as f64;
+    let start_rrms = first.norm() / count.sqrt();
 
     // SCREENING
     // A parameter with next to no effect on these curves leaves a near-zero Jacobian column, which
@@ -642,10 +644,6 @@ pub fn fit_bin(session: &Session, job: &FitJob, folder: &std::path::Path) -> Res
     // first trust regions are small against errors of 30 to 60 %.
     let coarse: Vec<Param> = job.dc.iter().filter(|p| COARSE.contains(&p.name.as_str())).cloned().collect();
     let first = minimise(session, &dc_models, &coarse, COARSE_BUDGET.min(dc_cap / 2), &dc_eval, &dc_guard)?;
-    for param in &coarse {
-        let x = first.xs.iter().find(|(n, _)| *n == param.name).map_or(0.0, |v| v.1);
-        set(session, &dc_models, &param.steps(x, 0.0))?;
-    }
     let mut full = job.dc.clone();
     for param in &mut full {
         if let Some((_, x)) = first.xs.iter().find(|(n, _)| *n == param.name) {
@@ -654,7 +652,6 @@ pub fn fit_bin(session: &Session, job: &FitJob, folder: &std::path::Path) -> Res
     }
     let mut dc = minimise(session, &dc_models, &full, dc_cap - first.evaluations, &dc_eval, &dc_guard)?;
     dc.evaluations += first.evaluations;
-    dc.start_rrms = first.start_rrms;
     let bins = bins_in_session(session, &dc_instances)?;
     for (instance, bin) in dc_instances.iter().zip(&bins) {
         if !bin.as_ref().is_some_and(|b| b.is(&job.bin, &job.span)) {
@@ -677,7 +674,7 @@ pub fn fit_bin(session: &Session, job: &FitJob, folder: &std::path::Path) -> Res
         bin: job.bin.clone(),
         fitted,
         sensitivity: dc.sensitivity.clone(),
-        dc_start_pct: 100.0 * dc.start_rrms,
+        dc_start_pct: 100.0 * first.start_rrms,
         dc_rrms_pct: 100.0 * dc.rrms,
         dc_evaluations: dc.evaluations,
         dc_cap,

@@ -1,4 +1,5 @@
 pub mod bench;
+pub mod bsim4;
 pub mod card;
 pub mod characterise;
 pub mod compare;

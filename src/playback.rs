@@ -110,7 +110,12 @@ pub fn playback(config: &Config, header: &Path, netlist: &Path, cards: &Path, te
     }
 
     // SWEEPS
-    let list: Vec<Curve> = sweep::dc_curves(&config.sweep).iter().map(|(c, _)| *c).collect();
+    let mut list: Vec<Curve> = sweep::dc_curves(&config.sweep).iter().map(|(c, _)| *c).collect();
+    for curve in switching_curves(config) {
+        if !list.contains(&curve) {
+            list.push(curve);
+        }
+    }
     let session = Session::open()?;
     let kit_deck = sweep::render("playback kit", &format!(".include {}", header.display()), temp, &instances, &config.sweep);
     session.load(&kit_deck)?;
@@ -129,12 +134,17 @@ pub fn playback(config: &Config, header: &Path, netlist: &Path, cards: &Path, te
             bail!("{} {}/{} um runs in kit bin {kit_bin:?} but in card bin {card_bin:?}", instance.flavour, instance.w, instance.l);
         }
     }
-    judge(config, &plans, &instances, &cell, &kit, &played)
+    judge(config, &plans, &instances, &kit, &played)
+}
+
+/// Id-Vg at zero body bias at each drain voltage of the switching target.
+pub fn switching_curves(config: &Config) -> Vec<Curve> {
+    config.sweep.switching_vds.iter().map(|vds| Curve::IdVg { vds: *vds, vbs: 0.0 }).collect()
 }
 
 type Swept = Vec<(usize, Curve, Vec<f64>, Vec<f64>)>;
 
-pub fn judge(config: &Config, plans: &[FlavourPlan], instances: &[Instance], cell: &BTreeMap<String, Vec<[f64; 2]>>, kit: &Swept, played: &Swept) -> Result<Figures> {
+pub fn judge(config: &Config, plans: &[FlavourPlan], instances: &[Instance], kit: &Swept, played: &Swept) -> Result<Figures> {
     let roles = sweep::dc_curves(&config.sweep);
     let find = |set: &Swept, id: usize, curve: Curve| -> Result<(Vec<f64>, Vec<f64>)> {
         set.iter()
@@ -222,16 +232,20 @@ pub fn judge(config: &Config, plans: &[FlavourPlan], instances: &[Instance], cel
     }
 
     // CELL SIZES
+    // every size that a cell of the configuration instantiates, not only the bench's own netlist
     let mut every: Vec<(String, f64)> = Vec::new();
     let mut on: Vec<(String, f64)> = Vec::new();
-    for (flavour, sizes) in cell {
-        for size in sizes {
+    let mut switching: Vec<(String, f64)> = Vec::new();
+    let [low, high] = config.sweep.switching_vgs;
+    for device in &config.devices {
+        let flavour = &device.flavour;
+        for size in &device.cells {
+            let id = id_of(flavour, *size, None)?;
             for (curve, _) in &roles {
                 let (label, r, _, _) = curve_error(flavour, *size, *curve)?;
                 every.push((label, r));
                 if let Curve::IdVd { vgs } = curve {
                     if (*vgs - config.sweep.top).abs() < 1e-9 {
-                        let id = id_of(flavour, *size, None)?;
                         let (_, k) = find(kit, id, *curve)?;
                         let (_, c) = find(played, id, *curve)?;
                         let (ck, cc) = (k[k.len() - 1], c[c.len() - 1]);
@@ -239,14 +253,29 @@ pub fn judge(config: &Config, plans: &[FlavourPlan], instances: &[Instance], cel
                     }
                 }
             }
+            for curve in switching_curves(config) {
+                let (label, _, x, e) = curve_error(flavour, *size, curve)?;
+                let before = switching.len();
+                for (vgs, error) in x.iter().zip(&e) {
+                    if *vgs >= low - 1e-9 && *vgs <= high + 1e-9 {
+                        switching.push((format!("{label} at Vgs = {vgs:.3} V ({:+.3} %)", 100.0 * error), 100.0 * error.abs()));
+                    }
+                }
+                if switching.len() == before {
+                    bail!("{label} has no point between Vgs = {low} and {high} V");
+                }
+            }
         }
     }
-    let (label, value) = metric::worst(&every)?;
+    let (label, value) = metric::worst(&every).context("the configuration lists no cell size")?;
     detail.push(format!("worst cell curve: {label}"));
     lines.push(("cell_devices_rrms_pct".into(), *value));
     let (label, value) = metric::worst(&on).context("no on-current point at Vgs = Vds = top of sweep")?;
     detail.push(format!("worst cell on-current: {label}"));
     lines.push(("cell_devices_ion_pct".into(), *value));
+    let (label, value) = metric::worst(&switching)?;
+    detail.push(format!("worst cell switching point: {label}"));
+    lines.push(("cell_devices_switching_pct".into(), *value));
     Ok(Figures { lines, detail })
 }
 
