@@ -72,6 +72,8 @@ pub struct Header {
     pub waveform: Waveform,
     pub process: f64,
     pub tree_type: String,
+    /// `default_max_transition`, in the time unit
+    pub max_transition: f64,
 }
 
 /// Attributes that the library group itself states, with the text of each simple one, so that a
@@ -136,7 +138,7 @@ pub fn library_names(text: &str) -> Result<BTreeMap<String, String>> {
     Ok(names)
 }
 
-const HEADER_NAMES: [&str; 16] = [
+const HEADER_NAMES: [&str; 17] = [
     "time_unit",
     "capacitive_load_unit",
     "voltage_unit",
@@ -153,6 +155,7 @@ const HEADER_NAMES: [&str; 16] = [
     "slew_upper_threshold_pct_fall",
     "slew_derate_from_library",
     "normalized_driver_waveform",
+    "default_max_transition",
 ];
 
 pub struct Shipped {
@@ -248,12 +251,16 @@ impl Shipped {
             },
             process: conditions.process,
             tree_type: conditions.tree_type.map(|t| t.to_string()).unwrap_or_default(),
+            max_transition: number("default_max_transition", lib.default_max_transition.ok_or_else(|| anyhow!("{} gives no value for default_max_transition", self.path.display()))?)?,
         };
         if header.slew_lower.rise >= header.slew_upper.rise || header.slew_lower.fall >= header.slew_upper.fall {
             bail!("{}: a lower slew threshold is not below its upper one", self.path.display());
         }
         if !(header.slew_derate > 0.0 && header.slew_derate <= 1.0) {
             bail!("{}: slew_derate_from_library is {}, not in (0, 1]", self.path.display(), header.slew_derate);
+        }
+        if !(header.max_transition > 0.0) {
+            bail!("{}: default_max_transition is {}, not a positive time", self.path.display(), header.max_transition);
         }
         if header.waveform.table.y.first() != Some(&0.0) || header.waveform.table.y.last() != Some(&1.0) {
             bail!("{}: the driver waveform does not run from 0 to 1 of the swing", self.path.display());
@@ -880,6 +887,7 @@ mod tests {
         assert_eq!(header.waveform.table.x, vec![0.02, 1.2]);
         assert_eq!(header.waveform.variables, ["input_net_transition".to_string(), "normalized_voltage".to_string()]);
         assert_eq!(header.process, 1.0);
+        assert_eq!(header.max_transition, 1.5);
     }
 
     #[test]
@@ -892,6 +900,23 @@ mod tests {
         assert_eq!(shipped(&text).unwrap().header().unwrap().input_threshold, Pair { rise: 40.0, fall: 50.0 });
         let text = CASE.replace("slew_upper_threshold_pct_fall : 80.0", "slew_upper_threshold_pct_fall : 70.0");
         assert_eq!(shipped(&text).unwrap().header().unwrap().slew_upper, Pair { rise: 80.0, fall: 70.0 });
+        let text = CASE.replace("default_max_transition : 1.5", "default_max_transition : 0.75");
+        assert_eq!(shipped(&text).unwrap().header().unwrap().max_transition, 0.75);
+    }
+
+    #[test]
+    fn a_missing_or_garbled_max_transition_fails() {
+        let without = CASE.replace("    default_max_transition : 1.5;\n", "");
+        assert_ne!(without, CASE);
+        let error = format!("{:#}", shipped(&without).unwrap().header().err().unwrap());
+        assert!(error.contains("default_max_transition"), "{error}");
+        for garbled in ["1.5x", "\"l.5\"", "0.0", "-1.5"] {
+            let text = CASE.replace("default_max_transition : 1.5", &format!("default_max_transition : {garbled}"));
+            assert!(shipped(&text).and_then(|s| s.header()).is_err(), "{garbled}");
+        }
+        // a value inside a cell does not stand for the library's
+        let moved = without.replace("        area : 12.5;", "        area : 12.5;\n        default_max_transition : 1.5;");
+        assert!(shipped(&moved).and_then(|s| s.header()).is_err());
     }
 
     #[test]

@@ -18,6 +18,7 @@ library ("header_case") {
     slew_upper_threshold_pct_rise : 80.0;
     slew_upper_threshold_pct_fall : 80.0;
     slew_derate_from_library : 1.0;
+    default_max_transition : 1.5;
     operating_conditions ("typical") {
         process : 1.0;
         voltage : 1.8;
