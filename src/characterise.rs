@@ -36,9 +36,10 @@ pub struct CellReport {
     /// recovery, removal and pulse width from the fitted cards, each against the full models
     pub constraints: Vec<constraint::Value>,
     pub comparisons: Vec<compare::Comparison>,
-    /// constraint tables left out of the fragment, each with its worst point
-    pub left_out: Vec<String>,
-    /// Wall time of the pool run that made every corner of this cell
+    pub limits: Vec<Limit>,
+    /// every arc that misses, with its worst point; one keeps the whole fragment out
+    pub misses: Vec<String>,
+    /// Wall time of the pool runs that made every corner of this cell
     pub wall_seconds: f64,
 }
 
@@ -56,6 +57,12 @@ pub struct Between {
     pub share: f64,
     /// the largest error of the table between its grid points, in percent of the measured value
     pub largest_pct: f64,
+}
+
+impl Between {
+    pub fn misses(&self) -> bool {
+        self.share > 1.0
+    }
 }
 
 #[derive(Clone, Debug, Serialize, Deserialize)]
@@ -277,10 +284,9 @@ pub fn between_points(slews: &[f64], loads: &[f64]) -> Vec<Point> {
     points
 }
 
-/// The worst between point of each table, and every point that misses 5 % or 2 ps.
-pub fn check_between(tables: &[ArcTables], slews: &[f64], loads: &[f64], points: &[PointResult], bound: (f64, f64)) -> Result<(Vec<Between>, Vec<String>)> {
+/// The worst point between the grid of each table, against 5 % or 2 ps.
+pub fn check_between(tables: &[ArcTables], slews: &[f64], loads: &[f64], points: &[PointResult], bound: (f64, f64)) -> Result<Vec<Between>> {
     let mut worst = Vec::new();
-    let mut misses = Vec::new();
     for table in tables {
         for (what, values) in [("delay", &table.delay), ("transition", &table.transition)] {
             let name = format!("{} {} {} {what}", table.output, table.kind, if table.rise { "rise" } else { "fall" });
@@ -294,16 +300,6 @@ pub fn check_between(tables: &[ArcTables], slews: &[f64], loads: &[f64], points:
                 let allowed = (bound.0 / 100.0 * measured.abs()).max(bound.1);
                 let share = (interpolated - measured).abs() / allowed;
                 largest_pct = largest_pct.max(100.0 * (interpolated - measured).abs() / measured.abs());
-                if share > 1.0 {
-                    misses.push(format!(
-                        "{name} at {:.4} ns, {:.3} fF: table {:.2} ps, ngspice {:.2} ps ({:+.2} %)",
-                        result.point.slew * 1e9,
-                        result.point.load * 1e15,
-                        interpolated * 1e12,
-                        measured * 1e12,
-                        100.0 * (interpolated - measured) / measured
-                    ));
-                }
                 if found.as_ref().is_none_or(|f| share > f.share) {
                     found = Some(Between { table: name.clone(), points: points.len(), slew: result.point.slew, load: result.point.load, measured, interpolated, share, largest_pct: 0.0 });
                 }
@@ -313,7 +309,7 @@ pub fn check_between(tables: &[ArcTables], slews: &[f64], loads: &[f64], points:
             worst.push(found);
         }
     }
-    Ok((worst, misses))
+    Ok(worst)
 }
 
 /// Rise and fall capacitance of each input pin: the driver's charge over the swing, at the
@@ -336,6 +332,162 @@ pub fn capacitances(points: &[PointResult], slew: f64, load: f64, vdd: f64, inpu
         out.push((pin.clone(), charge(true)?, charge(false)?));
     }
     Ok(out)
+}
+
+// OUTPUT LIMITS
+
+/// The load at which an output's transition reaches max_transition at the largest input
+/// transition, and the transient that checks it.
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct Limit {
+    pub output: String,
+    /// the arc and edge whose transition table sets the limit
+    pub kind: String,
+    pub rise: bool,
+    pub slew: f64,
+    pub max_transition: f64,
+    pub max_capacitance: f64,
+    /// false where no table reaches max_transition on the grid, so the grid's last load is written
+    pub reached: bool,
+    /// the transition of that arc and edge in the transient at max_capacitance
+    pub measured: Option<f64>,
+}
+
+impl Limit {
+    fn edge(&self) -> String {
+        format!("{} {} {}", self.output, self.kind, if self.rise { "rise" } else { "fall" })
+    }
+
+    /// The transient's transition against max_transition, in percent.
+    pub fn error_pct(&self) -> Result<f64> {
+        match self.measured {
+            Some(measured) if measured.is_finite() => Ok(100.0 * (measured - self.max_transition) / self.max_transition),
+            _ => bail!("{} has no transient at max_capacitance {:e} F", self.edge(), self.max_capacitance),
+        }
+    }
+
+    /// On the limit within `pct` where the grid reaches it, at or below it where the last load
+    /// is written.
+    pub fn holds(&self, pct: f64) -> Result<bool> {
+        let error = self.error_pct()?;
+        Ok(if self.reached { error.abs() <= pct } else { error <= 0.0 })
+    }
+
+    pub fn describe(&self) -> String {
+        let set_by = if self.reached { format!("{} transition reaches the limit", self.edge()) } else { format!("the grid's last load, {} transition stays below the limit", self.edge()) };
+        let measured = self.measured.map(|m| format!("{:.4} ns", m * 1e9)).unwrap_or_else(|| "not run".into());
+        let error = self.error_pct().map(|e| format!(" ({e:+.2} %)")).unwrap_or_default();
+        format!(
+            "{} max_capacitance {:.5} pF ({set_by}), transient at input transition {:.4} ns: {measured} against max_transition {:.4} ns{error}",
+            self.output,
+            self.max_capacitance * 1e12,
+            self.slew * 1e9,
+            self.max_transition * 1e9
+        )
+    }
+}
+
+/// max_capacitance of an output: the smaller of the grid's last load and the least load at which
+/// one of its transition tables, at the largest input transition, reaches `max_transition`. The
+/// load is interpolated linearly between the two loads that bracket the crossing.
+pub fn max_capacitance(tables: &[ArcTables], output: &str, slews: &[f64], loads: &[f64], max_transition: f64) -> Result<Limit> {
+    let own: Vec<&ArcTables> = tables.iter().filter(|t| t.output == output).collect();
+    if own.is_empty() {
+        bail!("no transition table of {output} to set its max_capacitance");
+    }
+    let (Some(&slew), Some(&last)) = (slews.last(), loads.last()) else { bail!("the grid is empty") };
+    let mut least: Option<Limit> = None;
+    let mut largest: Option<(f64, &ArcTables)> = None;
+    for table in own {
+        let what = format!("{output} {} {} transition", table.kind, if table.rise { "rise" } else { "fall" });
+        let row = match table.transition.last() {
+            Some(row) if table.transition.len() == slews.len() && row.len() == loads.len() => row,
+            _ => bail!("the {what} table is not {} by {}", slews.len(), loads.len()),
+        };
+        if row.iter().any(|v| !(v.is_finite() && *v > 0.0)) {
+            bail!("the {what} table holds a value that is not a positive number");
+        }
+        if row[0] >= max_transition {
+            bail!("the {what} is {:e} s at the smallest load, at or past max_transition {max_transition:e} s", row[0]);
+        }
+        if largest.is_none_or(|(value, _)| row[row.len() - 1] > value) {
+            largest = Some((row[row.len() - 1], table));
+        }
+        let Some(j) = row.iter().position(|v| *v >= max_transition) else { continue };
+        let load = loads[j - 1] + (max_transition - row[j - 1]) / (row[j] - row[j - 1]) * (loads[j] - loads[j - 1]);
+        if least.as_ref().is_none_or(|l| load < l.max_capacitance) {
+            least = Some(Limit { output: output.into(), kind: table.kind.clone(), rise: table.rise, slew, max_transition, max_capacitance: load, reached: true, measured: None });
+        }
+    }
+    Ok(least.unwrap_or_else(|| {
+        let (_, table) = largest.expect("an output with a table has a largest transition");
+        Limit { output: output.into(), kind: table.kind.clone(), rise: table.rise, slew, max_transition, max_capacitance: last, reached: false, measured: None }
+    }))
+}
+
+// ARCS THAT MISS
+
+/// Every arc of a cell at a corner that misses, each with its worst point and error: a table
+/// between its grid points, a constraint kind against the full models, an output limit.
+pub fn arc_misses(between: &[Between], bound: (f64, f64), comparisons: &[compare::Comparison], flop: &Flop, limits: &[Limit], limit_pct: f64) -> Result<Vec<String>> {
+    let mut out = Vec::new();
+    for worst in between.iter().filter(|b| b.misses()) {
+        out.push(format!(
+            "{} between the grid points {:+.2} % at {:.4} ns, {:.3} fF (table {:.2} ps, ngspice {:.2} ps), bound {} % or {} ps",
+            worst.table,
+            100.0 * (worst.interpolated - worst.measured) / worst.measured,
+            worst.slew * 1e9,
+            worst.load * 1e15,
+            worst.interpolated * 1e12,
+            worst.measured * 1e12,
+            bound.0,
+            bound.1 * 1e12
+        ));
+    }
+    for worst in compare::misses(comparisons).values() {
+        out.push(compare::miss_text(worst, flop));
+    }
+    for limit in limits {
+        if !limit.holds(limit_pct)? {
+            let bound = if limit.reached { format!("bound {limit_pct} %") } else { "bound: at most the limit".into() };
+            out.push(format!("{}, {bound}", limit.describe()));
+        }
+    }
+    Ok(out)
+}
+
+/// Writes the fragment where no arc misses. Otherwise a stale fragment is removed, and the row
+/// that the corner needs on the pending list comes back, followed by the misses.
+pub fn place(path: &Path, row: &str, misses: &[String], render: impl FnOnce() -> Result<String>) -> Result<Option<String>> {
+    if misses.is_empty() {
+        let text = render()?;
+        if let Some(folder) = path.parent() {
+            std::fs::create_dir_all(folder).with_context(|| format!("cannot make {}", folder.display()))?;
+        }
+        std::fs::write(path, text).with_context(|| format!("cannot write {}", path.display()))?;
+        return Ok(None);
+    }
+    if path.try_exists().with_context(|| format!("cannot look for {}", path.display()))? {
+        std::fs::remove_file(path).with_context(|| format!("cannot remove {}", path.display()))?;
+    }
+    Ok(Some(absent_line(row, misses)))
+}
+
+pub fn absent_line(row: &str, misses: &[String]) -> String {
+    format!("{row}   {}", misses.join("; "))
+}
+
+// THE COMMAND
+
+/// One corner of a cell, measured, before its output limits are checked.
+struct CornerRun {
+    points: Vec<PointResult>,
+    tables: Vec<ArcTables>,
+    capacitance: Vec<(String, f64, f64)>,
+    between: Vec<Between>,
+    fitted: Vec<constraint::Value>,
+    comparisons: Vec<compare::Comparison>,
+    limits: Vec<Limit>,
 }
 
 pub fn run(config: &Config, pool: &Pool, options: &Options) -> Result<Vec<CellReport>> {
@@ -386,7 +538,7 @@ pub fn run(config: &Config, pool: &Pool, options: &Options) -> Result<Vec<CellRe
         let between_jobs = between.len().div_ceil(loads_f.len());
         let delay_jobs = jobs.len();
         jobs.extend(constraint_jobs);
-        let mut failures = Vec::new();
+        let bound = (config.liberty.between_pct, config.liberty.between_ps * 1e-12);
         let started = std::time::Instant::now();
         let mut replies = pool.run(jobs)?;
         let wall = started.elapsed().as_secs_f64();
@@ -396,6 +548,7 @@ pub fn run(config: &Config, pool: &Pool, options: &Options) -> Result<Vec<CellRe
         });
         let mut replies = replies.into_iter();
 
+        let mut measured = Vec::new();
         for (corner, (bench, full)) in corners.iter().zip(&benches) {
             let mut points = Vec::new();
             let mut between_results = Vec::new();
@@ -417,8 +570,7 @@ pub fn run(config: &Config, pool: &Pool, options: &Options) -> Result<Vec<CellRe
                 .min_by(|a, b| (*a - config.liberty.capacitance_slew_ns * 1e-9).abs().total_cmp(&(*b - config.liberty.capacitance_slew_ns * 1e-9).abs()))
                 .unwrap();
             let capacitance = capacitances(&points, cap_slew, loads_f[0], corner.vdd, &bench.flop.inputs())?;
-            let bound = (config.liberty.between_pct, config.liberty.between_ps * 1e-12);
-            let (worst_between, misses) = check_between(&arc_tables, &slews_s, &loads_f, &between_results, bound)?;
+            let between = check_between(&arc_tables, &slews_s, &loads_f, &between_results, bound)?;
 
             // CONSTRAINTS
             let fitted = (&mut searched).take(requests.len()).collect::<Result<Vec<_>>>()?;
@@ -432,50 +584,57 @@ pub fn run(config: &Config, pool: &Pool, options: &Options) -> Result<Vec<CellRe
             std::fs::write(&direct_path, serde_json::to_string_pretty(&record)?)?;
             let pairs: Vec<(constraint::Request, f64)> = fitted.iter().map(|v| (v.request, v.value)).collect();
             let comparisons = compare::compare(&pairs, &direct, &compare::Bounds::of(config))?;
-            let missed = compare::misses(&comparisons);
-            let left_out: Vec<String> = missed
-                .values()
-                .map(|worst| format!("{} {}", compare::key(cell, &corner.name, worst.request.kind), compare::line(&corner.name, worst)))
-                .collect();
-            let omit: Vec<constraint::Kind> = missed.keys().copied().collect();
-            let groups = compare::groups(&view, &flop, &pairs, header.time.scale, &omit)?;
 
+            // OUTPUT LIMITS
+            let max_transition = header.max_transition * header.time.scale;
+            let limits = bench.flop.outputs.iter().map(|(output, _)| max_capacitance(&arc_tables, output, &slews_s, &loads_f, max_transition)).collect::<Result<Vec<_>>>()?;
+            measured.push(CornerRun { points, tables: arc_tables, capacitance, between, fitted, comparisons, limits });
+        }
+
+        // one transient at every output's max_capacitance
+        let mut limit_jobs = Vec::new();
+        for (corner, ((bench, _), run)) in corners.iter().zip(benches.iter().zip(&measured)) {
+            for limit in &run.limits {
+                let point = Point { slew: limit.slew, load: limit.max_capacitance };
+                limit_jobs.push((format!("{cell} {} {} max_capacitance", corner.name, limit.output), Job::Cell { bench: Box::new(bench.clone()), points: vec![point] }));
+            }
+        }
+        let started = std::time::Instant::now();
+        let mut limit_replies = pool.run(limit_jobs)?.into_iter();
+        let wall = wall + started.elapsed().as_secs_f64();
+
+        for (corner, mut run) in corners.iter().zip(measured) {
+            for limit in &mut run.limits {
+                let Some(Reply::Cell(results)) = limit_replies.next() else { bail!("the max_capacitance transient of {cell} at {} came back as another kind", corner.name) };
+                let [result] = results.as_slice() else { bail!("the max_capacitance transient of {cell} at {} gave {} points", corner.name, results.len()) };
+                limit.measured = Some(worst_state(result, &limit.output, &limit.kind, limit.rise)?.1);
+            }
+            let misses = arc_misses(&run.between, bound, &run.comparisons, &flop, &run.limits, config.liberty.output_limit_pct)?;
+            let pairs: Vec<(constraint::Request, f64)> = run.fitted.iter().map(|v| (v.request, v.value)).collect();
             let report = CellReport {
                 cell: cell.clone(),
                 corner: corner.name.clone(),
                 slews: slews_s.clone(),
                 loads: loads_f.clone(),
-                points,
-                tables: arc_tables,
-                capacitance,
-                between: worst_between,
-                constraints: fitted,
-                comparisons,
-                left_out,
+                points: run.points,
+                tables: run.tables,
+                capacitance: run.capacitance,
+                between: run.between,
+                constraints: run.fitted,
+                comparisons: run.comparisons,
+                limits: run.limits,
+                misses,
                 wall_seconds: wall,
             };
             let folder = options.build.join("liberty").join(&corner.name);
             std::fs::create_dir_all(&folder)?;
             std::fs::write(folder.join(format!("{cell}.json")), serde_json::to_string_pretty(&report)?)?;
-            if !misses.is_empty() {
-                let stale = options.out.join(&corner.name).join(format!("{cell}.lib"));
-                if stale.exists() {
-                    std::fs::remove_file(&stale).with_context(|| format!("cannot remove {}", stale.display()))?;
-                }
-                failures.push(format!("{cell} at {} misses between its grid points, so its Liberty is not written:\n  {}", corner.name, misses.join("\n  ")));
-                reports.push(report);
-                continue;
-            }
-            let text = render(&report, &header, &view, &variables, area, corner, &slews, &loads, &options.generator, groups)?;
-            let folder = options.out.join(&corner.name);
-            std::fs::create_dir_all(&folder).with_context(|| format!("cannot make {}", folder.display()))?;
-            let path = folder.join(format!("{cell}.lib"));
-            std::fs::write(&path, text).with_context(|| format!("cannot write {}", path.display()))?;
+            let path = options.out.join(&corner.name).join(format!("{cell}.lib"));
+            place(&path, &compare::absent_row(cell, &corner.name), &report.misses, || {
+                let groups = compare::groups(&view, &flop, &pairs, header.time.scale)?;
+                render(&report, &header, &view, &variables, area, corner, &slews, &loads, &options.generator, groups)
+            })?;
             reports.push(report);
-        }
-        if !failures.is_empty() {
-            print_reports(&reports);
-            bail!("{}", failures.join("\n"));
         }
     }
     Ok(reports)
@@ -515,6 +674,11 @@ pub fn render(report: &CellReport, header: &Header, view: &CellView, variables: 
         outputs.insert(output.clone(), vec![edge, clear]);
     }
     let cap = header.capacitance.scale;
+    let mut pins = Vec::new();
+    for (name, timings) in outputs {
+        let limit = report.limits.iter().find(|l| l.output == name).ok_or_else(|| anyhow!("no max_capacitance of {name}"))?;
+        pins.push(OutputPin { max_transition: header.max_transition, max_capacitance: limit.max_capacitance / cap, name, timings });
+    }
     let written = Written {
         generator,
         header,
@@ -525,7 +689,7 @@ pub fn render(report: &CellReport, header: &Header, view: &CellView, variables: 
         slews,
         loads,
         inputs: report.capacitance.iter().map(|(pin, rise, fall)| InputPin { name: pin.clone(), rise_capacitance: rise / cap, fall_capacitance: fall / cap }).collect(),
-        outputs: outputs.into_iter().map(|(name, timings)| OutputPin { name, timings }).collect(),
+        outputs: pins,
         constraints,
     };
     written.render()
@@ -564,8 +728,11 @@ pub fn print_reports(reports: &[CellReport]) {
                 println!("  {}   {} values, {:.1} trials a value, {most} at most", compare::line(&report.corner, worst), values.len(), trials as f64 / values.len().max(1) as f64);
             }
         }
-        for row in &report.left_out {
-            println!("  left out of the fragment: {row}");
+    }
+    println!("output limits, the transient at max_capacitance against max_transition:");
+    for report in reports {
+        for limit in &report.limits {
+            println!("  {:<14} {}", report.corner, limit.describe());
         }
     }
     println!("worst point between the grid, error over its bound (5 % or 2 ps), and the largest error in %:");
@@ -583,6 +750,13 @@ pub fn print_reports(reports: &[CellReport]) {
                 between.points,
                 between.largest_pct
             );
+        }
+    }
+    let absent: Vec<&CellReport> = reports.iter().filter(|r| !r.misses.is_empty()).collect();
+    if !absent.is_empty() {
+        println!("fragments not written, each with the row that signoff/pending needs and the arcs that miss:");
+        for report in absent {
+            println!("{}", absent_line(&compare::absent_row(&report.cell, &report.corner), &report.misses));
         }
     }
 }
@@ -648,11 +822,12 @@ mod tests {
     #[test]
     fn a_point_between_the_grid_is_judged_against_5_percent_or_2_ps() {
         let bound = (5.0, 2e-12);
+        let misses = |tables: &[ArcTables], points: &[PointResult]| check_between(tables, &[1e-11, 2e-11], &[1e-15, 2e-15], points, bound).unwrap().iter().filter(|b| b.misses()).count();
         // the table gives 300 ps; 5 % of the measured value allows 285.7 to 315.8 ps
-        for (measured, misses) in [(300e-12 / 0.951, 0), (300e-12 / 0.949, 1), (300e-12 / 1.049, 0), (300e-12 / 1.051, 1)] {
+        for (measured, count) in [(300e-12 / 0.951, 0), (300e-12 / 0.949, 1), (300e-12 / 1.049, 0), (300e-12 / 1.051, 1)] {
             let (tables, points) = between_case(measured);
-            let (worst, found) = check_between(&tables, &[1e-11, 2e-11], &[1e-15, 2e-15], &points, bound).unwrap();
-            assert_eq!(found.len(), misses, "{measured:e}: {found:?}");
+            let worst = check_between(&tables, &[1e-11, 2e-11], &[1e-15, 2e-15], &points, bound).unwrap();
+            assert_eq!(misses(&tables, &points), count, "{measured:e}");
             assert_eq!(worst.len(), 2);
             assert!((worst[0].interpolated - 300e-12).abs() < 1e-18);
         }
@@ -660,14 +835,205 @@ mod tests {
         let mut tables = between_case(300e-12).0;
         tables[0].delay = vec![vec![10e-12, 12e-12], vec![14e-12, 16e-12]];
         let inside = vec![result(1.5e-11, 1.5e-15, vec![clear("clear clock=0 data=0", 14.9e-12, 72.5e-12)])];
-        assert!(check_between(&tables, &[1e-11, 2e-11], &[1e-15, 2e-15], &inside, bound).unwrap().1.is_empty());
+        assert_eq!(misses(&tables, &inside), 0);
         let past = vec![result(1.5e-11, 1.5e-15, vec![clear("clear clock=0 data=0", 10.9e-12, 72.5e-12)])];
-        assert_eq!(check_between(&tables, &[1e-11, 2e-11], &[1e-15, 2e-15], &past, bound).unwrap().1.len(), 1);
+        assert_eq!(misses(&tables, &past), 1);
         // a point off the table, or one without the arc, fails
         let outside = vec![result(3e-11, 1.5e-15, vec![clear("clear clock=0 data=0", 300e-12, 72.5e-12)])];
         assert!(check_between(&tables, &[1e-11, 2e-11], &[1e-15, 2e-15], &outside, bound).is_err());
         let empty = vec![result(1.5e-11, 1.5e-15, Vec::new())];
         assert!(check_between(&tables, &[1e-11, 2e-11], &[1e-15, 2e-15], &empty, bound).is_err());
+    }
+
+    // OUTPUT LIMITS
+
+    const SLEWS: [f64; 2] = [0.01e-9, 1.5e-9];
+    const LOADS: [f64; 4] = [1e-15, 10e-15, 50e-15, 150e-15];
+    const LIMIT: f64 = 1.5e-9;
+
+    /// A transition table of Q whose row at the largest input transition is `last` (ns); the row
+    /// at the smallest input transition is far below the limit.
+    fn transition(kind: &str, rise: bool, last: [f64; 4]) -> ArcTables {
+        ArcTables {
+            output: "Q".into(),
+            related: "CLK".into(),
+            kind: kind.into(),
+            rise,
+            delay: vec![vec![1e-10; 4]; 2],
+            transition: vec![vec![1e-11; 4], last.iter().map(|v| v * 1e-9).collect()],
+            states: vec![vec![String::new(); 4]; 2],
+        }
+    }
+
+    fn close(a: f64, b: f64) -> bool {
+        (a - b).abs() <= 1e-9 * b.abs()
+    }
+
+    #[test]
+    fn max_capacitance_is_where_the_transition_crosses_the_limit() {
+        // 0.7 ns at 50 fF and 1.9 ns at 150 fF: 1.5 ns at 50 + 0.8 / 1.2 of 100 fF
+        let rise = transition(EDGE, true, [0.05, 0.2, 0.7, 1.9]);
+        let limit = max_capacitance(&[rise], "Q", &SLEWS, &LOADS, LIMIT).unwrap();
+        assert!(close(limit.max_capacitance, 50e-15 + 0.8 / 1.2 * 100e-15), "{:e}", limit.max_capacitance);
+        assert!(limit.reached && limit.rise && limit.kind == EDGE);
+        assert_eq!((limit.slew, limit.max_transition), (1.5e-9, LIMIT));
+        // on the limit at a grid load gives that load
+        let rise = transition(EDGE, true, [0.05, 0.2, 1.5, 1.9]);
+        assert!(close(max_capacitance(&[rise], "Q", &SLEWS, &LOADS, LIMIT).unwrap().max_capacitance, 50e-15));
+    }
+
+    #[test]
+    fn just_inside_the_limit_writes_the_last_load_and_just_past_it_does_not() {
+        let inside = transition(EDGE, true, [0.05, 0.2, 0.7, 1.4999]);
+        let limit = max_capacitance(&[inside], "Q", &SLEWS, &LOADS, LIMIT).unwrap();
+        assert!(!limit.reached);
+        assert_eq!(limit.max_capacitance, 150e-15);
+        let past = transition(EDGE, true, [0.05, 0.2, 0.7, 1.5001]);
+        let limit = max_capacitance(&[past], "Q", &SLEWS, &LOADS, LIMIT).unwrap();
+        assert!(limit.reached);
+        assert!(limit.max_capacitance < 150e-15 && limit.max_capacitance > 149.9e-15, "{:e}", limit.max_capacitance);
+    }
+
+    #[test]
+    fn the_edge_that_reaches_the_limit_first_sets_it_in_either_order() {
+        // rise crosses at 50 + 0.8 / 1.2 of 100 fF (116.7 fF), fall at 10 + 1.0 / 1.1 of 40 fF (46.4 fF)
+        let rise = transition(EDGE, true, [0.05, 0.2, 0.7, 1.9]);
+        let fall = transition(EDGE, false, [0.05, 0.5, 1.6, 2.0]);
+        for tables in [vec![rise.clone(), fall.clone()], vec![fall.clone(), rise.clone()]] {
+            let limit = max_capacitance(&tables, "Q", &SLEWS, &LOADS, LIMIT).unwrap();
+            assert!(!limit.rise, "{limit:?}");
+            assert!(close(limit.max_capacitance, 10e-15 + 1.0 / 1.1 * 40e-15));
+        }
+        // and the other way round, with the clear arc's fall as the later one
+        let rise = transition(EDGE, true, [0.05, 0.6, 1.7, 2.0]);
+        let fall = transition("clear", false, [0.05, 0.2, 0.7, 1.6]);
+        for tables in [vec![rise.clone(), fall.clone()], vec![fall.clone(), rise.clone()]] {
+            let limit = max_capacitance(&tables, "Q", &SLEWS, &LOADS, LIMIT).unwrap();
+            assert!(limit.rise && limit.kind == EDGE, "{limit:?}");
+            assert!(close(limit.max_capacitance, 10e-15 + 0.9 / 1.1 * 40e-15));
+        }
+        // another output's table does not count
+        let mut other = transition(EDGE, false, [0.05, 1.0, 1.6, 2.0]);
+        other.output = "Q_N".into();
+        let limit = max_capacitance(&[rise.clone(), other], "Q", &SLEWS, &LOADS, LIMIT).unwrap();
+        assert!(limit.rise);
+    }
+
+    #[test]
+    fn a_limit_never_reached_writes_the_last_load_with_the_slowest_edge() {
+        let rise = transition(EDGE, true, [0.05, 0.2, 0.7, 1.2]);
+        let fall = transition(EDGE, false, [0.05, 0.2, 0.6, 1.3]);
+        for tables in [vec![rise.clone(), fall.clone()], vec![fall.clone(), rise.clone()]] {
+            let limit = max_capacitance(&tables, "Q", &SLEWS, &LOADS, LIMIT).unwrap();
+            assert!(!limit.reached && !limit.rise);
+            assert_eq!(limit.max_capacitance, 150e-15);
+        }
+    }
+
+    #[test]
+    fn a_missing_or_garbled_transition_table_fails() {
+        let rise = transition(EDGE, true, [0.05, 0.2, 0.7, 1.9]);
+        assert!(max_capacitance(&[], "Q", &SLEWS, &LOADS, LIMIT).is_err());
+        assert!(max_capacitance(std::slice::from_ref(&rise), "Q_N", &SLEWS, &LOADS, LIMIT).is_err());
+        let mut short = rise.clone();
+        short.transition[1].pop();
+        assert!(max_capacitance(&[short], "Q", &SLEWS, &LOADS, LIMIT).is_err());
+        let mut rows = rise.clone();
+        rows.transition.pop();
+        assert!(max_capacitance(&[rows], "Q", &SLEWS, &LOADS, LIMIT).is_err());
+        let mut nan = rise.clone();
+        nan.transition[1][1] = f64::NAN;
+        assert!(max_capacitance(&[nan], "Q", &SLEWS, &LOADS, LIMIT).is_err());
+        // past the limit at the smallest load leaves no load to write
+        let over = transition(EDGE, true, [1.5, 1.6, 1.7, 1.9]);
+        assert!(max_capacitance(&[rise, over], "Q", &SLEWS, &LOADS, LIMIT).is_err());
+    }
+
+    fn limit(reached: bool, measured: Option<f64>) -> Limit {
+        Limit { output: "Q".into(), kind: EDGE.into(), rise: true, slew: 1.5e-9, max_transition: LIMIT, max_capacitance: 116e-15, reached, measured }
+    }
+
+    #[test]
+    fn the_transient_lands_on_the_limit_within_2_percent_or_stays_below_it() {
+        for (measured, holds) in [(1.0199, true), (1.0201, false), (0.9801, true), (0.9799, false)] {
+            assert_eq!(limit(true, Some(LIMIT * measured)).holds(2.0).unwrap(), holds, "{measured}");
+        }
+        for (measured, holds) in [(1.0, true), (0.5, true), (1.0001, false)] {
+            assert_eq!(limit(false, Some(LIMIT * measured)).holds(2.0).unwrap(), holds, "{measured}");
+        }
+        // no transient, or one that gave no number, fails
+        assert!(limit(true, None).holds(2.0).is_err());
+        assert!(limit(false, Some(f64::NAN)).holds(2.0).is_err());
+    }
+
+    // ONE SET OF ARCS A CORNER
+
+    fn flop() -> Flop {
+        let lib = Shipped::parse(include_str!("../tests/cases/liberty/header.lib"), Path::new("header.lib")).unwrap();
+        Flop::of(&lib.cell("case_dff").unwrap()).unwrap()
+    }
+
+    fn between(table: &str, share: f64) -> Between {
+        Between { table: table.into(), points: 9, slew: 0.4665e-9, load: 1.327e-15, measured: 36.56e-12, interpolated: 36.56e-12 * (1.0 + 0.05 * share), share, largest_pct: 5.0 * share }
+    }
+
+    fn comparison(kind: constraint::Kind, error: f64) -> compare::Comparison {
+        compare::Comparison { request: constraint::Request { kind, related: 0.02e-9, constrained: 1.1e-9 }, fitted: -200e-12 + error, direct: -200e-12, allowed: 3e-12 }
+    }
+
+    #[test]
+    fn one_arc_that_misses_keeps_the_whole_fragment_out_and_lists_the_corner() {
+        let bound = (5.0, 2e-12);
+        let flop = flop();
+        let fine_between = vec![between("Q edge rise delay", 0.5), between("Q clear fall transition", 0.99)];
+        let fine_comparisons = vec![comparison(constraint::Kind::Recovery, 2.9e-12), comparison(constraint::Kind::Removal, -1e-12)];
+        let fine_limits = vec![limit(true, Some(LIMIT * 1.01))];
+        let folder = std::env::temp_dir().join(format!("ifcard_place_{}", std::process::id()));
+        let path = folder.join("tt_n40C_1v80").join("case_dff.lib");
+        let row = compare::absent_row("case_dff", "tt_n40C_1v80");
+
+        // every arc holds: the fragment is written
+        let misses = arc_misses(&fine_between, bound, &fine_comparisons, &flop, &fine_limits, 2.0).unwrap();
+        assert!(misses.is_empty(), "{misses:?}");
+        assert_eq!(place(&path, &row, &misses, || Ok("library".into())).unwrap(), None);
+        assert_eq!(std::fs::read_to_string(&path).unwrap(), "library");
+
+        // one arc of each kind that misses: no fragment, the stale one goes, and the row is given
+        let mut between_miss = fine_between.clone();
+        between_miss[1] = between("Q clear fall transition", 1.01);
+        let mut constraint_miss = fine_comparisons.clone();
+        constraint_miss.push(comparison(constraint::Kind::Recovery, 3.85e-12));
+        let limit_miss = vec![limit(true, Some(LIMIT * 1.03))];
+        let cases = [
+            (between_miss.clone(), fine_comparisons.clone(), fine_limits.clone(), "Q clear fall transition between the grid points +5.05 %"),
+            (fine_between.clone(), constraint_miss, fine_limits.clone(), "recovery +3.85 ps against the full models (CK 0.0200 ns, RB 1.1000 ns)"),
+            (fine_between.clone(), fine_comparisons.clone(), limit_miss, "Q max_capacitance 0.11600 pF"),
+        ];
+        for (between, comparisons, limits, text) in cases {
+            std::fs::write(&path, "stale").unwrap();
+            let misses = arc_misses(&between, bound, &comparisons, &flop, &limits, 2.0).unwrap();
+            assert_eq!(misses.len(), 1, "{misses:?}");
+            assert!(misses[0].starts_with(text), "{}", misses[0]);
+            let line = place(&path, &row, &misses, || panic!("a fragment with a missing arc is rendered")).unwrap().unwrap();
+            assert!(line.starts_with("sky130_hd:liberty:case_dff/tt_n40C_1v80/present   "), "{line}");
+            assert!(line.contains(text), "{line}");
+            assert!(!path.exists());
+        }
+
+        // every arc that misses is listed, each once with its worst point
+        let mut worse = fine_comparisons.clone();
+        worse.push(comparison(constraint::Kind::Removal, -7.28e-12));
+        worse.push(comparison(constraint::Kind::Removal, -3.5e-12));
+        let misses = arc_misses(&between_miss, bound, &worse, &flop, &[limit(false, Some(LIMIT * 1.001))], 2.0).unwrap();
+        assert_eq!(misses.len(), 3, "{misses:?}");
+        assert!(misses[1].starts_with("removal -7.28 ps"), "{}", misses[1]);
+        assert!(misses[2].contains("the grid's last load") && misses[2].ends_with("bound: at most the limit"), "{}", misses[2]);
+        assert!(place(&path, &row, &misses, || panic!("rendered")).unwrap().is_some());
+        assert!(!path.exists());
+
+        // a limit whose transient did not run cannot pass
+        assert!(arc_misses(&fine_between, bound, &fine_comparisons, &flop, &[limit(true, None)], 2.0).is_err());
+        std::fs::remove_dir_all(&folder).unwrap();
     }
 
     #[test]

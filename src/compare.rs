@@ -123,6 +123,14 @@ pub fn line(corner: &str, comparison: &Comparison) -> String {
     )
 }
 
+/// The worst miss of one kind, as a pending row gives it.
+pub fn miss_text(comparison: &Comparison, flop: &Flop) -> String {
+    let r = &comparison.request;
+    let (constrained, related, _) = pins(r.kind, flop);
+    let at = if r.kind.is_pulse() { format!("{related} {:.4} ns", r.related * 1e9) } else { format!("{related} {:.4} ns, {constrained} {:.4} ns", r.related * 1e9, r.constrained * 1e9) };
+    format!("{} {:+.2} ps against the full models ({at}), bound {:.2} ps", r.kind.name(), comparison.error() * 1e12, comparison.allowed * 1e12)
+}
+
 pub const HEADING: &str = "corner         constraint         related  constr.  fitted ps  direct ps  diff ps  bound";
 
 // THE CELL'S CONSTRAINT GROUPS
@@ -164,14 +172,10 @@ pub fn requests(view: &CellView, flop: &Flop, time_scale: f64) -> Result<Vec<Req
     Ok(out)
 }
 
-/// The Liberty groups of the values, leaving out every kind in `omit`; values in the library's
-/// time unit.
-pub fn groups(view: &CellView, flop: &Flop, values: &[(Request, f64)], time_scale: f64, omit: &[Kind]) -> Result<Vec<ConstraintOut>> {
+/// The Liberty groups of the values, in the library's time unit.
+pub fn groups(view: &CellView, flop: &Flop, values: &[(Request, f64)], time_scale: f64) -> Result<Vec<ConstraintOut>> {
     let mut out: Vec<ConstraintOut> = Vec::new();
     for kind in Kind::ALL {
-        if omit.contains(&kind) {
-            continue;
-        }
         let (pin, related, related_output) = pins(kind, flop);
         let (timing_type, table) = kind.liberty();
         let group = view.constraint(&pin, timing_type, &related)?;
@@ -245,14 +249,68 @@ pub struct Options {
     pub pending: PathBuf,
 }
 
-/// The pending key of a kind left out of a cell's fragment at a corner.
-pub fn key(cell: &str, corner: &str, kind: Kind) -> String {
-    format!("ifcard:compare:{cell}/{corner}/{}", kind.key())
+/// signoff's prefix of a Liberty part that is left out, by the name of its configuration
+const PRESENCE: &str = "sky130_hd:liberty:";
+
+/// The pending row of a cell whose fragment is not written at a corner, as signoff reads it.
+pub fn absent_row(cell: &str, corner: &str) -> String {
+    format!("{PRESENCE}{cell}/{corner}/present")
+}
+
+/// The keys of a pending list. A presence row of signoff's Liberty must name a cell and a corner,
+/// or a corner, and give the error that keeps the part out.
+pub fn pending_rows(text: &str) -> Result<Vec<String>> {
+    let mut rows = Vec::new();
+    for (number, line) in text.lines().enumerate() {
+        let line = line.trim();
+        if line.is_empty() || line.starts_with('#') {
+            continue;
+        }
+        let (key, reason) = line.split_once(char::is_whitespace).unwrap_or((line, ""));
+        if let Some(rest) = key.strip_prefix(PRESENCE) {
+            let parts: Vec<&str> = rest.split('/').collect();
+            let (last, names) = parts.split_last().unwrap();
+            if *last != "present" || !(1..=2).contains(&names.len()) || names.iter().any(|n| n.is_empty()) {
+                bail!("line {}: {key} is not a row of the form {PRESENCE}CELL/CORNER/present", number + 1);
+            }
+            if reason.trim().is_empty() {
+                bail!("line {}: {key} gives no measured error", number + 1);
+            }
+        }
+        rows.push(key.to_string());
+    }
+    Ok(rows)
+}
+
+/// A cell's fragment at a corner is either written or absent with its row on the pending list.
+pub fn presence(cell: &str, corner: &str, written: bool, rows: &[String], pending: &Path) -> Option<String> {
+    let row = absent_row(cell, corner);
+    let listed = rows.contains(&row);
+    match (written, listed) {
+        (false, false) => Some(format!("{cell} has no fragment at {corner} and {row} is not on {}", pending.display())),
+        (true, true) => Some(format!("{row} stands on {} while the fragment of {cell} at {corner} is written", pending.display())),
+        _ => None,
+    }
+}
+
+/// A written fragment holds every constraint of the cell, once at each point.
+pub fn complete(written: &[(Request, f64)], requests: &[Request]) -> Result<()> {
+    let mut gaps = Vec::new();
+    for request in requests {
+        let count = written.iter().filter(|(r, _)| same_request(r, request)).count();
+        if count != 1 {
+            gaps.push(format!("{} at related {:.4} ns, constrained {:.4} ns is written {count} times", request.kind.name(), request.related * 1e9, request.constrained * 1e9));
+        }
+    }
+    if !gaps.is_empty() {
+        bail!("the fragment does not hold every constraint once: {}", gaps.join("; "));
+    }
+    Ok(())
 }
 
 /// Compares every written constraint with the full-model runs and prints every point. A written
-/// point that misses fails; so does a kind left out of a fragment without its pending row, or a
-/// pending row whose kind is written and passes.
+/// point that misses fails, and so does a fragment short of a constraint, a fragment absent
+/// without its pending row, and a pending row whose fragment is written.
 pub fn run(config: &Config, options: &Options) -> Result<()> {
     let corners = config.selected(&options.corners)?;
     let shipped = Shipped::open(&pdk_root().join(&config.kit).join(&config.liberty.library))?;
@@ -260,20 +318,32 @@ pub fn run(config: &Config, options: &Options) -> Result<()> {
     let scale = header.time.scale;
     let bounds = Bounds::of(config);
     let pending = std::fs::read_to_string(&options.pending).with_context(|| format!("cannot read {}", options.pending.display()))?;
-    let listed: Vec<&str> = pending.lines().filter(|l| !l.trim_start().starts_with('#')).filter_map(|l| l.split_whitespace().next()).collect();
+    let rows = pending_rows(&pending).with_context(|| options.pending.display().to_string())?;
     let mut failures = Vec::new();
     let mut points = 0;
     println!("{HEADING}");
     for cell in &config.liberty.cells {
         let view = shipped.cell(cell)?;
         let flop = Flop::of(&view)?;
+        let requests = requests(&view, &flop, scale)?;
         for corner in &corners {
-            let path = options.lib.join(&corner.name).join(format!("{cell}.lib"));
-            let text = std::fs::read_to_string(&path).with_context(|| format!("cannot read {}", path.display()))?;
-            let written = written(&text, cell, &flop, scale).with_context(|| path.display().to_string())?;
             let direct = read_direct(&direct_path(&options.direct, &corner.name, cell))?;
             if direct.cell != *cell || direct.corner != corner.name {
                 bail!("the full-model record for {cell} at {} names {} at {}", corner.name, direct.cell, direct.corner);
+            }
+            let path = options.lib.join(&corner.name).join(format!("{cell}.lib"));
+            let present = path.try_exists().with_context(|| format!("cannot look for {}", path.display()))?;
+            if let Some(failure) = presence(cell, &corner.name, present, &rows, &options.pending) {
+                failures.push(failure);
+            }
+            if !present {
+                println!("{:<14} no fragment of {cell}", corner.name);
+                continue;
+            }
+            let text = std::fs::read_to_string(&path).with_context(|| format!("cannot read {}", path.display()))?;
+            let written = written(&text, cell, &flop, scale).with_context(|| path.display().to_string())?;
+            if let Err(error) = complete(&written, &requests) {
+                failures.push(format!("{}: {error}", path.display()));
             }
             let comparisons = compare(&written, &direct.values, &bounds).with_context(|| format!("{cell} at {}", corner.name))?;
             for comparison in &comparisons {
@@ -281,17 +351,6 @@ pub fn run(config: &Config, options: &Options) -> Result<()> {
                 points += 1;
                 if !comparison.passes() {
                     failures.push(format!("{cell} at {}: {}", corner.name, line(&corner.name, comparison)));
-                }
-            }
-            for kind in Kind::ALL {
-                let present = written.iter().any(|(r, _)| r.kind == kind);
-                let row = key(cell, &corner.name, kind);
-                let is_listed = listed.contains(&row.as_str());
-                if !present && !is_listed {
-                    failures.push(format!("{cell} at {}: the {} table is left out of the fragment and {row} is not on {}", corner.name, kind.name(), options.pending.display()));
-                }
-                if present && is_listed {
-                    failures.push(format!("{row} stands on {} while the fragment holds that table", options.pending.display()));
                 }
             }
         }
@@ -384,8 +443,8 @@ mod tests {
         assert!(requests(&other, &flop, 1e-9).is_err());
     }
 
-    /// Every value written is read back from the fragment at its own point, and a left-out kind
-    /// is absent.
+    /// Every value written is read back from the fragment at its own point, and a fragment short
+    /// of a table is not complete.
     #[test]
     fn written_constraints_read_back_at_their_points() {
         let (shipped, view, flop) = case();
@@ -410,20 +469,33 @@ mod tests {
         };
         let all = requests(&view, &flop, 1e-9).unwrap();
         let values: Vec<(Request, f64)> = all.iter().enumerate().map(|(k, r)| (*r, (k as f64 + 1.0) * 1e-11 - 5e-11)).collect();
-        for omit in [vec![], vec![Kind::Removal, Kind::ClockLow]] {
-            let text = fragment(groups(&view, &flop, &values, 1e-9, &omit).unwrap());
-            let back = written(&text, "case_dff", &flop, 1e-9).unwrap();
-            let kept: Vec<&(Request, f64)> = values.iter().filter(|(r, _)| !omit.contains(&r.kind)).collect();
-            assert_eq!(back.len(), kept.len());
-            for (request, value) in kept {
-                let found = back.iter().find(|(r, _)| same_request(r, request)).unwrap();
-                assert!((found.1 - value).abs() < 1e-19, "{request:?}: {} against {value}", found.1);
-            }
+        let text = fragment(groups(&view, &flop, &values, 1e-9).unwrap());
+        let back = written(&text, "case_dff", &flop, 1e-9).unwrap();
+        assert_eq!(back.len(), values.len());
+        for (request, value) in &values {
+            let found = back.iter().find(|(r, _)| same_request(r, request)).unwrap();
+            assert!((found.1 - value).abs() < 1e-19, "{request:?}: {} against {value}", found.1);
         }
+        complete(&back, &all).unwrap();
+        // without the removal group, or without the clock low table, the fragment is short
+        let mut short = groups(&view, &flop, &values, 1e-9).unwrap();
+        short.retain(|g| g.timing_type != "removal_rising");
+        let back = written(&fragment(short), "case_dff", &flop, 1e-9).unwrap();
+        let error = format!("{:#}", complete(&back, &all).unwrap_err());
+        assert!(error.contains("removal") && !error.contains("recovery"), "{error}");
+        let mut short = groups(&view, &flop, &values, 1e-9).unwrap();
+        for group in short.iter_mut().filter(|g| g.pin == "CK") {
+            group.tables.retain(|(name, _)| *name != "fall_constraint");
+        }
+        let back = written(&fragment(short), "case_dff", &flop, 1e-9).unwrap();
+        assert!(format!("{:#}", complete(&back, &all).unwrap_err()).contains("clock low pulse"));
+        // a point written twice is no more complete than one left out
+        let mut twice = written(&text, "case_dff", &flop, 1e-9).unwrap();
+        twice.push(twice[0]);
+        assert!(complete(&twice, &all).is_err());
         // a value missing from the results fails
-        assert!(groups(&view, &flop, &values[1..], 1e-9, &[]).is_err());
+        assert!(groups(&view, &flop, &values[1..], 1e-9).is_err());
         // a garbled fragment, a table short of a value and a group that ifcard does not measure fail
-        let text = fragment(groups(&view, &flop, &values, 1e-9, &[]).unwrap());
         assert!(written(&text[..text.len() / 2], "case_dff", &flop, 1e-9).is_err());
         assert!(written(&text, "nokit_dff", &flop, 1e-9).is_err());
         let short = text.replacen("values (\"-0.04, -0.03\", \\\n                        \"-0.02, -0.01\");", "values (\"-0.04, -0.03\", \\\n                        \"-0.02\");", 1);
@@ -431,6 +503,49 @@ mod tests {
         assert!(written(&short, "case_dff", &flop, 1e-9).is_err());
         let other = text.replacen("timing_type : \"removal_rising\"", "timing_type : \"hold_rising\"", 1);
         assert!(written(&other, "case_dff", &flop, 1e-9).is_err());
+    }
+
+    #[test]
+    fn a_fragment_is_written_or_absent_with_its_row() {
+        let pending = Path::new("signoff/pending");
+        let row = absent_row("case_dff", "tt_n40C_1v80");
+        assert_eq!(row, "sky130_hd:liberty:case_dff/tt_n40C_1v80/present");
+        let listed = pending_rows(&format!("# reasons\nifcard:yosys   not built\n{row}   recovery +3.85 ps against the full models\n")).unwrap();
+        let other = pending_rows("ifcard:yosys   not built\nsky130_hd:liberty:case_dff/tt_125C_1v80/present   removal +3.98 ps\n").unwrap();
+        // absent and listed, or written and not listed, passes
+        assert_eq!(presence("case_dff", "tt_n40C_1v80", false, &listed, pending), None);
+        assert_eq!(presence("case_dff", "tt_n40C_1v80", true, &other, pending), None);
+        // absent without the row, or written while it stands, fails
+        assert!(presence("case_dff", "tt_n40C_1v80", false, &other, pending).unwrap().contains("is not on"));
+        assert!(presence("case_dff", "tt_n40C_1v80", true, &listed, pending).unwrap().contains("stands on"));
+        // the row of another corner or cell does not stand for this one
+        assert!(presence("case_dff", "tt_025C_1v80", false, &listed, pending).is_some());
+        assert!(presence("other_dff", "tt_n40C_1v80", false, &listed, pending).is_some());
+    }
+
+    #[test]
+    fn a_garbled_presence_row_fails() {
+        assert_eq!(pending_rows("sky130_hd:liberty:c/tt_025C_1v80/present   why\nsky130_hd:liberty:tt_125C_1v80/present   why\n").unwrap().len(), 2);
+        for garbled in [
+            "sky130_hd:liberty:c/tt_025C_1v80/present",
+            "sky130_hd:liberty:c/tt_025C_1v80/present   ",
+            "sky130_hd:liberty:c/tt_025C_1v80   recovery +3.85 ps",
+            "sky130_hd:liberty:c/tt_025C_1v80/absent   recovery +3.85 ps",
+            "sky130_hd:liberty:c//present   recovery +3.85 ps",
+            "sky130_hd:liberty:a/c/tt_025C_1v80/present   recovery +3.85 ps",
+            "sky130_hd:liberty:present   recovery +3.85 ps",
+        ] {
+            assert!(pending_rows(&format!("ifcard:yosys   not built\n{garbled}\n")).is_err(), "{garbled}");
+        }
+    }
+
+    #[test]
+    fn a_miss_names_its_pins_point_and_bound() {
+        let (_, _, flop) = case();
+        let recovery = Comparison { request: Request { kind: Kind::Recovery, related: 0.02e-9, constrained: 1.1e-9 }, fitted: -196.0e-12, direct: -199.85e-12, allowed: 3e-12 };
+        assert_eq!(miss_text(&recovery, &flop), "recovery +3.85 ps against the full models (CK 0.0200 ns, RB 1.1000 ns), bound 3.00 ps");
+        let pulse = Comparison { request: Request { kind: Kind::ClearLow, related: 0.04e-9, constrained: 0.04e-9 }, fitted: 300e-12, direct: 320e-12, allowed: 16e-12 };
+        assert_eq!(miss_text(&pulse, &flop), "clear low pulse -20.00 ps against the full models (RB 0.0400 ns), bound 16.00 ps");
     }
 
     #[test]

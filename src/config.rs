@@ -42,6 +42,7 @@ pub struct Liberty {
     pub capacitance_slew_ns: f64,
     pub between_pct: f64,
     pub between_ps: f64,
+    pub output_limit_pct: f64,
     pub lead_ns: f64,
     pub constraint_max_step_ps: f64,
     pub recovery_bracket_ns: [f64; 2],
@@ -159,6 +160,9 @@ impl Config {
         }
         if !(liberty.between_pct > 0.0 && liberty.between_ps > 0.0) {
             bail!("liberty.between_pct and between_ps must be positive");
+        }
+        if !(liberty.output_limit_pct > 0.0) {
+            bail!("liberty.output_limit_pct must be positive");
         }
         let [pass, fail] = liberty.recovery_bracket_ns;
         if !(pass < fail) {

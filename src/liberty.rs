@@ -598,9 +598,12 @@ pub struct Timing {
     pub tables: Vec<Arc2>,
 }
 
+/// An output pin, with its limits in the library's units.
 #[derive(Clone)]
 pub struct OutputPin {
     pub name: String,
+    pub max_transition: f64,
+    pub max_capacitance: f64,
     pub timings: Vec<Timing>,
 }
 
@@ -799,7 +802,6 @@ impl Written<'_> {
             let _ = writeln!(out, "        }}");
         }
         let max_slew = self.slews[self.slews.len() - 1];
-        let max_load = self.loads[self.loads.len() - 1];
         for pin in &view.pins {
             let _ = writeln!(out, "        pin (\"{}\") {{", pin.name);
             let _ = writeln!(out, "            direction : \"{}\";", pin.direction);
@@ -822,7 +824,11 @@ impl Written<'_> {
                 if let Some(function) = &pin.function {
                     let _ = writeln!(out, "            function : \"{function}\";");
                 }
-                let _ = writeln!(out, "            max_capacitance : {};", value(max_load));
+                if !(output.max_transition > 0.0 && output.max_capacitance > 0.0) {
+                    bail!("output {} has max_transition {} and max_capacitance {}, where both must be positive", output.name, output.max_transition, output.max_capacitance);
+                }
+                let _ = writeln!(out, "            max_transition : {};", value(output.max_transition));
+                let _ = writeln!(out, "            max_capacitance : {};", value(output.max_capacitance));
                 for timing in &output.timings {
                     let _ = writeln!(out, "            timing () {{");
                     let _ = writeln!(out, "                related_pin : \"{}\";", timing.related_pin);
@@ -1043,6 +1049,8 @@ mod tests {
             inputs: vec![InputPin { name: "CK".into(), rise_capacitance: 0.0019, fall_capacitance: 0.0017 }],
             outputs: vec![OutputPin {
                 name: "QO".into(),
+                max_transition: 1.5,
+                max_capacitance: 0.0712345678,
                 timings: vec![Timing {
                     related_pin: "CK".into(),
                     timing_type: "rising_edge".into(),
@@ -1082,6 +1090,7 @@ mod tests {
         let pin = cell.pin.iter().find(|p| p.name.to_string() == "QO").unwrap();
         let timing = pin.timing.iter().next().unwrap();
         assert_eq!(timing.cell_rise.as_ref().unwrap().values, vec![0.21, 0.31, 0.91, 0.41, 0.51, 1.11]);
+        assert_eq!((pin.max_transition, pin.max_capacitance), (Some(1.5), Some(0.0712345678)));
         let ck = cell.pin.iter().find(|p| p.name.to_string() == "CK").unwrap();
         let rb = cell.pin.iter().find(|p| p.name.to_string() == "RB").unwrap();
         let recovery = rb.timing.iter().find(|t| t.timing_type.map(|k| k.to_string()).as_deref() == Some("recovery_rising")).unwrap();
@@ -1096,6 +1105,13 @@ mod tests {
         let mut short = written.constraints.clone();
         short[0].tables[0].1.pop();
         assert!(Written { constraints: short, inputs: Vec::new(), outputs: Vec::new(), ..written.clone() }.render().is_err());
+        // an output without a positive limit fails
+        for (transition, capacitance) in [(1.5, 0.0), (0.0, 0.07), (1.5, f64::NAN)] {
+            let mut outputs = written.outputs.clone();
+            outputs[0].max_transition = transition;
+            outputs[0].max_capacitance = capacitance;
+            assert!(Written { outputs, ..written.clone() }.render().is_err(), "{transition} {capacitance}");
+        }
         // a power pin of a kind that the writer cannot give a voltage fails
         let mut odd = view.clone();
         odd.pg_pins[0].pg_type = "internal_ground".into();
