@@ -1,6 +1,6 @@
 # Ifcard
 
-Ifcard characterises SKY130 devices and standard cells at the temperature edges of the kit with ngspice, driven through the libngspice shared API. It fits isothermal BSIM4 cards for the six 1.8 V device flavours at tt_025C_1v80, tt_n40C_1v80 and tt_125C_1v80 by the method of *DC Cryogenic Modeling of Open-Source SkyWater 130 nm MOSFETs at 77 K Using BSIM4* (abstract and review notes), and plays them back against the kit through `signoff`. Every bin that a card writes is fitted across its W and L range and held to 5 % over all of it, and a bin that cannot hold is narrowed and listed (`doc/cards.md`). sky130_fd_sc_hd__dfrtp_1 is characterised on its extracted netlist with the fitted cards of each corner, and its delay, slew, pin capacitance, recovery, removal and pulse width are written as one Liberty library a corner (`lib/<corner>/sky130_fd_sc_hd__dfrtp_1.lib`, `doc/characterisation.md`). The constraints are measured again with the kit's full models, and `ifcard compare` holds the written ones to them. Recovery and removal at tt_n40C_1v80 and tt_125C_1v80 miss that comparison and are left out of those fragments, and they stand on `signoff/pending` with their errors, as does all of dfrbp_2.
+Ifcard characterises SKY130 devices and standard cells at the temperature edges of the kit with ngspice, driven through the libngspice shared API. It fits isothermal BSIM4 cards for the six 1.8 V device flavours at tt_025C_1v80, tt_n40C_1v80 and tt_125C_1v80 by the method of *DC Cryogenic Modeling of Open-Source SkyWater 130 nm MOSFETs at 77 K Using BSIM4* (abstract and review notes), and plays them back against the kit through `signoff`. Every bin that a card writes is fitted across its W and L range and held to 5 % over all of it, and a bin that cannot hold is narrowed and listed (`doc/cards.md`). sky130_fd_sc_hd__dfrtp_1 is characterised on its extracted netlist with the fitted cards of each corner, and its delay, slew, pin capacitance, recovery, removal and pulse width are written as one Liberty library a corner (`lib/<corner>/sky130_fd_sc_hd__dfrtp_1.lib`, `doc/characterisation.md`). Each output's `max_capacitance` is the load at which its own transition reaches the kit's `default_max_transition`. The constraints are measured again with the kit's full models, and `ifcard compare` holds the written ones to them. A fragment holds every arc of its cell, and a cell with an arc that misses at a corner is left out of that corner and listed on `signoff/pending` with its error, as is all of dfrbp_2. The fragments of tt_n40C_1v80 and tt_125C_1v80 predate that rule. Recovery and removal miss the comparison there and are left out of those fragments, as their pending rows say, until those corners are run again.
 
 ## Commands
 
