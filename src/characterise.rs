@@ -376,7 +376,7 @@ impl Limit {
     pub fn describe(&self) -> String {
         let set_by = if self.reached { format!("{} transition reaches the limit", self.edge()) } else { format!("the grid's last load, {} transition stays below the limit", self.edge()) };
         let measured = self.measured.map(|m| format!("{:.4} ns", m * 1e9)).unwrap_or_else(|| "not run".into());
-        let error = self.error_pct().map(|e| format!(" ({e:+.2} %)")).unwrap_or_default();
+        let error = self.error_pct().map(|e| format!(" ({e:+.3} %)")).unwrap_or_default();
         format!(
             "{} max_capacitance {:.5} pF ({set_by}), transient at input transition {:.4} ns: {measured} against max_transition {:.4} ns{error}",
             self.output,
