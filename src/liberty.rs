@@ -72,6 +72,8 @@ pub struct Header {
     pub waveform: Waveform,
     pub process: f64,
     pub tree_type: String,
+    /// `default_max_transition`, in the time unit
+    pub max_transition: f64,
 }
 
 /// Attributes that the library group itself states, with the text of each simple one, so that a
@@ -136,7 +138,7 @@ pub fn library_names(text: &str) -> Result<BTreeMap<String, String>> {
     Ok(names)
 }
 
-const HEADER_NAMES: [&str; 16] = [
+const HEADER_NAMES: [&str; 17] = [
     "time_unit",
     "capacitive_load_unit",
     "voltage_unit",
@@ -153,6 +155,7 @@ const HEADER_NAMES: [&str; 16] = [
     "slew_upper_threshold_pct_fall",
     "slew_derate_from_library",
     "normalized_driver_waveform",
+    "default_max_transition",
 ];
 
 pub struct Shipped {
@@ -248,12 +251,16 @@ impl Shipped {
             },
             process: conditions.process,
             tree_type: conditions.tree_type.map(|t| t.to_string()).unwrap_or_default(),
+            max_transition: number("default_max_transition", lib.default_max_transition.ok_or_else(|| anyhow!("{} gives no value for default_max_transition", self.path.display()))?)?,
         };
         if header.slew_lower.rise >= header.slew_upper.rise || header.slew_lower.fall >= header.slew_upper.fall {
             bail!("{}: a lower slew threshold is not below its upper one", self.path.display());
         }
         if !(header.slew_derate > 0.0 && header.slew_derate <= 1.0) {
             bail!("{}: slew_derate_from_library is {}, not in (0, 1]", self.path.display(), header.slew_derate);
+        }
+        if !(header.max_transition > 0.0) {
+            bail!("{}: default_max_transition is {}, not a positive time", self.path.display(), header.max_transition);
         }
         if header.waveform.table.y.first() != Some(&0.0) || header.waveform.table.y.last() != Some(&1.0) {
             bail!("{}: the driver waveform does not run from 0 to 1 of the swing", self.path.display());
@@ -591,9 +598,12 @@ pub struct Timing {
     pub tables: Vec<Arc2>,
 }
 
+/// An output pin, with its limits in the library's units.
 #[derive(Clone)]
 pub struct OutputPin {
     pub name: String,
+    pub max_transition: f64,
+    pub max_capacitance: f64,
     pub timings: Vec<Timing>,
 }
 
@@ -792,7 +802,6 @@ impl Written<'_> {
             let _ = writeln!(out, "        }}");
         }
         let max_slew = self.slews[self.slews.len() - 1];
-        let max_load = self.loads[self.loads.len() - 1];
         for pin in &view.pins {
             let _ = writeln!(out, "        pin (\"{}\") {{", pin.name);
             let _ = writeln!(out, "            direction : \"{}\";", pin.direction);
@@ -815,7 +824,11 @@ impl Written<'_> {
                 if let Some(function) = &pin.function {
                     let _ = writeln!(out, "            function : \"{function}\";");
                 }
-                let _ = writeln!(out, "            max_capacitance : {};", value(max_load));
+                if !(output.max_transition > 0.0 && output.max_capacitance > 0.0) {
+                    bail!("output {} has max_transition {} and max_capacitance {}, where both must be positive", output.name, output.max_transition, output.max_capacitance);
+                }
+                let _ = writeln!(out, "            max_transition : {};", value(output.max_transition));
+                let _ = writeln!(out, "            max_capacitance : {};", value(output.max_capacitance));
                 for timing in &output.timings {
                     let _ = writeln!(out, "            timing () {{");
                     let _ = writeln!(out, "                related_pin : \"{}\";", timing.related_pin);
@@ -880,6 +893,7 @@ mod tests {
         assert_eq!(header.waveform.table.x, vec![0.02, 1.2]);
         assert_eq!(header.waveform.variables, ["input_net_transition".to_string(), "normalized_voltage".to_string()]);
         assert_eq!(header.process, 1.0);
+        assert_eq!(header.max_transition, 1.5);
     }
 
     #[test]
@@ -892,6 +906,23 @@ mod tests {
         assert_eq!(shipped(&text).unwrap().header().unwrap().input_threshold, Pair { rise: 40.0, fall: 50.0 });
         let text = CASE.replace("slew_upper_threshold_pct_fall : 80.0", "slew_upper_threshold_pct_fall : 70.0");
         assert_eq!(shipped(&text).unwrap().header().unwrap().slew_upper, Pair { rise: 80.0, fall: 70.0 });
+        let text = CASE.replace("default_max_transition : 1.5", "default_max_transition : 0.75");
+        assert_eq!(shipped(&text).unwrap().header().unwrap().max_transition, 0.75);
+    }
+
+    #[test]
+    fn a_missing_or_garbled_max_transition_fails() {
+        let without = CASE.replace("    default_max_transition : 1.5;\n", "");
+        assert_ne!(without, CASE);
+        let error = format!("{:#}", shipped(&without).unwrap().header().err().unwrap());
+        assert!(error.contains("default_max_transition"), "{error}");
+        for garbled in ["1.5x", "\"l.5\"", "0.0", "-1.5"] {
+            let text = CASE.replace("default_max_transition : 1.5", &format!("default_max_transition : {garbled}"));
+            assert!(shipped(&text).and_then(|s| s.header()).is_err(), "{garbled}");
+        }
+        // a value inside a cell does not stand for the library's
+        let moved = without.replace("        area : 12.5;", "        area : 12.5;\n        default_max_transition : 1.5;");
+        assert!(shipped(&moved).and_then(|s| s.header()).is_err());
     }
 
     #[test]
@@ -1018,6 +1049,8 @@ mod tests {
             inputs: vec![InputPin { name: "CK".into(), rise_capacitance: 0.0019, fall_capacitance: 0.0017 }],
             outputs: vec![OutputPin {
                 name: "QO".into(),
+                max_transition: 1.5,
+                max_capacitance: 0.0712345678,
                 timings: vec![Timing {
                     related_pin: "CK".into(),
                     timing_type: "rising_edge".into(),
@@ -1057,6 +1090,7 @@ mod tests {
         let pin = cell.pin.iter().find(|p| p.name.to_string() == "QO").unwrap();
         let timing = pin.timing.iter().next().unwrap();
         assert_eq!(timing.cell_rise.as_ref().unwrap().values, vec![0.21, 0.31, 0.91, 0.41, 0.51, 1.11]);
+        assert_eq!((pin.max_transition, pin.max_capacitance), (Some(1.5), Some(0.0712345678)));
         let ck = cell.pin.iter().find(|p| p.name.to_string() == "CK").unwrap();
         let rb = cell.pin.iter().find(|p| p.name.to_string() == "RB").unwrap();
         let recovery = rb.timing.iter().find(|t| t.timing_type.map(|k| k.to_string()).as_deref() == Some("recovery_rising")).unwrap();
@@ -1071,6 +1105,13 @@ mod tests {
         let mut short = written.constraints.clone();
         short[0].tables[0].1.pop();
         assert!(Written { constraints: short, inputs: Vec::new(), outputs: Vec::new(), ..written.clone() }.render().is_err());
+        // an output without a positive limit fails
+        for (transition, capacitance) in [(1.5, 0.0), (0.0, 0.07), (1.5, f64::NAN)] {
+            let mut outputs = written.outputs.clone();
+            outputs[0].max_transition = transition;
+            outputs[0].max_capacitance = capacitance;
+            assert!(Written { outputs, ..written.clone() }.render().is_err(), "{transition} {capacitance}");
+        }
         // a power pin of a kind that the writer cannot give a voltage fails
         let mut odd = view.clone();
         odd.pg_pins[0].pg_type = "internal_ground".into();
