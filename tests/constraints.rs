@@ -1,11 +1,13 @@
+use std::collections::{BTreeMap, BTreeSet};
 use std::path::{Path, PathBuf};
 use std::process::Command;
 use std::sync::OnceLock;
 
 use ifcard::bench::{load, node, source};
 use ifcard::characterise;
-use ifcard::config::{Config, pdk_root};
+use ifcard::config::{Config, Corner, pdk_root};
 use ifcard::constraint::{self, Kind, Request, Value};
+use ifcard::kit;
 use ifcard::liberty::Shipped;
 use ifcard::pool::{Job, Pool, Reply};
 
@@ -27,23 +29,36 @@ fn netlist(config: &Config) -> PathBuf {
 
 /// The constraint bench of a corner on a folder of cards.
 fn bench(config: &Config, corner: &str, cards: &Path) -> constraint::Bench {
+    let corner = config.corner(corner).unwrap();
+    let models = characterise::card_models(cards, config, corner.temp).unwrap();
+    bench_on(config, corner, &models)
+}
+
+/// The constraint bench of a corner on any model lines, fitted cards or a `.lib` of the kit.
+fn bench_on(config: &Config, corner: &Corner, models: &str) -> constraint::Bench {
     let shipped = Shipped::open(&pdk_root().join(&config.kit).join(&config.liberty.library)).unwrap();
     let header = shipped.header().unwrap();
     let view = shipped.cell(CELL).unwrap();
     let netlist = netlist(config);
-    let corner = config.corner(corner).unwrap();
-    let models = characterise::card_models(cards, config, corner.temp).unwrap();
-    characterise::constraint_bench_for(config, &header, &view, corner, &models, &netlist, "test", view.loads[0] * header.capacitance.scale).unwrap()
+    characterise::constraint_bench_for(config, &header, &view, corner, models, &netlist, "test", view.loads[0] * header.capacitance.scale).unwrap()
 }
 
 fn search(pool: &Pool, jobs: Vec<(String, constraint::Bench, Request)>) -> Vec<Value> {
-    let jobs = jobs.into_iter().map(|(name, bench, request)| (name, Job::Constraint { bench: Box::new(bench), requests: vec![request] })).collect();
+    let jobs = jobs.into_iter().map(|(name, bench, request)| (name, bench, vec![request])).collect();
+    search_all(pool, jobs).into_iter().map(|mut values| values.remove(0)).collect()
+}
+
+/// Several searches a job, so that a worker loads each deck once.
+fn search_all(pool: &Pool, jobs: Vec<(String, constraint::Bench, Vec<Request>)>) -> Vec<Vec<Value>> {
+    let counts: Vec<usize> = jobs.iter().map(|job| job.2.len()).collect();
+    let jobs = jobs.into_iter().map(|(name, bench, requests)| (name, Job::Constraint { bench: Box::new(bench), requests })).collect();
     pool.run(jobs)
         .unwrap()
         .into_iter()
-        .map(|reply| match reply {
-            Reply::Constraint(mut values) => values.remove(0),
-            _ => panic!("a search came back as another kind"),
+        .zip(counts)
+        .map(|(reply, count)| match reply {
+            Reply::Constraint(values) if values.len() == count => values,
+            _ => panic!("a search came back as another kind or with another count"),
         })
         .collect()
 }
@@ -177,11 +192,19 @@ fn faster_cards(cards: &Path, factor: f64, out: &Path) {
 
 /// On-current at Vgs = Vds = 1.8 V of every size that the cell instantiates, by the batch program.
 fn on_currents(config: &Config, cards: &Path, temp: f64, folder: &Path) -> Vec<f64> {
-    let mut deck = String::from("* on-current of the cell's devices\n");
+    let mut models = String::new();
     for device in &config.devices {
-        deck.push_str(&format!(".include {}\n", std::path::absolute(cards.join(format!("{}.spice", device.flavour))).unwrap().display()));
+        models.push_str(&format!(".include {}\n", std::path::absolute(cards.join(format!("{}.spice", device.flavour))).unwrap().display()));
     }
-    deck.push_str(&format!(".temp {temp}\nvg g 0 1.8\nvgp gp 0 0\nvdd vdd 0 1.8\n"));
+    on_currents_with(config, &models, temp, folder, "on_current")
+}
+
+/// The same on-currents on any model lines, flavour by flavour in the configuration's order, from
+/// a deck named `name`.
+fn on_currents_with(config: &Config, models: &str, temp: f64, folder: &Path, name: &str) -> Vec<f64> {
+    let mut deck = String::from("* on-current of the cell's devices\n");
+    deck.push_str(models.trim_end());
+    deck.push_str(&format!("\n.temp {temp}\nvg g 0 1.8\nvgp gp 0 0\nvdd vdd 0 1.8\n"));
     let mut count = 0;
     for device in config.devices.iter().filter(|d| !d.cells.is_empty()) {
         let pmos = device.flavour.starts_with("pfet");
@@ -196,7 +219,7 @@ fn on_currents(config: &Config, cards: &Path, temp: f64, folder: &Path) -> Vec<f
         deck.push_str(&format!("print i(vm{k})\n"));
     }
     deck.push_str("quit\n.endc\n.end\n");
-    let path = folder.join("on_current.sp");
+    let path = folder.join(format!("{name}.sp"));
     std::fs::write(&path, deck).unwrap();
     let output = Command::new("ngspice").arg("-b").arg(&path).current_dir(folder).env("OMP_NUM_THREADS", "1").output().expect("cannot run ngspice");
     let text = String::from_utf8_lossy(&output.stdout);
@@ -244,6 +267,272 @@ fn removal_sensitivity_to_device_current_is_recorded() {
         eprintln!("{line}");
     }
     std::fs::write(root.join("sensitivity.txt"), lines.join("\n") + "\n").unwrap();
+}
+
+// CURRENT OF EACH FLAVOUR
+
+/// The `.lib` line of `characterise::full_models` for a kit that lies under `root`.
+fn full_models_under(root: &Path, config: &Config, corner: &Corner) -> String {
+    let lib = kit::lib_path(root, &config.kit).unwrap();
+    format!(".lib {} {}", lib.display(), corner.process)
+}
+
+/// `base` joined with `target` and reduced by its `..`, without following links.
+fn beside(base: &Path, target: &str) -> PathBuf {
+    let mut out = PathBuf::new();
+    for part in base.join(target).components() {
+        match part {
+            std::path::Component::ParentDir => assert!(out.pop(), "{target} climbs out of {}", base.display()),
+            std::path::Component::CurDir => {}
+            other => out.push(other),
+        }
+    }
+    out
+}
+
+/// A model file that a section of the kit reaches, the file that includes it, and the
+/// subcircuits that it defines.
+struct Reached {
+    path: PathBuf,
+    parent: Option<usize>,
+    subckts: Vec<String>,
+}
+
+/// Every file that `section` of `path` reaches, in the order that ngspice reads them.
+fn reach(path: &Path, section: Option<&str>, parent: Option<usize>, out: &mut Vec<Reached>) {
+    assert!(out.len() < 10_000, "the includes of {} do not end", path.display());
+    let text = std::fs::read_to_string(path).unwrap_or_else(|error| panic!("cannot read {}: {error}", path.display()));
+    let index = out.len();
+    out.push(Reached { path: path.to_path_buf(), parent, subckts: Vec::new() });
+    let folder = path.parent().unwrap();
+    let mut inside = section.is_none();
+    for line in text.lines() {
+        let words: Vec<&str> = line.split_whitespace().map(|word| word.trim_matches('"')).collect();
+        let Some(first) = words.first().map(|word| word.to_ascii_lowercase()) else { continue };
+        match (first.as_str(), words.len()) {
+            (".lib", 2) if section.is_some() => inside = words[1].eq_ignore_ascii_case(section.unwrap()),
+            (".endl", _) if section.is_some() => inside = false,
+            _ if !inside => {}
+            (".include" | ".inc", 2..) => reach(&beside(folder, words[1]), None, Some(index), out),
+            (".lib", 3) => reach(&beside(folder, words[1]), Some(words[2]), Some(index), out),
+            (".subckt", 2..) => out[index].subckts.push(words[1].to_ascii_lowercase()),
+            _ => {}
+        }
+    }
+}
+
+/// The defining file's text with `mulu0` added to the flavour's device line, which must be the
+/// only such line and must not set `mulu0` already.
+fn with_mulu0(text: &str, flavour: &str, factor: f64, place: &Path) -> String {
+    let instance = format!("msky130_fd_pr__{flavour}");
+    let lines: Vec<&str> = text.split_inclusive('\n').collect();
+    let found: Vec<usize> = (0..lines.len()).filter(|&k| lines[k].split_whitespace().next().is_some_and(|word| word.eq_ignore_ascii_case(&instance))).collect();
+    assert_eq!(found.len(), 1, "{} has {} device lines {instance}", place.display(), found.len());
+    let at = found[0];
+
+    // the line's own continuation, through the kit's comment lines between
+    let statement: Vec<&str> = std::iter::once(lines[at])
+        .chain(lines[at + 1..].iter().copied().take_while(|line| matches!(line.trim_start().chars().next(), None | Some('*') | Some('+'))))
+        .filter(|line| !line.trim_start().starts_with('*'))
+        .collect();
+    assert!(!statement.iter().any(|line| line.to_ascii_lowercase().contains("mulu0")), "{}: {instance} sets mulu0 already", place.display());
+    assert!(!lines[at].contains([';', '$']), "{}: the device line of {instance} ends in a comment", place.display());
+
+    let body = lines[at].trim_end_matches(['\n', '\r']);
+    let ending = &lines[at][body.len()..];
+    let mut out = String::with_capacity(text.len() + 32);
+    for (k, line) in lines.iter().enumerate() {
+        if k == at {
+            out.push_str(&format!("{} mulu0 = {factor}{ending}", body.trim_end()));
+        } else {
+            out.push_str(line);
+        }
+    }
+    out
+}
+
+fn changed_lines(before: &str, after: &str) -> usize {
+    let (before, after): (Vec<&str>, Vec<&str>) = (before.lines().collect(), after.lines().collect());
+    assert_eq!(before.len(), after.len(), "a patch of the kit added or removed lines");
+    before.iter().zip(&after).filter(|(a, b)| a != b).count()
+}
+
+/// Rebuilds `here` of the kit under `copy`: the folders in `real` as folders, the files in
+/// `written` with their text, and every other entry as a link to the kit's own.
+fn mirror(kit: &Path, copy: &Path, here: &Path, real: &BTreeSet<PathBuf>, written: &BTreeMap<PathBuf, String>) {
+    std::fs::create_dir_all(copy.join(here)).unwrap();
+    for entry in std::fs::read_dir(kit.join(here)).unwrap() {
+        let relative = here.join(entry.unwrap().file_name());
+        if real.contains(&relative) {
+            mirror(kit, copy, &relative, real, written);
+        } else if let Some(text) = written.get(&relative) {
+            std::fs::write(copy.join(&relative), text).unwrap();
+        } else {
+            std::os::unix::fs::symlink(kit.join(&relative), copy.join(&relative)).unwrap();
+        }
+    }
+}
+
+/// A copy of the kit at `copy` in which every device of one flavour runs with its mobility times
+/// `factor`, through an instance `mulu0` on the flavour's device line. The files from the
+/// combined library down to the one that defines the flavour are written, and every other file
+/// is a link into the kit. Every folder that holds a file of the section is real in the copy.
+/// ngspice 45 looks for a relative include in the folders of the files it has read before the
+/// includer's own (corners/tt.spice reaches libs.ref through continuous/), and a `..` taken
+/// from a linked folder leads back into the kit and past the patch.
+fn faster_kit(kit_root: &Path, copy: &Path, process: &str, flavour: &str, factor: f64) {
+    let lib = kit::lib_path(kit_root.parent().unwrap(), kit_root.file_name().unwrap().to_str().unwrap()).unwrap();
+    let mut files = Vec::new();
+    reach(&lib, Some(process), None, &mut files);
+    let subckt = format!("sky130_fd_pr__{flavour}");
+    let defining: Vec<usize> = (0..files.len()).flat_map(|k| files[k].subckts.iter().filter(|name| **name == subckt).map(move |_| k)).collect();
+    assert_eq!(defining.len(), 1, "section {process} of {} defines {subckt} {} times", lib.display(), defining.len());
+
+    // the way from the library to the defining file
+    let mut way = vec![defining[0]];
+    while let Some(parent) = files[*way.last().unwrap()].parent {
+        way.push(parent);
+    }
+    let relative = |path: &Path| path.strip_prefix(kit_root).unwrap_or_else(|_| panic!("{} lies outside the kit", path.display())).to_path_buf();
+    let real: BTreeSet<PathBuf> = files.iter().flat_map(|file| relative(&file.path).ancestors().skip(1).map(Path::to_path_buf).collect::<Vec<_>>()).collect();
+    let mut written = BTreeMap::new();
+    for &k in &way {
+        let relative = relative(&files[k].path);
+        let text = std::fs::read_to_string(&files[k].path).unwrap();
+        let text = if k == defining[0] {
+            let patched = with_mulu0(&text, flavour, factor, &files[k].path);
+            assert_eq!(changed_lines(&text, &patched), 1, "the patch of {} for {flavour} must change exactly one line", files[k].path.display());
+            patched
+        } else {
+            text
+        };
+        written.insert(relative, text);
+    }
+    mirror(kit_root, copy, Path::new(""), &real, &written);
+
+    // the copy against the kit, file by file on the way
+    let mut changed = 0;
+    for relative in written.keys() {
+        let before = std::fs::read_to_string(kit_root.join(relative)).unwrap();
+        let after = std::fs::read_to_string(copy.join(relative)).unwrap();
+        changed += changed_lines(&before, &after);
+    }
+    assert_eq!(changed, 1, "the copy of the kit for {flavour} differs from it in {changed} lines");
+}
+
+/// Recovery at a fast CLK and slow RESET_B edge and removal at slow edges of both, with the kit's
+/// full models at 125 C, against a 2 % mobility step on one flavour of the cell's devices at a
+/// time. The table goes to `per_flavour.txt` in the test's folder.
+#[test]
+fn per_flavour_current_moves_recovery_and_removal() {
+    let config = Config::default_run().unwrap();
+    let root = folder("per_flavour");
+    let corner = config.corner("tt_125C_1v80").unwrap().clone();
+    let factor = 1.02;
+    let kit_root = pdk_root().join(&config.kit);
+    let full = characterise::full_models(&config, &corner).unwrap();
+    assert_eq!(full_models_under(&pdk_root(), &config, &corner), full, "the copies' .lib line is not built as the direct runs build theirs");
+
+    // KIT COPIES
+    let flavours: Vec<_> = config.devices.iter().filter(|device| !device.cells.is_empty()).collect();
+    let models: Vec<String> = flavours
+        .iter()
+        .map(|device| {
+            let copy = root.join(format!("kit_{}", device.flavour));
+            faster_kit(&kit_root, &copy.join(&config.kit), &corner.process, &device.flavour, factor);
+            full_models_under(&copy, &config, &corner)
+        })
+        .collect();
+
+    // ON-CURRENT
+    // One batch run at a time, so that no more than the pool's workers run at once.
+    let base = on_currents_with(&config, &full, corner.temp, &root, "on_current_base");
+    let mut ranges = Vec::new();
+    for device in &flavours {
+        let start = ranges.last().map_or(0, |range: &std::ops::Range<usize>| range.end);
+        ranges.push(start..start + device.cells.len());
+    }
+    let mut gains = Vec::new();
+    for (index, device) in flavours.iter().enumerate() {
+        let scaled = on_currents_with(&config, &models[index], corner.temp, &root, &format!("on_current_{}", device.flavour));
+        for (other, range) in ranges.iter().enumerate() {
+            let changes: Vec<f64> = range.clone().map(|k| 100.0 * (scaled[k] / base[k] - 1.0)).collect();
+            if other == index {
+                let gain = changes.iter().sum::<f64>() / changes.len() as f64;
+                assert!(gain > 0.1, "mulu0 = {factor} moved the on-current of {} by {gain:.4} %, so ngspice did not read the patched copy", device.flavour);
+                gains.push(gain);
+            } else {
+                assert!(changes.iter().all(|change| change.abs() < 1e-4), "mulu0 on {} moved {} by {changes:?} %", device.flavour, flavours[other].flavour);
+            }
+        }
+    }
+
+    // SEARCHES
+    let recovery = Request { kind: Kind::Recovery, related: 0.01e-9, constrained: 1.5e-9 };
+    let removal = Request { kind: Kind::Removal, related: 1.5e-9, constrained: 1.5e-9 };
+    let mut benches = vec![("full".to_string(), bench_on(&config, &corner, &full))];
+    for (device, models) in flavours.iter().zip(&models) {
+        benches.push((device.flavour.clone(), bench_on(&config, &corner, models)));
+    }
+    // A worker keeps the folders of the first copy it loads on its include path, and would read
+    // the next copy's includes from there, so every model set runs in a worker of its own.
+    let mut values: Vec<Vec<Value>> = Vec::new();
+    for group in benches.chunks(config.jobs()) {
+        std::thread::scope(|scope| {
+            let handles: Vec<_> = group
+                .iter()
+                .map(|(name, bench)| {
+                    let pool = Pool::new(PathBuf::from(env!("CARGO_BIN_EXE_ifcard")), 1, root.join("runs").join(name));
+                    scope.spawn(move || search_all(&pool, vec![(name.clone(), bench.clone(), vec![recovery, removal])]).remove(0))
+                })
+                .collect();
+            values.extend(handles.into_iter().map(|handle| handle.join().unwrap()));
+        });
+    }
+
+    // TABLE
+    let ps = |value: &Value| value.value * 1e12;
+    let (base_recovery, base_removal) = (ps(&values[0][0]), ps(&values[0][1]));
+    let mut lines = vec![
+        format!("{CELL}, {}, kit's full models, mulu0 = {factor} on one flavour at a time", corner.name),
+        format!("recovery at CLK 0.01 ns, RESET_B 1.5 ns: {base_recovery:.3} ps"),
+        format!("removal at CLK 1.5 ns, RESET_B 1.5 ns: {base_removal:.3} ps"),
+        format!("{:<18} {:>12} {:>13} {:>12} {:>15} {:>14}", "flavour", "on-current %", "recovery ps", "removal ps", "recovery ps/1%", "removal ps/1%"),
+    ];
+    let mut moves = Vec::new();
+    for (index, device) in flavours.iter().enumerate() {
+        let recovery_move = ps(&values[index + 1][0]) - base_recovery;
+        let removal_move = ps(&values[index + 1][1]) - base_removal;
+        let per_pct = [recovery_move / gains[index], removal_move / gains[index]];
+        lines.push(format!("{:<18} {:>+12.3} {:>+13.3} {:>+12.3} {:>+15.3} {:>+14.3}", device.flavour, gains[index], recovery_move, removal_move, per_pct[0], per_pct[1]));
+        moves.push((device.flavour.as_str(), per_pct));
+    }
+    for line in &lines {
+        eprintln!("{line}");
+    }
+    std::fs::write(root.join("per_flavour.txt"), lines.join("\n") + "\n").unwrap();
+
+    // SIGNS
+    for (flavour, per_pct) in &moves {
+        assert!(per_pct.iter().all(|v| v.is_finite()), "{flavour}: {per_pct:?} ps per 1 %");
+        if ["nfet_01v8", "pfet_01v8_hvt"].contains(flavour) {
+            assert!(per_pct.iter().all(|v| *v != 0.0), "{flavour} moves recovery or removal by nothing: {per_pct:?} ps per 1 %");
+        }
+    }
+    let nfet = moves.iter().find(|(flavour, _)| *flavour == "nfet_01v8").expect("nfet_01v8 is not a cell flavour").1;
+
+    // Once CLK has risen, a late RESET_B is a race on the master node: the hvt pull-up of the
+    // master's feedback NAND, gated by RESET_B, drives it high while the nfet_01v8 stack under
+    // it, also gated by RESET_B, holds it low, and the RESET_B nfet of the slave's NAND sets the
+    // push-out of Q. A stronger nfet_01v8 wins both at a lower RESET_B voltage, so RESET_B may
+    // rise later and recovery falls. The table showed -1.28 ps per 1 %.
+    assert!(nfet[0] < 0.0, "a stronger nfet_01v8 raised recovery by {:+.3} ps per 1 %", nfet[0]);
+
+    // Removal falls as well, -3.28 ps per 1 % in the table. The circuit alone suggested a rise,
+    // because the RESET_B nfets of both NANDs conduct earlier on the slow RESET_B ramp and end
+    // the master's reset sooner. The faster paths that outweigh this were not separated, so the
+    // assertion holds the measured sign.
+    assert!(nfet[1] < 0.0, "a stronger nfet_01v8 raised removal by {:+.3} ps per 1 %", nfet[1]);
 }
 
 // STEP
