@@ -117,6 +117,20 @@ At -40 C and 125 C the difference has one sign over all nine points of each tabl
 
 That is two to three times the 1.3 to 3.3 ps per 1 % that the plan assumed. With the cell's devices held to 0.93 % on-current error, removal at the slow transitions can move by about 7 ps, and the 3 ps bound needs about 0.4 % at 7.5 ps per 1 %. The recovery and removal tables of tt_n40C_1v80 and tt_125C_1v80 stand on `signoff/pending` with these errors until the cards hold the flop's devices that closely.
 
+### Each device flavour
+
+We measured recovery at CLK 0.01 ns and RESET_B 1.5 ns, and removal at 1.5 ns on both, with the kit's full models at tt_125C_1v80, raising the mobility of one device flavour at a time by 2 %. Each run uses a copy of the kit's model folder in which only that flavour's device line carries `mulu0 = 1.02`. The on-current change is the mean over the flavour's cell sizes at Vgs = Vds = 1.8 V. With no flavour changed, recovery is 233.78 ps and removal 800.03 ps.
+
+| Flavour | On-current | Recovery | Removal | Recovery per 1 % | Removal per 1 % |
+| --- | --- | --- | --- | --- | --- |
+| nfet_01v8 | +0.962 % | -1.24 ps | -3.16 ps | -1.28 ps | -3.28 ps |
+| pfet_01v8_hvt | +1.266 % | +3.71 ps | -4.12 ps | +2.93 ps | -3.26 ps |
+| special_nfet_01v8 | +0.928 % | +0.14 ps | +0.14 ps | +0.15 ps | +0.15 ps |
+
+Figures from `per_flavour_current_moves_recovery_and_removal` in `tests/constraints.rs` at ce6b87c, on two workers. One bisection step is 0.137 ps, so the special_nfet_01v8 moves are a single step.
+
+Recovery at slow RESET_B depends most on the pfet_01v8_hvt card, and the two main flavours move it in opposite directions, so a fast pfet_01v8_hvt card and a slow nfet_01v8 card both raise it. Removal moves by about 3.3 ps per 1 % with either flavour in the same direction, so errors of the same sign in the two cards add up there (the sum, -6.54 ps per 1 %, is close to the -6.55 ps that all cards together gave above). The pass gates of special_nfet_01v8 move neither constraint by more than the search resolves.
+
 ### Against the kit
 
 At tt_025C_1v80 signoff's reference check puts the constraints 6.97 % from the kit's tables at the median (goal 25 %). Recovery lies 9 to 15 % from the kit where RESET_B is fast, and 35 to 56 % where it is slow (0.264 ns against 0.169 ns at CLK 0.01 ns and RESET_B 1.5 ns), with one entry near zero where the relative error means little (0.055 ns against -0.024 ns). Removal lies within 10 %. The CLK pulse widths at 0.01 ns lie 3 % and 6 % from the kit's, and the RESET_B low pulse 67 % above it (0.302 ns against 0.181 ns), because our pulse is measured with CLK high and the master holding 1, so that it must clear both latches.
