@@ -58,6 +58,9 @@ pub fn cap(per_unknown: usize, unknowns: usize) -> usize {
 /// ngspice raises a junction built-in potential given below this to it.
 pub const PB_FLOOR: f64 = 0.1;
 
+/// ngspice reads an NSD above this as m^-3 and divides it by 1e6.
+pub const NSD_CEILING: f64 = 1e23;
+
 /// Parameters that BSIM4 needs positive move as start * exp(x); the others as start + x * scale.
 pub fn is_positive(name: &str) -> bool {
     matches!(name, "u0" | "vsat" | "nfactor" | "rdsw" | "eta0" | "nsd" | "cjs" | "cjsws" | "cjswgs" | "pbs" | "pbsws" | "pbswgs")
@@ -595,6 +598,9 @@ pub fn guard(params: &[Param], corners: &[[f64; 3]]) -> impl Fn(&HashMap<String,
                 }
             }
         }
+        if values.get("nsd").is_some_and(|v| *v > NSD_CEILING) {
+            return false;
+        }
         let lookup = |term: &str| values.get(term).or_else(|| starts.get(term)).copied().unwrap_or(0.0);
         checked.iter().all(|(name, corners)| corners.iter().all(|inverse| binned_value(&lookup, name, *inverse) > 0.0))
     }
@@ -805,6 +811,11 @@ mod tests {
         let values = |l: f64| -> HashMap<String, f64> { vsat.at(0.0).into_iter().chain([("lvsat".to_string(), l)]).collect() };
         assert!(check(&values(-0.0124)));
         assert!(!check(&values(-0.0126)));
+        // NSD stays where ngspice reads it in cm^-3
+        let nsd = Param { name: "nsd".into(), terms: vec![("nsd".into(), 1e21)], x0: 0.0, factor: true, step: 0.0 };
+        let check_nsd = guard(std::slice::from_ref(&nsd), &[]);
+        assert!(check_nsd(&nsd.at((0.99e23f64 / 1e21).ln()).into_iter().collect()));
+        assert!(!check_nsd(&nsd.at((1.01e23f64 / 1e21).ln()).into_iter().collect()));
         // either corner may be the one that fails
         let check = guard(&[vsat.clone(), lvsat], &[[8e6, 0.0, 0.0], [5e6, 0.0, 0.0]]);
         assert!(!check(&values(-0.0126)));

@@ -2,15 +2,17 @@ use std::collections::{BTreeMap, BTreeSet, HashMap};
 use std::path::{Path, PathBuf};
 
 use ifcard::card::BSIM4_TEMPERATURE;
-use ifcard::config::{Config, binned_base, pdk_root};
+use ifcard::bsim4;
+use ifcard::config::{Config, binned_base, is_pmos, pdk_root};
 use ifcard::expr::{self, Expr};
-use ifcard::fit::{PB_FLOOR, is_positive};
+use ifcard::fit::{Geometry, PB_FLOOR, is_positive};
 use ifcard::kit::{self, Kit};
 
 type Bins = BTreeMap<String, BTreeMap<String, f64>>;
 
 struct Card {
     label: String,
+    flavour: String,
     temp: f64,
     bins: Bins,
     kit: Bins,
@@ -92,7 +94,7 @@ fn cards() -> Vec<Card> {
             assert_eq!(corner.process, "tt", "corner {} is not at the tt process", corner.name);
             let path = folder.join(&corner.name).join(format!("{}.spice", device.flavour));
             let label = format!("{}/{}", corner.name, device.flavour);
-            out.push(Card { label, temp: corner.temp, bins: read_bins(&path), kit: kit.clone() });
+            out.push(Card { label, flavour: device.flavour.clone(), temp: corner.temp, bins: read_bins(&path), kit: kit.clone() });
         }
     }
     out
@@ -139,26 +141,74 @@ fn every_temperature_coefficient_is_stated_as_zero() {
     assert!(failures.is_empty(), "temperature coefficients:\n{}", failures.join("\n"));
 }
 
+/// The values that the restatement gives a kit bin at the card's temperature.
+fn restated(card: &Card, kit: &BTreeMap<String, f64>, flavour: &str) -> BTreeMap<String, f64> {
+    let number = |name: &str| kit.get(name).copied().unwrap_or(0.0);
+    let unit = if number("binunit") == 1.0 { 1e6 } else { 1.0 };
+    let geometry = Geometry { w: [number("wmin"), number("wmax")], l: [number("lmin"), number("lmax")], lint: number("lint"), wint: number("wint"), unit };
+    let corners: [[f64; 3]; 4] = geometry.corners().try_into().unwrap();
+    let value = |name: &str| -> anyhow::Result<f64> { Ok(number(name)) };
+    let given = |name: &str| kit.contains_key(name);
+    bsim4::restated_terms(&value, &given, &corners, is_pmos(flavour), number("tnom"), card.temp).unwrap().into_iter().collect()
+}
+
 #[test]
-fn parameters_outside_the_fit_keep_the_kit_values() {
+fn parameters_outside_the_fit_keep_the_kit_values_or_their_restated_ones() {
     let fitted = fitted_names();
     let mut compared = 0;
+    let mut moved = 0;
     let mut failures = Vec::new();
     for card in cards() {
         for (bin, values) in &card.bins {
             let kit = kit_bin(&card, bin);
-            let names: BTreeSet<&String> = values.keys().chain(kit.keys()).collect();
+            let restated = restated(&card, kit, &card.flavour);
+            let names: BTreeSet<&String> = values.keys().chain(kit.keys()).chain(restated.keys()).collect();
             for name in names.into_iter().filter(|n| !fitted.contains(*n) && !is_temperature(n)) {
-                match (values.get(name), kit.get(name)) {
+                let expected = restated.get(name).or(kit.get(name));
+                match (values.get(name), expected) {
                     (Some(ours), Some(theirs)) if (ours - theirs).abs() <= 1e-15 * theirs.abs() => compared += 1,
-                    (ours, theirs) => failures.push(format!("{} {bin}: {name} is {ours:?} in the card, {theirs:?} in the kit", card.label)),
+                    (ours, theirs) => failures.push(format!("{} {bin}: {name} is {ours:?} in the card, {theirs:?} from the kit", card.label)),
+                }
+                if restated.contains_key(name) && card.temp != kit["tnom"] {
+                    moved += 1;
                 }
             }
         }
     }
-    println!("{compared} parameters compared with the kit");
+    println!("{compared} parameters compared with the kit, {moved} of them restated");
     assert!(failures.is_empty(), "changed parameters:\n{}", failures.join("\n"));
-    assert!(compared > 0);
+    assert!(compared > 0 && moved > 0);
+}
+
+/// BSIM4 takes PHI and VBI at TNOM only, so PHIN and NSD have closed forms; the fit moves them
+/// only as far as the other members of the subset let it.
+#[test]
+fn fitted_phin_and_nsd_lie_near_their_closed_forms() {
+    let mut lines = Vec::new();
+    for card in cards().iter().filter(|c| c.temp != 25.0) {
+        for (bin, values) in &card.bins {
+            let kit = kit_bin(card, bin);
+            let (ndep, nsd, phin, tnom) = (kit["ndep"], kit["nsd"], kit["phin"], kit["tnom"]);
+            let closed_phin = bsim4::restored_phin(ndep, phin, tnom, card.temp).unwrap();
+            let closed_nsd = bsim4::restored_nsd(nsd, ndep, tnom, card.temp).unwrap();
+            let (fitted_phin, fitted_nsd) = (values["phin"], values["nsd"]);
+            let shift = (fitted_phin - phin) / (closed_phin - phin);
+            let ratio = fitted_nsd / closed_nsd;
+            lines.push(format!(
+                "{} {bin}: PHIN {fitted_phin:.5} V against {closed_phin:.5} V ({:+.1} % of the shift), NSD {fitted_nsd:.4e} against {closed_nsd:.4e} (x {ratio:.3})",
+                card.label,
+                100.0 * (shift - 1.0)
+            ));
+            // UTE varies little across the nfet_01v8 bins, so U0 restates almost exactly and the fit
+            // leaves both close; where UTE varies strongly (pfet_01v8_hvt) they take up the rest
+            if card.flavour == "nfet_01v8" {
+                assert!((shift - 1.0).abs() < 0.15, "{}", lines.last().unwrap());
+                assert!((ratio.ln()).abs() < 0.2f64.ln_1p(), "{}", lines.last().unwrap());
+            }
+        }
+    }
+    println!("{}", lines.join("\n"));
+    assert!(!lines.is_empty());
 }
 
 // Closed forms of tempmod 0 with the kit's coefficients, each a parameter, its coefficient and
