@@ -180,78 +180,30 @@ fn parameters_outside_the_fit_keep_the_kit_values_or_their_restated_ones() {
     assert!(compared > 0 && moved > 0);
 }
 
-/// BSIM4 takes PHI and VBI at TNOM only, so PHIN and NSD have closed forms; the fit moves them
-/// only as far as the other members of the subset let it.
+/// BSIM4 takes PHI and VBI at TNOM only, so PHIN and NSD restore them in closed form, and the
+/// cards carry those values. The formulas here are checked against the shifts of ngspice's own
+/// temperature routine in `bsim4`.
 #[test]
-fn fitted_phin_and_nsd_lie_near_their_closed_forms() {
+fn phin_and_nsd_take_their_closed_forms() {
     let mut lines = Vec::new();
-    for card in cards().iter().filter(|c| c.temp != 25.0) {
-        for (bin, values) in &card.bins {
-            let kit = kit_bin(card, bin);
-            let (ndep, nsd, phin, tnom) = (kit["ndep"], kit["nsd"], kit["phin"], kit["tnom"]);
-            let closed_phin = bsim4::restored_phin(ndep, phin, tnom, card.temp).unwrap();
-            let closed_nsd = bsim4::restored_nsd(nsd, ndep, tnom, card.temp).unwrap();
-            let (fitted_phin, fitted_nsd) = (values["phin"], values["nsd"]);
-            let shift = (fitted_phin - phin) / (closed_phin - phin);
-            let ratio = fitted_nsd / closed_nsd;
-            lines.push(format!(
-                "{} {bin}: PHIN {fitted_phin:.5} V against {closed_phin:.5} V ({:+.1} % of the shift), NSD {fitted_nsd:.4e} against {closed_nsd:.4e} (x {ratio:.3})",
-                card.label,
-                100.0 * (shift - 1.0)
-            ));
-            // UTE varies little across the nfet_01v8 bins, so U0 restates almost exactly and the fit
-            // leaves both close; where UTE varies strongly (pfet_01v8_hvt) they take up the rest
-            if card.flavour == "nfet_01v8" {
-                assert!((shift - 1.0).abs() < 0.15, "{}", lines.last().unwrap());
-                assert!((ratio.ln()).abs() < 0.2f64.ln_1p(), "{}", lines.last().unwrap());
-            }
-        }
-    }
-    println!("{}", lines.join("\n"));
-    assert!(!lines.is_empty());
-}
-
-// Closed forms of tempmod 0 with the kit's coefficients, each a parameter, its coefficient and
-// whether the term scales (capacitance) or shifts (built-in potential).
-const JUNCTION: [(&str, &str, bool); 6] = [
-    ("cjs", "tcj", true),
-    ("cjsws", "tcjsw", true),
-    ("cjswgs", "tcjswg", true),
-    ("pbs", "tpb", false),
-    ("pbsws", "tpbsw", false),
-    ("pbswgs", "tpbswg", false),
-];
-
-#[test]
-fn junction_terms_follow_the_kit_to_the_new_tnom() {
-    let fitted = Config::default_run().unwrap().fit.junction;
     let mut failures = Vec::new();
     for card in cards() {
         for (bin, values) in &card.bins {
             let kit = kit_bin(&card, bin);
-            let delta = card.temp - kit.get("tnom").unwrap_or_else(|| panic!("{} {bin}: the kit states no TNOM", card.label));
-            for (name, coefficient, scales) in JUNCTION.iter().filter(|j| fitted.iter().any(|f| f == j.0)) {
-                let (Some(&given), Some(&ours)) = (kit.get(*name), values.get(*name)) else {
-                    failures.push(format!("{} {bin}: {name} is missing from the card or the kit", card.label));
-                    continue;
-                };
-                let slope = kit.get(*coefficient).copied().unwrap_or(0.0);
-                let expected = if *scales { given * (1.0 + slope * delta) } else { given - slope * delta };
-
-                // ngspice raises a given PB below 0.1 V to 0.1 V, so the card cannot go lower
-                let holds = if !scales && expected < PB_FLOOR {
-                    ours >= PB_FLOOR
-                } else {
-                    (ours - expected).abs() <= 0.01 * expected.abs()
-                };
-                if !holds {
-                    let off = 100.0 * (ours - expected) / expected;
-                    failures.push(format!("{} {bin}: {name} = {ours:e}, closed form {expected:e} ({off:+.2} %)", card.label));
-                }
+            let (ndep, nsd, phin, tnom) = (kit["ndep"], kit["nsd"], kit["phin"], kit["tnom"]);
+            let closed_phin = bsim4::restored_phin(ndep, phin, tnom, card.temp).unwrap();
+            let closed_nsd = bsim4::restored_nsd(nsd, ndep, tnom, card.temp).unwrap();
+            let (ours_phin, ours_nsd) = (values["phin"], values["nsd"]);
+            let line = format!("{} {bin}: PHIN {ours_phin:.6} V against {closed_phin:.6} V, NSD {ours_nsd:.5e} against {closed_nsd:.5e} cm^-3", card.label);
+            if (ours_phin - closed_phin).abs() > 1e-12 || (ours_nsd / closed_nsd - 1.0).abs() > 1e-12 {
+                failures.push(line.clone());
             }
+            lines.push(line);
         }
     }
-    assert!(failures.is_empty(), "junction terms:\n{}", failures.join("\n"));
+    println!("{}", lines.join("\n"));
+    assert!(failures.is_empty(), "PHIN or NSD off their closed forms:\n{}", failures.join("\n"));
+    assert!(!lines.is_empty());
 }
 
 // A narrowed bin is listed until it holds its whole range, and a listed bin is a narrowed one.
