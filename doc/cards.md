@@ -4,15 +4,43 @@
 
 A card is one flavour of the kit at one process corner, restated at the target temperature and re-fitted there, following *DC Cryogenic Modeling of Open-Source SkyWater 130 nm MOSFETs at 77 K Using BSIM4* (abstract and review notes). We apply the method at 25 C, -40 C and 125 C.
 
-- The restatement sets TNOM to the target temperature and zeroes KT1, KT1L, KT2, UTE, UA1, UB1, UC1, AT, PRT, TVOFF, XTIS, TPB, TPBSW, TPBSWG, TCJ, TCJSW and TCJSWG, with their L, W and P terms. It also zeroes every other parameter of ngspice's BSIM4v5 table that acts only through the temperature equations (UD1, XTID, TVFBSDOFF, the XTS and TNJTS families and TKU0) where the kit's bin sets it. Nothing else of the bin changes apart from the fitted subset.
-- The targets are ngspice sweeps of the kit's own model (`libs.tech/combined`) at the target temperature. The fit never sees a held-out curve or size (`flow::tests`), and the configuration reader refuses a bias curve that is both fitted and held out.
+- The restatement sets TNOM to the target temperature and zeroes KT1, KT1L, KT2, UTE, UA1, UB1, UC1, AT, PRT, TVOFF, XTIS, TPB, TPBSW, TPBSWG, TCJ, TCJSW and TCJSWG, with their L, W and P terms. It also zeroes every other parameter of ngspice's BSIM4v5 table that acts only through the temperature equations (UD1, XTID, TVFBSDOFF, the XTS and TNJTS families and TKU0) where the kit's bin sets it.
+- It then writes into each bin what BSIM4's temperature routine makes of the kit's bin at the target temperature, in the parameters that carry it (next section), so that the restated card already behaves as the kit does there.
+- The fit starts from the restated card. The targets are ngspice sweeps of the kit's own model (`libs.tech/combined`) at the target temperature. The fit never sees a held-out curve or size (`flow::tests`), and the configuration reader refuses a bias curve that is both fitted and held out.
 - The card file keeps the kit's wrapper subcircuit (`sky130_fd_pr__nfet_01v8` and so on) with the corner's global parameters folded in. It holds every bin that a cell size or listed fit size selects, and no other. ngspice 45 accepts a size up to 1 nm past a bin edge and takes the last bin defined that covers it, and the planner selects bins by the same rule.
-- A parameter outside the subset is written with the shortest text that reads back as the kit's folded double, so that it equals the kit's value exactly. Some bins' ETA0 terms cancel to about 1e-15 at a corner of the bin (nshort_model.48 at 0.42/0.15 um), and the earlier 11-digit cards turned that sum into -9.41e-11, which ngspice reported as a negative ETA0 on every load. `tests/cards.rs` compares 8382 such values of the committed cards with the kit to 1e-15 relative.
+- A parameter that neither the restatement nor the fit moves is written with the shortest text that reads back as the kit's folded double, so that it equals the kit's value exactly. Some bins' ETA0 terms cancel to about 1e-15 at a corner of the bin (nshort_model.48 at 0.42/0.15 um), and the earlier 11-digit cards turned that sum into -9.41e-11, which ngspice reported as a negative ETA0 on every load. `tests/cards.rs` compares 8355 values of the committed cards with the kit's value or its restated value to 1e-15 relative, 306 of them restated.
 - A deck that uses cards states `.temp` equal to their TNOM. The playback bench refuses any other temperature.
 
-At 30 C, the TNOM of the kit's bins, the zeroed coefficients have nothing to act on, so a restated card must reproduce the kit before any fit. The test `restatement` runs the flow for nfet_01v8 and pfet_01v8_hvt at 30 C and requires every DC and junction curve of every bin to start below 0.001 %.
+At 30 C, the TNOM of the kit's bins, the restatement changes nothing, so a restated card must reproduce the kit before any fit. The test `restatement` runs the flow for nfet_01v8 and pfet_01v8_hvt at 30 C and requires every DC and junction curve of every bin to start below 0.001 %. At -40 C and 125 C the same test requires the restated card to start within 1 % of the kit on every fit curve of every bin, which a wrong sign or law in any family of the restatement would break by tens of percent.
 
 The kit has no 1.8 V high-threshold NMOS, so that row of the specification cannot be built. There is no card for it.
+
+## Restatement
+
+BSIM4v5 (ngspice's code for version 4.5, which every 1.8 V kit bin states) derives a few quantities once from Vtm0 = kT/q and the intrinsic density n_i at TNOM and uses them unchanged at the simulation temperature. Moving TNOM from the kit's 30 C to the target moves them, and with them body effect, threshold roll-off and DIBL. Every other temperature effect of tempMod 0 is a coefficient times (T/TNOM - 1), which the zeroed coefficients remove. We read ngspice's b4v5temp.c and b4v5ld.c for the list below. Every 1.8 V kit bin has tempMod 0, capMod 2, rdsMod 0, igcMod 0 and igbMod 0, K1 and K2 given, NGATE 1e23 cm^-3, and no L, W or P term of NDEP, NSD or PHIN.
+
+| Quantity at TNOM | Used in | Carried by | Exact |
+| --- | --- | --- | --- |
+| PHI = Vtm0 ln(NDEP/n_i) + PHIN + 0.4, and through it sqrt(PHI), XDEP0, CDEP0, theta0vb0, vbsc | drain current and charge | PHIN, raised by PHI(30 C) - PHI(T) | yes |
+| VBI = Vtm0 ln(NSD NDEP/n_i^2), used as VBI - PHI in the DVT0 and DVT0W roll-off | drain current | NSD, the value that gives VBI(30 C) at T | yes |
+| VFBSD = Vtm0 ln(NGATE/NSD) | Rs(V) with rdsMod 1, Igs and Igd with igcMod | none needed | no kit bin reads it |
+| LDEB, charge centroid of capMod 2 | charge only | none without moving the drain current | no, see Validity |
+| Junction saturation factor exp((Eg0/Vtm0 - Eg/Vtm + XTIS ln(T/TNOM))/NJS) | junction current | JSS, JSWS, JSWGS (and the drain terms where given) times the factor | yes |
+
+| Coefficient at T | Carried by | Exact |
+| --- | --- | --- |
+| KT1, KT1L (threshold, with the device type) | VTH0, LVTH0, WVTH0, PVTH0 | yes, term by term |
+| KT2 (threshold slope in Vbseff) | K2 and its terms | in Vth, not in Abulk and vbsc, where K2 also acts |
+| UA1, UB1, UC1, UD1 | UA, UB, UC, UD and their terms | yes |
+| AT | VSAT and its terms | yes |
+| PRT | RDSW and its terms | yes (PRT is zero in every kit bin) |
+| UTE | U0 and its terms, through the four corners of the bin | at the corners only, because U0 (T/TNOM)^UTE is not bilinear in 1/Leff and 1/Weff where UTE is binned |
+| TVOFF | VOFF | yes where TVOFF is not binned; zero in every 1.8 V bin |
+| TCJ, TPB and their sidewall terms | CJS, PBS and the sidewall terms | left to the junction fit, whose values lie within 0.0024 % of the closed forms |
+
+At 125 C PHI moves by -0.0715 V and VBI by -0.0907 V, and at -40 C by +0.0485 and +0.0585 V, so PHIN becomes +0.0715 and -0.0485 V, and NSD 1.4066e21 and 5.440e18 cm^-3, 14 times and a nineteenth of the kit's 1e20. The unit tests of `bsim4` hold these shifts to 1e-4 V and the restored PHI and VBI to 1e-12 V, and `tests/cards.rs` holds every committed PHIN and NSD to its closed form. ngspice reads an NSD above 1e23 as m^-3, so no trial of the fit may go there.
+
+UTE varies strongly across some bins (phighvt_model.48 has UTE 10.79 with L, W and P terms of -13 to +15 at the bin's middle), and the corner match of U0 is what the restated card misses most. Played back without a fit, the restated cards lie 1.12 % (-40 C) and 1.44 % (125 C) from the kit at the worst held-out curve, and 0.665 % and 0.871 % at the worst switching point of the cells' sizes. The fit takes up the rest.
 
 ## Whole bins
 
@@ -44,140 +72,148 @@ After the fit the flow plays every card of the corner back over each bin's probe
 - A bin for which no part holds 5 % while keeping its named sizes is written whole, so that its spec row fails CI with the measured figure. Narrowing nfet_01v8's 0.55 to 1.0 um bin to wmin = 0.65 um is refused this way, because dfrtp_1's 0.64 um device would fall outside every bin.
 - A bin still missing after three fits is written as it stands.
 
-With the default subset no bin needs narrowing (results below). The rule was exercised on a run with no binning terms in the subset (`binned = []`, `ifcard run --corner tt_125C_1v80`), where nshort_model.40 was narrowed to L 0.15 to 0.1693 um (5.59 % over the declared range, 3.92 % after), nshort_model.48 to W 0.42 to 0.506 um and L 0.15 to 0.1693 um (7.20 %, then 4.75 %) and nlowvt_model.40 to L 0.15 to 0.1693 um (6.82 %, then 4.61 %), and the pfet bins, at 9 to 20 %, could not be narrowed without losing a named size and were written whole.
+With the default subset no bin needs narrowing (results below), and with the restatement of today no subset that we tried does either. The rule was exercised before the restatement carried the temperature coefficients, on a run with no binning terms in the subset (`binned = []`, `ifcard run --corner tt_125C_1v80`), where nshort_model.40 was narrowed to L 0.15 to 0.1693 um (5.59 % over the declared range, 3.92 % after), nshort_model.48 to W 0.42 to 0.506 um and L 0.15 to 0.1693 um (7.20 %, then 4.75 %) and nlowvt_model.40 to L 0.15 to 0.1693 um (6.82 %, then 4.61 %), and the pfet bins, at 9 to 20 %, could not be narrowed without losing a named size and were written whole. `tests/narrowed.rs` keeps the rule covered on a narrowed card.
 
 ## Fit
 
-The DC subset is fitted by Levenberg-Marquardt (MINPACK's method, `levenberg-marquardt` crate) on e = (I_card - I_kit) / max(|I_kit|, 1 nA x W/L) over every fit curve of every fit size of the bin, starting from the kit's values. The junction subset is then fitted on a second deck that holds only the junction instances.
+The DC subset is fitted by Levenberg-Marquardt (MINPACK's method, `levenberg-marquardt` crate) on e = (I_card - I_kit) / max(|I_kit|, 1 nA x W/L) over every fit curve of every fit size of the bin, starting from the restated card. The junction subset is then fitted on a second deck that holds only the junction instances.
 
 - A bin gets at most 25 x (unknowns + 1) model evaluations for its DC fit and the same rule for its junction fit, so 475 for the 18 DC unknowns (450 where ETA0 cannot move) and 175 for the six junction ones. A fit stopped by its cap is reported as capped.
 - VTH0, VOFF, K2, UA and UB move by steps of a fixed scale. U0, VSAT, NFACTOR, ETA0 and RDSW move as one factor on the value and those of its L, W and P terms that are not fitted on their own, which keeps their sign over the bin.
 - The binning terms of the subset (`binned` in `ifcard.toml`) are fitted on their own. One step of such a term moves its parameter by one scale step at the middle of the bin.
 - ngspice checks the model after each `altermod` and stops for good on an instance whose U0 or VSAT is not positive. A trial that makes either zero or negative at a corner of the bin, where the kit's value is positive, is refused without a simulation, and the altermod lines of a trial go in an order whose every intermediate state passes the same test. BSIM4's binning is bilinear in 1/Leff and 1/Weff, so the four corners decide it. The writer applies the same test to every finished card, and refuses one that fails with a message naming the bin, the parameter and the size.
 - PBS, PBSWS and PBSWGS stay at 0.1 V or above, ngspice's floor for a given potential. nfet_01v8_lvt's PBSWS starts on that floor.
-- Threshold and mobility (VTH0, U0) are fitted alone first, with at most 40 evaluations. From the kit's values the full subset otherwise creeps, because its first trust regions are small against start errors of 30 to 900 %.
+- Threshold and mobility (VTH0, U0) are fitted alone first, with at most 40 evaluations. From a start 30 to 900 % off (the kit's values before the restatement carried the coefficients) the full subset otherwise crept, because its first trust regions are small against such errors. From the restated card, which starts within 0.94 %, the stage costs a few evaluations.
+- The fit may also carry PHIN and NSD (`phin` and `nsd` in `fit.dc`). NSD then moves as a factor and is refused above 1e23 cm^-3, and PHIN by steps of 0.1 V. The default subset leaves both at their closed forms (below).
 - A parameter whose Jacobian column is below 1e-3 of the largest at the start of the full fit is left at its start value. ETA0 is zero in the special_nfet_01v8 bins, so a factor cannot move it, and it is left out there too.
 - The junction subset (CJS, CJSWS, CJSWGS, PBS, PBSWS, PBSWGS) is fitted to BSIM4's own drain junction capacitance (`capbd`) over 0 to 1.8 V of reverse bias, on three geometries of each fit size: gate edge only (AD = 0, PD = W), area (AD = 4 um2) and sidewall (PD = W + 20 um). The sweep checks that both drains are reverse-biased from 0 to 1.8 V and fails otherwise. The fitted terms lie within 0.0024 % of their closed forms at the new TNOM (PB - TPB x dT, CJ x (1 + TCJ x dT)), checked on every committed card by `tests/cards.rs`.
 
 ### Subset
 
-The DC candidates of the architecture are kept whole: VTH0, K2, VOFF, NFACTOR, U0, UA, UB, VSAT, ETA0 and RDSW. Every bin gets the same subset, apart from what cannot act there: the screening leaves PBSWS at the kit's value in every NMOS bin (MJSWS is about 1e-3, so PBSWS has no effect on `capbd`) and ETA0 in both pfet_01v8_lvt bins, and ETA0 is zero in the special_nfet_01v8 bins, so its factor cannot move. A run prints what it left out in each bin's stop reason. K2 is fitted only together with the Id-Vg curve at Vbs = -0.9 V (PMOS +0.9 V), and the configuration reader refuses K2 without a body-biased fit curve.
+The DC subset is VTH0, K2, VOFF, NFACTOR, U0, UA, UB, VSAT, ETA0 and RDSW, with the binning terms LVTH0, WVTH0, PVTH0, LU0, LUA, LUB, LVSAT and WVSAT, in every bin, apart from what cannot act there: the screening leaves PBSWS at the kit's value in every NMOS bin (MJSWS is about 1e-3, so PBSWS has no effect on `capbd`) and ETA0 in both pfet_01v8_lvt bins, and ETA0 is zero in the special_nfet_01v8 bins, so its factor cannot move. A run prints what it left out in each bin's stop reason. K2 is fitted only together with the Id-Vg curve at Vbs = -0.9 V (PMOS +0.9 V), and the configuration reader refuses K2 without a body-biased fit curve.
 
-The binning terms LVTH0, WVTH0, PVTH0, LU0, LUA, LUB, LVSAT and WVSAT join the subset. Each takes up a binned temperature coefficient of the kit that the restatement zeroes: the three VTH0 terms absorb LKT1, WKT1 and PKT1, LU0 absorbs LUTE, LUA and LUB absorb LUA1 and LUB1, and LVSAT and WVSAT absorb LAT and WAT. At tt_125C_1v80, LAT/Leff alone moves VSAT by about 10 % across the L range of nshort_model.40. LK2, which would absorb LKT2, was tried and left out, because the cards meet every figure without it.
+The restatement carries the temperature coefficients, PHI and VBI, so the subset no longer has to absorb them. What it takes up is the part of U0's temperature law that the binning cannot express, and the effect of KT2 on Abulk. We measured each candidate that BSIM4's temperature routine names (PHIN, NSD, UC with LUC, LK2) and the binning terms as a group, by the figures of runs that change one of them (`ifcard --config FILE run --corner tt_n40C_1v80 --corner tt_125C_1v80` with the list changed in `fit.dc` or `fit.binned`, and the playback bench on the cards that it wrote). The columns give -40 C / 125 C, the worst held-out figure over the six flavours, the worst over the bins' probe grids, and the worst switching point and on-current error over the cells' device sizes.
 
-The tables give the RMS change of e for one unit of each fitted variable (a step of its scale, or a factor of e) at the start of the full fit, printed by every run (`make cards`), and, for the choice of terms, the figures of runs that leave one group out of the nine terms LVTH0 to WVSAT with LK2 (`ifcard --config FILE run --corner C` with that group removed from `binned`, and `ifcard playback` on the cards it wrote).
+| Subset | Held out (%) | Over the bins (%) | Switching (%) | On-current (%) |
+| --- | --- | --- | --- | --- |
+| Restated, no fit | 1.12 / 1.44 | 1.25 / 1.57 | 0.665 / 0.871 | 0.353 / 0.370 |
+| The subset above | 0.39 / 0.38 | 0.48 / 0.52 | 0.178 / 0.250 | 0.094 / 0.056 |
+| and PHIN and NSD | 0.95 / 1.04 | 0.97 / 1.07 | 0.149 / 0.227 | 0.074 / 0.040 |
+| and PHIN | 0.39 / 0.48 | 0.47 / 0.51 | 0.169 / 0.259 | 0.087 / 0.059 |
+| and NSD | 0.39 / 0.44 | 0.48 / 0.49 | 0.173 / 0.259 | 0.089 / 0.059 |
+| and UC with LUC | 0.36 / 0.39 | 0.44 / 0.40 | 0.168 / 0.223 | 0.037 / 0.044 |
+| and LK2 | 0.39 / 0.39 | 0.47 / 0.52 | 0.177 / 0.250 | 0.104 / 0.055 |
+| without LUA, LUB, LVSAT, WVSAT | 0.40 / 0.47 | 0.55 / 0.54 | 0.246 / 0.225 | 0.073 / 0.059 |
+| without any binning term | 0.42 / 0.50 | 0.56 / 0.67 | 0.174 / 0.226 | 0.048 / 0.060 |
+
+- **PHIN and NSD** restore PHI and VBI exactly, so they take their closed forms and are not fitted. Fitted as well, they move the cells' sizes by 0.02 to 0.03 % at most and let pfet_01v8_lvt use them as free knobs: its NSD ran to the end of its reach (7.7e22 cm^-3, 55 times the closed form at 125 C), and its held-out figure went from 0.38 to 1.04 %. Fitted, nfet_01v8's PHIN stayed within 3 to 5 % of the closed shift and its NSD within 8 to 13 %, while pfet_01v8_hvt's moved by up to 64 % and a factor of 4.4 (`tests/cards.rs` printed both at cc16df7, whose cards fitted them).
+- **UC and LUC** gain 0.04 to 0.12 % over the bins and 0.01 to 0.03 % at the switching points. UC1 is carried by the restatement, so the fit would use UC only as one more knob for U0's law, and it is left out to keep the subset small.
+- **LK2** changes no figure by more than 0.01 %.
+- **The binning terms** hold the figure over the bins 0.08 to 0.15 % lower than without them. They no longer absorb the binned temperature coefficients, which the restatement now carries, but the part of U0's law that varies across the bin. LUA, LUB, LVSAT and WVSAT alone are worth 0.07 % at the -40 C switching points.
+
+The cells' device sizes reach the 0.3 % switching target with the subset as it is fitted today, with no weight on their sizes in the fit, so no weighting was tried. A pfet_01v8_hvt bin starts at most 0.45 % off after the restatement, against 387 % before it carried the coefficients, and the evaluations that the first cards spent closing that gap now go to the part that the restatement cannot carry.
+
+The table gives the RMS change of e for one unit of each fitted variable (a step of its scale, or a factor of e) at the start of the full fit, printed by every run (`make cards` at 0ee4bfb).
 
 | Corner | Bin | VTH0 | K2 | VOFF | NFACTOR | U0 | UA | UB | VSAT | ETA0 | RDSW |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_125C_1v80 | nfet_01v8 0.55 to 1.0 um | 84.1 | 31.1 | 68.8 | 18.9 | 102.9 | 28.8 | 51.8 | 17.6 | 4.95 | 2.26 |
-| tt_125C_1v80 | pfet_01v8_hvt 0.42 to 0.55 um | 60.4 | 22.9 | 23.3 | 15.9 | 123.8 | 335.4 | 146.4 | 168.4 | 6.36 | 4.76 |
-| tt_125C_1v80 | special_nfet_01v8 0.39 to 0.42 um | 87.2 | 32.1 | 65.5 | 14.1 | 1047.9 | 50.9 | 111.4 | 70.2 | fixed | 2.40 |
-| tt_n40C_1v80 | pfet_01v8 0.55 to 1.0 um | 83.4 | 21.7 | 0.28 | 52.4 | 231.3 | 69.2 | 54.8 | 116.6 | 88.2 | 4.61 |
-| tt_n40C_1v80 | pfet_01v8_lvt 0.55 to 1.0 um | 63.0 | 23.6 | 24.8 | 13.7 | 44.8 | 273.7 | 102.9 | 21.0 | 0.00 | 4.52 |
+| tt_125C_1v80 | nfet_01v8 0.55 to 1.0 um | 85.1 | 30.6 | 69.0 | 17.8 | 94.5 | 41.9 | 62.3 | 2.36 | 5.91 | 2.23 |
+| tt_125C_1v80 | pfet_01v8_hvt 0.42 to 0.55 um | 63.0 | 22.6 | 23.8 | 15.8 | 367.4 | 265.2 | 145.3 | 231.6 | 7.67 | 4.60 |
+| tt_125C_1v80 | special_nfet_01v8 0.39 to 0.42 um | 88.2 | 31.3 | 65.9 | 13.3 | 738.3 | 48.4 | 107.7 | 81.2 | fixed | 2.34 |
+| tt_n40C_1v80 | pfet_01v8 0.55 to 1.0 um | 82.3 | 27.2 | 0.29 | 53.2 | 269.1 | 60.2 | 86.5 | 111.7 | 73.5 | 4.76 |
+| tt_n40C_1v80 | pfet_01v8_lvt 0.55 to 1.0 um | 62.0 | 27.4 | 25.1 | 14.4 | 45.4 | 395.5 | 167.0 | 13.1 | 0.00 | 4.92 |
 
 | Corner | Bin | LVTH0 | WVTH0 | PVTH0 | LU0 | LUA | LUB | LVSAT | WVSAT |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_125C_1v80 | nfet_01v8 0.55 to 1.0 um | 89.7 | 92.0 | 98.0 | 125.0 | 47.8 | 37.2 | 20.1 | 20.1 |
-| tt_125C_1v80 | pfet_01v8_hvt 0.42 to 0.55 um | 61.2 | 65.2 | 66.2 | 278.2 | 340.5 | 148.5 | 6.14 | 6.05 |
-| tt_125C_1v80 | special_nfet_01v8 0.39 to 0.42 um | 90.5 | 86.8 | 90.0 | 120.0 | 44.0 | 40.6 | 20.7 | 19.6 |
-| tt_n40C_1v80 | pfet_01v8 0.55 to 1.0 um | 86.6 | 93.3 | 96.8 | 130.3 | 276.1 | 131.7 | 9.00 | 8.35 |
-| tt_n40C_1v80 | pfet_01v8_lvt 0.55 to 1.0 um | 66.8 | 71.4 | 76.0 | 123.2 | 274.8 | 129.1 | 9.17 | 10.1 |
-
-Values in %, from `make cards` on the commit that adds this note.
-
-| Left out | Worst over the bins, 125 C | Worst over the bins, -40 C | cell_devices_ion, 125 C | cell_devices_ion, -40 C |
-| --- | --- | --- | --- | --- |
-| LK2 (the default subset) | 3.43 % | 3.73 % | 0.71 % | 0.93 % |
-| LVTH0, WVTH0, PVTH0 | 17.7 % | 18.3 % | not measured | not measured |
-| PVTH0 | 9.69 % | 7.73 % | 1.58 % | 1.93 % |
-| LU0 | 3.79 % | 9.40 % | 1.39 % | 2.00 % |
-| LUA, LUB | 3.24 % | 3.27 % | 1.11 % | 1.42 % |
-| LVSAT, WVSAT | 3.43 % | 2.66 % | 1.45 % | 1.02 % |
-| all but LVTH0, WVTH0, PVTH0, LU0 | 3.24 % | 3.42 % | above 1 % | 1.83 % |
-| every binning term | 20.3 % | not run | not measured | not measured |
-
-The bins alone would allow the four terms of the second last row, but the flop's devices then miss the 1 % on-current target (`cell_devices_ion`, a stretch row that keeps card-induced delay within its 2 % share). LUA and LUB, and LVSAT and WVSAT, are what hold it.
+| tt_125C_1v80 | nfet_01v8 0.55 to 1.0 um | 90.2 | 93.9 | 99.5 | 80.4 | 44.6 | 38.1 | 21.5 | 21.8 |
+| tt_125C_1v80 | pfet_01v8_hvt 0.42 to 0.55 um | 64.4 | 66.5 | 68.2 | 228.8 | 270.0 | 119.8 | 8.54 | 8.09 |
+| tt_125C_1v80 | special_nfet_01v8 0.39 to 0.42 um | 91.2 | 87.6 | 90.5 | 79.6 | 41.7 | 41.5 | 22.1 | 20.9 |
+| tt_n40C_1v80 | pfet_01v8 0.55 to 1.0 um | 84.4 | 93.2 | 95.7 | 151.9 | 323.3 | 148.9 | 8.30 | 7.56 |
+| tt_n40C_1v80 | pfet_01v8_lvt 0.55 to 1.0 um | 65.9 | 70.4 | 75.1 | 149.0 | 367.5 | 171.1 | 9.72 | 10.0 |
 
 ## Validity
 
-A card is isothermal only in its fitted parameters. BSIM4 still applies kT/q, the band gap and n_i at `.temp`, while the card has none of the kit's temperature coefficients, so it holds only at its TNOM. A second simulation (`ngspice -b` of the committed tt_125C_1v80 cards and of the kit at `.temp 145`, the four held-out and fit Id-Vg curves at 0.84/0.15 um) put the 125 C card 7.3 to 9.5 % off for nfet_01v8 and 18.4 to 20.8 % off for pfet_01v8 at 145 C, and 9.8 to 13.6 % and 32.6 to 37.3 % on the points below 100 nA, against 0.4 to 2.6 % at 125 C. Each card's title comment names its temperature and says so.
+A card is isothermal only in its fitted parameters. BSIM4 still applies kT/q, the band gap and n_i at `.temp`, while the card has none of the kit's temperature coefficients, so it holds only at its TNOM. A second simulation (`ngspice -b` of the tt_125C_1v80 cards of 7cf4f41 and of the kit at `.temp 145`, the four held-out and fit Id-Vg curves at 0.84/0.15 um) put the 125 C card 7.3 to 9.5 % off for nfet_01v8 and 18.4 to 20.8 % off for pfet_01v8 at 145 C, and 9.8 to 13.6 % and 32.6 to 37.3 % on the points below 100 nA, against 0.4 to 2.6 % at 125 C. Each card's title comment names its temperature and says so.
+
+- **Charge centroid.** LDEB = sqrt(eps_si Vtm0 / (q NDEP)) / 3 sets the charge centroid of capMod 2 and goes with the square root of TNOM in kelvin. No parameter carries it without moving the drain current, so the cards' flat-band charge-thickness capacitance lies about 3.0 % below the kit's at 125 C and 2.7 % above it at -40 C, in the gate charge only. The constraint comparison of the cells (`characterisation.md`), which runs the cards and the full models on the same extracted netlist, includes its effect.
+- **Junction current.** The restatement scales the junction saturation currents by their closed-form factor, 7.55e3 at 125 C and 1.71e-5 at -40 C for NJS 1.2928 and XTIS 2, so the cards' junction leakage is the kit's. Before it, the cards kept the 30 C currents. No spec row judges leakage yet.
 
 ## Results
 
-Figures from `signoff run signoff/sky130_hd.toml --only spec` and `make cards`, both on the commit that adds this note. The held-out figure is the locked spec row (limit 5 %): the held-out bias curves at every fit size and every curve at every held-out size. The figure over the bins is the project's row on the four by four probe grids (limit 5 %), the junction figure compares `capbd` at the held-out geometries (limit 5 %), and the slope is the least-squares slope of e against Vds over the held-out Id-Vd points (stretch limit 1 %/V). The 77 K paper reports about 20 % at 77 K, quoted for comparison only.
+Figures from `signoff run signoff/sky130_hd.toml` at 0ee4bfb (the cards of `make cards` at that commit), against the cards of 7cf4f41 (before). The held-out figure is the locked spec row (limit 5 %): the held-out bias curves at every fit size and every curve at every held-out size. The figure over the bins is the project's row on the four by four probe grids (limit 5 %), the junction figure compares `capbd` at the held-out geometries (limit 5 %), and the slope is the least-squares slope of e against Vds over the held-out Id-Vd points (stretch limit 1 %/V). The 77 K paper reports about 20 % at 77 K, quoted for comparison only.
 
-| Flavour | Corner | Held out (%) | Over its bins (%) | Junction (%) | Slope (%/V) | Kit start (%) |
-| --- | --- | --- | --- | --- | --- | --- |
-| nfet_01v8 | tt_025C_1v80 | 0.064 | 0.072 | 0.000 | 0.034 | 2.4 |
-| nfet_01v8 | tt_n40C_1v80 | 0.914 | 1.105 | 0.000 | 0.478 | 62.4 |
-| nfet_01v8 | tt_125C_1v80 | 1.217 | 1.541 | 0.000 | -0.618 | 26.9 |
-| nfet_01v8_lvt | tt_025C_1v80 | 0.089 | 0.142 | 0.000 | 0.005 | 3.1 |
-| nfet_01v8_lvt | tt_n40C_1v80 | 1.396 | 2.227 | 0.000 | 0.068 | 97.0 |
-| nfet_01v8_lvt | tt_125C_1v80 | 1.493 | 2.334 | 0.000 | -0.077 | 31.7 |
-| pfet_01v8 | tt_025C_1v80 | 0.154 | 0.156 | 0.000 | -0.008 | 9.2 |
-| pfet_01v8 | tt_n40C_1v80 | 2.417 | 2.443 | 0.000 | -0.148 | 730.7 |
-| pfet_01v8 | tt_125C_1v80 | 2.813 | 2.842 | 0.000 | 0.174 | 56.7 |
-| pfet_01v8_lvt | tt_025C_1v80 | 0.118 | 0.209 | 0.000 | -0.006 | 5.6 |
-| pfet_01v8_lvt | tt_n40C_1v80 | 1.821 | 3.347 | 0.000 | -0.080 | 318.7 |
-| pfet_01v8_lvt | tt_125C_1v80 | 1.706 | 3.015 | 0.001 | 0.107 | 35.9 |
-| pfet_01v8_hvt | tt_025C_1v80 | 0.143 | 0.156 | 0.000 | -0.011 | 9.9 |
-| pfet_01v8_hvt | tt_n40C_1v80 | 3.625 | 3.729 | 0.000 | -0.165 | 387.0 |
-| pfet_01v8_hvt | tt_125C_1v80 | 3.033 | 3.434 | 0.000 | 0.268 | 58.2 |
-| special_nfet_01v8 | tt_025C_1v80 | 0.061 | 0.065 | 0.000 | 0.039 | 2.1 |
-| special_nfet_01v8 | tt_n40C_1v80 | 0.755 | 0.800 | 0.000 | 0.560 | 53.2 |
-| special_nfet_01v8 | tt_125C_1v80 | 1.412 | 1.513 | 0.000 | -0.708 | 25.7 |
+| Flavour | Corner | Held out before (%) | Held out (%) | Over its bins before (%) | Over its bins (%) | Junction (%) | Slope (%/V) |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| nfet_01v8 | tt_025C_1v80 | 0.064 | 0.005 | 0.072 | 0.007 | 0.000 | 0.001 |
+| nfet_01v8 | tt_n40C_1v80 | 0.914 | 0.067 | 1.105 | 0.085 | 0.000 | 0.009 |
+| nfet_01v8 | tt_125C_1v80 | 1.217 | 0.108 | 1.541 | 0.140 | 0.000 | -0.013 |
+| nfet_01v8_lvt | tt_025C_1v80 | 0.089 | 0.002 | 0.142 | 0.005 | 0.000 | 0.000 |
+| nfet_01v8_lvt | tt_n40C_1v80 | 1.396 | 0.026 | 2.227 | 0.073 | 0.000 | 0.000 |
+| nfet_01v8_lvt | tt_125C_1v80 | 1.493 | 0.036 | 2.334 | 0.078 | 0.000 | -0.001 |
+| pfet_01v8 | tt_025C_1v80 | 0.154 | 0.014 | 0.156 | 0.017 | 0.000 | -0.003 |
+| pfet_01v8 | tt_n40C_1v80 | 2.417 | 0.184 | 2.443 | 0.236 | 0.000 | -0.047 |
+| pfet_01v8 | tt_125C_1v80 | 2.813 | 0.275 | 2.842 | 0.309 | 0.000 | 0.058 |
+| pfet_01v8_lvt | tt_025C_1v80 | 0.118 | 0.021 | 0.209 | 0.023 | 0.000 | -0.005 |
+| pfet_01v8_lvt | tt_n40C_1v80 | 1.821 | 0.266 | 3.347 | 0.314 | 0.000 | -0.077 |
+| pfet_01v8_lvt | tt_125C_1v80 | 1.706 | 0.380 | 3.015 | 0.516 | 0.000 | 0.069 |
+| pfet_01v8_hvt | tt_025C_1v80 | 0.143 | 0.021 | 0.156 | 0.022 | 0.000 | -0.003 |
+| pfet_01v8_hvt | tt_n40C_1v80 | 3.625 | 0.390 | 3.729 | 0.482 | 0.000 | -0.039 |
+| pfet_01v8_hvt | tt_125C_1v80 | 3.033 | 0.365 | 3.434 | 0.364 | 0.000 | 0.047 |
+| special_nfet_01v8 | tt_025C_1v80 | 0.061 | 0.012 | 0.065 | 0.013 | 0.000 | 0.001 |
+| special_nfet_01v8 | tt_n40C_1v80 | 0.755 | 0.162 | 0.800 | 0.178 | 0.000 | 0.012 |
+| special_nfet_01v8 | tt_125C_1v80 | 1.412 | 0.229 | 1.513 | 0.244 | 0.000 | -0.017 |
 
-The kit start column is the worst bin's rRMS of the restated card before the fit, over its fit curves, which shows how much the moved TNOM alone changes the card. The junction fits end below 0.001 % at every corner, because a restated junction is exactly a junction with other CJ and PB values. A 10 % raise of nfet_01v8's CJS in a copy of the tt_025C_1v80 cards reads 9.819 % in the junction figure, equal to its closed form (`tests/junction.rs`).
+The junction fits end below 0.001 % at every corner, because a restated junction is exactly a junction with other CJ and PB values. A 10 % raise of nfet_01v8's CJS in a copy of the tt_025C_1v80 cards reads 9.819 % in the junction figure, equal to its closed form (`tests/junction.rs`).
 
-Every written bin, with the worst error over its probe grid, the worst held-out curve of the bin and the DC evaluations against the cap, from `make cards`. No bin is narrowed.
+Every written bin, with the worst error over its probe grid, the worst held-out curve of the bin and the DC evaluations against the cap, from `make cards` at 0ee4bfb. No bin is narrowed. The restated cards start 0.00 to 0.94 % from the kit on their fit curves (`dc0 %` of the run), where the cards of 7cf4f41 started 2 to 731 % off.
 
 | Corner | Flavour | Bin | W (um) | L (um) | Over its range | Held out | DC evaluations |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_025C_1v80 | nfet_01v8 | nshort_model.40 | 0.55 to 1 | 0.15 to 0.18 | 0.07 % | 0.06 % | 71/475 |
-| tt_025C_1v80 | nfet_01v8 | nshort_model.48 | 0.42 to 0.55 | 0.15 to 0.18 | 0.07 % | 0.06 % | 128/475 |
-| tt_025C_1v80 | nfet_01v8_lvt | nlowvt_model.40 | 0.42 to 1 | 0.15 to 0.18 | 0.14 % | 0.09 % | 90/475 |
-| tt_025C_1v80 | pfet_01v8 | pshort_model.40 | 0.55 to 1 | 0.15 to 0.18 | 0.16 % | 0.15 % | 115/475 |
-| tt_025C_1v80 | pfet_01v8 | pshort_model.48 | 0.42 to 0.55 | 0.15 to 0.18 | 0.10 % | 0.10 % | 134/475 |
-| tt_025C_1v80 | pfet_01v8_hvt | phighvt_model.40 | 0.55 to 1 | 0.15 to 0.18 | 0.12 % | 0.10 % | 253/475 |
-| tt_025C_1v80 | pfet_01v8_hvt | phighvt_model.48 | 0.42 to 0.55 | 0.15 to 0.18 | 0.16 % | 0.14 % | 369/475 |
-| tt_025C_1v80 | pfet_01v8_lvt | plowvt_model.35 | 0.55 to 1 | 0.35 to 0.5 | 0.21 % | 0.12 % | 93/475 |
-| tt_025C_1v80 | pfet_01v8_lvt | plowvt_model.42 | 0.42 to 0.55 | 0.35 to 0.5 | 0.08 % | 0.07 % | 93/475 |
-| tt_025C_1v80 | special_nfet_01v8 | model.0 | 0.39 to 0.42 | 0.15 to 0.18 | 0.06 % | 0.06 % | 86/450 |
-| tt_025C_1v80 | special_nfet_01v8 | model.1 | 0.36 to 0.39 | 0.15 to 0.18 | 0.07 % | 0.06 % | 86/450 |
-| tt_n40C_1v80 | nfet_01v8 | nshort_model.40 | 0.55 to 1 | 0.15 to 0.18 | 1.10 % | 0.91 % | 366/475 |
-| tt_n40C_1v80 | nfet_01v8 | nshort_model.48 | 0.42 to 0.55 | 0.15 to 0.18 | 0.90 % | 0.86 % | 134/475 |
-| tt_n40C_1v80 | nfet_01v8_lvt | nlowvt_model.40 | 0.42 to 1 | 0.15 to 0.18 | 2.23 % | 1.40 % | 292/475 |
-| tt_n40C_1v80 | pfet_01v8 | pshort_model.40 | 0.55 to 1 | 0.15 to 0.18 | 2.44 % | 2.42 % | 475/475 (capped) |
-| tt_n40C_1v80 | pfet_01v8 | pshort_model.48 | 0.42 to 0.55 | 0.15 to 0.18 | 1.40 % | 1.35 % | 472/475 (capped) |
-| tt_n40C_1v80 | pfet_01v8_hvt | phighvt_model.40 | 0.55 to 1 | 0.15 to 0.18 | 2.25 % | 2.23 % | 459/475 (capped) |
-| tt_n40C_1v80 | pfet_01v8_hvt | phighvt_model.48 | 0.42 to 0.55 | 0.15 to 0.18 | 3.73 % | 3.62 % | 462/475 (capped) |
-| tt_n40C_1v80 | pfet_01v8_lvt | plowvt_model.35 | 0.55 to 1 | 0.35 to 0.5 | 3.35 % | 1.82 % | 145/475 |
-| tt_n40C_1v80 | pfet_01v8_lvt | plowvt_model.42 | 0.42 to 0.55 | 0.35 to 0.5 | 1.29 % | 1.10 % | 161/475 |
-| tt_n40C_1v80 | special_nfet_01v8 | model.0 | 0.39 to 0.42 | 0.15 to 0.18 | 0.78 % | 0.76 % | 434/450 (capped) |
-| tt_n40C_1v80 | special_nfet_01v8 | model.1 | 0.36 to 0.39 | 0.15 to 0.18 | 0.80 % | 0.75 % | 91/450 |
-| tt_125C_1v80 | nfet_01v8 | nshort_model.40 | 0.55 to 1 | 0.15 to 0.18 | 1.54 % | 1.22 % | 401/475 |
-| tt_125C_1v80 | nfet_01v8 | nshort_model.48 | 0.42 to 0.55 | 0.15 to 0.18 | 1.46 % | 1.04 % | 118/475 |
-| tt_125C_1v80 | nfet_01v8_lvt | nlowvt_model.40 | 0.42 to 1 | 0.15 to 0.18 | 2.33 % | 1.49 % | 371/475 |
-| tt_125C_1v80 | pfet_01v8 | pshort_model.40 | 0.55 to 1 | 0.15 to 0.18 | 2.84 % | 2.81 % | 241/475 |
-| tt_125C_1v80 | pfet_01v8 | pshort_model.48 | 0.42 to 0.55 | 0.15 to 0.18 | 1.89 % | 1.74 % | 352/475 |
-| tt_125C_1v80 | pfet_01v8_hvt | phighvt_model.40 | 0.55 to 1 | 0.15 to 0.18 | 2.69 % | 1.80 % | 406/475 |
-| tt_125C_1v80 | pfet_01v8_hvt | phighvt_model.48 | 0.42 to 0.55 | 0.15 to 0.18 | 3.43 % | 3.03 % | 220/475 |
-| tt_125C_1v80 | pfet_01v8_lvt | plowvt_model.35 | 0.55 to 1 | 0.35 to 0.5 | 3.02 % | 1.71 % | 152/475 |
-| tt_125C_1v80 | pfet_01v8_lvt | plowvt_model.42 | 0.42 to 0.55 | 0.35 to 0.5 | 1.45 % | 1.35 % | 464/475 (capped) |
-| tt_125C_1v80 | special_nfet_01v8 | model.0 | 0.39 to 0.42 | 0.15 to 0.18 | 1.44 % | 1.32 % | 169/450 |
-| tt_125C_1v80 | special_nfet_01v8 | model.1 | 0.36 to 0.39 | 0.15 to 0.18 | 1.51 % | 1.41 % | 143/450 |
+| tt_025C_1v80 | nfet_01v8 | nshort_model.40 | 0.55 to 1 | 0.15 to 0.18 | 0.00 % | 0.00 % | 67/475 |
+| tt_025C_1v80 | nfet_01v8 | nshort_model.48 | 0.42 to 0.55 | 0.15 to 0.18 | 0.01 % | 0.01 % | 89/475 |
+| tt_025C_1v80 | nfet_01v8_lvt | nlowvt_model.40 | 0.42 to 1 | 0.15 to 0.18 | 0.01 % | 0.00 % | 67/475 |
+| tt_025C_1v80 | pfet_01v8 | pshort_model.40 | 0.55 to 1 | 0.15 to 0.18 | 0.02 % | 0.01 % | 165/475 |
+| tt_025C_1v80 | pfet_01v8 | pshort_model.48 | 0.42 to 0.55 | 0.15 to 0.18 | 0.01 % | 0.01 % | 89/475 |
+| tt_025C_1v80 | pfet_01v8_hvt | phighvt_model.40 | 0.55 to 1 | 0.15 to 0.18 | 0.02 % | 0.02 % | 199/475 |
+| tt_025C_1v80 | pfet_01v8_hvt | phighvt_model.48 | 0.42 to 0.55 | 0.15 to 0.18 | 0.02 % | 0.01 % | 254/475 |
+| tt_025C_1v80 | pfet_01v8_lvt | plowvt_model.35 | 0.55 to 1 | 0.35 to 0.5 | 0.02 % | 0.01 % | 71/475 |
+| tt_025C_1v80 | pfet_01v8_lvt | plowvt_model.42 | 0.42 to 0.55 | 0.35 to 0.5 | 0.02 % | 0.02 % | 252/475 |
+| tt_025C_1v80 | special_nfet_01v8 | model.0 | 0.39 to 0.42 | 0.15 to 0.18 | 0.01 % | 0.01 % | 113/450 |
+| tt_025C_1v80 | special_nfet_01v8 | model.1 | 0.36 to 0.39 | 0.15 to 0.18 | 0.01 % | 0.01 % | 85/450 |
+| tt_n40C_1v80 | nfet_01v8 | nshort_model.40 | 0.55 to 1 | 0.15 to 0.18 | 0.06 % | 0.05 % | 92/475 |
+| tt_n40C_1v80 | nfet_01v8 | nshort_model.48 | 0.42 to 0.55 | 0.15 to 0.18 | 0.09 % | 0.07 % | 73/475 |
+| tt_n40C_1v80 | nfet_01v8_lvt | nlowvt_model.40 | 0.42 to 1 | 0.15 to 0.18 | 0.07 % | 0.03 % | 67/475 |
+| tt_n40C_1v80 | pfet_01v8 | pshort_model.40 | 0.55 to 1 | 0.15 to 0.18 | 0.24 % | 0.18 % | 161/475 |
+| tt_n40C_1v80 | pfet_01v8 | pshort_model.48 | 0.42 to 0.55 | 0.15 to 0.18 | 0.19 % | 0.18 % | 475/475 (capped) |
+| tt_n40C_1v80 | pfet_01v8_hvt | phighvt_model.40 | 0.55 to 1 | 0.15 to 0.18 | 0.38 % | 0.39 % | 176/475 |
+| tt_n40C_1v80 | pfet_01v8_hvt | phighvt_model.48 | 0.42 to 0.55 | 0.15 to 0.18 | 0.48 % | 0.32 % | 199/475 |
+| tt_n40C_1v80 | pfet_01v8_lvt | plowvt_model.35 | 0.55 to 1 | 0.35 to 0.5 | 0.21 % | 0.20 % | 71/475 |
+| tt_n40C_1v80 | pfet_01v8_lvt | plowvt_model.42 | 0.42 to 0.55 | 0.35 to 0.5 | 0.31 % | 0.27 % | 470/475 (capped) |
+| tt_n40C_1v80 | special_nfet_01v8 | model.0 | 0.39 to 0.42 | 0.15 to 0.18 | 0.12 % | 0.12 % | 110/450 |
+| tt_n40C_1v80 | special_nfet_01v8 | model.1 | 0.36 to 0.39 | 0.15 to 0.18 | 0.18 % | 0.16 % | 64/450 |
+| tt_125C_1v80 | nfet_01v8 | nshort_model.40 | 0.55 to 1 | 0.15 to 0.18 | 0.09 % | 0.08 % | 89/475 |
+| tt_125C_1v80 | nfet_01v8 | nshort_model.48 | 0.42 to 0.55 | 0.15 to 0.18 | 0.14 % | 0.11 % | 72/475 |
+| tt_125C_1v80 | nfet_01v8_lvt | nlowvt_model.40 | 0.42 to 1 | 0.15 to 0.18 | 0.08 % | 0.04 % | 67/475 |
+| tt_125C_1v80 | pfet_01v8 | pshort_model.40 | 0.55 to 1 | 0.15 to 0.18 | 0.31 % | 0.28 % | 309/475 |
+| tt_125C_1v80 | pfet_01v8 | pshort_model.48 | 0.42 to 0.55 | 0.15 to 0.18 | 0.24 % | 0.23 % | 178/475 |
+| tt_125C_1v80 | pfet_01v8_hvt | phighvt_model.40 | 0.55 to 1 | 0.15 to 0.18 | 0.36 % | 0.36 % | 247/475 |
+| tt_125C_1v80 | pfet_01v8_hvt | phighvt_model.48 | 0.42 to 0.55 | 0.15 to 0.18 | 0.18 % | 0.14 % | 456/475 |
+| tt_125C_1v80 | pfet_01v8_lvt | plowvt_model.35 | 0.55 to 1 | 0.35 to 0.5 | 0.32 % | 0.30 % | 89/475 |
+| tt_125C_1v80 | pfet_01v8_lvt | plowvt_model.42 | 0.42 to 0.55 | 0.35 to 0.5 | 0.52 % | 0.38 % | 327/475 |
+| tt_125C_1v80 | special_nfet_01v8 | model.0 | 0.39 to 0.42 | 0.15 to 0.18 | 0.18 % | 0.17 % | 92/450 |
+| tt_125C_1v80 | special_nfet_01v8 | model.1 | 0.36 to 0.39 | 0.15 to 0.18 | 0.24 % | 0.23 % | 89/450 |
 
-A capped fit still holds its bin. The cap counts finite-difference Jacobians, so the fits of the PMOS bins at -40 C, which start 300 to 730 % off, spend it.
+A capped fit still holds its bin. Two fits at -40 C spend their cap (pshort_model.48 and plowvt_model.42), where the first cards spent it in six bins.
 
-Over the device sizes that the extracted dfrtp_1 instantiates, the worst rRMS over all curves (`cell_devices_rrms_pct`, limit 5 %) and the worst on-current error at Vgs = Vds = 1.8 V (`cell_devices_ion_pct`, stretch limit 1 %) are:
+Over every device size that dfrtp_1 and dfrbp_2 instantiate, the playback bench prints the worst rRMS over all curves (`cell_devices_rrms_pct`, limit 5 %), the worst on-current error at Vgs = Vds = 1.8 V (`cell_devices_ion_pct`, stretch limit 1 %) and the worst point error on Id-Vg at Vds = 0.1, 0.9 and 1.8 V between Vgs = 0.4 and 1.8 V, PMOS mirrored (`cell_devices_switching_pct`, the project's stretch row at 0.3 %, because recovery and removal follow that region). Before, the first two covered dfrtp_1's sizes only. The switching figure before is the same bench on the cards of 7cf4f41.
 
-| Corner | cell_devices_rrms_pct | cell_devices_ion_pct | Worst on-current device |
-| --- | --- | --- | --- |
-| tt_025C_1v80 | 0.108 | 0.129 | pfet_01v8_hvt 0.42/0.15 |
-| tt_n40C_1v80 | 1.655 | 0.929 | pfet_01v8_hvt 0.42/0.15 |
-| tt_125C_1v80 | 1.637 | 0.710 | pfet_01v8_hvt 0.64/0.15 |
+| Corner | cell_devices_rrms_pct (before) | cell_devices_ion_pct (before) | cell_devices_switching_pct (before) | Worst switching point |
+| --- | --- | --- | --- | --- |
+| tt_025C_1v80 | 0.010 (0.108) | 0.004 (0.129) | 0.019 (0.183) | pfet_01v8_hvt 1/0.15 um, Vds 1.8 V, Vgs 0.5 V |
+| tt_n40C_1v80 | 0.129 (1.655) | 0.094 (0.929) | 0.178 (2.262) | pfet_01v8_hvt 0.42/0.15 um, Vds 1.8 V, Vgs 0.875 V |
+| tt_125C_1v80 | 0.198 (1.637) | 0.056 (0.710) | 0.250 (2.627) | pfet_01v8_hvt 1/0.15 um, Vds 0.1 V, Vgs 0.75 V |
 
-The 0.929 % at -40 C meets the 1 % row but not the 0.6 % that a second review of the plan derives for removal (see `design_review.rst`). That case stays on `signoff/pending` until the constraint bench measures removal's sensitivity to device current.
+`tests/playback.rs` checks the switching figure at one point against a second simulation in the ngspice command-line program.
 
 ## Budget
 
