@@ -21,7 +21,7 @@ First review
      - serious
      - K2 fitted from zero-bias curves drifts, and the held-out Id-Vg curve at Vbs = -0.45 V misses by about 30 % at 125 C and -40 C.
      - The Id-Vg curve at Vds = 0.05 V, Vbs = -0.9 V (PMOS +0.9 V) is a fit curve; -0.45 V stays held out. The configuration reader refuses K2 without a body-biased fit curve.
-     - Spec rows ``*_rrms`` at all three corners (worst held-out 3.63 %, pfet_01v8_hvt at tt_n40C_1v80). Unit tests ``config::tests::k2_needs_a_body_biased_fit_curve`` and ``flow::tests::the_fit_never_sees_a_held_out_curve_or_size``.
+     - Spec rows ``*_rrms`` at all three corners (worst held-out 0.39 %, pfet_01v8_hvt at tt_n40C_1v80, at 0ee4bfb). Unit tests ``config::tests::k2_needs_a_body_biased_fit_curve`` and ``flow::tests::the_fit_never_sees_a_held_out_curve_or_size``.
    * - 2
      - ordinary, limits
      - moderate
@@ -56,8 +56,8 @@ First review
      - limits
      - moderate
      - A subset exchange that makes the NMOS threshold negative only crashes the Liberty benches.
-     - The exchange is between nfet_01v8 and pfet_01v8_hvt. The writer applies each fit as shifts and factors on the kit's bin. Since the subset holds binning terms, the exchanged shifts make VSAT or U0 negative inside nfet_01v8's bins, so the card writer refuses the card with a named error instead of writing one that stops ngspice.
-     - ``[[fault]]`` subset_exchange, caught by the writer's check in ``make cards CORNER=tt_125C_1v80`` (``card nfet_01v8 bin nshort_model.40: VSAT is -5.881186845421702e4 at W/L = 0.55/0.15 um``). Before the binning terms it was caught by ``spec:nfet_01v8_rrms`` (98.9 %).
+     - The exchange is between nfet_01v8 and pfet_01v8_hvt. The writer applies each fit as shifts and factors on the restated bin, so each card takes the other flavour's shifts and factors.
+     - ``[[fault]]`` subset_exchange, caught by ``spec:nfet_01v8_rrms`` after ``make cards CORNER=tt_125C_1v80``: the exchanged nfet_01v8 card misses by 25.5 % (nshort_model.40) at tt_125C_1v80. Before the restatement carried the temperature coefficients, the exchanged binning terms made VSAT negative and the card writer refused the card; before the binning terms, the same spec row caught it at 98.9 %.
    * - 8
      - budgets
      - serious
@@ -69,7 +69,7 @@ First review
      - serious
      - Cell devices 4.5 % slow pass the card rows yet move removal by 6 to 15 ps.
      - Budget split; cell devices held to 1 % on-current error (``cell_devices_ion_pct``).
-     - Stretch row met: 0.929 % worst, pfet_01v8_hvt 0.42/0.15 um at tt_n40C_1v80. ``tests/constraints.rs`` records removal's sensitivity: 3.6 to 3.7 ps per 1 % of on-current at 0.01 ns and 6.6 to 7.5 ps at 1.5 ns, at tt_025C_1v80 and tt_125C_1v80. ``ifcard compare`` finds recovery and removal 3.4 to 7.3 ps off at tt_n40C_1v80 and tt_125C_1v80, so those tables are left out and listed.
+     - Stretch row met: 0.094 % worst at 0ee4bfb (0.929 % before the restatement). ``tests/constraints.rs`` records removal's sensitivity, 3.6 to 7.5 ps per 1 % of the cell devices' current, and per flavour at tt_125C_1v80 (``characterisation.md``). The cells' sizes are now held to the 0.3 % switching target of row 17, and ``ifcard compare`` puts recovery and removal within 0.69 ps of the full models at every corner.
    * - 10
      - budgets
      - serious
@@ -108,8 +108,8 @@ Second review
      - ``signoff/pending`` row ``ifcard:constraints_between_points``.
    * - 4
      - The 1 % on-current target allows up to 3.3 ps of removal error against a 3 ps bound.
-     - Confirmed and still open. Removal moves 3.6 to 7.5 ps per 1 % of on-current (``tests/constraints.rs``), more than the case assumed, so the cards would need about 0.4 % on the flop's devices. They hold 0.929 % (tt_n40C_1v80, pfet_01v8_hvt 0.42/0.15 um), and recovery and removal at tt_n40C_1v80 and tt_125C_1v80 miss ``ifcard compare`` by up to 7.28 ps.
-     - ``signoff/pending`` row ``ifcard:removal_ion_budget`` with the measured figure.
+     - Confirmed, then closed by the restatement. Removal moves 3.6 to 7.5 ps per 1 % of on-current (``tests/constraints.rs``), more than the case assumed. The restated cards hold the cells' device sizes to 0.094 % on-current and 0.250 % at the worst switching point, and recovery and removal agree with the full models within 0.69 ps at every corner.
+     - ``ifcard compare`` (81 points at 0ee4bfb); the stretch row ``cell_devices_switching``.
 
 Review of the change to whole bins
 ----------------------------------
@@ -141,7 +141,7 @@ Review of the change to whole bins
      - serious
      - nfet_01v8 0.64/0.15 um is a cell size that no fit sees, and pfet_01v8_hvt 0.84/0.15 um is both a cell size and the held-out size.
      - Every cell size is a fit size (``cells`` in ``ifcard.toml``); held-out sizes are no cell sizes; pfet_01v8_hvt is held out at 0.74/0.15 um.
-     - Unit test ``config::tests::a_held_out_size_cannot_be_fitted_or_a_cell_size_and_garbled_files_fail``; the playback bench fails on a cell size not in ``cells``; ``cell_devices_ion`` 0.929 % at worst. The tighter target stays on ``signoff/pending``.
+     - Unit test ``config::tests::a_held_out_size_cannot_be_fitted_or_a_cell_size_and_garbled_files_fail``; the playback bench fails on a cell size not in ``cells``; ``cell_devices_ion`` 0.094 % at worst at 0ee4bfb, and the cells' sizes meet the 0.3 % switching target of row 17.
    * - 15
      - budgets
      - moderate
@@ -174,3 +174,29 @@ Planted bugs that a random draw left uncaught
    * - A temperature coefficient dropped from the writer's list.
      - Every committed card is read against BSIM4v5's own list of temperature parameters.
      - ``tests/cards.rs``: every such parameter that a card states is zero, and every one that the kit's bin sets is stated.
+
+Review of the change to edge accuracy and the CI sample
+-------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 12 8 30 26 26
+
+   * - #
+     - Kind
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - 17
+     - ordinary
+     - serious
+     - A 0.3 % target on the flop's devices, read as a gate, would fail CI at once: the only trial of PHIN and NSD reached 0.47 % at the flop's sizes, pfet_01v8_hvt at -40 C started 387 % off and ran to its cap, and playback judged dfrtp_1's sizes only.
+     - The switching figure is a stretch row; the gate it serves is ``ifcard compare``. The restatement takes PHIN and NSD at their closed forms and folds every temperature coefficient into the parameter that it moves, so pfet_01v8_hvt starts 0.34 % off at -40 C. Playback judges every size of dfrtp_1 and dfrbp_2.
+     - Stretch row ``cell_devices_switching``, met at 0ee4bfb: 0.019, 0.178 and 0.250 % at tt_025C_1v80, tt_n40C_1v80 and tt_125C_1v80. ``tests/playback.rs`` (the worst point against a second simulation, -0.2496 % against -0.2500 %), ``tests/cards.rs`` (PHIN and NSD against their closed forms, every restated value), ``tests/restatement.rs`` (the restated start within 1 % at -40 C and 125 C).
+   * - 21
+     - limits
+     - serious
+     - ``max_capacitance`` at the transition crossing of a kit-like table lands past the grid at -40 C, a load that nothing simulates, while the grid's last load lets Q rise in 1.85 ns against the 1.5 ns that inputs accept.
+     - ``max_capacitance`` is the smaller of the crossing at the largest input transition, rise or fall whichever comes first, and the grid's last load. One transient at the written value must land on ``max_transition`` within 2 %, or stay below it where the last load is written, and a miss leaves the cell out of the corner.
+     - Unit tests of ``characterise::max_capacitance`` (a crossing just inside and just past, rise and fall first in both orders, a limit never reached, a missing table) and of the transient rule. ``make lib`` at 0ee4bfb: 0.1414, 0.1298 and 0.1551 pF at tt_025C_1v80, tt_n40C_1v80 and tt_125C_1v80, the transient within 0.003 % of 1.5 ns at each.

@@ -1,6 +1,6 @@
 # Ifcard
 
-Ifcard characterises SKY130 devices and standard cells at the temperature edges of the kit with ngspice, driven through the libngspice shared API. It fits isothermal BSIM4 cards for the six 1.8 V device flavours at tt_025C_1v80, tt_n40C_1v80 and tt_125C_1v80 by the method of *DC Cryogenic Modeling of Open-Source SkyWater 130 nm MOSFETs at 77 K Using BSIM4* (abstract and review notes), and plays them back against the kit through `signoff`. Every bin that a card writes is fitted across its W and L range and held to 5 % over all of it, and a bin that cannot hold is narrowed and listed (`doc/cards.md`). sky130_fd_sc_hd__dfrtp_1 is characterised on its extracted netlist with the fitted cards of each corner, and its delay, slew, pin capacitance, recovery, removal and pulse width are written as one Liberty library a corner (`lib/<corner>/sky130_fd_sc_hd__dfrtp_1.lib`, `doc/characterisation.md`). Each output's `max_capacitance` is the load at which its own transition reaches the kit's `default_max_transition`. The constraints are measured again with the kit's full models, and `ifcard compare` holds the written ones to them. A fragment holds every arc of its cell, and a cell with an arc that misses at a corner is left out of that corner and listed on `signoff/pending` with its error, as is all of dfrbp_2. The fragments of tt_n40C_1v80 and tt_125C_1v80 predate that rule. Recovery and removal miss the comparison there and are left out of those fragments, as their pending rows say, until those corners are run again.
+Ifcard characterises SKY130 devices and standard cells at the temperature edges of the kit with ngspice, driven through the libngspice shared API. It fits isothermal BSIM4 cards for the six 1.8 V device flavours at tt_025C_1v80, tt_n40C_1v80 and tt_125C_1v80 by the method of *DC Cryogenic Modeling of Open-Source SkyWater 130 nm MOSFETs at 77 K Using BSIM4* (abstract and review notes), and plays them back against the kit through `signoff`. Each card is first restated through BSIM4's own temperature equations (PHIN and NSD restore what TNOM moves, and every temperature coefficient is folded into the parameter that it moves), and a small subset is then fitted from there. Every bin that a card writes is fitted across its W and L range and held to 5 % over all of it, and a bin that cannot hold is narrowed and listed (`doc/cards.md`). sky130_fd_sc_hd__dfrtp_1 is characterised on its extracted netlist with the fitted cards of each corner, and its delay, slew, pin capacitance, recovery, removal and pulse width are written as one Liberty library a corner (`lib/<corner>/sky130_fd_sc_hd__dfrtp_1.lib`, `doc/characterisation.md`). Each output's `max_capacitance` is the load at which its own transition reaches the kit's `default_max_transition`. The constraints are measured again with the kit's full models, and `ifcard compare` holds the written ones to them (within 0.69 ps at every corner today). A fragment holds every arc of its cell, and a cell with an arc that misses at a corner is left out of that corner and listed on `signoff/pending` with its error. dfrbp_2 is not built yet and is listed there.
 
 ## Commands
 
@@ -15,7 +15,7 @@ On a fresh machine with the tools below, from the project root:
 
 ## Sign-off
 
-The project needs `signoff`, the workplace's sign-off command, configured in `signoff/sky130_hd.toml`. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. The locked specification is `signoff/sky130_hd.limits.toml`, an unchanged copy of the locked file. The playback bench `ifcard playback` is its `[[bench]]` named `cards`. The `[[goal]]` holds the constraints within 25 % of the kit's tables at the median at tt_025C_1v80, and the `[[fault]]` reset_polarity runs one recovery search with the clear inverted. Besides the locked rows, the project's configuration holds every flavour's card to 5 % over a grid across each written bin (`*_bin_rrms`) and its drain junction capacitance to 5 % of the kit's (`*_junction_rrms`). Every part of the specification that is not built yet is a row of `signoff/pending`, and no release is cut while it holds one.
+The project needs `signoff`, the workplace's sign-off command, configured in `signoff/sky130_hd.toml`. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. The locked specification is `signoff/sky130_hd.limits.toml`, an unchanged copy of the locked file. The playback bench `ifcard playback` is its `[[bench]]` named `cards`. The `[[goal]]` holds the constraints within 25 % of the kit's tables at the median at tt_025C_1v80, and the `[[fault]]` reset_polarity runs one recovery search with the clear inverted. Besides the locked rows, the project's configuration holds every flavour's card to 5 % over a grid across each written bin (`*_bin_rrms`) and its drain junction capacitance to 5 % of the kit's (`*_junction_rrms`), and, as a stretch row, every device size of the configured cells to 0.3 % over the switching region (`cell_devices_switching`), the target that keeps recovery and removal within their share of `ifcard compare`'s 3 ps. Every part of the specification that is not built yet is a row of `signoff/pending`, and no release is cut while it holds one.
 
 ## Tools
 
@@ -41,11 +41,11 @@ The project needs `signoff`, the workplace's sign-off command, configured in `si
 
 | Path | Contents |
 | --- | --- |
-| `src/` | `ngspice` (binding, session, background runs halted by a watch), `pool` (worker processes), `kit` (model reader), `expr` (SPICE expressions), `plan` (fit, held-out and probe sizes of every written bin, and narrowing), `card`, `sweep`, `fit`, `metric`, `playback`, `flow`, `liberty` (shipped header and cell view, tables, writer), `bench` (flop sequence and measurement), `constraint` (trials, their rules and the bracketed bisection), `compare` (constraint tables and the comparison with the full models), `characterise`, `main` |
+| `src/` | `bsim4` (what BSIM4 computes at TNOM, and the restated values of a bin), `ngspice` (binding, session, background runs halted by a watch), `pool` (worker processes), `kit` (model reader), `expr` (SPICE expressions), `plan` (fit, held-out and probe sizes of every written bin, and narrowing), `card`, `sweep`, `fit`, `metric`, `playback`, `flow`, `liberty` (shipped header and cell view, tables, writer), `bench` (flop sequence and measurement), `constraint` (trials, their rules and the bracketed bisection), `compare` (constraint tables and the comparison with the full models), `characterise`, `main` |
 | `decks/` | the sweep deck template, the flop bench template and the constraint bench template |
 | `cards/` | the fitted cards, generated by `make` |
 | `lib/` | the Liberty fragments, generated by `make` |
 | `signoff/` | sign-off configuration, the locked limits and `pending` |
 | `doc/` | the card method and results, the design review table |
-| `tests/` | integration tests: libngspice against batch ngspice, the pool, restatement at the kit's TNOM, the committed cards against the kit, a narrowed card, the junction figure against a hand calculation, step halving of the flop bench at the table's corners, a halted run, constraint searches against a fine sweep in batch ngspice, step halving of the constraint searches, removal against device current |
+| `tests/` | integration tests: libngspice against batch ngspice, the pool, restatement at the kit's TNOM and the restated start at -40 C and 125 C, the committed cards against the kit and their closed forms, the switching figure against a second simulation, a narrowed card, the junction figure against a hand calculation, step halving of the flop bench at the table's corners, a halted run, constraint searches against a fine sweep in batch ngspice, step halving of the constraint searches, removal against device current, and recovery and removal against each flavour's current with the full models |
 | `tests/cases/` | inputs written for the tests, including the fault patches |

@@ -219,14 +219,11 @@ Over every device size that dfrtp_1 and dfrbp_2 instantiate, the playback bench 
 
 | Item | Figure | Run |
 | --- | --- | --- |
-| Cards of all three corners | 1 min 34 s wall on 8 workers, 7 min 48 s of CPU | `make cards JOBS=8` |
-| Sample flow of all three corners | 1 min 25 s wall on 8 workers | `make sample JOBS=8` |
-| Cards of one corner | 36 s wall and 79 s of CPU at tt_025C_1v80, 53 s and 161 s at tt_n40C_1v80, 49 s and 144 s at tt_125C_1v80, on 6 workers | `ifcard run --corner C --jobs 6` on six cores |
-| Fit of one bin | 71 to 475 DC and 27 to 37 junction evaluations, against caps of 475 (450) and 175 | `make cards` |
-| Playback of three corners | 12 s | `signoff run signoff/sky130_hd.toml --only spec` |
-| `signoff run`, whole, with both faults | 2 min 5 s wall on 8 cores | `signoff run signoff/sky130_hd.toml` |
-| `.ci/run` on a clean clone, empty HOME, pinned to two cores | 12 min 4 s and 12 min 43 s in two runs, of which the crate's first build is about 2 min and signoff's fault check 4 min 34 s to 5 min 16 s | `taskset -c 0,1 bash .ci/run` |
+| Cards of all three corners | 50 s wall on 8 workers, 3 min 47 s of CPU (7 min 48 s of CPU for the cards of 7cf4f41) | `make cards JOBS=8` at 0ee4bfb |
+| Fit of one bin | 64 to 475 DC and 27 to 30 junction evaluations, against caps of 475 (450) and 175 | the same run |
+| Playback of three corners | 11 s | `signoff run signoff/sky130_hd.toml` at 0ee4bfb, its spec check |
+| `signoff run`, whole, with three faults | 2 min 41 s wall on 8 cores, of which the fault check 148 s | the same run |
 
-The fits cost twice the CPU of the first cards (58 s a corner then, 2 to 3 min now) because each bin now has five to eight fit sizes and up to 18 unknowns.
+The restated start halves the CPU of the fits, because fewer bins run to their cap and the coarse stage ends in a few evaluations.
 
 The `destroy` of the plot just read costs 0.1 ms, while `destroy all` after every sweep took 96 ms a sweep once a few hundred plots had been made, so a worker destroys only the current plot. ngspice sizes its OpenMP team from its own variable `num_threads`, not from OMP_NUM_THREADS, so every session sets it to 1. Without it a second thread spun at full load and a fit took 270 s instead of 18 s.

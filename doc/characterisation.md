@@ -55,11 +55,11 @@ Every run also measures each point halfway between neighbouring indices, in one 
 
 | Corner | Table nearest its bound | Error over bound | Largest error of any table |
 | --- | --- | --- | --- |
-| tt_025C_1v80 | clear fall transition at 1.0754 ns, 6.437 fF (83.62 ps against 86.53 ps) | 0.67 | 3.36 % (clear transition) |
-| tt_n40C_1v80 | clear fall transition at 0.4665 ns, 1.327 fF (38.40 ps against 36.56 ps) | 0.92 | 5.03 % (clear transition, 1.84 ps) |
-| tt_125C_1v80 | clear fall transition at 1.0754 ns, 6.437 fF (90.07 ps against 93.48 ps) | 0.73 | 3.65 % (clear transition) |
+| tt_025C_1v80 | clear fall transition at 1.0754 ns, 6.437 fF (83.60 ps against 86.51 ps) | 0.67 | 3.36 % (clear transition) |
+| tt_n40C_1v80 | clear fall transition at 0.4665 ns, 1.327 fF (38.32 ps against 36.51 ps) | 0.90 | 4.96 % (clear transition, 1.81 ps) |
+| tt_125C_1v80 | clear fall transition at 1.0754 ns, 6.437 fF (90.34 ps against 93.75 ps) | 0.73 | 3.63 % (clear transition) |
 
-The clock-to-Q tables stay within 1.53 % between points. The clear arc exceeds the 2 % share of the bound that the plan gives interpolation, by up to 2.40 % in delay and 5.03 % in transition, and stands on `signoff/pending` as `ifcard:interpolation_share` until the index gains points there.
+Figures from `make lib JOBS=8` at 0ee4bfb. The clock-to-Q tables stay within 1.53 % between points. The clear arc exceeds the 2 % share of the bound that the plan gives interpolation, by up to 2.40 % in delay and 4.96 % in transition, and stands on `signoff/pending` as `ifcard:interpolation_share` until the index gains points there.
 
 ## Output limits
 
@@ -69,9 +69,11 @@ One transient of the flop bench at the written `max_capacitance` and the largest
 
 | Corner | Set by | `max_capacitance` | Transient, Q rise transition | Error |
 | --- | --- | --- | --- | --- |
-| tt_025C_1v80 | CLK to Q rise, between the 0.0659 and 0.1749 pF loads | 0.141496 pF | 1.49997 ns | -0.002 % |
+| tt_025C_1v80 | CLK to Q rise, between the 0.0659 and 0.1749 pF loads | 0.14144 pF | 1.5000 ns | -0.002 % |
+| tt_n40C_1v80 | CLK to Q rise, between the same loads | 0.12978 pF | 1.5000 ns | -0.001 % |
+| tt_125C_1v80 | CLK to Q rise, between the same loads | 0.15506 pF | 1.5000 ns | -0.003 % |
 
-Figures from `make lib CORNER=tt_025C_1v80 JOBS=2`. The check has not been run at tt_n40C_1v80 and tt_125C_1v80 yet, and the fragments there still give the grid's last load.
+Figures from `make lib JOBS=8` at 0ee4bfb, the run that wrote the committed fragments.
 
 ## Constraints
 
@@ -101,7 +103,7 @@ The largest step of a trial is a tenth of its fastest input edge's full swing an
 
 ### Second simulation
 
-`tests/constraints.rs` checks one recovery, one removal and the CLK high pulse width at the 0.01 ns transitions against whole transients in the ngspice command-line program, 17 offsets or widths 0.25 ps apart around the searched value, with no early stop and 2 ns more run. The rule is applied anew to each waveform, and the capture must still hold at the end of the run. The change from pass to fail lies at the searched value for all three (recovery -201.69 ps, removal 276.67 ps, CLK high 159.12 ps at tt_025C_1v80), within the 1 ps that the test allows.
+`tests/constraints.rs` checks one recovery, one removal and the CLK high pulse width at the 0.01 ns transitions against whole transients in the ngspice command-line program, 17 offsets or widths 0.25 ps apart around the searched value, with no early stop and 2 ns more run. The rule is applied anew to each waveform, and the capture must still hold at the end of the run. The change from pass to fail lies at the searched value for all three (recovery -201.69 ps, removal 276.81 ps, CLK high 159.12 ps at tt_025C_1v80, with the cards of 0ee4bfb), within the 1 ps that the test allows.
 
 ### Fitted cards against full models
 
@@ -109,26 +111,28 @@ The largest step of a trial is a tenth of its fastest input edge's full swing an
 
 | Corner | Recovery, worst difference | Removal, worst difference | Pulse widths, worst difference | Written |
 | --- | --- | --- | --- | --- |
-| tt_025C_1v80 | +0.27 ps (CLK 1.5 ns, RESET_B 1.5 ns) | -0.27 ps (1.5, 1.5 ns) | -0.18 ps (RESET_B low, 0.01 ns) | every table |
-| tt_n40C_1v80 | +3.85 ps (0.01, 1.5 ns) | -3.43 ps (1.5, 1.5 ns) | -2.01 ps (RESET_B low, 0.01 ns) | pulse widths only |
-| tt_125C_1v80 | -7.28 ps (0.01, 1.5 ns) | +3.98 ps (1.5, 1.5 ns) | +2.38 ps (RESET_B low, 0.01 ns) | pulse widths only |
+| tt_025C_1v80 | -0.14 ps (CLK 0.01 ns, RESET_B 1.5 ns) | +0.14 ps (0.5, 0.01 ns) | 0.00 ps | every table |
+| tt_n40C_1v80 | -0.41 ps (1.5, 0.5 ns) | +0.69 ps (1.5, 1.5 ns) | +0.37 ps (RESET_B low, 0.01 ns) | every table |
+| tt_125C_1v80 | +0.27 ps (0.01, 0.5 ns) | -0.27 ps (0.5, 0.01 ns) | -0.18 ps (CLK high, 0.01 ns) | every table |
 
-Figures from `make lib` on 8 workers, the run that wrote the committed fragments. The fragments of tt_n40C_1v80 and tt_125C_1v80 were written before one missing arc kept a whole cell out of a corner. They still hold the pulse widths without recovery and removal, so `ifcard compare` fails on them until those corners run again. At the 0.01 ns transitions the fitted cards give these values (full models in parentheses).
+Figures from `make lib JOBS=8` at 0ee4bfb, the run that wrote the committed fragments, and `ifcard compare` on them (81 points). Every difference lies within the 2 ps that the cards and numerics may take of the 3 ps bound at the index points. At the 0.01 ns transitions the fitted cards give these values (full models in parentheses).
 
 | Corner | Recovery | Removal | CLK high | CLK low | RESET_B low |
 | --- | --- | --- | --- | --- | --- |
-| tt_025C_1v80 | -201.69 ps (-201.69) | 276.67 ps (276.81) | 159.12 ps (159.12) | 197.39 ps (197.39) | 301.94 ps (302.13) |
-| tt_n40C_1v80 | -202.38 ps (-203.06) | 279.28 ps (280.93) | 157.11 ps (157.66) | 210.39 ps (210.58) | 312.75 ps (314.76) |
-| tt_125C_1v80 | -197.43 ps (-196.47) | 272.96 ps (271.04) | 162.78 ps (161.87) | 184.94 ps (184.76) | 286.20 ps (283.82) |
+| tt_025C_1v80 | -201.69 ps (-201.69) | 276.81 ps (276.81) | 159.12 ps (159.12) | 197.39 ps (197.39) | 302.13 ps (302.13) |
+| tt_n40C_1v80 | -203.34 ps (-203.06) | 281.34 ps (280.93) | 157.84 ps (157.66) | 210.76 ps (210.58) | 315.13 ps (314.76) |
+| tt_125C_1v80 | -196.20 ps (-196.47) | 270.77 ps (271.04) | 161.69 ps (161.87) | 184.76 ps (184.76) | 283.63 ps (283.82) |
 
-At -40 C and 125 C the difference has one sign over all nine points of each table, and it grows with the RESET_B transition, which is the mark of a small error in device current and not of noise in the search. `tests/constraints.rs` raises the mobility of every card by 2 % (BSIM4's `mulu0`), which raises the on-current of the cell's device sizes by 1.04 % at tt_025C_1v80 and 1.11 % at tt_125C_1v80, and records how far removal moves.
+The cards of 7cf4f41 missed the 3 ps bound at -40 C and 125 C by up to 7.28 ps (recovery at tt_125C_1v80, CLK 0.01 ns, RESET_B 1.5 ns), with one sign over all nine points of each table, growing with the RESET_B transition. That was the cards' device current: the cells' sizes were up to 2.6 % off the kit in the switching region. The restated cards (`cards.md`) hold them within 0.25 %, and the same comparison closes to 0.69 ps. With PHIN and NSD fitted as well (the cards of cc16df7, switching points within 0.23 %), the worst was 0.96 ps (removal at tt_n40C_1v80, 1.5, 1.5 ns).
+
+`tests/constraints.rs` raises the mobility of every card by 2 % (BSIM4's `mulu0`), which raises the on-current of the cell's device sizes by 1.045 % at tt_025C_1v80 and 1.096 % at tt_125C_1v80 with the cards of 0ee4bfb, and records how far removal moves.
 
 | Corner | Removal at 0.01 ns | Removal at 1.5 ns |
 | --- | --- | --- |
-| tt_025C_1v80 | -3.69 ps per 1 % of on-current | -7.51 ps per 1 % |
-| tt_125C_1v80 | -3.59 ps per 1 % | -6.55 ps per 1 % |
+| tt_025C_1v80 | -3.68 ps per 1 % of on-current | -7.49 ps per 1 % |
+| tt_125C_1v80 | -3.38 ps per 1 % | -6.52 ps per 1 % |
 
-That is two to three times the 1.3 to 3.3 ps per 1 % that the plan assumed. With the cell's devices held to 0.93 % on-current error, removal at the slow transitions can move by about 7 ps, and the 3 ps bound needs about 0.4 % at 7.5 ps per 1 %. With the cards that gave these figures, recovery and removal keep dfrtp_1 out of tt_n40C_1v80 and tt_125C_1v80 until the cards hold the flop's devices that closely.
+The cards of 7cf4f41 gave -3.69, -7.51, -3.59 and -6.55 ps per 1 %. At 7.5 ps per 1 % the 2 ps share asks for about 0.27 % in the device current that sets the transition, which is why the cells' sizes are held to 0.3 % over the switching region (the stretch row `cell_devices_switching`).
 
 ### Each device flavour
 
@@ -140,13 +144,13 @@ We measured recovery at CLK 0.01 ns and RESET_B 1.5 ns, and removal at 1.5 ns on
 | pfet_01v8_hvt | +1.266 % | +3.71 ps | -4.12 ps | +2.93 ps | -3.26 ps |
 | special_nfet_01v8 | +0.928 % | +0.14 ps | +0.14 ps | +0.15 ps | +0.15 ps |
 
-Figures from `per_flavour_current_moves_recovery_and_removal` in `tests/constraints.rs` at ce6b87c, on two workers. One bisection step is 0.137 ps, so the special_nfet_01v8 moves are a single step.
+Figures from `per_flavour_current_moves_recovery_and_removal` in `tests/constraints.rs` at ce6b87c, on two workers. The test holds the sign of each nfet_01v8 move to the table. One bisection step is 0.137 ps, so the special_nfet_01v8 moves are a single step.
 
-Recovery at slow RESET_B depends most on the pfet_01v8_hvt card, and the two main flavours move it in opposite directions, so a fast pfet_01v8_hvt card and a slow nfet_01v8 card both raise it. Removal moves by about 3.3 ps per 1 % with either flavour in the same direction, so errors of the same sign in the two cards add up there (the sum, -6.54 ps per 1 %, is close to the -6.55 ps that all cards together gave above). The pass gates of special_nfet_01v8 move neither constraint by more than the search resolves.
+Recovery at slow RESET_B depends most on the pfet_01v8_hvt card, and the two main flavours move it in opposite directions, so a fast pfet_01v8_hvt card and a slow nfet_01v8 card both raise it. Removal moves by about 3.3 ps per 1 % with either flavour in the same direction, so errors of the same sign in the two cards add up there (the sum, -6.54 ps per 1 %, is close to the -6.52 ps that all cards together give above). The pass gates of special_nfet_01v8 move neither constraint by more than the search resolves.
 
 ### Against the kit
 
-At tt_025C_1v80 signoff's reference check puts the constraints 6.97 % from the kit's tables at the median (goal 25 %). Recovery lies 9 to 15 % from the kit where RESET_B is fast, and 35 to 56 % where it is slow (0.264 ns against 0.169 ns at CLK 0.01 ns and RESET_B 1.5 ns), with one entry near zero where the relative error means little (0.055 ns against -0.024 ns). Removal lies within 10 %. The CLK pulse widths at 0.01 ns lie 3 % and 6 % from the kit's, and the RESET_B low pulse 67 % above it (0.302 ns against 0.181 ns), because our pulse is measured with CLK high and the master holding 1, so that it must clear both latches.
+At tt_025C_1v80 signoff's reference check puts the constraints 6.95 % from the kit's tables at the median (goal 25 %). Recovery lies 9 to 15 % from the kit where RESET_B is fast, and 35 to 56 % where it is slow (0.264 ns against 0.169 ns at CLK 0.01 ns and RESET_B 1.5 ns), with one entry near zero where the relative error means little (0.055 ns against -0.024 ns). Removal lies within 10 %. The CLK pulse widths at 0.01 ns lie 3 % and 6 % from the kit's, and the RESET_B low pulse 67 % above it (0.302 ns against 0.181 ns), because our pulse is measured with CLK high and the master holding 1, so that it must clear both latches.
 
 ## Cells left out of a corner
 
@@ -160,15 +164,15 @@ The run then removes a stale fragment and goes on, and at its end prints the row
 
 ## Results
 
-Figures from `signoff run signoff/sky130_hd.toml` on the committed fragments; arcs re-simulates each table with the kit's full models.
+Figures from `signoff run signoff/sky130_hd.toml --only arcs,reference,liberty,logic,goals` at 8ca9914, on the fragments of 0ee4bfb. Arcs re-simulates each table with the kit's full models.
 
 | Corner | Arcs items | Worst arc error against ngspice | Kit median |
 | --- | --- | --- | --- |
-| tt_025C_1v80 | 20 of 20 | -1.22 % (-0.50 ps), CLK to Q fall transition between grid points | 4.959 % of 294 entries (bound 10 %) |
-| tt_n40C_1v80 | 18 of 18 | +4.19 % (+1.76 ps of an allowed 2.1 ps), RESET_B to Q fall transition between grid points at 0.4665 ns, 2.425 fF | not compared, the kit ships no tt table at -40 C |
-| tt_125C_1v80 | 18 of 18 | +1.20 % (+5.41 ps of 22.6 ps), CLK to Q rise transition between grid points | not compared, the kit ships no tt table at 125 C |
+| tt_025C_1v80 | 20 of 20 | -1.26 % (-0.51 ps), CLK to Q fall transition between grid points | 4.936 % (bound 10 %) |
+| tt_n40C_1v80 | 20 of 20 | +4.08 % (+1.72 ps of an allowed 2.1 ps), RESET_B to Q fall transition between grid points at 0.4665 ns, 2.425 fF | not compared, the kit ships no tt table at -40 C |
+| tt_125C_1v80 | 20 of 20 | -1.12 % (-8.08 ps of 35.9 ps), CLK to Q fall delay between grid points | not compared, the kit ships no tt table at 125 C |
 
-The arcs items include each written constraint. At one point of each table signoff's full-model runs find that the cell works at the table's value and is disturbed 30 % short of it: recovery -343 ps at tt_025C_1v80 (CLK 0.5 ns, RESET_B 0.01 ns), removal 421.4 ps, and the three pulse widths at 0.01 ns at every corner.
+The arcs items include each written constraint, now recovery and removal at every corner. At one point of each table signoff's full-model runs find that the cell works at the table's value and is disturbed 30 % short of it: recovery -343.1, -354.1 and -326.5 ps at CLK 0.5 ns and RESET_B 0.01 ns, removal 421.6, 447.0 and 392.7 ps at 0.01 and 0.5 ns, and the three pulse widths at 0.01 ns, at tt_025C_1v80, tt_n40C_1v80 and tt_125C_1v80. The constraints lie 6.95 % from the kit's tables at the median at tt_025C_1v80 (goal 25 %).
 
 The error is the table's value against the nearest end of the range that signoff's runs over the side states give. The -40 C clear transition between grid points is the tightest item. It is interpolation between the 0.2823 and 0.6507 ns indices, and the index gains a point there if it misses.
 
@@ -184,10 +188,10 @@ The kit's own clock-to-Q rise table of dfrtp_1 lies up to 17 % below these runs 
 | dfrtp_1 at one corner, grid and between points and the constraints with both card sets | 5 min 43 s wall, 10 min 31 s of CPU on two cores | `taskset -c 2,3 ifcard liberty --corner tt_025C_1v80 --jobs 2`, this slice |
 | The 27 constraint searches of one corner | 70.7 s with the fitted cards and 100.5 s with the full models (their own times, kit model loading included), 366 trials each | the same run |
 | dfrtp_1 at one corner, everything and the output limit transient | 5 min 41 s wall, 10 min 48 s of CPU on two workers | `make lib CORNER=tt_025C_1v80 JOBS=2` |
-| dfrtp_1 at all three corners, everything | 6 min 25 s wall, 40 min 33 s of CPU on 8 workers | `make lib` |
+| dfrtp_1 at all three corners, everything | 5 min 16 s wall, 39 min 40 s of CPU on 8 workers | `make lib JOBS=8` at 0ee4bfb |
 | One trial | 0.09 s (recovery at the 0.01 ns transitions, 17 trials in 1.5 s) to 0.28 s (CLK 0.01 ns, RESET_B 1.5 ns, 17 trials in 4.7 s) | `ifcard search` on one core |
 | Trials a value | 17 for recovery and removal (the bracket and 15 halvings), 2 for a pulse width that is the full swing time, 16 for one that is bisected (2 and 14 halvings) | `make lib` |
-| Constraint tests (`tests/constraints.rs`, `tests/halt.rs`) | 23 s wall, 2 min 15 s of CPU on 8 cores | `cargo test --release --test constraints` |
+| Constraint tests (`tests/constraints.rs`, `tests/halt.rs`) | 56 s wall on 8 cores, the per-flavour test included | `cargo test --release --locked` at 8ca9914 |
 | Step-halving test | 34 s wall on 8 cores | `cargo test --release --test liberty` |
 | `signoff run`, whole, with both faults | about 11 min 11 s on two cores by its checks' times, of which the fault check 575 s | the `signoff run` of the clean-clone `.ci/run` at 5df0bbe |
 | `signoff run`, whole, with three faults | 7 min 19 s on two cores, of which the fault check 418 s | the `signoff run` of the clean-clone `.ci/run` at 2afe6e4 |
@@ -203,4 +207,4 @@ These rules belong to the constraint benches and to dfrbp_2. A second review of 
 - **Pin capacitance with both card sets.** The measurement above runs with the fitted cards. The same measurement with the kit's full models, and its comparison in `ifcard compare` to 5 % or 0.05 fF, are not built yet.
 - **Pulse width states.** RESET_B low is measured with CLK high while the master holds 1, and CLK high and low capture 1. RESET_B low with CLK low, and the CLK pulses capturing 0, are not measured yet. The Liberty value will be the largest of these widths, and never below the full swing time of the driver edge.
 - **Constraints between grid points.** `ifcard compare` will also measure recovery, removal and pulse width with the full models between the grid points in each slew axis, and compare them with the Liberty table interpolated there, to 3 ps for recovery and removal and 5 % or 2 ps for pulse width. A point that misses gets the table a point more.
-- **On-current and removal.** Removal moves by 3.6 to 7.5 ps for each 1 % of device current (the table above), so the cards must hold the flop's devices to about 0.4 % on-current error before recovery and removal at -40 C and 125 C can be written. The locked row and the 3 ps gate stay as they are.
+
