@@ -309,7 +309,18 @@ impl Problem<'_> {
                 pending.extend(param.steps(from[i], x[i]));
             }
         }
-        safe_order(&mut current, pending, self.guard)
+        let mut out = Vec::new();
+        while !pending.is_empty() {
+            let pick = pending.iter().position(|(name, value)| {
+                let mut trial = current.clone();
+                trial.insert(name.clone(), *value);
+                (self.guard)(&trial)
+            })?;
+            let (name, value) = pending.remove(pick);
+            current.insert(name.clone(), value);
+            out.push((name, value));
+        }
+        Some(out)
     }
 
     fn evaluate_at(&self, x: &DVector<f64>, lines: &[(String, f64)]) -> Result<Vec<f64>> {
@@ -327,23 +338,6 @@ impl Problem<'_> {
         let lines = self.order(x).ok_or_else(|| anyhow::anyhow!("no order of altermod lines keeps U0 and VSAT positive"))?;
         self.apply(x, &lines)
     }
-}
-
-/// The altermod lines in an order whose every intermediate state the guard accepts, from the
-/// values in `current`; none where no such order is found.
-fn safe_order(current: &mut HashMap<String, f64>, mut pending: Vec<(String, f64)>, guard: &Guard<'_>) -> Option<Vec<(String, f64)>> {
-    let mut out = Vec::new();
-    while !pending.is_empty() {
-        let pick = pending.iter().position(|(name, value)| {
-            let mut trial = current.clone();
-            trial.insert(name.clone(), *value);
-            guard(&trial)
-        })?;
-        let (name, value) = pending.remove(pick);
-        current.insert(name.clone(), value);
-        out.push((name, value));
-    }
-    Some(out)
 }
 
 pub fn set(session: &Session, models: &[String], values: &[(String, f64)]) -> Result<()> {
@@ -646,8 +640,9 @@ pub fn fit_bin(session: &Session, job: &FitJob, folder: &std::path::Path) -> Res
     let dc_guard = guard(&job.dc, &job.corners);
     let dc_cap = cap(job.evaluations_per_unknown, job.dc.len());
 
-    // Threshold and mobility alone first: from the kit's values the full subset creeps, because the
-    // first trust regions are small against errors of 30 to 60 %.
+    // Threshold and mobility alone first: from a start tens of percent off, the full subset creeps,
+    // because its first trust regions are small against such errors. From a restated card, which
+    // starts within 1 %, this stage ends after a few evaluations.
     let coarse: Vec<Param> = job.dc.iter().filter(|p| COARSE.contains(&p.name.as_str())).cloned().collect();
     let first = minimise(session, &dc_models, &coarse, COARSE_BUDGET.min(dc_cap / 2), &dc_eval, &dc_guard)?;
     let mut full = job.dc.clone();

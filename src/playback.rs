@@ -255,15 +255,7 @@ pub fn judge(config: &Config, plans: &[FlavourPlan], instances: &[Instance], kit
             }
             for curve in switching_curves(config) {
                 let (label, _, x, e) = curve_error(flavour, *size, curve)?;
-                let before = switching.len();
-                for (vgs, error) in x.iter().zip(&e) {
-                    if *vgs >= low - 1e-9 && *vgs <= high + 1e-9 {
-                        switching.push((format!("{label} at Vgs = {vgs:.3} V ({:+.3} %)", 100.0 * error), 100.0 * error.abs()));
-                    }
-                }
-                if switching.len() == before {
-                    bail!("{label} has no point between Vgs = {low} and {high} V");
-                }
+                switching.extend(switching_points(&label, &x, &e, [low, high])?);
             }
         }
     }
@@ -277,6 +269,23 @@ pub fn judge(config: &Config, plans: &[FlavourPlan], instances: &[Instance], kit
     detail.push(format!("worst cell switching point: {label}"));
     lines.push(("cell_devices_switching_pct".into(), *value));
     Ok(Figures { lines, detail })
+}
+
+/// Every point of a curve inside the gate window, as |e| in % with its place and signed error.
+pub fn switching_points(label: &str, vgs: &[f64], errors: &[f64], window: [f64; 2]) -> Result<Vec<(String, f64)>> {
+    if vgs.len() != errors.len() {
+        bail!("{label}: {} gate voltages against {} errors", vgs.len(), errors.len());
+    }
+    let points: Vec<(String, f64)> = vgs
+        .iter()
+        .zip(errors)
+        .filter(|(v, _)| **v >= window[0] - 1e-9 && **v <= window[1] + 1e-9)
+        .map(|(v, e)| (format!("{label} at Vgs = {v:.3} V ({:+.3} %)", 100.0 * e), 100.0 * e.abs()))
+        .collect();
+    if points.is_empty() {
+        bail!("{label} has no point between Vgs = {} and {} V", window[0], window[1]);
+    }
+    Ok(points)
 }
 
 /// Junction capacitances never come near zero on a reverse-biased sweep, so the floor only guards
@@ -302,6 +311,18 @@ Cw0 A VGND 1e-16
         assert_eq!(sizes["nfet_01v8"], vec![[0.65, 0.15]]);
         assert_eq!(sizes["pfet_01v8_hvt"], vec![[1.0, 0.15]]);
         assert_eq!(sizes.len(), 2);
+    }
+
+    #[test]
+    fn the_switching_window_keeps_its_edges_and_the_worst_point_wins_in_either_order() {
+        let vgs = [0.375, 0.4, 1.0, 1.8];
+        let points = switching_points("c", &vgs, &[0.9, -0.002, 0.001, 0.003], [0.4, 1.8]).unwrap();
+        assert_eq!(points.len(), 3, "0.375 V lies outside the window, 0.4 and 1.8 V inside");
+        assert!(metric::worst(&points).unwrap().0.contains("Vgs = 1.800 V (+0.300 %)"));
+        let points = switching_points("c", &vgs, &[0.9, -0.003, 0.001, 0.002], [0.4, 1.8]).unwrap();
+        assert!(metric::worst(&points).unwrap().0.contains("Vgs = 0.400 V (-0.300 %)"));
+        assert!(switching_points("c", &[0.1, 0.2], &[0.0, 0.0], [0.4, 1.8]).is_err());
+        assert!(switching_points("c", &vgs, &[0.0], [0.4, 1.8]).is_err());
     }
 
     #[test]
