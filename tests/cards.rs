@@ -206,6 +206,49 @@ fn phin_and_nsd_take_their_closed_forms() {
     assert!(!lines.is_empty());
 }
 
+// Closed forms of tempmod 0 with the kit's coefficients, each a parameter, its coefficient and
+// whether the term scales (capacitance) or shifts (built-in potential).
+const JUNCTION: [(&str, &str, bool); 6] = [
+    ("cjs", "tcj", true),
+    ("cjsws", "tcjsw", true),
+    ("cjswgs", "tcjswg", true),
+    ("pbs", "tpb", false),
+    ("pbsws", "tpbsw", false),
+    ("pbswgs", "tpbswg", false),
+];
+
+#[test]
+fn junction_terms_follow_the_kit_to_the_new_tnom() {
+    let fitted = Config::default_run().unwrap().fit.junction;
+    let mut failures = Vec::new();
+    for card in cards() {
+        for (bin, values) in &card.bins {
+            let kit = kit_bin(&card, bin);
+            let delta = card.temp - kit.get("tnom").unwrap_or_else(|| panic!("{} {bin}: the kit states no TNOM", card.label));
+            for (name, coefficient, scales) in JUNCTION.iter().filter(|j| fitted.iter().any(|f| f == j.0)) {
+                let (Some(&given), Some(&ours)) = (kit.get(*name), values.get(*name)) else {
+                    failures.push(format!("{} {bin}: {name} is missing from the card or the kit", card.label));
+                    continue;
+                };
+                let slope = kit.get(*coefficient).copied().unwrap_or(0.0);
+                let expected = if *scales { given * (1.0 + slope * delta) } else { given - slope * delta };
+
+                // ngspice raises a given PB below 0.1 V to 0.1 V, so the card cannot go lower
+                let holds = if !scales && expected < PB_FLOOR {
+                    ours >= PB_FLOOR
+                } else {
+                    (ours - expected).abs() <= 0.01 * expected.abs()
+                };
+                if !holds {
+                    let off = 100.0 * (ours - expected) / expected;
+                    failures.push(format!("{} {bin}: {name} = {ours:e}, closed form {expected:e} ({off:+.2} %)", card.label));
+                }
+            }
+        }
+    }
+    assert!(failures.is_empty(), "junction terms:\n{}", failures.join("\n"));
+}
+
 // A narrowed bin is listed until it holds its whole range, and a listed bin is a narrowed one.
 #[test]
 fn every_narrowed_bin_stands_on_the_pending_list() {
