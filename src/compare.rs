@@ -285,12 +285,19 @@ pub fn pending_rows(text: &str) -> Result<Vec<String>> {
 /// A cell's fragment at a corner is either written or absent with its row on the pending list.
 pub fn presence(cell: &str, corner: &str, written: bool, rows: &[String], pending: &Path) -> Option<String> {
     let row = absent_row(cell, corner);
-    let listed = rows.contains(&row);
+    let listed = rows.iter().any(|listed| stands_for(listed, &row));
     match (written, listed) {
         (false, false) => Some(format!("{cell} has no fragment at {corner} and {row} is not on {}", pending.display())),
         (true, true) => Some(format!("{row} stands on {} while the fragment of {cell} at {corner} is written", pending.display())),
         _ => None,
     }
+}
+
+/// Whether a pending key covers a row, with signoff's * standing for a whole cell or corner.
+fn stands_for(key: &str, row: &str) -> bool {
+    let (Some(key), Some(row)) = (key.strip_prefix(PRESENCE), row.strip_prefix(PRESENCE)) else { return false };
+    let (keys, rows): (Vec<&str>, Vec<&str>) = (key.split('/').collect(), row.split('/').collect());
+    keys.len() == rows.len() && keys.iter().zip(&rows).all(|(k, r)| k == r || *k == "*")
 }
 
 /// A written fragment holds every constraint of the cell, once at each point.
@@ -521,6 +528,14 @@ mod tests {
         // the row of another corner or cell does not stand for this one
         assert!(presence("case_dff", "tt_025C_1v80", false, &listed, pending).is_some());
         assert!(presence("other_dff", "tt_n40C_1v80", false, &listed, pending).is_some());
+        // a * stands for every corner of its cell, as signoff reads it, and for no other cell
+        let every = pending_rows("sky130_hd:liberty:case_dff/*/present   not built yet\n").unwrap();
+        assert_eq!(presence("case_dff", "tt_025C_1v80", false, &every, pending), None);
+        assert!(presence("case_dff", "tt_025C_1v80", true, &every, pending).is_some());
+        assert!(presence("other_dff", "tt_025C_1v80", false, &every, pending).is_some());
+        let cells = pending_rows("sky130_hd:liberty:*/tt_125C_1v80/present   not built yet\nifcard:x/*/present   not ours\n").unwrap();
+        assert_eq!(presence("other_dff", "tt_125C_1v80", false, &cells, pending), None);
+        assert!(presence("other_dff", "tt_n40C_1v80", false, &cells, pending).is_some());
     }
 
     #[test]
