@@ -1,5 +1,37 @@
 use anyhow::{Result, bail};
 
+// THE MODEL'S OWN FACTS
+
+/// The parameter that an L, W or P binning term belongs to (`lvth0` gives `vth0`).
+pub fn binned_base(name: &str) -> Option<&str> {
+    let base = name.strip_prefix(['l', 'w', 'p'])?;
+    if base.is_empty() { None } else { Some(base) }
+}
+
+/// Temperature coefficients that a card always states as zero, each with its L, W and P terms.
+pub const TEMPERATURE_COEFFICIENTS: [&str; 17] = [
+    "kt1", "kt1l", "kt2", "ute", "ua1", "ub1", "uc1", "at", "prt", "tvoff", "xtis", "tpb", "tpbsw", "tpbswg", "tcj", "tcjsw",
+    "tcjswg",
+];
+
+/// Every model parameter of ngspice's BSIM4v5 that acts only through the temperature equations
+/// (its parameter table, b4v5.c, and b4v5temp.c). A card zeroes each one that the kit's bin sets.
+pub const BSIM4_TEMPERATURE: [&str; 30] = [
+    "at", "kt1", "kt1l", "kt2", "ua1", "ub1", "uc1", "ud1", "ute", "prt", "xtis", "xtid", "tpb", "tcj", "tpbsw", "tcjsw", "tpbswg",
+    "tcjswg", "tvfbsdoff", "tvoff", "xtss", "xtsd", "xtssws", "xtsswd", "xtsswgs", "xtsswgd", "tnjts", "tnjtssw", "tnjtsswg", "tku0",
+];
+
+/// ngspice raises a junction built-in potential given below this to it.
+pub const PB_FLOOR: f64 = 0.1;
+
+/// ngspice reads an NSD above this as m^-3 and divides it by 1e6.
+pub const NSD_CEILING: f64 = 1e23;
+
+/// Parameters that BSIM4 needs positive move as start * exp(x); the others as start + x * scale.
+pub fn is_positive(name: &str) -> bool {
+    matches!(name, "u0" | "vsat" | "nfactor" | "rdsw" | "eta0" | "nsd" | "cjs" | "cjsws" | "cjswgs" | "pbs" | "pbsws" | "pbswgs")
+}
+
 // CONSTANTS OF NGSPICE'S BSIM4V5 TEMPERATURE ROUTINE
 const BOLTZMANN_OVER_Q: f64 = 8.617087e-5;
 const KELVIN: f64 = 273.15;

@@ -147,7 +147,7 @@ impl Config {
             bail!("fit.edge_inset is a share of a bin's span, above 0 and at most 0.25, not {}", self.fit.edge_inset);
         }
         for name in &self.fit.binned {
-            let base = crate::fit::binned_term(name).ok_or_else(|| anyhow!("fit.binned: {name} is not an L, W or P term of a fitted parameter"))?;
+            let base = crate::bsim4::binned_base(name).ok_or_else(|| anyhow!("fit.binned: {name} is not an L, W or P term"))?;
             if !self.fit.dc.iter().any(|p| p == base) {
                 bail!("fit.binned: {name} is fitted only together with {base} in fit.dc");
             }
@@ -263,12 +263,6 @@ pub fn pdk_root() -> PathBuf {
     std::env::var_os("PDK_ROOT").map(PathBuf::from).unwrap_or_else(|| PathBuf::from("/opt/pdk"))
 }
 
-/// The parameter that an L, W or P binning term belongs to (`lvth0` gives `vth0`).
-pub fn binned_base(name: &str) -> Option<&str> {
-    let base = name.strip_prefix(['l', 'w', 'p'])?;
-    if base.is_empty() { None } else { Some(base) }
-}
-
 pub fn is_pmos(flavour: &str) -> bool {
     flavour.starts_with('p') || flavour.starts_with("special_p")
 }
@@ -336,7 +330,5 @@ mod tests {
         assert!(Config::parse(&text, "test").is_err());
         assert!(Config::parse(&DEFAULT.replace("edge_inset = 0.05", "edge_inset = 0.5"), "test").is_err());
         assert!(Config::parse(&DEFAULT.replace("edge_inset = 0.05", "edge_inset = 0"), "test").is_err());
-        assert_eq!(binned_base("lvth0"), Some("vth0"));
-        assert_eq!(binned_base("p"), None);
     }
 }

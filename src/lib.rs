@@ -1,18 +1,8 @@
-pub mod bench;
+//! Ifcard in three floors, none importing a floor above it: `spice` (the simulation core),
+//! `cards` (the card flow) and `cells` (the cell flow). `config` and `bsim4` sit beside them and
+//! import none of them.
 pub mod bsim4;
-pub mod card;
-pub mod characterise;
-pub mod compare;
+pub mod cards;
+pub mod cells;
 pub mod config;
-pub mod constraint;
-pub mod expr;
-pub mod fit;
-pub mod flow;
-pub mod kit;
-pub mod liberty;
-pub mod metric;
-pub mod ngspice;
-pub mod playback;
-pub mod plan;
-pub mod pool;
-pub mod sweep;
+pub mod spice;

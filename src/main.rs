@@ -4,7 +4,9 @@ use anyhow::Result;
 use clap::{Parser, Subcommand};
 
 use ifcard::config::Config;
-use ifcard::{characterise, compare, flow, playback, pool};
+use ifcard::cards::{flow, playback};
+use ifcard::cells::{characterise, compare};
+use ifcard::spice::pool::{self, Task};
 
 #[derive(Parser)]
 #[command(name = "ifcard", about = "Isothermal SKY130 cards and Liberty from ngspice runs")]
@@ -84,6 +86,9 @@ enum Action {
     /// Serve jobs of the pool on standard input
     #[command(hide = true)]
     Worker {
+        /// the kind of job: deck, cards or cells
+        #[arg(long)]
+        kind: String,
         #[arg(long)]
         folder: PathBuf,
     },
@@ -153,7 +158,12 @@ fn main() -> Result<()> {
             let value = characterise::search_one(&config, &cards, build, corner, &cell, kind, *related, constrained.unwrap_or(*related), *full)?;
             println!("{}", characterise::describe(&value));
         }
-        Action::Worker { folder } => pool::serve(folder)?,
+        Action::Worker { kind, folder } => match kind.as_str() {
+            pool::Deck::KIND => pool::serve::<pool::Deck>(folder)?,
+            flow::Job::KIND => pool::serve::<flow::Job>(folder)?,
+            characterise::Job::KIND => pool::serve::<characterise::Job>(folder)?,
+            _ => anyhow::bail!("no worker of kind {kind}; the kinds are deck, cards and cells"),
+        },
     }
     Ok(())
 }

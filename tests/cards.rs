@@ -1,12 +1,11 @@
 use std::collections::{BTreeMap, BTreeSet, HashMap};
 use std::path::{Path, PathBuf};
 
-use ifcard::card::BSIM4_TEMPERATURE;
-use ifcard::bsim4;
-use ifcard::config::{Config, binned_base, is_pmos, pdk_root};
-use ifcard::expr::{self, Expr};
-use ifcard::fit::{Geometry, PB_FLOOR, is_positive};
-use ifcard::kit::{self, Kit};
+use ifcard::bsim4::{self, BSIM4_TEMPERATURE, PB_FLOOR, binned_base, is_positive};
+use ifcard::cards::expr::{self, Expr};
+use ifcard::cards::fit::Geometry;
+use ifcard::cards::kit::{self, Kit};
+use ifcard::config::{Config, is_pmos, pdk_root};
 
 type Bins = BTreeMap<String, BTreeMap<String, f64>>;
 

@@ -3,13 +3,14 @@ use std::path::{Path, PathBuf};
 use std::process::Command;
 use std::sync::OnceLock;
 
-use ifcard::bench::{load, node, source};
-use ifcard::characterise;
+use ifcard::cards::kit;
+use ifcard::cells::bench::{load, node, source};
+use ifcard::cells::characterise::{Job, Reply};
+use ifcard::cells::characterise;
+use ifcard::cells::constraint::{self, Kind, Request, Value};
+use ifcard::cells::liberty::Shipped;
 use ifcard::config::{Config, Corner, pdk_root};
-use ifcard::constraint::{self, Kind, Request, Value};
-use ifcard::kit;
-use ifcard::liberty::Shipped;
-use ifcard::pool::{Job, Pool, Reply};
+use ifcard::spice::pool::Pool;
 
 const CELL: &str = "sky130_fd_sc_hd__dfrtp_1";
 

@@ -1,7 +1,7 @@
 use std::sync::{Arc, Mutex};
 use std::time::Instant;
 
-use ifcard::ngspice::{Session, is_error_line};
+use ifcard::spice::ngspice::{Session, is_error_line};
 
 /// A watched run that decides early is halted from the calling thread: it logs no error besides
 /// ngspice's own notice of the halt, returns within 50 ms of the decision, and the next run

@@ -1,8 +1,8 @@
 use std::path::{Path, PathBuf};
 
+use ifcard::cards::kit;
+use ifcard::cards::playback;
 use ifcard::config::{Config, pdk_root};
-use ifcard::kit;
-use ifcard::playback;
 
 const CORNER: &str = "tt_025C_1v80";
 const RAISE: f64 = 1.1;

@@ -1,10 +1,11 @@
 use std::path::PathBuf;
 
-use ifcard::bench::{Bench, Point, PointResult};
-use ifcard::characterise;
+use ifcard::cells::bench::{Bench, Point, PointResult};
+use ifcard::cells::characterise::{Job, Reply};
+use ifcard::cells::characterise;
+use ifcard::cells::liberty::Shipped;
 use ifcard::config::{Config, pdk_root};
-use ifcard::liberty::Shipped;
-use ifcard::pool::{Job, Pool, Reply};
+use ifcard::spice::pool::Pool;
 
 const CELL: &str = "sky130_fd_sc_hd__dfrtp_1";
 const CORNER: &str = "tt_025C_1v80";

@@ -1,14 +1,14 @@
 use std::path::{Path, PathBuf};
 
-use ifcard::card::{Card, read_card_text};
+use ifcard::cards::card::{Card, read_card_text};
+use ifcard::cards::kit::Kit;
+use ifcard::cards::plan::Span;
 use ifcard::config::pdk_root;
-use ifcard::kit::Kit;
-use ifcard::plan::Span;
-use ifcard::pool::{Job, Pool, Reply};
+use ifcard::spice::pool::{Deck, Pool};
 
 const NARROWED: Span = Span { w: [0.55, 1.0], l: [0.15, 0.17] };
 
-fn deck(card: &Path, length: f64) -> Job {
+fn deck(card: &Path, length: f64) -> Deck {
     let deck = format!(
         "\
 * nfet_01v8 narrowed card at 125 C, L = {length} um
@@ -21,7 +21,7 @@ x1 d g 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l={length}
 ",
         card.display()
     );
-    Job::Deck { deck, analyses: vec!["op".into()], vectors: vec!["i(vd)".into()] }
+    Deck { deck, analyses: vec!["op".into()], vectors: vec!["i(vd)".into()] }
 }
 
 #[test]
@@ -48,7 +48,7 @@ fn a_narrowed_bin_refuses_a_length_past_its_range() {
     // INSIDE THE NARROWED RANGE
     let pool = Pool::new(PathBuf::from(env!("CARGO_BIN_EXE_ifcard")), 1, folder.join("runs"));
     let replies = pool.run(vec![("inside".into(), deck(&path, 0.16))]).unwrap_or_else(|error| panic!("{error:#}"));
-    let Reply::Vectors(vectors) = &replies[0] else { panic!("expected vectors, got {:?}", replies[0]) };
+    let vectors = &replies[0];
     let current = vectors[0][0];
     assert!(current < -1e-6, "implausible drain current {current} A");
 

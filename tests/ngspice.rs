@@ -2,7 +2,7 @@ use std::path::{Path, PathBuf};
 use std::process::Command;
 
 use ifcard::config::pdk_root;
-use ifcard::pool::{Job, Pool, Reply};
+use ifcard::spice::pool::{Deck, Pool};
 
 fn folder(name: &str) -> PathBuf {
     let folder = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("ngspice").join(name);
@@ -15,12 +15,9 @@ fn pool(folder: &Path) -> Pool {
     Pool::new(PathBuf::from(env!("CARGO_BIN_EXE_ifcard")), 1, folder.join("runs"))
 }
 
-fn single_reply(replies: Vec<Reply>) -> Vec<Vec<f64>> {
+fn single_reply(replies: Vec<Vec<Vec<f64>>>) -> Vec<Vec<f64>> {
     assert_eq!(replies.len(), 1);
-    match replies.into_iter().next().unwrap() {
-        Reply::Vectors(vectors) => vectors,
-        other => panic!("expected vectors, got {other:?}"),
-    }
+    replies.into_iter().next().unwrap()
 }
 
 // HOT NFET OPERATING POINT
@@ -70,7 +67,7 @@ fn library_matches_batch_ngspice() {
     let folder = folder("nfet_op");
     let deck = nfet_deck();
 
-    let job = Job::Deck { deck: deck.clone(), analyses: vec!["op".into()], vectors: vec!["i(vd)".into()] };
+    let job = Deck { deck: deck.clone(), analyses: vec!["op".into()], vectors: vec!["i(vd)".into()] };
     let vectors = single_reply(pool(&folder).run(vec![("nfet_op".into(), job)]).expect("pool run failed"));
     assert_eq!(vectors.len(), 1);
     assert_eq!(vectors[0].len(), 1, "op must give exactly one point");
@@ -96,7 +93,7 @@ vg g 0 1.8
 m1 d g 0 0 no_such_model w=1u l=1u
 .end
 ";
-    let job = Job::Deck { deck: deck.into(), analyses: vec!["op".into()], vectors: vec!["i(vd)".into()] };
+    let job = Deck { deck: deck.into(), analyses: vec!["op".into()], vectors: vec!["i(vd)".into()] };
 
     match pool(&folder).run(vec![("garbled_op".into(), job)]) {
         Ok(replies) => panic!("garbled deck gave a value: {replies:?}"),

@@ -1,8 +1,8 @@
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
+use ifcard::cards::playback;
 use ifcard::config::{Config, pdk_root};
-use ifcard::playback;
 
 const CORNER: &str = "tt_125C_1v80";
 

@@ -4,7 +4,7 @@ use std::sync::{Arc, Mutex};
 use std::thread;
 use std::time::Duration;
 
-use ifcard::pool::{Job, Pool, Reply};
+use ifcard::spice::pool::{Deck, Pool};
 
 // RC STEP RESPONSE
 
@@ -13,7 +13,7 @@ const MAXIMUM_STEP: f64 = 10e-9;
 
 // The tiny maximum step stretches the run to a few seconds, so the worker can be killed while
 // ngspice is still inside the transient.
-fn rc_job() -> Job {
+fn rc_job() -> Deck {
     let deck = "\
 * rc step for the worker pool
 vin in 0 pwl(0 0 1n 1)
@@ -22,7 +22,7 @@ c1 out 0 1u
 .save time v(out)
 .end
 ";
-    Job::Deck {
+    Deck {
         deck: deck.to_string(),
         analyses: vec![format!("tran 1u {STOP} 0 {MAXIMUM_STEP}")],
         vectors: vec!["time".to_string(), "v(out)".to_string()],
@@ -82,7 +82,7 @@ fn killed_worker_is_restarted_and_job_completes() {
     assert_ne!(pids[1], pids[0]);
 
     assert_eq!(replies.len(), 1);
-    let Reply::Vectors(vectors) = &replies[0] else { panic!("expected vectors, got {:?}", replies[0]) };
+    let vectors = &replies[0];
     assert_eq!(vectors.len(), 2);
     let (time, out) = (&vectors[0], &vectors[1]);
     assert_eq!(time.len(), out.len());

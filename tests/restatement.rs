@@ -1,8 +1,8 @@
 use std::path::PathBuf;
 
+use ifcard::cards::flow::{self, Options};
 use ifcard::config::{Config, DEFAULT};
-use ifcard::flow::{self, Options};
-use ifcard::pool::Pool;
+use ifcard::spice::pool::Pool;
 
 // At the kit's own TNOM (30 C) the zeroed temperature coefficients have nothing to act on, so a
 // restated card must reproduce the kit on every curve before any fit. This checks the folded

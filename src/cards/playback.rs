@@ -3,27 +3,27 @@ use std::path::{Path, PathBuf};
 
 use anyhow::{Context, Result, anyhow, bail};
 
-use crate::card::{self, CardFile};
+use crate::cards::card::{self, CardFile};
+use crate::cards::fit;
+use crate::cards::metric;
+use crate::cards::plan::{self, FlavourPlan};
+use crate::cards::sweep::{self, Curve, Instance, Role};
 use crate::config::Config;
-use crate::fit;
-use crate::metric;
-use crate::ngspice::Session;
-use crate::plan::{self, FlavourPlan};
-use crate::sweep::{self, Curve, Instance, Role};
+use crate::spice::ngspice::Session;
 
 /// Device sizes that a cell netlist instantiates, by flavour.
 pub fn netlist_sizes(text: &str) -> Result<BTreeMap<String, Vec<[f64; 2]>>> {
     let mut out: BTreeMap<String, Vec<[f64; 2]>> = BTreeMap::new();
-    for (number, line) in crate::kit::statements(text) {
+    for (number, line) in crate::cards::kit::statements(text) {
         if !line.to_ascii_lowercase().starts_with('x') {
             continue;
         }
-        let (head, pairs) = crate::kit::assignments(&line).with_context(|| format!("netlist line {number}"))?;
+        let (head, pairs) = crate::cards::kit::assignments(&line).with_context(|| format!("netlist line {number}"))?;
         let Some(model) = head.last() else { continue };
         let Some(flavour) = model.to_ascii_lowercase().strip_prefix("sky130_fd_pr__").map(str::to_string) else { continue };
         let get = |key: &str| -> Result<f64> {
             let text = &pairs.iter().find(|(n, _)| n == key).ok_or_else(|| anyhow!("netlist line {number}: no {key}"))?.1;
-            crate::expr::parse(text)?.value(&Default::default()).with_context(|| format!("netlist line {number}: {key}"))
+            crate::cards::expr::parse(text)?.value(&Default::default()).with_context(|| format!("netlist line {number}: {key}"))
         };
         let size = [get("w")?, get("l")?];
         let list = out.entry(flavour).or_default();

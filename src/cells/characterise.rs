@@ -4,13 +4,51 @@ use std::path::{Path, PathBuf};
 use anyhow::{Context, Result, anyhow, bail};
 use serde::{Deserialize, Serialize};
 
-use crate::bench::{self, Bench, Driver, EDGE, Flop, Point, PointResult, Thresholds, same};
-use crate::card;
-use crate::compare;
-use crate::constraint;
+use crate::cards::card;
+use crate::cells::bench::{self, Bench, Driver, EDGE, Flop, Point, PointResult, Thresholds, same};
+use crate::cells::compare;
+use crate::cells::constraint;
+use crate::cells::liberty::{self, Arc2, CellView, Header, InputPin, OutputPin, Shipped, Timing, Written};
 use crate::config::{Config, Corner, pdk_root};
-use crate::liberty::{self, Arc2, CellView, Header, InputPin, OutputPin, Shipped, Timing, Written};
-use crate::pool::{Job, Pool, Reply};
+use crate::spice::ngspice::Session;
+use crate::spice::pool::{Pool, Task, keep_loaded};
+
+// JOBS OF THE CELL FLOW
+
+/// What a worker of the cell flow does: transients of the delay bench at some points, or
+/// constraint searches on one constraint bench.
+#[derive(Clone, Debug, Serialize, Deserialize)]
+pub enum Job {
+    Cell { bench: Box<Bench>, points: Vec<Point> },
+    Constraint { bench: Box<constraint::Bench>, requests: Vec<constraint::Request> },
+}
+
+#[derive(Clone, Debug, Serialize, Deserialize)]
+pub enum Reply {
+    Cell(Vec<PointResult>),
+    Constraint(Vec<constraint::Value>),
+}
+
+impl Task for Job {
+    type Reply = Reply;
+    const KIND: &'static str = "cells";
+
+    fn work(&self, session: &Session, _folder: &Path, loaded: &mut Option<String>) -> Result<Reply> {
+        match self {
+            Job::Cell { bench, points } => {
+                keep_loaded(session, &bench.deck, loaded)?;
+                let results = points.iter().map(|point| bench.run(session, point)).collect::<Result<Vec<_>>>()?;
+                Ok(Reply::Cell(results))
+            }
+            Job::Constraint { bench, requests } => {
+                keep_loaded(session, &bench.deck, loaded)?;
+                bench.prepare(session)?;
+                let values = requests.iter().map(|request| bench.search(session, request)).collect::<Result<Vec<_>>>()?;
+                Ok(Reply::Constraint(values))
+            }
+        }
+    }
+}
 
 pub struct Options {
     pub corners: Vec<String>,
@@ -155,7 +193,7 @@ pub fn bench_for(config: &Config, header: &Header, view: &CellView, corner: &Cor
 
 /// The kit's own models at the corner's process, for the direct runs.
 pub fn full_models(config: &Config, corner: &Corner) -> Result<String> {
-    let lib = crate::kit::lib_path(&pdk_root(), &config.kit)?;
+    let lib = crate::cards::kit::lib_path(&pdk_root(), &config.kit)?;
     Ok(format!(".lib {} {}", lib.display(), corner.process))
 }
 
@@ -290,7 +328,7 @@ pub fn check_between(tables: &[ArcTables], slews: &[f64], loads: &[f64], points:
     for table in tables {
         for (what, values) in [("delay", &table.delay), ("transition", &table.transition)] {
             let name = format!("{} {} {} {what}", table.output, table.kind, if table.rise { "rise" } else { "fall" });
-            let grid = crate::liberty::Table2::new(slews.to_vec(), loads.to_vec(), values.clone())?;
+            let grid = crate::cells::liberty::Table2::new(slews.to_vec(), loads.to_vec(), values.clone())?;
             let mut found: Option<Between> = None;
             let mut largest_pct = 0.0f64;
             for result in points {
@@ -764,7 +802,7 @@ pub fn print_reports(reports: &[CellReport]) {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::bench::Measured;
+    use crate::cells::bench::Measured;
 
     fn clear(arc: &str, delay: f64, slew: f64) -> Measured {
         Measured { output: "Q".into(), related: "RESET_B".into(), arc: arc.into(), rise: false, delay, slew }
@@ -969,7 +1007,7 @@ mod tests {
     // ONE SET OF ARCS A CORNER
 
     fn flop() -> Flop {
-        let lib = Shipped::parse(include_str!("../tests/cases/liberty/header.lib"), Path::new("header.lib")).unwrap();
+        let lib = Shipped::parse(include_str!("../../tests/cases/liberty/header.lib"), Path::new("header.lib")).unwrap();
         Flop::of(&lib.cell("case_dff").unwrap()).unwrap()
     }
 
@@ -1051,7 +1089,7 @@ mod tests {
 
     #[test]
     fn added_index_points_lie_inside_and_off_the_grid() {
-        let lib = Shipped::parse(include_str!("../tests/cases/liberty/header.lib"), Path::new("header.lib")).unwrap();
+        let lib = Shipped::parse(include_str!("../../tests/cases/liberty/header.lib"), Path::new("header.lib")).unwrap();
         let view = lib.cell("case_dff").unwrap();
         let (slews, loads) = grid(&view, &[0.5], &[0.03]).unwrap();
         assert_eq!(slews, vec![0.02, 0.5, 1.2]);

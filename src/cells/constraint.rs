@@ -3,10 +3,10 @@ use std::time::Instant;
 use anyhow::{Context, Result, anyhow, bail};
 use serde::{Deserialize, Serialize};
 
-use crate::bench::{Driver, Flop, Thresholds, load, node, source};
-use crate::ngspice::{Session, Table};
+use crate::cells::bench::{Driver, Flop, Thresholds, load, node, source};
+use crate::spice::ngspice::{Session, Table};
 
-pub const TEMPLATE: &str = include_str!("../decks/constraint.sp");
+pub const TEMPLATE: &str = include_str!("../../decks/constraint.sp");
 
 /// The constraints of a flop with an active-low clear, each with the Liberty group that holds it.
 #[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord, Hash, Serialize, Deserialize)]
@@ -586,7 +586,7 @@ impl Bench {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::liberty::{Pair, Table2};
+    use crate::cells::liberty::{Pair, Table2};
 
     fn thresholds() -> Thresholds {
         let half = Pair { rise: 50.0, fall: 50.0 };

@@ -1,17 +1,68 @@
 use std::collections::{BTreeMap, BTreeSet};
-use std::path::PathBuf;
+use std::path::{Path, PathBuf};
 
 use anyhow::{Context, Result, bail};
 use serde::{Deserialize, Serialize};
 
-use crate::card::Card;
+use crate::cards::card::Card;
+use crate::cards::fit::{self, FitJob, FitResult, Geometry, Param};
+use crate::cards::kit::{self, Kit};
+use crate::cards::metric;
+use crate::cards::plan::{self, FlavourPlan, Narrowing, Reported, Span};
+use crate::cards::sweep::{self, Curve, Data, Instance, Role};
 use crate::config::{Config, pdk_root};
-use crate::fit::{FitJob, FitResult, Geometry, Param};
-use crate::kit::{self, Kit};
-use crate::metric;
-use crate::plan::{self, FlavourPlan, Narrowing, Reported, Span};
-use crate::pool::{Job, Pool, Reply};
-use crate::sweep::{self, Curve, Data, Instance, Role};
+use crate::spice::ngspice::Session;
+use crate::spice::pool::{Pool, Task, keep_loaded};
+
+// JOBS OF THE CARD FLOW
+
+/// What a worker of the card flow does: sweep the kit's targets, sweep a card (a probe), or fit a bin.
+#[derive(Clone, Debug, Serialize, Deserialize)]
+pub enum Job {
+    Targets { deck: String, instances: Vec<Instance>, sweep: crate::config::Sweep, curves: Vec<Curve> },
+    Probe { files: Vec<(String, String)>, title: String, temp: f64, instances: Vec<Instance>, sweep: crate::config::Sweep, curves: Vec<Curve> },
+    Fit(Box<FitJob>),
+}
+
+pub type Swept = Vec<(usize, Curve, Vec<f64>, Vec<f64>)>;
+
+#[derive(Clone, Debug, Serialize, Deserialize)]
+pub enum Reply {
+    /// The curves, and the bin that ngspice ran each DC instance on.
+    Swept(Swept, Vec<Option<Reported>>),
+    Fitted(FitResult),
+}
+
+impl Task for Job {
+    type Reply = Reply;
+    const KIND: &'static str = "cards";
+
+    fn work(&self, session: &Session, folder: &Path, loaded: &mut Option<String>) -> Result<Reply> {
+        match self {
+            Job::Targets { deck, instances, sweep, curves } => {
+                keep_loaded(session, deck, loaded)?;
+                let swept = sweep::run(session, instances, sweep, curves, true)?;
+                Ok(Reply::Swept(swept, fit::bins_in_session(session, instances)?))
+            }
+            Job::Probe { files, title, temp, instances, sweep, curves } => {
+                *loaded = None;
+                let mut includes = String::new();
+                for (name, text) in files {
+                    let path = folder.join(name);
+                    std::fs::write(&path, text).with_context(|| format!("cannot write {}", path.display()))?;
+                    includes.push_str(&format!(".include {}\n", path.display()));
+                }
+                session.load(&sweep::render(title, &includes, *temp, instances, sweep))?;
+                let swept = sweep::run(session, instances, sweep, curves, true)?;
+                Ok(Reply::Swept(swept, fit::bins_in_session(session, instances)?))
+            }
+            Job::Fit(fit_job) => {
+                *loaded = None;
+                Ok(Reply::Fitted(fit::fit_bin(session, fit_job, folder)?))
+            }
+        }
+    }
+}
 
 /// A bin that still misses after this many fits is written as it stands, so that its spec row fails.
 pub const ROUNDS: usize = 3;
@@ -359,7 +410,7 @@ pub fn run(config: &Config, pool: &Pool, options: &Options) -> Result<Vec<Corner
 pub fn card_values(card: &Card, bin: &str, fitted: &[(String, f64)]) -> Result<Vec<(String, f64)>> {
     let model = card.bin(bin)?;
     let mut out = Vec::new();
-    let alone: Vec<String> = fitted.iter().map(|(n, _)| n.clone()).filter(|n| crate::fit::binned_term(n).is_some()).collect();
+    let alone: Vec<String> = fitted.iter().map(|(n, _)| n.clone()).filter(|n| crate::cards::fit::binned_term(n).is_some()).collect();
     let span = Span::of(model)?;
     let geometry = Geometry::of(model, &span)?;
     for (name, x) in fitted {

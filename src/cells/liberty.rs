@@ -870,7 +870,7 @@ pub fn lef_area(text: &str, cell: &str) -> Result<f64> {
 mod tests {
     use super::*;
 
-    const CASE: &str = include_str!("../tests/cases/liberty/header.lib");
+    const CASE: &str = include_str!("../../tests/cases/liberty/header.lib");
 
     fn shipped(text: &str) -> Result<Shipped> {
         Shipped::parse(text, Path::new("tests/cases/liberty/header.lib"))

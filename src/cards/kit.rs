@@ -3,7 +3,7 @@ use std::path::{Path, PathBuf};
 
 use anyhow::{Context, Result, anyhow, bail};
 
-use crate::expr::{self, Expr};
+use crate::cards::expr::{self, Expr};
 
 /// One `.model` card of a binned family, parameters in the kit's order.
 #[derive(Clone, Debug)]

@@ -6,47 +6,58 @@ use std::sync::{Arc, Mutex};
 
 use anyhow::{Context, Result, anyhow, bail};
 use indicatif::{ProgressBar, ProgressStyle};
+use serde::de::DeserializeOwned;
 use serde::{Deserialize, Serialize};
 
-use crate::bench::{Bench, Point, PointResult};
-use crate::config::Sweep;
-use crate::fit::{self, FitJob, FitResult};
-use crate::ngspice::Session;
-use crate::sweep::{self, Curve, Instance};
+use crate::spice::ngspice::Session;
 
-#[derive(Clone, Debug, Serialize, Deserialize)]
-pub enum Job {
-    Targets { deck: String, instances: Vec<Instance>, sweep: Sweep, curves: Vec<Curve> },
-    Probe { files: Vec<(String, String)>, title: String, temp: f64, instances: Vec<Instance>, sweep: Sweep, curves: Vec<Curve> },
-    Fit(Box<FitJob>),
-    Deck { deck: String, analyses: Vec<String>, vectors: Vec<String> },
-    Cell { bench: Box<Bench>, points: Vec<Point> },
-    Constraint { bench: Box<crate::constraint::Bench>, requests: Vec<crate::constraint::Request> },
+/// A kind of job that a worker serves: sent to the worker as JSON, run there on the worker's
+/// ngspice session, and answered. Each flow defines its own, so that the core knows none of them.
+pub trait Task: Serialize + DeserializeOwned + Send + Sync {
+    type Reply: Serialize + DeserializeOwned + Send + std::fmt::Debug;
+    /// The name that starts a worker of this kind (`ifcard worker --kind KIND`)
+    const KIND: &'static str;
+    /// Runs the job; `loaded` is the deck that the session holds from the last job, if any.
+    fn work(&self, session: &Session, folder: &Path, loaded: &mut Option<String>) -> Result<Self::Reply>;
 }
 
-pub type Swept = Vec<(usize, Curve, Vec<f64>, Vec<f64>)>;
-
+/// One deck, loaded afresh, and the named vectors of each of its analyses in turn.
 #[derive(Clone, Debug, Serialize, Deserialize)]
-pub enum Reply {
-    /// The curves, and the bin that ngspice ran each DC instance on.
-    Swept(Swept, Vec<Option<crate::plan::Reported>>),
-    Fitted(FitResult),
-    Vectors(Vec<Vec<f64>>),
-    Cell(Vec<PointResult>),
-    Constraint(Vec<crate::constraint::Value>),
+pub struct Deck {
+    pub deck: String,
+    pub analyses: Vec<String>,
+    pub vectors: Vec<String>,
+}
+
+impl Task for Deck {
+    type Reply = Vec<Vec<f64>>;
+    const KIND: &'static str = "deck";
+
+    fn work(&self, session: &Session, _folder: &Path, loaded: &mut Option<String>) -> Result<Vec<Vec<f64>>> {
+        *loaded = None;
+        session.load(&self.deck)?;
+        let mut out = Vec::new();
+        for analysis in &self.analyses {
+            let table = session.analyse(analysis)?;
+            for vector in &self.vectors {
+                out.push(table.column(vector)?);
+            }
+        }
+        Ok(out)
+    }
 }
 
 #[derive(Debug, Serialize, Deserialize)]
-enum Message {
+enum Message<R> {
     Status { text: String },
-    Done(Reply),
+    Done(R),
     Failed { error: String },
 }
 
 // WORKER SIDE
 
 /// Serves jobs on standard input until it closes. The deck stays loaded while jobs share it.
-pub fn serve(folder: &Path) -> Result<()> {
+pub fn serve<T: Task>(folder: &Path) -> Result<()> {
     std::fs::create_dir_all(folder)?;
     let session = Session::open()?;
     let stdout = Arc::new(Mutex::new(std::io::stdout()));
@@ -57,7 +68,7 @@ pub fn serve(folder: &Path) -> Result<()> {
         let mut last = last_bucket.lock().unwrap();
         if bucket != *last {
             *last = bucket;
-            let line = serde_json::to_string(&Message::Status { text: text.to_string() }).unwrap();
+            let line = serde_json::to_string(&Message::<T::Reply>::Status { text: text.to_string() }).unwrap();
             let mut out = sink.lock().unwrap();
             let _ = writeln!(out, "{line}");
             let _ = out.flush();
@@ -67,8 +78,8 @@ pub fn serve(folder: &Path) -> Result<()> {
     let stdin = std::io::stdin();
     for line in stdin.lock().lines() {
         let line = line?;
-        let (name, job): (String, Job) = serde_json::from_str(&line).context("garbled job")?;
-        let outcome = work(&session, &job, folder, &mut loaded);
+        let (name, job): (String, T) = serde_json::from_str(&line).context("garbled job")?;
+        let outcome = job.work(&session, folder, &mut loaded);
         let log = session.log_lines();
         let log_name = name.replace(['/', ' '], "_");
         std::fs::write(folder.join(format!("{log_name}.log")), log.join("\n") + "\n")?;
@@ -89,62 +100,13 @@ pub fn serve(folder: &Path) -> Result<()> {
 }
 
 /// Loads a deck unless the session holds it already from the last job.
-fn keep_loaded(session: &Session, deck: &str, loaded: &mut Option<String>) -> Result<()> {
+pub fn keep_loaded(session: &Session, deck: &str, loaded: &mut Option<String>) -> Result<()> {
     if loaded.as_deref() != Some(deck) {
         *loaded = None;
         session.load(deck)?;
         *loaded = Some(deck.to_string());
     }
     Ok(())
-}
-
-fn work(session: &Session, job: &Job, folder: &Path, loaded: &mut Option<String>) -> Result<Reply> {
-    match job {
-        Job::Targets { deck, instances, sweep, curves } => {
-            keep_loaded(session, deck, loaded)?;
-            let swept = sweep::run(session, instances, sweep, curves, true)?;
-            Ok(Reply::Swept(swept, fit::bins_in_session(session, instances)?))
-        }
-        Job::Probe { files, title, temp, instances, sweep, curves } => {
-            *loaded = None;
-            let mut includes = String::new();
-            for (name, text) in files {
-                let path = folder.join(name);
-                std::fs::write(&path, text).with_context(|| format!("cannot write {}", path.display()))?;
-                includes.push_str(&format!(".include {}\n", path.display()));
-            }
-            session.load(&sweep::render(title, &includes, *temp, instances, sweep))?;
-            let swept = sweep::run(session, instances, sweep, curves, true)?;
-            Ok(Reply::Swept(swept, fit::bins_in_session(session, instances)?))
-        }
-        Job::Fit(fit_job) => {
-            *loaded = None;
-            Ok(Reply::Fitted(fit::fit_bin(session, fit_job, folder)?))
-        }
-        Job::Cell { bench, points } => {
-            keep_loaded(session, &bench.deck, loaded)?;
-            let results = points.iter().map(|point| bench.run(session, point)).collect::<Result<Vec<_>>>()?;
-            Ok(Reply::Cell(results))
-        }
-        Job::Constraint { bench, requests } => {
-            keep_loaded(session, &bench.deck, loaded)?;
-            bench.prepare(session)?;
-            let values = requests.iter().map(|request| bench.search(session, request)).collect::<Result<Vec<_>>>()?;
-            Ok(Reply::Constraint(values))
-        }
-        Job::Deck { deck, analyses, vectors } => {
-            *loaded = None;
-            session.load(deck)?;
-            let mut out = Vec::new();
-            for analysis in analyses {
-                let table = session.analyse(analysis)?;
-                for vector in vectors {
-                    out.push(table.column(vector)?);
-                }
-            }
-            Ok(Reply::Vectors(out))
-        }
-    }
 }
 
 // POOL SIDE
@@ -162,8 +124,8 @@ pub struct Pool {
     pub pids: Arc<Mutex<Vec<u32>>>,
 }
 
-enum Attempt {
-    Reply(Reply),
+enum Attempt<R> {
+    Reply(R),
     Failed(String),
     Died,
 }
@@ -173,12 +135,14 @@ impl Pool {
         Pool { exe, jobs: jobs.max(1), runs, pids: Arc::new(Mutex::new(Vec::new())) }
     }
 
-    fn start(&self, index: usize) -> Result<Worker> {
+    fn start(&self, index: usize, kind: &str) -> Result<Worker> {
         let folder = std::path::absolute(self.runs.join(format!("w{index}")))?;
         std::fs::create_dir_all(&folder)?;
         // BSIM4 writes its parameter check file into the working folder
         let mut child = Command::new(&self.exe)
             .arg("worker")
+            .arg("--kind")
+            .arg(kind)
             .arg("--folder")
             .arg(&folder)
             .current_dir(&folder)
@@ -194,7 +158,7 @@ impl Pool {
         Ok(Worker { child, input, output })
     }
 
-    fn attempt(worker: &mut Worker, name: &str, job: &Job, bar: &ProgressBar) -> Result<Attempt> {
+    fn attempt<T: Task>(worker: &mut Worker, name: &str, job: &T, bar: &ProgressBar) -> Result<Attempt<T::Reply>> {
         let line = serde_json::to_string(&(name, job))?;
         if writeln!(worker.input, "{line}").and_then(|_| worker.input.flush()).is_err() {
             return Ok(Attempt::Died);
@@ -205,7 +169,7 @@ impl Pool {
                 let _ = worker.child.wait();
                 return Ok(Attempt::Died);
             }
-            match serde_json::from_str::<Message>(&text) {
+            match serde_json::from_str::<Message<T::Reply>>(&text) {
                 Ok(Message::Status { text }) => bar.set_message(format!("{name}: {text}")),
                 Ok(Message::Done(reply)) => return Ok(Attempt::Reply(reply)),
                 Ok(Message::Failed { error }) => return Ok(Attempt::Failed(error)),
@@ -215,12 +179,12 @@ impl Pool {
     }
 
     /// Runs every job once; a worker that dies is replaced and its job tried once more.
-    pub fn run(&self, jobs: Vec<(String, Job)>) -> Result<Vec<Reply>> {
+    pub fn run<T: Task>(&self, jobs: Vec<(String, T)>) -> Result<Vec<T::Reply>> {
         std::fs::create_dir_all(&self.runs)?;
         let count = jobs.len();
-        let queue: Arc<Mutex<VecDeque<(usize, String, Job)>>> =
+        let queue: Arc<Mutex<VecDeque<(usize, String, T)>>> =
             Arc::new(Mutex::new(jobs.into_iter().enumerate().map(|(i, (n, j))| (i, n, j)).collect()));
-        let results: Arc<Mutex<Vec<Option<Reply>>>> = Arc::new(Mutex::new(vec![None; count]));
+        let results: Arc<Mutex<Vec<Option<T::Reply>>>> = Arc::new(Mutex::new((0..count).map(|_| None).collect()));
         let failures: Arc<Mutex<Vec<String>>> = Arc::new(Mutex::new(Vec::new()));
         let bar = ProgressBar::new(count as u64);
         bar.set_style(ProgressStyle::with_template("{bar:30} {pos}/{len} jobs {msg}").unwrap());
@@ -240,7 +204,7 @@ impl Pool {
                         let mut deaths = 0;
                         loop {
                             if worker.is_none() {
-                                match self.start(index) {
+                                match self.start(index, T::KIND) {
                                     Ok(w) => worker = Some(w),
                                     Err(error) => {
                                         failures.lock().unwrap().push(format!("{name}: {error:#}"));

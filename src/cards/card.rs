@@ -4,23 +4,10 @@ use std::path::Path;
 
 use anyhow::{Context, Result, anyhow, bail};
 
-use crate::bsim4;
-use crate::expr::{Expr, number};
-use crate::kit::{self, Kit, Model, Subckt};
-use crate::plan::Span;
-
-/// Temperature coefficients that a card always states as zero, each with its L, W and P terms.
-pub const TEMPERATURE_COEFFICIENTS: [&str; 17] = [
-    "kt1", "kt1l", "kt2", "ute", "ua1", "ub1", "uc1", "at", "prt", "tvoff", "xtis", "tpb", "tpbsw", "tpbswg", "tcj", "tcjsw",
-    "tcjswg",
-];
-
-/// Every model parameter of ngspice's BSIM4v5 that acts only through the temperature equations
-/// (its parameter table, b4v5.c, and b4v5temp.c). A card zeroes each one that the kit's bin sets.
-pub const BSIM4_TEMPERATURE: [&str; 30] = [
-    "at", "kt1", "kt1l", "kt2", "ua1", "ub1", "uc1", "ud1", "ute", "prt", "xtis", "xtid", "tpb", "tcj", "tpbsw", "tcjsw", "tpbswg",
-    "tcjswg", "tvfbsdoff", "tvoff", "xtss", "xtsd", "xtssws", "xtsswd", "xtsswgs", "xtsswgd", "tnjts", "tnjtssw", "tnjtsswg", "tku0",
-];
+use crate::bsim4::{self, BSIM4_TEMPERATURE, TEMPERATURE_COEFFICIENTS};
+use crate::cards::expr::{Expr, number};
+use crate::cards::kit::{self, Kit, Model, Subckt};
+use crate::cards::plan::Span;
 
 #[derive(Clone, Debug)]
 pub struct Narrowed {
@@ -71,7 +58,7 @@ impl Card {
             let tnom = model.number("tnom").with_context(|| format!("{flavour} bin {}", model.name))?;
             let kit = model.clone();
             let span = Span::of(&kit)?;
-            let corners: [[f64; 3]; 4] = crate::fit::Geometry::of(&kit, &span)?.corners().try_into().map_err(|_| anyhow!("a bin has four corners"))?;
+            let corners: [[f64; 3]; 4] = crate::cards::fit::Geometry::of(&kit, &span)?.corners().try_into().map_err(|_| anyhow!("a bin has four corners"))?;
             let value = |name: &str| -> Result<f64> { if kit.get(name).is_some() { kit.number(name) } else { Ok(0.0) } };
             let given = |name: &str| kit.get(name).is_some();
             let terms = bsim4::restated_terms(&value, &given, &corners, crate::config::is_pmos(flavour), tnom, temp).with_context(|| format!("{flavour} bin {}", kit.name))?;
@@ -138,7 +125,7 @@ impl Card {
     pub fn check_positive(&self) -> Result<()> {
         for model in &self.subckt.models {
             let span = Span::of(model)?;
-            let geometry = crate::fit::Geometry::of(model, &span)?;
+            let geometry = crate::cards::fit::Geometry::of(model, &span)?;
             for name in ["u0", "vsat"] {
                 let mut terms = std::collections::HashMap::new();
                 for term in [name.to_string(), format!("l{name}"), format!("w{name}"), format!("p{name}")] {
@@ -149,7 +136,7 @@ impl Card {
                 let values = |term: &str| terms.get(term).copied().unwrap_or(0.0);
                 for w in span.w {
                     for l in span.l {
-                        let value = crate::fit::binned_value(&values, name, geometry.inverse(w * 1e-6, l * 1e-6));
+                        let value = crate::cards::fit::binned_value(&values, name, geometry.inverse(w * 1e-6, l * 1e-6));
                         if !(value > 0.0) {
                             let upper = name.to_ascii_uppercase();
                             bail!(
@@ -302,7 +289,7 @@ pub fn read_card_text(text: &str) -> Result<CardFile> {
             let mut model = Model { name: name.to_ascii_lowercase(), kind: String::new(), params: Vec::new() };
             for key in ["lmin", "lmax", "wmin", "wmax"] {
                 let (_, text) = pairs.iter().find(|(n, _)| n == key).ok_or_else(|| anyhow!("bin {name} states no {key}"))?;
-                model.set(key, crate::expr::parse(text).with_context(|| format!("bin {name} {key}"))?);
+                model.set(key, crate::cards::expr::parse(text).with_context(|| format!("bin {name} {key}"))?);
             }
             let span = Span::of(&model)?;
             bins.push((model.name, span));

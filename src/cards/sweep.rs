@@ -3,11 +3,11 @@ use std::fmt::Write;
 use anyhow::{Context, Result, bail};
 use serde::{Deserialize, Serialize};
 
+use crate::cards::plan::FlavourPlan;
 use crate::config::{Config, Sweep, is_pmos};
-use crate::ngspice::Session;
-use crate::plan::FlavourPlan;
+use crate::spice::ngspice::Session;
 
-pub const TEMPLATE: &str = include_str!("../decks/sweep.sp");
+pub const TEMPLATE: &str = include_str!("../../decks/sweep.sp");
 
 #[derive(Clone, Copy, Debug, PartialEq, Serialize, Deserialize)]
 pub enum Junction {
@@ -138,7 +138,7 @@ pub fn render(title: &str, models: &str, temp: f64, instances: &[Instance], swee
         .replace("{saves}", &saves(instances))
         .replace("{title}", title)
         .replace("{models}", models)
-        .replace("{temp}", &crate::expr::number(temp))
+        .replace("{temp}", &crate::cards::expr::number(temp))
         .replace("{instances}", &instance_lines(instances, sweep))
 }
 

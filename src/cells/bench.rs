@@ -3,10 +3,10 @@ use std::fmt::Write;
 use anyhow::{Context, Result, anyhow, bail};
 use serde::{Deserialize, Serialize};
 
-use crate::liberty::{CellView, Header, Pair, Table2};
-use crate::ngspice::{Session, Table};
+use crate::cells::liberty::{CellView, Header, Pair, Table2};
+use crate::spice::ngspice::{Session, Table};
 
-pub const TEMPLATE: &str = include_str!("../decks/flop.sp");
+pub const TEMPLATE: &str = include_str!("../../decks/flop.sp");
 
 /// Runs of one point at most, each with the step that the last one's outputs asked for.
 pub const RUNS: usize = 4;
@@ -306,9 +306,9 @@ pub fn deck_from(template: &str, title: &str, models: &str, netlist_text: &str, 
         .replace("{title}", title)
         .replace("{models}", models)
         .replace("{netlist}", netlist_path)
-        .replace("{temp}", &crate::expr::number(temp))
+        .replace("{temp}", &crate::cards::expr::number(temp))
         .replace("{options}", options)
-        .replace("{vdd}", &crate::expr::number(vdd))
+        .replace("{vdd}", &crate::cards::expr::number(vdd))
         .replace("{sources}", sources.trim_end())
         .replace("{instance}", &instance)
         .replace("{loads}", loads.trim_end())
@@ -316,7 +316,7 @@ pub fn deck_from(template: &str, title: &str, models: &str, netlist_text: &str, 
 }
 
 pub fn subckt_ports(text: &str, cell: &str) -> Result<Vec<String>> {
-    for (_, line) in crate::kit::statements(text) {
+    for (_, line) in crate::cards::kit::statements(text) {
         let words: Vec<&str> = line.split_whitespace().collect();
         if words.len() > 2 && words[0].eq_ignore_ascii_case(".subckt") && words[1] == cell {
             return Ok(words[2..].iter().take_while(|w| !w.contains('=')).map(|w| w.to_string()).collect());
@@ -530,10 +530,10 @@ pub fn integral(time: &[f64], y: &[f64], from: f64, to: f64) -> Result<f64> {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::liberty::Shipped;
+    use crate::cells::liberty::Shipped;
 
     fn case() -> (CellView, Header) {
-        let lib = Shipped::parse(include_str!("../tests/cases/liberty/header.lib"), std::path::Path::new("header.lib")).unwrap();
+        let lib = Shipped::parse(include_str!("../../tests/cases/liberty/header.lib"), std::path::Path::new("header.lib")).unwrap();
         (lib.cell("case_dff").unwrap(), lib.header().unwrap())
     }
 

@@ -6,10 +6,11 @@ use levenberg_marquardt::{LeastSquaresProblem, LevenbergMarquardt};
 use nalgebra::{DMatrix, DVector, Dyn, Owned};
 use serde::{Deserialize, Serialize};
 
-use crate::metric;
-use crate::ngspice::Session;
-use crate::plan::{Reported, Span};
-use crate::sweep::{self, Curve, Data, Instance, Role};
+use crate::bsim4::{NSD_CEILING, PB_FLOOR, is_positive};
+use crate::cards::metric;
+use crate::cards::plan::{Reported, Span};
+use crate::cards::sweep::{self, Curve, Data, Instance, Role};
+use crate::spice::ngspice::Session;
 
 #[derive(Clone, Debug, Serialize, Deserialize)]
 pub struct FitJob {
@@ -55,17 +56,6 @@ pub fn cap(per_unknown: usize, unknowns: usize) -> usize {
     per_unknown * (unknowns + 1)
 }
 
-/// ngspice raises a junction built-in potential given below this to it.
-pub const PB_FLOOR: f64 = 0.1;
-
-/// ngspice reads an NSD above this as m^-3 and divides it by 1e6.
-pub const NSD_CEILING: f64 = 1e23;
-
-/// Parameters that BSIM4 needs positive move as start * exp(x); the others as start + x * scale.
-pub fn is_positive(name: &str) -> bool {
-    matches!(name, "u0" | "vsat" | "nfactor" | "rdsw" | "eta0" | "nsd" | "cjs" | "cjsws" | "cjswgs" | "pbs" | "pbsws" | "pbswgs")
-}
-
 /// One fitted parameter of a bin. A positive one is fitted as a single factor on the value and
 /// those of its L, W and P terms that are not fitted on their own, which keeps it positive over the
 /// whole bin; BSIM4 stops ngspice for good when a trial makes U0 or VSAT negative at some size, so a
@@ -91,7 +81,7 @@ pub struct Geometry {
 }
 
 impl Geometry {
-    pub fn of(model: &crate::kit::Model, span: &crate::plan::Span) -> Result<Geometry> {
+    pub fn of(model: &crate::cards::kit::Model, span: &crate::cards::plan::Span) -> Result<Geometry> {
         let number = |name: &str| model.get(name).map_or(Ok(0.0), |_| model.number(name));
         // binunit = 1 takes sizes in um, any other value in m
         let unit = if number("binunit")? == 1.0 { 1e6 } else { 1.0 };
@@ -127,7 +117,7 @@ pub fn binned_value(values: &dyn Fn(&str) -> f64, name: &str, inverse: [f64; 3])
 
 impl Param {
     /// `alone` lists the binning terms that are fitted as parameters of their own.
-    pub fn from_model(model: &crate::kit::Model, name: &str, alone: &[String], geometry: &Geometry) -> Result<Param> {
+    pub fn from_model(model: &crate::cards::kit::Model, name: &str, alone: &[String], geometry: &Geometry) -> Result<Param> {
         let number = |term: &str| -> Result<f64> {
             match model.get(term) {
                 Some(_) => model.number(term),
@@ -206,7 +196,7 @@ impl Param {
 /// The parameter whose L, W or P term `name` is, where that parameter is one the fit can move;
 /// PBS is a parameter of its own, not the P term of BS.
 pub fn binned_term(name: &str) -> Option<&str> {
-    crate::config::binned_base(name).filter(|base| floor(base) > 0.0)
+    crate::bsim4::binned_base(name).filter(|base| floor(base) > 0.0)
 }
 
 fn floor(name: &str) -> f64 {
@@ -343,7 +333,7 @@ impl Problem<'_> {
 pub fn set(session: &Session, models: &[String], values: &[(String, f64)]) -> Result<()> {
     for model in models {
         for (name, value) in values {
-            session.command(&format!("altermod {model} {name}={}", crate::expr::number(*value)))?;
+            session.command(&format!("altermod {model} {name}={}", crate::cards::expr::number(*value)))?;
         }
     }
     Ok(())
@@ -743,9 +733,9 @@ mod tests {
 
     #[test]
     fn a_binned_term_moves_its_parameter_by_one_scale_step_at_the_middle_of_the_bin() {
-        let mut model = crate::kit::Model { name: "bin".into(), kind: "nmos".into(), params: Vec::new() };
-        model.set("vth0", crate::expr::Expr::Number(0.56));
-        model.set("lvth0", crate::expr::Expr::Number(-6.8e-9));
+        let mut model = crate::cards::kit::Model { name: "bin".into(), kind: "nmos".into(), params: Vec::new() };
+        model.set("vth0", crate::cards::expr::Expr::Number(0.56));
+        model.set("lvth0", crate::cards::expr::Expr::Number(-6.8e-9));
         let geometry = geometry();
         let term = Param::from_model(&model, "lvth0", &[], &geometry).unwrap();
         assert!(!term.is_factor());
@@ -759,9 +749,9 @@ mod tests {
 
     #[test]
     fn junction_potentials_are_factors_and_not_binning_terms() {
-        let mut model = crate::kit::Model { name: "bin".into(), kind: "nmos".into(), params: Vec::new() };
-        model.set("pbs", crate::expr::Expr::Number(0.729));
-        model.set("pbswgs", crate::expr::Expr::Number(0.956));
+        let mut model = crate::cards::kit::Model { name: "bin".into(), kind: "nmos".into(), params: Vec::new() };
+        model.set("pbs", crate::cards::expr::Expr::Number(0.729));
+        model.set("pbswgs", crate::cards::expr::Expr::Number(0.956));
         for name in ["pbs", "pbswgs"] {
             let param = Param::from_model(&model, name, &[], &geometry()).unwrap();
             assert!(param.is_factor(), "{name}");
@@ -773,9 +763,9 @@ mod tests {
 
     #[test]
     fn a_factor_leaves_out_the_terms_fitted_alone() {
-        let mut model = crate::kit::Model { name: "bin".into(), kind: "nmos".into(), params: Vec::new() };
+        let mut model = crate::cards::kit::Model { name: "bin".into(), kind: "nmos".into(), params: Vec::new() };
         for (name, value) in [("vsat", 1.65e5), ("lvsat", 1.5e-3), ("wvsat", 1.0e-3)] {
-            model.set(name, crate::expr::Expr::Number(value));
+            model.set(name, crate::cards::expr::Expr::Number(value));
         }
         let whole = Param::from_model(&model, "vsat", &[], &geometry()).unwrap();
         assert_eq!(whole.terms.len(), 3);

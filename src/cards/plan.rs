@@ -4,8 +4,8 @@ use std::fmt;
 use anyhow::{Context, Result, bail};
 use serde::{Deserialize, Serialize};
 
+use crate::cards::kit::{BIN_TOLERANCE_M, Model, Subckt};
 use crate::config::{Device, Fit};
-use crate::kit::{BIN_TOLERANCE_M, Model, Subckt};
 
 /// Probe sizes sit this far inside a bin edge, past ngspice's 1 nm tolerance, so that each one
 /// runs in the bin it probes.
@@ -335,7 +335,7 @@ pub fn narrowing(span: &Span, errors: &[([f64; 2], f64)], limit: f64, required: 
 }
 
 /// Plans of every device of a run, with the kit's bins.
-pub fn plans(config: &crate::config::Config, kit: &crate::kit::Kit, narrowed: &BTreeMap<(String, String), Span>) -> Result<Vec<FlavourPlan>> {
+pub fn plans(config: &crate::config::Config, kit: &crate::cards::kit::Kit, narrowed: &BTreeMap<(String, String), Span>) -> Result<Vec<FlavourPlan>> {
     let mut out = Vec::new();
     for device in &config.devices {
         let subckt = kit.subckt(&device.flavour)?;

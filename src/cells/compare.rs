@@ -5,10 +5,10 @@ use anyhow::{Context, Result, anyhow, bail};
 use liberty_db::{DefaultCtx, Library};
 use serde::{Deserialize, Serialize};
 
-use crate::bench::{Flop, same};
+use crate::cells::bench::{Flop, same};
+use crate::cells::constraint::{Kind, Request, Value};
+use crate::cells::liberty::{CellView, ConstraintOut, Shipped};
 use crate::config::{Config, pdk_root};
-use crate::constraint::{Kind, Request, Value};
-use crate::liberty::{CellView, ConstraintOut, Shipped};
 
 /// How far the fitted cards' constraints may lie from the full models'.
 #[derive(Clone, Copy, Debug, PartialEq)]
@@ -211,7 +211,7 @@ pub fn written(text: &str, cell: &str, flop: &Flop, time_scale: f64) -> Result<V
         let name = pin.name.to_string();
         for timing in pin.timing.iter() {
             let timing_type = timing.timing_type.map(|t| t.to_string()).unwrap_or_default();
-            if !crate::liberty::CONSTRAINTS.contains(&timing_type.as_str()) {
+            if !crate::cells::liberty::CONSTRAINTS.contains(&timing_type.as_str()) {
                 continue;
             }
             let related = timing.related_pin.to_string();
@@ -430,7 +430,7 @@ mod tests {
     }
 
     fn case() -> (Shipped, CellView, Flop) {
-        let shipped = Shipped::parse(include_str!("../tests/cases/liberty/header.lib"), Path::new("header.lib")).unwrap();
+        let shipped = Shipped::parse(include_str!("../../tests/cases/liberty/header.lib"), Path::new("header.lib")).unwrap();
         let view = shipped.cell("case_dff").unwrap();
         let flop = Flop::of(&view).unwrap();
         (shipped, view, flop)
@@ -458,10 +458,10 @@ mod tests {
         let header = shipped.header().unwrap();
         let variables = shipped.template_variables("case_dff").unwrap();
         let fragment = |constraints: Vec<ConstraintOut>| {
-            crate::liberty::Written {
+            crate::cells::liberty::Written {
                 generator: "test",
                 header: &header,
-                corner: crate::liberty::Corner { name: "tt_025C_1v80", vdd: 1.8, temp: 25.0 },
+                corner: crate::cells::liberty::Corner { name: "tt_025C_1v80", vdd: 1.8, temp: 25.0 },
                 view: &view,
                 variables: &variables,
                 area: 1.0,
