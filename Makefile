@@ -30,13 +30,16 @@ search: $(IFCARD)
 test:
 	$(CARGO) test --release --locked
 
+# every card, and the fixed sample of ifcard.toml (one corner of each cell) with its full-model records
 sample: $(IFCARD)
 	$(IFCARD) run --out build/cards $(job_args)
-	$(IFCARD) liberty --cards build/cards --out build/lib $(job_args)
+	$(IFCARD) liberty --sample --cards build/cards --out build/lib $(job_args)
 
-# the committed constraints against the full-model runs of the sample flow
+# every committed fragment against the full-model record committed beside it, then the fresh
+# sample against its fresh full-model runs
 compare: $(IFCARD)
 	$(IFCARD) compare
+	$(IFCARD) compare --sample --lib build/lib
 
 signoff: $(IFCARD)
 	signoff run signoff/sky130_hd.toml

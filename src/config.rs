@@ -30,6 +30,8 @@ pub struct Liberty {
     pub netlist: String,
     pub out: PathBuf,
     pub cells: Vec<String>,
+    /// the fixed sample that `make check` characterises afresh: one corner of each cell
+    pub sample: Vec<Sample>,
     #[serde(default)]
     pub extra_slews: Vec<f64>,
     #[serde(default)]
@@ -52,6 +54,14 @@ pub struct Liberty {
     pub compare_ps: f64,
     pub compare_pulse_pct: f64,
     pub compare_pulse_ps: f64,
+}
+
+/// One cell at one corner of the fixed sample.
+#[derive(Clone, Debug, Deserialize, Serialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct Sample {
+    pub cell: String,
+    pub corner: String,
 }
 
 #[derive(Clone, Debug, Deserialize, Serialize, PartialEq)]
@@ -164,6 +174,7 @@ impl Config {
         if liberty.cells.is_empty() {
             bail!("liberty.cells names no cell");
         }
+        self.check_sample()?;
         if !(liberty.between_pct > 0.0 && liberty.between_ps > 0.0) {
             bail!("liberty.between_pct and between_ps must be positive");
         }
@@ -210,6 +221,26 @@ impl Config {
         Ok(())
     }
 
+    /// The sample names cells and corners of the configuration, and one corner of each cell.
+    fn check_sample(&self) -> Result<()> {
+        let sample = &self.liberty.sample;
+        for entry in sample {
+            if !self.liberty.cells.contains(&entry.cell) {
+                bail!("liberty.sample: {} is not a cell of liberty.cells", entry.cell);
+            }
+            if !self.corners.iter().any(|c| c.name == entry.corner) {
+                bail!("liberty.sample: {} is not a corner of the configuration", entry.corner);
+            }
+        }
+        for cell in &self.liberty.cells {
+            let count = sample.iter().filter(|s| s.cell == *cell).count();
+            if count != 1 {
+                bail!("liberty.sample names {count} corners of {cell}, where it takes one corner of each cell");
+            }
+        }
+        Ok(())
+    }
+
     /// A bias curve may be fitted or held out, never both.
     fn check_bias_lists(&self) -> Result<()> {
         for pair in &self.sweep.idvg_fit {
@@ -241,6 +272,19 @@ impl Config {
             return Ok(self.corners.iter().collect());
         }
         names.iter().map(|n| self.corner(n)).collect()
+    }
+
+    /// The corners at which a cell is characterised: its one corner of the sample, or the named
+    /// corners, or every corner where none is named.
+    pub fn corners_of(&self, cell: &str, names: &[String], sample: bool) -> Result<Vec<&Corner>> {
+        if !sample {
+            return self.selected(names);
+        }
+        if !names.is_empty() {
+            bail!("the sample fixes the corner of each cell, so it takes no corner names");
+        }
+        let entry = self.liberty.sample.iter().find(|s| s.cell == cell).ok_or_else(|| anyhow!("liberty.sample holds no corner of {cell}"))?;
+        Ok(vec![self.corner(&entry.corner)?])
     }
 
     pub fn device(&self, flavour: &str) -> Result<&Device> {
@@ -319,6 +363,31 @@ mod tests {
         assert!(Config::parse(&DEFAULT.replace("switching_vds = [0.1, 0.9, 1.8]", "switching_vds = []"), "test").is_err());
         assert!(Config::parse(&DEFAULT.replace("switching_vds = [0.1, 0.9, 1.8]", "switching_vds = [0.0, 0.9]"), "test").is_err());
         assert!(Config::parse(&DEFAULT.replace("switching_vgs = [0.4, 1.8]", "switching_vgs = [0.4, 1.75]"), "test").is_ok());
+    }
+
+    #[test]
+    fn the_sample_names_known_cells_and_corners_once_each() {
+        const LINE: &str = "sample = [{ cell = \"sky130_fd_sc_hd__dfrtp_1\", corner = \"tt_025C_1v80\" }]";
+        assert!(DEFAULT.contains(LINE));
+        let config = Config::parse(DEFAULT, "test").unwrap();
+        let corners = config.corners_of("sky130_fd_sc_hd__dfrtp_1", &[], true).unwrap();
+        assert_eq!(corners.iter().map(|c| c.name.as_str()).collect::<Vec<_>>(), ["tt_025C_1v80"]);
+        assert_eq!(config.corners_of("sky130_fd_sc_hd__dfrtp_1", &[], false).unwrap().len(), 3);
+        assert!(config.corners_of("sky130_fd_sc_hd__dfrtp_1", &["tt_125C_1v80".to_string()], true).is_err());
+        assert!(config.corners_of("nokit_dff", &[], true).is_err());
+        // an unknown cell or corner is an error that names it
+        let error = |line: &str| format!("{:#}", Config::parse(&DEFAULT.replace(LINE, line), "test").err().unwrap());
+        let unknown_cell = error("sample = [{ cell = \"nokit_dff\", corner = \"tt_025C_1v80\" }]");
+        assert!(unknown_cell.contains("nokit_dff"), "{unknown_cell}");
+        let unknown_corner = error("sample = [{ cell = \"sky130_fd_sc_hd__dfrtp_1\", corner = \"tt_100C_1v80\" }]");
+        assert!(unknown_corner.contains("tt_100C_1v80"), "{unknown_corner}");
+        // a cell without a corner, or with two, is refused
+        assert!(error("sample = []").contains("sky130_fd_sc_hd__dfrtp_1"));
+        let twice = error("sample = [{ cell = \"sky130_fd_sc_hd__dfrtp_1\", corner = \"tt_025C_1v80\" }, { cell = \"sky130_fd_sc_hd__dfrtp_1\", corner = \"tt_125C_1v80\" }]");
+        assert!(twice.contains("2 corners"), "{twice}");
+        // a garbled entry fails
+        assert!(Config::parse(&DEFAULT.replace(LINE, "sample = [{ cell = \"sky130_fd_sc_hd__dfrtp_1\" }]"), "test").is_err());
+        assert!(Config::parse(&DEFAULT.replace(LINE, "sample = [{ cell = \"sky130_fd_sc_hd__dfrtp_1\", corner = \"tt_025C_1v80\", seed = 1 }]"), "test").is_err());
     }
 
     #[test]

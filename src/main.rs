@@ -32,10 +32,14 @@ enum Action {
         #[arg(long)]
         jobs: Option<usize>,
     },
-    /// Characterise the cells on the fitted cards and write their Liberty
+    /// Characterise the cells on the fitted cards and write their Liberty, with the full-model
+    /// record of the constraints beside each fragment
     Liberty {
-        #[arg(long = "corner")]
+        #[arg(long = "corner", conflicts_with = "sample")]
         corners: Vec<String>,
+        /// Only the fixed sample of the configuration, one corner of each cell
+        #[arg(long)]
+        sample: bool,
         /// Folder of the cards, one subfolder a corner; the configuration's when absent
         #[arg(long)]
         cards: Option<PathBuf>,
@@ -49,15 +53,16 @@ enum Action {
     },
     /// Play the cards back against the kit (a signoff bench)
     Playback,
-    /// Compare the written constraints with the full-model runs, point by point
+    /// Compare the written constraints with the full-model records beside them, point by point
     Compare {
-        #[arg(long = "corner")]
+        #[arg(long = "corner", conflicts_with = "sample")]
         corners: Vec<String>,
-        /// Folder of the Liberty fragments; the configuration's when absent
+        /// Only the fixed sample of the configuration, one corner of each cell
+        #[arg(long)]
+        sample: bool,
+        /// Folder of the Liberty fragments and their records; the configuration's when absent
         #[arg(long)]
         lib: Option<PathBuf>,
-        #[arg(long, default_value = "build")]
-        build: PathBuf,
         #[arg(long, default_value = "signoff/pending")]
         pending: PathBuf,
     },
@@ -122,7 +127,7 @@ fn main() -> Result<()> {
             flow::print_reports(&reports);
             flow::print_sensitivity(&reports);
         }
-        Action::Liberty { corners, cards, out, build, jobs } => {
+        Action::Liberty { corners, sample, cards, out, build, jobs } => {
             let config = config(&cli.config)?;
             let jobs = jobs.unwrap_or_else(|| config.jobs());
             let pool = pool::Pool::new(std::env::current_exe()?, jobs, build.join("runs"));
@@ -132,6 +137,7 @@ fn main() -> Result<()> {
                 out: out.clone().unwrap_or_else(|| config.liberty.out.clone()),
                 build: build.clone(),
                 generator: "ifcard liberty".into(),
+                sample: *sample,
             };
             let reports = characterise::run(&config, &pool, &options)?;
             characterise::print_reports(&reports);
@@ -146,9 +152,9 @@ fn main() -> Result<()> {
                 println!("{name} = {value:.4}");
             }
         }
-        Action::Compare { corners, lib, build, pending } => {
+        Action::Compare { corners, sample, lib, pending } => {
             let config = config(&cli.config)?;
-            let options = compare::Options { corners: corners.clone(), lib: lib.clone().unwrap_or_else(|| config.liberty.out.clone()), direct: build.join("direct"), pending: pending.clone() };
+            let options = compare::Options { corners: corners.clone(), lib: lib.clone().unwrap_or_else(|| config.liberty.out.clone()), pending: pending.clone(), sample: *sample };
             compare::run(&config, &options)?;
         }
         Action::Search { corner, cell, kind, related, constrained, full, cards, build } => {

@@ -315,6 +315,15 @@ pub fn deck_from(template: &str, title: &str, models: &str, netlist_text: &str, 
         .replace("{saves}", saves.trim()))
 }
 
+/// The lines of a deck that load files (`.lib`, `.include`, `.inc`), with their words single-spaced.
+pub fn loading_lines(deck: &str) -> Vec<String> {
+    deck.lines()
+        .map(|line| line.split_whitespace().collect::<Vec<_>>())
+        .filter(|words| words.first().is_some_and(|w| [".lib", ".include", ".inc"].contains(&w.to_ascii_lowercase().as_str())))
+        .map(|words| words.join(" "))
+        .collect()
+}
+
 pub fn subckt_ports(text: &str, cell: &str) -> Result<Vec<String>> {
     for (_, line) in crate::cards::kit::statements(text) {
         let words: Vec<&str> = line.split_whitespace().collect();
@@ -581,6 +590,52 @@ mod tests {
         assert!(edge_figures(&time, &input, &output, true, true, 50e-12, 1.9e-9, 1.0, &thresholds(1.0)).is_err());
         assert!(edge_figures(&time, &input, &output, true, false, 50e-12, 0.7e-9, 1.0, &thresholds(1.0)).is_err());
         assert!(edge_figures(&time[..10], &input, &output, true, false, 50e-12, 1.9e-9, 1.0, &thresholds(1.0)).is_err());
+    }
+
+    /// Input and output thresholds that differ, and differ between rise and fall, each set their
+    /// own crossing: the input's at its own level, the output's at its own, and the slew between
+    /// the output's lower and upper levels of its own sense. The shipped library states 50 % for
+    /// both, where a measurement that took one threshold for the other would still pass.
+    #[test]
+    fn thresholds_that_differ_set_their_own_crossings() {
+        let th = Thresholds {
+            input: Pair { rise: 30.0, fall: 60.0 },
+            output: Pair { rise: 40.0, fall: 70.0 },
+            lower: Pair { rise: 10.0, fall: 20.0 },
+            upper: Pair { rise: 90.0, fall: 80.0 },
+            derate: 1.0,
+        };
+        // input rises from 100 ps over 100 ps (30 % at 130 ps); output falls from 300 ps over
+        // 500 ps (70 % at 450 ps, 80 % to 20 % in 300 ps)
+        let (time, input) = ramp(100e-12, 100e-12, true);
+        let (_, fall) = ramp(300e-12, 500e-12, false);
+        let (delay, slew) = edge_figures(&time, &input, &fall, true, false, 50e-12, 1.9e-9, 1.0, &th).unwrap();
+        assert!((delay - 320e-12).abs() < 1e-15, "{delay}");
+        assert!((slew - 300e-12).abs() < 1e-15, "{slew}");
+        // input falls from 100 ps over 100 ps (60 % at 140 ps); output rises from 300 ps over
+        // 500 ps (40 % at 500 ps, 10 % to 90 % in 400 ps)
+        let (_, input) = ramp(100e-12, 100e-12, false);
+        let (_, rise) = ramp(300e-12, 500e-12, true);
+        let (delay, slew) = edge_figures(&time, &input, &rise, false, true, 50e-12, 1.9e-9, 1.0, &th).unwrap();
+        assert!((delay - 360e-12).abs() < 1e-15, "{delay}");
+        assert!((slew - 400e-12).abs() < 1e-15, "{slew}");
+        // the header's thresholds reach the measurement each in its own place
+        let text = include_str!("../../tests/cases/liberty/header.lib")
+            .replace("input_threshold_pct_rise : 50.0", "input_threshold_pct_rise : 30.0")
+            .replace("input_threshold_pct_fall : 50.0", "input_threshold_pct_fall : 60.0")
+            .replace("output_threshold_pct_rise : 50.0", "output_threshold_pct_rise : 40.0")
+            .replace("output_threshold_pct_fall : 50.0", "output_threshold_pct_fall : 70.0")
+            .replace("slew_lower_threshold_pct_rise : 20.0", "slew_lower_threshold_pct_rise : 10.0")
+            .replace("slew_upper_threshold_pct_rise : 80.0", "slew_upper_threshold_pct_rise : 90.0");
+        let header = Shipped::parse(&text, std::path::Path::new("header.lib")).unwrap().header().unwrap();
+        assert_eq!(Thresholds::of(&header), th);
+    }
+
+    #[test]
+    fn a_deck_states_the_files_it_loads() {
+        let deck = "* title .lib in a comment\n.LIB  /kit/models.spice   tt\n.include /cards/nfet.spice\n.inc /x.spice\n.endl\n.libx y\nr1 a b 1\n  .include /cell.spice\n";
+        assert_eq!(loading_lines(deck), [".LIB /kit/models.spice tt", ".include /cards/nfet.spice", ".inc /x.spice", ".include /cell.spice"]);
+        assert!(loading_lines("r1 a b 1\n").is_empty());
     }
 
     #[test]

@@ -56,6 +56,8 @@ pub struct Options {
     pub out: PathBuf,
     pub build: PathBuf,
     pub generator: String,
+    /// only the configuration's fixed sample, one corner of each cell
+    pub sample: bool,
 }
 
 /// Every figure of one cell at one corner, in SI units, as the Liberty and the report take them.
@@ -134,10 +136,6 @@ pub fn grid(view: &CellView, extra_slews: &[f64], extra_loads: &[f64]) -> Result
     Ok((merge(&view.slews, extra_slews, "slew")?, merge(&view.loads, extra_loads, "load")?))
 }
 
-pub fn netlist_path(config: &Config, cell: &str) -> PathBuf {
-    PathBuf::from(config.liberty.netlist.replace("{cell}", cell))
-}
-
 /// Runs the configured extraction, so that the benches use the netlist that signoff simulates.
 pub fn extract(config: &Config, cell: &str) -> Result<PathBuf> {
     let words: Vec<String> = config.liberty.extract.iter().map(|w| w.replace("{cell}", cell)).collect();
@@ -146,7 +144,7 @@ pub fn extract(config: &Config, cell: &str) -> Result<PathBuf> {
     if !output.status.success() {
         bail!("'{}' failed: {}", words.join(" "), String::from_utf8_lossy(&output.stderr).trim());
     }
-    let path = netlist_path(config, cell);
+    let path = compare::netlist_path(config, cell);
     if !path.is_file() {
         bail!("'{}' wrote no {}", words.join(" "), path.display());
     }
@@ -193,8 +191,7 @@ pub fn bench_for(config: &Config, header: &Header, view: &CellView, corner: &Cor
 
 /// The kit's own models at the corner's process, for the direct runs.
 pub fn full_models(config: &Config, corner: &Corner) -> Result<String> {
-    let lib = crate::cards::kit::lib_path(&pdk_root(), &config.kit)?;
-    Ok(format!(".lib {} {}", lib.display(), corner.process))
+    compare::kit_models(config, corner)
 }
 
 /// The constraint bench of one corner and card set, loaded with the smallest load of the grid.
@@ -529,7 +526,6 @@ struct CornerRun {
 }
 
 pub fn run(config: &Config, pool: &Pool, options: &Options) -> Result<Vec<CellReport>> {
-    let corners = config.selected(&options.corners)?;
     let kit_root = pdk_root().join(&config.kit);
     let shipped_path = kit_root.join(&config.liberty.library);
     let shipped = Shipped::open(&shipped_path)?;
@@ -539,6 +535,7 @@ pub fn run(config: &Config, pool: &Pool, options: &Options) -> Result<Vec<CellRe
 
     let mut reports = Vec::new();
     for cell in &config.liberty.cells {
+        let corners = config.corners_of(cell, &options.corners, options.sample)?;
         let view = shipped.cell(cell)?;
         let variables = shipped.template_variables(cell)?;
         let area = liberty::lef_area(&lef, cell)?;
@@ -571,7 +568,7 @@ pub fn run(config: &Config, pool: &Pool, options: &Options) -> Result<Vec<CellRe
             for chunk in between.chunks(loads_f.len()) {
                 jobs.push((format!("{cell} {} between, transition {:e}", corner.name, chunk[0].slew), Job::Cell { bench: Box::new(bench.clone()), points: chunk.to_vec() }));
             }
-            benches.push((bench, full));
+            benches.push(bench);
         }
         let between_jobs = between.len().div_ceil(loads_f.len());
         let delay_jobs = jobs.len();
@@ -587,7 +584,7 @@ pub fn run(config: &Config, pool: &Pool, options: &Options) -> Result<Vec<CellRe
         let mut replies = replies.into_iter();
 
         let mut measured = Vec::new();
-        for (corner, (bench, full)) in corners.iter().zip(&benches) {
+        for (corner, bench) in corners.iter().zip(&benches) {
             let mut points = Vec::new();
             let mut between_results = Vec::new();
             for index in 0..slews_s.len() + between_jobs {
@@ -616,10 +613,11 @@ pub fn run(config: &Config, pool: &Pool, options: &Options) -> Result<Vec<CellRe
             if fitted.len() != requests.len() || direct.len() != requests.len() {
                 bail!("the constraint jobs of {cell} at {} came back short", corner.name);
             }
-            let record = compare::Direct { cell: cell.clone(), corner: corner.name.clone(), models: full.clone(), values: direct.clone() };
-            let direct_path = compare::direct_path(&options.build.join("direct"), &corner.name, cell);
-            std::fs::create_dir_all(direct_path.parent().unwrap())?;
-            std::fs::write(&direct_path, serde_json::to_string_pretty(&record)?)?;
+            // the record beside the fragment, written also where the fragment is left out
+            let record = compare::Record::of(cell, &corner.name, direct.clone(), &std::path::absolute(pdk_root())?, &std::env::current_dir()?)?;
+            let record_path = compare::record_path(&options.out, &corner.name, cell);
+            std::fs::create_dir_all(record_path.parent().unwrap()).with_context(|| format!("cannot make {}", options.out.join(&corner.name).display()))?;
+            std::fs::write(&record_path, record.render()).with_context(|| format!("cannot write {}", record_path.display()))?;
             let pairs: Vec<(constraint::Request, f64)> = fitted.iter().map(|v| (v.request, v.value)).collect();
             let comparisons = compare::compare(&pairs, &direct, &compare::Bounds::of(config))?;
 
@@ -631,7 +629,7 @@ pub fn run(config: &Config, pool: &Pool, options: &Options) -> Result<Vec<CellRe
 
         // one transient at every output's max_capacitance
         let mut limit_jobs = Vec::new();
-        for (corner, ((bench, _), run)) in corners.iter().zip(benches.iter().zip(&measured)) {
+        for (corner, (bench, run)) in corners.iter().zip(benches.iter().zip(&measured)) {
             for limit in &run.limits {
                 let point = Point { slew: limit.slew, load: limit.max_capacitance };
                 limit_jobs.push((format!("{cell} {} {} max_capacitance", corner.name, limit.output), Job::Cell { bench: Box::new(bench.clone()), points: vec![point] }));

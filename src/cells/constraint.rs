@@ -3,7 +3,7 @@ use std::time::Instant;
 use anyhow::{Context, Result, anyhow, bail};
 use serde::{Deserialize, Serialize};
 
-use crate::cells::bench::{Driver, Flop, Thresholds, load, node, source};
+use crate::cells::bench::{Driver, Flop, Thresholds, load, loading_lines, node, source};
 use crate::spice::ngspice::{Session, Table};
 
 pub const TEMPLATE: &str = include_str!("../../decks/constraint.sp");
@@ -368,6 +368,9 @@ pub struct Value {
     pub trials: usize,
     pub halted: usize,
     pub seconds: f64,
+    /// the lines of the deck that ngspice loaded for the search that load files (`.lib`,
+    /// `.include`), so that a record states what it was run on
+    pub loaded: Vec<String>,
 }
 
 #[derive(Clone, Debug, Serialize, Deserialize)]
@@ -579,6 +582,7 @@ impl Bench {
             trials: found.trials,
             halted,
             seconds: started.elapsed().as_secs_f64(),
+            loaded: loading_lines(&self.deck),
         })
     }
 }

@@ -1,6 +1,6 @@
 # Ifcard
 
-Ifcard characterises SKY130 devices and standard cells at the temperature edges of the kit with ngspice, driven through the libngspice shared API. It fits isothermal BSIM4 cards for the six 1.8 V device flavours at tt_025C_1v80, tt_n40C_1v80 and tt_125C_1v80 by the method of *DC Cryogenic Modeling of Open-Source SkyWater 130 nm MOSFETs at 77 K Using BSIM4* (abstract and review notes), and plays them back against the kit through `signoff`. Each card is first restated through BSIM4's own temperature equations (PHIN and NSD restore what TNOM moves, and every temperature coefficient is folded into the parameter that it moves), and a small subset is then fitted from there. Every bin that a card writes is fitted across its W and L range and held to 5 % over all of it, and a bin that cannot hold is narrowed and listed (`doc/cards.md`). sky130_fd_sc_hd__dfrtp_1 is characterised on its extracted netlist with the fitted cards of each corner, and its delay, slew, pin capacitance, recovery, removal and pulse width are written as one Liberty library a corner (`lib/<corner>/sky130_fd_sc_hd__dfrtp_1.lib`, `doc/characterisation.md`). Each output's `max_capacitance` is the load at which its own transition reaches the kit's `default_max_transition`. The constraints are measured again with the kit's full models, and `ifcard compare` holds the written ones to them (within 0.69 ps at every corner today). A fragment holds every arc of its cell, and a cell with an arc that misses at a corner is left out of that corner and listed on `signoff/pending` with its error. dfrbp_2 is not built yet and is listed there.
+Ifcard characterises SKY130 devices and standard cells at the temperature edges of the kit with ngspice, driven through the libngspice shared API. It fits isothermal BSIM4 cards for the six 1.8 V device flavours at tt_025C_1v80, tt_n40C_1v80 and tt_125C_1v80 by the method of *DC Cryogenic Modeling of Open-Source SkyWater 130 nm MOSFETs at 77 K Using BSIM4* (abstract and review notes), and plays them back against the kit through `signoff`. Each card is first restated through BSIM4's own temperature equations (PHIN and NSD restore what TNOM moves, and every temperature coefficient is folded into the parameter that it moves), and a small subset is then fitted from there. Every bin that a card writes is fitted across its W and L range and held to 5 % over all of it, and a bin that cannot hold is narrowed and listed (`doc/cards.md`). sky130_fd_sc_hd__dfrtp_1 is characterised on its extracted netlist with the fitted cards of each corner, and its delay, slew, pin capacitance, recovery, removal and pulse width are written as one Liberty library a corner (`lib/<corner>/sky130_fd_sc_hd__dfrtp_1.lib`, `doc/characterisation.md`). Each output's `max_capacitance` is the load at which its own transition reaches the kit's `default_max_transition`. The constraints are measured again with the kit's full models and written beside each fragment as a short record (`lib/<corner>/<cell>.full_models.txt`, committed with it), and `ifcard compare` holds the written constraints to those records (within 0.69 ps at every corner today). A fragment holds every arc of its cell, and a cell with an arc that misses at a corner is left out of that corner and listed on `signoff/pending` with its error. dfrbp_2 is not built yet and is listed there.
 
 ## Commands
 
@@ -8,8 +8,8 @@ On a fresh machine with the tools below, from the project root:
 
 | Command | What it does |
 | --- | --- |
-| `make` | the main job on the default configuration (`ifcard.toml`): sweeps the kit, fits every card and writes `cards/<corner>/<flavour>.spice`, then characterises the cells on those cards and writes `lib/<corner>/<cell>.lib` |
-| `make check` | `cargo test`, the sample flow (all cards rebuilt into `build/cards`, the Liberty from them into `build/lib` and the full-model constraint runs into `build/direct`), `ifcard compare` of the committed fragments against those runs, and `signoff run signoff/sky130_hd.toml`, then prints `signoff/pending` |
+| `make` | the main job on the default configuration (`ifcard.toml`): sweeps the kit, fits every card and writes `cards/<corner>/<flavour>.spice`, then characterises every cell at every corner on those cards and writes `lib/<corner>/<cell>.lib` and its full-model record `lib/<corner>/<cell>.full_models.txt` |
+| `make check` | `cargo test`, the sample flow (every card rebuilt into `build/cards`, and the fixed sample of `ifcard.toml`, one corner of each cell, characterised on them into `build/lib` with its full-model record), `ifcard compare` of every committed fragment against the record committed beside it and of the fresh sample against its fresh record, and `signoff run signoff/sky130_hd.toml`, whose `[[rebuilt]]` holds the sample's fragment and record equal to the committed ones; then prints `signoff/pending` |
 
 `make cards CORNER=tt_125C_1v80` remakes the cards of one corner and `make lib CORNER=tt_125C_1v80` its Liberty; `JOBS=N` sets the number of workers (one a core by default). `make lib` runs `signoff extract` for each cell first, so the benches use the very netlist that signoff simulates. `make search CORNER=tt_025C_1v80 KIND=removal RELATED=0.5` runs one constraint search on the committed cards and prints its value and trials (`ifcard search --help` gives the other arguments, `--full` for the kit's models). `.ci/run` installs what it needs and runs `make check`.
 
@@ -41,11 +41,14 @@ The project needs `signoff`, the workplace's sign-off command, configured in `si
 
 | Path | Contents |
 | --- | --- |
-| `src/` | `bsim4` (what BSIM4 computes at TNOM, and the restated values of a bin), `ngspice` (binding, session, background runs halted by a watch), `pool` (worker processes), `kit` (model reader), `expr` (SPICE expressions), `plan` (fit, held-out and probe sizes of every written bin, and narrowing), `card`, `sweep`, `fit`, `metric`, `playback`, `flow`, `liberty` (shipped header and cell view, tables, writer), `bench` (flop sequence and measurement), `constraint` (trials, their rules and the bracketed bisection), `compare` (constraint tables and the comparison with the full models), `characterise`, `main` |
+| `src/spice/` | the simulation core: `ngspice` (binding, session, background runs halted by a watch) and `pool` (worker processes, each running one flow's own kind of job) |
+| `src/cards/` | the card flow: `kit` (model reader), `expr` (SPICE expressions), `plan` (fit, held-out and probe sizes of every written bin, and narrowing), `sweep`, `fit`, `metric`, `card`, `playback`, `flow` |
+| `src/cells/` | the cell flow: `liberty` (shipped header and cell view, tables, writer), `bench` (flop sequence and measurement), `constraint` (trials, their rules and the bracketed bisection), `compare` (constraint tables, the full-model records and the comparison with them), `characterise` |
+| `src/config.rs`, `src/bsim4.rs`, `src/main.rs` | the run configuration; what BSIM4 computes at TNOM, the restated values of a bin and the model's own facts (binning terms, temperature-only parameters, parameters kept positive); the command line. The cell flow uses the card flow and the core, the card flow uses the core, and `config` and `bsim4` import none of them (`tests/layout.rs`) |
 | `decks/` | the sweep deck template, the flop bench template and the constraint bench template |
 | `cards/` | the fitted cards, generated by `make` |
-| `lib/` | the Liberty fragments, generated by `make` |
+| `lib/` | the Liberty fragments and beside each its full-model record, generated by `make` |
 | `signoff/` | sign-off configuration, the locked limits and `pending` |
 | `doc/` | the card method and results, the design review table |
-| `tests/` | integration tests: libngspice against batch ngspice, the pool, restatement at the kit's TNOM and the restated start at -40 C and 125 C, the committed cards against the kit and their closed forms, the switching figure against a second simulation, a narrowed card, the junction figure against a hand calculation, step halving of the flop bench at the table's corners, a halted run, constraint searches against a fine sweep in batch ngspice, step halving of the constraint searches, removal against device current, and recovery and removal against each flavour's current with the full models |
+| `tests/` | integration tests: libngspice against batch ngspice, the pool, restatement at the kit's TNOM and the restated start at -40 C and 125 C, the committed cards against the kit and their closed forms, the switching figure against a second simulation, a narrowed card, the junction figure against a hand calculation, step halving of the flop bench at the table's corners, a halted run, constraint searches against a fine sweep in batch ngspice, step halving of the constraint searches, removal against device current, and recovery and removal against each flavour's current with the full models, `ifcard compare` on copies of the committed fragment and record, the sample against signoff's `[[rebuilt]]` entries, and the source tree's floors |
 | `tests/cases/` | inputs written for the tests, including the fault patches |
