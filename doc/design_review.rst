@@ -21,25 +21,25 @@ First review
      - serious
      - K2 fitted from zero-bias curves drifts, and the held-out Id-Vg curve at Vbs = -0.45 V misses by about 30 % at 125 C and -40 C.
      - The Id-Vg curve at Vds = 0.05 V, Vbs = -0.9 V (PMOS +0.9 V) is a fit curve; -0.45 V stays held out. The configuration reader refuses K2 without a body-biased fit curve.
-     - Spec rows ``*_rrms`` at all three corners (worst held-out 0.39 %, pfet_01v8_hvt at tt_n40C_1v80, at 0ee4bfb). Unit tests ``config::tests::k2_needs_a_body_biased_fit_curve`` and ``flow::tests::the_fit_never_sees_a_held_out_curve_or_size``.
+     - Spec rows ``*_rrms`` at all three corners (worst held-out 0.39 %, pfet_01v8_hvt at tt_n40C_1v80, at 0ee4bfb). Unit tests ``config::tests::k2_needs_a_body_biased_fit_curve`` and ``cards::flow::tests::the_fit_never_sees_a_held_out_curve_or_size``.
    * - 2
      - ordinary, limits
      - moderate
      - Recovery is negative at most kit points, so a must-fail trial at zero lead still captures and the bracket rejects a correct bench.
      - Signed offsets and brackets at -3 ns and +1.5 ns, as the architecture states. Recovery is negative at 7 of 9 points of dfrtp_1 at tt_025C_1v80 (-201.69 ps at 0.01 ns), and its Liberty value is -t.
-     - Every search of ``make lib`` checks its bracket, 18 recovery and removal points a corner and card set, and all held. Unit tests ``constraint::tests::a_bracket_that_does_not_hold_is_an_error`` and ``constraint::tests::recovery_and_removal_offsets_keep_their_sign``. ``[[fault]]`` reset_polarity: ``make search CORNER=tt_025C_1v80 KIND=recovery RELATED=0.01`` gives -0.2017 ns on a clean copy and stops with ``bracket does not hold`` on the faulty one.
+     - Every search of ``make lib`` checks its bracket, 18 recovery and removal points a corner and card set, and all held. Unit tests ``cells::constraint::tests::a_bracket_that_does_not_hold_is_an_error`` and ``cells::constraint::tests::recovery_and_removal_offsets_keep_their_sign``. ``[[fault]]`` reset_polarity: ``make search CORNER=tt_025C_1v80 KIND=recovery RELATED=0.01`` gives -0.2017 ns on a clean copy and stops with ``bracket does not hold`` on the faulty one.
    * - 3
      - ordinary
      - moderate
      - At related slews of 0.5 and 1.5 ns the kit's pulse widths are the full ramp time, far from a push-out width.
      - Pulse width is the larger of the push-out width and the full swing time of the driver edge.
-     - Unit test ``constraint::tests::pulse_width_is_the_larger_of_push_out_width_and_full_swing``. Every pulse width at 0.5 and 1.5 ns is the full swing time, and signoff's reference check puts the constraints 6.97 % from the kit's at the median at tt_025C_1v80 (goal 25 %).
+     - Unit test ``cells::constraint::tests::pulse_width_is_the_larger_of_push_out_width_and_full_swing``. Every pulse width at 0.5 and 1.5 ns is the full swing time, and signoff's reference check puts the constraints 6.97 % from the kit's at the median at tt_025C_1v80 (goal 25 %).
    * - 4
      - limits
      - serious
      - A kelvin fault planted in the card benches moves clock-to-Q by 1 to 3 % only, inside the arc bound.
      - The fault sits in the decks that sweep the kit's targets; a deck on cards refuses a temperature other than their TNOM.
-     - ``[[fault]]`` kelvin_targets, caught by ``spec:nfet_01v8_rrms`` (5130 % at tt_n40C_1v80). It rebuilds tt_n40C_1v80, because at 25 C the error puts the kit at 298 C, where the kit's own VSAT is negative at some of the bin-edge sizes, and the targets sweep stops on ngspice's fatal error before any card is written. Unit test ``card::tests::a_bench_at_another_temperature_is_refused``.
+     - ``[[fault]]`` kelvin_targets, caught by ``spec:nfet_01v8_rrms`` (5130 % at tt_n40C_1v80). It rebuilds tt_n40C_1v80, because at 25 C the error puts the kit at 298 C, where the kit's own VSAT is negative at some of the bin-edge sizes, and the targets sweep stops on ngspice's fatal error before any card is written. Unit test ``cards::card::tests::a_bench_at_another_temperature_is_refused``.
    * - 5
      - limits
      - serious
@@ -51,7 +51,7 @@ First review
      - serious
      - A card that misses, dropped from the card file, leaves the flop's devices without a bin.
      - Cards are always written whole, apart from a narrowing that keeps every named size; a miss fails its spec row and CI.
-     - Unit tests ``card::tests::every_bin_of_the_fitted_sizes_and_no_other`` and ``plan::tests::a_narrowing_that_leaves_a_cell_size_outside_is_refused``; the spec rows fail CI when missed.
+     - Unit tests ``cards::card::tests::every_bin_of_the_fitted_sizes_and_no_other`` and ``cards::plan::tests::a_narrowing_that_leaves_a_cell_size_outside_is_refused``; the spec rows fail CI when missed.
    * - 7
      - limits
      - moderate
@@ -129,13 +129,13 @@ Review of the change to whole bins
      - serious
      - Narrowing nfet_01v8's 0.55 to 1.0 um bin to wmin = 0.65 um leaves dfrtp_1's 0.64 um device outside every bin.
      - A narrowed bin must keep every cell, fit and held-out size and its interior held-out size, or the bin is written whole and its spec row fails.
-     - Unit tests ``plan::tests::a_narrowing_that_leaves_a_cell_size_outside_is_refused`` and ``plan::tests::a_narrowing_that_would_drop_a_named_size_is_impossible_and_a_missing_probe_fails``. The kelvin fault is still caught by ``spec:nfet_01v8_rrms``.
+     - Unit tests ``cards::plan::tests::a_narrowing_that_leaves_a_cell_size_outside_is_refused`` and ``cards::plan::tests::a_narrowing_that_would_drop_a_named_size_is_impossible_and_a_missing_probe_fails``. The kelvin fault is still caught by ``spec:nfet_01v8_rrms``.
    * - 13
      - ordinary
      - moderate
      - A fit size on the shared edge at W = 0.55 um runs in the lower bin, so the upper bin's W terms are extrapolation down to 0.6 um.
      - Edge fit sizes 5 % of the span inside each edge, 2 nm at least; a fit size that no cell uses on a shared edge is refused, naming the bin that ngspice selects; every fit, held-out and probe size is checked to run in the same bin in card and kit.
-     - Unit test ``plan::tests::a_fit_size_on_a_shared_edge_that_no_cell_uses_is_refused``; the bin checks of the flow and of the playback bench, from ``showmod``.
+     - Unit test ``cards::plan::tests::a_fit_size_on_a_shared_edge_that_no_cell_uses_is_refused``; the bin checks of the flow and of the playback bench, from ``showmod``.
    * - 14
      - budgets
      - serious
@@ -147,13 +147,13 @@ Review of the change to whole bins
      - moderate
      - With binning terms free a bin has up to three times the unknowns, and a 200-evaluation cap would stop fits that only look like misses.
      - Cap of 25 x (unknowns + 1) evaluations; a capped fit is reported and never narrowed on that ground.
-     - Unit test ``fit::tests::the_cap_grows_with_the_unknowns``; evaluations against the cap per bin in ``cards.md``.
+     - Unit test ``cards::fit::tests::the_cap_grows_with_the_unknowns``; evaluations against the cap per bin in ``cards.md``.
    * - 16
      - limits
      - moderate
      - nfet_01v8_lvt's PBSWS starts on ngspice's 0.1 V floor, so a fit step below it is clamped and the written value is not the simulated one.
      - PB fits stay at 0.1 V or above; the junction playback rows judge ``capbd`` directly.
-     - Unit test ``fit::tests::the_guard_keeps_junction_potentials_at_the_floor_and_split_parameters_positive``; ``tests/cards.rs`` junction terms against their closed forms; spec rows ``*_junction_rrms``.
+     - Unit test ``cards::fit::tests::the_guard_keeps_junction_potentials_at_the_floor_and_split_parameters_positive``; ``tests/cards.rs`` junction terms against their closed forms; spec rows ``*_junction_rrms``.
 
 Planted bugs that a random draw left uncaught
 ---------------------------------------------
@@ -170,7 +170,7 @@ Planted bugs that a random draw left uncaught
      - Unit test ``config::tests::fit_and_held_out_bias_lists_may_not_overlap``.
    * - ``junction_forward``: the junction C-V sweep run from 0 to -1.8 V.
      - The sweep fails unless both drains are reverse-biased from 0 to 1.8 V; the playback bench compares ``capbd`` of card and kit at the held-out geometries in spec rows ``*_junction_rrms`` (at most 5 %).
-     - Unit test ``sweep::tests::a_forward_biased_or_short_junction_sweep_fails``; spec rows at all three corners.
+     - Unit test ``cards::sweep::tests::a_forward_biased_or_short_junction_sweep_fails``; spec rows at all three corners.
    * - A temperature coefficient dropped from the writer's list.
      - Every committed card is read against BSIM4v5's own list of temperature parameters.
      - ``tests/cards.rs``: every such parameter that a card states is zero, and every one that the kit's bin sets is stated.
@@ -194,9 +194,21 @@ Review of the change to edge accuracy and the CI sample
      - A 0.3 % target on the flop's devices, read as a gate, would fail CI at once: the only trial of PHIN and NSD reached 0.47 % at the flop's sizes, pfet_01v8_hvt at -40 C started 387 % off and ran to its cap, and playback judged dfrtp_1's sizes only.
      - The switching figure is a stretch row; the gate it serves is ``ifcard compare``. The restatement takes PHIN and NSD at their closed forms and folds every temperature coefficient into the parameter that it moves, so pfet_01v8_hvt starts 0.34 % off at -40 C. Playback judges every size of dfrtp_1 and dfrbp_2.
      - Stretch row ``cell_devices_switching``, met at 0ee4bfb: 0.019, 0.178 and 0.250 % at tt_025C_1v80, tt_n40C_1v80 and tt_125C_1v80. ``tests/playback.rs`` (the worst point against a second simulation, -0.2496 % against -0.2500 %), ``tests/cards.rs`` (PHIN and NSD against their closed forms, every restated value), ``tests/restatement.rs`` (the restated start within 1 % at -40 C and 125 C).
+   * - 18
+     - limits
+     - serious
+     - A CI sample of dfrtp_1 at tt_125C_1v80 writes no fragment while the cell is left out there, so signoff's ``[[rebuilt]]`` has nothing of the cell to compare, and tt_025C_1v80, the corner of the kit-median gate, is never rebuilt.
+     - ``ifcard.toml`` names the sample, one corner of each cell: dfrtp_1 at tt_025C_1v80 (the dfrbp_2 issue adds dfrbp_2 at tt_125C_1v80). ``ifcard liberty`` writes the full-model record of every cell and corner that it runs, also where the fragment is left out, and ``[[rebuilt]]`` names the sample's record, and its fragment where one is committed.
+     - Unit test ``config::tests::the_sample_names_known_cells_and_corners_once_each`` (an unknown cell or corner named in the error, a cell with no corner or two, a garbled entry); ``tests/sample.rs`` (the ``[[rebuilt]]`` entries are the sample's and no others); the CI run at 5605cf1, whose ``rebuilt`` items hold the sample's fragment and record equal to the committed ones.
+   * - 19
+     - budgets
+     - serious
+     - ``[[rebuilt]]`` allows Liberty figures 1 %, which is 2.7 to 10.2 ps on dfrtp_1's removals (271.0 to 1016.2 ps with the full models over the three corners, in the committed records), so a fresh sample 3.46 ps from its full models passes while ``ifcard compare`` judges only committed data.
+     - ``make check`` runs ``ifcard compare`` twice: every committed fragment against the record committed beside it, and the fresh sample in ``build/lib`` against its fresh record.
+     - ``tests/compare.rs``: a fresh record 3.1 ps from the fragment fails and one 2.9 ps from it passes, with either sign, while the committed pair agrees; a record missing beside a written fragment, a garbled record and a record of runs on the fitted cards fail, and a record whose fragment is left out is reported. Both compares in the CI run at 5605cf1.
    * - 21
      - limits
      - serious
      - ``max_capacitance`` at the transition crossing of a kit-like table lands past the grid at -40 C, a load that nothing simulates, while the grid's last load lets Q rise in 1.85 ns against the 1.5 ns that inputs accept.
      - ``max_capacitance`` is the smaller of the crossing at the largest input transition, rise or fall whichever comes first, and the grid's last load. One transient at the written value must land on ``max_transition`` within 2 %, or stay below it where the last load is written, and a miss leaves the cell out of the corner.
-     - Unit tests of ``characterise::max_capacitance`` (a crossing just inside and just past, rise and fall first in both orders, a limit never reached, a missing table) and of the transient rule. ``make lib`` at 0ee4bfb: 0.1414, 0.1298 and 0.1551 pF at tt_025C_1v80, tt_n40C_1v80 and tt_125C_1v80, the transient within 0.003 % of 1.5 ns at each.
+     - Unit tests of ``cells::characterise::max_capacitance`` (a crossing just inside and just past, rise and fall first in both orders, a limit never reached, a missing table) and of the transient rule. ``make lib`` at 0ee4bfb: 0.1414, 0.1298 and 0.1551 pF at tt_025C_1v80, tt_n40C_1v80 and tt_125C_1v80, the transient within 0.003 % of 1.5 ns at each.

@@ -11,6 +11,7 @@ use ifcard::spice::pool::Pool;
 fn a_card_restated_at_the_kits_tnom_reproduces_the_kit() {
     let text = DEFAULT
         .replace("name = \"tt_025C_1v80\"", "name = \"tt_030C_1v80\"")
+        .replace("corner = \"tt_025C_1v80\"", "corner = \"tt_030C_1v80\"")
         .replace("temp = 25\n", "temp = 30\n");
     let mut config = Config::parse(&text, "test").unwrap();
     config.devices.retain(|d| d.flavour == "nfet_01v8" || d.flavour == "pfet_01v8_hvt");

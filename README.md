@@ -31,7 +31,7 @@ The project needs `signoff`, the workplace's sign-off command, configured in `si
 | Crate | Why |
 | --- | --- |
 | libloading | opens libngspice at run time, so that the build needs no ngspice headers |
-| levenberg-marquardt, nalgebra | the fit, MINPACK's trust-region method over a Jacobian we build by forward differences, and the bilinear U0 of a restated bin through its four corners |
+| levenberg-marquardt, nalgebra | the fit, MINPACK's trust-region method over a Jacobian built by forward differences, and the bilinear U0 of a restated bin through its four corners |
 | clap, serde, toml, serde_json | command line, the run configuration, and the messages between the pool and its workers |
 | indicatif | the progress bar, fed by ngspice's status callback |
 | anyhow | errors that name the job, deck and point |

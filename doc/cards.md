@@ -6,7 +6,7 @@ A card is one flavour of the kit at one process corner, restated at the target t
 
 - The restatement sets TNOM to the target temperature and zeroes KT1, KT1L, KT2, UTE, UA1, UB1, UC1, AT, PRT, TVOFF, XTIS, TPB, TPBSW, TPBSWG, TCJ, TCJSW and TCJSWG, with their L, W and P terms. It also zeroes every other parameter of ngspice's BSIM4v5 table that acts only through the temperature equations (UD1, XTID, TVFBSDOFF, the XTS and TNJTS families and TKU0) where the kit's bin sets it.
 - It then writes into each bin what BSIM4's temperature routine makes of the kit's bin at the target temperature, in the parameters that carry it (next section), so that the restated card already behaves as the kit does there.
-- The fit starts from the restated card. The targets are ngspice sweeps of the kit's own model (`libs.tech/combined`) at the target temperature. The fit never sees a held-out curve or size (`flow::tests`), and the configuration reader refuses a bias curve that is both fitted and held out.
+- The fit starts from the restated card. The targets are ngspice sweeps of the kit's own model (`libs.tech/combined`) at the target temperature. The fit never sees a held-out curve or size (`cards::flow::tests`), and the configuration reader refuses a bias curve that is both fitted and held out.
 - The card file keeps the kit's wrapper subcircuit (`sky130_fd_pr__nfet_01v8` and so on) with the corner's global parameters folded in. It holds every bin that a cell size or listed fit size selects, and no other. ngspice 45 accepts a size up to 1 nm past a bin edge and takes the last bin defined that covers it, and the planner selects bins by the same rule.
 - A parameter that neither the restatement nor the fit moves is written with the shortest text that reads back as the kit's folded double, so that it equals the kit's value exactly. Some bins' ETA0 terms cancel to about 1e-15 at a corner of the bin (nshort_model.48 at 0.42/0.15 um), and the earlier 11-digit cards turned that sum into -9.41e-11, which ngspice reported as a negative ETA0 on every load. `tests/cards.rs` compares 8355 values of the committed cards with the kit's value or its restated value to 1e-15 relative, 306 of them restated.
 - A deck that uses cards states `.temp` equal to their TNOM. The playback bench refuses any other temperature.
@@ -72,7 +72,7 @@ After the fit the flow plays every card of the corner back over each bin's probe
 - A bin for which no part holds 5 % while keeping its named sizes is written whole, so that its spec row fails CI with the measured figure. Narrowing nfet_01v8's 0.55 to 1.0 um bin to wmin = 0.65 um is refused this way, because dfrtp_1's 0.64 um device would fall outside every bin.
 - A bin still missing after three fits is written as it stands.
 
-With the default subset no bin needs narrowing (results below), and with the restatement of today no subset that we tried does either. The rule was exercised before the restatement carried the temperature coefficients, on a run with no binning terms in the subset (`binned = []`, `ifcard run --corner tt_125C_1v80`), where nshort_model.40 was narrowed to L 0.15 to 0.1693 um (5.59 % over the declared range, 3.92 % after), nshort_model.48 to W 0.42 to 0.506 um and L 0.15 to 0.1693 um (7.20 %, then 4.75 %) and nlowvt_model.40 to L 0.15 to 0.1693 um (6.82 %, then 4.61 %), and the pfet bins, at 9 to 20 %, could not be narrowed without losing a named size and were written whole. `tests/narrowed.rs` keeps the rule covered on a narrowed card.
+With the default subset no bin needs narrowing (results below), and with the restatement of today no subset tried so far does either. The rule was exercised before the restatement carried the temperature coefficients, on a run with no binning terms in the subset (`binned = []`, `ifcard run --corner tt_125C_1v80`), where nshort_model.40 was narrowed to L 0.15 to 0.1693 um (5.59 % over the declared range, 3.92 % after), nshort_model.48 to W 0.42 to 0.506 um and L 0.15 to 0.1693 um (7.20 %, then 4.75 %) and nlowvt_model.40 to L 0.15 to 0.1693 um (6.82 %, then 4.61 %), and the pfet bins, at 9 to 20 %, could not be narrowed without losing a named size and were written whole. `tests/narrowed.rs` keeps the rule covered on a narrowed card.
 
 ## Fit
 

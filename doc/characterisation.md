@@ -138,7 +138,7 @@ The cards of 7cf4f41 gave -3.69, -7.51, -3.59 and -6.55 ps per 1 %. At 7.5 ps pe
 
 ### Each device flavour
 
-We measured recovery at CLK 0.01 ns and RESET_B 1.5 ns, and removal at 1.5 ns on both, with the kit's full models at tt_125C_1v80, raising the mobility of one device flavour at a time by 2 %. Each run uses a copy of the kit's model folder in which only that flavour's device line carries `mulu0 = 1.02`. The on-current change is the mean over the flavour's cell sizes at Vgs = Vds = 1.8 V. With no flavour changed, recovery is 233.78 ps and removal 800.03 ps.
+Recovery at CLK 0.01 ns and RESET_B 1.5 ns, and removal at 1.5 ns on both, were measured with the kit's full models at tt_125C_1v80, raising the mobility of one device flavour at a time by 2 %. Each run uses a copy of the kit's model folder in which only that flavour's device line carries `mulu0 = 1.02`. The on-current change is the mean over the flavour's cell sizes at Vgs = Vds = 1.8 V. With no flavour changed, recovery is 233.78 ps and removal 800.03 ps.
 
 | Flavour | On-current | Recovery | Removal | Recovery per 1 % | Removal per 1 % |
 | --- | --- | --- | --- | --- | --- |
@@ -163,6 +163,14 @@ OpenSTA times a multi-corner session by the arcs of the first library that it re
 - the output limit transient, 2 %
 
 The run then removes a stale fragment and goes on, and at its end prints the row that `signoff/pending` needs, `sky130_hd:liberty:<cell>/<corner>/present`, followed by every arc that missed with its worst point and error. signoff accepts that row for a cell that is left out of a corner. The full-model record is written in either case.
+
+## The CI sample
+
+`make` characterises every cell at every corner. `make check` refits every card but characterises only a fixed sample, `liberty.sample` in `ifcard.toml`, one corner of each cell: today dfrtp_1 at tt_025C_1v80, the corner of the kit-median gate, where a cell is always written. The dfrbp_2 issue adds dfrbp_2 at tt_125C_1v80. The configuration reader refuses a sample that names a cell outside `liberty.cells` or a corner outside the configuration, or that gives a cell no corner or two. Nothing of the sample depends on the commit.
+
+`ifcard liberty --sample` writes the sample's fragment and its full-model record into `build/lib`, the record also where the fragment is left out. signoff's `[[rebuilt]]` holds the record equal to the committed one, and the fragment within its 1 % (`tests/sample.rs` holds those entries to the sample). Because 1 % of a removal is 2.7 to 10.2 ps, more than the 3 ps bound, `make check` runs `ifcard compare` twice: on every committed fragment against the record committed beside it, which judges all three corners without running them again, and on the fresh sample in `build/lib` against its fresh record. signoff's own checks still simulate every committed fragment at every corner.
+
+At 5605cf1 `ifcard liberty --sample` on the committed cards rebuilt the fragment and the record of dfrtp_1 at tt_025C_1v80 byte for byte, in 4 min 58 s of wall time and 9 min 40 s of CPU on two cores (`taskset -c 2,3 ifcard liberty --sample --jobs 2`). The same full-model runs made with the fitted cards, a bug planted into a copy, were refused by `ifcard compare --sample`: the record named the six cards where the kit's combined models belong.
 
 ## Results
 
