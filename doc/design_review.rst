@@ -199,13 +199,13 @@ Review of the change to edge accuracy and the CI sample
      - serious
      - A CI sample of dfrtp_1 at tt_125C_1v80 writes no fragment while the cell is left out there, so signoff's ``[[rebuilt]]`` has nothing of the cell to compare, and tt_025C_1v80, the corner of the kit-median gate, is never rebuilt.
      - ``ifcard.toml`` names the sample, one corner of each cell: dfrtp_1 at tt_025C_1v80 (the dfrbp_2 issue adds dfrbp_2 at tt_125C_1v80). ``ifcard liberty`` writes the full-model record of every cell and corner that it runs, also where the fragment is left out, and ``[[rebuilt]]`` names the sample's record, and its fragment where one is committed.
-     - Unit test ``config::tests::the_sample_names_known_cells_and_corners_once_each`` (an unknown cell or corner named in the error, a cell with no corner or two, a garbled entry); ``tests/sample.rs`` (the ``[[rebuilt]]`` entries are the sample's and no others); the CI run at 5605cf1, whose ``rebuilt`` items hold the sample's fragment and record equal to the committed ones.
+     - Unit test ``config::tests::the_sample_names_known_cells_and_corners_once_each`` (an unknown cell or corner named in the error, a cell with no corner or two, a garbled entry); ``tests/sample.rs`` (the ``[[rebuilt]]`` entries are the sample's and no others); the CI run at 6e423fa, whose 20 ``rebuilt`` items (18 cards, the fragment and the record) hold the sample's fragment and record equal to the committed ones.
    * - 19
      - budgets
      - serious
      - ``[[rebuilt]]`` allows Liberty figures 1 %, which is 2.7 to 10.2 ps on dfrtp_1's removals (271.0 to 1016.2 ps with the full models over the three corners, in the committed records), so a fresh sample 3.46 ps from its full models passes while ``ifcard compare`` judges only committed data.
      - ``make check`` runs ``ifcard compare`` twice: every committed fragment against the record committed beside it, and the fresh sample in ``build/lib`` against its fresh record.
-     - ``tests/compare.rs``: a fresh record 3.1 ps from the fragment fails and one 2.9 ps from it passes, with either sign, while the committed pair agrees; a record missing beside a written fragment, a garbled record and a record of runs on the fitted cards fail, and a record whose fragment is left out is reported. Both compares in the CI run at 5605cf1.
+     - ``tests/compare.rs``: a fresh record 3.1 ps from the fragment fails and one 2.9 ps from it passes, with either sign, while the committed pair agrees; a record missing beside a written fragment, a garbled record and a record of runs on the fitted cards fail, and a record whose fragment is left out is reported. Both compares in the CI run at 6e423fa (81 committed points, 27 fresh).
    * - 21
      - limits
      - serious
