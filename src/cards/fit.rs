@@ -199,6 +199,17 @@ pub fn binned_term(name: &str) -> Option<&str> {
     crate::bsim4::binned_base(name).filter(|base| floor(base) > 0.0)
 }
 
+/// Every binning term of `fit.binned` must belong to a parameter that the fit can move. The
+/// configuration holds each one to a parameter of `fit.dc`; which parameters can move is the fit's.
+pub fn check_binned(fit: &crate::config::Fit) -> Result<()> {
+    for name in &fit.binned {
+        if binned_term(name).is_none() {
+            bail!("fit.binned: {name} is not an L, W or P term of a parameter that the fit moves");
+        }
+    }
+    Ok(())
+}
+
 fn floor(name: &str) -> f64 {
     match name {
         "vth0" | "voff" | "k2" | "phin" => 0.1,
@@ -757,6 +768,12 @@ mod tests {
             assert!(param.is_factor(), "{name}");
         }
         assert_eq!(binned_term("pbs"), None);
+        // a binning term of a parameter that the fit cannot move is refused, one it moves is not
+        let mut fit = crate::config::Config::default_run().unwrap().fit;
+        check_binned(&fit).unwrap();
+        fit.dc.push("ute".into());
+        fit.binned.push("lute".into());
+        assert!(format!("{:#}", check_binned(&fit).unwrap_err()).contains("lute"));
         assert_eq!(binned_term("pvth0"), Some("vth0"));
         assert_eq!(binned_term("lu0"), Some("u0"));
     }

@@ -153,6 +153,7 @@ pub fn errors_at(kit: &[Data], card: &[Data], flavour: &str, size: [f64; 2], cur
 }
 
 pub fn run(config: &Config, pool: &Pool, options: &Options) -> Result<Vec<CornerReport>> {
+    fit::check_binned(&config.fit)?;
     let corners = config.selected(&options.corners)?;
     let root = pdk_root();
     let lib = kit::lib_path(&root, &config.kit)?;
