@@ -3,7 +3,8 @@ use std::path::{Path, PathBuf};
 use anyhow::{Context, Result, anyhow, bail};
 use serde::{Deserialize, Serialize};
 
-pub const DEFAULT: &str = include_str!("../ifcard.toml");
+/// The run configuration that a run reads from its working folder when none is named.
+pub const FILE: &str = "ifcard.toml";
 
 #[derive(Clone, Debug, Deserialize, Serialize)]
 #[serde(deny_unknown_fields)]
@@ -125,8 +126,9 @@ impl Device {
 }
 
 impl Config {
+    /// The working folder's ifcard.toml, read afresh at every run.
     pub fn default_run() -> Result<Config> {
-        Config::parse(DEFAULT, "the embedded ifcard.toml")
+        Config::parse(&default_text()?, FILE)
     }
 
     pub fn load(path: &Path) -> Result<Config> {
@@ -147,8 +149,15 @@ impl Config {
         if self.sweep.step <= 0.0 || self.sweep.top <= 0.0 {
             bail!("sweep step and top must be positive");
         }
-        if self.fit.evaluations_per_unknown == 0 {
-            bail!("fit.evaluations_per_unknown must be positive");
+        // The DC fit gives its first stage (VTH0 and U0) up to half the cap, so at one evaluation
+        // an unknown the second stage cannot pay for its start point and first Jacobian.
+        if self.fit.evaluations_per_unknown < MIN_EVALUATIONS_PER_UNKNOWN {
+            bail!(
+                "fit.evaluations_per_unknown = {} is below the least the fit can run on, {MIN_EVALUATIONS_PER_UNKNOWN}: a bin's cap of {} evaluations for its {} DC unknowns leaves the full fit less than its start point and first Jacobian",
+                self.fit.evaluations_per_unknown,
+                self.fit.evaluations_per_unknown * (self.fit.dc.len() + self.fit.binned.len() + 1),
+                self.fit.dc.len() + self.fit.binned.len()
+            );
         }
         if !(self.fit.limit_pct > 0.0) {
             bail!("fit.limit_pct must be positive");
@@ -262,7 +271,10 @@ impl Config {
     pub fn corner(&self, name: &str) -> Result<&Corner> {
         match self.corners.iter().find(|c| c.name == name) {
             Some(corner) => Ok(corner),
-            None => bail!("no corner {name} in the configuration"),
+            None => {
+                let names: Vec<&str> = self.corners.iter().map(|c| c.name.as_str()).collect();
+                bail!("no corner {name} in the configuration; its corners are {}", names.join(", "))
+            }
         }
     }
 
@@ -303,8 +315,34 @@ impl Config {
     }
 }
 
-pub fn pdk_root() -> PathBuf {
-    std::env::var_os("PDK_ROOT").map(PathBuf::from).unwrap_or_else(|| PathBuf::from("/opt/pdk"))
+/// The least `fit.evaluations_per_unknown` that pays for both stages of the DC fit.
+pub const MIN_EVALUATIONS_PER_UNKNOWN: usize = 2;
+
+/// The text of the working folder's ifcard.toml.
+pub fn default_text() -> Result<String> {
+    let here = std::env::current_dir().context("cannot read the working folder")?;
+    let path = here.join(FILE);
+    if !path.is_file() {
+        bail!("no {FILE} in {}: run ifcard from the project folder, or name a configuration with --config", here.display());
+    }
+    std::fs::read_to_string(&path).with_context(|| format!("cannot read {}", path.display()))
+}
+
+/// The folder that holds the kits, from PDK_ROOT, which every run must set.
+pub fn pdk_root() -> Result<PathBuf> {
+    match std::env::var_os("PDK_ROOT") {
+        Some(root) if !root.is_empty() => Ok(PathBuf::from(root)),
+        _ => bail!("PDK_ROOT is not set: it must name the folder that holds the kit (for example the folder with sky130A in it)"),
+    }
+}
+
+/// Makes a folder and writes and removes a file in it, so that a run fails before its work and not after.
+pub fn check_writable(folder: &Path) -> Result<()> {
+    std::fs::create_dir_all(folder).with_context(|| format!("cannot make the output folder {}", folder.display()))?;
+    let probe = folder.join(".ifcard-write-check");
+    std::fs::write(&probe, b"").with_context(|| format!("cannot write into the output folder {}", folder.display()))?;
+    std::fs::remove_file(&probe).with_context(|| format!("cannot remove {}", probe.display()))?;
+    Ok(())
 }
 
 pub fn is_pmos(flavour: &str) -> bool {
@@ -314,6 +352,10 @@ pub fn is_pmos(flavour: &str) -> bool {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    fn default() -> String {
+        default_text().unwrap()
+    }
 
     #[test]
     fn the_default_run_reads() {
@@ -325,7 +367,7 @@ mod tests {
 
     #[test]
     fn k2_needs_a_body_biased_fit_curve() {
-        let text = DEFAULT.replace("idvg_fit = [[0.05, 0.0], [1.8, 0.0], [0.05, -0.9]]", "idvg_fit = [[0.05, 0.0], [1.8, 0.0]]");
+        let text = default().replace("idvg_fit = [[0.05, 0.0], [1.8, 0.0], [0.05, -0.9]]", "idvg_fit = [[0.05, 0.0], [1.8, 0.0]]");
         let error = format!("{:#}", Config::parse(&text, "test").err().unwrap());
         assert!(error.contains("body-biased"), "{error}");
         let without_k2 = text.replace("dc = [\"vth0\", \"k2\", ", "dc = [\"vth0\", ");
@@ -334,49 +376,49 @@ mod tests {
 
     #[test]
     fn a_held_out_size_cannot_be_fitted_or_a_cell_size_and_garbled_files_fail() {
-        let text = DEFAULT.replacen("held = [[0.84, 0.15],", "held = [[0.65, 0.15],", 1);
+        let text = default().replacen("held = [[0.84, 0.15],", "held = [[0.65, 0.15],", 1);
         let error = format!("{:#}", Config::parse(&text, "test").err().unwrap());
         assert!(error.contains("cell size"), "{error}");
-        let text = DEFAULT.replacen("held = [[0.84, 0.15],", "held = [[0.42, 0.15],", 2);
+        let text = default().replacen("held = [[0.84, 0.15],", "held = [[0.42, 0.15],", 2);
         assert!(Config::parse(&text, "test").is_err());
         assert!(Config::parse("kit = 3", "test").is_err());
-        assert!(Config::parse(&DEFAULT.replace("[sweep]", "[sweep]\nspeed = 2"), "test").is_err());
+        assert!(Config::parse(&default().replace("[sweep]", "[sweep]\nspeed = 2"), "test").is_err());
         assert!(Config::load(Path::new("tests/cases/no_such_run.toml")).is_err());
     }
 
     #[test]
     fn fit_and_held_out_bias_lists_may_not_overlap() {
-        let text = DEFAULT.replace("idvd_fit = [0.6, 1.0, 1.4, 1.8]", "idvd_fit = [0.6, 1.0, 1.2, 1.4, 1.8]");
+        let text = default().replace("idvd_fit = [0.6, 1.0, 1.4, 1.8]", "idvd_fit = [0.6, 1.0, 1.2, 1.4, 1.8]");
         let error = format!("{:#}", Config::parse(&text, "test").err().unwrap());
         assert!(error.contains("Vgs = 1.2 V is in both"), "{error}");
-        let text = DEFAULT.replace("idvg_held = [[0.9, 0.0], [0.05, -0.45]]", "idvg_held = [[0.9, 0.0], [0.05, -0.9]]");
+        let text = default().replace("idvg_held = [[0.9, 0.0], [0.05, -0.45]]", "idvg_held = [[0.9, 0.0], [0.05, -0.9]]");
         let error = format!("{:#}", Config::parse(&text, "test").err().unwrap());
         assert!(error.contains("Vbs = -0.9 V is in both"), "{error}");
-        let text = DEFAULT.replace("idvd_held = [1.2]", "idvd_held = []");
+        let text = default().replace("idvd_held = [1.2]", "idvd_held = []");
         assert!(Config::parse(&text, "test").is_err());
     }
 
     #[test]
     fn the_switching_window_must_lie_inside_the_sweep() {
-        assert!(Config::parse(&DEFAULT.replace("switching_vgs = [0.4, 1.8]", "switching_vgs = [0.4, 1.825]"), "test").is_err());
-        assert!(Config::parse(&DEFAULT.replace("switching_vgs = [0.4, 1.8]", "switching_vgs = [1.8, 0.4]"), "test").is_err());
-        assert!(Config::parse(&DEFAULT.replace("switching_vds = [0.1, 0.9, 1.8]", "switching_vds = []"), "test").is_err());
-        assert!(Config::parse(&DEFAULT.replace("switching_vds = [0.1, 0.9, 1.8]", "switching_vds = [0.0, 0.9]"), "test").is_err());
-        assert!(Config::parse(&DEFAULT.replace("switching_vgs = [0.4, 1.8]", "switching_vgs = [0.4, 1.75]"), "test").is_ok());
+        assert!(Config::parse(&default().replace("switching_vgs = [0.4, 1.8]", "switching_vgs = [0.4, 1.825]"), "test").is_err());
+        assert!(Config::parse(&default().replace("switching_vgs = [0.4, 1.8]", "switching_vgs = [1.8, 0.4]"), "test").is_err());
+        assert!(Config::parse(&default().replace("switching_vds = [0.1, 0.9, 1.8]", "switching_vds = []"), "test").is_err());
+        assert!(Config::parse(&default().replace("switching_vds = [0.1, 0.9, 1.8]", "switching_vds = [0.0, 0.9]"), "test").is_err());
+        assert!(Config::parse(&default().replace("switching_vgs = [0.4, 1.8]", "switching_vgs = [0.4, 1.75]"), "test").is_ok());
     }
 
     #[test]
     fn the_sample_names_known_cells_and_corners_once_each() {
         const LINE: &str = "sample = [{ cell = \"sky130_fd_sc_hd__dfrtp_1\", corner = \"tt_025C_1v80\" }]";
-        assert!(DEFAULT.contains(LINE));
-        let config = Config::parse(DEFAULT, "test").unwrap();
+        assert!(default().contains(LINE));
+        let config = Config::parse(&default(), "test").unwrap();
         let corners = config.corners_of("sky130_fd_sc_hd__dfrtp_1", &[], true).unwrap();
         assert_eq!(corners.iter().map(|c| c.name.as_str()).collect::<Vec<_>>(), ["tt_025C_1v80"]);
         assert_eq!(config.corners_of("sky130_fd_sc_hd__dfrtp_1", &[], false).unwrap().len(), 3);
         assert!(config.corners_of("sky130_fd_sc_hd__dfrtp_1", &["tt_125C_1v80".to_string()], true).is_err());
         assert!(config.corners_of("nokit_dff", &[], true).is_err());
         // an unknown cell or corner is an error that names it
-        let error = |line: &str| format!("{:#}", Config::parse(&DEFAULT.replace(LINE, line), "test").err().unwrap());
+        let error = |line: &str| format!("{:#}", Config::parse(&default().replace(LINE, line), "test").err().unwrap());
         let unknown_cell = error("sample = [{ cell = \"nokit_dff\", corner = \"tt_025C_1v80\" }]");
         assert!(unknown_cell.contains("nokit_dff"), "{unknown_cell}");
         let unknown_corner = error("sample = [{ cell = \"sky130_fd_sc_hd__dfrtp_1\", corner = \"tt_100C_1v80\" }]");
@@ -386,18 +428,46 @@ mod tests {
         let twice = error("sample = [{ cell = \"sky130_fd_sc_hd__dfrtp_1\", corner = \"tt_025C_1v80\" }, { cell = \"sky130_fd_sc_hd__dfrtp_1\", corner = \"tt_125C_1v80\" }]");
         assert!(twice.contains("2 corners"), "{twice}");
         // a garbled entry fails
-        assert!(Config::parse(&DEFAULT.replace(LINE, "sample = [{ cell = \"sky130_fd_sc_hd__dfrtp_1\" }]"), "test").is_err());
-        assert!(Config::parse(&DEFAULT.replace(LINE, "sample = [{ cell = \"sky130_fd_sc_hd__dfrtp_1\", corner = \"tt_025C_1v80\", seed = 1 }]"), "test").is_err());
+        assert!(Config::parse(&default().replace(LINE, "sample = [{ cell = \"sky130_fd_sc_hd__dfrtp_1\" }]"), "test").is_err());
+        assert!(Config::parse(&default().replace(LINE, "sample = [{ cell = \"sky130_fd_sc_hd__dfrtp_1\", corner = \"tt_025C_1v80\", seed = 1 }]"), "test").is_err());
     }
 
     #[test]
     fn binned_terms_need_their_parameter_and_a_sane_inset() {
-        let text = DEFAULT.replace("binned = [", "binned = [\"lcjs\", ");
+        let text = default().replace("binned = [", "binned = [\"lcjs\", ");
         let error = format!("{:#}", Config::parse(&text, "test").err().unwrap());
         assert!(error.contains("lcjs"), "{error}");
-        let text = DEFAULT.replace("binned = [", "binned = [\"vth0\", ");
+        let text = default().replace("binned = [", "binned = [\"vth0\", ");
         assert!(Config::parse(&text, "test").is_err());
-        assert!(Config::parse(&DEFAULT.replace("edge_inset = 0.05", "edge_inset = 0.5"), "test").is_err());
-        assert!(Config::parse(&DEFAULT.replace("edge_inset = 0.05", "edge_inset = 0"), "test").is_err());
+        assert!(Config::parse(&default().replace("edge_inset = 0.05", "edge_inset = 0.5"), "test").is_err());
+        assert!(Config::parse(&default().replace("edge_inset = 0.05", "edge_inset = 0"), "test").is_err());
+    }
+
+    #[test]
+    fn the_fit_needs_two_evaluations_an_unknown() {
+        let line = "evaluations_per_unknown = 25";
+        assert!(default().contains(line));
+        let error = format!("{:#}", Config::parse(&default().replace(line, "evaluations_per_unknown = 1"), "test").err().unwrap());
+        assert!(error.contains("evaluations_per_unknown = 1 is below") && error.contains("cap of 19 evaluations"), "{error}");
+        assert!(Config::parse(&default().replace(line, "evaluations_per_unknown = 2"), "test").is_ok());
+        assert!(Config::parse(&default().replace(line, "evaluations_per_unknown = 0"), "test").is_err());
+    }
+
+    #[test]
+    fn an_unknown_corner_lists_the_corners() {
+        let config = Config::parse(&default(), "test").unwrap();
+        let error = format!("{:#}", config.selected(&["tt_100C_1v80".to_string()]).err().unwrap());
+        assert!(error.contains("tt_100C_1v80") && error.contains("tt_025C_1v80, tt_n40C_1v80, tt_125C_1v80"), "{error}");
+    }
+
+    #[test]
+    fn an_output_folder_that_cannot_be_made_fails_and_names_it() {
+        let folder = Path::new("ifcard.toml").join("cards");
+        let error = format!("{:#}", check_writable(&folder).err().unwrap());
+        assert!(error.contains("ifcard.toml/cards"), "{error}");
+        let scratch = std::env::temp_dir().join(format!("ifcard-writable-{}", std::process::id()));
+        check_writable(&scratch.join("cards")).unwrap();
+        assert!(std::fs::read_dir(scratch.join("cards")).unwrap().next().is_none());
+        std::fs::remove_dir_all(&scratch).unwrap();
     }
 }

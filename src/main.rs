@@ -1,18 +1,23 @@
 use std::path::PathBuf;
+use std::process::ExitCode;
 
 use anyhow::Result;
 use clap::{Parser, Subcommand};
 
-use ifcard::config::Config;
-use ifcard::cards::{flow, playback};
+use ifcard::config::{Config, pdk_root};
+use ifcard::cards::{flow, kit, playback};
 use ifcard::cells::{characterise, compare};
 use ifcard::spice::pool::{self, Task};
 
 #[derive(Parser)]
-#[command(name = "ifcard", about = "Isothermal SKY130 cards and Liberty from ngspice runs")]
+#[command(
+    name = "ifcard",
+    version,
+    about = "Fits isothermal BSIM4 cards of the SKY130 1.8 V devices at each corner's temperature with ngspice, and characterises the configured flip-flops on them into Liberty"
+)]
 struct Cli {
-    /// Run configuration; the embedded ifcard.toml when absent
-    #[arg(long, global = true)]
+    /// Run configuration; ifcard.toml in the working folder when absent, read at every run
+    #[arg(long, global = true, value_name = "FILE")]
     config: Option<PathBuf>,
     #[command(subcommand)]
     command: Action,
@@ -20,117 +25,155 @@ struct Cli {
 
 #[derive(Subcommand)]
 enum Action {
-    /// Sweep the kit, fit the cards and write them
+    /// Sweep the kit, fit the cards and write them, with I-V plots under the build folder
     Run {
-        #[arg(long = "corner")]
+        /// Corners to fit, repeated or comma-separated; every corner of the configuration when absent
+        #[arg(long = "corner", value_name = "NAME", value_delimiter = ',')]
         corners: Vec<String>,
-        /// Folder for the cards; the configuration's when absent
-        #[arg(long)]
+        /// Folder for the cards, one subfolder a corner; the configuration's when absent
+        #[arg(long, value_name = "DIR")]
         out: Option<PathBuf>,
-        #[arg(long, default_value = "build")]
+        /// Folder for the workers' runs, the fit reports and the plots
+        #[arg(long, value_name = "DIR", default_value = "build")]
         build: PathBuf,
-        #[arg(long)]
+        /// Workers, one ngspice run each; the configuration's jobs (one a core where 0) when absent
+        #[arg(short, long, value_name = "N", value_parser = workers_count)]
         jobs: Option<usize>,
     },
     /// Characterise the cells on the fitted cards and write their Liberty, with the full-model
     /// record of the constraints beside each fragment
     Liberty {
-        #[arg(long = "corner", conflicts_with = "sample")]
+        /// Corners to characterise, repeated or comma-separated; every corner when absent
+        #[arg(long = "corner", value_name = "NAME", value_delimiter = ',', conflicts_with = "sample")]
         corners: Vec<String>,
         /// Only the fixed sample of the configuration, one corner of each cell
         #[arg(long)]
         sample: bool,
         /// Folder of the cards, one subfolder a corner; the configuration's when absent
-        #[arg(long)]
+        #[arg(long, value_name = "DIR")]
         cards: Option<PathBuf>,
         /// Folder for the Liberty; the configuration's when absent
-        #[arg(long)]
+        #[arg(long, value_name = "DIR")]
         out: Option<PathBuf>,
-        #[arg(long, default_value = "build")]
+        /// Folder for the workers' runs and the benches
+        #[arg(long, value_name = "DIR", default_value = "build")]
         build: PathBuf,
-        #[arg(long)]
+        /// Workers, one ngspice run each; the configuration's jobs (one a core where 0) when absent
+        #[arg(short, long, value_name = "N", value_parser = workers_count)]
         jobs: Option<usize>,
     },
     /// Play the cards back against the kit (a signoff bench)
     Playback,
     /// Compare the written constraints with the full-model records beside them, point by point
     Compare {
-        #[arg(long = "corner", conflicts_with = "sample")]
+        /// Corners to compare, repeated or comma-separated; every corner when absent
+        #[arg(long = "corner", value_name = "NAME", value_delimiter = ',', conflicts_with = "sample")]
         corners: Vec<String>,
         /// Only the fixed sample of the configuration, one corner of each cell
         #[arg(long)]
         sample: bool,
         /// Folder of the Liberty fragments and their records; the configuration's when absent
-        #[arg(long)]
+        #[arg(long, value_name = "DIR")]
         lib: Option<PathBuf>,
-        #[arg(long, default_value = "signoff/pending")]
+        /// The pending list, whose rows excuse a fragment that is left out
+        #[arg(long, value_name = "FILE", default_value = "signoff/pending")]
         pending: PathBuf,
     },
     /// One constraint search of one cell at one corner, printed with its trials
     Search {
-        #[arg(long)]
+        /// The corner of the run
+        #[arg(long, value_name = "NAME")]
         corner: String,
+        /// The cell; the first of the configuration's cells when absent
         #[arg(long)]
         cell: Option<String>,
         /// recovery, removal, clock_high, clock_low or clear_low
         #[arg(long)]
         kind: String,
-        /// related and constrained pin transitions in the library's time unit
-        #[arg(long)]
+        /// Transition of the related pin, in the library's time unit
+        #[arg(long, value_name = "TIME")]
         related: f64,
-        #[arg(long)]
+        /// Transition of the constrained pin, in the library's time unit; the related one when absent
+        #[arg(long, value_name = "TIME")]
         constrained: Option<f64>,
-        /// the kit's full models instead of the fitted cards
+        /// The kit's full models instead of the fitted cards
         #[arg(long)]
         full: bool,
-        #[arg(long)]
+        /// Folder of the cards; the configuration's when absent
+        #[arg(long, value_name = "DIR")]
         cards: Option<PathBuf>,
-        #[arg(long, default_value = "build")]
+        /// Folder for the bench and its run
+        #[arg(long, value_name = "DIR", default_value = "build")]
         build: PathBuf,
     },
     /// Serve jobs of the pool on standard input
     #[command(hide = true)]
     Worker {
-        /// the kind of job: deck, cards or cells
+        /// The kind of job: deck, cards or cells
         #[arg(long)]
         kind: String,
-        #[arg(long)]
+        /// The worker's own folder, where ngspice runs and the job logs go
+        #[arg(long, value_name = "DIR")]
         folder: PathBuf,
     },
 }
 
+/// Reads the configuration and prints where the kit lies, ahead of any work.
 fn config(path: &Option<PathBuf>) -> Result<Config> {
-    match path {
-        Some(p) => Config::load(p),
-        None => Config::default_run(),
+    let config = match path {
+        Some(p) => Config::load(p)?,
+        None => Config::default_run()?,
+    };
+    eprintln!("{}", kit::describe(&pdk_root()?, &config.kit)?);
+    Ok(config)
+}
+
+fn workers(config: &Config, jobs: &Option<usize>) -> usize {
+    jobs.unwrap_or_else(|| config.jobs())
+}
+
+fn workers_count(text: &str) -> Result<usize, String> {
+    match text.parse::<usize>() {
+        Ok(0) => Err("--jobs takes one worker or more, not 0".into()),
+        Ok(count) => Ok(count),
+        Err(_) => Err(format!("--jobs takes a whole number of workers, not {text}")),
     }
 }
 
-fn main() -> Result<()> {
+// Errors print on one line, the cause last, so that the line names what to mend.
+fn main() -> ExitCode {
     let cli = Cli::parse();
+    match run(&cli) {
+        Ok(()) => ExitCode::SUCCESS,
+        Err(error) => {
+            eprintln!("error: {error:#}");
+            ExitCode::FAILURE
+        }
+    }
+}
+
+fn run(cli: &Cli) -> Result<()> {
     match &cli.command {
         Action::Run { corners, out, build, jobs } => {
             let config = config(&cli.config)?;
-            let jobs = jobs.unwrap_or_else(|| config.jobs());
-            let pool = pool::Pool::new(std::env::current_exe()?, jobs, build.join("runs"));
-            let mut generator = String::from("ifcard run");
-            for corner in corners {
-                generator.push_str(&format!(" --corner {corner}"));
-            }
+            let pool = pool::Pool::new(std::env::current_exe()?, workers(&config, jobs), build.join("runs"));
+            // the title names the command alone, so that remaking one corner leaves the others' cards unchanged
             let options = flow::Options {
                 corners: corners.clone(),
                 out: out.clone().unwrap_or_else(|| config.cards.clone()),
                 build: build.clone(),
-                generator,
+                generator: "ifcard run".into(),
             };
             let reports = flow::run(&config, &pool, &options)?;
-            flow::print_reports(&reports);
             flow::print_sensitivity(&reports);
+            flow::print_reports(&config, &reports, &options);
+            for line in pool.death_report() {
+                println!("{line}");
+            }
         }
         Action::Liberty { corners, sample, cards, out, build, jobs } => {
             let config = config(&cli.config)?;
-            let jobs = jobs.unwrap_or_else(|| config.jobs());
-            let pool = pool::Pool::new(std::env::current_exe()?, jobs, build.join("runs"));
+            let pool = pool::Pool::new(std::env::current_exe()?, workers(&config, jobs), build.join("runs"));
             let options = characterise::Options {
                 corners: corners.clone(),
                 cards: cards.clone().unwrap_or_else(|| config.cards.clone()),
@@ -141,6 +184,9 @@ fn main() -> Result<()> {
             };
             let reports = characterise::run(&config, &pool, &options)?;
             characterise::print_reports(&reports);
+            for line in pool.death_report() {
+                println!("{line}");
+            }
         }
         Action::Playback => {
             let config = config(&cli.config)?;

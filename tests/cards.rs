@@ -84,7 +84,7 @@ fn kit_bins(kit: &Kit, flavour: &str) -> Bins {
 // Every committed card with the kit's bins of its flavour. A missing card or kit panics here.
 fn cards() -> Vec<Card> {
     let config = Config::default_run().unwrap();
-    let kit = Kit::open(&pdk_root(), &config.kit, "tt").unwrap_or_else(|error| panic!("{error:#}"));
+    let kit = Kit::open(&pdk_root().unwrap(), &config.kit, "tt").unwrap_or_else(|error| panic!("{error:#}"));
     let folder = PathBuf::from(env!("CARGO_MANIFEST_DIR")).join(&config.cards);
     let mut out = Vec::new();
     for device in &config.devices {

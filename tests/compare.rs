@@ -87,7 +87,7 @@ fn committed_records_judge_the_committed_fragments() {
 #[test]
 fn a_fresh_pair_3_1_ps_apart_fails() {
     let config = config();
-    let shipped = Shipped::open(&pdk_root().join(&config.kit).join(&config.liberty.library)).unwrap();
+    let shipped = Shipped::open(&pdk_root().unwrap().join(&config.kit).join(&config.liberty.library)).unwrap();
     let scale = shipped.header().unwrap().time.scale;
     let flop = Flop::of(&shipped.cell(CELL).unwrap()).unwrap();
     let text = std::fs::read_to_string(root().join("lib").join(CORNER).join(format!("{CELL}.lib"))).unwrap();

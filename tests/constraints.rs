@@ -37,7 +37,7 @@ fn bench(config: &Config, corner: &str, cards: &Path) -> constraint::Bench {
 
 /// The constraint bench of a corner on any model lines, fitted cards or a `.lib` of the kit.
 fn bench_on(config: &Config, corner: &Corner, models: &str) -> constraint::Bench {
-    let shipped = Shipped::open(&pdk_root().join(&config.kit).join(&config.liberty.library)).unwrap();
+    let shipped = Shipped::open(&pdk_root().unwrap().join(&config.kit).join(&config.liberty.library)).unwrap();
     let header = shipped.header().unwrap();
     let view = shipped.cell(CELL).unwrap();
     let netlist = netlist(config);
@@ -430,9 +430,9 @@ fn per_flavour_current_moves_recovery_and_removal() {
     let root = folder("per_flavour");
     let corner = config.corner("tt_125C_1v80").unwrap().clone();
     let factor = 1.02;
-    let kit_root = pdk_root().join(&config.kit);
+    let kit_root = pdk_root().unwrap().join(&config.kit);
     let full = characterise::full_models(&config, &corner).unwrap();
-    assert_eq!(full_models_under(&pdk_root(), &config, &corner), full, "the copies' .lib line is not built as the direct runs build theirs");
+    assert_eq!(full_models_under(&pdk_root().unwrap(), &config, &corner), full, "the copies' .lib line is not built as the direct runs build theirs");
 
     // KIT COPIES
     let flavours: Vec<_> = config.devices.iter().filter(|device| !device.cells.is_empty()).collect();

@@ -89,7 +89,7 @@ fn the_junction_figure_follows_its_closed_form() {
     }
     netlist.push_str(".ends\n");
     std::fs::write(folder.join("cells.spice"), netlist).unwrap();
-    let lib = pdk_root().join("sky130A/libs.tech/combined/sky130.lib.spice");
+    let lib = pdk_root().unwrap().join("sky130A/libs.tech/combined/sky130.lib.spice");
     assert!(lib.is_file(), "no kit at {}", lib.display());
     std::fs::write(folder.join("header.spice"), format!(".lib {} tt\n", lib.display())).unwrap();
 

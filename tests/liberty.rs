@@ -11,7 +11,7 @@ const CELL: &str = "sky130_fd_sc_hd__dfrtp_1";
 const CORNER: &str = "tt_025C_1v80";
 
 fn bench(config: &Config) -> (Bench, Vec<f64>, Vec<f64>) {
-    let kit = pdk_root().join(&config.kit);
+    let kit = pdk_root().unwrap().join(&config.kit);
     let shipped = Shipped::open(&kit.join(&config.liberty.library)).unwrap();
     let header = shipped.header().unwrap();
     let view = shipped.cell(CELL).unwrap();

@@ -31,7 +31,7 @@ fn a_narrowed_bin_refuses_a_length_past_its_range() {
     std::fs::create_dir_all(&folder).unwrap();
 
     // CARD
-    let kit = Kit::open(&pdk_root(), "sky130A", "tt").unwrap_or_else(|error| panic!("{error:#}"));
+    let kit = Kit::open(&pdk_root().unwrap(), "sky130A", "tt").unwrap_or_else(|error| panic!("{error:#}"));
     let subckt = kit.subckt("nfet_01v8").unwrap();
     assert_eq!(subckt.models[subckt.bin_for(0.65, 0.175).unwrap()].name, "nshort_model.40");
     let mut card = Card::restated(&kit, "nfet_01v8", "tt_125C_1v80", 125.0, &[[0.65, 0.15]]).unwrap();

@@ -23,7 +23,7 @@ fn single_reply(replies: Vec<Vec<Vec<f64>>>) -> Vec<Vec<f64>> {
 // HOT NFET OPERATING POINT
 
 fn nfet_deck() -> String {
-    let models = pdk_root().join("sky130A/libs.tech/combined/sky130.lib.spice");
+    let models = pdk_root().unwrap().join("sky130A/libs.tech/combined/sky130.lib.spice");
     assert!(models.is_file(), "no SKY130 models at {}", models.display());
     format!(
         "\

@@ -42,7 +42,7 @@ fn the_worst_switching_point_agrees_with_a_second_simulation() {
     let _ = std::fs::remove_dir_all(&folder);
     std::fs::create_dir_all(&folder).unwrap();
     let cards = PathBuf::from(env!("CARGO_MANIFEST_DIR")).join(&config.cards).join(CORNER);
-    let lib = pdk_root().join("sky130A/libs.tech/combined/sky130.lib.spice");
+    let lib = pdk_root().unwrap().join("sky130A/libs.tech/combined/sky130.lib.spice");
     assert!(lib.is_file(), "no kit at {}", lib.display());
 
     // a netlist of every listed cell size, so that the bench accepts it

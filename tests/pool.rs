@@ -81,6 +81,15 @@ fn killed_worker_is_restarted_and_job_completes() {
     assert_eq!(pids[0], killed[0]);
     assert_ne!(pids[1], pids[0]);
 
+    // the death is reported with its job, its signal and the log it never wrote
+    let deaths = pool.deaths.lock().unwrap().clone();
+    assert_eq!(deaths.len(), 1, "{deaths:?}");
+    for part in ["worker w0 died running job rc_step", "signal: 9", "rc_step.log", "run again on a new worker"] {
+        assert!(deaths[0].contains(part), "no '{part}' in {}", deaths[0]);
+    }
+    let report = pool.death_report();
+    assert!(report[0].starts_with("1 worker death") && report[1].contains("rc_step"), "{report:?}");
+
     assert_eq!(replies.len(), 1);
     let vectors = &replies[0];
     assert_eq!(vectors.len(), 2);
@@ -110,6 +119,7 @@ fn second_death_fails_the_job() {
         Err(error) => format!("{error:#}"),
     };
     assert!(error.contains("rc_twice"), "error does not name the job: {error}");
-    assert!(error.contains("died twice"), "unexpected error: {error}");
+    assert!(error.contains("died twice") && error.contains("signal: 9"), "unexpected error: {error}");
+    assert_eq!(pool.deaths.lock().unwrap().len(), 2);
     assert_eq!(pool.pids.lock().unwrap().len(), 2, "no third worker should be started");
 }

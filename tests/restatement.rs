@@ -1,7 +1,7 @@
 use std::path::PathBuf;
 
 use ifcard::cards::flow::{self, Options};
-use ifcard::config::{Config, DEFAULT};
+use ifcard::config::{Config, default_text};
 use ifcard::spice::pool::Pool;
 
 // At the kit's own TNOM (30 C) the zeroed temperature coefficients have nothing to act on, so a
@@ -9,7 +9,8 @@ use ifcard::spice::pool::Pool;
 // wrapper, the bin selection and the card text against a second simulation of the kit itself.
 #[test]
 fn a_card_restated_at_the_kits_tnom_reproduces_the_kit() {
-    let text = DEFAULT
+    let text = default_text()
+        .unwrap()
         .replace("name = \"tt_025C_1v80\"", "name = \"tt_030C_1v80\"")
         .replace("corner = \"tt_025C_1v80\"", "corner = \"tt_030C_1v80\"")
         .replace("temp = 25\n", "temp = 30\n");
@@ -39,7 +40,7 @@ fn a_card_restated_at_the_kits_tnom_reproduces_the_kit() {
 // kit. A wrong sign or law in any family shows here as tens of percent.
 #[test]
 fn a_card_restated_at_the_corners_starts_close_to_the_kit() {
-    let mut config = Config::parse(DEFAULT, "test").unwrap();
+    let mut config = Config::parse(&default_text().unwrap(), "test").unwrap();
     config.devices.retain(|d| d.flavour == "nfet_01v8" || d.flavour == "pfet_01v8_hvt");
     // the start is all that is judged, so the fits may stop early
     config.fit.evaluations_per_unknown = 3;

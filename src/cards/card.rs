@@ -23,6 +23,7 @@ pub struct Card {
     pub corner: String,
     pub process: String,
     pub kit: String,
+    pub stamp: Option<String>,
     pub tnom: f64,
     pub subckt: Subckt,
     pub narrowed: Vec<Narrowed>,
@@ -72,6 +73,7 @@ impl Card {
             corner: corner.to_string(),
             process: kit.process.clone(),
             kit: kit.name.clone(),
+            stamp: kit.stamp.clone(),
             tnom: temp,
             subckt: folded,
             narrowed: Vec::new(),
@@ -169,6 +171,11 @@ impl Card {
             self.kit,
             self.process
         );
+        let stamp = match &self.stamp {
+            Some(stamp) => format!("* Kit $PDK_ROOT/{}, {stamp}", self.kit),
+            None => format!("* Kit $PDK_ROOT/{}, which carries no version stamp", self.kit),
+        };
+        let _ = writeln!(out, "{stamp}");
         let _ = writeln!(
             out,
             "* Valid at {} C only. BSIM4 still applies kT/q, the band gap and n_i at .temp while this card has no temperature coefficients, so 20 C away it is 7 to 21 % off (doc/cards.md)",

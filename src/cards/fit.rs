@@ -335,6 +335,17 @@ impl Problem<'_> {
         Ok(())
     }
 
+    /// Why a run or a Jacobian gave nothing: the trial's own failure, or the cap.
+    fn cause(&self, unknowns: usize) -> String {
+        if let Some(failure) = self.failure.borrow().as_ref() {
+            return failure.clone();
+        }
+        if self.capped.get() {
+            return format!("its cap of {} evaluations does not cover the start point and one Jacobian ({} evaluations)", self.budget, unknowns + 1);
+        }
+        "no trial failed and the cap was not reached".to_string()
+    }
+
     fn move_to(&self, x: &DVector<f64>) -> Result<()> {
         let lines = self.order(x).ok_or_else(|| anyhow::anyhow!("no order of altermod lines keeps U0 and VSAT positive"))?;
         self.apply(x, &lines)
@@ -468,7 +479,7 @@ pub fn minimise(
     let x0 = problem.x.clone();
     *problem.applied.borrow_mut() = x0.clone();
     let Some(first) = problem.run(&x0) else {
-        bail!("the fit's start point failed: {}", problem.failure.borrow().clone().unwrap_or_default());
+        bail!("the fit's start point failed: {}", problem.cause(start.len()));
     };
     let count = first.len() as f64;
     let start_rrms = first.norm() / count.sqrt();
@@ -478,7 +489,7 @@ pub fn minimise(
     // sends the Gauss-Newton step far out; it stays where it starts.
     *problem.last.borrow_mut() = Some((x0.clone(), first.clone()));
     let Some(jacobian) = problem.jacobian() else {
-        bail!("the fit's first Jacobian failed: {}", problem.failure.borrow().clone().unwrap_or_default());
+        bail!("the fit's first Jacobian failed: {}", problem.cause(start.len()));
     };
     let norms: Vec<f64> = jacobian.column_iter().map(|c| c.norm()).collect();
     let sensitivity: Vec<(String, f64)> = start.iter().zip(&norms).map(|(p, n)| (p.name.clone(), n / count.sqrt())).collect();

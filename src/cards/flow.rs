@@ -7,7 +7,7 @@ use serde::{Deserialize, Serialize};
 use crate::cards::card::Card;
 use crate::cards::fit::{self, FitJob, FitResult, Geometry, Param};
 use crate::cards::kit::{self, Kit};
-use crate::cards::metric;
+use crate::cards::{metric, plot};
 use crate::cards::plan::{self, FlavourPlan, Narrowing, Reported, Span};
 use crate::cards::sweep::{self, Curve, Data, Instance, Role};
 use crate::config::{Config, pdk_root};
@@ -81,11 +81,23 @@ pub struct BinReport {
     pub outcome: String,
 }
 
+/// The error of a flavour's held-out size (the first of its `held` list) over every curve.
+#[derive(Clone, Debug, Serialize, Deserialize)]
+pub struct HeldReport {
+    pub flavour: String,
+    pub size: [f64; 2],
+    pub worst: String,
+    pub pct: f64,
+}
+
 #[derive(Debug, Serialize, Deserialize)]
 pub struct CornerReport {
     pub corner: String,
     pub fits: Vec<FitResult>,
     pub bins: Vec<BinReport>,
+    pub held: Vec<HeldReport>,
+    /// the plots of this corner, one a flavour
+    pub plots: Vec<PathBuf>,
 }
 
 pub struct Options {
@@ -155,7 +167,11 @@ pub fn errors_at(kit: &[Data], card: &[Data], flavour: &str, size: [f64; 2], cur
 pub fn run(config: &Config, pool: &Pool, options: &Options) -> Result<Vec<CornerReport>> {
     fit::check_binned(&config.fit)?;
     let corners = config.selected(&options.corners)?;
-    let root = pdk_root();
+    for corner in &corners {
+        crate::config::check_writable(&options.out.join(&corner.name))?;
+    }
+    crate::config::check_writable(&options.build)?;
+    let root = pdk_root()?;
     let lib = kit::lib_path(&root, &config.kit)?;
     let all_curves: Vec<(Curve, Role)> = sweep::dc_curves(&config.sweep);
     let curves: Vec<Curve> = all_curves.iter().map(|(c, _)| *c).collect();
@@ -164,7 +180,9 @@ pub fn run(config: &Config, pool: &Pool, options: &Options) -> Result<Vec<Corner
     let mut kits: BTreeMap<String, Kit> = BTreeMap::new();
     for corner in &corners {
         if !kits.contains_key(&corner.process) {
-            kits.insert(corner.process.clone(), Kit::from_lib(&config.kit, &lib, &corner.process)?);
+            let mut kit = Kit::from_lib(&config.kit, &lib, &corner.process)?;
+            kit.stamp = kit::stamp(&root, &config.kit)?;
+            kits.insert(corner.process.clone(), kit);
         }
     }
     let mut kit_bins: BTreeMap<String, Vec<(String, Span)>> = BTreeMap::new();
@@ -180,6 +198,8 @@ pub fn run(config: &Config, pool: &Pool, options: &Options) -> Result<Vec<Corner
     let mut done: Vec<BTreeMap<Key, BinReport>> = vec![BTreeMap::new(); count];
     let mut cards: Vec<Vec<Card>> = vec![Vec::new(); count];
     let mut plans: Vec<Vec<FlavourPlan>> = vec![Vec::new(); count];
+    let mut kit_curves: Vec<Vec<Data>> = vec![Vec::new(); count];
+    let mut card_curves: Vec<Vec<Data>> = vec![Vec::new(); count];
 
     for round in 0..ROUNDS {
         let open: Vec<usize> = (0..count).filter(|c| round == 0 || !narrowed[*c].keys().all(|k| done[*c].contains_key(k))).collect();
@@ -197,7 +217,7 @@ pub fn run(config: &Config, pool: &Pool, options: &Options) -> Result<Vec<Corner
             let deck = sweep::targets_deck(config, &lib.display().to_string(), &corner.process, corner.temp, &instances[c]);
             jobs.push((format!("targets {}", corner.name), Job::Targets { deck, instances: instances[c].clone(), sweep: config.sweep.clone(), curves: curves.clone() }));
         }
-        let replies = pool.run(jobs)?;
+        let replies = pool.run(jobs).with_context(|| format!("the kit's sweeps, which load {}", lib.display()))?;
         let mut targets: Vec<Vec<Data>> = vec![Vec::new(); count];
         for (&c, reply) in open.iter().zip(replies) {
             let Reply::Swept(swept, bins) = reply else { bail!("targets of {} came back as another kind", corners[c].name) };
@@ -264,7 +284,7 @@ pub fn run(config: &Config, pool: &Pool, options: &Options) -> Result<Vec<Corner
                 cards[c].push(card);
             }
         }
-        let replies = pool.run(jobs)?;
+        let replies = pool.run(jobs).context("the fits")?;
         for ((c, _), reply) in owners.iter().zip(replies) {
             let Reply::Fitted(result) = reply else { bail!("a fit came back as another kind") };
             results[*c].insert((result.flavour.clone(), result.bin.clone()), result);
@@ -305,11 +325,13 @@ pub fn run(config: &Config, pool: &Pool, options: &Options) -> Result<Vec<Corner
                 },
             ));
         }
-        let replies = pool.run(jobs)?;
+        let replies = pool.run(jobs).context("the probes of the fitted cards")?;
         for (&c, reply) in open.iter().zip(replies) {
             let Reply::Swept(swept, bins) = reply else { bail!("probe of {} came back as another kind", corners[c].name) };
             check_bins(&plans[c], &kit_bins, &probed[c], &bins, true)?;
             let played = data_of(&probed[c], swept);
+            kit_curves[c] = targets[c].clone();
+            card_curves[c] = played.clone();
             for (d, device) in config.devices.iter().enumerate() {
                 for bin in &plans[c][d].bins {
                     let key = (device.flavour.clone(), bin.name.clone());
@@ -398,13 +420,63 @@ pub fn run(config: &Config, pool: &Pool, options: &Options) -> Result<Vec<Corner
         if !missing.is_empty() {
             bail!("corner {}: bins left without a judgement: {missing:?}", corner.name);
         }
-        let report = CornerReport { corner: corner.name.clone(), fits, bins };
+        let mut held = Vec::new();
+        let mut plots = Vec::new();
+        for device in &config.devices {
+            let size = device.held[0];
+            let list = errors_at(&kit_curves[c], &card_curves[c], &device.flavour, size, &curves, config.fit.floor_amps)?;
+            let (worst, pct) = metric::worst(&list)?.clone();
+            let worst = worst.strip_prefix(&format!("{} {}/{} ", device.flavour, size[0], size[1])).unwrap_or(&worst).to_string();
+            held.push(HeldReport { flavour: device.flavour.clone(), size, worst, pct });
+            let path = options.build.join("plots").join(&corner.name).join(format!("{}.png", device.flavour));
+            plot_flavour(&path, &corner.name, device, &kit_curves[c], &card_curves[c], config.fit.floor_amps)?;
+            plots.push(path);
+        }
+        let report = CornerReport { corner: corner.name.clone(), fits, bins, held, plots };
         let report_folder = options.build.join("fit");
         std::fs::create_dir_all(&report_folder)?;
         std::fs::write(report_folder.join(format!("{}.json", corner.name)), serde_json::to_string_pretty(&report)?)?;
         reports.push(report);
     }
     Ok(reports)
+}
+
+/// One PNG of a flavour at a corner: a row for each held-out size, its Id-Vg curves on a log axis
+/// and its Id-Vd curves on a linear one, kit and card, each panel's worst error marked.
+fn plot_flavour(path: &Path, corner: &str, device: &crate::config::Device, kit: &[Data], card: &[Data], floor_amps: f64) -> Result<()> {
+    let mut panels = Vec::new();
+    for size in &device.held {
+        let at = |set: &[Data], curve: Curve| set.iter().find(|d| d.flavour == device.flavour && [d.w, d.l] == *size && d.curve == curve).cloned();
+        let mut idvg = Vec::new();
+        let mut idvd = Vec::new();
+        for target in kit.iter().filter(|d| d.flavour == device.flavour && [d.w, d.l] == *size && d.curve.is_dc()) {
+            let played = at(card, target.curve).with_context(|| format!("no card run of {}", target.label()))?;
+            let errors = metric::errors(&played.y, &target.y, metric::floor(floor_amps, size[0], size[1]))?;
+            let (index, error) = errors.iter().enumerate().fold((0, 0.0f64), |(i, e), (j, v)| if v.abs() > e.abs() { (j, *v) } else { (i, e) });
+            let (label, list) = match target.curve {
+                Curve::IdVg { vds, vbs } => (format!("Vds {vds} V, Vbs {vbs} V"), &mut idvg),
+                Curve::IdVd { vgs } => (format!("Vgs {vgs} V"), &mut idvd),
+                Curve::Cv(_) => continue,
+            };
+            let worst = plot::Worst { x: target.x[index], y: target.y[index], text: format!("{:+.2} % ({label})", 100.0 * error) };
+            list.push((plot::Curve { label, x: target.x.clone(), kit: target.y.clone(), card: played.y.clone() }, worst, error.abs()));
+        }
+        for (title, x_label, log_y, list) in [("Id-Vg", "Vgs (V)", true, idvg), ("Id-Vd", "Vds (V)", false, idvd)] {
+            if list.is_empty() {
+                bail!("{} {}/{} um has no {title} curve to plot", device.flavour, size[0], size[1]);
+            }
+            let worst = list.iter().max_by(|a, b| a.2.total_cmp(&b.2)).map(|(_, w, _)| plot::Worst { x: w.x, y: w.y, text: w.text.clone() });
+            panels.push(plot::Panel {
+                title: format!("{title} at W/L = {}/{} um", size[0], size[1]),
+                x_label: x_label.into(),
+                y_label: "Id (A)".into(),
+                log_y,
+                curves: list.into_iter().map(|(curve, _, _)| curve).collect(),
+                worst,
+            });
+        }
+    }
+    plot::write_png(path, &format!("{} at {corner}: kit (light band) and card (dashed) at the held-out sizes", device.flavour), 2, &panels)
 }
 
 /// The values of a bin from the fit's own variables, each a shift or a factor on the kit's value.
@@ -430,17 +502,48 @@ pub fn print_sensitivity(reports: &[CornerReport]) {
     }
 }
 
-pub fn print_reports(reports: &[CornerReport]) {
+/// The DC fit's stop in a word or two: the solver's verdict, less its Debug form.
+pub fn stop_reason(stop: &str) -> String {
+    let dc = stop.split("; junction").next().unwrap_or_default().trim_start_matches("dc ");
+    let verdict = dc.split(';').next().unwrap_or_default();
+    let mut out = if verdict.starts_with("Converged") { "converged".to_string() } else { verdict.split([' ', '{']).next().unwrap_or_default().to_ascii_lowercase() };
+    if dc.contains("stopped by its cap") {
+        out.push_str(", capped");
+    }
+    if dc.contains("a trial failed") {
+        out.push_str(", a trial failed");
+    }
+    if let Some(dropped) = dc.split("no effect, left at the kit's value: ").nth(1) {
+        out.push_str(&format!(", no effect: {}", dropped.split(';').next().unwrap_or_default()));
+    }
+    out
+}
+
+pub fn print_reports(config: &Config, reports: &[CornerReport], options: &Options) {
+    println!();
+    println!("Each row is one bin of a card. Errors are relative RMS in percent, card against kit, point by point over");
+    println!("max(|Id of the kit|, floor), the floor being {:e} A times W/L.", config.fit.floor_amps);
+    println!("  dc0 %    DC error of the restated card before the fit, over the fit curves at the fit sizes");
+    println!("  dc %     DC error after the fit, same curves and sizes; evals is evaluations used / the bin's cap");
+    println!("  cv0 %    junction C-V error of the restated card before its fit");
+    println!("  cv %     junction C-V error after its fit; near 0 because a restated junction is exactly a junction");
+    println!("           with other CJ and PB values (doc/cards.md)");
+    println!("  range %  worst curve over every probe size across the written bin (the spec's limit is {} %)", config.fit.limit_pct);
+    println!("  full %   the same over the bin's declared range, before any narrowing");
+    println!("  held %   worst held-out curve: held-out biases at the fit sizes, every curve at the held-out sizes");
+    println!("  stop     why the DC fit stopped: converged, capped by its evaluations, or no effect of some parameters");
+    println!();
     println!(
-        "{:<14} {:<18} {:<42} {:>8} {:>7} {:>9} {:>7} {:>7} {:>8} {:>8} {:>8}",
-        "corner", "flavour", "bin", "dc0 %", "dc %", "evals", "cv %", "evals", "range %", "full %", "held %"
+        "{:<14} {:<18} {:<42} {:>7} {:>7} {:>9} {:>7} {:>7} {:>7} {:>8} {:>8} {:>8}  stop",
+        "corner", "flavour", "bin", "dc0 %", "dc %", "evals", "cv0 %", "cv %", "evals", "range %", "full %", "held %"
     );
     for report in reports {
         for fit in &report.fits {
             let bin = report.bins.iter().find(|b| b.flavour == fit.flavour && b.bin == fit.bin);
             let (range, full, held) = bin.map_or((f64::NAN, f64::NAN, f64::NAN), |b| (b.range_pct, b.full_range_pct, b.held_pct));
+            let stop = stop_reason(&fit.stop);
             println!(
-                "{:<14} {:<18} {:<42} {:>8.2} {:>7.3} {:>4}/{:<4} {:>7.3} {:>3}/{:<3} {:>8.3} {:>8.3} {:>8.3}{}",
+                "{:<14} {:<18} {:<42} {:>7.2} {:>7.3} {:>4}/{:<4} {:>7.3} {:>7.3} {:>3}/{:<3} {:>8.3} {:>8.3} {:>8.3}  {}{}",
                 report.corner,
                 fit.flavour,
                 fit.bin,
@@ -448,13 +551,15 @@ pub fn print_reports(reports: &[CornerReport]) {
                 fit.dc_rrms_pct,
                 fit.dc_evaluations,
                 fit.dc_cap,
+                fit.cv_start_pct,
                 fit.cv_rrms_pct,
                 fit.cv_evaluations,
                 fit.cv_cap,
                 range,
                 full,
                 held,
-                if fit.capped { "  capped" } else { "" }
+                stop,
+                if fit.capped && !stop.contains("capped") { ", capped" } else { "" }
             );
         }
         for bin in &report.bins {
@@ -468,6 +573,17 @@ pub fn print_reports(reports: &[CornerReport]) {
             }
         }
     }
+    println!();
+    println!("Held-out size of each flavour, never fitted, every curve:");
+    for report in reports {
+        for held in &report.held {
+            println!("{:<14} {:<18} {}/{} um  {:>7.3} %  worst {}", report.corner, held.flavour, held.size[0], held.size[1], held.pct, held.worst);
+        }
+    }
+    println!();
+    for report in reports {
+        println!("{}: cards in {}, plots in {}", report.corner, options.out.join(&report.corner).display(), options.build.join("plots").join(&report.corner).display());
+    }
 }
 
 #[cfg(test)]
@@ -475,9 +591,17 @@ mod tests {
     use super::*;
 
     #[test]
+    fn the_stop_reads_in_words() {
+        assert_eq!(stop_reason("dc Converged { ftol: true, xtol: false }; junction Converged { ftol: false, xtol: true }"), "converged");
+        let capped = "dc LostPatience; no effect, left at the kit's value: eta0; stopped by its cap of 475 evaluations; junction Converged { ftol: true, xtol: true }; no effect, left at the kit's value: pbsws";
+        assert_eq!(stop_reason(capped), "lostpatience, capped, no effect: eta0");
+        assert_eq!(stop_reason("dc Orthogonal; a trial failed: ngspice stopped; junction Orthogonal"), "orthogonal, a trial failed");
+    }
+
+    #[test]
     fn the_fit_never_sees_a_held_out_curve_or_size() {
         let config = Config::default_run().unwrap();
-        let kit = Kit::open(&pdk_root(), &config.kit, "tt").unwrap();
+        let kit = Kit::open(&pdk_root().unwrap(), &config.kit, "tt").unwrap();
         let plans = plan::plans(&config, &kit, &BTreeMap::new()).unwrap();
         let instances = sweep::target_instances(&plans);
         let mut swept = Vec::new();

@@ -39,12 +39,51 @@ struct RawSubckt {
 pub struct Kit {
     pub name: String,
     pub lib: PathBuf,
+    pub stamp: Option<String>,
     pub process: String,
     pub params: HashMap<String, f64>,
     subckts: HashMap<String, RawSubckt>,
 }
 
 // READING
+
+/// The kit's version stamp from open_pdks' `.config/nodeinfo.json`, where the kit has one.
+pub fn stamp(pdk_root: &Path, kit: &str) -> Result<Option<String>> {
+    let path = pdk_root.join(kit).join(".config/nodeinfo.json");
+    if !path.exists() {
+        return Ok(None);
+    }
+    let text = std::fs::read_to_string(&path).with_context(|| format!("cannot read the kit's version stamp {}", path.display()))?;
+    stamp_of(&text).with_context(|| format!("the kit's version stamp {}", path.display())).map(Some)
+}
+
+pub fn stamp_of(text: &str) -> Result<String> {
+    let info: serde_json::Value = serde_json::from_str(text).context("is not JSON")?;
+    let field = |group: &str, key: &str| -> Result<String> {
+        info.get(group)
+            .and_then(|g| g.get(key))
+            .and_then(|v| v.as_str())
+            .map(str::to_string)
+            .ok_or_else(|| anyhow!("has no {group}.{key}"))
+    };
+    let short = |hash: String| hash.chars().take(7).collect::<String>();
+    Ok(format!(
+        "open_pdks {} ({}), sky130_fd_pr {}, sky130_fd_sc_hd {}",
+        field("build", "open_pdks")?,
+        short(field("commit", "open_pdks")?),
+        short(field("primitive", "sky130_fd_pr")?),
+        short(field("stdcells", "sky130_fd_sc_hd")?)
+    ))
+}
+
+/// The line that every run prints first: where the kit lies and what its stamp says.
+pub fn describe(pdk_root: &Path, kit: &str) -> Result<String> {
+    let folder = std::path::absolute(pdk_root.join(kit))?;
+    Ok(match stamp(pdk_root, kit)? {
+        Some(stamp) => format!("kit {kit} at {}, {stamp}", folder.display()),
+        None => format!("kit {kit} at {}, which carries no version stamp", folder.display()),
+    })
+}
 
 pub fn lib_path(pdk_root: &Path, kit: &str) -> Result<PathBuf> {
     let root = pdk_root.join(kit);
@@ -149,13 +188,16 @@ fn parse_pairs(pairs: Vec<(String, String)>, place: &str) -> Result<Vec<(String,
 impl Kit {
     pub fn open(pdk_root: &Path, kit: &str, process: &str) -> Result<Kit> {
         let lib = lib_path(pdk_root, kit)?;
-        Kit::from_lib(kit, &lib, process)
+        let mut opened = Kit::from_lib(kit, &lib, process)?;
+        opened.stamp = stamp(pdk_root, kit)?;
+        Ok(opened)
     }
 
     pub fn from_lib(name: &str, lib: &Path, process: &str) -> Result<Kit> {
         let mut kit = Kit {
             name: name.to_string(),
             lib: lib.to_path_buf(),
+            stamp: None,
             process: process.to_string(),
             params: HashMap::new(),
             subckts: HashMap::new(),
@@ -320,12 +362,25 @@ impl Kit {
         }
     }
 
+    /// The flavours of the kit's 1.8 V FET subcircuits, less the RF and ESD ones, sorted.
+    pub fn fet_flavours(&self) -> Vec<String> {
+        let mut out: Vec<String> = self
+            .subckts
+            .keys()
+            .filter_map(|name| name.strip_prefix("sky130_fd_pr__"))
+            .filter(|flavour| flavour.contains("fet_01v8") && !flavour.starts_with("rf_") && !flavour.starts_with("esd_") && !flavour.ends_with("_esd"))
+            .map(str::to_string)
+            .collect();
+        out.sort();
+        out
+    }
+
     pub fn subckt(&self, flavour: &str) -> Result<Subckt> {
         let name = format!("sky130_fd_pr__{flavour}");
         let raw = self
             .subckts
             .get(&name)
-            .ok_or_else(|| anyhow!("kit {} at process {} has no device {name}", self.name, self.process))?;
+            .ok_or_else(|| anyhow!("kit {} at process {} has no device {name}, so {flavour} is no flavour of it; its 1.8 V FET flavours are {}", self.name, self.process, self.fet_flavours().join(", ")))?;
         let place = &raw.place;
         if raw.device.is_empty() || raw.models.is_empty() {
             bail!("{place}: {name} has no device line or no model");
@@ -423,6 +478,24 @@ mod tests {
 
     fn small() -> Kit {
         Kit::from_lib("small", &cases("kit/sky130.lib.spice"), "tt").unwrap()
+    }
+
+    #[test]
+    fn the_version_stamp_reads_and_a_garbled_one_fails() {
+        let text = r#"{"build": {"open_pdks": "1.0.493"}, "commit": {"open_pdks": "3e0e31dcce85"},
+            "primitive": {"sky130_fd_pr": "afc63d29f811"}, "stdcells": {"sky130_fd_sc_hd": "2a8fc2996"}}"#;
+        assert_eq!(stamp_of(text).unwrap(), "open_pdks 1.0.493 (3e0e31d), sky130_fd_pr afc63d2, sky130_fd_sc_hd 2a8fc29");
+        let error = format!("{:#}", stamp_of(&text.replace("\"primitive\"", "\"primitives\"")).err().unwrap());
+        assert!(error.contains("primitive.sky130_fd_pr"), "{error}");
+        assert!(stamp_of(&text[..40]).is_err());
+        assert!(stamp(&cases("kit"), "no_such_kit").unwrap().is_none());
+    }
+
+    #[test]
+    fn a_flavour_that_the_kit_lacks_lists_those_it_has() {
+        let kit = small();
+        let error = format!("{:#}", kit.subckt("nfet_01v8_hvt").err().unwrap());
+        assert!(error.contains("sky130_fd_pr__nfet_01v8_hvt") && error.contains("its 1.8 V FET flavours are nfet_01v8"), "{error}");
     }
 
     #[test]

@@ -7,4 +7,5 @@ pub mod kit;
 pub mod metric;
 pub mod plan;
 pub mod playback;
+pub mod plot;
 pub mod sweep;

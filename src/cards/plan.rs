@@ -165,6 +165,17 @@ pub fn select(bins: &[(String, Span)], size: [f64; 2]) -> Option<usize> {
     (0..bins.len()).rev().find(|&k| bins[k].1.covers(size))
 }
 
+/// The least and greatest W and L over a flavour's bins.
+fn reach(bins: &[(String, Span)]) -> ([f64; 2], [f64; 2]) {
+    let mut w = [f64::INFINITY, f64::NEG_INFINITY];
+    let mut l = [f64::INFINITY, f64::NEG_INFINITY];
+    for (_, span) in bins {
+        w = [w[0].min(span.w[0]), w[1].max(span.w[1])];
+        l = [l[0].min(span.l[0]), l[1].max(span.l[1])];
+    }
+    (w, l)
+}
+
 fn show(size: [f64; 2]) -> String {
     format!("{}/{} um", size[0], size[1])
 }
@@ -178,7 +189,10 @@ pub fn plan(device: &Device, fit: &Fit, bins: &[(String, Span)], narrowed: &BTre
     // NAMED SIZES
     let mut written: Vec<usize> = Vec::new();
     for size in named.iter().chain(&device.held) {
-        let Some(index) = select(bins, *size) else { bail!("{flavour}: no bin of the kit covers W/L = {}", show(*size)) };
+        let Some(index) = select(bins, *size) else {
+            let (w, l) = reach(bins);
+            bail!("{flavour}: no bin of the kit covers W/L = {}; its bins reach W {} to {} um and L {} to {} um, not every pair of them", show(*size), w[0], w[1], l[0], l[1])
+        };
         let covering: Vec<&str> = bins.iter().filter(|b| b.1.covers(*size)).map(|b| b.0.as_str()).collect();
         if covering.len() > 1 && !device.cells.contains(size) {
             bail!(

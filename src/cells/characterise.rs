@@ -227,7 +227,7 @@ pub fn constraint_bench_for(config: &Config, header: &Header, view: &CellView, c
 pub fn search_one(config: &Config, cards: &Path, build: &Path, corner: &str, cell: &str, kind: &str, related: f64, constrained: f64, full: bool) -> Result<constraint::Value> {
     let kind = constraint::Kind::ALL.into_iter().find(|k| k.key() == kind).ok_or_else(|| anyhow!("no constraint kind {kind}; the kinds are recovery, removal, clock_high, clock_low and clear_low"))?;
     let corner = config.corner(corner)?;
-    let kit_root = pdk_root().join(&config.kit);
+    let kit_root = pdk_root()?.join(&config.kit);
     let shipped = Shipped::open(&kit_root.join(&config.liberty.library))?;
     let header = shipped.header()?;
     let view = shipped.cell(cell)?;
@@ -526,12 +526,17 @@ struct CornerRun {
 }
 
 pub fn run(config: &Config, pool: &Pool, options: &Options) -> Result<Vec<CellReport>> {
-    let kit_root = pdk_root().join(&config.kit);
+    let kit_root = pdk_root()?.join(&config.kit);
     let shipped_path = kit_root.join(&config.liberty.library);
     let shipped = Shipped::open(&shipped_path)?;
     let header = shipped.header()?;
     let lef_path = kit_root.join(&config.liberty.lef);
     let lef = std::fs::read_to_string(&lef_path).with_context(|| format!("cannot read the kit's LEF {}", lef_path.display()))?;
+    for cell in &config.liberty.cells {
+        for corner in config.corners_of(cell, &options.corners, options.sample)? {
+            crate::config::check_writable(&options.out.join(&corner.name))?;
+        }
+    }
 
     let mut reports = Vec::new();
     for cell in &config.liberty.cells {
@@ -614,7 +619,7 @@ pub fn run(config: &Config, pool: &Pool, options: &Options) -> Result<Vec<CellRe
                 bail!("the constraint jobs of {cell} at {} came back short", corner.name);
             }
             // the record beside the fragment, written also where the fragment is left out
-            let record = compare::Record::of(cell, &corner.name, direct.clone(), &std::path::absolute(pdk_root())?, &std::env::current_dir()?)?;
+            let record = compare::Record::of(cell, &corner.name, direct.clone(), &std::path::absolute(pdk_root()?)?, &std::env::current_dir()?)?;
             let record_path = compare::record_path(&options.out, &corner.name, cell);
             std::fs::create_dir_all(record_path.parent().unwrap()).with_context(|| format!("cannot make {}", options.out.join(&corner.name).display()))?;
             std::fs::write(&record_path, record.render()).with_context(|| format!("cannot write {}", record_path.display()))?;

@@ -94,7 +94,7 @@ pub fn portable(line: &str, pdk_root: &Path, here: &Path) -> String {
 
 /// The deck line that loads the kit's full models at a corner, as ngspice is given it.
 pub fn kit_models(config: &Config, corner: &Corner) -> Result<String> {
-    let lib = crate::cards::kit::lib_path(&pdk_root(), &config.kit)?;
+    let lib = crate::cards::kit::lib_path(&pdk_root()?, &config.kit)?;
     Ok(format!(".lib {} {}", lib.display(), corner.process))
 }
 
@@ -222,7 +222,7 @@ impl Record {
 
 /// What a full-model record of a cell at a corner must name as loaded, in portable form.
 pub fn expected_loaded(config: &Config, corner: &Corner, cell: &str) -> Result<Vec<String>> {
-    let (root, here) = (std::path::absolute(pdk_root())?, std::env::current_dir()?);
+    let (root, here) = (std::path::absolute(pdk_root()?)?, std::env::current_dir()?);
     let netlist = std::path::absolute(netlist_path(config, cell))?;
     Ok(vec![portable(&kit_models(config, corner)?, &root, &here), portable(&format!(".include {}", netlist.display()), &root, &here)])
 }
@@ -494,7 +494,7 @@ pub fn unmatched(record: &Record, written: &[(Request, f64)]) -> Option<String> 
 /// fragment absent without its pending row, and a pending row whose fragment is written. A record
 /// whose fragment is left out, and record values that no written table holds, are reported.
 pub fn run(config: &Config, options: &Options) -> Result<()> {
-    let shipped = Shipped::open(&pdk_root().join(&config.kit).join(&config.liberty.library))?;
+    let shipped = Shipped::open(&pdk_root()?.join(&config.kit).join(&config.liberty.library))?;
     let header = shipped.header()?;
     let scale = header.time.scale;
     let bounds = Bounds::of(config);

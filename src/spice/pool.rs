@@ -81,8 +81,7 @@ pub fn serve<T: Task>(folder: &Path) -> Result<()> {
         let (name, job): (String, T) = serde_json::from_str(&line).context("garbled job")?;
         let outcome = job.work(&session, folder, &mut loaded);
         let log = session.log_lines();
-        let log_name = name.replace(['/', ' '], "_");
-        std::fs::write(folder.join(format!("{log_name}.log")), log.join("\n") + "\n")?;
+        std::fs::write(folder.join(log_name(&name)), log.join("\n") + "\n")?;
         if session.shared.dead.load(std::sync::atomic::Ordering::SeqCst) {
             // ngspice is unusable now; the pool starts a new worker
             std::process::exit(3);
@@ -97,6 +96,32 @@ pub fn serve<T: Task>(folder: &Path) -> Result<()> {
         out.flush()?;
     }
     Ok(())
+}
+
+/// The file in a worker's folder that holds ngspice's output of one job.
+pub fn log_name(job: &str) -> String {
+    format!("{}.log", job.replace(['/', ' '], "_"))
+}
+
+/// ngspice's last error line in a job's log, less the notice that it cannot recover, which
+/// follows every fatal error and names none.
+pub fn last_error(log: &str) -> Option<String> {
+    log.lines()
+        .map(|line| line.strip_prefix("stderr ").or_else(|| line.strip_prefix("stdout ")).unwrap_or(line).trim())
+        .filter(|line| line.to_ascii_lowercase().contains("error") && !line.contains("cannot recover"))
+        .last()
+        .map(str::to_string)
+}
+
+/// Why a worker died, from its exit status and its log of the job.
+pub fn death_cause(status: &str, log: &Path) -> String {
+    match std::fs::read_to_string(log) {
+        Ok(text) => match last_error(&text) {
+            Some(error) => format!("{status}; ngspice's last error \"{error}\" in {}", log.display()),
+            None => format!("{status}; {} holds no error line", log.display()),
+        },
+        Err(_) => format!("{status}; it wrote no log of the job ({} is missing)", log.display()),
+    }
 }
 
 /// Loads a deck unless the session holds it already from the last job.
@@ -122,21 +147,28 @@ pub struct Pool {
     pub jobs: usize,
     pub runs: PathBuf,
     pub pids: Arc<Mutex<Vec<u32>>>,
+    /// every worker death of the pool's runs, with its job and cause
+    pub deaths: Arc<Mutex<Vec<String>>>,
 }
 
 enum Attempt<R> {
     Reply(R),
     Failed(String),
-    Died,
+    /// the worker's exit status
+    Died(String),
 }
 
 impl Pool {
     pub fn new(exe: PathBuf, jobs: usize, runs: PathBuf) -> Pool {
-        Pool { exe, jobs: jobs.max(1), runs, pids: Arc::new(Mutex::new(Vec::new())) }
+        Pool { exe, jobs: jobs.max(1), runs, pids: Arc::new(Mutex::new(Vec::new())), deaths: Arc::new(Mutex::new(Vec::new())) }
+    }
+
+    fn folder(&self, index: usize) -> PathBuf {
+        self.runs.join(format!("w{index}"))
     }
 
     fn start(&self, index: usize, kind: &str) -> Result<Worker> {
-        let folder = std::path::absolute(self.runs.join(format!("w{index}")))?;
+        let folder = std::path::absolute(self.folder(index))?;
         std::fs::create_dir_all(&folder)?;
         // BSIM4 writes its parameter check file into the working folder
         let mut child = Command::new(&self.exe)
@@ -160,14 +192,17 @@ impl Pool {
 
     fn attempt<T: Task>(worker: &mut Worker, name: &str, job: &T, bar: &ProgressBar) -> Result<Attempt<T::Reply>> {
         let line = serde_json::to_string(&(name, job))?;
+        let exit = |worker: &mut Worker| match worker.child.wait() {
+            Ok(status) => status.to_string(),
+            Err(error) => format!("exit status unknown ({error})"),
+        };
         if writeln!(worker.input, "{line}").and_then(|_| worker.input.flush()).is_err() {
-            return Ok(Attempt::Died);
+            return Ok(Attempt::Died(exit(worker)));
         }
         loop {
             let mut text = String::new();
             if worker.output.read_line(&mut text)? == 0 {
-                let _ = worker.child.wait();
-                return Ok(Attempt::Died);
+                return Ok(Attempt::Died(exit(worker)));
             }
             match serde_json::from_str::<Message<T::Reply>>(&text) {
                 Ok(Message::Status { text }) => bar.set_message(format!("{name}: {text}")),
@@ -202,7 +237,10 @@ impl Pool {
                         }
                         let Some((slot, name, job)) = queue.lock().unwrap().pop_front() else { break };
                         let mut deaths = 0;
+                        let log = self.folder(index).join(log_name(&name));
                         loop {
+                            // a log left by an earlier run must not be quoted as this job's
+                            let _ = std::fs::remove_file(&log);
                             if worker.is_none() {
                                 match self.start(index, T::KIND) {
                                     Ok(w) => worker = Some(w),
@@ -222,13 +260,18 @@ impl Pool {
                                     failures.lock().unwrap().push(format!("job {name} failed: {error}"));
                                     break;
                                 }
-                                Ok(Attempt::Died) => {
+                                Ok(Attempt::Died(status)) => {
                                     worker = None;
                                     deaths += 1;
+                                    let cause = death_cause(&status, &log);
                                     if deaths >= 2 {
-                                        failures.lock().unwrap().push(format!("job {name} failed: its worker died twice"));
+                                        self.deaths.lock().unwrap().push(format!("worker w{index} died again running job {name} ({cause}); the job failed"));
+                                        failures.lock().unwrap().push(format!("job {name} failed: its worker died twice, the second time with {cause}"));
                                         break;
                                     }
+                                    let line = format!("worker w{index} died running job {name} ({cause}); the job is run again on a new worker");
+                                    bar.suspend(|| eprintln!("{line}"));
+                                    self.deaths.lock().unwrap().push(line);
                                 }
                                 Err(error) => {
                                     failures.lock().unwrap().push(format!("job {name} failed: {error:#}"));
@@ -251,5 +294,53 @@ impl Pool {
         }
         let results = std::mem::take(&mut *results.lock().unwrap());
         results.into_iter().enumerate().map(|(i, r)| r.ok_or_else(|| anyhow!("job {i} gave no result"))).collect()
+    }
+
+    /// The summary's lines on worker deaths.
+    pub fn death_report(&self) -> Vec<String> {
+        let deaths = self.deaths.lock().unwrap();
+        if deaths.is_empty() {
+            return vec!["No worker died.".to_string()];
+        }
+        let mut out = vec![format!("{} worker death(s), each job run again once:", deaths.len())];
+        out.extend(deaths.iter().map(|d| format!("  {d}")));
+        out
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn the_last_error_of_a_log_is_quoted_without_the_reset_notice() {
+        let log = "stdout ******\nstderr Error: unknown subckt x1\nstderr ERROR, .endl not found\nstderr Error: ngspice.dll cannot recover and awaits to be reset or detached\n";
+        assert_eq!(last_error(log).as_deref(), Some("ERROR, .endl not found"));
+        let reversed = "stderr ERROR, .endl not found\nstderr Error: unknown subckt x1\n";
+        assert_eq!(last_error(reversed).as_deref(), Some("Error: unknown subckt x1"));
+        assert_eq!(last_error("stdout Circuit: rc\nstdout Doing analysis at TEMP = 25\n"), None);
+        assert_eq!(last_error(""), None);
+    }
+
+    #[test]
+    fn a_run_without_deaths_says_so() {
+        let pool = Pool::new(PathBuf::from("ifcard"), 2, PathBuf::from("runs"));
+        assert_eq!(pool.death_report(), ["No worker died."]);
+    }
+
+    #[test]
+    fn a_death_names_its_log_or_its_absence() {
+        let folder = std::env::temp_dir().join(format!("ifcard-death-{}", std::process::id()));
+        std::fs::create_dir_all(&folder).unwrap();
+        let log = folder.join(log_name("targets tt_025C_1v80"));
+        assert!(log.ends_with("targets_tt_025C_1v80.log"));
+        let missing = death_cause("signal: 9 (SIGKILL)", &log);
+        assert!(missing.contains("signal: 9") && missing.contains("wrote no log") && missing.contains("targets_tt_025C_1v80.log"), "{missing}");
+        std::fs::write(&log, "stderr ERROR, .endl not found\n").unwrap();
+        let cause = death_cause("exit status: 3", &log);
+        assert!(cause.contains("\"ERROR, .endl not found\" in ") && cause.contains("targets_tt_025C_1v80.log"), "{cause}");
+        std::fs::write(&log, "stdout Circuit: rc\n").unwrap();
+        assert!(death_cause("exit status: 3", &log).contains("holds no error line"));
+        std::fs::remove_dir_all(&folder).unwrap();
     }
 }

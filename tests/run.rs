@@ -1,0 +1,205 @@
+use std::path::{Path, PathBuf};
+use std::process::{Command, Output};
+
+// The binary as a new user runs it: each bad input must stop the run with one line that names its
+// cause, and before any job where the cause can be seen from the configuration or the kit.
+
+fn scratch(name: &str) -> PathBuf {
+    let folder = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("run").join(name);
+    let _ = std::fs::remove_dir_all(&folder);
+    std::fs::create_dir_all(&folder).unwrap();
+    folder
+}
+
+fn project() -> &'static Path {
+    Path::new(env!("CARGO_MANIFEST_DIR"))
+}
+
+fn ifcard(args: &[&str]) -> Command {
+    let mut command = Command::new(env!("CARGO_BIN_EXE_ifcard"));
+    command.args(args).current_dir(project()).env("RUST_BACKTRACE", "0");
+    command
+}
+
+fn text(output: &Output) -> String {
+    format!("{}{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr))
+}
+
+/// Runs and expects a failure whose last line holds every part.
+fn fails_naming(command: &mut Command, parts: &[&str]) -> String {
+    let output = command.output().expect("cannot start ifcard");
+    let text = text(&output);
+    assert!(!output.status.success(), "the run passed:\n{text}");
+    let last = String::from_utf8_lossy(&output.stderr).trim_end().lines().last().unwrap_or_default().to_string();
+    for part in parts {
+        assert!(last.contains(part), "no '{part}' in the last line:\n{text}");
+    }
+    text
+}
+
+/// A command line that clap refuses, whose message holds every part.
+fn refused(command: &mut Command, parts: &[&str]) {
+    let output = command.output().expect("cannot start ifcard");
+    let text = text(&output);
+    assert!(!output.status.success(), "the command passed:\n{text}");
+    for part in parts {
+        assert!(text.contains(part), "no '{part}' in:\n{text}");
+    }
+}
+
+/// A run of one corner into a scratch folder.
+fn run_into(folder: &Path, config: Option<&str>) -> Command {
+    let out = folder.join("cards");
+    let build = folder.join("build");
+    let mut args = Vec::new();
+    if let Some(config) = config {
+        args.extend(["--config", config]);
+    }
+    args.extend(["run", "--corner", "tt_025C_1v80", "--jobs", "1", "--out", out.to_str().unwrap(), "--build", build.to_str().unwrap()]);
+    ifcard(&args)
+}
+
+/// Nothing was handed to a worker.
+fn no_job_ran(folder: &Path) {
+    assert!(!folder.join("build/runs").exists(), "a worker was started in {}", folder.display());
+}
+
+// CASES OF THE CONFIGURATION
+
+// Each case is ifcard.toml with one line changed, so that it tests that line and nothing else.
+#[test]
+fn each_case_differs_from_the_configuration_in_one_line() {
+    let base = std::fs::read_to_string(project().join("ifcard.toml")).unwrap();
+    for case in ["flavour", "size", "evaluations"] {
+        let text = std::fs::read_to_string(project().join(format!("tests/cases/run/{case}.toml"))).unwrap();
+        let (a, b): (Vec<&str>, Vec<&str>) = (base.lines().collect(), text.lines().collect());
+        assert_eq!(a.len(), b.len(), "{case}.toml has another line count than ifcard.toml; remake it from ifcard.toml");
+        let differing = a.iter().zip(&b).filter(|(x, y)| x != y).count();
+        assert_eq!(differing, 1, "{case}.toml differs from ifcard.toml in {differing} lines; remake it from ifcard.toml");
+    }
+}
+
+#[test]
+fn a_flavour_that_the_kit_lacks_is_named_before_the_run() {
+    let folder = scratch("flavour");
+    fails_naming(&mut run_into(&folder, Some("tests/cases/run/flavour.toml")), &["no device sky130_fd_pr__nfet_01v8_hvt", "its 1.8 V FET flavours are", "nfet_01v8_lvt, pfet_01v8"]);
+    no_job_ran(&folder);
+}
+
+#[test]
+fn a_size_outside_every_bin_is_named_before_the_run() {
+    let folder = scratch("size");
+    fails_naming(&mut run_into(&folder, Some("tests/cases/run/size.toml")), &["nfet_01v8_lvt: no bin of the kit covers W/L = 2000/0.15 um", "its bins reach W"]);
+    no_job_ran(&folder);
+}
+
+#[test]
+fn too_few_evaluations_are_named_before_the_run() {
+    let folder = scratch("evaluations");
+    fails_naming(&mut run_into(&folder, Some("tests/cases/run/evaluations.toml")), &["evaluations_per_unknown = 1 is below the least the fit can run on, 2"]);
+    no_job_ran(&folder);
+}
+
+#[test]
+fn an_output_folder_that_cannot_be_made_is_named_before_the_run() {
+    let folder = scratch("out");
+    let mut command = ifcard(&["run", "--corner", "tt_025C_1v80", "--out", "tests/cases/run/cards", "--build", folder.join("build").to_str().unwrap()]);
+    fails_naming(&mut command, &["cannot make the output folder tests/cases/run/cards/tt_025C_1v80"]);
+    no_job_ran(&folder);
+}
+
+// THE WORKING FOLDER AND THE KIT
+
+#[test]
+fn the_configuration_is_read_at_run_time_from_the_working_folder() {
+    let folder = scratch("edited");
+    let base = std::fs::read_to_string(project().join("ifcard.toml")).unwrap();
+    assert!(base.contains("kit = \"sky130A\""));
+    std::fs::write(folder.join("ifcard.toml"), base.replace("kit = \"sky130A\"", "kit = \"nokit\"")).unwrap();
+    let mut command = ifcard(&["run", "--corner", "tt_025C_1v80"]);
+    command.current_dir(&folder);
+    fails_naming(&mut command, &["kit nokit not found"]);
+
+    let empty = scratch("empty");
+    let mut command = ifcard(&["run"]);
+    command.current_dir(&empty);
+    fails_naming(&mut command, &["no ifcard.toml in", "--config"]);
+}
+
+#[test]
+fn a_run_without_pdk_root_fails_and_a_run_with_it_names_the_kit() {
+    let folder = scratch("stamp");
+    let mut command = run_into(&folder, None);
+    command.env_remove("PDK_ROOT");
+    fails_naming(&mut command, &["PDK_ROOT is not set"]);
+    no_job_ran(&folder);
+
+    // the kit and its stamp are printed before the run's own work
+    let text = fails_naming(&mut run_into(&folder, Some("tests/cases/run/size.toml")), &["no bin of the kit"]);
+    let first = text.lines().next().unwrap_or_default();
+    assert!(first.starts_with("kit sky130A at ") && first.contains(", open_pdks "), "{text}");
+}
+
+/// A kit that lies beside the installed one, every file linked to it but the combined library,
+/// which ends before the `.endl` of its tt section. No kit file is copied into the project.
+fn truncated_kit(folder: &Path) -> PathBuf {
+    let installed = PathBuf::from(std::env::var_os("PDK_ROOT").expect("PDK_ROOT")).join("sky130A");
+    let root = folder.join("pdk");
+    let link_all_but = |from: &Path, to: &Path, keep: &str| {
+        std::fs::create_dir_all(to).unwrap();
+        for entry in std::fs::read_dir(from).unwrap() {
+            let entry = entry.unwrap();
+            if entry.file_name() != keep {
+                std::os::unix::fs::symlink(entry.path(), to.join(entry.file_name())).unwrap();
+            }
+        }
+    };
+    let kit = root.join("sky130A");
+    link_all_but(&installed, &kit, "libs.tech");
+    link_all_but(&installed.join("libs.tech"), &kit.join("libs.tech"), "combined");
+    let combined = kit.join("libs.tech/combined");
+    link_all_but(&installed.join("libs.tech/combined"), &combined, "sky130.lib.spice");
+    let lib = std::fs::read_to_string(installed.join("libs.tech/combined/sky130.lib.spice")).unwrap();
+    let end = lib.find(".endl tt").expect("the installed library has no .endl tt");
+    std::fs::write(combined.join("sky130.lib.spice"), &lib[..end]).unwrap();
+    root
+}
+
+#[test]
+fn a_truncated_kit_file_names_the_worker_log_and_ngspice_error() {
+    let folder = scratch("truncated");
+    let root = truncated_kit(&folder);
+    let mut command = run_into(&folder, None);
+    command.env("PDK_ROOT", &root);
+    let text = fails_naming(&mut command, &["the kit's sweeps, which load ", "sky130.lib.spice: job targets tt_025C_1v80 failed: its worker died twice", "\"ERROR, .endl not found\"", "targets_tt_025C_1v80.log"]);
+    assert!(text.contains("died running job targets tt_025C_1v80") && text.contains("run again on a new worker"), "the first death was not logged:\n{text}");
+}
+
+// COMMAND LINE
+
+#[test]
+fn the_command_line_checks_its_options() {
+    let output = ifcard(&["--version"]).output().unwrap();
+    assert!(output.status.success() && text(&output).starts_with(&format!("ifcard {}", env!("CARGO_PKG_VERSION"))), "{}", text(&output));
+
+    refused(&mut ifcard(&["run", "--jobs", "0"]), &["--jobs takes one worker or more, not 0"]);
+    refused(&mut ifcard(&["liberty", "-j", "0"]), &["--jobs takes one worker or more, not 0"]);
+    refused(&mut ifcard(&["run", "-j", "two"]), &["--jobs takes a whole number of workers, not two"]);
+
+    // a comma list is split, and an unknown name lists the corners
+    let folder = scratch("corners");
+    let mut command = ifcard(&["run", "--corner", "tt_025C_1v80,tt_100C_1v80", "--out", folder.join("cards").to_str().unwrap(), "--build", folder.join("build").to_str().unwrap()]);
+    fails_naming(&mut command, &["no corner tt_100C_1v80 in the configuration; its corners are tt_025C_1v80, tt_n40C_1v80, tt_125C_1v80"]);
+    no_job_ran(&folder);
+
+    // every option of every command has its help line
+    for command in ["run", "liberty", "compare", "search", "playback"] {
+        let output = ifcard(&[command, "--help"]).output().unwrap();
+        let help = text(&output);
+        let options = help.split("Options:").nth(1).unwrap_or_else(|| panic!("{command} --help has no options:\n{help}"));
+        for line in options.lines().filter(|l| l.trim_start().starts_with('-')) {
+            let words: Vec<&str> = line.split("  ").map(str::trim).filter(|w| !w.is_empty()).collect();
+            assert!(words.len() >= 2, "{command}: option without help: {line}");
+        }
+    }
+}

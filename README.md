@@ -11,6 +11,8 @@ On a fresh machine with the tools below, from the project root:
 | `make` | the main job on the default configuration (`ifcard.toml`): sweeps the kit, fits every card and writes `cards/<corner>/<flavour>.spice`, then characterises every cell at every corner on those cards and writes `lib/<corner>/<cell>.lib` and its full-model record `lib/<corner>/<cell>.full_models.txt` |
 | `make check` | `cargo test`, the sample flow (every card rebuilt into `build/cards`, and the fixed sample of `ifcard.toml`, one corner of each cell, characterised on them into `build/lib` with its full-model record), `ifcard compare` of every committed fragment against the record committed beside it and of the fresh sample against its fresh record, and `signoff run signoff/sky130_hd.toml`, whose `[[rebuilt]]` holds the sample's fragment and record equal to the committed ones; then prints `signoff/pending` |
 
+Every run reads `ifcard.toml` from the working folder when it starts, so an edit takes effect without a rebuild, and `--config FILE` names another file. `PDK_ROOT` must name the folder that holds the kit. A run stops at once without it, and otherwise prints the kit's path and its open_pdks version stamp before any work. The same stamp, with the path written as `$PDK_ROOT`, is the third line of every card. `ifcard run` writes one PNG for each flavour and corner to `build/plots/<corner>/<flavour>.png`, with the kit's and the card's curves at every held-out size (Id-Vg on a log axis, Id-Vd on a linear one) and each panel's worst point error marked. Plots are not committed. The run ends with its table of bins (each column explained above it), the error at each flavour's held-out size, the folders of the cards and plots, and every worker death with its job and cause. `ifcard --help` and `ifcard <command> --help` describe every option, `--corner` takes a repeated flag or a comma list, and `-j N` sets the workers.
+
 `make cards CORNER=tt_125C_1v80` remakes the cards of one corner and `make lib CORNER=tt_125C_1v80` its Liberty; `JOBS=N` sets the number of workers (one a core by default). `make lib` runs `signoff extract` for each cell first, so the benches use the very netlist that signoff simulates. `make search CORNER=tt_025C_1v80 KIND=removal RELATED=0.5` runs one constraint search on the committed cards and prints its value and trials (`ifcard search --help` gives the other arguments, `--full` for the kit's models). `.ci/run` installs what it needs and runs `make check`.
 
 ## Sign-off
@@ -35,6 +37,7 @@ The project needs `signoff`, the workplace's sign-off command, configured in `si
 | clap, serde, toml, serde_json | command line, the run configuration, and the messages between the pool and its workers |
 | indicatif | the progress bar, fed by ngspice's status callback |
 | anyhow | errors that name the job, deck and point |
+| plotters | the I-V plots, drawn into PNG by its bitmap back end with the DejaVu Sans font of Debian's fonts-dejavu-core, which `.ci/run` installs where it is missing |
 | liberty-db | reads the shipped sky130_fd_sc_hd library: the header (units, thresholds, slew derating, driver waveform), the cell's index grid, pins, power pins and `ff` group, and `violation_delay_degrade_pct`. It parses a whole Liberty library into typed groups, and read the 12.8 MB file in 0.45 s here. It fills a value that it cannot read with the format's default, so the reader also takes each header attribute's own text from the library group and refuses a file where the two differ or one is missing |
 
 ## Layout
@@ -42,7 +45,7 @@ The project needs `signoff`, the workplace's sign-off command, configured in `si
 | Path | Contents |
 | --- | --- |
 | `src/spice/` | the simulation core: `ngspice` (binding, session, background runs halted by a watch) and `pool` (worker processes, each running one flow's own kind of job) |
-| `src/cards/` | the card flow: `kit` (model reader), `expr` (SPICE expressions), `plan` (fit, held-out and probe sizes of every written bin, and narrowing), `sweep`, `fit`, `metric`, `card`, `playback`, `flow` |
+| `src/cards/` | the card flow: `kit` (model reader and version stamp), `expr` (SPICE expressions), `plan` (fit, held-out and probe sizes of every written bin, and narrowing), `sweep`, `fit`, `metric`, `card`, `playback`, `plot` (I-V overlays), `flow` |
 | `src/cells/` | the cell flow: `liberty` (shipped header and cell view, tables, writer), `bench` (flop sequence and measurement), `constraint` (trials, their rules and the bracketed bisection), `compare` (constraint tables, the full-model records and the comparison with them), `characterise` |
 | `src/config.rs`, `src/bsim4.rs`, `src/main.rs` | the run configuration; what BSIM4 computes at TNOM, the restated values of a bin and the model's own facts (binning terms, temperature-only parameters, parameters kept positive); the command line. The cell flow uses the card flow and the core, the card flow uses the core, and `config` and `bsim4` import none of them (`tests/layout.rs`) |
 | `decks/` | the sweep deck template, the flop bench template and the constraint bench template |
@@ -50,5 +53,5 @@ The project needs `signoff`, the workplace's sign-off command, configured in `si
 | `lib/` | the Liberty fragments and beside each its full-model record, generated by `make` |
 | `signoff/` | sign-off configuration, the locked limits and `pending` |
 | `doc/` | the card method and results, the design review table |
-| `tests/` | integration tests: libngspice against batch ngspice, the pool, restatement at the kit's TNOM and the restated start at -40 C and 125 C, the committed cards against the kit and their closed forms, the switching figure against a second simulation, a narrowed card, the junction figure against a hand calculation, step halving of the flop bench at the table's corners, a halted run, constraint searches against a fine sweep in batch ngspice, step halving of the constraint searches, removal against device current, and recovery and removal against each flavour's current with the full models, `ifcard compare` on copies of the committed fragment and record, the sample against signoff's `[[rebuilt]]` entries, and the source tree's floors |
-| `tests/cases/` | inputs written for the tests, including the fault patches |
+| `tests/` | integration tests: libngspice against batch ngspice, the pool, restatement at the kit's TNOM and the restated start at -40 C and 125 C, the committed cards against the kit and their closed forms, the switching figure against a second simulation, a narrowed card, the junction figure against a hand calculation, step halving of the flop bench at the table's corners, a halted run, constraint searches against a fine sweep in batch ngspice, step halving of the constraint searches, removal against device current, and recovery and removal against each flavour's current with the full models, `ifcard compare` on copies of the committed fragment and record, the sample against signoff's `[[rebuilt]]` entries, the source tree's floors, and the binary on bad inputs, each of which must stop the run with a line naming its cause (`tests/run.rs`) |
+| `tests/cases/` | inputs written for the tests, including the fault patches and the bad run configurations of `tests/run.rs` |
