@@ -118,7 +118,8 @@ fn the_configuration_is_read_at_run_time_from_the_working_folder() {
     std::fs::write(folder.join("ifcard.toml"), base.replace("kit = \"sky130A\"", "kit = \"nokit\"")).unwrap();
     let mut command = ifcard(&["run", "--corner", "tt_025C_1v80"]);
     command.current_dir(&folder);
-    fails_naming(&mut command, &["kit nokit not found"]);
+    let text = fails_naming(&mut command, &["kit nokit not found: ", "nokit is not a folder"]);
+    assert!(!text.contains("kit nokit at"), "a kit that is not there was described:\n{text}");
 
     let empty = scratch("empty");
     let mut command = ifcard(&["run"]);

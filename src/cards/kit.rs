@@ -78,6 +78,7 @@ pub fn stamp_of(text: &str) -> Result<String> {
 
 /// The line that every run prints first: where the kit lies and what its stamp says.
 pub fn describe(pdk_root: &Path, kit: &str) -> Result<String> {
+    lib_path(pdk_root, kit)?;
     let folder = std::path::absolute(pdk_root.join(kit))?;
     Ok(match stamp(pdk_root, kit)? {
         Some(stamp) => format!("kit {kit} at {}, {stamp}", folder.display()),

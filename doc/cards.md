@@ -165,6 +165,8 @@ Figures from `signoff run signoff/sky130_hd.toml` at 0ee4bfb (the cards of `make
 
 The junction fits end below 0.001 % at every corner, because a restated junction is exactly a junction with other CJ and PB values. A 10 % raise of nfet_01v8's CJS in a copy of the tt_025C_1v80 cards reads 9.819 % in the junction figure, equal to its closed form (`tests/junction.rs`).
 
+This is why the `cv %` column of the run's table reads 0.000 on every row. It is the junction fit's rRMS after the fit, printed to three decimals, and `make cards` on the code of 339b21b left it between 7.8e-14 and 1.5e-8 % at tt_025C_1v80, 1.2e-11 and 1.3e-9 % at tt_n40C_1v80, and 2.8e-11 and 1.3e-5 % at tt_125C_1v80 (`build/fit/<corner>.json`). The `cv0 %` column beside it gives the error before the fit, 0.13 to 0.24 %, 2.0 to 3.8 % and 2.0 to 3.5 % at the three corners. That is the drift of CJ and PB between the kit's TNOM of 30 C and the corner, which the restatement leaves to the junction fit (TCJ, TPB and their sidewall terms, above). The fit takes 27 or 30 evaluations of its cap of 175.
+
 Every written bin, with the worst error over its probe grid, the worst held-out curve of the bin and the DC evaluations against the cap, from `make cards` at 0ee4bfb. No bin is narrowed. The restated cards start 0.00 to 0.94 % from the kit on their fit curves (`dc0 %` of the run), where the cards of 7cf4f41 started 2 to 731 % off.
 
 | Corner | Flavour | Bin | W (um) | L (um) | Over its range | Held out | DC evaluations |
@@ -215,11 +217,18 @@ Over every device size that dfrtp_1 and dfrbp_2 instantiate, the playback bench 
 
 `tests/playback.rs` checks the switching figure at one point against a second simulation in the ngspice command-line program.
 
+## Plots
+
+`ifcard run` draws one PNG for each flavour and corner, `build/plots/<corner>/<flavour>.png`, and prints where they went. Each row of panels is one held-out size of the flavour, its Id-Vg curves on a log axis at left and its Id-Vd curves on a linear one at right. The kit's curve is a light band and the card's a dashed line of the same colour, and a circle marks the largest point error e of the panel with its value and bias. The plots are not committed.
+
+As an example, `build/plots/tt_125C_1v80/pfet_01v8_lvt.png` of `make cards` on the code of 339b21b holds the held-out size 0.84/0.35 um and the interior sizes 0.77/0.43 and 0.49/0.41 um of the two bins. On all six panels the dashed card lies inside the kit's band for all five Id-Vg and five Id-Vd curves. Every marked error lies at the start of a sweep. On Id-Vg they are -0.53, -0.80 and -0.79 %, each on the curve at Vds = 0.05 V and Vbs = -0.45 V near Vgs = 0, where the current is a few nA. On Id-Vd they are -0.37, -0.39 and -0.60 % on the curve at Vgs = 0.6 V near Vds = 0, where the error is taken over the 1 nA x W/L floor. The card is therefore slightly weak in weak inversion under back bias, well inside the limit, and the flavour's held-out rRMS at that corner is 0.265 %.
+
 ## Budget
 
 | Item | Figure | Run |
 | --- | --- | --- |
 | Cards of all three corners | 50 s wall on 8 workers, 3 min 47 s of CPU (7 min 48 s of CPU for the cards of 7cf4f41) | `make cards JOBS=8` at 0ee4bfb |
+| Cards of all three corners, with the 18 plots | 37 s wall on 6 workers, 2 min 30 s of CPU | `taskset -c 0-5 make cards` on the code of 339b21b |
 | Fit of one bin | 64 to 475 DC and 27 to 30 junction evaluations, against caps of 475 (450) and 175 | the same run |
 | Playback of three corners | 11 s | `signoff run signoff/sky130_hd.toml` at 0ee4bfb, its spec check |
 | `signoff run`, whole, with three faults | 2 min 41 s wall on 8 cores, of which the fault check 148 s | the same run |
