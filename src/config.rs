@@ -328,10 +328,11 @@ pub fn default_text() -> Result<String> {
     std::fs::read_to_string(&path).with_context(|| format!("cannot read {}", path.display()))
 }
 
-/// The folder that holds the kits, from PDK_ROOT, which every run must set.
+/// The folder that holds the kits, from PDK_ROOT, which every run must set. It is made absolute,
+/// because the workers run ngspice in folders of their own.
 pub fn pdk_root() -> Result<PathBuf> {
     match std::env::var_os("PDK_ROOT") {
-        Some(root) if !root.is_empty() => Ok(PathBuf::from(root)),
+        Some(root) if !root.is_empty() => std::path::absolute(&root).with_context(|| format!("PDK_ROOT {} cannot be made absolute", PathBuf::from(&root).display())),
         _ => bail!("PDK_ROOT is not set: it must name the folder that holds the kit (for example the folder with sky130A in it)"),
     }
 }

@@ -172,8 +172,17 @@ fn a_truncated_kit_file_names_the_worker_log_and_ngspice_error() {
     let root = truncated_kit(&folder);
     let mut command = run_into(&folder, None);
     command.env("PDK_ROOT", &root);
-    let text = fails_naming(&mut command, &["the kit's sweeps, which load ", "sky130.lib.spice: job targets tt_025C_1v80 failed: its worker died twice", "\"ERROR, .endl not found\"", "targets_tt_025C_1v80.log"]);
+    let parts = ["the kit's sweeps, which load ", "sky130.lib.spice: job targets tt_025C_1v80 failed: its worker died twice", "\"ERROR, .endl not found\"", "targets_tt_025C_1v80.log"];
+    let text = fails_naming(&mut command, &parts);
     assert!(text.contains("died running job targets tt_025C_1v80") && text.contains("run again on a new worker"), "the first death was not logged:\n{text}");
+
+    // the same kit named relative to the working folder, which the workers, each in its own
+    // folder, must still find
+    let relative = root.strip_prefix(project()).expect("the scratch folder lies inside the project");
+    assert!(relative.is_relative());
+    let mut command = run_into(&folder, None);
+    command.env("PDK_ROOT", relative);
+    fails_naming(&mut command, &parts);
 }
 
 // COMMAND LINE

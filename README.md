@@ -11,7 +11,7 @@ On a fresh machine with the tools below, from the project root:
 | `make` | the main job on the default configuration (`ifcard.toml`): sweeps the kit, fits every card and writes `cards/<corner>/<flavour>.spice`, then characterises every cell at every corner on those cards and writes `lib/<corner>/<cell>.lib` and its full-model record `lib/<corner>/<cell>.full_models.txt` |
 | `make check` | `cargo test`, the sample flow (every card rebuilt into `build/cards`, and the fixed sample of `ifcard.toml`, one corner of each cell, characterised on them into `build/lib` with its full-model record), `ifcard compare` of every committed fragment against the record committed beside it and of the fresh sample against its fresh record, and `signoff run signoff/sky130_hd.toml`, whose `[[rebuilt]]` holds the sample's fragment and record equal to the committed ones; then prints `signoff/pending` |
 
-Every run reads `ifcard.toml` from the working folder when it starts, so an edit takes effect without a rebuild, and `--config FILE` names another file. `PDK_ROOT` must name the folder that holds the kit. A run stops at once without it, and otherwise prints the kit's path and its open_pdks version stamp before any work. The same stamp, with the path written as `$PDK_ROOT`, is the third line of every card. `ifcard run` writes one PNG for each flavour and corner to `build/plots/<corner>/<flavour>.png`, with the kit's and the card's curves at every held-out size (Id-Vg on a log axis, Id-Vd on a linear one) and each panel's worst point error marked. Plots are not committed. The run ends with its table of bins (each column explained above it), the error at each flavour's held-out size, the folders of the cards and plots, and every worker death with its job and cause. `ifcard --help` and `ifcard <command> --help` describe every option, `--corner` takes a repeated flag or a comma list, and `-j N` sets the workers.
+Every run reads `ifcard.toml` from the working folder when it starts, so an edit takes effect without a rebuild, and `--config FILE` names another file. `PDK_ROOT` must name the folder that holds the kit, and a relative path is taken from the working folder. A run stops at once without it, and otherwise prints the kit's path and its open_pdks version stamp before any work. The same stamp, with the path written as `$PDK_ROOT`, is the third line of every card. `ifcard run` writes one PNG for each flavour and corner to `build/plots/<corner>/<flavour>.png`, with the kit's and the card's curves at every held-out size (Id-Vg on a log axis, Id-Vd on a linear one) and each panel's worst point error marked. Plots are not committed. The run ends with its table of bins (each column explained above it), the error at each flavour's held-out size, the folders of the cards and plots, and every worker death with its job and cause. `ifcard --help` and `ifcard <command> --help` describe every option, `--corner` takes a repeated flag or a comma list, and `-j N` sets the workers.
 
 `make cards CORNER=tt_125C_1v80` remakes the cards of one corner and `make lib CORNER=tt_125C_1v80` its Liberty; `JOBS=N` sets the number of workers (one a core by default). `make lib` runs `signoff extract` for each cell first, so the benches use the very netlist that signoff simulates. `make search CORNER=tt_025C_1v80 KIND=removal RELATED=0.5` runs one constraint search on the committed cards and prints its value and trials (`ifcard search --help` gives the other arguments, `--full` for the kit's models). `.ci/run` installs what it needs and runs `make check`.
 
