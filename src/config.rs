@@ -52,9 +52,21 @@ pub struct Liberty {
     pub pulse_margin_ns: f64,
     pub resolution_ps: f64,
     pub bisection_trials: usize,
+    /// the full-model search of a point first brackets the fitted cards' value by this much
+    pub hint_ps: f64,
     pub compare_ps: f64,
     pub compare_pulse_pct: f64,
     pub compare_pulse_ps: f64,
+    pub compare_capacitance_pct: f64,
+    pub compare_capacitance_ff: f64,
+    /// points added to the shipped index of each constraint kind (ns): the related transitions,
+    /// then for recovery and removal the constrained ones
+    #[serde(default)]
+    pub constraint_points: std::collections::BTreeMap<String, Vec<Vec<f64>>>,
+    /// interpolation's share of the bound between index points, against the fitted cards' own runs
+    pub share_ps: f64,
+    pub share_pulse_pct: f64,
+    pub share_pulse_ps: f64,
 }
 
 /// One cell at one corner of the fixed sample.
@@ -194,11 +206,28 @@ impl Config {
         if !(pass < fail) {
             bail!("liberty.recovery_bracket_ns: recovery passes at the first offset, so it must lie below the second, not {pass} and {fail}");
         }
-        if !(liberty.lead_ns > 0.0 && liberty.constraint_max_step_ps > 0.0 && liberty.pulse_margin_ns > 0.0 && liberty.resolution_ps > 0.0 && liberty.bisection_trials > 0) {
+        if !(liberty.lead_ns > 0.0 && liberty.constraint_max_step_ps > 0.0 && liberty.pulse_margin_ns > 0.0 && liberty.resolution_ps > 0.0 && liberty.bisection_trials > 0 && liberty.hint_ps > 0.0) {
             bail!("liberty.lead_ns, constraint_max_step_ps, pulse_margin_ns, resolution_ps and bisection_trials must be positive");
         }
-        if !(liberty.compare_ps > 0.0 && liberty.compare_pulse_pct > 0.0 && liberty.compare_pulse_ps > 0.0) {
-            bail!("liberty.compare_ps, compare_pulse_pct and compare_pulse_ps must be positive");
+        if !(liberty.compare_ps > 0.0 && liberty.compare_pulse_pct > 0.0 && liberty.compare_pulse_ps > 0.0 && liberty.compare_capacitance_pct > 0.0 && liberty.compare_capacitance_ff > 0.0) {
+            bail!("liberty.compare_ps, compare_pulse_pct, compare_pulse_ps, compare_capacitance_pct and compare_capacitance_ff must be positive");
+        }
+        if !(liberty.share_ps > 0.0 && liberty.share_ps <= liberty.compare_ps && liberty.share_pulse_pct > 0.0 && liberty.share_pulse_pct <= liberty.compare_pulse_pct && liberty.share_pulse_ps > 0.0 && liberty.share_pulse_ps <= liberty.compare_pulse_ps) {
+            bail!("liberty.share_ps, share_pulse_pct and share_pulse_ps must be positive and within the bounds that they are shares of");
+        }
+        for (key, lists) in &liberty.constraint_points {
+            let axes = match key.as_str() {
+                "recovery" | "removal" => 2,
+                "clock_high" | "clock_low" | "clear_low" => 1,
+                other => bail!("liberty.constraint_points: {other} is no constraint kind; the kinds are recovery, removal, clock_high, clock_low and clear_low"),
+            };
+            if lists.len() != axes {
+                bail!("liberty.constraint_points.{key} gives {} lists, where the kind has {axes} axes", lists.len());
+            }
+        }
+        // the clock's high and low widths are the two tables of one min_pulse_width group
+        if liberty.constraint_points.get("clock_high") != liberty.constraint_points.get("clock_low") {
+            bail!("liberty.constraint_points: clock_high and clock_low share one Liberty group, so they take the same points");
         }
         if !(liberty.max_step_ps > 0.0) {
             bail!("liberty.max_step_ps must be positive");
@@ -410,11 +439,13 @@ mod tests {
 
     #[test]
     fn the_sample_names_known_cells_and_corners_once_each() {
-        const LINE: &str = "sample = [{ cell = \"sky130_fd_sc_hd__dfrtp_1\", corner = \"tt_025C_1v80\" }]";
+        const LINE: &str = "sample = [{ cell = \"sky130_fd_sc_hd__dfrtp_1\", corner = \"tt_025C_1v80\" }, { cell = \"sky130_fd_sc_hd__dfrbp_2\", corner = \"tt_125C_1v80\" }]";
         assert!(default().contains(LINE));
         let config = Config::parse(&default(), "test").unwrap();
         let corners = config.corners_of("sky130_fd_sc_hd__dfrtp_1", &[], true).unwrap();
         assert_eq!(corners.iter().map(|c| c.name.as_str()).collect::<Vec<_>>(), ["tt_025C_1v80"]);
+        let corners = config.corners_of("sky130_fd_sc_hd__dfrbp_2", &[], true).unwrap();
+        assert_eq!(corners.iter().map(|c| c.name.as_str()).collect::<Vec<_>>(), ["tt_125C_1v80"]);
         assert_eq!(config.corners_of("sky130_fd_sc_hd__dfrtp_1", &[], false).unwrap().len(), 3);
         assert!(config.corners_of("sky130_fd_sc_hd__dfrtp_1", &["tt_125C_1v80".to_string()], true).is_err());
         assert!(config.corners_of("nokit_dff", &[], true).is_err());
@@ -431,6 +462,19 @@ mod tests {
         // a garbled entry fails
         assert!(Config::parse(&default().replace(LINE, "sample = [{ cell = \"sky130_fd_sc_hd__dfrtp_1\" }]"), "test").is_err());
         assert!(Config::parse(&default().replace(LINE, "sample = [{ cell = \"sky130_fd_sc_hd__dfrtp_1\", corner = \"tt_025C_1v80\", seed = 1 }]"), "test").is_err());
+    }
+
+    #[test]
+    fn constraint_points_name_a_kind_and_its_axes_and_the_clock_takes_one_index() {
+        const LINE: &str = "clear_low = [[0.04, 0.15, 0.23, 0.27, 0.3, 0.35]]";
+        assert!(default().contains(LINE));
+        let error = |line: &str| format!("{:#}", Config::parse(&default().replace(LINE, line), "test").err().unwrap());
+        assert!(error("clear_high = [[0.1]]").contains("clear_high"));
+        assert!(error("clear_low = [[0.1], [0.2]]").contains("2 lists"));
+        assert!(error("clear_low = [[0.1]]\nrecovery_rising = [[0.1], [0.2]]").contains("recovery_rising"));
+        let clock = "clock_low = [[0.02, 0.05, 0.1, 0.11, 0.14, 0.16, 0.18, 0.2, 0.22, 0.3]]";
+        assert!(default().contains(clock));
+        assert!(format!("{:#}", Config::parse(&default().replace(clock, "clock_low = [[0.02]]"), "test").err().unwrap()).contains("clock_high and clock_low"));
     }
 
     #[test]

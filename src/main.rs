@@ -87,7 +87,7 @@ enum Action {
         /// The cell; the first of the configuration's cells when absent
         #[arg(long)]
         cell: Option<String>,
-        /// recovery, removal, clock_high, clock_low or clear_low
+        /// recovery or removal, or a pulse in its state: clock_high.captures1, clock_high.captures0, clock_low.captures1, clock_low.captures0, clear_low.clock1 or clear_low.clock0
         #[arg(long)]
         kind: String,
         /// Transition of the related pin, in the library's time unit
@@ -200,7 +200,7 @@ fn run(cli: &Cli) -> Result<()> {
         }
         Action::Compare { corners, sample, lib, pending } => {
             let config = config(&cli.config)?;
-            let options = compare::Options { corners: corners.clone(), lib: lib.clone().unwrap_or_else(|| config.liberty.out.clone()), pending: pending.clone(), sample: *sample };
+            let options = compare::Options { corners: corners.clone(), lib: lib.clone().unwrap_or_else(|| config.liberty.out.clone()), between: config.liberty.out.clone(), pending: pending.clone(), sample: *sample };
             compare::run(&config, &options)?;
         }
         Action::Search { corner, cell, kind, related, constrained, full, cards, build } => {

@@ -1,10 +1,11 @@
 //! `ifcard compare` on the committed full-model records and on a fresh sample, run on copies of
-//! the committed fragment and record of dfrtp_1 at tt_025C_1v80 in a folder of their own.
+//! the committed fragments and records in a folder of their own; the cases change dfrtp_1 at
+//! tt_025C_1v80.
 
 use std::path::{Path, PathBuf};
 
 use ifcard::cells::bench::Flop;
-use ifcard::cells::compare::{self, Options, Record, read_record, record_path};
+use ifcard::cells::compare::{self, Options, Record, between_path, read_record, record_path};
 use ifcard::cells::constraint::Kind;
 use ifcard::cells::liberty::Shipped;
 use ifcard::config::{Config, pdk_root};
@@ -20,23 +21,36 @@ fn config() -> Config {
     Config::load(&root().join("ifcard.toml")).unwrap()
 }
 
-/// A folder holding a copy of the committed fragment and record, and a pending list with `rows`.
+/// A folder holding a copy of the committed fragments and records of every cell and corner, and a
+/// pending list with `rows`.
 fn copy(name: &str, rows: &str) -> PathBuf {
     let folder = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("compare").join(name);
     let _ = std::fs::remove_dir_all(&folder);
-    std::fs::create_dir_all(folder.join("lib").join(CORNER)).unwrap();
-    let fragment = format!("{CELL}.lib");
-    std::fs::copy(root().join("lib").join(CORNER).join(&fragment), folder.join("lib").join(CORNER).join(&fragment)).unwrap();
-    std::fs::copy(record_path(&root().join("lib"), CORNER, CELL), record_path(&folder.join("lib"), CORNER, CELL)).unwrap();
-    std::fs::write(folder.join("pending"), rows).unwrap();
+    for corner in std::fs::read_dir(root().join("lib")).unwrap() {
+        let corner = corner.unwrap().path();
+        let into = folder.join("lib").join(corner.file_name().unwrap());
+        std::fs::create_dir_all(&into).unwrap();
+        for file in std::fs::read_dir(&corner).unwrap() {
+            let file = file.unwrap().path();
+            std::fs::copy(&file, into.join(file.file_name().unwrap())).unwrap();
+        }
+    }
+    std::fs::write(folder.join("pending"), rows.to_string() + &own_rows()).unwrap();
     folder
 }
 
-/// Compare of the one cell at the one corner, as the committed run (a named corner) or as the
-/// fresh sample (whose corner for dfrtp_1 is tt_025C_1v80).
+/// The project's own rows of the committed pending list, which a copy keeps, so that a case
+/// changes only the rows that it names.
+fn own_rows() -> String {
+    let text = std::fs::read_to_string(root().join("signoff/pending")).unwrap();
+    text.lines().filter(|line| line.starts_with("ifcard:")).map(|line| format!("{line}\n")).collect()
+}
+
+/// Compare at the one corner, as the committed run (a named corner), or as the fresh sample
+/// (dfrtp_1 at tt_025C_1v80 and dfrbp_2 at tt_125C_1v80).
 fn run(folder: &Path, sample: bool) -> Result<(), String> {
     let corners = if sample { Vec::new() } else { vec![CORNER.to_string()] };
-    let options = Options { corners, lib: folder.join("lib"), pending: folder.join("pending"), sample };
+    let options = Options { corners, lib: folder.join("lib"), between: folder.join("lib"), pending: folder.join("pending"), sample };
     compare::run(&config(), &options).map_err(|e| format!("{e:#}"))
 }
 
@@ -54,6 +68,33 @@ fn committed_records_judge_the_committed_fragments() {
     let error = run(&folder, false).unwrap_err();
     assert!(error.contains("full_models.txt"), "{error}");
 
+    // a between record missing, or one whose fitted-card runs loaded the full models, fails
+    let folder = copy("between_missing", "");
+    std::fs::remove_file(between_path(&folder.join("lib"), CORNER, CELL)).unwrap();
+    let error = run(&folder, false).unwrap_err();
+    assert!(error.contains("between.txt"), "{error}");
+    let folder = copy("between_swapped", "");
+    let path = between_path(&folder.join("lib"), CORNER, CELL);
+    let mut between = compare::read_between(&path).unwrap();
+    between.fitted_loaded = between.full_loaded.clone();
+    std::fs::write(&path, between.render()).unwrap();
+    assert!(run(&folder, false).is_err());
+
+    // a table between its index points 3.1 ps from the full models fails, and 2.9 ps passes
+    for (apart, passes) in [(3.1e-12, false), (2.9e-12, true)] {
+        let folder = copy(&format!("between_{}", (apart * 1e13) as i64), "");
+        let path = between_path(&folder.join("lib"), CORNER, CELL);
+        let mut between = compare::read_between(&path).unwrap();
+        let written = written_here(&folder);
+        let first = between.full.iter().position(|v| v.request.kind == Kind::Removal).unwrap();
+        let request = between.full[first].request;
+        let table = compare::table_of(Kind::Removal, &written).unwrap().at(request.related, request.constrained).unwrap();
+        between.full[first].value = table - apart;
+        between.fitted[first].value = table;
+        std::fs::write(&path, between.render()).unwrap();
+        assert_eq!(run(&folder, false).is_ok(), passes, "{apart:e}");
+    }
+
     // a garbled record fails
     let folder = copy("record_garbled", "");
     let record = record_path(&folder.join("lib"), CORNER, CELL);
@@ -67,7 +108,7 @@ fn committed_records_judge_the_committed_fragments() {
     let folder = copy("fragment_absent", &row);
     std::fs::remove_file(folder.join("lib").join(CORNER).join(format!("{CELL}.lib"))).unwrap();
     run(&folder, false).unwrap();
-    std::fs::write(folder.join("pending"), "").unwrap();
+    std::fs::write(folder.join("pending"), own_rows()).unwrap();
     assert!(run(&folder, false).is_err());
 
     // a record whose runs loaded the fitted cards is refused
@@ -79,6 +120,16 @@ fn committed_records_judge_the_committed_fragments() {
     std::fs::write(&record, read.render()).unwrap();
     let error = run(&folder, false).unwrap_err();
     assert!(error.contains("nfet_01v8.spice"), "{error}");
+}
+
+/// The constraints that the fragment in a copy holds.
+fn written_here(folder: &Path) -> Vec<(ifcard::cells::constraint::Request, f64)> {
+    let config = config();
+    let shipped = Shipped::open(&pdk_root().unwrap().join(&config.kit).join(&config.liberty.library)).unwrap();
+    let scale = shipped.header().unwrap().time.scale;
+    let flop = Flop::of(&shipped.cell(CELL).unwrap()).unwrap();
+    let text = std::fs::read_to_string(folder.join("lib").join(CORNER).join(format!("{CELL}.lib"))).unwrap();
+    compare::written(&text, CELL, &flop, scale).unwrap()
 }
 
 /// The fresh sample is held to the 3 ps of recovery itself, not to the 1 % of signoff's

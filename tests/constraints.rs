@@ -7,7 +7,7 @@ use ifcard::cards::kit;
 use ifcard::cells::bench::{load, node, source};
 use ifcard::cells::characterise::{Job, Reply};
 use ifcard::cells::characterise;
-use ifcard::cells::constraint::{self, Kind, Request, Value};
+use ifcard::cells::constraint::{self, Kind, Request, State, Value};
 use ifcard::cells::liberty::Shipped;
 use ifcard::config::{Config, Corner, pdk_root};
 use ifcard::spice::pool::Pool;
@@ -41,7 +41,7 @@ fn bench_on(config: &Config, corner: &Corner, models: &str) -> constraint::Bench
     let header = shipped.header().unwrap();
     let view = shipped.cell(CELL).unwrap();
     let netlist = netlist(config);
-    characterise::constraint_bench_for(config, &header, &view, corner, models, &netlist, "test", view.loads[0] * header.capacitance.scale).unwrap()
+    characterise::constraint_bench_for(config, &header, &view, corner, models, &netlist, "test", characterise::smallest_load(&view).unwrap() * header.capacitance.scale).unwrap()
 }
 
 fn search(pool: &Pool, jobs: Vec<(String, constraint::Bench, Request)>) -> Vec<Value> {
@@ -52,7 +52,7 @@ fn search(pool: &Pool, jobs: Vec<(String, constraint::Bench, Request)>) -> Vec<V
 /// Several searches a job, so that a worker loads each deck once.
 fn search_all(pool: &Pool, jobs: Vec<(String, constraint::Bench, Vec<Request>)>) -> Vec<Vec<Value>> {
     let counts: Vec<usize> = jobs.iter().map(|job| job.2.len()).collect();
-    let jobs = jobs.into_iter().map(|(name, bench, requests)| (name, Job::Constraint { bench: Box::new(bench), requests })).collect();
+    let jobs = jobs.into_iter().map(|(name, bench, requests)| (name, Job::Constraint { bench: Box::new(bench), requests, hints: Vec::new() })).collect();
     pool.run(jobs)
         .unwrap()
         .into_iter()
@@ -140,7 +140,7 @@ fn searches_agree_with_a_fine_sweep_in_batch_ngspice() {
     let bench = bench(&config, corner, &config.cards.join(corner));
     let fast = 0.01e-9;
     let kinds = [Kind::Recovery, Kind::Removal, Kind::ClockHigh];
-    let requests: Vec<Request> = kinds.iter().map(|&kind| Request { kind, related: fast, constrained: fast }).collect();
+    let requests: Vec<Request> = kinds.iter().map(|&kind| Request { kind, related: fast, constrained: fast, state: kind.states()[0] }).collect();
     let found = search(&pool(&root, &config), requests.iter().map(|r| (r.kind.key().to_string(), bench.clone(), *r)).collect());
     let vdd = bench.vdd;
     std::thread::scope(|scope| {
@@ -172,6 +172,65 @@ fn searches_agree_with_a_fine_sweep_in_batch_ngspice() {
                 let sweep_edge = edge(&points, &passes);
                 eprintln!("{}: search {:.4} ps ({} trials), sweep {:.4} ps", request.kind.name(), value.pass * 1e12, value.trials, sweep_edge * 1e12);
                 assert!((sweep_edge - value.pass).abs() <= 1e-12, "{}: the search gives {:e} s and the sweep {:e} s", request.kind.name(), value.pass, sweep_edge);
+            });
+        }
+    });
+}
+
+/// The last crossing of a level in either sense, interpolated.
+fn last_crossing(wave: &Wave, column: usize, level: f64, rise: bool) -> Option<f64> {
+    wave.windows(2)
+        .filter(|w| if rise { w[0][column] < level && w[1][column] >= level } else { w[0][column] > level && w[1][column] <= level })
+        .last()
+        .map(|w| w[0][0] + (level - w[0][column]) / (w[1][column] - w[0][column]) * (w[1][0] - w[0][0]))
+}
+
+/// A clock low pulse that captures 0, and a clear pulse with the clock low, at the fastest
+/// transition, each against a sweep of the width in 0.25 ps steps in the ngspice command-line
+/// program, whole transients with no early stop. These are the states that set the clock low
+/// and that the kit's own clear pulse takes.
+#[test]
+fn pulse_states_agree_with_a_fine_sweep_in_batch_ngspice() {
+    let config = Config::default_run().unwrap();
+    let root = folder("states");
+    let corner = "tt_025C_1v80";
+    let bench = bench(&config, corner, &config.cards.join(corner));
+    let fast = 0.01e-9;
+    let requests = [Request { kind: Kind::ClockLow, related: fast, constrained: fast, state: State::Captures(false) }, Request { kind: Kind::ClearLow, related: fast, constrained: fast, state: State::Clock(false) }];
+    let found = search(&pool(&root, &config), requests.iter().map(|r| (r.key(), bench.clone(), *r)).collect());
+    let vdd = bench.vdd;
+    std::thread::scope(|scope| {
+        for (request, value) in requests.iter().zip(&found) {
+            let bench = &bench;
+            let root = &root;
+            scope.spawn(move || {
+                let folder = root.join(request.key());
+                std::fs::create_dir_all(&folder).unwrap();
+                // from wider, passing pulses to narrower, failing ones
+                let points: Vec<f64> = (-8..=8).map(|k| value.pass - k as f64 * 0.25e-12).collect();
+                let mut all = points.clone();
+                all.push(value.swing + bench.pulse_margin);
+                let waves = sweep(bench, request, &all, &folder);
+                let passes: Vec<bool> = if request.kind == Kind::ClockLow {
+                    // Q falls after the clock's last rise, no later than the push-out, and stays low
+                    let delay = |w: &Wave| Some(last_crossing(w, 1, 0.5 * vdd, false)? - last_crossing(w, 2, 0.5 * vdd, true)?);
+                    let settled = delay(&waves[points.len()]).unwrap();
+                    waves[..points.len()].iter().map(|w| delay(w).is_some_and(|d| d > 0.0 && d <= 1.1 * settled) && w.last().unwrap()[1] < 0.1 * vdd).collect()
+                } else {
+                    // from the pulse's fall on, Q drops below 10 % and never comes back past it
+                    waves[..points.len()]
+                        .iter()
+                        .map(|w| {
+                            let start = last_crossing(w, 3, 0.5 * vdd, false).unwrap();
+                            let after: Vec<f64> = w.iter().filter(|s| s[0] >= start).map(|s| s[1]).collect();
+                            let first_low = after.iter().position(|v| *v < 0.1 * vdd);
+                            first_low.is_some_and(|k| after[k..].iter().all(|v| *v <= 0.1 * vdd))
+                        })
+                        .collect()
+                };
+                let sweep_edge = edge(&points, &passes);
+                eprintln!("{}: search {:.4} ps ({} trials), sweep {:.4} ps", request.key(), value.pass * 1e12, value.trials, sweep_edge * 1e12);
+                assert!((sweep_edge - value.pass).abs() <= 1e-12, "{}: the search gives {:e} s and the sweep {:e} s", request.key(), value.pass, sweep_edge);
             });
         }
     });
@@ -248,7 +307,7 @@ fn removal_sensitivity_to_device_current_is_recorded() {
         let gain: f64 = base.iter().zip(&scaled).map(|(a, b)| 100.0 * (b / a - 1.0)).sum::<f64>() / base.len() as f64;
         gains.push(gain);
         for slew in [0.01e-9, 1.5e-9] {
-            let request = Request { kind: Kind::Removal, related: slew, constrained: slew };
+            let request = Request { kind: Kind::Removal, related: slew, constrained: slew, state: State::Any };
             jobs.push((format!("{corner} base {slew:e}"), bench(&config, corner, &cards), request));
             jobs.push((format!("{corner} faster {slew:e}"), bench(&config, corner, &faster), request));
         }
@@ -469,8 +528,8 @@ fn per_flavour_current_moves_recovery_and_removal() {
     }
 
     // SEARCHES
-    let recovery = Request { kind: Kind::Recovery, related: 0.01e-9, constrained: 1.5e-9 };
-    let removal = Request { kind: Kind::Removal, related: 1.5e-9, constrained: 1.5e-9 };
+    let recovery = Request { kind: Kind::Recovery, related: 0.01e-9, constrained: 1.5e-9, state: State::Any };
+    let removal = Request { kind: Kind::Removal, related: 1.5e-9, constrained: 1.5e-9, state: State::Any };
     let mut benches = vec![("full".to_string(), bench_on(&config, &corner, &full))];
     for (device, models) in flavours.iter().zip(&models) {
         benches.push((device.flavour.clone(), bench_on(&config, &corner, models)));
@@ -552,7 +611,7 @@ fn halving_the_step_moves_recovery_and_removal_by_less_than_03_ps() {
     let mut jobs = Vec::new();
     for kind in [Kind::Recovery, Kind::Removal] {
         for slew in [0.01e-9, 1.5e-9] {
-            let request = Request { kind, related: slew, constrained: slew };
+            let request = Request { kind, related: slew, constrained: slew, state: State::Any };
             jobs.push((format!("coarse {} {slew:e}", kind.key()), coarse.clone(), request));
             jobs.push((format!("fine {} {slew:e}", kind.key()), fine.clone(), request));
         }

@@ -10,7 +10,7 @@ use ifcard::spice::pool::Pool;
 const CELL: &str = "sky130_fd_sc_hd__dfrtp_1";
 const CORNER: &str = "tt_025C_1v80";
 
-fn bench(config: &Config) -> (Bench, Vec<f64>, Vec<f64>) {
+fn bench(config: &Config) -> (Bench, Vec<f64>, Vec<Vec<f64>>) {
     let kit = pdk_root().unwrap().join(&config.kit);
     let shipped = Shipped::open(&kit.join(&config.liberty.library)).unwrap();
     let header = shipped.header().unwrap();
@@ -20,7 +20,7 @@ fn bench(config: &Config) -> (Bench, Vec<f64>, Vec<f64>) {
     let models = characterise::card_models(&config.cards.join(CORNER), config, corner.temp).unwrap();
     let bench = characterise::bench_for(config, &header, &view, corner, &models, &netlist, "step test").unwrap();
     let slews = view.slews.iter().map(|s| s * header.time.scale).collect();
-    let loads = view.loads.iter().map(|l| l * header.capacitance.scale).collect();
+    let loads = view.loads.iter().map(|(_, l)| l.iter().map(|v| v * header.capacitance.scale).collect()).collect();
     (bench, slews, loads)
 }
 
@@ -33,12 +33,13 @@ fn halving_the_step_at_the_table_corners_moves_nothing_by_02_ps() {
     let mut fine = coarse.clone();
     fine.steps_per_edge *= 2.0;
     fine.max_step /= 2.0;
-    let corners = [(0, 0), (0, loads.len() - 1), (slews.len() - 1, 0), (slews.len() - 1, loads.len() - 1)];
+    let last = loads[0].len() - 1;
+    let corners = [(0, 0), (0, last), (slews.len() - 1, 0), (slews.len() - 1, last)];
     let mut jobs = Vec::new();
     for (i, j) in corners {
-        let point = Point { slew: slews[i], load: loads[j] };
+        let point = Point { slew: slews[i], loads: loads.iter().map(|l| l[j]).collect() };
         for (label, bench) in [("coarse", &coarse), ("fine", &fine)] {
-            jobs.push((format!("{label} {i} {j}"), Job::Cell { bench: Box::new(bench.clone()), points: vec![point] }));
+            jobs.push((format!("{label} {i} {j}"), Job::Cell { bench: Box::new(bench.clone()), points: vec![point.clone()] }));
         }
     }
     let runs = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("step_runs");
@@ -60,7 +61,7 @@ fn halving_the_step_at_the_table_corners_moves_nothing_by_02_ps() {
             assert_eq!((&x.output, &x.arc, x.rise), (&y.output, &y.arc, y.rise));
             for (what, p, q) in [("delay", x.delay, y.delay), ("transition", x.slew, y.slew)] {
                 let moved = (p - q).abs();
-                let label = format!("{what} of {} {} at {:e} s, {:e} F: {:.4} ps against {:.4} ps", x.output, x.arc, a.point.slew, a.point.load, p * 1e12, q * 1e12);
+                let label = format!("{what} of {} {} at {:e} s, {:e} F: {:.4} ps against {:.4} ps", x.output, x.arc, a.point.slew, a.point.loads[0], p * 1e12, q * 1e12);
                 eprintln!("{label}");
                 if moved > worst.0 {
                     worst = (moved, label);

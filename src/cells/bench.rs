@@ -203,10 +203,22 @@ impl Driver {
 
 // BENCH
 
-#[derive(Clone, Copy, Debug, PartialEq, Serialize, Deserialize)]
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
 pub struct Point {
     pub slew: f64,
-    pub load: f64,
+    /// the load on each output, in the order of the flop's outputs (F)
+    pub loads: Vec<f64>,
+}
+
+impl Point {
+    pub fn largest_load(&self) -> f64 {
+        self.loads.iter().copied().fold(0.0, f64::max)
+    }
+
+    pub fn describe(&self) -> String {
+        let loads: Vec<String> = self.loads.iter().map(|l| format!("{l:e}")).collect();
+        format!("transition {:e} s and load {} F", self.slew, loads.join(", "))
+    }
 }
 
 #[derive(Clone, Debug, Serialize, Deserialize)]
@@ -346,7 +358,7 @@ impl Bench {
     pub fn timing(&self, point: &Point) -> Result<Timing> {
         let swing = self.driver.full_swing(point.slew)?;
         let short = swing + self.settle[0];
-        let slot = short + self.settle[1] * point.load;
+        let slot = short + self.settle[1] * point.largest_load();
         let lead = self.settle[0];
         let mut starts = Vec::new();
         let mut ends = Vec::new();
@@ -398,13 +410,16 @@ impl Bench {
             let list: Vec<String> = points.iter().map(|(t, v)| format!("{t:e} {v:e}")).collect();
             session.command(&format!("alter @{}[pwl] = [ {} ]", source(&pin), list.join(" ")))?;
         }
-        for (pin, _) in &self.flop.outputs {
-            session.command(&format!("alter {} = {:e}", load(pin), point.load))?;
+        if point.loads.len() != self.flop.outputs.len() {
+            bail!("{}: a point with {} loads for {} outputs", self.title, point.loads.len(), self.flop.outputs.len());
+        }
+        for ((pin, _), value) in self.flop.outputs.iter().zip(&point.loads) {
+            session.command(&format!("alter {} = {value:e}", load(pin)))?;
         }
         let started = std::time::Instant::now();
         for run in 1..=RUNS {
             let table = session.analyse(&format!("tran {:e} {:e} 0 {:e}", timing.step, timing.stop, timing.step))?;
-            let mut result = self.measure(&table, point, &timing).with_context(|| format!("{} at transition {:e} s and load {:e} F", self.title, point.slew, point.load))?;
+            let mut result = self.measure(&table, point, &timing).with_context(|| format!("{} at {}", self.title, point.describe()))?;
             result.runs = run;
             result.seconds = started.elapsed().as_secs_f64();
             let fastest = result.measured.iter().map(|m| m.slew * self.thresholds.derate).fold(f64::INFINITY, f64::min);
@@ -413,7 +428,7 @@ impl Bench {
                 Some(step) => timing.step = step,
             }
         }
-        bail!("{} at transition {:e} s and load {:e} F: the step still shrinks after {RUNS} runs", self.title, point.slew, point.load)
+        bail!("{} at {}: the step still shrinks after {RUNS} runs", self.title, point.describe())
     }
 
     pub fn measure(&self, table: &Table, point: &Point, timing: &Timing) -> Result<PointResult> {
@@ -439,7 +454,7 @@ impl Bench {
                 charges.push((pin.clone(), rise, charge));
             }
         }
-        Ok(PointResult { point: *point, measured, charges, step: timing.step, runs: 1, seconds: 0.0 })
+        Ok(PointResult { point: point.clone(), measured, charges, step: timing.step, runs: 1, seconds: 0.0 })
     }
 }
 
@@ -723,7 +738,7 @@ mod tests {
             max_step: 1e-9,
         };
         // 0.02 ns in the table: the full swing takes 0.0333 ns
-        let point = Point { slew: 0.02e-9, load: 1e-15 };
+        let point = Point { slew: 0.02e-9, loads: vec![1e-15] };
         let timing = bench.timing(&point).unwrap();
         assert!((timing.step - 0.033333333e-9 / 10.0).abs() < 1e-18);
         for (pin, points) in bench.sources(&point).unwrap() {

@@ -20,7 +20,8 @@ use crate::spice::pool::{Pool, Task, keep_loaded};
 #[derive(Clone, Debug, Serialize, Deserialize)]
 pub enum Job {
     Cell { bench: Box<Bench>, points: Vec<Point> },
-    Constraint { bench: Box<constraint::Bench>, requests: Vec<constraint::Request> },
+    /// searches, each with the passing end that the other card set found there where it is known
+    Constraint { bench: Box<constraint::Bench>, requests: Vec<constraint::Request>, hints: Vec<Option<f64>> },
 }
 
 #[derive(Clone, Debug, Serialize, Deserialize)]
@@ -40,10 +41,10 @@ impl Task for Job {
                 let results = points.iter().map(|point| bench.run(session, point)).collect::<Result<Vec<_>>>()?;
                 Ok(Reply::Cell(results))
             }
-            Job::Constraint { bench, requests } => {
+            Job::Constraint { bench, requests, hints } => {
                 keep_loaded(session, &bench.deck, loaded)?;
                 bench.prepare(session)?;
-                let values = requests.iter().map(|request| bench.search(session, request)).collect::<Result<Vec<_>>>()?;
+                let values = requests.iter().enumerate().map(|(k, request)| bench.search(session, request, hints.get(k).copied().flatten())).collect::<Result<Vec<_>>>()?;
                 Ok(Reply::Constraint(values))
             }
         }
@@ -66,16 +67,22 @@ pub struct CellReport {
     pub cell: String,
     pub corner: String,
     pub slews: Vec<f64>,
-    pub loads: Vec<f64>,
+    /// each output's load index (F)
+    pub loads: Vec<(String, Vec<f64>)>,
     pub points: Vec<PointResult>,
     /// (output, arc kind, output rises) and its delay and transition tables [slew][load] in s
     pub tables: Vec<ArcTables>,
     /// (pin, rise capacitance, fall capacitance) in F
     pub capacitance: Vec<(String, f64, f64)>,
     pub between: Vec<Between>,
-    /// recovery, removal and pulse width from the fitted cards, each against the full models
+    /// recovery, removal and pulse width in each state from the fitted cards, each table point
+    /// against the full models
     pub constraints: Vec<constraint::Value>,
     pub comparisons: Vec<compare::Comparison>,
+    /// pin capacitance with both card sets
+    pub capacitance_comparisons: Vec<compare::PinComparison>,
+    /// every point between the constraint index points, where the whole run measured them
+    pub between_constraints: Vec<compare::BetweenPoint>,
     pub limits: Vec<Limit>,
     /// every arc that misses, with its worst point; one keeps the whole fragment out
     pub misses: Vec<String>,
@@ -117,23 +124,20 @@ pub struct ArcTables {
     pub states: Vec<Vec<String>>,
 }
 
-/// The index of a cell: the shipped grid with the configured points added.
-pub fn grid(view: &CellView, extra_slews: &[f64], extra_loads: &[f64]) -> Result<(Vec<f64>, Vec<f64>)> {
-    let merge = |base: &[f64], extra: &[f64], what: &str| -> Result<Vec<f64>> {
-        let mut out = base.to_vec();
-        for &value in extra {
-            if !(value > base[0] && value < base[base.len() - 1]) {
-                bail!("an added {what} point {value} lies outside the shipped index {} to {}", base[0], base[base.len() - 1]);
-            }
-            if out.iter().any(|v| (v - value).abs() <= 1e-9 * value.abs()) {
-                bail!("the added {what} point {value} is on the index already");
-            }
-            out.push(value);
-        }
-        out.sort_by(|a, b| a.total_cmp(b));
-        Ok(out)
-    };
-    Ok((merge(&view.slews, extra_slews, "slew")?, merge(&view.loads, extra_loads, "load")?))
+/// The index of a cell: the shipped grid with the configured points added, the loads to each
+/// output's own index.
+pub fn grid(view: &CellView, extra_slews: &[f64], extra_loads: &[f64]) -> Result<(Vec<f64>, Vec<(String, Vec<f64>)>)> {
+    let merge = liberty::merge_index;
+    let loads = view.loads.iter().map(|(output, loads)| Ok((output.clone(), merge(loads, extra_loads, "load")?))).collect::<Result<Vec<_>>>()?;
+    if loads.iter().any(|(_, l)| l.len() != loads[0].1.len()) {
+        bail!("an added load point falls outside the index of one output and inside another's");
+    }
+    Ok((merge(&view.slews, extra_slews, "slew")?, loads))
+}
+
+/// The least load of any output, which the constraint benches put on every output.
+pub fn smallest_load(view: &CellView) -> Result<f64> {
+    view.loads.iter().map(|(_, l)| l[0]).reduce(f64::min).ok_or_else(|| anyhow!("{} has no output load index", view.name))
 }
 
 /// Runs the configured extraction, so that the benches use the netlist that signoff simulates.
@@ -219,13 +223,14 @@ pub fn constraint_bench_for(config: &Config, header: &Header, view: &CellView, c
         pulse_margin: lib.pulse_margin_ns * 1e-9,
         resolution: lib.resolution_ps * 1e-12,
         trial_limit: lib.bisection_trials,
+        hint_margin: lib.hint_ps * 1e-12,
     })
 }
 
 /// One search on one corner's fitted cards or full models, in a pool of one worker.
 #[allow(clippy::too_many_arguments)]
 pub fn search_one(config: &Config, cards: &Path, build: &Path, corner: &str, cell: &str, kind: &str, related: f64, constrained: f64, full: bool) -> Result<constraint::Value> {
-    let kind = constraint::Kind::ALL.into_iter().find(|k| k.key() == kind).ok_or_else(|| anyhow!("no constraint kind {kind}; the kinds are recovery, removal, clock_high, clock_low and clear_low"))?;
+    let (kind, state) = constraint::parse_key(kind)?;
     let corner = config.corner(corner)?;
     let kit_root = pdk_root()?.join(&config.kit);
     let shipped = Shipped::open(&kit_root.join(&config.liberty.library))?;
@@ -233,12 +238,12 @@ pub fn search_one(config: &Config, cards: &Path, build: &Path, corner: &str, cel
     let view = shipped.cell(cell)?;
     let netlist = extract(config, cell)?;
     let (models, label) = if full { (full_models(config, corner)?, "full models") } else { (card_models(&cards.join(&corner.name), config, corner.temp)?, "fitted cards") };
-    let load = view.loads[0] * header.capacitance.scale;
+    let load = smallest_load(&view)? * header.capacitance.scale;
     let bench = constraint_bench_for(config, &header, &view, corner, &models, &netlist, label, load)?;
     let scale = header.time.scale;
-    let request = constraint::Request { kind, related: related * scale, constrained: constrained * scale };
+    let request = constraint::Request { kind, related: related * scale, constrained: constrained * scale, state };
     let pool = Pool::new(std::env::current_exe()?, 1, build.join("runs"));
-    match pool.run(vec![(format!("{cell} {} {label} {}", corner.name, kind.key()), Job::Constraint { bench: Box::new(bench), requests: vec![request] })])?.pop() {
+    match pool.run(vec![(format!("{cell} {} {label} {}", corner.name, kind.key()), Job::Constraint { bench: Box::new(bench), requests: vec![request], hints: Vec::new() })])?.pop() {
         Some(Reply::Constraint(mut values)) if values.len() == 1 => Ok(values.remove(0)),
         _ => bail!("the search came back as another kind of reply"),
     }
@@ -247,7 +252,8 @@ pub fn search_one(config: &Config, cards: &Path, build: &Path, corner: &str, cel
 pub fn describe(value: &constraint::Value) -> String {
     let r = &value.request;
     let ns = |s: f64| format!("{:.4} ns", s * 1e9);
-    let mut text = format!("{} at related {}, constrained {}: {} (", r.kind.name(), ns(r.related), ns(r.constrained), ns(value.value));
+    let state = if r.state == constraint::State::Any { String::new() } else { format!(" {}", r.state.describe()) };
+    let mut text = format!("{}{state} at related {}, constrained {}: {} (", r.kind.name(), ns(r.related), ns(r.constrained), ns(value.value));
     if r.kind.is_pulse() && !value.pushout {
         text.push_str(&format!("the full swing time; a pulse of {} passes", ns(value.pass)));
     } else {
@@ -268,21 +274,23 @@ pub fn describe(value: &constraint::Value) -> String {
 pub fn worst_state(result: &PointResult, output: &str, kind: &str, rise: bool) -> Result<(f64, f64, String, String)> {
     let candidates: Vec<_> = result.measured.iter().filter(|m| m.output == output && m.rise == rise && m.arc.starts_with(kind)).collect();
     let Some(slowest) = candidates.iter().max_by(|a, b| a.delay.total_cmp(&b.delay)) else {
-        bail!("no {kind} arc of {output} {} at transition {:e} s and load {:e} F", if rise { "rising" } else { "falling" }, result.point.slew, result.point.load);
+        bail!("no {kind} arc of {output} {} at {}", if rise { "rising" } else { "falling" }, result.point.describe());
     };
     let transition = candidates.iter().map(|m| m.slew).fold(f64::NEG_INFINITY, f64::max);
     Ok((slowest.delay, transition, slowest.arc.clone(), slowest.related.clone()))
 }
 
-/// Tables of one output and arc, from the worst side states at each point.
-pub fn tables(points: &[PointResult], slews: &[f64], loads: &[f64], output: &str, kind: &str, rise: bool) -> Result<ArcTables> {
+/// Tables of one output and arc, from the worst side states at each point. `position` is the
+/// output's place among the loads of a point.
+pub fn tables(points: &[PointResult], slews: &[f64], loads: &[f64], position: usize, output: &str, kind: &str, rise: bool) -> Result<ArcTables> {
     let mut delay = vec![vec![f64::NAN; loads.len()]; slews.len()];
     let mut transition = delay.clone();
     let mut states = vec![vec![String::new(); loads.len()]; slews.len()];
     let mut related = String::new();
     for result in points {
         let i = slews.iter().position(|s| same(*s, result.point.slew)).ok_or_else(|| anyhow!("a result at transition {:e} s is off the grid", result.point.slew))?;
-        let j = loads.iter().position(|l| same(*l, result.point.load)).ok_or_else(|| anyhow!("a result at load {:e} F is off the grid", result.point.load))?;
+        let load = *result.point.loads.get(position).ok_or_else(|| anyhow!("a result has no load for {output}"))?;
+        let j = loads.iter().position(|l| same(*l, load)).ok_or_else(|| anyhow!("a result at load {load:e} F on {output} is off the grid"))?;
         let (worst_delay, worst_transition, state, pin) = worst_state(result, output, kind, rise)?;
         delay[i][j] = worst_delay;
         transition[i][j] = worst_transition;
@@ -296,8 +304,8 @@ pub fn tables(points: &[PointResult], slews: &[f64], loads: &[f64], output: &str
 }
 
 /// Every point halfway between neighbouring indices, in either axis or both, that is not on the
-/// grid.
-pub fn between_points(slews: &[f64], loads: &[f64]) -> Vec<Point> {
+/// grid. Each output takes the same position in its own load index.
+pub fn between_points(slews: &[f64], loads: &[(String, Vec<f64>)]) -> Vec<Point> {
     let fine = |axis: &[f64]| -> Vec<(f64, bool)> {
         let mut out = Vec::new();
         for (k, value) in axis.iter().enumerate() {
@@ -308,11 +316,13 @@ pub fn between_points(slews: &[f64], loads: &[f64]) -> Vec<Point> {
         }
         out
     };
+    let columns: Vec<Vec<(f64, bool)>> = loads.iter().map(|(_, l)| fine(l)).collect();
     let mut points = Vec::new();
     for (slew, slew_on_grid) in fine(slews) {
-        for (load, load_on_grid) in fine(loads) {
+        for j in 0..columns.first().map_or(0, Vec::len) {
+            let load_on_grid = columns[0][j].1;
             if !(slew_on_grid && load_on_grid) {
-                points.push(Point { slew, load });
+                points.push(Point { slew, loads: columns.iter().map(|c| c[j].0).collect() });
             }
         }
     }
@@ -320,23 +330,25 @@ pub fn between_points(slews: &[f64], loads: &[f64]) -> Vec<Point> {
 }
 
 /// The worst point between the grid of each table, against 5 % or 2 ps.
-pub fn check_between(tables: &[ArcTables], slews: &[f64], loads: &[f64], points: &[PointResult], bound: (f64, f64)) -> Result<Vec<Between>> {
+pub fn check_between(tables: &[ArcTables], slews: &[f64], loads: &[(String, Vec<f64>)], points: &[PointResult], bound: (f64, f64)) -> Result<Vec<Between>> {
     let mut worst = Vec::new();
     for table in tables {
+        let position = loads.iter().position(|(p, _)| *p == table.output).ok_or_else(|| anyhow!("no load index of {}", table.output))?;
         for (what, values) in [("delay", &table.delay), ("transition", &table.transition)] {
             let name = format!("{} {} {} {what}", table.output, table.kind, if table.rise { "rise" } else { "fall" });
-            let grid = crate::cells::liberty::Table2::new(slews.to_vec(), loads.to_vec(), values.clone())?;
+            let grid = crate::cells::liberty::Table2::new(slews.to_vec(), loads[position].1.clone(), values.clone())?;
             let mut found: Option<Between> = None;
             let mut largest_pct = 0.0f64;
             for result in points {
                 let (delay, transition, _, _) = worst_state(result, &table.output, &table.kind, table.rise)?;
                 let measured = if what == "delay" { delay } else { transition };
-                let interpolated = grid.at(result.point.slew, result.point.load)?;
+                let load = *result.point.loads.get(position).ok_or_else(|| anyhow!("a point between the grid has no load for {}", table.output))?;
+                let interpolated = grid.at(result.point.slew, load)?;
                 let allowed = (bound.0 / 100.0 * measured.abs()).max(bound.1);
                 let share = (interpolated - measured).abs() / allowed;
                 largest_pct = largest_pct.max(100.0 * (interpolated - measured).abs() / measured.abs());
                 if found.as_ref().is_none_or(|f| share > f.share) {
-                    found = Some(Between { table: name.clone(), points: points.len(), slew: result.point.slew, load: result.point.load, measured, interpolated, share, largest_pct: 0.0 });
+                    found = Some(Between { table: name.clone(), points: points.len(), slew: result.point.slew, load, measured, interpolated, share, largest_pct: 0.0 });
                 }
             }
             let mut found = found.ok_or_else(|| anyhow!("no point between the grid of {name}"))?;
@@ -348,12 +360,12 @@ pub fn check_between(tables: &[ArcTables], slews: &[f64], loads: &[f64], points:
 }
 
 /// Rise and fall capacitance of each input pin: the driver's charge over the swing, at the
-/// smallest load and the configured transition.
-pub fn capacitances(points: &[PointResult], slew: f64, load: f64, vdd: f64, inputs: &[String]) -> Result<Vec<(String, f64, f64)>> {
+/// smallest loads and the configured transition.
+pub fn capacitances(points: &[PointResult], slew: f64, loads: &[f64], vdd: f64, inputs: &[String]) -> Result<Vec<(String, f64, f64)>> {
     let point = points
         .iter()
-        .find(|p| same(p.point.slew, slew) && same(p.point.load, load))
-        .ok_or_else(|| anyhow!("no point at transition {slew:e} s and load {load:e} F for the pin capacitance"))?;
+        .find(|p| same(p.point.slew, slew) && p.point.loads.len() == loads.len() && p.point.loads.iter().zip(loads).all(|(a, b)| same(*a, *b)))
+        .ok_or_else(|| anyhow!("no point at transition {slew:e} s and loads {loads:?} F for the pin capacitance"))?;
     let mut out = Vec::new();
     for pin in inputs {
         let charge = |rise: bool| -> Result<f64> {
@@ -491,6 +503,19 @@ pub fn arc_misses(between: &[Between], bound: (f64, f64), comparisons: &[compare
     Ok(out)
 }
 
+/// The worst point of each constraint kind between the index points that misses its bound against
+/// the full models.
+pub fn between_misses(points: &[compare::BetweenPoint], flop: &Flop) -> Vec<String> {
+    let mut worst: BTreeMap<constraint::Kind, &compare::BetweenPoint> = BTreeMap::new();
+    for point in points.iter().filter(|p| p.misses()) {
+        let share = |p: &compare::BetweenPoint| (p.table - p.direct).abs() / p.allowed;
+        if worst.get(&point.request.kind).is_none_or(|w| share(point) > share(w)) {
+            worst.insert(point.request.kind, point);
+        }
+    }
+    worst.values().map(|p| p.describe(flop)).collect()
+}
+
 /// Writes the fragment where no arc misses. Otherwise a stale fragment is removed, and the row
 /// that the corner needs on the pending list comes back, followed by the misses.
 pub fn place(path: &Path, row: &str, misses: &[String], render: impl FnOnce() -> Result<String>) -> Result<Option<String>> {
@@ -522,6 +547,8 @@ struct CornerRun {
     between: Vec<Between>,
     fitted: Vec<constraint::Value>,
     comparisons: Vec<compare::Comparison>,
+    capacitance_comparisons: Vec<compare::PinComparison>,
+    between_constraints: Vec<compare::BetweenPoint>,
     limits: Vec<Limit>,
 }
 
@@ -545,47 +572,85 @@ pub fn run(config: &Config, pool: &Pool, options: &Options) -> Result<Vec<CellRe
         let variables = shipped.template_variables(cell)?;
         let area = liberty::lef_area(&lef, cell)?;
         let netlist = extract(config, cell)?;
+        let flop = Flop::of(&view)?;
         let (slews, loads) = grid(&view, &config.liberty.extra_slews, &config.liberty.extra_loads)?;
         let slews_s: Vec<f64> = slews.iter().map(|s| s * header.time.scale).collect();
-        let loads_f: Vec<f64> = loads.iter().map(|l| l * header.capacitance.scale).collect();
+        // in the order of the flop's outputs, which is the order of a point's loads
+        let loads_f = flop
+            .outputs
+            .iter()
+            .map(|(output, _)| {
+                let (_, own) = loads.iter().find(|(p, _)| p == output).ok_or_else(|| anyhow!("{cell}: output {output} has no load index"))?;
+                Ok((output.clone(), own.iter().map(|v| v * header.capacitance.scale).collect::<Vec<f64>>()))
+            })
+            .collect::<Result<Vec<_>>>()?;
+        let columns = loads_f[0].1.len();
+        let least: Vec<f64> = loads_f.iter().map(|(_, l)| l[0]).collect();
+        let constraint_load = smallest_load(&view)? * header.capacitance.scale;
 
         let between = between_points(&slews_s, &loads_f);
-        let flop = Flop::of(&view)?;
-        let requests = compare::requests(&view, &flop, header.time.scale)?;
+        let added = &config.liberty.constraint_points;
+        let requests = compare::requests(&view, &flop, header.time.scale, added)?;
+        // the whole run also searches between the index points; the sample reads those runs back
+        let between_requests = if options.sample { Vec::new() } else { compare::between_requests(&view, &flop, header.time.scale, added)? };
+        let cap_slew = *slews_s
+            .iter()
+            .min_by(|a, b| (*a - config.liberty.capacitance_slew_ns * 1e-9).abs().total_cmp(&(*b - config.liberty.capacitance_slew_ns * 1e-9).abs()))
+            .unwrap();
         let mut jobs = Vec::new();
         let mut constraint_jobs = Vec::new();
+        let mut full_benches = Vec::new();
         let mut benches = Vec::new();
         for corner in &corners {
             let models = card_models(&options.cards.join(&corner.name), config, corner.temp).with_context(|| format!("cards of {}", corner.name))?;
             let bench = bench_for(config, &header, &view, corner, &models, &netlist, "fitted cards")?;
             let full = full_models(config, corner)?;
-            for (label, models) in [("fitted cards", &models), ("full models", &full)] {
-                let constraint_bench = constraint_bench_for(config, &header, &view, corner, models, &netlist, label, loads_f[0])?;
-                for request in &requests {
-                    let name = format!("{cell} {} {label} {} {:e} {:e}", corner.name, request.kind.key(), request.related, request.constrained);
-                    constraint_jobs.push((name, Job::Constraint { bench: Box::new(constraint_bench.clone()), requests: vec![*request] }));
-                }
+            // the fitted cards first; the full models then start from their values
+            let fitted_bench = constraint_bench_for(config, &header, &view, corner, &models, &netlist, "fitted cards", constraint_load)?;
+            for request in requests.iter().chain(&between_requests) {
+                let name = format!("{cell} {} fitted cards {} {:e} {:e}", corner.name, request.key(), request.related, request.constrained);
+                constraint_jobs.push((name, Job::Constraint { bench: Box::new(fitted_bench.clone()), requests: vec![*request], hints: Vec::new() }));
             }
+            full_benches.push(constraint_bench_for(config, &header, &view, corner, &full, &netlist, "full models", constraint_load)?);
             for &slew in &slews_s {
-                let points: Vec<Point> = loads_f.iter().map(|&load| Point { slew, load }).collect();
+                let points: Vec<Point> = (0..columns).map(|j| Point { slew, loads: loads_f.iter().map(|(_, l)| l[j]).collect() }).collect();
                 jobs.push((format!("{cell} {} transition {slew:e}", corner.name), Job::Cell { bench: Box::new(bench.clone()), points }));
             }
-            for chunk in between.chunks(loads_f.len()) {
+            for chunk in between.chunks(columns) {
                 jobs.push((format!("{cell} {} between, transition {:e}", corner.name, chunk[0].slew), Job::Cell { bench: Box::new(bench.clone()), points: chunk.to_vec() }));
             }
+            // pin capacitance with the full models, at the point that the fitted cards give it
+            let full_bench = bench_for(config, &header, &view, corner, &full, &netlist, "full models")?;
+            jobs.push((format!("{cell} {} full models, pin capacitance", corner.name), Job::Cell { bench: Box::new(full_bench), points: vec![Point { slew: cap_slew, loads: least.clone() }] }));
             benches.push(bench);
         }
-        let between_jobs = between.len().div_ceil(loads_f.len());
+        let between_jobs = between.len().div_ceil(columns);
         let delay_jobs = jobs.len();
         jobs.extend(constraint_jobs);
         let bound = (config.liberty.between_pct, config.liberty.between_ps * 1e-12);
         let started = std::time::Instant::now();
         let mut replies = pool.run(jobs)?;
-        let wall = started.elapsed().as_secs_f64();
-        let mut searched = replies.split_off(delay_jobs).into_iter().map(|reply| match reply {
+        let single = |reply: Reply| match reply {
             Reply::Constraint(mut values) if values.len() == 1 => Ok(values.remove(0)),
             _ => Err(anyhow!("a constraint job of {cell} came back as another kind")),
-        });
+        };
+        let fitted_values = replies.split_off(delay_jobs).into_iter().map(single).collect::<Result<Vec<_>>>()?;
+        let searches = requests.len() + between_requests.len();
+        if fitted_values.len() != corners.len() * searches {
+            bail!("the fitted-card searches of {cell} came back short");
+        }
+        let mut full_jobs = Vec::new();
+        for ((corner, bench), values) in corners.iter().zip(&full_benches).zip(fitted_values.chunks(searches)) {
+            for value in values {
+                let request = value.request;
+                let name = format!("{cell} {} full models {} {:e} {:e}", corner.name, request.key(), request.related, request.constrained);
+                full_jobs.push((name, Job::Constraint { bench: Box::new(bench.clone()), requests: vec![request], hints: vec![Some(value.pass)] }));
+            }
+        }
+        let full_values = pool.run(full_jobs)?.into_iter().map(single).collect::<Result<Vec<_>>>()?;
+        let wall = started.elapsed().as_secs_f64();
+        let mut fitted_searched = fitted_values.into_iter();
+        let mut full_searched = full_values.into_iter();
         let mut replies = replies.into_iter();
 
         let mut measured = Vec::new();
@@ -599,44 +664,66 @@ pub fn run(config: &Config, pool: &Pool, options: &Options) -> Result<Vec<CellRe
                     _ => bail!("a job of {cell} at {} came back as another kind", corner.name),
                 }
             }
+            let Some(Reply::Cell(full_points)) = replies.next() else { bail!("the full-model capacitance job of {cell} at {} came back as another kind", corner.name) };
             let mut arc_tables = Vec::new();
-            for (output, inverted) in &bench.flop.outputs {
-                arc_tables.push(tables(&points, &slews_s, &loads_f, output, EDGE, true)?);
-                arc_tables.push(tables(&points, &slews_s, &loads_f, output, EDGE, false)?);
-                arc_tables.push(tables(&points, &slews_s, &loads_f, output, "clear", *inverted)?);
+            for (position, (output, inverted)) in bench.flop.outputs.iter().enumerate() {
+                let own = &loads_f[position].1;
+                arc_tables.push(tables(&points, &slews_s, own, position, output, EDGE, true)?);
+                arc_tables.push(tables(&points, &slews_s, own, position, output, EDGE, false)?);
+                arc_tables.push(tables(&points, &slews_s, own, position, output, "clear", *inverted)?);
             }
-            let cap_slew = *slews_s
-                .iter()
-                .min_by(|a, b| (*a - config.liberty.capacitance_slew_ns * 1e-9).abs().total_cmp(&(*b - config.liberty.capacitance_slew_ns * 1e-9).abs()))
-                .unwrap();
-            let capacitance = capacitances(&points, cap_slew, loads_f[0], corner.vdd, &bench.flop.inputs())?;
+            let capacitance = capacitances(&points, cap_slew, &least, corner.vdd, &bench.flop.inputs())?;
+            let full_capacitance = capacitances(&full_points, cap_slew, &least, corner.vdd, &bench.flop.inputs()).context("with the full models")?;
+            let capacitance_comparisons = compare::compare_capacitance(&capacitance, &full_capacitance, &compare::CapacitanceBound::of(config))?;
             let between = check_between(&arc_tables, &slews_s, &loads_f, &between_results, bound)?;
 
             // CONSTRAINTS
-            let fitted = (&mut searched).take(requests.len()).collect::<Result<Vec<_>>>()?;
-            let direct = (&mut searched).take(requests.len()).collect::<Result<Vec<_>>>()?;
-            if fitted.len() != requests.len() || direct.len() != requests.len() {
-                bail!("the constraint jobs of {cell} at {} came back short", corner.name);
-            }
+            let take = |from: &mut std::vec::IntoIter<constraint::Value>, count: usize| -> Result<Vec<constraint::Value>> {
+                let values: Vec<constraint::Value> = from.take(count).collect();
+                if values.len() != count {
+                    bail!("the constraint jobs of {cell} at {} came back short", corner.name);
+                }
+                Ok(values)
+            };
+            let fitted = take(&mut fitted_searched, requests.len())?;
+            let fitted_between = take(&mut fitted_searched, between_requests.len())?;
+            let direct = take(&mut full_searched, requests.len())?;
+            let full_between = take(&mut full_searched, between_requests.len())?;
             // the record beside the fragment, written also where the fragment is left out
-            let record = compare::Record::of(cell, &corner.name, direct.clone(), &std::path::absolute(pdk_root()?)?, &std::env::current_dir()?)?;
+            let (root, here) = (std::path::absolute(pdk_root()?)?, std::env::current_dir()?);
+            let record = compare::Record::of(cell, &corner.name, direct.clone(), full_capacitance, &root, &here)?;
             let record_path = compare::record_path(&options.out, &corner.name, cell);
             std::fs::create_dir_all(record_path.parent().unwrap()).with_context(|| format!("cannot make {}", options.out.join(&corner.name).display()))?;
             std::fs::write(&record_path, record.render()).with_context(|| format!("cannot write {}", record_path.display()))?;
-            let pairs: Vec<(constraint::Request, f64)> = fitted.iter().map(|v| (v.request, v.value)).collect();
-            let comparisons = compare::compare(&pairs, &direct, &compare::Bounds::of(config))?;
+            let pairs: Vec<(constraint::Request, f64)> = constraint::merged(&fitted)?.into_iter().map(|(r, v, _)| (r, v)).collect();
+            let bounds = compare::Bounds::of(config);
+            let comparisons = compare::compare(&pairs, &direct, &bounds)?;
+
+            // BETWEEN THE INDEX POINTS
+            let between_record = if options.sample {
+                let path = compare::between_path(&config.liberty.out, &corner.name, cell);
+                compare::read_between(&path).context("the sample is judged between the index points by the whole run's record")?
+            } else {
+                let made = compare::BetweenRecord::of(cell, &corner.name, fitted_between, full_between, &root, &here)?;
+                let path = compare::between_path(&options.out, &corner.name, cell);
+                std::fs::write(&path, made.render()).with_context(|| format!("cannot write {}", path.display()))?;
+                made
+            };
+            let between_constraints = compare::judge_between(&pairs, &between_record, &bounds, &compare::Bounds::share_of(config))?;
 
             // OUTPUT LIMITS
             let max_transition = header.max_transition * header.time.scale;
-            let limits = bench.flop.outputs.iter().map(|(output, _)| max_capacitance(&arc_tables, output, &slews_s, &loads_f, max_transition)).collect::<Result<Vec<_>>>()?;
-            measured.push(CornerRun { points, tables: arc_tables, capacitance, between, fitted, comparisons, limits });
+            let limits = bench.flop.outputs.iter().zip(&loads_f).map(|((output, _), (_, own))| max_capacitance(&arc_tables, output, &slews_s, own, max_transition)).collect::<Result<Vec<_>>>()?;
+            measured.push(CornerRun { points, tables: arc_tables, capacitance, between, fitted, comparisons, capacitance_comparisons, between_constraints, limits });
         }
 
         // one transient at every output's max_capacitance
         let mut limit_jobs = Vec::new();
         for (corner, (bench, run)) in corners.iter().zip(benches.iter().zip(&measured)) {
             for limit in &run.limits {
-                let point = Point { slew: limit.slew, load: limit.max_capacitance };
+                // the other outputs keep their least load
+                let loads = bench.flop.outputs.iter().zip(&least).map(|((output, _), l)| if *output == limit.output { limit.max_capacitance } else { *l }).collect();
+                let point = Point { slew: limit.slew, loads };
                 limit_jobs.push((format!("{cell} {} {} max_capacitance", corner.name, limit.output), Job::Cell { bench: Box::new(bench.clone()), points: vec![point] }));
             }
         }
@@ -650,8 +737,10 @@ pub fn run(config: &Config, pool: &Pool, options: &Options) -> Result<Vec<CellRe
                 let [result] = results.as_slice() else { bail!("the max_capacitance transient of {cell} at {} gave {} points", corner.name, results.len()) };
                 limit.measured = Some(worst_state(result, &limit.output, &limit.kind, limit.rise)?.1);
             }
-            let misses = arc_misses(&run.between, bound, &run.comparisons, &flop, &run.limits, config.liberty.output_limit_pct)?;
-            let pairs: Vec<(constraint::Request, f64)> = run.fitted.iter().map(|v| (v.request, v.value)).collect();
+            let mut misses = arc_misses(&run.between, bound, &run.comparisons, &flop, &run.limits, config.liberty.output_limit_pct)?;
+            misses.extend(run.capacitance_comparisons.iter().filter(|c| !c.passes()).map(|c| c.describe()));
+            misses.extend(between_misses(&run.between_constraints, &flop));
+            let pairs: Vec<(constraint::Request, f64)> = run.comparisons.iter().map(|c| (c.request, c.fitted)).collect();
             let report = CellReport {
                 cell: cell.clone(),
                 corner: corner.name.clone(),
@@ -663,6 +752,8 @@ pub fn run(config: &Config, pool: &Pool, options: &Options) -> Result<Vec<CellRe
                 between: run.between,
                 constraints: run.fitted,
                 comparisons: run.comparisons,
+                capacitance_comparisons: run.capacitance_comparisons,
+                between_constraints: run.between_constraints,
                 limits: run.limits,
                 misses,
                 wall_seconds: wall,
@@ -672,7 +763,7 @@ pub fn run(config: &Config, pool: &Pool, options: &Options) -> Result<Vec<CellRe
             std::fs::write(folder.join(format!("{cell}.json")), serde_json::to_string_pretty(&report)?)?;
             let path = options.out.join(&corner.name).join(format!("{cell}.lib"));
             place(&path, &compare::absent_row(cell, &corner.name), &report.misses, || {
-                let groups = compare::groups(&view, &flop, &pairs, header.time.scale)?;
+                let groups = compare::groups(&view, &flop, &pairs, header.time.scale, added)?;
                 render(&report, &header, &view, &variables, area, corner, &slews, &loads, &options.generator, groups)
             })?;
             reports.push(report);
@@ -682,7 +773,7 @@ pub fn run(config: &Config, pool: &Pool, options: &Options) -> Result<Vec<CellRe
 }
 
 #[allow(clippy::too_many_arguments)]
-pub fn render(report: &CellReport, header: &Header, view: &CellView, variables: &[String; 2], area: f64, corner: &Corner, slews: &[f64], loads: &[f64], generator: &str, constraints: Vec<liberty::ConstraintOut>) -> Result<String> {
+pub fn render(report: &CellReport, header: &Header, view: &CellView, variables: &[String; 2], area: f64, corner: &Corner, slews: &[f64], loads: &[(String, Vec<f64>)], generator: &str, constraints: Vec<liberty::ConstraintOut>) -> Result<String> {
     let time = header.time.scale;
     let in_time = |t: &Vec<Vec<f64>>| -> Vec<Vec<f64>> { t.iter().map(|row| row.iter().map(|v| v / time).collect()).collect() };
     let mut outputs: BTreeMap<String, Vec<Timing>> = BTreeMap::new();
@@ -770,6 +861,39 @@ pub fn print_reports(reports: &[CellReport]) {
             }
         }
     }
+    println!("pin capacitance, fitted cards against full models:");
+    for report in reports {
+        for pair in &report.capacitance_comparisons {
+            println!("  {:<14} {}{}", report.corner, pair.describe(), if pair.passes() { "" } else { " MISS" });
+        }
+    }
+    println!("constraints between the index points, the worst point of each kind against the full models and against the fitted cards:");
+    for report in reports {
+        if report.between_constraints.is_empty() {
+            println!("  {:<14} {} not searched between the index points in this run", report.corner, report.cell);
+        }
+        for kind in constraint::Kind::ALL {
+            let own: Vec<&compare::BetweenPoint> = report.between_constraints.iter().filter(|p| p.request.kind == kind).collect();
+            let full = own.iter().max_by(|a, b| ((a.table - a.direct).abs() / a.allowed).total_cmp(&((b.table - b.direct).abs() / b.allowed)));
+            let fitted = own.iter().max_by(|a, b| ((a.table - a.fitted).abs() / a.share).total_cmp(&((b.table - b.fitted).abs() / b.share)));
+            if let (Some(full), Some(fitted)) = (full, fitted) {
+                println!(
+                    "  {:<14} {:<17} {} points, full models {:+.2} ps of {:.2} at {:.4}/{:.4} ns, fitted cards {:+.2} ps of {:.2} at {:.4}/{:.4} ns",
+                    report.corner,
+                    kind.name(),
+                    own.len(),
+                    (full.table - full.direct) * 1e12,
+                    full.allowed * 1e12,
+                    full.request.related * 1e9,
+                    full.request.constrained * 1e9,
+                    (fitted.table - fitted.fitted) * 1e12,
+                    fitted.share * 1e12,
+                    fitted.request.related * 1e9,
+                    fitted.request.constrained * 1e9
+                );
+            }
+        }
+    }
     println!("output limits, the transient at max_capacitance against max_transition:");
     for report in reports {
         for limit in &report.limits {
@@ -812,7 +936,7 @@ mod tests {
     }
 
     fn result(slew: f64, load: f64, measured: Vec<Measured>) -> PointResult {
-        PointResult { point: Point { slew, load }, measured, charges: vec![("CLK".into(), true, 3.6e-15), ("CLK".into(), false, -3.2e-15)], step: 1e-12, runs: 1, seconds: 0.0 }
+        PointResult { point: Point { slew, loads: vec![load] }, measured, charges: vec![("CLK".into(), true, 3.6e-15), ("CLK".into(), false, -3.2e-15)], step: 1e-12, runs: 1, seconds: 0.0 }
     }
 
     #[test]
@@ -821,26 +945,36 @@ mod tests {
         let fast = clear("clear clock=1 data=1", 1.5e-10, 6.0e-11);
         for measured in [vec![slow.clone(), fast.clone()], vec![fast.clone(), slow.clone()]] {
             let points = vec![result(1e-11, 1e-15, measured)];
-            let t = tables(&points, &[1e-11], &[1e-15], "Q", "clear", false).unwrap();
+            let t = tables(&points, &[1e-11], &[1e-15], 0, "Q", "clear", false).unwrap();
             assert_eq!(t.delay[0][0], 2.0e-10);
             assert_eq!(t.transition[0][0], 6.0e-11);
             assert_eq!(t.states[0][0], "clear clock=0 data=1");
         }
         // a missing point or arc fails
         let points = vec![result(1e-11, 1e-15, vec![slow])];
-        assert!(tables(&points, &[1e-11], &[1e-15, 2e-15], "Q", "clear", false).is_err());
-        assert!(tables(&points, &[1e-11], &[1e-15], "Q", EDGE, true).is_err());
-        assert!(tables(&points, &[2e-11], &[1e-15], "Q", "clear", false).is_err());
+        assert!(tables(&points, &[1e-11], &[1e-15, 2e-15], 0, "Q", "clear", false).is_err());
+        assert!(tables(&points, &[1e-11], &[1e-15], 0, "Q", EDGE, true).is_err());
+        assert!(tables(&points, &[2e-11], &[1e-15], 0, "Q", "clear", false).is_err());
     }
 
     #[test]
     fn between_points_halve_every_interval_and_leave_the_grid_out() {
-        let points = between_points(&[1.0, 2.0, 4.0], &[10.0, 30.0]);
+        let points = between_points(&[1.0, 2.0, 4.0], &[("Q".into(), vec![10.0, 30.0])]);
         // a 5 by 3 fine grid less the 3 by 2 grid
         assert_eq!(points.len(), 15 - 6);
-        assert!(points.contains(&Point { slew: 3.0, load: 20.0 }));
-        assert!(points.contains(&Point { slew: 4.0, load: 20.0 }));
-        assert!(!points.contains(&Point { slew: 2.0, load: 30.0 }));
+        assert!(points.contains(&Point { slew: 3.0, loads: vec![20.0] }));
+        assert!(points.contains(&Point { slew: 4.0, loads: vec![20.0] }));
+        assert!(!points.contains(&Point { slew: 2.0, loads: vec![30.0] }));
+        // a second output with its own index takes the same position in it
+        let points = between_points(&[1.0, 2.0], &[("Q".into(), vec![10.0, 30.0]), ("Q_N".into(), vec![10.0, 50.0])]);
+        assert_eq!(points.len(), 9 - 4);
+        assert!(points.contains(&Point { slew: 1.5, loads: vec![20.0, 30.0] }));
+        assert!(points.contains(&Point { slew: 1.0, loads: vec![20.0, 30.0] }));
+        assert!(points.contains(&Point { slew: 1.5, loads: vec![30.0, 50.0] }));
+    }
+
+    fn q_loads() -> Vec<(String, Vec<f64>)> {
+        vec![("Q".into(), vec![1e-15, 2e-15])]
     }
 
     /// A table whose corners all differ, and one point between them that is measured off the
@@ -863,11 +997,11 @@ mod tests {
     #[test]
     fn a_point_between_the_grid_is_judged_against_5_percent_or_2_ps() {
         let bound = (5.0, 2e-12);
-        let misses = |tables: &[ArcTables], points: &[PointResult]| check_between(tables, &[1e-11, 2e-11], &[1e-15, 2e-15], points, bound).unwrap().iter().filter(|b| b.misses()).count();
+        let misses = |tables: &[ArcTables], points: &[PointResult]| check_between(tables, &[1e-11, 2e-11], &q_loads(), points, bound).unwrap().iter().filter(|b| b.misses()).count();
         // the table gives 300 ps; 5 % of the measured value allows 285.7 to 315.8 ps
         for (measured, count) in [(300e-12 / 0.951, 0), (300e-12 / 0.949, 1), (300e-12 / 1.049, 0), (300e-12 / 1.051, 1)] {
             let (tables, points) = between_case(measured);
-            let worst = check_between(&tables, &[1e-11, 2e-11], &[1e-15, 2e-15], &points, bound).unwrap();
+            let worst = check_between(&tables, &[1e-11, 2e-11], &q_loads(), &points, bound).unwrap();
             assert_eq!(misses(&tables, &points), count, "{measured:e}");
             assert_eq!(worst.len(), 2);
             assert!((worst[0].interpolated - 300e-12).abs() < 1e-18);
@@ -881,9 +1015,9 @@ mod tests {
         assert_eq!(misses(&tables, &past), 1);
         // a point off the table, or one without the arc, fails
         let outside = vec![result(3e-11, 1.5e-15, vec![clear("clear clock=0 data=0", 300e-12, 72.5e-12)])];
-        assert!(check_between(&tables, &[1e-11, 2e-11], &[1e-15, 2e-15], &outside, bound).is_err());
+        assert!(check_between(&tables, &[1e-11, 2e-11], &q_loads(), &outside, bound).is_err());
         let empty = vec![result(1.5e-11, 1.5e-15, Vec::new())];
-        assert!(check_between(&tables, &[1e-11, 2e-11], &[1e-15, 2e-15], &empty, bound).is_err());
+        assert!(check_between(&tables, &[1e-11, 2e-11], &q_loads(), &empty, bound).is_err());
     }
 
     // OUTPUT LIMITS
@@ -1019,7 +1153,7 @@ mod tests {
     }
 
     fn comparison(kind: constraint::Kind, error: f64) -> compare::Comparison {
-        compare::Comparison { request: constraint::Request { kind, related: 0.02e-9, constrained: 1.1e-9 }, fitted: -200e-12 + error, direct: -200e-12, allowed: 3e-12 }
+        compare::Comparison { request: constraint::Request { kind, related: 0.02e-9, constrained: 1.1e-9, state: constraint::State::Any }, fitted: -200e-12 + error, direct: -200e-12, allowed: 3e-12 }
     }
 
     #[test]
@@ -1080,14 +1214,14 @@ mod tests {
     #[test]
     fn pin_capacitance_is_the_charge_over_the_swing() {
         let points = vec![result(1e-11, 1e-15, Vec::new())];
-        let caps = capacitances(&points, 1e-11, 1e-15, 1.8, &["CLK".to_string()]).unwrap();
+        let caps = capacitances(&points, 1e-11, &[1e-15], 1.8, &["CLK".to_string()]).unwrap();
         assert!((caps[0].1 - 2e-15).abs() < 1e-27 && (caps[0].2 - 3.2e-15 / 1.8).abs() < 1e-27);
         // a charge of the wrong sense, a missing pin and a missing point fail
         let mut wrong = points.clone();
         wrong[0].charges[0].2 = -3.6e-15;
-        assert!(capacitances(&wrong, 1e-11, 1e-15, 1.8, &["CLK".to_string()]).is_err());
-        assert!(capacitances(&points, 1e-11, 1e-15, 1.8, &["D".to_string()]).is_err());
-        assert!(capacitances(&points, 2e-11, 1e-15, 1.8, &["CLK".to_string()]).is_err());
+        assert!(capacitances(&wrong, 1e-11, &[1e-15], 1.8, &["CLK".to_string()]).is_err());
+        assert!(capacitances(&points, 1e-11, &[1e-15], 1.8, &["D".to_string()]).is_err());
+        assert!(capacitances(&points, 2e-11, &[1e-15], 1.8, &["CLK".to_string()]).is_err());
     }
 
     #[test]
@@ -1096,7 +1230,7 @@ mod tests {
         let view = lib.cell("case_dff").unwrap();
         let (slews, loads) = grid(&view, &[0.5], &[0.03]).unwrap();
         assert_eq!(slews, vec![0.02, 0.5, 1.2]);
-        assert_eq!(loads, vec![0.001, 0.01, 0.03, 0.1]);
+        assert_eq!(loads, vec![("QO".to_string(), vec![0.001, 0.01, 0.03, 0.1])]);
         assert!(grid(&view, &[1.5], &[]).is_err());
         assert!(grid(&view, &[], &[0.01]).is_err());
     }

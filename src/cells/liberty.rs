@@ -277,7 +277,8 @@ impl Shipped {
             .find(|c| c.name.as_str() == name)
             .ok_or_else(|| anyhow!("{} has no cell {name}", self.path.display()))?;
         let mut pins = Vec::new();
-        let mut grid: Option<(Vec<f64>, Vec<f64>)> = None;
+        let mut slews: Option<Vec<f64>> = None;
+        let mut loads: Vec<(String, Vec<f64>)> = Vec::new();
         let mut degrade: Vec<f64> = Vec::new();
         let mut constraints = Vec::new();
         for pin in cell.pin.iter() {
@@ -293,11 +294,15 @@ impl Shipped {
                 let kind = timing.timing_type.map(|t| t.to_string()).unwrap_or_default();
                 if kind == "rising_edge" {
                     let table = timing.cell_rise.as_ref().or(timing.cell_fall.as_ref()).ok_or_else(|| anyhow!("{name}: the rising_edge arc of {} has no table", pin.name))?;
-                    let this = (table.index_1.clone(), table.index_2.clone());
-                    if grid.as_ref().is_some_and(|g| *g != this) {
-                        bail!("{name}: the outputs' delay tables have different grids");
+                    if slews.as_ref().is_some_and(|s| *s != table.index_1) {
+                        bail!("{name}: the outputs' delay tables have different transition indices");
                     }
-                    grid = Some(this);
+                    slews = Some(table.index_1.clone());
+                    // each output keeps its own load index (dfrbp_2's Q_N reaches further than its Q)
+                    if loads.iter().any(|(p, _)| *p == pin.name.to_string()) {
+                        bail!("{name}: pin {} has two rising_edge arcs", pin.name);
+                    }
+                    loads.push((pin.name.to_string(), table.index_2.clone()));
                 }
             }
             pins.push(PinView {
@@ -309,9 +314,13 @@ impl Shipped {
                 related_ground: pin.related_ground_pin.clone(),
             });
         }
-        let (slews, loads) = grid.ok_or_else(|| anyhow!("{name}: no rising_edge delay table gives the grid"))?;
-        if slews.len() < 2 || loads.len() < 2 {
+        let slews = slews.ok_or_else(|| anyhow!("{name}: no rising_edge delay table gives the grid"))?;
+        if slews.len() < 2 || loads.iter().any(|(_, l)| l.len() < 2) {
             bail!("{name}: the delay grid needs two points in each axis");
+        }
+        // the benches load every output at the same position of its own index
+        if loads.iter().any(|(_, l)| l.len() != loads[0].1.len()) {
+            bail!("{name}: the outputs' load indices have different lengths");
         }
         let flops: Vec<_> = cell.ff.iter().collect();
         let [ff] = flops.as_slice() else { bail!("{name} has {} ff groups, where one is read", flops.len()) };
@@ -486,7 +495,8 @@ pub struct CellView {
     pub pg_pins: Vec<PgPinView>,
     pub flop: FlopView,
     pub slews: Vec<f64>,
-    pub loads: Vec<f64>,
+    /// the load index of each output, in pin order
+    pub loads: Vec<(String, Vec<f64>)>,
     pub degrade_pct: f64,
     pub driver_waveform: [Option<String>; 2],
     pub constraints: Vec<ConstraintView>,
@@ -505,6 +515,10 @@ impl CellView {
             .ok_or_else(|| anyhow!("{}: the shipped cell has no {kind} of pin {pin} related to {related}", self.name))
     }
 
+    pub fn loads_of(&self, output: &str) -> Result<&[f64]> {
+        self.loads.iter().find(|(p, _)| p == output).map(|(_, l)| l.as_slice()).ok_or_else(|| anyhow!("{}: output {output} has no delay table", self.name))
+    }
+
     pub fn is_power(&self, pg_pin: &str) -> Result<bool> {
         let pin = self.pg_pins.iter().find(|p| p.name == pg_pin).ok_or_else(|| anyhow!("{} has no pg_pin {pg_pin}", self.name))?;
         match pin.pg_type.as_str() {
@@ -513,6 +527,24 @@ impl CellView {
             other => bail!("{}: pg_pin {pg_pin} is {other}, which the benches do not drive", self.name),
         }
     }
+}
+
+/// An index with points added, sorted. An added point must lie strictly inside the base index and
+/// off it.
+pub fn merge_index(base: &[f64], extra: &[f64], what: &str) -> Result<Vec<f64>> {
+    let (Some(&first), Some(&last)) = (base.first(), base.last()) else { bail!("the {what} index is empty") };
+    let mut out = base.to_vec();
+    for &value in extra {
+        if !(value > first && value < last) {
+            bail!("an added {what} point {value} lies outside the shipped index {first} to {last}");
+        }
+        if out.iter().any(|v| (v - value).abs() <= 1e-9 * value.abs()) {
+            bail!("the added {what} point {value} is on the index already");
+        }
+        out.push(value);
+    }
+    out.sort_by(|a, b| a.total_cmp(b));
+    Ok(out)
 }
 
 // TABLES
@@ -650,7 +682,8 @@ pub struct Written<'a> {
     pub variables: &'a [String; 2],
     pub area: f64,
     pub slews: &'a [f64],
-    pub loads: &'a [f64],
+    /// each output's load index
+    pub loads: &'a [(String, Vec<f64>)],
     pub inputs: Vec<InputPin>,
     pub outputs: Vec<OutputPin>,
     pub constraints: Vec<ConstraintOut>,
@@ -733,12 +766,13 @@ impl Written<'_> {
             let level = if self.view.is_power(&pg.name)? { self.corner.vdd } else { 0.0 };
             let _ = writeln!(out, "    voltage_map (\"{}\", {});", pg.voltage_name, value(level));
         }
-        let template = format!("delay_{}x{}", self.slews.len(), self.loads.len());
+        let columns = self.loads.first().map(|(_, l)| l.len()).ok_or_else(|| anyhow!("no output has a load index"))?;
+        let template = format!("delay_{}x{columns}", self.slews.len());
         let _ = writeln!(out, "    lu_table_template (\"{template}\") {{");
         let _ = writeln!(out, "        variable_1 : \"{}\";", self.variables[0]);
         let _ = writeln!(out, "        variable_2 : \"{}\";", self.variables[1]);
         let _ = writeln!(out, "        index_1 (\"{}\");", (1..=self.slews.len()).map(|i| i.to_string()).collect::<Vec<_>>().join(", "));
-        let _ = writeln!(out, "        index_2 (\"{}\");", (1..=self.loads.len()).map(|i| i.to_string()).collect::<Vec<_>>().join(", "));
+        let _ = writeln!(out, "        index_2 (\"{}\");", (1..=columns).map(|i| i.to_string()).collect::<Vec<_>>().join(", "));
         let _ = writeln!(out, "    }}");
         let mut shapes: Vec<&ConstraintOut> = Vec::new();
         for constraint in &self.constraints {
@@ -829,13 +863,17 @@ impl Written<'_> {
                 }
                 let _ = writeln!(out, "            max_transition : {};", value(output.max_transition));
                 let _ = writeln!(out, "            max_capacitance : {};", value(output.max_capacitance));
+                let loads = self.loads.iter().find(|(p, _)| *p == output.name).map(|(_, l)| l.as_slice()).ok_or_else(|| anyhow!("output {} has no load index", output.name))?;
+                if loads.len() != columns {
+                    bail!("output {} has {} loads where the template has {columns}", output.name, loads.len());
+                }
                 for timing in &output.timings {
                     let _ = writeln!(out, "            timing () {{");
                     let _ = writeln!(out, "                related_pin : \"{}\";", timing.related_pin);
                     let _ = writeln!(out, "                timing_type : \"{}\";", timing.timing_type);
                     let _ = writeln!(out, "                timing_sense : \"{}\";", timing.timing_sense);
                     for arc in &timing.tables {
-                        table(&mut out, arc.name, &template, self.slews, self.loads, &arc.values);
+                        table(&mut out, arc.name, &template, self.slews, loads, &arc.values);
                     }
                     let _ = writeln!(out, "            }}");
                 }
@@ -955,7 +993,7 @@ mod tests {
         assert_eq!(view.flop.next_state, "DIN");
         assert_eq!(view.flop.clear.as_deref(), Some("!RB"));
         assert_eq!(view.slews, vec![0.02, 1.2]);
-        assert_eq!(view.loads, vec![0.001, 0.01, 0.1]);
+        assert_eq!(view.loads, vec![("QO".to_string(), vec![0.001, 0.01, 0.1])]);
         assert_eq!(view.degrade_pct, 10.0);
         assert!(view.pin("CK").unwrap().clock);
         assert_eq!(view.pin("QO").unwrap().function.as_deref(), Some("IQ"));
@@ -968,6 +1006,38 @@ mod tests {
         assert!(shipped(&garbled).unwrap().cell("case_dff").is_err());
         let exponent = CASE.replace("violation_delay_degrade_pct : 10.0;", "violation_delay_degrade_pct : \"1e1\";");
         assert_eq!(shipped(&exponent).unwrap().cell("case_dff").unwrap().degrade_pct, 10.0);
+    }
+
+    /// The case cell with a second, inverted output whose load index differs from the first's.
+    fn two_outputs(loads: &str) -> String {
+        let second = format!(
+            "        pin (\"QN\") {{\n            direction : \"output\";\n            function : \"IQN\";\n            related_ground_pin : \"VGND\";\n            related_power_pin : \"VPWR\";\n            timing () {{\n                related_pin : \"CK\";\n                timing_type : \"rising_edge\";\n                timing_sense : \"non_unate\";\n                cell_rise (\"grid_2x3\") {{\n                    index_1 (\"0.02, 1.2\");\n                    index_2 (\"{loads}\");\n                    values (\"0.2, 0.3, 0.9\", \"0.4, 0.5, 1.1\");\n                }}\n            }}\n        }}\n"
+        );
+        let end = CASE.rfind("    }\n}").unwrap();
+        format!("{}{second}{}", &CASE[..end], &CASE[end..])
+    }
+
+    #[test]
+    fn each_output_keeps_its_own_load_index() {
+        let view = shipped(&two_outputs("0.001, 0.02, 0.2")).unwrap().cell("case_dff").unwrap();
+        assert_eq!(view.loads.len(), 2);
+        assert_eq!(view.loads_of("QO").unwrap(), &[0.001, 0.01, 0.1]);
+        assert_eq!(view.loads_of("QN").unwrap(), &[0.001, 0.02, 0.2]);
+        assert!(view.loads_of("CK").is_err());
+        // the benches pair the indices point by point, so their lengths must agree
+        assert!(shipped(&two_outputs("0.001, 0.2")).unwrap().cell("case_dff").is_err());
+        // the transition index is shared
+        let other = two_outputs("0.001, 0.02, 0.2").replacen("index_1 (\"0.02, 1.2\");\n                    index_2 (\"0.001, 0.02, 0.2\")", "index_1 (\"0.02, 1.3\");\n                    index_2 (\"0.001, 0.02, 0.2\")", 1);
+        assert!(shipped(&other).unwrap().cell("case_dff").is_err());
+    }
+
+    #[test]
+    fn added_index_points_are_merged_in_order() {
+        assert_eq!(merge_index(&[0.01, 0.5, 1.5], &[0.1, 0.03], "x").unwrap(), vec![0.01, 0.03, 0.1, 0.5, 1.5]);
+        assert!(merge_index(&[0.01, 0.5, 1.5], &[1.5], "x").is_err());
+        assert!(merge_index(&[0.01, 0.5, 1.5], &[0.5], "x").is_err());
+        assert!(merge_index(&[0.01, 0.5, 1.5], &[0.005], "x").is_err());
+        assert!(merge_index(&[], &[0.1], "x").is_err());
     }
 
     #[test]
@@ -1045,7 +1115,7 @@ mod tests {
             variables: &variables,
             area: 25.024,
             slews: &[0.02, 1.2],
-            loads: &[0.001, 0.01, 0.1],
+            loads: &[("QO".to_string(), vec![0.001, 0.01, 0.1])],
             inputs: vec![InputPin { name: "CK".into(), rise_capacitance: 0.0019, fall_capacitance: 0.0017 }],
             outputs: vec![OutputPin {
                 name: "QO".into(),

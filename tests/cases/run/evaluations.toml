@@ -84,9 +84,10 @@ lef = "libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
 extract = ["signoff", "extract", "signoff/sky130_hd.toml", "{cell}"]
 netlist = "build/extracted/{cell}.spice"
 out = "lib"
-cells = ["sky130_fd_sc_hd__dfrtp_1"]
+cells = ["sky130_fd_sc_hd__dfrtp_1", "sky130_fd_sc_hd__dfrbp_2"]
 # the fixed sample that make check characterises afresh, one corner of each cell; make characterises every corner
-sample = [{ cell = "sky130_fd_sc_hd__dfrtp_1", corner = "tt_025C_1v80" }]
+sample = [{ cell = "sky130_fd_sc_hd__dfrtp_1", corner = "tt_025C_1v80" }, { cell = "sky130_fd_sc_hd__dfrbp_2", corner = "tt_125C_1v80" }]
+extra_slews = [0.466527]   # halfway between the 0.2823 and 0.6507 ns indices, where dfrbp_2's clear transition missed 5 % (+5.55 % at 0.5 fF, tt_025C_1v80)
 options = "reltol=1e-3"
 steps_per_edge = 10     # largest step: the fastest edge over this (input full swing, output transition)
 max_step_ps = 10        # and at most this
@@ -105,6 +106,25 @@ recovery_bracket_ns = [-3.0, 1.5]   # clear rise minus clock rise: recovery pass
 pulse_margin_ns = 3.0   # the wide pulse that must pass is this much longer than the full swing time
 resolution_ps = 0.25
 bisection_trials = 16   # halvings after the bracket
+hint_ps = 2             # a full-model search first brackets the fitted value by this much either side
 compare_ps = 3          # recovery and removal, fitted cards against full models
 compare_pulse_pct = 5   # pulse width: this share or the next, whichever is larger
 compare_pulse_ps = 2
+compare_capacitance_pct = 5   # pin capacitance: this share or the next, whichever is larger
+compare_capacitance_ff = 0.05
+# Between index points the tables are held to the bounds above against the full models, and
+# interpolation to this share of them against the fitted cards' own runs there
+share_ps = 1
+share_pulse_pct = 2
+share_pulse_ps = 0.8
+
+# Points added to the shipped 3 by 3 and 3-point constraint indices (ns). They were sized from
+# fitted-card searches of dfrtp_1 at the three corners, on a 13 by 13 grid and at the midpoints
+# between its values, so that interpolation stays within its share; the clock's high and low
+# widths are one Liberty group and so take one index, with points near both of their knees
+[liberty.constraint_points]
+recovery = [[0.08, 0.15, 0.2, 0.25, 0.3, 0.4, 0.625, 0.75, 0.875, 1.0, 1.25], [0.02, 0.08, 0.15, 0.3, 0.4, 0.75, 1.0]]
+removal = [[0.08, 0.175, 0.25, 0.35, 0.625, 0.75, 1.0, 1.25], [0.02, 0.045, 0.1, 0.2, 0.4, 0.625, 0.75, 0.875, 1.0, 1.125, 1.25, 1.375]]
+clock_high = [[0.02, 0.05, 0.1, 0.11, 0.14, 0.16, 0.18, 0.2, 0.22, 0.3]]
+clock_low = [[0.02, 0.05, 0.1, 0.11, 0.14, 0.16, 0.18, 0.2, 0.22, 0.3]]
+clear_low = [[0.04, 0.15, 0.23, 0.27, 0.3, 0.35]]
