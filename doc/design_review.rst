@@ -96,16 +96,16 @@ Second review
      - Test, run or row
    * - 1
      - No input pin capacitance is measured, so OpenSTA underloads nets that drive many flops.
-     - Built for dfrtp_1 with the fitted cards: rise and fall capacitance of CLK, D and RESET_B from the charge over the swing, written at every corner. The same measurement with the full models and its comparison in ``ifcard compare`` are not built yet.
-     - signoff's arcs check (2.071 fF on CLK at tt_025C_1v80, signoff's runs 2.07 to 2.071 fF); ``signoff/pending`` row ``ifcard:pin_capacitance`` for the comparison.
+     - Built for dfrtp_1 and dfrbp_2: rise and fall capacitance of CLK, D and RESET_B from the charge over the swing, with the fitted cards and with the full models, written at every corner and held to 5 % or 0.05 fF by ``ifcard liberty`` and ``ifcard compare``.
+     - ``ifcard compare`` on every committed fragment (@CAPS@); unit test ``cells::compare::tests::pin_capacitance_holds_5_percent_or_005_ff_in_both_orders``; ``tests/hand.rs`` against a hand calculation from the gates and wire (ratios 0.85 to 0.99 on dfrbp_2 at tt_025C_1v80); signoff's arcs check.
    * - 2
      - Pulse-width searches that fix no CLK or D state can report a width that fails in the other state.
-     - Not built yet. The rule is in ``characterisation.md``: RESET_B low with CLK low and with CLK high holding 1 in the master, CLK high and low capturing 0 and 1, the largest written.
-     - ``signoff/pending`` row ``ifcard:pulse_width_states``.
+     - Built: each pulse width is searched in both of its states (CLK high and low capturing 1 and 0, RESET_B low with CLK high and low), with both card sets, and the larger is written. @STATES@
+     - Unit tests ``cells::constraint::tests::a_pulse_width_is_the_largest_over_its_states_in_either_order``, ``a_pulse_that_captures_0_starts_from_q_high_with_d_low``, ``a_clear_pulse_with_the_clock_low_comes_after_the_clock_falls``; ``tests/constraints.rs`` ``pulse_states_agree_with_a_fine_sweep_in_batch_ngspice``.
    * - 3
      - Constraint tables are never checked between their grid points, and interpolation can be 58 % off.
-     - Not built yet. The rule is in ``characterisation.md``: ``ifcard compare`` also measures the full-model constraint between grid points in each slew axis, and points are added where it misses.
-     - ``signoff/pending`` row ``ifcard:constraints_between_points``.
+     - Built: ``make lib`` searches every constraint halfway between its index points with both card sets and commits the runs; the table is held there to the full models' value (the gate) and to the fitted cards' value (interpolation's share), and the indices gained points from a probe of the fitted cards (row 20).
+     - ``ifcard compare`` on every committed fragment (@BETWEEN@); unit tests ``cells::compare::tests::a_point_between_the_index_is_held_to_3_ps_and_interpolation_to_its_share`` and ``a_table_is_interpolated_off_its_index_in_both_axes_and_in_the_last_interval``; ``tests/compare.rs`` (a table 3.1 ps from the full models between its points fails, 2.9 ps passes).
    * - 4
      - The 1 % on-current target allows up to 3.3 ps of removal error against a 3 ps bound.
      - Confirmed, then closed by the restatement. Removal moves 3.6 to 7.5 ps per 1 % of on-current (``tests/constraints.rs``), more than the case assumed. The restated cards hold the cells' device sizes to 0.094 % on-current and 0.250 % at the worst switching point, and recovery and removal agree with the full models within 0.69 ps at every corner.
@@ -206,6 +206,12 @@ Review of the change to edge accuracy and the CI sample
      - ``[[rebuilt]]`` allows Liberty figures 1 %, which is 2.7 to 10.2 ps on dfrtp_1's removals (271.0 to 1016.2 ps with the full models over the three corners, in the committed records), so a fresh sample 3.46 ps from its full models passes while ``ifcard compare`` judges only committed data.
      - ``make check`` runs ``ifcard compare`` twice: every committed fragment against the record committed beside it, and the fresh sample in ``build/lib`` against its fresh record.
      - ``tests/compare.rs``: a fresh record 3.1 ps from the fragment fails and one 2.9 ps from it passes, with either sign, while the committed pair agrees; a record missing beside a written fragment, a garbled record and a record of runs on the fitted cards fail, and a record whose fragment is left out is reported. Both compares in the CI run at 6e423fa (81 committed points, 27 fresh).
+   * - 20
+     - budgets
+     - serious
+     - The 3 ps split does not close: 0.3 % of current at 7.5 ps per 1 % is 2.25 ps, numerics 0.5 ps, leaving 0.25 ps for interpolation, while the shipped 3 by 3 index is 13.8 ps off between points.
+     - The split is in ps: the cards and numerics take 2 ps at the index points and interpolation 1 ps between them, measured against the fitted cards' own runs there. A probe of dfrtp_1's fitted cards on a 13 by 13 grid and its midpoints found the shipped index up to 30.1 ps off, and sized the indices that ``liberty.constraint_points`` now adds (recovery 14 by 10, removal 11 by 15, the clock's pulses 13 points, RESET_B low 9).
+     - ``ifcard compare`` between the index points at every corner (@ROW20@). Cost: @COST@
    * - 21
      - limits
      - serious

@@ -1,6 +1,6 @@
 # Ifcard
 
-Ifcard characterises SKY130 devices and standard cells at the temperature edges of the kit with ngspice, driven through the libngspice shared API. It fits isothermal BSIM4 cards for the six 1.8 V device flavours at tt_025C_1v80, tt_n40C_1v80 and tt_125C_1v80 by the method of *DC Cryogenic Modeling of Open-Source SkyWater 130 nm MOSFETs at 77 K Using BSIM4* (abstract and review notes), and plays them back against the kit through `signoff`. Each card is first restated through BSIM4's own temperature equations (PHIN and NSD restore what TNOM moves, and every temperature coefficient is folded into the parameter that it moves), and a small subset is then fitted from there. Every bin that a card writes is fitted across its W and L range and held to 5 % over all of it, and a bin that cannot hold is narrowed and listed (`doc/cards.md`). sky130_fd_sc_hd__dfrtp_1 is characterised on its extracted netlist with the fitted cards of each corner, and its delay, slew, pin capacitance, recovery, removal and pulse width are written as one Liberty library a corner (`lib/<corner>/sky130_fd_sc_hd__dfrtp_1.lib`, `doc/characterisation.md`). Each output's `max_capacitance` is the load at which its own transition reaches the kit's `default_max_transition`. The constraints are measured again with the kit's full models and written beside each fragment as a short record (`lib/<corner>/<cell>.full_models.txt`, committed with it), and `ifcard compare` holds the written constraints to those records (within 0.69 ps at every corner today). A fragment holds every arc of its cell, and a cell with an arc that misses at a corner is left out of that corner and listed on `signoff/pending` with its error. dfrbp_2 is not built yet and is listed there.
+Ifcard characterises SKY130 devices and standard cells at the temperature edges of the kit with ngspice, driven through the libngspice shared API. It fits isothermal BSIM4 cards for the six 1.8 V device flavours at tt_025C_1v80, tt_n40C_1v80 and tt_125C_1v80 by the method of *DC Cryogenic Modeling of Open-Source SkyWater 130 nm MOSFETs at 77 K Using BSIM4* (abstract and review notes), and plays them back against the kit through `signoff`. Each card is first restated through BSIM4's own temperature equations (PHIN and NSD restore what TNOM moves, and every temperature coefficient is folded into the parameter that it moves), and a small subset is then fitted from there. Every bin that a card writes is fitted across its W and L range and held to 5 % over all of it, and a bin that cannot hold is narrowed and listed (`doc/cards.md`). sky130_fd_sc_hd__dfrtp_1 and sky130_fd_sc_hd__dfrbp_2 are characterised on their extracted netlists with the fitted cards of each corner. Their delay and slew (Q, and dfrbp_2's Q_N, each on its own load index), pin capacitance, recovery, removal and pulse widths are written as one Liberty library a cell and corner (`lib/<corner>/<cell>.lib`, `doc/characterisation.md`). A pulse width is searched in both of its states (CLK capturing 1 and 0, RESET_B low with CLK high and low), and the larger is written. The constraint indices are the kit's with points added where interpolation needed them. Each output's `max_capacitance` is the load at which its own transition reaches the kit's `default_max_transition`. The constraints and pin capacitances are measured again with the kit's full models and written beside each fragment as a short record (`lib/<corner>/<cell>.full_models.txt`), and every constraint is also searched halfway between its index points with both card sets (`lib/<corner>/<cell>.between.txt`), both committed with the fragment. `ifcard compare` holds the fragments to those records. A fragment holds every arc of its cell, and a cell with an arc that misses at a corner is left out of that corner and listed on `signoff/pending` with its error.
 
 ## Commands
 
@@ -8,16 +8,16 @@ On a fresh machine with the tools below, from the project root:
 
 | Command | What it does |
 | --- | --- |
-| `make` | the main job on the default configuration (`ifcard.toml`): sweeps the kit, fits every card and writes `cards/<corner>/<flavour>.spice`, then characterises every cell at every corner on those cards and writes `lib/<corner>/<cell>.lib` and its full-model record `lib/<corner>/<cell>.full_models.txt` |
-| `make check` | `cargo test`, the sample flow (every card rebuilt into `build/cards`, and the fixed sample of `ifcard.toml`, one corner of each cell, characterised on them into `build/lib` with its full-model record), `ifcard compare` of every committed fragment against the record committed beside it and of the fresh sample against its fresh record, and `signoff run signoff/sky130_hd.toml`, whose `[[rebuilt]]` holds the sample's fragment and record equal to the committed ones; then prints `signoff/pending` |
+| `make` | the main job on the default configuration (`ifcard.toml`): sweeps the kit, fits every card and writes `cards/<corner>/<flavour>.spice`, then characterises every cell at every corner on those cards and writes `lib/<corner>/<cell>.lib`, its full-model record `lib/<corner>/<cell>.full_models.txt` and its between record `lib/<corner>/<cell>.between.txt` |
+| `make check` | `cargo test`, the sample flow (every card rebuilt into `build/cards`, and the fixed sample of `ifcard.toml`, dfrtp_1 at tt_025C_1v80 and dfrbp_2 at tt_125C_1v80, characterised on them into `build/lib` at the index points with its full-model record), `ifcard compare` of every committed fragment against the records committed beside it and of the fresh sample against its fresh record and the committed between record, and `signoff run signoff/sky130_hd.toml`, whose `[[rebuilt]]` holds the sample's fragments and records equal to the committed ones; then prints `signoff/pending` |
 
 Every run reads `ifcard.toml` from the working folder when it starts, so an edit takes effect without a rebuild, and `--config FILE` names another file. `PDK_ROOT` must name the folder that holds the kit, and a relative path is taken from the working folder. A run stops at once without it, and otherwise prints the kit's path and its open_pdks version stamp before any work. The same stamp, with the path written as `$PDK_ROOT`, is the third line of every card. `ifcard run` writes one PNG for each flavour and corner to `build/plots/<corner>/<flavour>.png`, with the kit's and the card's curves at every held-out size (Id-Vg on a log axis, Id-Vd on a linear one) and each panel's worst point error marked. Plots are not committed. The run ends with its table of bins (each column explained above it), the error at each flavour's held-out size, the folders of the cards and plots, and every worker death with its job and cause. `ifcard --help` and `ifcard <command> --help` describe every option, `--corner` takes a repeated flag or a comma list, and `-j N` sets the workers.
 
-`make cards CORNER=tt_125C_1v80` remakes the cards of one corner and `make lib CORNER=tt_125C_1v80` its Liberty; `JOBS=N` sets the number of workers (one a core by default). `make lib` runs `signoff extract` for each cell first, so the benches use the very netlist that signoff simulates. `make search CORNER=tt_025C_1v80 KIND=removal RELATED=0.5` runs one constraint search on the committed cards and prints its value and trials (`ifcard search --help` gives the other arguments, `--full` for the kit's models). `.ci/run` installs what it needs and runs `make check`.
+`make cards CORNER=tt_125C_1v80` remakes the cards of one corner and `make lib CORNER=tt_125C_1v80` its Liberty; `JOBS=N` sets the number of workers (one a core by default). `make lib` runs `signoff extract` for each cell first, so the benches use the very netlist that signoff simulates. `make search CORNER=tt_025C_1v80 KIND=removal RELATED=0.5` runs one constraint search on the committed cards and prints its value and trials (`ifcard search --help` gives the other arguments, `--full` for the kit's models); a pulse width takes its state in `KIND`, for example `KIND=clock_low.captures0`. `.ci/run` installs what it needs and runs `make check`.
 
 ## Sign-off
 
-The project needs `signoff`, the workplace's sign-off command, configured in `signoff/sky130_hd.toml`. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. The locked specification is `signoff/sky130_hd.limits.toml`, an unchanged copy of the locked file. The playback bench `ifcard playback` is its `[[bench]]` named `cards`. The `[[goal]]` holds the constraints within 25 % of the kit's tables at the median at tt_025C_1v80, and the `[[fault]]` reset_polarity runs one recovery search with the clear inverted. Besides the locked rows, the project's configuration holds every flavour's card to 5 % over a grid across each written bin (`*_bin_rrms`) and its drain junction capacitance to 5 % of the kit's (`*_junction_rrms`), and, as a stretch row, every device size of the configured cells to 0.3 % over the switching region (`cell_devices_switching`), the target that keeps recovery and removal within their share of `ifcard compare`'s 3 ps. Every part of the specification that is not built yet is a row of `signoff/pending`, and no release is cut while it holds one.
+The project needs `signoff`, the workplace's sign-off command, configured in `signoff/sky130_hd.toml`. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. The locked specification is `signoff/sky130_hd.limits.toml`, an unchanged copy of the locked file. The playback bench `ifcard playback` is its `[[bench]]` named `cards`. The `[[goal]]` holds the constraints of both flops within 25 % of the kit's tables at the median at tt_025C_1v80, and the `[[fault]]` reset_polarity runs one recovery search with the clear inverted. Besides the locked rows, the project's configuration holds every flavour's card to 5 % over a grid across each written bin (`*_bin_rrms`) and its drain junction capacitance to 5 % of the kit's (`*_junction_rrms`), and, as a stretch row, every device size of the configured cells to 0.3 % over the switching region (`cell_devices_switching`), the target that keeps recovery and removal within their share of `ifcard compare`'s 3 ps. Every part of the specification that is not built yet is a row of `signoff/pending`, and no release is cut while it holds one.
 
 ## Tools
 
@@ -46,12 +46,12 @@ The project needs `signoff`, the workplace's sign-off command, configured in `si
 | --- | --- |
 | `src/spice/` | the simulation core: `ngspice` (binding, session, background runs halted by a watch) and `pool` (worker processes, each running one flow's own kind of job) |
 | `src/cards/` | the card flow: `kit` (model reader and version stamp), `expr` (SPICE expressions), `plan` (fit, held-out and probe sizes of every written bin, and narrowing), `sweep`, `fit`, `metric`, `card`, `playback`, `plot` (I-V overlays), `flow` |
-| `src/cells/` | the cell flow: `liberty` (shipped header and cell view, tables, writer), `bench` (flop sequence and measurement), `constraint` (trials, their rules and the bracketed bisection), `compare` (constraint tables, the full-model records and the comparison with them), `characterise` |
+| `src/cells/` | the cell flow: `liberty` (shipped header and cell view, tables, writer), `bench` (flop sequence and measurement), `constraint` (trials, their rules and the bracketed bisection), `compare` (constraint indices and tables, the full-model and between records and the comparison with them), `characterise` |
 | `src/config.rs`, `src/bsim4.rs`, `src/main.rs` | the run configuration; what BSIM4 computes at TNOM, the restated values of a bin and the model's own facts (binning terms, temperature-only parameters, parameters kept positive); the command line. The cell flow uses the card flow and the core, the card flow uses the core, and `config` and `bsim4` import none of them (`tests/layout.rs`) |
 | `decks/` | the sweep deck template, the flop bench template and the constraint bench template |
 | `cards/` | the fitted cards, generated by `make` |
 | `lib/` | the Liberty fragments and beside each its full-model record, generated by `make` |
 | `signoff/` | sign-off configuration, the locked limits and `pending` |
 | `doc/` | the card method and results, the design review table |
-| `tests/` | integration tests: libngspice against batch ngspice, the pool, restatement at the kit's TNOM and the restated start at -40 C and 125 C, the committed cards against the kit and their closed forms, the switching figure against a second simulation, a narrowed card, the junction figure against a hand calculation, step halving of the flop bench at the table's corners, a halted run, constraint searches against a fine sweep in batch ngspice, step halving of the constraint searches, removal against device current, and recovery and removal against each flavour's current with the full models, `ifcard compare` on copies of the committed fragment and record, the sample against signoff's `[[rebuilt]]` entries, the source tree's floors, and the binary on bad inputs, each of which must stop the run with a line naming its cause (`tests/run.rs`) |
+| `tests/` | integration tests: libngspice against batch ngspice, the pool, restatement at the kit's TNOM and the restated start at -40 C and 125 C, the committed cards against the kit and their closed forms, the switching figure against a second simulation, a narrowed card, the junction figure against a hand calculation, step halving of the flop bench at the table's corners, a halted run, constraint searches against a fine sweep in batch ngspice (the pulse states capturing 0 and with the clock low as well), step halving of the constraint searches, dfrbp_2's pin capacitance and Q_N delay against hand calculations (`tests/hand.rs`), removal against device current, and recovery and removal against each flavour's current with the full models, `ifcard compare` on copies of the committed fragment and records, the sample against signoff's `[[rebuilt]]` entries, the source tree's floors, and the binary on bad inputs, each of which must stop the run with a line naming its cause (`tests/run.rs`) |
 | `tests/cases/` | inputs written for the tests, including the fault patches and the bad run configurations of `tests/run.rs` |
