@@ -9,6 +9,9 @@ use ifcard::cells::liberty::Shipped;
 use ifcard::config::{Config, pdk_root};
 use ifcard::spice::pool::Pool;
 
+mod common;
+use common::bin_value;
+
 const CELL: &str = "sky130_fd_sc_hd__dfrbp_2";
 const CORNER: &str = "tt_025C_1v80";
 const STAGE_IN: &str = "a_1283_21"; // drives Q's output stage and the small inverter
@@ -102,23 +105,6 @@ fn netlist(config: &Config) -> &'static Netlist {
 }
 
 // FITTED CARDS
-
-/// One value of a parameter in the bin of a card that holds a size (um).
-fn bin_value(card: &str, size: [f64; 2], name: &str) -> f64 {
-    for (_, line) in kit::statements(card) {
-        if !line.to_ascii_lowercase().starts_with(".model") {
-            continue;
-        }
-        let (_, pairs) = kit::assignments(&line).unwrap();
-        let get = |key: &str| pairs.iter().find(|(n, _)| n == key).map(|(_, v)| v.parse::<f64>().unwrap());
-        let um = |key: &str| get(key).unwrap() * 1e6;
-        let inside = size[0] >= um("wmin") - 1e-9 && size[0] <= um("wmax") + 1e-9 && size[1] >= um("lmin") - 1e-9 && size[1] <= um("lmax") + 1e-9;
-        if inside {
-            return get(name).unwrap_or_else(|| panic!("no {name} in the bin of {size:?}"));
-        }
-    }
-    panic!("no bin holds {size:?}")
-}
 
 fn parameter(config: &Config, device: &Device, name: &str) -> f64 {
     let path = config.cards.join(CORNER).join(format!("{}.spice", device.flavour));

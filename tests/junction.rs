@@ -1,8 +1,10 @@
 use std::path::{Path, PathBuf};
 
-use ifcard::cards::kit;
 use ifcard::cards::playback;
 use ifcard::config::{Config, pdk_root};
+
+mod common;
+use common::bin_value;
 
 const CORNER: &str = "tt_025C_1v80";
 const RAISE: f64 = 1.1;
@@ -39,23 +41,6 @@ fn raise_cjs(line: &str) -> String {
         }
     }
     out.join(" ")
-}
-
-/// One value of a parameter in the bin of a card that holds a size.
-fn bin_value(card: &str, size: [f64; 2], name: &str) -> f64 {
-    for (_, line) in kit::statements(card) {
-        if !line.to_ascii_lowercase().starts_with(".model") {
-            continue;
-        }
-        let (_, pairs) = kit::assignments(&line).unwrap();
-        let get = |key: &str| pairs.iter().find(|(n, _)| n == key).map(|(_, v)| v.parse::<f64>().unwrap());
-        let um = |key: &str| get(key).unwrap() * 1e6;
-        let inside = size[0] >= um("wmin") - 1e-9 && size[0] <= um("wmax") + 1e-9 && size[1] >= um("lmin") - 1e-9 && size[1] <= um("lmax") + 1e-9;
-        if inside {
-            return get(name).unwrap_or_else(|| panic!("no {name} in the bin of {size:?}"));
-        }
-    }
-    panic!("no bin holds {size:?}")
 }
 
 // With AD = 4 um2 and PD = W the drain junction is the area term and the gate-edge term, so a

@@ -306,16 +306,7 @@ pub fn tables(points: &[PointResult], slews: &[f64], loads: &[f64], position: us
 /// Every point halfway between neighbouring indices, in either axis or both, that is not on the
 /// grid. Each output takes the same position in its own load index.
 pub fn between_points(slews: &[f64], loads: &[(String, Vec<f64>)]) -> Vec<Point> {
-    let fine = |axis: &[f64]| -> Vec<(f64, bool)> {
-        let mut out = Vec::new();
-        for (k, value) in axis.iter().enumerate() {
-            out.push((*value, true));
-            if let Some(next) = axis.get(k + 1) {
-                out.push((0.5 * (value + next), false));
-            }
-        }
-        out
-    };
+    let fine = compare::fine;
     let columns: Vec<Vec<(f64, bool)>> = loads.iter().map(|(_, l)| fine(l)).collect();
     let mut points = Vec::new();
     for (slew, slew_on_grid) in fine(slews) {
