@@ -97,15 +97,15 @@ Second review
    * - 1
      - No input pin capacitance is measured, so OpenSTA underloads nets that drive many flops.
      - Built for dfrtp_1 and dfrbp_2: rise and fall capacitance of CLK, D and RESET_B from the charge over the swing, with the fitted cards and with the full models, written at every corner and held to 5 % or 0.05 fF by ``ifcard liberty`` and ``ifcard compare``.
-     - ``ifcard compare`` on every committed fragment (@CAPS@); unit test ``cells::compare::tests::pin_capacitance_holds_5_percent_or_005_ff_in_both_orders``; ``tests/hand.rs`` against a hand calculation from the gates and wire (ratios 0.85 to 0.99 on dfrbp_2 at tt_025C_1v80); signoff's arcs check.
+     - ``ifcard compare`` on every committed fragment (36 pin capacitances of both flops at three corners, largest difference 0.0066 fF, at tt_n40C_1v80); unit test ``cells::compare::tests::pin_capacitance_holds_5_percent_or_005_ff_in_both_orders``; ``tests/hand.rs`` against a hand calculation from the gates and wire (ratios 0.85 to 0.99 on dfrbp_2 at tt_025C_1v80); signoff's arcs check.
    * - 2
      - Pulse-width searches that fix no CLK or D state can report a width that fails in the other state.
-     - Built: each pulse width is searched in both of its states (CLK high and low capturing 1 and 0, RESET_B low with CLK high and low), with both card sets, and the larger is written. @STATES@
+     - Built: each pulse width is searched in both of its states (CLK high and low capturing 1 and 0, RESET_B low with CLK high and low), with both card sets, and the larger is written. ``characterisation.md`` gives the state that sets each written width at each corner: CLK high capturing 1 and CLK low capturing 0 up to their knees, RESET_B low with CLK high, and on dfrbp_2 with CLK low just below its knee.
      - Unit tests ``cells::constraint::tests::a_pulse_width_is_the_largest_over_its_states_in_either_order``, ``a_pulse_that_captures_0_starts_from_q_high_with_d_low``, ``a_clear_pulse_with_the_clock_low_comes_after_the_clock_falls``; ``tests/constraints.rs`` ``pulse_states_agree_with_a_fine_sweep_in_batch_ngspice``.
    * - 3
      - Constraint tables are never checked between their grid points, and interpolation can be 58 % off.
      - Built: ``make lib`` searches every constraint halfway between its index points with both card sets and commits the runs; the table is held there to the full models' value (the gate) and to the fitted cards' value (interpolation's share), and the indices gained points from a probe of the fitted cards (row 20).
-     - ``ifcard compare`` on every committed fragment (@BETWEEN@); unit tests ``cells::compare::tests::a_point_between_the_index_is_held_to_3_ps_and_interpolation_to_its_share`` and ``a_table_is_interpolated_off_its_index_in_both_axes_and_in_the_last_interval``; ``tests/compare.rs`` (a table 3.1 ps from the full models between its points fails, 2.9 ps passes).
+     - ``ifcard compare`` on every committed fragment (5094 points between the index points, every one within its bound against the full models, 68 past interpolation's share and listed as ``ifcard:constraints_between_points``); unit tests ``cells::compare::tests::a_point_between_the_index_is_held_to_3_ps_and_interpolation_to_its_share`` and ``a_table_is_interpolated_off_its_index_in_both_axes_and_in_the_last_interval``; ``tests/compare.rs`` (a table 3.1 ps from the full models between its points fails, 2.9 ps passes).
    * - 4
      - The 1 % on-current target allows up to 3.3 ps of removal error against a 3 ps bound.
      - Confirmed, then closed by the restatement. Removal moves 3.6 to 7.5 ps per 1 % of on-current (``tests/constraints.rs``), more than the case assumed. The restated cards hold the cells' device sizes to 0.094 % on-current and 0.250 % at the worst switching point, and recovery and removal agree with the full models within 0.69 ps at every corner.
@@ -211,7 +211,7 @@ Review of the change to edge accuracy and the CI sample
      - serious
      - The 3 ps split does not close: 0.3 % of current at 7.5 ps per 1 % is 2.25 ps, numerics 0.5 ps, leaving 0.25 ps for interpolation, while the shipped 3 by 3 index is 13.8 ps off between points.
      - The split is in ps: the cards and numerics take 2 ps at the index points and interpolation 1 ps between them, measured against the fitted cards' own runs there. A probe of dfrtp_1's fitted cards on a 13 by 13 grid and its midpoints found the shipped index up to 30.1 ps off, and sized the indices that ``liberty.constraint_points`` now adds (recovery 14 by 10, removal 11 by 15, the clock's pulses 13 points, RESET_B low 9).
-     - ``ifcard compare`` between the index points at every corner (@ROW20@). Cost: @COST@
+     - ``ifcard compare`` between the index points at every corner (5094 points; the worst against the fitted cards is recovery +1.79 ps on dfrbp_2 at tt_125C_1v80, and 68 points pass the 1 ps or 2 % share, listed as ``ifcard:constraints_between_points``, because the indices were probed on dfrtp_1 only). Cost: @COST@
    * - 21
      - limits
      - serious

@@ -23,7 +23,7 @@ A header attribute that the library group does not state, a value that does not 
 
 ## Bench
 
-One deck a corner holds the cards, the netlist, the supplies, a PWL source on every input and a capacitor on every output. A worker loads it once and then sweeps every point of its jobs with `alter` on the PWL vectors and the loads, one transient a point. Each output takes the load at the same position of its own index, so dfrbp_2's Q and Q_N are measured in one transient at each point, and a point between the grid loads each output halfway between its own two loads. The coupling between the two outputs is small, because Q_N is driven from the latch node through a further inverter and not from Q.
+One deck a corner holds the cards, the netlist, the supplies, a PWL source on every input and a capacitor on every output. A worker loads it once and then sweeps every point of its jobs with `alter` on the PWL vectors and the loads, one transient a point. Each output takes the load at the same position of its own index, so dfrbp_2's Q and Q_N are measured in one transient at each point, and a point between the grid loads each output halfway between its own two loads. In the kit's netlist Q_N is driven from the latch node through an inverter of its own and not from Q.
 
 Within one transient the inputs play a fixed sequence of 25 edges, each in its own slot.
 
@@ -51,7 +51,18 @@ Pin capacitance is the charge that each input's source delivers over the slot of
 | D | 1.294 fF | 0.906 fF | 2.201 fF | 2.153 fF (0.978) | 2.152 fF (0.978) |
 | RESET_B | 2.589 fF | 1.878 fF | 4.467 fF | 3.786 fF (0.848) | 3.926 fF (0.879) |
 
-The test allows a factor of 1.3 either way. Figures from `cargo test --release --test hand` on the cards of 0ee4bfb.
+Both card sets give the same capacitance within 0.007 fF at every corner (bound 5 % or 0.05 fF).
+
+| Corner | Flop | CLK rise / fall | D rise / fall | RESET_B rise / fall | Largest difference |
+| --- | --- | --- | --- | --- | --- |
+| tt_025C_1v80 | dfrtp_1 | 2.071 / 2.071 fF (2.071 / 2.071) | 2.153 / 2.152 fF (2.152 / 2.152) | 3.788 / 3.937 fF (3.788 / 3.937) | +0.0004 fF |
+| tt_025C_1v80 | dfrbp_2 | 2.071 / 2.071 fF (2.071 / 2.071) | 2.153 / 2.152 fF (2.152 / 2.152) | 3.786 / 3.926 fF (3.785 / 3.926) | +0.0004 fF |
+| tt_n40C_1v80 | dfrtp_1 | 2.040 / 2.041 fF (2.036 / 2.036) | 2.134 / 2.134 fF (2.130 / 2.130) | 3.750 / 3.893 fF (3.743 / 3.887) | +0.0066 fF |
+| tt_n40C_1v80 | dfrbp_2 | 2.041 / 2.041 fF (2.036 / 2.036) | 2.134 / 2.134 fF (2.130 / 2.130) | 3.748 / 3.884 fF (3.741 / 3.877) | +0.0066 fF |
+| tt_125C_1v80 | dfrtp_1 | 2.123 / 2.123 fF (2.126 / 2.126) | 2.184 / 2.184 fF (2.187 / 2.186) | 3.851 / 4.008 fF (3.856 / 4.013) | -0.0047 fF |
+| tt_125C_1v80 | dfrbp_2 | 2.123 / 2.123 fF (2.126 / 2.126) | 2.184 / 2.184 fF (2.187 / 2.186) | 3.849 / 3.996 fF (3.854 / 4.001) | -0.0047 fF |
+
+The hand calculation allows a factor of 1.3 either way. Figures from `cargo test --release --test hand -- --nocapture` at ba232f9, on the committed cards.
 
 The same file checks Q_N's clock-to-output delay on dfrbp_2. The latch node a_1283_21 drives Q through the output stage and a_1659_47 through a small inverter (pfet_01v8_hvt 0.64/0.15 and nfet_01v8 0.42/0.15), which drives Q_N through an output stage of Q's size, so Q_N on the opposite edge should lag Q by that inverter. The hand figure is C (Vdd/2) / I for a step at a_1283_21, with C the gates, wire and junctions on a_1659_47 (6.66 fF) and I the mean of the driving device's current at |Vds| of Vdd and Vdd/2 from one operating point of the card.
 
@@ -72,13 +83,16 @@ The largest step of a transient is a tenth of the fastest edge in it and at most
 
 Every run also measures each point halfway between neighbouring indices, in one axis or both (120 points for the 7 by 7 grid), and compares it with the table interpolated there, bilinearly as OpenSTA reads it. A table with a point that misses 5 % of the measured value or 2 ps, whichever is larger, is an arc that misses, and the cell's fragment at that corner is not written. The reference is the same fitted-card run as the table, so this gate judges the index and not the cards, which the spec rows and signoff's arcs check judge against the full models.
 
-| Corner | Table nearest its bound | Error over bound | Largest error of any table |
-| --- | --- | --- | --- |
-| tt_025C_1v80 | clear fall transition at 1.0754 ns, 6.437 fF (83.60 ps against 86.51 ps) | 0.67 | 3.36 % (clear transition) |
-| tt_n40C_1v80 | clear fall transition at 0.4665 ns, 1.327 fF (38.32 ps against 36.51 ps) | 0.90 | 4.96 % (clear transition, 1.81 ps) |
-| tt_125C_1v80 | clear fall transition at 1.0754 ns, 6.437 fF (90.34 ps against 93.75 ps) | 0.73 | 3.63 % (clear transition) |
+| Corner | Flop | Table nearest its bound | Error over bound | Largest error of any table |
+| --- | --- | --- | --- | --- |
+| tt_025C_1v80 | dfrtp_1 | Q clear fall transition at 1.0754 ns, 6.437 fF (83.60 ps against 86.51 ps) | 0.67 | 3.36 % (Q clear fall transition) |
+| tt_025C_1v80 | dfrbp_2 | Q clear fall transition at 1.0754 ns, 60.803 fF (177.37 ps against 170.97 ps) | 0.75 | 3.75 % (Q clear fall transition) |
+| tt_n40C_1v80 | dfrtp_1 | Q clear fall transition at 1.5000 ns, 17.086 fF (121.01 ps against 116.64 ps) | 0.75 | 3.75 % (Q clear fall transition) |
+| tt_n40C_1v80 | dfrbp_2 | Q clear fall transition at 1.0754 ns, 60.803 fF (164.22 ps against 157.07 ps) | 0.91 | 4.55 % (Q clear fall transition) |
+| tt_125C_1v80 | dfrtp_1 | Q clear fall transition at 1.0754 ns, 6.437 fF (90.34 ps against 93.75 ps) | 0.73 | 3.63 % (Q clear fall transition) |
+| tt_125C_1v80 | dfrbp_2 | Q clear fall transition at 1.5000 ns, 60.803 fF (203.94 ps against 197.79 ps) | 0.62 | 3.11 % (Q clear fall transition) |
 
-Figures from `make lib JOBS=8` at 0ee4bfb. The clock-to-Q tables stay within 1.53 % between points. The clear arc exceeds the 2 % share of the bound that the plan gives interpolation, by up to 2.40 % in delay and 4.96 % in transition, and stands on `signoff/pending` as `ifcard:interpolation_share` until the index gains points there.
+Figures from the `ifcard liberty` runs of this issue (139 points a table, with the added 0.4665 ns transition). dfrbp_2's Q clear fall transition missed its bound at 0.4665 ns and 0.5 fF on the shipped grid (+5.55 %, 42.32 ps against 40.09 ps, at tt_025C_1v80), so `liberty.extra_slews` adds that transition to every cell's grid. The clock-to-output tables stay within 1.58 % between points. The clear arc still takes more than the 2 % share of the bound that the plan gives interpolation, up to 2.58 % in delay and 4.55 % in transition, and stands on `signoff/pending` as `ifcard:interpolation_share`.
 
 ## Output limits
 
@@ -86,13 +100,19 @@ Every output's `max_transition` is the shipped library's `default_max_transition
 
 One transient of the flop bench at the written `max_capacitance` and the largest input transition checks the value. The transition of the edge that set the limit must land on `max_transition` within 2 % (`output_limit_pct`). Where the last load is written, it must stay at or below the limit. A transient that misses is an arc that misses. A missing transition table, a transition past the limit at the smallest load, or a transient that does not run fails the run. The transient is recorded under `limits` in `build/liberty/<corner>/<cell>.json`.
 
-| Corner | Set by | `max_capacitance` | Transient, Q rise transition | Error |
-| --- | --- | --- | --- | --- |
-| tt_025C_1v80 | CLK to Q rise, between the 0.0659 and 0.1749 pF loads | 0.14144 pF | 1.5000 ns | -0.002 % |
-| tt_n40C_1v80 | CLK to Q rise, between the same loads | 0.12978 pF | 1.5000 ns | -0.001 % |
-| tt_125C_1v80 | CLK to Q rise, between the same loads | 0.15506 pF | 1.5000 ns | -0.003 % |
+| Corner | Flop | Output | max_capacitance | Set by | Transient |
+| --- | --- | --- | --- | --- | --- |
+| tt_025C_1v80 | dfrtp_1 | Q | 0.14144 pF | CLK to Q rise reaches the limit | 1.5000 ns (-0.002 %) |
+| tt_025C_1v80 | dfrbp_2 | Q | 0.25361 pF | the grid's last load | 1.3441 ns (-10.392 %) |
+| tt_025C_1v80 | dfrbp_2 | Q_N | 0.28368 pF | CLK to Q_N rise reaches the limit | 1.5005 ns (+0.031 %) |
+| tt_n40C_1v80 | dfrtp_1 | Q | 0.12978 pF | CLK to Q rise reaches the limit | 1.5000 ns (-0.001 %) |
+| tt_n40C_1v80 | dfrbp_2 | Q | 0.25361 pF | the grid's last load | 1.4632 ns (-2.455 %) |
+| tt_n40C_1v80 | dfrbp_2 | Q_N | 0.26031 pF | CLK to Q_N rise reaches the limit | 1.5003 ns (+0.022 %) |
+| tt_125C_1v80 | dfrtp_1 | Q | 0.15506 pF | CLK to Q rise reaches the limit | 1.5000 ns (-0.003 %) |
+| tt_125C_1v80 | dfrbp_2 | Q | 0.25361 pF | the grid's last load | 1.2279 ns (-18.139 %) |
+| tt_125C_1v80 | dfrbp_2 | Q_N | 0.28749 pF | the grid's last load | 1.3882 ns (-7.451 %) |
 
-Figures from `make lib JOBS=8` at 0ee4bfb, the run that wrote the committed fragments.
+Figures from the `ifcard liberty` runs of this issue. dfrbp_2's outputs carry two output devices in parallel, so their transitions stay below 1.5 ns up to the grid's last load at most corners.
 
 ## Constraints
 
@@ -131,7 +151,7 @@ The largest step of a trial is a tenth of its fastest input edge's full swing an
 
 ### Second simulation
 
-`tests/constraints.rs` checks one recovery, one removal and the CLK high pulse width at the 0.01 ns transitions against whole transients in the ngspice command-line program, 17 offsets or widths 0.25 ps apart around the searched value, with no early stop and 2 ns more run. The rule is applied anew to each waveform, and the capture must still hold at the end of the run. The change from pass to fail lies at the searched value for all three (recovery -201.69 ps, removal 276.81 ps, CLK high 159.12 ps at tt_025C_1v80, with the cards of 0ee4bfb), within the 1 ps that the test allows. A second test does the same for the two states that the first does not reach, the CLK low pulse capturing 0 (Q must fall no later than the push-out after the last clock rise and stay low) and the RESET_B low pulse with CLK low. The sweep's change from pass to fail lies at the searched value for both, 236.94 ps and 180.00 ps, at the first run of the test.
+`tests/constraints.rs` checks one recovery, one removal and the CLK high pulse width at the 0.01 ns transitions against whole transients in the ngspice command-line program, 17 offsets or widths 0.25 ps apart around the searched value, with no early stop and 2 ns more run. The rule is applied anew to each waveform, and the capture must still hold at the end of the run. The change from pass to fail lies at the searched value for all three (recovery -201.69 ps, removal 276.81 ps, CLK high 159.12 ps at tt_025C_1v80, with the cards of 0ee4bfb), within the 1 ps that the test allows. A second test does the same for the two states that the first does not reach, the CLK low pulse capturing 0 (Q must fall no later than the push-out after the last clock rise and stay low) and the RESET_B low pulse with CLK low. The sweep's change from pass to fail lies at the searched value for both, 236.94 ps and 180.00 ps (`cargo test --release --test constraints pulse_states -- --nocapture` at ba232f9).
 
 ### Between the index points
 
@@ -144,7 +164,18 @@ The shipped constraint index is 3 by 3 for recovery and removal and three points
 | the full models' value | 3 ps for recovery and removal, 5 % or 2 ps for a pulse width, as at the index points | the cell is left out of the corner and listed, as for any arc |
 | the fitted cards' own value | interpolation's share, 1 ps for recovery and removal, 2 % or 0.8 ps for a pulse width | `ifcard:constraints_between_points` must stand on `signoff/pending` with the error |
 
-The first is the gate, and the second measures the index against the runs that made the table, so that it can be sized from them. `ifcard compare` judges every committed fragment against its committed between record, whose fitted-card runs must have loaded the corner's committed cards and whose full-model runs the kit's models. The CI sample does not search between its index points, and judges its fresh fragment against the committed between record.
+The first is the gate, and the second measures the index against the runs that made the table, so that it can be sized from them.
+
+| Corner | Flop | Recovery, full / fitted | Removal, full / fitted | Pulse widths, full / fitted | Points past the share |
+| --- | --- | --- | --- | --- | --- |
+| tt_025C_1v80 | dfrtp_1 | +1.00 ps (0.35, 0.35 ns) / +1.03 ps (1.125, 1.25 ns) | -1.17 ps (0.425, 0.5625 ns) / -1.17 ps (0.425, 0.5625 ns) | +3.20 ps of 8.75 (CLK high, 0.105 ns) / +3.20 ps of 3.50 (CLK high, 0.105 ns) | 6 of 849 |
+| tt_025C_1v80 | dfrbp_2 | +1.27 ps (0.115, 0.225 ns) / +1.27 ps (0.115, 0.225 ns) | -1.17 ps (0.425, 0.5625 ns) / -1.17 ps (0.425, 0.5625 ns) | +2.56 ps of 10.42 (CLK high, 0.125 ns) / +2.56 ps of 4.17 (CLK high, 0.125 ns) | 15 of 849 |
+| tt_n40C_1v80 | dfrtp_1 | -1.15 ps (0.045, 0.05 ns) / +1.00 ps (1.125, 1.25 ns) | +1.32 ps (1, 0.0725 ns) / -1.06 ps (0.875, 0.8125 ns) | +8.97 ps of 27.08 (RESET_B low, 0.325 ns) / +8.97 ps of 10.83 (RESET_B low, 0.325 ns) | 4 of 849 |
+| tt_n40C_1v80 | dfrbp_2 | -1.32 ps (0.01, 0.05 ns) / +1.44 ps (0.35, 0.225 ns) | +1.26 ps (0.75, 0.15 ns) / -1.06 ps (0.425, 0.6875 ns) | +3.43 ps of 18.17 (RESET_B low, 0.095 ns) / +2.93 ps of 7.28 (RESET_B low, 0.095 ns) | 21 of 849 |
+| tt_125C_1v80 | dfrtp_1 | +1.09 ps (0.35, 1.5 ns) / +1.00 ps (1.125, 0.35 ns) | -1.32 ps (0.1275, 0.8125 ns) / -1.06 ps (0.1275, 0.5625 ns) | +3.66 ps of 20.83 (RESET_B low, 0.25 ns) / +3.66 ps of 8.33 (RESET_B low, 0.25 ns) | 1 of 849 |
+| tt_125C_1v80 | dfrbp_2 | +1.79 ps (0.01, 0.225 ns) / +1.79 ps (0.01, 0.225 ns) | -1.31 ps (0.1275, 0.5625 ns) / -1.06 ps (0.1275, 0.5625 ns) | +6.50 ps of 10.42 (CLK high, 0.125 ns) / +6.50 ps of 4.17 (CLK high, 0.125 ns) | 21 of 849 |
+
+Figures from the `ifcard liberty` runs of this issue, and `ifcard compare` on their records (5094 points). Each cell gives the worst point against the full models and against the fitted cards, with the table's value minus the run's, at (CLK, RESET_B) transitions. Every point holds its bound against the full models. Interpolation takes more than its share at 68 points, at most +1.79 ps for recovery, -1.17 ps for removal and +6.50 ps of 4.17 ps for the CLK high width, mostly on dfrbp_2, for which the indices were not probed. They stand on `signoff/pending` as `ifcard:constraints_between_points`. `ifcard compare` judges every committed fragment against its committed between record, whose fitted-card runs must have loaded the corner's committed cards and whose full-model runs the kit's models. The CI sample does not search between its index points, and judges its fresh fragment against the committed between record.
 
 ### Fitted cards against full models
 
@@ -152,19 +183,38 @@ The first is the gate, and the second measures the index against the runs that m
 
 Each record states the files that its searches loaded: every `.lib` and `.include` line of the deck that the worker handed to ngspice, taken from the deck of each search, with the kit's root written as `$PDK_ROOT` and paths under the working folder relative to it. `ifcard compare` refuses a record unless those are exactly the kit's combined models at the corner's process and the cell's extracted netlist, so full-model runs made on the fitted cards (a planted bug that an earlier draw of six left to the pending rows to catch) fail there. The record does not hold the searches' times, so a rebuilt record equals the committed one.
 
-| Corner | Recovery, worst difference | Removal, worst difference | Pulse widths, worst difference | Written |
+| Corner | Flop | Recovery, worst difference | Removal, worst difference | Pulse widths, worst difference | Points | Written |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt_025C_1v80 | dfrtp_1 | -0.25 ps (0.3, 0.4 ns) | +0.13 ps (0.5, 0.02 ns) | +0.12 ps (RESET_B low, 0.01 ns) | 340 | every table |
+| tt_025C_1v80 | dfrbp_2 | -0.25 ps (1.25, 0.01 ns) | +0.13 ps (0.08, 0.4 ns) | +0.13 ps (CLK low, 0.1 ns) | 340 | every table |
+| tt_n40C_1v80 | dfrtp_1 | -0.50 ps (1.5, 0.01 ns) | +0.63 ps (0.75, 1 ns) | +0.50 ps (CLK low, 0.01 ns) | 340 | every table |
+| tt_n40C_1v80 | dfrbp_2 | -0.50 ps (1.5, 0.01 ns) | +0.75 ps (1.25, 1.5 ns) | +0.50 ps (RESET_B low, 0.23 ns) | 340 | every table |
+| tt_125C_1v80 | dfrtp_1 | +0.25 ps (0.15, 0.01 ns) | -0.50 ps (0.25, 1.5 ns) | -0.25 ps (CLK high, 0.01 ns) | 340 | every table |
+| tt_125C_1v80 | dfrbp_2 | +0.25 ps (0.75, 0.01 ns) | -0.50 ps (0.08, 0.875 ns) | -0.25 ps (CLK low, 0.1 ns) | 340 | every table |
+
+Figures from `ifcard liberty --corner <corner> --jobs 8`, one corner after another, on the code and cards of this issue's first commit, which wrote the committed fragments and records, and `ifcard compare` on them (2040 points). Every difference lies within the 2 ps that the cards and numerics may take of the 3 ps bound at the index points. The full-model value is found from the fitted one to 0.25 ps, so most differences are a whole number of bisection steps. At the 0.01 ns transitions the fitted cards give these values (full models in parentheses).
+
+| Corner | Flop | Recovery | Removal | CLK high | CLK low | RESET_B low |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt_025C_1v80 | dfrtp_1 | -201.69 ps (-201.69) | 276.81 ps (276.81) | 159.12 ps (159.12) | 236.94 ps (236.94) | 302.13 ps (302.00) |
+| tt_025C_1v80 | dfrbp_2 | -204.30 ps (-204.30) | 275.71 ps (275.71) | 178.17 ps (178.17) | 235.11 ps (235.11) | 305.79 ps (305.79) |
+| tt_n40C_1v80 | dfrtp_1 | -203.34 ps (-203.09) | 281.34 ps (280.97) | 157.84 ps (157.59) | 250.13 ps (249.63) | 315.13 ps (314.63) |
+| tt_n40C_1v80 | dfrbp_2 | -205.40 ps (-205.15) | 279.01 ps (278.63) | 173.77 ps (173.52) | 248.30 ps (247.92) | 317.88 ps (317.38) |
+| tt_125C_1v80 | dfrtp_1 | -196.20 ps (-196.45) | 270.77 ps (271.02) | 161.69 ps (161.94) | 223.94 ps (224.19) | 283.63 ps (283.88) |
+| tt_125C_1v80 | dfrbp_2 | -199.22 ps (-199.47) | 270.90 ps (271.15) | 186.59 ps (186.84) | 222.29 ps (222.54) | 288.58 ps (288.83) |
+
+The pulse widths are the larger of their two states. The state that sets the written width changes along the index, and above a knee the full swing time of the driver edge sets both.
+
+| Corner | Flop | CLK high | CLK low | RESET_B low |
 | --- | --- | --- | --- | --- |
-| tt_025C_1v80 | -0.14 ps (CLK 0.01 ns, RESET_B 1.5 ns) | +0.14 ps (0.5, 0.01 ns) | 0.00 ps | every table |
-| tt_n40C_1v80 | -0.41 ps (1.5, 0.5 ns) | +0.69 ps (1.5, 1.5 ns) | +0.37 ps (RESET_B low, 0.01 ns) | every table |
-| tt_125C_1v80 | +0.27 ps (0.01, 0.5 ns) | -0.27 ps (0.5, 0.01 ns) | -0.18 ps (CLK high, 0.01 ns) | every table |
+| tt_025C_1v80 | dfrtp_1 | capturing 1 0.01 to 0.1 ns; swing time 0.11 to 1.5 ns | capturing 0 0.01 to 0.18 ns; swing time 0.2 to 1.5 ns | CLK high 0.01 to 0.27 ns; swing time 0.3 to 1.5 ns |
+| tt_025C_1v80 | dfrbp_2 | capturing 1 0.01 to 0.11 ns; swing time 0.14 to 1.5 ns | capturing 0 0.01 to 0.18 ns; swing time 0.2 to 1.5 ns | CLK high 0.01 to 0.15 ns; CLK low 0.23 to 0.3 ns; swing time 0.35 to 1.5 ns |
+| tt_n40C_1v80 | dfrtp_1 | capturing 1 0.01 to 0.1 ns; swing time 0.11 to 1.5 ns | capturing 0 0.01 to 0.2 ns; swing time 0.22 to 1.5 ns | CLK high 0.01 to 0.3 ns; swing time 0.35 to 1.5 ns |
+| tt_n40C_1v80 | dfrbp_2 | capturing 1 0.01 to 0.11 ns; swing time 0.14 to 1.5 ns | capturing 0 0.01 to 0.2 ns; swing time 0.22 to 1.5 ns | CLK high 0.01 to 0.15 ns; CLK low 0.23 to 0.35 ns; swing time 0.5 to 1.5 ns |
+| tt_125C_1v80 | dfrtp_1 | capturing 1 0.01 to 0.1 ns; swing time 0.11 to 1.5 ns | capturing 0 0.01 to 0.16 ns; swing time 0.18 to 1.5 ns | CLK high 0.01 to 0.23 ns; swing time 0.27 to 1.5 ns |
+| tt_125C_1v80 | dfrbp_2 | capturing 1 0.01 to 0.11 ns; swing time 0.14 to 1.5 ns | capturing 0 0.01 to 0.16 ns; swing time 0.18 to 1.5 ns | CLK high 0.01 to 0.15 ns; CLK low 0.23 ns; swing time 0.27 to 1.5 ns |
 
-Figures from `make lib JOBS=8` at 0ee4bfb, the run that wrote the committed fragments, and `ifcard compare` on them (81 points). Every difference lies within the 2 ps that the cards and numerics may take of the 3 ps bound at the index points. At the 0.01 ns transitions the fitted cards give these values (full models in parentheses).
-
-| Corner | Recovery | Removal | CLK high | CLK low | RESET_B low |
-| --- | --- | --- | --- | --- | --- |
-| tt_025C_1v80 | -201.69 ps (-201.69) | 276.81 ps (276.81) | 159.12 ps (159.12) | 197.39 ps (197.39) | 302.13 ps (302.13) |
-| tt_n40C_1v80 | -203.34 ps (-203.06) | 281.34 ps (280.93) | 157.84 ps (157.66) | 210.76 ps (210.58) | 315.13 ps (314.76) |
-| tt_125C_1v80 | -196.20 ps (-196.47) | 270.77 ps (271.04) | 161.69 ps (161.87) | 184.76 ps (184.76) | 283.63 ps (283.82) |
+CLK low is set by the pulse that captures 0 up to its knee, 19 to 22 % above the width that captures 1 at 0.01 ns (236.94 against 197.39 ps for dfrtp_1 at tt_025C_1v80), and CLK high by the one that captures 1, 24 to 31 % above the other. RESET_B low is set with CLK high, where both latches must clear, up to 0.15 ns on dfrbp_2 and up to the knee on dfrtp_1, and on dfrbp_2 with CLK low just below its knee. With CLK low alone it is 180.00 ps for dfrtp_1 at 0.01 ns and tt_025C_1v80, near the kit's 0.181 ns, and 250.49 to 281.25 ps for dfrbp_2 over the three corners.
 
 The cards of 7cf4f41 missed the 3 ps bound at -40 C and 125 C by up to 7.28 ps (recovery at tt_125C_1v80, CLK 0.01 ns, RESET_B 1.5 ns), with one sign over all nine points of each table, growing with the RESET_B transition. That was the cards' device current: the cells' sizes were up to 2.6 % off the kit in the switching region. The restated cards (`cards.md`) hold them within 0.25 %, and the same comparison closes to 0.69 ps. With PHIN and NSD fitted as well (the cards of cc16df7, switching points within 0.23 %), the worst was 0.96 ps (removal at tt_n40C_1v80, 1.5, 1.5 ns).
 
@@ -217,19 +267,20 @@ At 5605cf1 `ifcard liberty --sample` on the committed cards rebuilt the fragment
 
 ## Results
 
-Figures from `signoff run signoff/sky130_hd.toml --only arcs,reference,liberty,logic,goals` at 8ca9914, on the fragments of 0ee4bfb. Arcs re-simulates each table with the kit's full models.
+Figures from `signoff run signoff/sky130_hd.toml --only logic,liberty,arcs,reference,goals` on the committed fragments of this issue. Arcs re-simulates each table with the kit's full models at one grid point and one point between them.
 
-| Corner | Arcs items | Worst arc error against ngspice | Kit median |
-| --- | --- | --- | --- |
-| tt_025C_1v80 | 20 of 20 | -1.26 % (-0.51 ps), CLK to Q fall transition between grid points | 4.936 % (bound 10 %) |
-| tt_n40C_1v80 | 20 of 20 | +4.08 % (+1.72 ps of an allowed 2.1 ps), RESET_B to Q fall transition between grid points at 0.4665 ns, 2.425 fF | not compared, the kit ships no tt table at -40 C |
-| tt_125C_1v80 | 20 of 20 | -1.12 % (-8.08 ps of 35.9 ps), CLK to Q fall delay between grid points | not compared, the kit ships no tt table at 125 C |
+| Corner | Flop | Arcs items | Worst delay or slew against ngspice | Kit median |
+| --- | --- | --- | --- | --- |
+| tt_025C_1v80 | dfrtp_1 | 20 of 20 | -1.30 % (-8.20 ps), CLK to Q rise delay between grid points | 2.440 % over both flops (bound 10 %) |
+| tt_025C_1v80 | dfrbp_2 | 32 of 32 | -1.35 % (-1.34 ps), CLK to Q fall transition between grid points | the same |
+| tt_n40C_1v80 | dfrtp_1 | 20 of 20 | +0.68 % (+0.28 ps), RESET_B to Q fall transition between grid points | not compared, the kit ships no tt table at -40 C |
+| tt_n40C_1v80 | dfrbp_2 | 32 of 32 | -0.75 % (-0.35 ps), CLK to Q fall transition between grid points | not compared |
+| tt_125C_1v80 | dfrtp_1 | 20 of 20 | -0.76 % (-4.10 ps), RESET_B to Q fall delay between grid points | not compared, the kit ships no tt table at 125 C |
+| tt_125C_1v80 | dfrbp_2 | 32 of 32 | -1.13 % (-0.76 ps), CLK to Q fall transition between grid points | not compared |
 
-The arcs items include each written constraint, now recovery and removal at every corner. At one point of each table signoff's full-model runs find that the cell works at the table's value and is disturbed 30 % short of it: recovery -343.1, -354.1 and -326.5 ps at CLK 0.5 ns and RESET_B 0.01 ns, removal 421.6, 447.0 and 392.7 ps at 0.01 and 0.5 ns, and the three pulse widths at 0.01 ns, at tt_025C_1v80, tt_n40C_1v80 and tt_125C_1v80. The constraints lie 6.95 % from the kit's tables at the median at tt_025C_1v80 (goal 25 %).
+The arcs items include pin capacitance, recovery, removal and the three pulse widths of each fragment. At one point of each constraint table signoff's full-model runs find that the cell works at the table's value and is disturbed 30 % short of it. The constraints of both flops lie 6.32 % from the kit's tables at the median at tt_025C_1v80 (goal 25 %), against 6.95 % for dfrtp_1 alone before. liberty passes at every corner (OpenSTA and Yosys read each fragment) and notes that setup and hold of D are left out, which `ifcard:setup_hold` lists. logic passes 9 of 9.
 
-The error is the table's value against the nearest end of the range that signoff's runs over the side states give. The -40 C clear transition between grid points is the tightest item. It is interpolation between the 0.2823 and 0.6507 ns indices, and the index gains a point there if it misses.
-
-Pin capacitance at tt_025C_1v80 is 2.071 fF on CLK, 2.152 fF on D and 3.862 fF on RESET_B. Signoff's own charge-over-swing runs with the full models give 2.07 to 2.071, 2.151 and 3.759 to 3.937 fF, so this figure is checked against a second simulation as well as by signoff's bound of a factor 1.35.
+The error is the table's value against the nearest end of the range that signoff's runs over the side states give. Pin capacitance at tt_025C_1v80 is 2.071 fF on CLK, 2.152 fF on D and 3.862 fF on RESET_B for dfrtp_1 and 3.856 fF for dfrbp_2, and signoff's own charge-over-swing runs with the full models give 2.07 to 2.071, 2.151 to 2.152 and 3.757 to 3.937 fF.
 
 The kit's own clock-to-Q rise table of dfrtp_1 lies up to 17 % below these runs at the largest load (1.330 ns against 1.599 ns at 0.01 ns and 0.1749 pF). The kit's full models on the same deck give 1.5991 ns and the cards 1.5992 ns, so the difference is between the kit's table and its own models, not the cards. The median over all entries is within its bound.
 
@@ -242,8 +293,10 @@ The kit's own clock-to-Q rise table of dfrtp_1 lies up to 17 % below these runs 
 | The 27 constraint searches of one corner | 70.7 s with the fitted cards and 100.5 s with the full models (their own times, kit model loading included), 366 trials each | the same run |
 | dfrtp_1 at one corner, everything and the output limit transient | 5 min 41 s wall, 10 min 48 s of CPU on two workers | `make lib CORNER=tt_025C_1v80 JOBS=2` |
 | dfrtp_1 at all three corners, everything | 5 min 16 s wall, 39 min 40 s of CPU on 8 workers | `make lib JOBS=8` at 0ee4bfb |
+| Both flops at one corner, 56 grid and 139 between points, constraints at 340 index points and 849 between points with both card sets, pin capacitance and output limits | 22 min 42 s, 23 min 14 s and 22 min 31 s wall on 8 workers at tt_025C_1v80, tt_125C_1v80 and tt_n40C_1v80, of which dfrtp_1 9 min 28 s to 10 min 28 s and dfrbp_2 12 min 11 s to 13 min 39 s | `ifcard liberty --corner <corner> --jobs 8`, one corner after another, this issue |
+| Constraint searches of one flop and corner | 375 with each card set at the index points (140 recovery, 165 removal, and 13, 13 and 9 points of the three pulse widths in two states each) and 881 between them; the shipped indices took 27 | the same runs |
 | One trial | 0.09 s (recovery at the 0.01 ns transitions, 17 trials in 1.5 s) to 0.28 s (CLK 0.01 ns, RESET_B 1.5 ns, 17 trials in 4.7 s) | `ifcard search` on one core |
-| Trials a value | 17 for recovery and removal (the bracket and 15 halvings), 2 for a pulse width that is the full swing time, 16 for one that is bisected (2 and 14 halvings) | `make lib` |
+| Trials a value | 17 for recovery and removal with the fitted cards (the bracket and 15 halvings) and 8 or 9 with the full models (the bracket, two trials around the fitted value and 4 halvings), 2 for a pulse width that is the full swing time, 16 for one that is bisected (2 and 14 halvings) | `make lib` |
 | Constraint tests (`tests/constraints.rs`, `tests/halt.rs`) | 56 s wall on 8 cores, the per-flavour test included | `cargo test --release --locked` at 8ca9914 |
 | Step-halving test | 34 s wall on 8 cores | `cargo test --release --test liberty` |
 | `signoff run`, whole, with both faults | about 11 min 11 s on two cores by its checks' times, of which the fault check 575 s | the `signoff run` of the clean-clone `.ci/run` at 5df0bbe |
