@@ -27,13 +27,13 @@ First review
      - moderate
      - Recovery is negative at most kit points, so a must-fail trial at zero lead still captures and the bracket rejects a correct bench.
      - Signed offsets and brackets at -3 ns and +1.5 ns, as the architecture states. Recovery is negative at 7 of 9 points of dfrtp_1 at tt_025C_1v80 (-201.69 ps at 0.01 ns), and its Liberty value is -t.
-     - Every search of ``make lib`` checks its bracket, 18 recovery and removal points a corner and card set, and all held. Unit tests ``cells::constraint::tests::a_bracket_that_does_not_hold_is_an_error`` and ``cells::constraint::tests::recovery_and_removal_offsets_keep_their_sign``. ``[[fault]]`` reset_polarity: ``make search CORNER=tt_025C_1v80 KIND=recovery RELATED=0.01`` gives -0.2017 ns on a clean copy and stops with ``bracket does not hold`` on the faulty one.
+     - Every search of ``make lib`` checks its bracket, now 305 recovery and removal points a flop, corner and card set at the index points and 817 between them, and all held. Unit tests ``cells::constraint::tests::a_bracket_that_does_not_hold_is_an_error`` and ``cells::constraint::tests::recovery_and_removal_offsets_keep_their_sign``. ``[[fault]]`` reset_polarity: ``make search CORNER=tt_025C_1v80 KIND=recovery RELATED=0.01`` gives -0.2017 ns on a clean copy and stops with ``bracket does not hold`` on the faulty one.
    * - 3
      - ordinary
      - moderate
      - At related slews of 0.5 and 1.5 ns the kit's pulse widths are the full ramp time, far from a push-out width.
      - Pulse width is the larger of the push-out width and the full swing time of the driver edge.
-     - Unit test ``cells::constraint::tests::pulse_width_is_the_larger_of_push_out_width_and_full_swing``. Every pulse width at 0.5 and 1.5 ns is the full swing time, and signoff's reference check puts the constraints 6.97 % from the kit's at the median at tt_025C_1v80 (goal 25 %).
+     - Unit test ``cells::constraint::tests::pulse_width_is_the_larger_of_push_out_width_and_full_swing``. Every pulse width at 0.5 and 1.5 ns is the full swing time, and signoff's reference check puts the constraints of both flops 6.32 % from the kit's at the median at tt_025C_1v80 (goal 25 %), on the fragments of this issue's ``make lib``.
    * - 4
      - limits
      - serious

@@ -243,7 +243,7 @@ Recovery at slow RESET_B depends most on the pfet_01v8_hvt card, and the two mai
 
 ### Against the kit
 
-At tt_025C_1v80 signoff's reference check puts the constraints 6.95 % from the kit's tables at the median (goal 25 %). Recovery lies 9 to 15 % from the kit where RESET_B is fast, and 35 to 56 % where it is slow (0.264 ns against 0.169 ns at CLK 0.01 ns and RESET_B 1.5 ns), with one entry near zero where the relative error means little (0.055 ns against -0.024 ns). Removal lies within 10 %. The CLK pulse widths at 0.01 ns lie 3 % and 6 % from the kit's, and the RESET_B low pulse 67 % above it (0.302 ns against 0.181 ns), because our pulse is measured with CLK high and the master holding 1, so that it must clear both latches.
+At tt_025C_1v80 signoff's reference check puts the constraints of both flops 6.32 % from the kit's tables at the median (goal 25 %), on the fragments of this issue. For dfrtp_1 on the shipped index (the run at 0ee4bfb), recovery lay 9 to 15 % from the kit where RESET_B is fast and 35 to 56 % where it is slow (0.264 ns against 0.169 ns at CLK 0.01 ns and RESET_B 1.5 ns), and removal within 10 %. At 0.01 ns the written CLK high width of dfrtp_1 is 159.12 ps against the kit's 154.41 ps, and the CLK low width 236.94 ps, set by the pulse that captures 0, against 210.43 ps. The RESET_B low width is 302.13 ps against 180.77 ps, because the written value is the larger of its states and with CLK high the master holding 1 must clear as well. With CLK low our search gives 180.00 ps, the kit's figure within 0.8 ps.
 
 ## Cells left out of a corner
 
