@@ -211,7 +211,7 @@ Review of the change to edge accuracy and the CI sample
      - serious
      - The 3 ps split does not close: 0.3 % of current at 7.5 ps per 1 % is 2.25 ps, numerics 0.5 ps, leaving 0.25 ps for interpolation, while the shipped 3 by 3 index is 13.8 ps off between points.
      - The split is in ps: the cards and numerics take 2 ps at the index points and interpolation 1 ps between them, measured against the fitted cards' own runs there. A probe of dfrtp_1's fitted cards on a 13 by 13 grid and its midpoints found the shipped index up to 30.1 ps off, and sized the indices that ``liberty.constraint_points`` now adds (recovery 14 by 10, removal 11 by 15, the clock's pulses 13 points, RESET_B low 9).
-     - ``ifcard compare`` between the index points at every corner (5094 points; the worst against the fitted cards is recovery +1.79 ps on dfrbp_2 at tt_125C_1v80, and 68 points pass the 1 ps or 2 % share, listed as ``ifcard:constraints_between_points``, because the indices were probed on dfrtp_1 only). Cost: @COST@
+     - ``ifcard compare`` between the index points at every corner (5094 points; the worst against the fitted cards is recovery +1.79 ps on dfrbp_2 at tt_125C_1v80, and 68 points pass the 1 ps or 2 % share, listed as ``ifcard:constraints_between_points``, because the indices were probed on dfrtp_1 only). Cost: each flop and corner takes 375 searches with each card set at the index points instead of 27, and 881 between them; ``make lib`` took 22 min 31 s to 23 min 14 s a corner for both flops on 8 workers, and the CI sample of both flops 35 min 21 s of the 52 min 34 s of ``.ci/run`` on two cores at 9be87f2, past the 50 min budget (``ifcard:ci_budget``).
    * - 21
      - limits
      - serious
