@@ -198,7 +198,7 @@ Review of the change to edge accuracy and the CI sample
      - limits
      - serious
      - A CI sample of dfrtp_1 at tt_125C_1v80 writes no fragment while the cell is left out there, so signoff's ``[[rebuilt]]`` has nothing of the cell to compare, and tt_025C_1v80, the corner of the kit-median gate, is never rebuilt.
-     - ``ifcard.toml`` names the sample, one corner of each cell: dfrtp_1 at tt_025C_1v80 (the dfrbp_2 issue adds dfrbp_2 at tt_125C_1v80). ``ifcard liberty`` writes the full-model record of every cell and corner that it runs, also where the fragment is left out, and ``[[rebuilt]]`` names the sample's record, and its fragment where one is committed.
+     - ``ifcard.toml`` names the sample, one corner of each cell: dfrtp_1 at tt_025C_1v80 and dfrbp_2 at tt_125C_1v80. ``ifcard liberty`` writes the full-model record of every cell and corner that it runs, also where the fragment is left out, and ``[[rebuilt]]`` names the sample's record, and its fragment where one is committed.
      - Unit test ``config::tests::the_sample_names_known_cells_and_corners_once_each`` (an unknown cell or corner named in the error, a cell with no corner or two, a garbled entry); ``tests/sample.rs`` (the ``[[rebuilt]]`` entries are the sample's and no others); the CI run at 6e423fa, whose 20 ``rebuilt`` items (18 cards, the fragment and the record) hold the sample's fragment and record equal to the committed ones.
    * - 19
      - budgets
