@@ -532,6 +532,20 @@ pub fn table_of(kind: Kind, written: &[(Request, f64)]) -> Result<Table2> {
     }
 }
 
+/// A between record holds every search that the configured indices ask for between their points,
+/// once, and no other, so that a record of another index cannot stand in.
+pub fn covers(record: &BetweenRecord, wanted: &[Request]) -> Result<()> {
+    let held = |r: &Request| record.fitted.iter().filter(|v| same_request(&v.request, r)).count();
+    let missing: Vec<String> = wanted.iter().filter(|r| held(r) != 1).map(|r| format!("{} at {:.4} ns, {:.4} ns", r.key(), r.related * 1e9, r.constrained * 1e9)).collect();
+    if !missing.is_empty() {
+        bail!("the between record does not hold {} searches of the index once: {}", missing.len(), missing.join("; "));
+    }
+    if record.fitted.len() != wanted.len() {
+        bail!("the between record holds {} searches where the index has {}", record.fitted.len(), wanted.len());
+    }
+    Ok(())
+}
+
 /// Every point of a between record against the written tables.
 pub fn judge_between(written: &[(Request, f64)], record: &BetweenRecord, bounds: &Bounds, shares: &Bounds) -> Result<Vec<BetweenPoint>> {
     let fitted = merged(&record.fitted)?;
@@ -938,6 +952,7 @@ pub fn run(config: &Config, options: &Options) -> Result<()> {
         let view = shipped.cell(cell)?;
         let flop = Flop::of(&view)?;
         let table_points = table_points(&view, &flop, scale, added)?;
+        let between_wanted = between_requests(&view, &flop, scale, added)?;
         for corner in config.corners_of(cell, &options.corners, options.sample)? {
             let record_path = record_path(&options.lib, &corner.name, cell);
             let record = read_record(&record_path).and_then(|record| {
@@ -1011,6 +1026,7 @@ pub fn run(config: &Config, options: &Options) -> Result<()> {
             let between_path = between_path(&options.between, &corner.name, cell);
             let judged = read_between(&between_path).and_then(|between| {
                 between.check(cell, &corner.name, &expected_loaded(config, corner, cell)?, &expected_card_loaded(config, corner, cell)?).with_context(|| between_path.display().to_string())?;
+                covers(&between, &between_wanted).with_context(|| between_path.display().to_string())?;
                 judge_between(&written, &between, &bounds, &shares).with_context(|| between_path.display().to_string())
             });
             match judged {
@@ -1429,6 +1445,14 @@ mod tests {
         ] {
             assert!(BetweenRecord::parse(&garbled).is_err(), "{garbled}");
         }
+        // a record holds the index's between searches exactly, in either order
+        let wanted: Vec<Request> = record.fitted.iter().map(|v| v.request).collect();
+        covers(&record, &wanted).unwrap();
+        covers(&record, &wanted.iter().rev().copied().collect::<Vec<_>>()).unwrap();
+        assert!(covers(&record, &wanted[..1]).is_err());
+        let mut more = wanted.clone();
+        more.push(at(Kind::Removal, 0.255, 1.0, State::Any));
+        assert!(covers(&record, &more).is_err());
         // values of two card sets that do not pair up make no record
         let root = Path::new("/opt/pdk");
         let mut fitted = record.fitted.clone();
