@@ -195,6 +195,15 @@ impl Config {
         if liberty.cells.is_empty() {
             bail!("liberty.cells names no cell");
         }
+        // the extractor writes into a folder of its own, so that a failed run leaves the last netlist
+        for field in ["{cell}", "{to}"] {
+            if !liberty.extract.iter().any(|word| word.contains(field)) {
+                bail!("liberty.extract must name {field}: the cell, and the fresh folder that the extractor writes its netlist into");
+            }
+        }
+        if !liberty.netlist.contains("{cell}") {
+            bail!("liberty.netlist must name {{cell}}");
+        }
         self.check_sample()?;
         if !(liberty.between_pct > 0.0 && liberty.between_ps > 0.0) {
             bail!("liberty.between_pct and between_ps must be positive");
@@ -426,6 +435,16 @@ mod tests {
         assert!(error.contains("Vbs = -0.9 V is in both"), "{error}");
         let text = default().replace("idvd_held = [1.2]", "idvd_held = []");
         assert!(Config::parse(&text, "test").is_err());
+    }
+
+    #[test]
+    fn the_extraction_names_its_cell_and_its_fresh_folder() {
+        let line = default().lines().find(|l| l.starts_with("extract = ")).unwrap().to_string();
+        let without = |field: &str| format!("{:#}", Config::parse(&default().replace(&line, &line.replace(field, "x")), "test").err().unwrap());
+        assert!(without("{to}").contains("liberty.extract must name {to}"));
+        assert!(without("{cell}").contains("liberty.extract must name {cell}"));
+        let netlist = default().replace("netlist = \"build/extracted/{cell}.spice\"", "netlist = \"build/extracted/cell.spice\"");
+        assert!(format!("{:#}", Config::parse(&netlist, "test").err().unwrap()).contains("liberty.netlist must name {cell}"));
     }
 
     #[test]

@@ -1,7 +1,7 @@
 use std::path::PathBuf;
 use std::process::ExitCode;
 
-use anyhow::Result;
+use anyhow::{Context, Result};
 use clap::{Parser, Subcommand};
 
 use ifcard::config::{Config, pdk_root};
@@ -37,7 +37,7 @@ enum Action {
         #[arg(long, value_name = "DIR", default_value = "build")]
         build: PathBuf,
         /// Workers, one ngspice run each; the configuration's jobs (one a core where 0) when absent
-        #[arg(short, long, value_name = "N", value_parser = workers_count)]
+        #[arg(short, long, value_name = "N", value_parser = workers_count, allow_negative_numbers = true)]
         jobs: Option<usize>,
     },
     /// Characterise the cells on the fitted cards and write their Liberty, with the full-model
@@ -59,7 +59,7 @@ enum Action {
         #[arg(long, value_name = "DIR", default_value = "build")]
         build: PathBuf,
         /// Workers, one ngspice run each; the configuration's jobs (one a core where 0) when absent
-        #[arg(short, long, value_name = "N", value_parser = workers_count)]
+        #[arg(short, long, value_name = "N", value_parser = workers_count, allow_negative_numbers = true)]
         jobs: Option<usize>,
     },
     /// Play the cards back against the kit (a signoff bench)
@@ -91,10 +91,10 @@ enum Action {
         #[arg(long)]
         kind: String,
         /// Transition of the related pin, in the library's time unit
-        #[arg(long, value_name = "TIME")]
+        #[arg(long, value_name = "TIME", allow_negative_numbers = true)]
         related: f64,
         /// Transition of the constrained pin, in the library's time unit; the related one when absent
-        #[arg(long, value_name = "TIME")]
+        #[arg(long, value_name = "TIME", allow_negative_numbers = true)]
         constrained: Option<f64>,
         /// The kit's full models instead of the fitted cards
         #[arg(long)]
@@ -133,11 +133,16 @@ fn workers(config: &Config, jobs: &Option<usize>) -> usize {
 }
 
 fn workers_count(text: &str) -> Result<usize, String> {
-    match text.parse::<usize>() {
-        Ok(0) => Err("--jobs takes one worker or more, not 0".into()),
-        Ok(count) => Ok(count),
+    match text.parse::<i64>() {
+        Ok(count) if count < 1 => Err(format!("--jobs takes one worker or more, not {text}")),
+        Ok(count) => usize::try_from(count).map_err(|_| format!("--jobs takes fewer workers than {text}")),
         Err(_) => Err(format!("--jobs takes a whole number of workers, not {text}")),
     }
+}
+
+/// The build folder must take files before any work starts.
+fn check_build(build: &std::path::Path) -> Result<()> {
+    ifcard::config::check_writable(build).context("--build")
 }
 
 // Errors print on one line, the cause last, so that the line names what to mend.
@@ -156,6 +161,7 @@ fn run(cli: &Cli) -> Result<()> {
     match &cli.command {
         Action::Run { corners, out, build, jobs } => {
             let config = config(&cli.config)?;
+            check_build(build)?;
             let pool = pool::Pool::new(std::env::current_exe()?, workers(&config, jobs), build.join("runs"));
             // the title names the command alone, so that remaking one corner leaves the others' cards unchanged
             let options = flow::Options {
@@ -173,6 +179,7 @@ fn run(cli: &Cli) -> Result<()> {
         }
         Action::Liberty { corners, sample, cards, out, build, jobs } => {
             let config = config(&cli.config)?;
+            check_build(build)?;
             let pool = pool::Pool::new(std::env::current_exe()?, workers(&config, jobs), build.join("runs"));
             let options = characterise::Options {
                 corners: corners.clone(),
@@ -205,6 +212,7 @@ fn run(cli: &Cli) -> Result<()> {
         }
         Action::Search { corner, cell, kind, related, constrained, full, cards, build } => {
             let config = config(&cli.config)?;
+            check_build(build)?;
             let cell = cell.clone().unwrap_or_else(|| config.liberty.cells[0].clone());
             let cards = cards.clone().unwrap_or_else(|| config.cards.clone());
             let value = characterise::search_one(&config, &cards, build, corner, &cell, kind, *related, constrained.unwrap_or(*related), *full)?;

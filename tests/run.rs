@@ -66,16 +66,17 @@ fn no_job_ran(folder: &Path) {
 
 // CASES OF THE CONFIGURATION
 
-// Each case is ifcard.toml with one line changed, so that it tests that line and nothing else.
+// Each case is ifcard.toml with one line changed (two where the sample must follow the cells), so
+// that it tests that line and nothing else.
 #[test]
 fn each_case_differs_from_the_configuration_in_one_line() {
     let base = std::fs::read_to_string(project().join("ifcard.toml")).unwrap();
-    for case in ["flavour", "size", "evaluations"] {
+    for (case, lines) in [("flavour", 1), ("size", 1), ("evaluations", 1), ("second_cell", 2), ("extract", 1)] {
         let text = std::fs::read_to_string(project().join(format!("tests/cases/run/{case}.toml"))).unwrap();
         let (a, b): (Vec<&str>, Vec<&str>) = (base.lines().collect(), text.lines().collect());
-        assert_eq!(a.len(), b.len(), "{case}.toml has another line count than ifcard.toml; remake it from ifcard.toml");
+        assert_eq!(a.len(), b.len(), "{case}.toml has another line count than ifcard.toml; remake it with tests/cases/run/remake.sh");
         let differing = a.iter().zip(&b).filter(|(x, y)| x != y).count();
-        assert_eq!(differing, 1, "{case}.toml differs from ifcard.toml in {differing} lines; remake it from ifcard.toml");
+        assert_eq!(differing, lines, "{case}.toml differs from ifcard.toml in {differing} lines; remake it with tests/cases/run/remake.sh");
     }
 }
 
@@ -178,7 +179,7 @@ fn a_truncated_kit_file_names_the_worker_log_and_ngspice_error() {
 
     // the same kit named relative to the working folder, which the workers, each in its own
     // folder, must still find
-    let relative = root.strip_prefix(project()).expect("the scratch folder lies inside the project");
+    let relative = from_project(&std::path::absolute(&root).unwrap());
     assert!(relative.is_relative());
     let mut command = run_into(&folder, None);
     command.env("PDK_ROOT", relative);
@@ -211,5 +212,159 @@ fn the_command_line_checks_its_options() {
             let words: Vec<&str> = line.split("  ").map(str::trim).filter(|w| !w.is_empty()).collect();
             assert!(words.len() >= 2, "{command}: option without help: {line}");
         }
+    }
+}
+
+// CHECKS BEFORE THE FIRST SIMULATION
+
+const CELL: &str = "sky130_fd_sc_hd__dfrtp_1";
+
+fn kit_root() -> PathBuf {
+    std::path::absolute(std::env::var_os("PDK_ROOT").expect("PDK_ROOT")).unwrap()
+}
+
+/// The same folder named from the project's root, through "..".
+fn from_project(path: &Path) -> PathBuf {
+    let here = std::path::absolute(project()).unwrap();
+    let mut relative = PathBuf::new();
+    for _ in here.components().skip(1) {
+        relative.push("..");
+    }
+    relative.join(path.strip_prefix("/").unwrap())
+}
+
+fn search_at(folder: &Path, related: &str) -> Command {
+    ifcard(&["search", "--corner", "tt_125C_1v80", "--kind", "removal", "--related", related, "--build", folder.join("build").to_str().unwrap()])
+}
+
+#[test]
+fn a_relative_kit_path_reaches_the_extraction_and_the_search_prints_its_trials() {
+    let folder = scratch("relative_kit");
+    let relative = from_project(&kit_root());
+    assert!(relative.is_relative() && project().join(&relative).join("sky130A").is_dir(), "{}", relative.display());
+    let output = search_at(&folder, "0.5").env("PDK_ROOT", &relative).output().unwrap();
+    let text = text(&output);
+    assert!(output.status.success(), "the search failed with PDK_ROOT {}:\n{text}", relative.display());
+    assert!(project().join("build/extracted").join(format!("{CELL}.spice")).is_file());
+    assert!(text.contains("removal at related 0.5000 ns"), "{text}");
+}
+
+#[test]
+fn a_failed_extraction_quotes_both_streams_and_keeps_the_last_netlist() {
+    let folder = scratch("extract");
+    let config = ifcard::config::Config::load(&project().join("ifcard.toml")).unwrap();
+    let netlist = ifcard::cells::characterise::extract(&config, CELL).unwrap();
+    let before = std::fs::read(&netlist).unwrap();
+    let mut command = ifcard(&["--config", "tests/cases/run/extract.toml", "search", "--corner", "tt_025C_1v80", "--kind", "removal", "--related", "0.5", "--build", folder.join("build").to_str().unwrap()]);
+    let parts = ["failed (exit status: 3)", "its standard output ends: the kit tech is not under PDK_ROOT", "its standard error ends: extraction stopped", "its files are in build/extracted/.extract-"];
+    fails_naming(&mut command, &parts);
+    assert_eq!(std::fs::read(&netlist).unwrap(), before, "the failed extraction replaced {}", netlist.display());
+    no_job_ran(&folder);
+}
+
+#[test]
+fn a_cell_without_a_clear_listed_second_stops_the_run_before_any_simulation() {
+    let folder = scratch("second_cell");
+    let (out, build) = (folder.join("lib"), folder.join("build"));
+    let mut command = ifcard(&["--config", "tests/cases/run/second_cell.toml", "liberty", "--corner", "tt_025C_1v80", "--out", out.to_str().unwrap(), "--build", build.to_str().unwrap()]);
+    fails_naming(&mut command, &["sky130_fd_sc_hd__dfxtp_1: the flop has no clear"]);
+    no_job_ran(&folder);
+    assert!(!out.join("tt_025C_1v80").join(format!("{CELL}.full_models.txt")).exists(), "the first cell was written");
+}
+
+#[test]
+fn a_read_only_fragment_stops_the_run_before_any_simulation_and_leaves_the_pair() {
+    let folder = scratch("read_only");
+    let corner = "tt_125C_1v80";
+    let (out, build) = (folder.join("lib"), folder.join("build"));
+    std::fs::create_dir_all(out.join(corner)).unwrap();
+    let committed: Vec<PathBuf> = std::fs::read_dir(project().join("lib").join(corner)).unwrap().map(|e| e.unwrap().path()).collect();
+    assert!(committed.len() >= 6, "{committed:?}");
+    for path in &committed {
+        std::fs::copy(path, out.join(corner).join(path.file_name().unwrap())).unwrap();
+    }
+    let fragment = out.join(corner).join(format!("{CELL}.lib"));
+    let mut permissions = std::fs::metadata(&fragment).unwrap().permissions();
+    permissions.set_readonly(true);
+    std::fs::set_permissions(&fragment, permissions).unwrap();
+
+    let mut command = ifcard(&["liberty", "--corner", corner, "--out", out.to_str().unwrap(), "--build", build.to_str().unwrap()]);
+    fails_naming(&mut command, &[&format!("{} is read-only: make it writable or remove it", fragment.display())]);
+    no_job_ran(&folder);
+    for path in &committed {
+        let copy = out.join(corner).join(path.file_name().unwrap());
+        assert_eq!(std::fs::read(&copy).unwrap(), std::fs::read(path).unwrap(), "{} changed", copy.display());
+    }
+}
+
+/// A kit beside the installed one, every file linked to it but the version stamp, whose open_pdks
+/// build is edited.
+fn restamped_kit(folder: &Path) -> PathBuf {
+    let installed = kit_root().join("sky130A");
+    let root = folder.join("pdk");
+    let kit = root.join("sky130A");
+    std::fs::create_dir_all(kit.join(".config")).unwrap();
+    for entry in std::fs::read_dir(&installed).unwrap() {
+        let entry = entry.unwrap();
+        if entry.file_name() != ".config" {
+            std::os::unix::fs::symlink(entry.path(), kit.join(entry.file_name())).unwrap();
+        }
+    }
+    let text = std::fs::read_to_string(installed.join(".config/nodeinfo.json")).unwrap();
+    let mut stamp: serde_json::Value = serde_json::from_str(&text).unwrap();
+    stamp["build"]["open_pdks"] = "0.0.1".into();
+    std::fs::write(kit.join(".config/nodeinfo.json"), serde_json::to_string_pretty(&stamp).unwrap()).unwrap();
+    root
+}
+
+#[test]
+fn cards_of_another_kit_version_are_refused_by_search_liberty_and_compare() {
+    let folder = scratch("restamped");
+    let root = restamped_kit(&folder);
+    let installed = ifcard::cards::kit::stamp(&kit_root(), "sky130A").unwrap().expect("the installed kit carries a stamp");
+    let edited = ifcard::cards::kit::stamp(&root, "sky130A").unwrap().unwrap();
+    assert!(edited.starts_with("open_pdks 0.0.1 ") && edited != installed, "{edited}");
+    let parts = [format!("was fitted on sky130A with {installed}, but the kit sky130A under PDK_ROOT states {edited}"), "make the cards again on this kit (make cards)".to_string()];
+    let parts: Vec<&str> = parts.iter().map(String::as_str).collect();
+    let (out, build) = (folder.join("lib"), folder.join("build"));
+    let commands = [
+        vec!["search", "--corner", "tt_025C_1v80", "--kind", "removal", "--related", "0.5", "--build", build.to_str().unwrap()],
+        vec!["liberty", "--corner", "tt_025C_1v80", "--out", out.to_str().unwrap(), "--build", build.to_str().unwrap()],
+        vec!["compare", "--corner", "tt_025C_1v80"],
+    ];
+    for args in commands {
+        let mut command = ifcard(&args);
+        command.env("PDK_ROOT", &root);
+        fails_naming(&mut command, &parts);
+    }
+    no_job_ran(&folder);
+}
+
+#[test]
+fn negative_and_out_of_range_numbers_reach_the_checks_that_name_the_option() {
+    refused(&mut ifcard(&["run", "-j", "-1"]), &["--jobs takes one worker or more, not -1"]);
+    refused(&mut ifcard(&["liberty", "--jobs", "-2"]), &["--jobs takes one worker or more, not -2"]);
+    let folder = scratch("transitions");
+    for related in ["-0.5", "0", "0.0099", "1.5001", "5", "500"] {
+        fails_naming(&mut search_at(&folder, related), &[&format!("--related {related} lies outside the transitions of the library's driver waveform, 0.01 to 1.5 ns")]);
+    }
+    let mut command = search_at(&folder, "0.5");
+    command.args(["--constrained", "-2"]);
+    fails_naming(&mut command, &["--constrained -2 lies outside the transitions of the library's driver waveform, 0.01 to 1.5 ns"]);
+    no_job_ran(&folder);
+}
+
+#[test]
+fn a_build_folder_that_cannot_take_files_is_named() {
+    let folder = scratch("build_file");
+    let build = folder.join("build");
+    std::fs::write(&build, "a file where the build folder goes").unwrap();
+    let name = build.to_str().unwrap();
+    for args in [
+        vec!["search", "--corner", "tt_125C_1v80", "--kind", "removal", "--related", "0.5", "--build", name],
+        vec!["liberty", "--corner", "tt_125C_1v80", "--out", folder.join("lib").to_str().unwrap().to_string().leak(), "--build", name],
+        vec!["run", "--corner", "tt_125C_1v80", "--out", folder.join("cards").to_str().unwrap().to_string().leak(), "--build", name],
+    ] {
+        fails_naming(&mut ifcard(&args), &[&format!("--build: cannot make the output folder {name}")]);
     }
 }

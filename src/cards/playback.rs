@@ -72,6 +72,7 @@ pub fn playback(config: &Config, header: &Path, netlist: &Path, cards: &Path, te
     }
 
     // CARDS AND PLANS
+    card::check_stamps(cards, config)?;
     let mut files: Vec<CardFile> = Vec::new();
     let mut includes = String::new();
     let mut plans = Vec::new();

@@ -140,23 +140,53 @@ pub fn smallest_load(view: &CellView) -> Result<f64> {
     view.loads.iter().map(|(_, l)| l[0]).reduce(f64::min).ok_or_else(|| anyhow!("{} has no output load index", view.name))
 }
 
-/// Runs the configured extraction, so that the benches use the netlist that signoff simulates.
+/// Runs the configured extraction into a fresh folder beside the netlist, and renames its netlist
+/// into place only once it is written, so that a failed extraction leaves the last one whole.
 pub fn extract(config: &Config, cell: &str) -> Result<PathBuf> {
-    let words: Vec<String> = config.liberty.extract.iter().map(|w| w.replace("{cell}", cell)).collect();
-    let (program, arguments) = words.split_first().ok_or_else(|| anyhow!("liberty.extract is empty"))?;
-    let output = std::process::Command::new(program).args(arguments).output().with_context(|| format!("cannot run {program}"))?;
-    if !output.status.success() {
-        bail!("'{}' failed: {}", words.join(" "), String::from_utf8_lossy(&output.stderr).trim());
-    }
     let path = compare::netlist_path(config, cell);
-    if !path.is_file() {
-        bail!("'{}' wrote no {}", words.join(" "), path.display());
+    let folder = path.parent().filter(|f| !f.as_os_str().is_empty()).unwrap_or(Path::new("."));
+    let name = path.file_name().ok_or_else(|| anyhow!("liberty.netlist {} names no file", path.display()))?;
+    std::fs::create_dir_all(folder).with_context(|| format!("cannot make the netlist folder {}", folder.display()))?;
+    // one folder a call, since tests extract from several threads of one process
+    static CALLS: std::sync::atomic::AtomicUsize = std::sync::atomic::AtomicUsize::new(0);
+    let call = CALLS.fetch_add(1, std::sync::atomic::Ordering::SeqCst);
+    let fresh = folder.join(format!(".extract-{cell}-{}-{call}", std::process::id()));
+    if fresh.exists() {
+        std::fs::remove_dir_all(&fresh).with_context(|| format!("cannot empty {}", fresh.display()))?;
     }
+    std::fs::create_dir_all(&fresh).with_context(|| format!("cannot make {}", fresh.display()))?;
+    let to = fresh.display().to_string();
+    let words: Vec<String> = config.liberty.extract.iter().map(|w| w.replace("{cell}", cell).replace("{to}", &to)).collect();
+    let (program, arguments) = words.split_first().ok_or_else(|| anyhow!("liberty.extract is empty"))?;
+    // the child reads the kit from another working folder, so it gets the absolute path
+    let output = std::process::Command::new(program).args(arguments).env("PDK_ROOT", pdk_root()?).output().with_context(|| format!("cannot run {program}"))?;
+    let command = words.join(" ");
+    if !output.status.success() {
+        bail!("'{command}' failed ({}); its standard output ends: {}; its standard error ends: {}; its files are in {to}", output.status, last_lines(&output.stdout), last_lines(&output.stderr));
+    }
+    let written = fresh.join(name);
+    if !written.is_file() {
+        bail!("'{command}' wrote no {}; its standard output ends: {}; its files are in {to}", written.display(), last_lines(&output.stdout));
+    }
+    std::fs::rename(&written, &path).with_context(|| format!("cannot move {} onto {}", written.display(), path.display()))?;
+    std::fs::remove_dir_all(&fresh).with_context(|| format!("cannot remove {}", fresh.display()))?;
     Ok(path)
 }
 
-/// Includes of every card of a corner, refused unless they sit at the corner's temperature.
+/// The last lines of a child's stream, on one line, or a word that says it was empty.
+pub fn last_lines(stream: &[u8]) -> String {
+    let text = String::from_utf8_lossy(stream);
+    let lines: Vec<&str> = text.lines().map(str::trim).filter(|l| !l.is_empty()).collect();
+    if lines.is_empty() {
+        return "(nothing)".into();
+    }
+    lines[lines.len().saturating_sub(4)..].join(" | ")
+}
+
+/// Includes of every card of a corner, refused unless they sit at the corner's temperature and
+/// were fitted on the kit under PDK_ROOT.
 pub fn card_models(cards: &Path, config: &Config, temp: f64) -> Result<String> {
+    card::check_stamps(cards, config)?;
     let mut files = Vec::new();
     let mut includes = String::new();
     for device in &config.devices {
@@ -235,9 +265,13 @@ pub fn search_one(config: &Config, cards: &Path, build: &Path, corner: &str, cel
     let kit_root = pdk_root()?.join(&config.kit);
     let shipped = Shipped::open(&kit_root.join(&config.liberty.library))?;
     let header = shipped.header()?;
+    for (option, value) in [("--related", related), ("--constrained", constrained)] {
+        check_transition(&header, option, value)?;
+    }
     let view = shipped.cell(cell)?;
-    let netlist = extract(config, cell)?;
+    Flop::of(&view)?;
     let (models, label) = if full { (full_models(config, corner)?, "full models") } else { (card_models(&cards.join(&corner.name), config, corner.temp)?, "fitted cards") };
+    let netlist = extract(config, cell)?;
     let load = smallest_load(&view)? * header.capacitance.scale;
     let bench = constraint_bench_for(config, &header, &view, corner, &models, &netlist, label, load)?;
     let scale = header.time.scale;
@@ -247,6 +281,19 @@ pub fn search_one(config: &Config, cards: &Path, build: &Path, corner: &str, cel
         Some(Reply::Constraint(mut values)) if values.len() == 1 => Ok(values.remove(0)),
         _ => bail!("the search came back as another kind of reply"),
     }
+}
+
+/// A transition that the library's driver waveform covers, in its time unit, or an error that
+/// names the option and the range.
+pub fn check_transition(header: &Header, option: &str, value: f64) -> Result<()> {
+    let axis = &header.waveform.table.x;
+    let (first, last) = (axis[0], axis[axis.len() - 1]);
+    if !(value >= first && value <= last) {
+        let unit = &header.time.text;
+        let unit = unit.strip_prefix('1').filter(|rest| rest.starts_with(|c: char| c.is_ascii_alphabetic())).map(str::to_string).unwrap_or_else(|| format!("x {unit}"));
+        bail!("{option} {value} lies outside the transitions of the library's driver waveform, {first} to {last} {unit}");
+    }
+    Ok(())
 }
 
 pub fn describe(value: &constraint::Value) -> String {
@@ -507,21 +554,106 @@ pub fn between_misses(points: &[compare::BetweenPoint], flop: &Flop) -> Vec<Stri
     worst.values().map(|p| p.describe(flop)).collect()
 }
 
-/// Writes the fragment where no arc misses. Otherwise a stale fragment is removed, and the row
-/// that the corner needs on the pending list comes back, followed by the misses.
-pub fn place(path: &Path, row: &str, misses: &[String], render: impl FnOnce() -> Result<String>) -> Result<Option<String>> {
-    if misses.is_empty() {
-        let text = render()?;
-        if let Some(folder) = path.parent() {
-            std::fs::create_dir_all(folder).with_context(|| format!("cannot make {}", folder.display()))?;
+/// Writes the fragment where no arc misses, together with its records. Otherwise a stale
+/// fragment is removed as the records are written, and the row that the corner needs on the
+/// pending list comes back, followed by the misses.
+pub fn place(path: &Path, row: &str, misses: &[String], records: &[(PathBuf, String)], render: impl FnOnce() -> Result<String>) -> Result<Option<String>> {
+    let fragment = if misses.is_empty() { Some(render()?) } else { None };
+    let mut files: Vec<(PathBuf, Option<String>)> = records.iter().map(|(p, text)| (p.clone(), Some(text.clone()))).collect();
+    files.push((path.to_path_buf(), fragment));
+    write_together(&files)?;
+    Ok((!misses.is_empty()).then(|| absent_line(row, misses)))
+}
+
+/// Writes every file with a text to a temporary file beside it, and only once all are written
+/// renames them into place and removes the files without one, so that a failed write leaves the
+/// old set as it was.
+pub fn write_together(files: &[(PathBuf, Option<String>)]) -> Result<()> {
+    let temporary = |path: &Path| -> Result<PathBuf> {
+        let name = path.file_name().ok_or_else(|| anyhow!("{} names no file", path.display()))?;
+        Ok(path.with_file_name(format!(".{}.new", name.to_string_lossy())))
+    };
+    let mut written: Vec<(PathBuf, &Path)> = Vec::new();
+    let mut outcome = Ok(());
+    for (path, text) in files {
+        let Some(text) = text else { continue };
+        let step = (|| -> Result<PathBuf> {
+            if let Some(folder) = path.parent().filter(|f| !f.as_os_str().is_empty()) {
+                std::fs::create_dir_all(folder).with_context(|| format!("cannot make {}", folder.display()))?;
+            }
+            let temp = temporary(path)?;
+            std::fs::write(&temp, text).with_context(|| format!("cannot write {}", temp.display()))?;
+            Ok(temp)
+        })();
+        match step {
+            Ok(temp) => written.push((temp, path)),
+            Err(error) => {
+                outcome = Err(error);
+                break;
+            }
         }
-        std::fs::write(path, text).with_context(|| format!("cannot write {}", path.display()))?;
-        return Ok(None);
     }
-    if path.try_exists().with_context(|| format!("cannot look for {}", path.display()))? {
-        std::fs::remove_file(path).with_context(|| format!("cannot remove {}", path.display()))?;
+    if let Err(error) = outcome {
+        for (temp, _) in &written {
+            let _ = std::fs::remove_file(temp);
+        }
+        return Err(error.context("nothing of the set was replaced"));
     }
-    Ok(Some(absent_line(row, misses)))
+    for (temp, path) in &written {
+        std::fs::rename(temp, path).with_context(|| format!("cannot move {} onto {}", temp.display(), path.display()))?;
+    }
+    for (path, _) in files.iter().filter(|(_, text)| text.is_none()) {
+        if path.try_exists().with_context(|| format!("cannot look for {}", path.display()))? {
+            std::fs::remove_file(path).with_context(|| format!("cannot remove {}", path.display()))?;
+        }
+    }
+    Ok(())
+}
+
+/// A file that a run will replace must be a file that may be replaced: a read-only one is the
+/// user's and is refused, even where the run could rename over it.
+pub fn check_replaceable(path: &Path) -> Result<()> {
+    let Ok(metadata) = std::fs::symlink_metadata(path) else { return Ok(()) };
+    if metadata.is_dir() {
+        bail!("{} is a folder, where the run writes a file", path.display());
+    }
+    if metadata.permissions().readonly() {
+        bail!("{} is read-only: make it writable or remove it, and run again", path.display());
+    }
+    std::fs::OpenOptions::new().write(true).open(path).with_context(|| format!("cannot write {}", path.display()))?;
+    Ok(())
+}
+
+/// Every configured cell's roles, cards and files, checked before the first job, so that a cell
+/// that cannot be characterised or a file that cannot be written stops the run at its start.
+fn preflight(config: &Config, options: &Options, shipped: &Shipped, lef: &str) -> Result<()> {
+    for cell in &config.liberty.cells {
+        let view = shipped.cell(cell)?;
+        Flop::of(&view)?;
+        shipped.template_variables(cell)?;
+        liberty::lef_area(lef, cell)?;
+        grid(&view, &config.liberty.extra_slews, &config.liberty.extra_loads).with_context(|| cell.clone())?;
+        for corner in config.corners_of(cell, &options.corners, options.sample)? {
+            card_models(&options.cards.join(&corner.name), config, corner.temp).with_context(|| format!("cards of {}", corner.name))?;
+            crate::config::check_writable(&options.out.join(&corner.name))?;
+            crate::config::check_writable(&options.build.join("liberty").join(&corner.name))?;
+            let mut targets = vec![
+                options.out.join(&corner.name).join(format!("{cell}.lib")),
+                compare::record_path(&options.out, &corner.name, cell),
+                options.build.join("liberty").join(&corner.name).join(format!("{cell}.json")),
+            ];
+            if options.sample {
+                let path = compare::between_path(&config.liberty.out, &corner.name, cell);
+                compare::read_between(&path).context("the sample is judged between the index points by the whole run's record")?;
+            } else {
+                targets.push(compare::between_path(&options.out, &corner.name, cell));
+            }
+            for path in &targets {
+                check_replaceable(path)?;
+            }
+        }
+    }
+    Ok(())
 }
 
 pub fn absent_line(row: &str, misses: &[String]) -> String {
@@ -541,6 +673,8 @@ struct CornerRun {
     capacitance_comparisons: Vec<compare::PinComparison>,
     between_constraints: Vec<compare::BetweenPoint>,
     limits: Vec<Limit>,
+    /// the full-model record and the whole run's between record, with their paths
+    records: Vec<(PathBuf, String)>,
 }
 
 pub fn run(config: &Config, pool: &Pool, options: &Options) -> Result<Vec<CellReport>> {
@@ -550,19 +684,15 @@ pub fn run(config: &Config, pool: &Pool, options: &Options) -> Result<Vec<CellRe
     let header = shipped.header()?;
     let lef_path = kit_root.join(&config.liberty.lef);
     let lef = std::fs::read_to_string(&lef_path).with_context(|| format!("cannot read the kit's LEF {}", lef_path.display()))?;
-    for cell in &config.liberty.cells {
-        for corner in config.corners_of(cell, &options.corners, options.sample)? {
-            crate::config::check_writable(&options.out.join(&corner.name))?;
-        }
-    }
+    preflight(config, options, &shipped, &lef)?;
+    let netlists = config.liberty.cells.iter().map(|cell| extract(config, cell)).collect::<Result<Vec<_>>>()?;
 
     let mut reports = Vec::new();
-    for cell in &config.liberty.cells {
+    for (cell, netlist) in config.liberty.cells.iter().zip(netlists) {
         let corners = config.corners_of(cell, &options.corners, options.sample)?;
         let view = shipped.cell(cell)?;
         let variables = shipped.template_variables(cell)?;
         let area = liberty::lef_area(&lef, cell)?;
-        let netlist = extract(config, cell)?;
         let flop = Flop::of(&view)?;
         let (slews, loads) = grid(&view, &config.liberty.extra_slews, &config.liberty.extra_loads)?;
         let slews_s: Vec<f64> = slews.iter().map(|s| s * header.time.scale).collect();
@@ -680,12 +810,10 @@ pub fn run(config: &Config, pool: &Pool, options: &Options) -> Result<Vec<CellRe
             let fitted_between = take(&mut fitted_searched, between_requests.len())?;
             let direct = take(&mut full_searched, requests.len())?;
             let full_between = take(&mut full_searched, between_requests.len())?;
-            // the record beside the fragment, written also where the fragment is left out
+            // the record beside the fragment, written with it and also where the fragment is left out
             let (root, here) = (std::path::absolute(pdk_root()?)?, std::env::current_dir()?);
             let record = compare::Record::of(cell, &corner.name, direct.clone(), full_capacitance, &root, &here)?;
-            let record_path = compare::record_path(&options.out, &corner.name, cell);
-            std::fs::create_dir_all(record_path.parent().unwrap()).with_context(|| format!("cannot make {}", options.out.join(&corner.name).display()))?;
-            std::fs::write(&record_path, record.render()).with_context(|| format!("cannot write {}", record_path.display()))?;
+            let mut records = vec![(compare::record_path(&options.out, &corner.name, cell), record.render())];
             let pairs: Vec<(constraint::Request, f64)> = constraint::merged(&fitted)?.into_iter().map(|(r, v, _)| (r, v)).collect();
             let bounds = compare::Bounds::of(config);
             let comparisons = compare::compare(&pairs, &direct, &bounds)?;
@@ -696,8 +824,7 @@ pub fn run(config: &Config, pool: &Pool, options: &Options) -> Result<Vec<CellRe
                 compare::read_between(&path).context("the sample is judged between the index points by the whole run's record")?
             } else {
                 let made = compare::BetweenRecord::of(cell, &corner.name, fitted_between, full_between, &root, &here)?;
-                let path = compare::between_path(&options.out, &corner.name, cell);
-                std::fs::write(&path, made.render()).with_context(|| format!("cannot write {}", path.display()))?;
+                records.push((compare::between_path(&options.out, &corner.name, cell), made.render()));
                 made
             };
             let between_constraints = compare::judge_between(&pairs, &between_record, &bounds, &compare::Bounds::share_of(config))?;
@@ -705,7 +832,7 @@ pub fn run(config: &Config, pool: &Pool, options: &Options) -> Result<Vec<CellRe
             // OUTPUT LIMITS
             let max_transition = header.max_transition * header.time.scale;
             let limits = bench.flop.outputs.iter().zip(&loads_f).map(|((output, _), (_, own))| max_capacitance(&arc_tables, output, &slews_s, own, max_transition)).collect::<Result<Vec<_>>>()?;
-            measured.push(CornerRun { points, tables: arc_tables, capacitance, between, fitted, comparisons, capacitance_comparisons, between_constraints, limits });
+            measured.push(CornerRun { points, tables: arc_tables, capacitance, between, fitted, comparisons, capacitance_comparisons, between_constraints, limits, records });
         }
 
         // one transient at every output's max_capacitance
@@ -753,7 +880,7 @@ pub fn run(config: &Config, pool: &Pool, options: &Options) -> Result<Vec<CellRe
             std::fs::create_dir_all(&folder)?;
             std::fs::write(folder.join(format!("{cell}.json")), serde_json::to_string_pretty(&report)?)?;
             let path = options.out.join(&corner.name).join(format!("{cell}.lib"));
-            place(&path, &compare::absent_row(cell, &corner.name), &report.misses, || {
+            place(&path, &compare::absent_row(cell, &corner.name), &report.misses, &run.records, || {
                 let groups = compare::groups(&view, &flop, &pairs, header.time.scale, added)?;
                 render(&report, &header, &view, &variables, area, corner, &slews, &loads, &options.generator, groups)
             })?;
@@ -1161,7 +1288,7 @@ mod tests {
         // every arc holds: the fragment is written
         let misses = arc_misses(&fine_between, bound, &fine_comparisons, &flop, &fine_limits, 2.0).unwrap();
         assert!(misses.is_empty(), "{misses:?}");
-        assert_eq!(place(&path, &row, &misses, || Ok("library".into())).unwrap(), None);
+        assert_eq!(place(&path, &row, &misses, &[], || Ok("library".into())).unwrap(), None);
         assert_eq!(std::fs::read_to_string(&path).unwrap(), "library");
 
         // one arc of each kind that misses: no fragment, the stale one goes, and the row is given
@@ -1180,7 +1307,7 @@ mod tests {
             let misses = arc_misses(&between, bound, &comparisons, &flop, &limits, 2.0).unwrap();
             assert_eq!(misses.len(), 1, "{misses:?}");
             assert!(misses[0].starts_with(text), "{}", misses[0]);
-            let line = place(&path, &row, &misses, || panic!("a fragment with a missing arc is rendered")).unwrap().unwrap();
+            let line = place(&path, &row, &misses, &[], || panic!("a fragment with a missing arc is rendered")).unwrap().unwrap();
             assert!(line.starts_with("sky130_hd:liberty:case_dff/tt_n40C_1v80/present   "), "{line}");
             assert!(line.contains(text), "{line}");
             assert!(!path.exists());
@@ -1194,12 +1321,82 @@ mod tests {
         assert_eq!(misses.len(), 3, "{misses:?}");
         assert!(misses[1].starts_with("removal -7.28 ps"), "{}", misses[1]);
         assert!(misses[2].contains("the grid's last load") && misses[2].ends_with("bound: at most the limit"), "{}", misses[2]);
-        assert!(place(&path, &row, &misses, || panic!("rendered")).unwrap().is_some());
+        assert!(place(&path, &row, &misses, &[], || panic!("rendered")).unwrap().is_some());
         assert!(!path.exists());
 
         // a limit whose transient did not run cannot pass
         assert!(arc_misses(&fine_between, bound, &fine_comparisons, &flop, &[limit(true, None)], 2.0).is_err());
         std::fs::remove_dir_all(&folder).unwrap();
+    }
+
+    #[test]
+    fn a_fragment_and_its_records_are_replaced_together_or_not_at_all() {
+        let folder = std::env::temp_dir().join(format!("ifcard_together_{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&folder);
+        std::fs::create_dir_all(&folder).unwrap();
+        let fragment = folder.join("cell.lib");
+        let record = folder.join("cell.full_models.txt");
+        std::fs::write(&fragment, "old library").unwrap();
+        std::fs::write(&record, "old record").unwrap();
+        let leftovers = || std::fs::read_dir(&folder).unwrap().filter(|e| e.as_ref().unwrap().file_name().to_string_lossy().ends_with(".new")).count();
+
+        // the second file cannot be written, under a name whose folder is a file
+        let blocked = fragment.join("inside.lib");
+        for files in [
+            vec![(record.clone(), Some("new record".to_string())), (blocked.clone(), Some("new library".to_string()))],
+            vec![(blocked.clone(), Some("new library".to_string())), (record.clone(), Some("new record".to_string()))],
+        ] {
+            let error = format!("{:#}", write_together(&files).unwrap_err());
+            assert!(error.contains("nothing of the set was replaced") && error.contains("cell.lib"), "{error}");
+            assert_eq!(std::fs::read_to_string(&record).unwrap(), "old record");
+            assert_eq!(std::fs::read_to_string(&fragment).unwrap(), "old library");
+            assert_eq!(leftovers(), 0);
+        }
+
+        // both written, then a left-out fragment goes as its record is written
+        write_together(&[(record.clone(), Some("new record".into())), (fragment.clone(), Some("new library".into()))]).unwrap();
+        assert_eq!(std::fs::read_to_string(&fragment).unwrap(), "new library");
+        assert_eq!(std::fs::read_to_string(&record).unwrap(), "new record");
+        let line = place(&fragment, "row", &["recovery +3.85 ps".into()], &[(record.clone(), "third record".into())], || panic!("rendered")).unwrap();
+        assert_eq!(line.as_deref(), Some("row   recovery +3.85 ps"));
+        assert!(!fragment.exists());
+        assert_eq!(std::fs::read_to_string(&record).unwrap(), "third record");
+        assert_eq!(leftovers(), 0);
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+
+    #[test]
+    fn a_read_only_file_or_a_folder_in_its_place_is_refused() {
+        let folder = std::env::temp_dir().join(format!("ifcard_replaceable_{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&folder);
+        std::fs::create_dir_all(folder.join("cell.lib")).unwrap();
+        let path = folder.join("cell.full_models.txt");
+        assert!(check_replaceable(&path).is_ok(), "a file that is not there yet can be written");
+        std::fs::write(&path, "record").unwrap();
+        assert!(check_replaceable(&path).is_ok());
+        let mut permissions = std::fs::metadata(&path).unwrap().permissions();
+        permissions.set_readonly(true);
+        std::fs::set_permissions(&path, permissions).unwrap();
+        let error = format!("{:#}", check_replaceable(&path).unwrap_err());
+        assert!(error.contains("cell.full_models.txt is read-only"), "{error}");
+        let error = format!("{:#}", check_replaceable(&folder.join("cell.lib")).unwrap_err());
+        assert!(error.contains("cell.lib is a folder"), "{error}");
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+
+    #[test]
+    fn a_transition_outside_the_driver_waveform_names_the_option_and_range() {
+        let shipped = Shipped::parse(include_str!("../../tests/cases/liberty/header.lib"), Path::new("header.lib")).unwrap();
+        let mut header = shipped.header().unwrap();
+        for inside in [0.02, 0.5, 1.2] {
+            assert!(check_transition(&header, "--related", inside).is_ok(), "{inside}");
+        }
+        for (outside, text) in [(0.0199, "0.0199"), (1.2001, "1.2001"), (-0.5, "-0.5"), (f64::NAN, "NaN")] {
+            let error = check_transition(&header, "--constrained", outside).unwrap_err().to_string();
+            assert_eq!(error, format!("--constrained {text} lies outside the transitions of the library's driver waveform, 0.02 to 1.2 ns"));
+        }
+        header.time.text = "100ps".into();
+        assert!(check_transition(&header, "--related", 5.0).unwrap_err().to_string().ends_with("0.02 to 1.2 x 100ps"));
     }
 
     #[test]

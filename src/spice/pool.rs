@@ -58,7 +58,7 @@ enum Message<R> {
 
 /// Serves jobs on standard input until it closes. The deck stays loaded while jobs share it.
 pub fn serve<T: Task>(folder: &Path) -> Result<()> {
-    std::fs::create_dir_all(folder)?;
+    std::fs::create_dir_all(folder).with_context(|| format!("cannot make the worker folder {}", folder.display()))?;
     let session = Session::open()?;
     let stdout = Arc::new(Mutex::new(std::io::stdout()));
     let sink = stdout.clone();
@@ -169,9 +169,14 @@ impl Pool {
 
     fn start(&self, index: usize, kind: &str) -> Result<Worker> {
         let folder = std::path::absolute(self.folder(index))?;
-        std::fs::create_dir_all(&folder)?;
-        // BSIM4 writes its parameter check file into the working folder
-        let mut child = Command::new(&self.exe)
+        std::fs::create_dir_all(&folder).with_context(|| format!("cannot make the worker folder {}", folder.display()))?;
+        // BSIM4 writes its parameter check file into the working folder, and the worker reads
+        // the kit from there, so PDK_ROOT goes to it absolute
+        let mut command = Command::new(&self.exe);
+        if let Ok(root) = crate::config::pdk_root() {
+            command.env("PDK_ROOT", root);
+        }
+        let mut child = command
             .arg("worker")
             .arg("--kind")
             .arg(kind)
@@ -215,7 +220,7 @@ impl Pool {
 
     /// Runs every job once; a worker that dies is replaced and its job tried once more.
     pub fn run<T: Task>(&self, jobs: Vec<(String, T)>) -> Result<Vec<T::Reply>> {
-        std::fs::create_dir_all(&self.runs)?;
+        std::fs::create_dir_all(&self.runs).with_context(|| format!("cannot make the run folder {}", self.runs.display()))?;
         let count = jobs.len();
         let queue: Arc<Mutex<VecDeque<(usize, String, T)>>> =
             Arc::new(Mutex::new(jobs.into_iter().enumerate().map(|(i, (n, j))| (i, n, j)).collect()));

@@ -33,7 +33,7 @@ switching_vds = [0.1, 0.9, 1.8]                         # Id-Vg of the cells' si
 switching_vgs = [0.4, 1.8]                              # over this gate window
 
 [fit]
-evaluations_per_unknown = 1    # a bin's cap is this times (unknowns + 1)
+evaluations_per_unknown = 1   # case made by tests/cases/run/remake.sh
 floor_amps = 1e-9       # times W/L
 limit_pct = 5           # worst relative RMS error a written bin must hold over its whole range
 edge_inset = 0.05       # edge fit sizes sit this share of the span inside each bin edge, 2 nm at least
@@ -81,7 +81,7 @@ held = [[0.40, 0.15], [0.405, 0.166], [0.375, 0.163]]
 [liberty]
 library = "libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"   # under the kit
 lef = "libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
-extract = ["signoff", "extract", "signoff/sky130_hd.toml", "{cell}"]
+extract = ["signoff", "extract", "--to", "{to}", "--out", "{to}/signoff", "signoff/sky130_hd.toml", "{cell}"]   # {to}: a fresh folder, renamed onto netlist once the extraction has written it
 netlist = "build/extracted/{cell}.spice"
 out = "lib"
 cells = ["sky130_fd_sc_hd__dfrtp_1", "sky130_fd_sc_hd__dfrbp_2"]

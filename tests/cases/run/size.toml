@@ -52,7 +52,7 @@ held = [[0.84, 0.15], [0.77, 0.166], [0.49, 0.163]]
 
 [[device]]
 flavour = "nfet_01v8_lvt"
-fitted = [[0.42, 0.15], [2000, 0.15]]
+fitted = [[0.42, 0.15], [2000, 0.15]]   # case made by tests/cases/run/remake.sh
 held = [[0.84, 0.15], [0.71, 0.166]]
 
 [[device]]
@@ -81,7 +81,7 @@ held = [[0.40, 0.15], [0.405, 0.166], [0.375, 0.163]]
 [liberty]
 library = "libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"   # under the kit
 lef = "libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
-extract = ["signoff", "extract", "signoff/sky130_hd.toml", "{cell}"]
+extract = ["signoff", "extract", "--to", "{to}", "--out", "{to}/signoff", "signoff/sky130_hd.toml", "{cell}"]   # {to}: a fresh folder, renamed onto netlist once the extraction has written it
 netlist = "build/extracted/{cell}.spice"
 out = "lib"
 cells = ["sky130_fd_sc_hd__dfrtp_1", "sky130_fd_sc_hd__dfrbp_2"]
