@@ -17,7 +17,7 @@ Every run reads `ifcard.toml` from the working folder when it starts, so an edit
 
 ## Sign-off
 
-The project needs `signoff`, the workplace's sign-off command, configured in `signoff/sky130_hd.toml`. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. The locked specification is `signoff/sky130_hd.limits.toml`, an unchanged copy of the locked file. The playback bench `ifcard playback` is its `[[bench]]` named `cards`. The `[[goal]]` holds the constraints of both flops within 25 % of the kit's tables at the median at tt_025C_1v80, and the `[[fault]]` reset_polarity runs one recovery search with the clear inverted. Besides the locked rows, the project's configuration holds every flavour's card to 5 % over a grid across each written bin (`*_bin_rrms`) and its drain junction capacitance to 5 % of the kit's (`*_junction_rrms`), and, as a stretch row, every device size of the configured cells to 0.3 % over the switching region (`cell_devices_switching`), the target that keeps recovery and removal within their share of `ifcard compare`'s 3 ps. Every part of the specification that is not built yet is a row of `signoff/pending`, and no release is cut while it holds one.
+The project needs `signoff`, the workplace's sign-off command, configured in `signoff/sky130_hd.toml`. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. The locked specification is `signoff/sky130_hd.limits.toml`, an unchanged copy of the locked file. The playback bench `ifcard playback` is its `[[bench]]` named `cards`. The `[[goal]]` holds the constraints of both flops within 25 % of the kit's tables at the median at tt_025C_1v80, and the `[[fault]]` reset_polarity runs one recovery search with the clear inverted. Besides the locked rows, the project's configuration holds every flavour's card to 5 % over a grid across each written bin (`*_bin_rrms`) and its drain junction capacitance to 5 % of the kit's (`*_junction_rrms`), and, as a stretch row, every device size of the configured cells to 0.2 % over the switching region (`cell_devices_switching`), the target that keeps recovery and removal within their share of `ifcard compare`'s 3 ps. That row is not met yet (0.2499 % at tt_125C_1v80 in the `signoff run` of `.ci/run` at 0330a36, on the cards committed today), and as a stretch row it prints as unmet without failing the run. Every part of the specification that is not built yet is a row of `signoff/pending`, and no release is cut while it holds one.
 
 ## Tools
 

@@ -111,7 +111,7 @@ The restatement carries the temperature coefficients, PHI and VBI, so the subset
 - **LK2** changes no figure by more than 0.01 %.
 - **The binning terms** hold the figure over the bins 0.08 to 0.15 % lower than without them. They no longer absorb the binned temperature coefficients, which the restatement now carries, but the part of U0's law that varies across the bin. LUA, LUB, LVSAT and WVSAT alone are worth 0.07 % at the -40 C switching points.
 
-The cells' device sizes reach the 0.3 % switching target with the subset as it is fitted today, with no weight on their sizes in the fit, so no weighting was tried. A pfet_01v8_hvt bin starts at most 0.45 % off after the restatement, against 387 % before it carried the coefficients, and the evaluations that the first cards spent closing that gap now go to the part that the restatement cannot carry.
+The cells' device sizes reached the former 0.3 % switching target with the subset as it is fitted today (0.2499 % at worst at tt_125C_1v80 in the `signoff run` of `.ci/run` at 0330a36, which misses the 0.2 % that the target is now), with no weight on their sizes in the fit, so no weighting was tried. A pfet_01v8_hvt bin starts at most 0.45 % off after the restatement, against 387 % before it carried the coefficients, and the evaluations that the first cards spent closing that gap now go to the part that the restatement cannot carry.
 
 The table gives the RMS change of e for one unit of each fitted variable (a step of its scale, or a factor of e) at the start of the full fit, printed by every run (`make cards` at 0ee4bfb).
 
@@ -207,7 +207,7 @@ Every written bin, with the worst error over its probe grid, the worst held-out 
 
 A capped fit still holds its bin. Two fits at -40 C spend their cap (pshort_model.48 and plowvt_model.42), where the first cards spent it in six bins.
 
-Over every device size that dfrtp_1 and dfrbp_2 instantiate, the playback bench prints the worst rRMS over all curves (`cell_devices_rrms_pct`, limit 5 %), the worst on-current error at Vgs = Vds = 1.8 V (`cell_devices_ion_pct`, stretch limit 1 %) and the worst point error on Id-Vg at Vds = 0.1, 0.9 and 1.8 V between Vgs = 0.4 and 1.8 V, PMOS mirrored (`cell_devices_switching_pct`, the project's stretch row at 0.3 %, because recovery and removal follow that region). Before, the first two covered dfrtp_1's sizes only. The switching figure before is the same bench on the cards of 7cf4f41.
+Over every device size that dfrtp_1 and dfrbp_2 instantiate, the playback bench prints the worst rRMS over all curves (`cell_devices_rrms_pct`, limit 5 %), the worst on-current error at Vgs = Vds = 1.8 V (`cell_devices_ion_pct`, stretch limit 1 %) and the worst point error on Id-Vg at Vds = 0.1, 0.9 and 1.8 V between Vgs = 0.4 and 1.8 V, PMOS mirrored (`cell_devices_switching_pct`, the project's stretch row at 0.2 %, because recovery and removal follow that region). Before, the first two covered dfrtp_1's sizes only. The switching figure before is the same bench on the cards of 7cf4f41.
 
 | Corner | cell_devices_rrms_pct (before) | cell_devices_ion_pct (before) | cell_devices_switching_pct (before) | Worst switching point |
 | --- | --- | --- | --- | --- |

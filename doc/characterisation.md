@@ -225,7 +225,7 @@ The cards of 7cf4f41 missed the 3 ps bound at -40 C and 125 C by up to 7.28 ps (
 | tt_025C_1v80 | -3.68 ps per 1 % of on-current | -7.49 ps per 1 % |
 | tt_125C_1v80 | -3.38 ps per 1 % | -6.52 ps per 1 % |
 
-The cards of 7cf4f41 gave -3.69, -7.51, -3.59 and -6.55 ps per 1 %. At 7.5 ps per 1 % the 2 ps share asks for about 0.27 % in the device current that sets the transition, which is why the cells' sizes are held to 0.3 % over the switching region (the stretch row `cell_devices_switching`).
+The cards of 7cf4f41 gave -3.69, -7.51, -3.59 and -6.55 ps per 1 %. At 7.5 ps per 1 % the 2 ps share asks for about 0.27 % in the device current that sets the transition, which is why the cells' sizes are held to a switching target (the stretch row `cell_devices_switching`). The target is 0.2 %, because 0.3 % at 7.5 ps per 1 % with 0.5 ps of numerics does not fit the 2 ps share. The committed cards reach 0.2499 % (tt_125C_1v80, `signoff run` of `.ci/run` at 0330a36), so the row prints as unmet.
 
 ### Each device flavour
 
@@ -256,6 +256,19 @@ OpenSTA times a multi-corner session by the arcs of the first library that it re
 - the output limit transient, 2 %
 
 The run then removes a stale fragment and goes on, and at its end prints the row that `signoff/pending` needs, `sky130_hd:liberty:<cell>/<corner>/present`, followed by every arc that missed with its worst point and error. signoff accepts that row for a cell that is left out of a corner. The full-model record is written in either case.
+
+## Checks before the first simulation
+
+`ifcard liberty` checks every configured cell and every file that it will write before it starts a worker, so that a cause that the configuration or the kit already shows stops the run in seconds and not after a corner:
+
+- each cell's roles (clock, data, an active-low clear, a state on each output), its templates, its LEF area and its index
+- the cards of each corner, at the corner's temperature and stamped with the version of the kit under PDK_ROOT (`nodeinfo.json`); `search`, `compare` and `playback` refuse cards of another stamp the same way, and `make cards` remakes them
+- each output folder, and each fragment and record that the run will replace, which must not be read-only or a folder
+- for `--sample`, the whole run's between records that the sample is judged by
+
+Every cell is then extracted before the first job. The extraction writes into a fresh folder beside the netlist (`{to}` in `liberty.extract`), with PDK_ROOT made absolute, and the netlist is renamed into place only once it is written, so a failed extraction leaves the last netlist whole and quotes the last lines of both of the extractor's streams. A fragment and its records are written as a set: each to a temporary file beside it, and all renamed into place once every one is written, so that a failed write leaves the old set as it was.
+
+`ifcard search` checks `--related` and `--constrained` against the transitions of the library's driver waveform (0.01 to 1.5 ns) before it extracts, and every command names its `--build` folder when that cannot take files.
 
 ## The CI sample
 
