@@ -249,11 +249,22 @@ pub fn search_one(config: &Config, cards: &Path, build: &Path, corner: &str, cel
     }
 }
 
+/// A search as `ifcard search` prints it: one line a trial, then the value and its search.
 pub fn describe(value: &constraint::Value) -> String {
     let r = &value.request;
     let ns = |s: f64| format!("{:.4} ns", s * 1e9);
+    let mut text = String::new();
+
+    // TRIALS
+    let x = if r.kind.is_pulse() { "width" } else { "offset" };
+    for (index, tried) in value.tried.iter().enumerate() {
+        let delay = tried.clock_to_q.map(|d| format!("{:.3} ps", d * 1e12)).unwrap_or_else(|| "-".into());
+        text.push_str(&format!("trial {:>2}: {x} {:>10.6} ns, {}, clock-to-Q {delay}\n", index + 1, tried.x * 1e9, if tried.pass { "pass" } else { "fail" }));
+    }
+
+    // SUMMARY
     let state = if r.state == constraint::State::Any { String::new() } else { format!(" {}", r.state.describe()) };
-    let mut text = format!("{}{state} at related {}, constrained {}: {} (", r.kind.name(), ns(r.related), ns(r.constrained), ns(value.value));
+    text.push_str(&format!("{}{state} at related {}, constrained {}: {} (", r.kind.name(), ns(r.related), ns(r.constrained), ns(value.value)));
     if r.kind.is_pulse() && !value.pushout {
         text.push_str(&format!("the full swing time; a pulse of {} passes", ns(value.pass)));
     } else {
@@ -1224,5 +1235,42 @@ mod tests {
         assert_eq!(loads, vec![("QO".to_string(), vec![0.001, 0.01, 0.03, 0.1])]);
         assert!(grid(&view, &[1.5], &[]).is_err());
         assert!(grid(&view, &[], &[0.01]).is_err());
+    }
+
+    #[test]
+    fn a_search_prints_each_trial_then_its_value() {
+        use constraint::{Kind, Request, State, Tried, Value};
+        let tried = |x: f64, pass: bool, clock_to_q: Option<f64>| Tried { x, pass, clock_to_q };
+        let mut value = Value {
+            request: Request { kind: Kind::Recovery, related: 0.01e-9, constrained: 0.01e-9, state: State::Any },
+            value: -201.75e-12,
+            pass: 201.75e-12,
+            fail: 202e-12,
+            swing: 16.667e-12,
+            pushout: false,
+            reference: Some(300.578e-12),
+            trials: 4,
+            halted: 3,
+            seconds: 2.04,
+            loaded: Vec::new(),
+            tried: vec![tried(-3e-9, true, Some(300.578e-12)), tried(1.5e-9, false, None), tried(201.75e-12, true, Some(329.9e-12)), tried(202e-12, false, None)],
+        };
+        let expected = "\
+trial  1: offset  -3.000000 ns, pass, clock-to-Q 300.578 ps
+trial  2: offset   1.500000 ns, fail, clock-to-Q -
+trial  3: offset   0.201750 ns, pass, clock-to-Q 329.900 ps
+trial  4: offset   0.202000 ns, fail, clock-to-Q -
+recovery at related 0.0100 ns, constrained 0.0100 ns: -0.2018 ns (0.2018 ns passes, 0.2020 ns fails), 4 trials, 3 halted early, settled clock-to-output 0.3006 ns, 2.0 s";
+        assert_eq!(describe(&value), expected);
+
+        // a clear pulse has no clock-to-Q, and its search runs over widths
+        value.request = Request { kind: Kind::ClearLow, related: 0.5e-9, constrained: 0.5e-9, state: State::Clock(false) };
+        value.tried = vec![tried(3.833e-9, true, None), tried(0.833e-9, true, None)];
+        (value.value, value.pass, value.fail, value.reference, value.trials) = (0.833e-9, 0.833e-9, 0.833e-9, None, 2);
+        let text = describe(&value);
+        let lines: Vec<&str> = text.lines().collect();
+        assert_eq!(lines.len(), 3, "{text}");
+        assert_eq!(lines[0], "trial  1: width   3.833000 ns, pass, clock-to-Q -");
+        assert!(lines[2].starts_with("clear low pulse with the clock low at related 0.5000 ns, constrained 0.5000 ns: 0.8330 ns (the full swing time"), "{text}");
     }
 }

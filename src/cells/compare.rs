@@ -291,6 +291,7 @@ impl Record {
                         halted: 0,
                         seconds: 0.0,
                         loaded: Vec::new(),
+                        tried: Vec::new(),
                     });
                 }
             }
@@ -350,7 +351,7 @@ pub fn between_path(folder: &Path, corner: &str, cell: &str) -> PathBuf {
 
 /// A value that a between record gives back: only the point and the value.
 fn bare(request: Request, value: f64) -> Value {
-    Value { request, value, pass: value, fail: value, swing: 0.0, pushout: false, reference: None, trials: 0, halted: 0, seconds: 0.0, loaded: Vec::new() }
+    Value { request, value, pass: value, fail: value, swing: 0.0, pushout: false, reference: None, trials: 0, halted: 0, seconds: 0.0, loaded: Vec::new(), tried: Vec::new() }
 }
 
 impl BetweenRecord {
@@ -1081,7 +1082,7 @@ mod tests {
     }
 
     fn value(request: Request, value: f64) -> Value {
-        Value { request, value, pass: 0.0, fail: 0.0, swing: 0.0, pushout: false, reference: None, trials: 17, halted: 0, seconds: 0.0, loaded: Vec::new() }
+        Value { request, value, pass: 0.0, fail: 0.0, swing: 0.0, pushout: false, reference: None, trials: 17, halted: 0, seconds: 0.0, loaded: Vec::new(), tried: Vec::new() }
     }
 
     const BOUNDS: Bounds = Bounds { offset: 3e-12, pulse_pct: 5.0, pulse_floor: 2e-12 };

@@ -524,6 +524,19 @@ pub struct Value {
     /// the lines of the deck that ngspice loaded for the search that load files (`.lib`,
     /// `.include`), so that a record states what it was run on
     pub loaded: Vec<String>,
+    /// every trial in the order run; records do not hold them
+    #[serde(default)]
+    pub tried: Vec<Tried>,
+}
+
+/// One trial of a search.
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct Tried {
+    /// offset or width (s)
+    pub x: f64,
+    pub pass: bool,
+    /// from the clock edge to the output's crossing (s), where the trial captures and passes
+    pub clock_to_q: Option<f64>,
 }
 
 #[derive(Clone, Debug, Serialize, Deserialize)]
@@ -764,20 +777,19 @@ impl Bench {
         let what = format!("{} {} at related transition {:e} s, constrained {:e} s", self.title, request.kind.name(), request.related, request.constrained);
         let mut reference: Option<f64> = None;
         let mut halted = 0;
-        let mut clock_at = 0.0;
+        let mut tried = Vec::new();
         let mut trial = |x: f64| -> Result<bool> {
             let built = self.trial(request, x, reference)?;
-            if let Rule::Capture { clock, .. } = built.rule {
-                clock_at = clock;
-            }
             let outcome = self.run(session, &built).with_context(|| format!("trial at {x:e} s"))?;
             halted += outcome.halted as usize;
-            if reference.is_none()
-                && matches!(built.rule, Rule::Capture { .. })
-                && let Some(crossed) = outcome.crossed
-            {
-                reference = Some(crossed - clock_at);
+            let clock_to_q = match (&built.rule, outcome.crossed) {
+                (Rule::Capture { clock, .. }, Some(crossed)) => Some(crossed - clock),
+                _ => None,
+            };
+            if reference.is_none() {
+                reference = clock_to_q;
             }
+            tried.push(Tried { x, pass: outcome.pass, clock_to_q });
             Ok(outcome.pass)
         };
         let swing = self.swing(request.related)?;
@@ -801,6 +813,7 @@ impl Bench {
             halted,
             seconds: started.elapsed().as_secs_f64(),
             loaded: loading_lines(&self.deck),
+            tried,
         })
     }
 }
@@ -1104,7 +1117,7 @@ mod tests {
     }
 
     fn pulse(state: State, related: f64, value: f64) -> Value {
-        Value { request: Request { kind: Kind::ClockHigh, related, constrained: related, state }, value, pass: value, fail: value, swing: 0.0, pushout: true, reference: None, trials: 16, halted: 0, seconds: 0.0, loaded: Vec::new() }
+        Value { request: Request { kind: Kind::ClockHigh, related, constrained: related, state }, value, pass: value, fail: value, swing: 0.0, pushout: true, reference: None, trials: 16, halted: 0, seconds: 0.0, loaded: Vec::new(), tried: Vec::new() }
     }
 
     #[test]
