@@ -774,7 +774,8 @@ impl Bench {
     /// The value of one request, from its bracket and bisection.
     pub fn search(&self, session: &Session, request: &Request, hint: Option<f64>) -> Result<Value> {
         let started = Instant::now();
-        let what = format!("{} {} at related transition {:e} s, constrained {:e} s", self.title, request.kind.name(), request.related, request.constrained);
+        let state = if request.state == State::Any { String::new() } else { format!(" {}", request.state.describe()) };
+        let what = format!("{} {}{state} at related transition {:e} s, constrained {:e} s", self.title, request.kind.name(), request.related, request.constrained);
         let mut reference: Option<f64> = None;
         let mut halted = 0;
         let mut tried = Vec::new();
@@ -793,13 +794,23 @@ impl Bench {
             Ok(outcome.pass)
         };
         let swing = self.swing(request.related)?;
+        let wide = swing + self.pulse_margin;
         let [early, late] = self.recovery_bracket;
         let hints = self.hints(request, hint);
         let (found, pushout) = match request.kind {
-            Kind::Recovery => (bisect(early, late, self.resolution, self.trial_limit, true, &hints, &mut trial).context(what)?, false),
-            Kind::Removal => (bisect(late, early, self.resolution, self.trial_limit, true, &hints, &mut trial).context(what)?, false),
-            _ => pulse_search(swing, swing + self.pulse_margin, self.resolution, self.trial_limit, &hints, &mut trial).context(what)?,
+            Kind::Recovery => (bisect(early, late, self.resolution, self.trial_limit, true, &hints, &mut trial).context(what.clone())?, false),
+            Kind::Removal => (bisect(late, early, self.resolution, self.trial_limit, true, &hints, &mut trial).context(what.clone())?, false),
+            _ => pulse_search(swing, wide, self.resolution, self.trial_limit, &hints, &mut trial).context(what.clone())?,
         };
+
+        // a result at an end of its bracket means that the bisection never left it
+        let ends: &[f64] = match request.kind {
+            Kind::Recovery | Kind::Removal => &[early, late],
+            _ if pushout => &[wide],
+            _ => &[],
+        };
+        inside_bracket(found.pass, ends, self.resolution).context(what)?;
+
         let value = if request.kind == Kind::Recovery { -found.pass } else { found.pass };
         Ok(Value {
             request: *request,
@@ -816,6 +827,18 @@ impl Bench {
             tried,
         })
     }
+}
+
+/// A search's passing end must lie more than one resolution step inside every end of its
+/// bracket that it is held to. A pulse is held to its wide end only, because a push-out width
+/// can lie within a step of the full swing time.
+pub fn inside_bracket(pass: f64, ends: &[f64], resolution: f64) -> Result<()> {
+    for &end in ends {
+        if (pass - end).abs() <= resolution {
+            bail!("the search ended at {pass:e} s, within {resolution:e} s of its bracket's end at {end:e} s, so the bisection never left that end");
+        }
+    }
+    Ok(())
 }
 
 #[cfg(test)]
@@ -964,6 +987,28 @@ mod tests {
         assert_eq!((found.pass, found.trials), (swing, 2));
         // a wide pulse that fails is an error
         assert!(pulse_search(swing, swing + 3e-9, 0.25e-12, 16, &[], &mut |w| Ok(w >= 5e-9)).unwrap_err().to_string().contains("bracket does not hold"));
+    }
+
+    #[test]
+    fn a_result_within_one_step_of_its_bracket_end_is_an_error() {
+        let step = 0.25e-12;
+        let [early, late] = bench().recovery_bracket;
+        // recovery runs from early to late, removal from late to early
+        for ends in [[early, late], [late, early]] {
+            for (end, inward) in [(ends[0], (ends[1] - ends[0]).signum()), (ends[1], (ends[0] - ends[1]).signum())] {
+                let error = inside_bracket(end + inward * 0.99 * step, &ends, step).unwrap_err().to_string();
+                assert!(error.contains("never left"), "{error}");
+                assert!(inside_bracket(end, &ends, step).is_err());
+                assert!(inside_bracket(end + inward * 1.01 * step, &ends, step).is_ok(), "{end:e} in {ends:?}");
+            }
+        }
+        // a pulse is held to its wide end only
+        let swing = 333.333e-12;
+        let wide = swing + 3e-9;
+        assert!(inside_bracket(wide - 0.99 * step, &[wide], step).is_err());
+        assert!(inside_bracket(wide - 1.01 * step, &[wide], step).is_ok());
+        assert!(inside_bracket(333.481e-12, &[wide], step).is_ok());
+        assert!(inside_bracket(swing, &[], step).is_ok());
     }
 
     fn crossing(points: &[(f64, f64)], level: f64) -> f64 {
