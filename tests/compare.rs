@@ -159,3 +159,40 @@ fn a_fresh_pair_3_1_ps_apart_fails() {
         assert_eq!(run(&folder, true).is_ok(), passes, "{apart:e}");
     }
 }
+
+/// Every row of every committed full-model record writes the passing end of its search: the
+/// value is minus the passing offset for recovery and the passing offset or width otherwise, to
+/// the record's printed digits. The failing end lies no more than one resolution step past it
+/// towards failing, and a pulse that was not bisected passed at its full swing time.
+#[test]
+fn every_record_writes_the_passing_end_of_its_search() {
+    let config = config();
+    let step = config.liberty.resolution_ps;
+    let printed = 0.0005;
+    let mut records = 0;
+    for corner in std::fs::read_dir(root().join("lib")).unwrap() {
+        for file in std::fs::read_dir(corner.unwrap().path()).unwrap() {
+            let path = file.unwrap().path();
+            if !path.to_string_lossy().ends_with(".full_models.txt") {
+                continue;
+            }
+            records += 1;
+            let record = read_record(&path).unwrap();
+            for value in &record.values {
+                let (kind, written, pass, fail) = (value.request.kind, value.value * 1e12, value.pass * 1e12, value.fail * 1e12);
+                let row = format!("{} {} at {:e} s, {:e} s: value {written} ps, pass {pass} ps, fail {fail} ps", path.display(), value.request.key(), value.request.related, value.request.constrained);
+                let expected = if kind == Kind::Recovery { -pass } else { pass };
+                assert!((written - expected).abs() <= printed + 1e-9, "{row}");
+
+                // recovery fails at larger offsets, the other kinds at smaller ones
+                let past = if kind == Kind::Recovery { fail - pass } else { pass - fail };
+                if kind.is_pulse() && !value.pushout {
+                    assert!((pass - value.swing * 1e12).abs() <= printed && (fail - pass).abs() <= printed, "{row}");
+                } else {
+                    assert!(past > 0.0 && past <= step + 2.0 * printed, "{row}");
+                }
+            }
+        }
+    }
+    assert!(records > 0, "no full-model record under {}", root().join("lib").display());
+}

@@ -7,10 +7,11 @@ use ifcard::cards::kit;
 use ifcard::cells::bench::{load, node, source};
 use ifcard::cells::characterise::{Job, Reply};
 use ifcard::cells::characterise;
-use ifcard::cells::constraint::{self, Kind, Request, State, Value};
+use ifcard::cells::constraint::{self, Kind, Request, Rule, State, Value};
 use ifcard::cells::liberty::Shipped;
 use ifcard::config::{Config, Corner, pdk_root};
-use ifcard::spice::pool::Pool;
+use ifcard::spice::ngspice::Session;
+use ifcard::spice::pool::{Pool, Task};
 
 const CELL: &str = "sky130_fd_sc_hd__dfrtp_1";
 
@@ -175,6 +176,81 @@ fn searches_agree_with_a_fine_sweep_in_batch_ngspice() {
             });
         }
     });
+}
+
+/// The searches of the sweep test, run in this process's own ngspice session by the worker's
+/// code, and then in the same session the trial at each written value and the trial one
+/// resolution step further towards failing. The first must pass and the second must fail, so
+/// that a search that writes its failing end, or one step past its passing end, is caught. Each
+/// search must also list as many trials as it counts, with its passing and failing ends among
+/// them.
+#[test]
+fn the_written_value_passes_and_one_step_further_fails_in_the_same_session() {
+    let config = Config::default_run().unwrap();
+    let root = folder("session");
+    let corner = "tt_025C_1v80";
+    let bench = bench(&config, corner, &config.cards.join(corner));
+    let fast = 0.01e-9;
+    let requests: Vec<Request> = [Kind::Recovery, Kind::Removal, Kind::ClockHigh].iter().map(|&kind| Request { kind, related: fast, constrained: fast, state: kind.states()[0] }).collect();
+
+    // SEARCHES
+    // The pool starts its workers with this, and libgomp reads it when ngspice is loaded. No
+    // other test of this file loads ngspice into the test process.
+    unsafe { std::env::set_var("OMP_NUM_THREADS", "1") };
+    let session = Session::open().unwrap();
+    let job = Job::Constraint { bench: Box::new(bench.clone()), requests: requests.clone(), hints: Vec::new() };
+    let reply = job.work(&session, &root, &mut None);
+    std::fs::write(root.join("searches.log"), session.log_lines().join("\n") + "\n").unwrap();
+    let Reply::Constraint(values) = reply.unwrap() else { panic!("the searches came back as another kind of reply") };
+    assert_eq!(values.len(), requests.len());
+
+    // TRIALS AT THE WRITTEN VALUES
+    let mut failures = Vec::new();
+    for value in &values {
+        let request = &value.request;
+        let name = request.key();
+        assert_eq!(value.trials, value.tried.len(), "{name}: {} trials counted and {} listed", value.trials, value.tried.len());
+        let listed = |x: f64, pass: bool| value.tried.iter().any(|t| t.x == x && t.pass == pass);
+        assert!(listed(value.pass, true), "{name}: the passing end {:e} s is not a passing trial of {:?}", value.pass, value.tried);
+        if value.pushout || !request.kind.is_pulse() {
+            assert!(listed(value.fail, false), "{name}: the failing end {:e} s is not a failing trial of {:?}", value.fail, value.tried);
+        }
+
+        // the offset or width that the value stands for, and the sense in which trials fail
+        let (x, failing) = match request.kind {
+            Kind::Recovery => (-value.value, 1.0),
+            _ => (value.value, -1.0),
+        };
+        let beyond = x + failing * bench.resolution;
+        let run = |x: f64| {
+            let trial = bench.trial(request, x, value.reference).unwrap();
+            let outcome = bench.run(&session, &trial).unwrap();
+            let clock_to_q = match (&trial.rule, outcome.crossed) {
+                (Rule::Capture { clock, .. }, Some(crossed)) => format!("clock-to-Q {:.3} ps", (crossed - clock) * 1e12),
+                _ => "no clock-to-Q".to_string(),
+            };
+            (outcome.pass, clock_to_q)
+        };
+        let ((at, at_delay), (past, past_delay)) = (run(x), run(beyond));
+        let verdict = |pass: bool| if pass { "passes" } else { "fails" };
+        eprintln!(
+            "{name}: value {:.4} ps from {} trials; the trial at {:.4} ps {} ({at_delay}), at {:.4} ps {} ({past_delay})",
+            value.value * 1e12,
+            value.trials,
+            x * 1e12,
+            verdict(at),
+            beyond * 1e12,
+            verdict(past)
+        );
+        if !at {
+            failures.push(format!("{name}: the trial at the written value ({x:e} s) fails"));
+        }
+        if past {
+            failures.push(format!("{name}: the trial one step further ({beyond:e} s) passes"));
+        }
+    }
+    std::fs::write(root.join("trials.log"), session.log_lines().join("\n") + "\n").unwrap();
+    assert!(failures.is_empty(), "{}", failures.join("\n"));
 }
 
 /// The last crossing of a level in either sense, interpolated.
