@@ -524,6 +524,19 @@ pub struct Value {
     /// the lines of the deck that ngspice loaded for the search that load files (`.lib`,
     /// `.include`), so that a record states what it was run on
     pub loaded: Vec<String>,
+    /// every trial in the order run; records do not hold them
+    #[serde(default)]
+    pub tried: Vec<Tried>,
+}
+
+/// One trial of a search.
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct Tried {
+    /// offset or width (s)
+    pub x: f64,
+    pub pass: bool,
+    /// from the clock edge to the output's crossing (s), where the trial captures and passes
+    pub clock_to_q: Option<f64>,
 }
 
 #[derive(Clone, Debug, Serialize, Deserialize)]
@@ -761,33 +774,43 @@ impl Bench {
     /// The value of one request, from its bracket and bisection.
     pub fn search(&self, session: &Session, request: &Request, hint: Option<f64>) -> Result<Value> {
         let started = Instant::now();
-        let what = format!("{} {} at related transition {:e} s, constrained {:e} s", self.title, request.kind.name(), request.related, request.constrained);
+        let state = if request.state == State::Any { String::new() } else { format!(" {}", request.state.describe()) };
+        let what = format!("{} {}{state} at related transition {:e} s, constrained {:e} s", self.title, request.kind.name(), request.related, request.constrained);
         let mut reference: Option<f64> = None;
         let mut halted = 0;
-        let mut clock_at = 0.0;
+        let mut tried = Vec::new();
         let mut trial = |x: f64| -> Result<bool> {
             let built = self.trial(request, x, reference)?;
-            if let Rule::Capture { clock, .. } = built.rule {
-                clock_at = clock;
-            }
             let outcome = self.run(session, &built).with_context(|| format!("trial at {x:e} s"))?;
             halted += outcome.halted as usize;
-            if reference.is_none()
-                && matches!(built.rule, Rule::Capture { .. })
-                && let Some(crossed) = outcome.crossed
-            {
-                reference = Some(crossed - clock_at);
+            let clock_to_q = match (&built.rule, outcome.crossed) {
+                (Rule::Capture { clock, .. }, Some(crossed)) => Some(crossed - clock),
+                _ => None,
+            };
+            if reference.is_none() {
+                reference = clock_to_q;
             }
+            tried.push(Tried { x, pass: outcome.pass, clock_to_q });
             Ok(outcome.pass)
         };
         let swing = self.swing(request.related)?;
+        let wide = swing + self.pulse_margin;
         let [early, late] = self.recovery_bracket;
         let hints = self.hints(request, hint);
         let (found, pushout) = match request.kind {
-            Kind::Recovery => (bisect(early, late, self.resolution, self.trial_limit, true, &hints, &mut trial).context(what)?, false),
-            Kind::Removal => (bisect(late, early, self.resolution, self.trial_limit, true, &hints, &mut trial).context(what)?, false),
-            _ => pulse_search(swing, swing + self.pulse_margin, self.resolution, self.trial_limit, &hints, &mut trial).context(what)?,
+            Kind::Recovery => (bisect(early, late, self.resolution, self.trial_limit, true, &hints, &mut trial).context(what.clone())?, false),
+            Kind::Removal => (bisect(late, early, self.resolution, self.trial_limit, true, &hints, &mut trial).context(what.clone())?, false),
+            _ => pulse_search(swing, wide, self.resolution, self.trial_limit, &hints, &mut trial).context(what.clone())?,
         };
+
+        // a result at an end of its bracket means that the bisection never left it
+        let ends: &[f64] = match request.kind {
+            Kind::Recovery | Kind::Removal => &[early, late],
+            _ if pushout => &[wide],
+            _ => &[],
+        };
+        inside_bracket(found.pass, ends, self.resolution).context(what)?;
+
         let value = if request.kind == Kind::Recovery { -found.pass } else { found.pass };
         Ok(Value {
             request: *request,
@@ -801,8 +824,21 @@ impl Bench {
             halted,
             seconds: started.elapsed().as_secs_f64(),
             loaded: loading_lines(&self.deck),
+            tried,
         })
     }
+}
+
+/// A search's passing end must lie more than one resolution step inside every end of its
+/// bracket that it is held to. A pulse is held to its wide end only, because a push-out width
+/// can lie within a step of the full swing time.
+pub fn inside_bracket(pass: f64, ends: &[f64], resolution: f64) -> Result<()> {
+    for &end in ends {
+        if (pass - end).abs() <= resolution {
+            bail!("the search ended at {pass:e} s, within {resolution:e} s of its bracket's end at {end:e} s, so the bisection never left that end");
+        }
+    }
+    Ok(())
 }
 
 #[cfg(test)]
@@ -951,6 +987,28 @@ mod tests {
         assert_eq!((found.pass, found.trials), (swing, 2));
         // a wide pulse that fails is an error
         assert!(pulse_search(swing, swing + 3e-9, 0.25e-12, 16, &[], &mut |w| Ok(w >= 5e-9)).unwrap_err().to_string().contains("bracket does not hold"));
+    }
+
+    #[test]
+    fn a_result_within_one_step_of_its_bracket_end_is_an_error() {
+        let step = 0.25e-12;
+        let [early, late] = bench().recovery_bracket;
+        // recovery runs from early to late, removal from late to early
+        for ends in [[early, late], [late, early]] {
+            for (end, inward) in [(ends[0], (ends[1] - ends[0]).signum()), (ends[1], (ends[0] - ends[1]).signum())] {
+                let error = inside_bracket(end + inward * 0.99 * step, &ends, step).unwrap_err().to_string();
+                assert!(error.contains("never left"), "{error}");
+                assert!(inside_bracket(end, &ends, step).is_err());
+                assert!(inside_bracket(end + inward * 1.01 * step, &ends, step).is_ok(), "{end:e} in {ends:?}");
+            }
+        }
+        // a pulse is held to its wide end only
+        let swing = 333.333e-12;
+        let wide = swing + 3e-9;
+        assert!(inside_bracket(wide - 0.99 * step, &[wide], step).is_err());
+        assert!(inside_bracket(wide - 1.01 * step, &[wide], step).is_ok());
+        assert!(inside_bracket(333.481e-12, &[wide], step).is_ok());
+        assert!(inside_bracket(swing, &[], step).is_ok());
     }
 
     fn crossing(points: &[(f64, f64)], level: f64) -> f64 {
@@ -1104,7 +1162,7 @@ mod tests {
     }
 
     fn pulse(state: State, related: f64, value: f64) -> Value {
-        Value { request: Request { kind: Kind::ClockHigh, related, constrained: related, state }, value, pass: value, fail: value, swing: 0.0, pushout: true, reference: None, trials: 16, halted: 0, seconds: 0.0, loaded: Vec::new() }
+        Value { request: Request { kind: Kind::ClockHigh, related, constrained: related, state }, value, pass: value, fail: value, swing: 0.0, pushout: true, reference: None, trials: 16, halted: 0, seconds: 0.0, loaded: Vec::new(), tried: Vec::new() }
     }
 
     #[test]
