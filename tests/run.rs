@@ -247,6 +247,28 @@ fn a_relative_kit_path_reaches_the_extraction_and_the_search_prints_its_trials()
     assert!(output.status.success(), "the search failed with PDK_ROOT {}:\n{text}", relative.display());
     assert!(project().join("build/extracted").join(format!("{CELL}.spice")).is_file());
     assert!(text.contains("removal at related 0.5000 ns"), "{text}");
+    trials_printed(&text, "offset", false);
+
+    // a recovery trial that captures gives its clock-to-Q
+    let output = ifcard(&["search", "--corner", "tt_025C_1v80", "--kind", "recovery", "--related", "0.01", "--build", folder.join("build").to_str().unwrap()]).output().unwrap();
+    let text = String::from_utf8_lossy(&output.stdout).to_string();
+    assert!(output.status.success(), "{text}");
+    trials_printed(&text, "offset", true);
+}
+
+/// Every trial of the search is printed with its offset or width and verdict, as many as the
+/// summary counts; a search whose trials capture gives their clock-to-Q where they pass.
+fn trials_printed(text: &str, axis: &str, captures: bool) {
+    let trials: Vec<&str> = text.lines().filter(|l| l.starts_with("trial ")).collect();
+    let count: usize = text.lines().find_map(|l| l.split(" trials,").next().filter(|_| l.contains(" trials,"))?.rsplit(' ').next()?.parse().ok()).expect("no count of trials");
+    assert_eq!(trials.len(), count, "{text}");
+    for line in &trials {
+        assert!(line.contains(&format!(": {axis} ")) && (line.contains(", pass, clock-to-Q") || line.contains(", fail, clock-to-Q -")), "{line}");
+        if line.contains(", pass,") {
+            assert_eq!(line.ends_with("clock-to-Q -"), !captures, "{line}");
+        }
+    }
+    assert!(trials.iter().any(|l| l.contains(", pass,")) && trials.iter().any(|l| l.contains(", fail,")), "{text}");
 }
 
 #[test]
