@@ -174,6 +174,12 @@ Planted bugs that a random draw left uncaught
    * - A temperature coefficient dropped from the writer's list.
      - Every committed card is read against BSIM4v5's own list of temperature parameters.
      - ``tests/cards.rs``: every such parameter that a card states is zero, and every one that the kit's bin sets is stated.
+   * - ``search_value_end`` (draw of seed 20261222): each recovery, removal and pulse width taken from the failing end of its bisection, one step optimistic (0.137 ps on recovery and removal, 0.183 ps on pulse widths), with the record moving with it.
+     - The trial at the written value must pass, and the trial one step further out must fail, in the search's own session.
+     - ``tests/constraints.rs``, ``the_written_value_passes_and_one_step_further_fails_in_the_same_session``, which failed for all three searches with the bug applied to a copy and passes without it; ``tests/compare.rs``, ``every_record_writes_the_passing_end_of_its_search`` (2250 committed rows).
+   * - A bisection that moved the wrong end (same draw; caught by unit tests), which wrote every recovery as 3 ns and every removal as -2.99986 ns, with both card sets alike.
+     - A result within one step of either end of a recovery or removal bracket, or of a pulse search's wide end, stops the run with an error that names the bench and the point.
+     - Unit test ``cells::constraint::tests::a_result_within_one_step_of_its_bracket_end_is_an_error`` (just inside and just past one step from each end, both senses, and the pulse's wide end); with the halving step's ends swapped in a copy, the search stops with that error.
 
 Review of the change to edge accuracy and the CI sample
 -------------------------------------------------------
@@ -193,7 +199,7 @@ Review of the change to edge accuracy and the CI sample
      - serious
      - A 0.3 % target on the flop's devices, read as a gate, would fail CI at once: the only trial of PHIN and NSD reached 0.47 % at the flop's sizes, pfet_01v8_hvt at -40 C started 387 % off and ran to its cap, and playback judged dfrtp_1's sizes only.
      - The switching figure is a stretch row; the gate it serves is ``ifcard compare``. The restatement takes PHIN and NSD at their closed forms and folds every temperature coefficient into the parameter that it moves, so pfet_01v8_hvt starts 0.34 % off at -40 C. Playback judges every size of dfrtp_1 and dfrbp_2.
-     - Stretch row ``cell_devices_switching``, met at 0ee4bfb: 0.019, 0.178 and 0.250 % at tt_025C_1v80, tt_n40C_1v80 and tt_125C_1v80. ``tests/playback.rs`` (the worst point against a second simulation, -0.2496 % against -0.2500 %), ``tests/cards.rs`` (PHIN and NSD against their closed forms, every restated value), ``tests/restatement.rs`` (the restated start within 1 % at -40 C and 125 C).
+     - Stretch row ``cell_devices_switching``, met at 0ee4bfb against the 0.3 % of that time: 0.019, 0.178 and 0.250 % at tt_025C_1v80, tt_n40C_1v80 and tt_125C_1v80. The architecture's target is now 0.2 %, because 0.3 % at 7.5 ps per 1 % with 0.5 ps of numerics does not fit the 2 ps share, and the row prints that 0.2499 % misses it; as a stretch row it gates nothing, and ``ifcard compare`` stays the gate. ``tests/playback.rs`` (the worst point against a second simulation, -0.2496 % against -0.2500 %), ``tests/cards.rs`` (PHIN and NSD against their closed forms, every restated value), ``tests/restatement.rs`` (the restated start within 1 % at -40 C and 125 C).
    * - 18
      - limits
      - serious

@@ -133,7 +133,7 @@ Each gap between edges is 1 ns after the earlier edge has ended. With CLK high t
 
 The Liberty value is -t for recovery, t for removal and w for a pulse, so recovery is negative where RESET_B may rise after CLK. Each pulse width is searched in both of its states, and the Liberty value is the larger of the two (`constraint::merged`, tested with the larger value in either order). The full-model record holds both states of every pulse point, and `ifcard compare` takes the larger of the record's two for the comparison. Two edges closer than their full swing overlap, and the later edge takes over from its start, so a narrow pulse turns before it reaches the rail.
 
-A recovery search first runs its bracket. The trial at t = -3 ns must pass, and it gives the settled clock-to-Q; the trial at t = +1.5 ns must fail. Removal takes the same two offsets the other way round. A bracket that does not hold, or a trial whose output is not where the sequence puts it (Q high before a capture, Q low before the clear pulse), stops the search with an error that names the bench, the search and the point. This is what catches a bench whose reset polarity is inverted. Bisection then halves the bracket until its ends lie within 0.25 ps, 15 halvings from 4.5 ns, and 16 halvings without reaching that resolution are an error. The value is the passing end.
+A recovery search first runs its bracket. The trial at t = -3 ns must pass, and it gives the settled clock-to-Q; the trial at t = +1.5 ns must fail. Removal takes the same two offsets the other way round. A bracket that does not hold, or a trial whose output is not where the sequence puts it (Q high before a capture, Q low before the clear pulse), stops the search with an error that names the bench, the search and the point. This is what catches a bench whose reset polarity is inverted. Bisection then halves the bracket until its ends lie within 0.25 ps, 15 halvings from 4.5 ns, and 16 halvings without reaching that resolution are an error. The value is the passing end. A search that ends within one step (0.25 ps) of either end of its recovery or removal bracket, or of the wide end of a pulse search, never left that end, and the run stops with an error that names the bench and the point. The swing end of a pulse search is not held to this, because a push-out width can lie within a step of the full swing time (333.481 ps against 333.333 ps for dfrtp_1's CLK low pulse capturing 1 at 0.2 ns in the committed tt_025C_1v80 record). `ifcard search` prints every trial, with its offset or width, its verdict and, where it captures, its clock-to-Q, ahead of the value.
 
 A pulse width is the larger of the push-out width and the full swing time of the driver edge (the transition over 0.6 for the library's ramp). A pulse of the full swing time plus 3 ns must pass first, and it gives the settled clock-to-Q. If a pulse of the full swing time passes too, that time is the value after two trials. Otherwise the width is bisected between the two. At the 0.5 and 1.5 ns indices every pulse width is the full swing time, 0.8333 and 2.5 ns, with both card sets.
 
@@ -151,7 +151,7 @@ The largest step of a trial is a tenth of its fastest input edge's full swing an
 
 ### Second simulation
 
-`tests/constraints.rs` checks one recovery, one removal and the CLK high pulse width at the 0.01 ns transitions against whole transients in the ngspice command-line program, 17 offsets or widths 0.25 ps apart around the searched value, with no early stop and 2 ns more run. The rule is applied anew to each waveform, and the capture must still hold at the end of the run. The change from pass to fail lies at the searched value for all three (recovery -201.69 ps, removal 276.81 ps, CLK high 159.12 ps at tt_025C_1v80, with the cards of 0ee4bfb), within the 1 ps that the test allows. A second test does the same for the two states that the first does not reach, the CLK low pulse capturing 0 (Q must fall no later than the push-out after the last clock rise and stay low) and the RESET_B low pulse with CLK low. The sweep's change from pass to fail lies at the searched value for both, 236.94 ps and 180.00 ps (`cargo test --release --test constraints pulse_states -- --nocapture` at ba232f9).
+`tests/constraints.rs` checks one recovery, one removal and the CLK high pulse width at the 0.01 ns transitions against whole transients in the ngspice command-line program, 17 offsets or widths 0.25 ps apart around the searched value, with no early stop and 2 ns more run. The rule is applied anew to each waveform, and the capture must still hold at the end of the run. The change from pass to fail lies at the searched value for all three (recovery -201.69 ps, removal 276.81 ps, CLK high 159.12 ps at tt_025C_1v80, with the cards of 0ee4bfb), within the 1 ps that the test allows. A second test does the same for the two states that the first does not reach, the CLK low pulse capturing 0 (Q must fall no later than the push-out after the last clock rise and stay low) and the RESET_B low pulse with CLK low. The sweep's change from pass to fail lies at the searched value for both, 236.94 ps and 180.00 ps (`cargo test --release --test constraints pulse_states -- --nocapture` at ba232f9). Another test runs the same three searches in one ngspice session in the test process, through the worker's own job, and then in that session the trial at the written value, which must pass, and the trial one step further towards failing, which must fail (for recovery at -201.6907 ps the trial at an offset of 201.6907 ps passes and at 201.9407 ps fails, for removal 276.8097 and 276.5597 ps, for the CLK high pulse widths of 159.1227 and 158.8727 ps, `cargo test --release --test constraints` at 0e74d2b). `tests/compare.rs` holds every row of the committed records to value = -pass for recovery and value = pass otherwise, with the failing end at most one step further out.
 
 ### Between the index points
 
