@@ -584,31 +584,26 @@ pub fn write_together(files: &[(PathBuf, Option<String>)]) -> Result<()> {
         let name = path.file_name().ok_or_else(|| anyhow!("{} names no file", path.display()))?;
         Ok(path.with_file_name(format!(".{}.new", name.to_string_lossy())))
     };
+    let write = |path: &Path, text: &str| -> Result<PathBuf> {
+        if let Some(folder) = path.parent().filter(|f| !f.as_os_str().is_empty()) {
+            std::fs::create_dir_all(folder).with_context(|| format!("cannot make {}", folder.display()))?;
+        }
+        let temp = temporary(path)?;
+        std::fs::write(&temp, text).with_context(|| format!("cannot write {}", temp.display()))?;
+        Ok(temp)
+    };
     let mut written: Vec<(PathBuf, &Path)> = Vec::new();
-    let mut outcome = Ok(());
     for (path, text) in files {
         let Some(text) = text else { continue };
-        let step = (|| -> Result<PathBuf> {
-            if let Some(folder) = path.parent().filter(|f| !f.as_os_str().is_empty()) {
-                std::fs::create_dir_all(folder).with_context(|| format!("cannot make {}", folder.display()))?;
-            }
-            let temp = temporary(path)?;
-            std::fs::write(&temp, text).with_context(|| format!("cannot write {}", temp.display()))?;
-            Ok(temp)
-        })();
-        match step {
+        match write(path, text) {
             Ok(temp) => written.push((temp, path)),
             Err(error) => {
-                outcome = Err(error);
-                break;
+                for (temp, _) in &written {
+                    let _ = std::fs::remove_file(temp);
+                }
+                return Err(error.context("nothing of the set was replaced"));
             }
         }
-    }
-    if let Err(error) = outcome {
-        for (temp, _) in &written {
-            let _ = std::fs::remove_file(temp);
-        }
-        return Err(error.context("nothing of the set was replaced"));
     }
     for (temp, path) in &written {
         std::fs::rename(temp, path).with_context(|| format!("cannot move {} onto {}", temp.display(), path.display()))?;
