@@ -319,5 +319,6 @@ The kit's own clock-to-Q rise table of dfrtp_1 lies up to 17 % below these runs 
 | `.ci/run` on a clean clone, empty HOME, two cores, dfrtp_1 at three corners in the sample | 33 min 42 s: build and tests 8 min 28 s, cards 2 min 5 s, sample Liberty of three corners 16 min 36 s, `ifcard compare` under 1 s, `signoff run` 6 min 33 s (faults 371 s) | `taskset -c 0,1 bash .ci/run` at 3b246f1, timed by its output lines |
 | `.ci/run` on a clean clone, empty HOME, two cores, the fixed sample (dfrtp_1 at tt_025C_1v80) | 22 min 24 s: build and tests 8 min 26 s, cards 1 min 50 s, sample Liberty of one corner with its full-model record 5 min 29 s, both `ifcard compare` runs under 1 s (81 committed and 27 fresh points), `signoff run` 6 min 38 s (faults 374 s) | `taskset -c 0,1 bash .ci/run` at 6e423fa, timed by its output lines |
 | `.ci/run` on a clean clone, empty HOME, two cores, both flops in the sample (dfrtp_1 at tt_025C_1v80, dfrbp_2 at tt_125C_1v80) with the added indices | 52 min 34 s: build and tests 8 min 49 s, cards 1 min 41 s, sample Liberty with its full-model records 35 min 21 s, both `ifcard compare` runs 5 s (2040 committed and 680 fresh points), `signoff run` 6 min 37 s (faults 359 s), `SIGNOFF PASS` | `taskset -c 0,1 bash .ci/run` at 9be87f2, timed by its output lines |
+| The same, with the checks before the first simulation and the in-session search test | 54 min 47 s: build and tests 8 min 37 s, cards 1 min 36 s, sample Liberty 36 min 49 s, both `ifcard compare` runs 6 s, `signoff run` 7 min 39 s (faults 427 s), `SIGNOFF PASS` | `taskset -c 0,1 bash .ci/run` at 73c6e14, timed by its output lines |
 
 In the `make lib` run at 0ee4bfb a grid point of dfrtp_1 took 1.4 to 17.7 s of wall time, with every core busy. Each corner ran 21 or 22 transients more than its 49 grid points, where an output edge was faster than the input's. The 120 points between the grid cost about twice the grid. The points at the smallest transitions and largest loads cost most, because the input rule keeps the step at 1.67 ps over slots that grow with the load.
