@@ -172,8 +172,8 @@ impl Card {
             self.process
         );
         let stamp = match &self.stamp {
-            Some(stamp) => format!("* Kit $PDK_ROOT/{}, {stamp}", self.kit),
-            None => format!("* Kit $PDK_ROOT/{}, which carries no version stamp", self.kit),
+            Some(stamp) => format!("{KIT_LINE}{}, {stamp}", self.kit),
+            None => format!("{KIT_LINE}{}, {NO_STAMP}", self.kit),
         };
         let _ = writeln!(out, "{stamp}");
         let _ = writeln!(
@@ -310,16 +310,20 @@ pub fn read_card_text(text: &str) -> Result<CardFile> {
 }
 
 /// A deck that runs on cards must sit at their TNOM, because a card has no temperature equations.
+// the card's line that names its kit, as the writer puts it and the stamp check reads it
+const KIT_LINE: &str = "* Kit $PDK_ROOT/";
+const NO_STAMP: &str = "which carries no version stamp";
+
 /// The kit and its version stamp that a card states it was fitted on, from its `* Kit` line;
 /// the stamp is None where the card says that the kit carried none.
 pub fn stamp_of(text: &str) -> Result<(String, Option<String>)> {
-    let line = text.lines().find_map(|l| l.strip_prefix("* Kit $PDK_ROOT/")).ok_or_else(|| anyhow!("no '* Kit $PDK_ROOT/' line states the kit that the card was fitted on"))?;
-    let (kit, stamp) = line.split_once(", ").ok_or_else(|| anyhow!("the kit line '* Kit $PDK_ROOT/{line}' states no stamp"))?;
+    let line = text.lines().find_map(|l| l.strip_prefix(KIT_LINE)).ok_or_else(|| anyhow!("no '{KIT_LINE}' line states the kit that the card was fitted on"))?;
+    let (kit, stamp) = line.split_once(", ").ok_or_else(|| anyhow!("the kit line '{KIT_LINE}{line}' states no stamp"))?;
     let stamp = stamp.trim();
     if stamp.is_empty() {
-        bail!("the kit line '* Kit $PDK_ROOT/{line}' states no stamp");
+        bail!("the kit line '{KIT_LINE}{line}' states no stamp");
     }
-    Ok((kit.to_string(), (stamp != "which carries no version stamp").then(|| stamp.to_string())))
+    Ok((kit.to_string(), (stamp != NO_STAMP).then(|| stamp.to_string())))
 }
 
 /// Refuses a card fitted on another kit, or on another version of it, than the one under PDK_ROOT.

@@ -944,11 +944,14 @@ pub fn run(config: &Config, options: &Options) -> Result<()> {
     let added = &config.liberty.constraint_points;
     let pending = std::fs::read_to_string(&options.pending).with_context(|| format!("cannot read {}", options.pending.display()))?;
     let rows = pending_rows(&pending).with_context(|| options.pending.display().to_string())?;
-    // fragments made on cards of another kit version are not judged against this kit's records
+    // fragments made on cards of another kit version are not judged against this kit's records;
+    // the cells of a corner share its cards
+    let mut corners = std::collections::BTreeSet::new();
     for cell in &config.liberty.cells {
-        for corner in config.corners_of(cell, &options.corners, options.sample)? {
-            crate::cards::card::check_stamps(&config.cards.join(&corner.name), config)?;
-        }
+        corners.extend(config.corners_of(cell, &options.corners, options.sample)?.into_iter().map(|c| c.name.clone()));
+    }
+    for corner in &corners {
+        crate::cards::card::check_stamps(&config.cards.join(corner), config)?;
     }
     let mut failures = Vec::new();
     let mut reports = Vec::new();
