@@ -224,3 +224,29 @@ Review of the change to edge accuracy and the CI sample
      - ``max_capacitance`` at the transition crossing of a kit-like table lands past the grid at -40 C, a load that nothing simulates, while the grid's last load lets Q rise in 1.85 ns against the 1.5 ns that inputs accept.
      - ``max_capacitance`` is the smaller of the crossing at the largest input transition, rise or fall whichever comes first, and the grid's last load. One transient at the written value must land on ``max_transition`` within 2 %, or stay below it where the last load is written, and a miss leaves the cell out of the corner.
      - Unit tests of ``cells::characterise::max_capacitance`` (a crossing just inside and just past, rise and fall first in both orders, a limit never reached, a missing table) and of the transient rule. ``make lib`` at 0ee4bfb: 0.1414, 0.1298 and 0.1551 pF at tt_025C_1v80, tt_n40C_1v80 and tt_125C_1v80, the transient within 0.003 % of 1.5 ns at each.
+
+Review of the change to setup and hold, the 77 K option and SG13G2
+------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 12 8 30 26 26
+
+   * - #
+     - Kind
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - 22
+     - budgets
+     - serious
+     - With setup and hold of both sample cells, dfrbp_2, finer indices and the between points in CI, the growth sums to about 58 min on two cores, past the 50 min cap.
+     - Between-point constraint runs are made by ``make lib`` and committed as records that ``ifcard compare`` judges in CI, and CI reruns the sample's constraints at the index points only. Built for recovery, removal and the pulse widths. For setup and hold the plan's figures do not hold, and the tables are not written yet. A search costs 0.285 s a trial, not 3 s a search, and the shipped 3 by 3 index misses the bound between its points by up to 24.3 ps, so a written table needs about 11 by 11 points, which would add about 46 min to the CI sample on two cores (``characterisation.md``). ``liberty.constraints`` leaves them out and ``ifcard:setup_hold`` stands. The fitted-card searches now run a table row a job, each from the row's values before it, which cut recovery and removal from 17 trials to 9.1 to 9.6.
+     - ``examples/constraint_grid`` (the 5 by 5 grid of both flops at three corners with both card sets, and the 11 by 11 grid of dfrtp_1 at tt_n40C_1v80 and tt_125C_1v80), ``make lib`` of this issue (trials a value), and the CI time of this issue's clean-clone run with its split (``ifcard:ci_budget``), in the budget table of ``characterisation.md``.
+   * - 25
+     - limits
+     - moderate
+     - Setup and hold held to 3 ps absolute are looser than the general 5 % or 2 ps near zero (ten of dfrtp_1's 36 kit entries lie within 60 ps of it) and have no share behind them.
+     - ``ifcard compare`` holds setup and hold to 5 % or 2 ps, whichever is larger, and never more than 3 ps (``compare_setup_pct``, ``compare_setup_ps``, ``compare_setup_max_ps``), and interpolation between the index points to a third of that (``share_setup_*``). The bound is built and tested; it judges no written table yet, because setup and hold are not written (row 22).
+     - Unit tests ``cells::compare::tests::setup_and_hold_hold_5_percent_or_2_ps_and_never_more_than_3_ps`` (2.1 ps on a 30 ps value fails and 1.9 ps passes, 3.1 ps on 600 ps fails and 2.9 ps passes, either side and either sign, 2.4 ps on 48 ps, the worst setup and hold misses kept in both orders) and ``config::tests::the_written_constraints_name_known_indices_once_and_the_clock_together`` (a floor above its cap and a share above its bound are refused). ``examples/constraint_grid``: the fitted cards hold the full models within 0.5 ps at all 600 points of the 5 by 5 grid.

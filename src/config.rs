@@ -59,14 +59,24 @@ pub struct Liberty {
     pub compare_pulse_ps: f64,
     pub compare_capacitance_pct: f64,
     pub compare_capacitance_ff: f64,
+    /// setup and hold: this share of the full-model value or the floor, whichever is larger, and
+    /// never more than the cap
+    pub compare_setup_pct: f64,
+    pub compare_setup_ps: f64,
+    pub compare_setup_max_ps: f64,
+    /// the constraint groups that ifcard liberty characterises and writes, by index key
+    pub constraints: Vec<String>,
     /// points added to the shipped index of each constraint kind (ns): the related transitions,
-    /// then for recovery and removal the constrained ones
+    /// then for recovery, removal, setup and hold the constrained ones
     #[serde(default)]
     pub constraint_points: std::collections::BTreeMap<String, Vec<Vec<f64>>>,
     /// interpolation's share of the bound between index points, against the fitted cards' own runs
     pub share_ps: f64,
     pub share_pulse_pct: f64,
     pub share_pulse_ps: f64,
+    pub share_setup_pct: f64,
+    pub share_setup_ps: f64,
+    pub share_setup_max_ps: f64,
 }
 
 /// One cell at one corner of the fixed sample.
@@ -224,11 +234,31 @@ impl Config {
         if !(liberty.share_ps > 0.0 && liberty.share_ps <= liberty.compare_ps && liberty.share_pulse_pct > 0.0 && liberty.share_pulse_pct <= liberty.compare_pulse_pct && liberty.share_pulse_ps > 0.0 && liberty.share_pulse_ps <= liberty.compare_pulse_ps) {
             bail!("liberty.share_ps, share_pulse_pct and share_pulse_ps must be positive and within the bounds that they are shares of");
         }
+        let setup = [liberty.compare_setup_pct, liberty.compare_setup_ps, liberty.compare_setup_max_ps];
+        let share = [liberty.share_setup_pct, liberty.share_setup_ps, liberty.share_setup_max_ps];
+        if !(setup.iter().all(|x| *x > 0.0) && liberty.compare_setup_ps <= liberty.compare_setup_max_ps) {
+            bail!("liberty.compare_setup_pct, compare_setup_ps and compare_setup_max_ps must be positive, with the floor within the cap");
+        }
+        if !(share.iter().all(|x| *x > 0.0) && share.iter().zip(&setup).all(|(a, b)| a <= b) && liberty.share_setup_ps <= liberty.share_setup_max_ps) {
+            bail!("liberty.share_setup_pct, share_setup_ps and share_setup_max_ps must be positive, within the bounds that they are shares of, with the floor within the cap");
+        }
+        const INDICES: [&str; 7] = ["recovery", "removal", "clock_high", "clock_low", "clear_low", "setup", "hold"];
+        for (k, key) in liberty.constraints.iter().enumerate() {
+            if !INDICES.contains(&key.as_str()) {
+                bail!("liberty.constraints: {key} is no constraint index; the indices are {}", INDICES.join(", "));
+            }
+            if liberty.constraints[..k].contains(key) {
+                bail!("liberty.constraints names {key} twice");
+            }
+        }
+        if liberty.constraints.iter().any(|k| k == "clock_high") != liberty.constraints.iter().any(|k| k == "clock_low") {
+            bail!("liberty.constraints: clock_high and clock_low are one Liberty group, so they are written together");
+        }
         for (key, lists) in &liberty.constraint_points {
             let axes = match key.as_str() {
-                "recovery" | "removal" => 2,
+                "recovery" | "removal" | "setup" | "hold" => 2,
                 "clock_high" | "clock_low" | "clear_low" => 1,
-                other => bail!("liberty.constraint_points: {other} is no constraint kind; the kinds are recovery, removal, clock_high, clock_low and clear_low"),
+                other => bail!("liberty.constraint_points: {other} is no constraint index; the indices are recovery, removal, clock_high, clock_low, clear_low, setup and hold"),
             };
             if lists.len() != axes {
                 bail!("liberty.constraint_points.{key} gives {} lists, where the kind has {axes} axes", lists.len());
@@ -494,6 +524,29 @@ mod tests {
         let clock = "clock_low = [[0.02, 0.05, 0.1, 0.11, 0.14, 0.16, 0.18, 0.2, 0.22, 0.3]]";
         assert!(default().contains(clock));
         assert!(format!("{:#}", Config::parse(&default().replace(clock, "clock_low = [[0.02]]"), "test").err().unwrap()).contains("clock_high and clock_low"));
+    }
+
+    #[test]
+    fn the_written_constraints_name_known_indices_once_and_the_clock_together() {
+        const LINE: &str = "constraints = [\"recovery\", \"removal\", \"clock_high\", \"clock_low\", \"clear_low\"]";
+        assert!(default().contains(LINE));
+        let error = |line: &str| format!("{:#}", Config::parse(&default().replace(LINE, line), "test").err().unwrap());
+        assert!(error("constraints = [\"recovery\", \"setup_rising\"]").contains("setup_rising"));
+        assert!(error("constraints = [\"recovery\", \"recovery\"]").contains("twice"));
+        assert!(error("constraints = [\"clock_high\"]").contains("clock_high and clock_low"));
+        assert!(Config::parse(&default().replace(LINE, "constraints = [\"setup\", \"hold\", \"recovery\"]"), "test").is_ok());
+        // setup and hold take two axes of added points
+        let points = "clear_low = [[0.04, 0.15, 0.23, 0.27, 0.3, 0.35]]";
+        assert!(format!("{:#}", Config::parse(&default().replace(points, &format!("{points}\nsetup = [[0.1]]")), "test").err().unwrap()).contains("2 axes"));
+        assert!(Config::parse(&default().replace(points, &format!("{points}\nhold = [[0.1], [0.25]]")), "test").is_ok());
+        // the setup and hold bound keeps its floor within its cap, and its share within it
+        assert!(error_of("compare_setup_max_ps = 3", "compare_setup_max_ps = 1.5").contains("compare_setup"));
+        assert!(error_of("share_setup_ps = 0.667", "share_setup_ps = 2.5").contains("share_setup"));
+    }
+
+    fn error_of(line: &str, with: &str) -> String {
+        assert!(default().contains(line), "{line}");
+        format!("{:#}", Config::parse(&default().replace(line, with), "test").err().unwrap())
     }
 
     #[test]

@@ -53,7 +53,7 @@ fn search(pool: &Pool, jobs: Vec<(String, constraint::Bench, Request)>) -> Vec<V
 /// Several searches a job, so that a worker loads each deck once.
 fn search_all(pool: &Pool, jobs: Vec<(String, constraint::Bench, Vec<Request>)>) -> Vec<Vec<Value>> {
     let counts: Vec<usize> = jobs.iter().map(|job| job.2.len()).collect();
-    let jobs = jobs.into_iter().map(|(name, bench, requests)| (name, Job::Constraint { bench: Box::new(bench), requests, hints: Vec::new() })).collect();
+    let jobs = jobs.into_iter().map(|(name, bench, requests)| (name, Job::Constraint { bench: Box::new(bench), requests, hints: Vec::new(), follow: false })).collect();
     pool.run(jobs)
         .unwrap()
         .into_iter()
@@ -71,13 +71,15 @@ fn pool(folder: &Path, config: &Config) -> Pool {
 
 // SECOND SIMULATION
 
-/// Waveforms of one whole transient from the command-line program: time, output, clock, clear.
+/// Waveforms of one whole transient from the command-line program: time, output, clock, and the
+/// clear or, for setup and hold, the data input.
 type Wave = Vec<[f64; 4]>;
 
 /// Runs every offset or width of a sweep, each as one whole transient with no early stop, in one
 /// `ngspice -b` session, and reads the waveforms back from `wrdata` files.
 fn sweep(bench: &constraint::Bench, request: &Request, points: &[f64], folder: &Path) -> Vec<Wave> {
-    let (q, clock, clear) = (node(bench.watched().unwrap()), node(&bench.flop.clock), node(&bench.flop.clear));
+    let third = if request.kind.data_check().is_some() { &bench.flop.data } else { &bench.flop.clear };
+    let (q, clock, clear) = (node(bench.watched().unwrap()), node(&bench.flop.clock), node(third));
     // one thread a run: ngspice's OpenMP team spins, and three of them on two cores crawl
     let mut control = String::from(".control\nset noaskquit\nset num_threads=1\n");
     for (pin, _) in &bench.flop.outputs {
@@ -198,7 +200,7 @@ fn the_written_value_passes_and_one_step_further_fails_in_the_same_session() {
     // other test of this file loads ngspice into the test process.
     unsafe { std::env::set_var("OMP_NUM_THREADS", "1") };
     let session = Session::open().unwrap();
-    let job = Job::Constraint { bench: Box::new(bench.clone()), requests: requests.clone(), hints: Vec::new() };
+    let job = Job::Constraint { bench: Box::new(bench.clone()), requests: requests.clone(), hints: Vec::new(), follow: false };
     let reply = job.work(&session, &root, &mut None);
     std::fs::write(root.join("searches.log"), session.log_lines().join("\n") + "\n").unwrap();
     let Reply::Constraint(values) = reply.unwrap() else { panic!("the searches came back as another kind of reply") };
@@ -225,7 +227,7 @@ fn the_written_value_passes_and_one_step_further_fails_in_the_same_session() {
         let run = |x: f64| {
             let trial = bench.trial(request, x, value.reference).unwrap();
             let outcome = bench.run(&session, &trial).unwrap();
-            let clock_to_q = match (&trial.rule, outcome.crossed) {
+            let clock_to_q = match (&trial.rule, outcome.crossed.first().copied().flatten()) {
                 (Rule::Capture { clock, .. }, Some(crossed)) => format!("clock-to-Q {:.3} ps", (crossed - clock) * 1e12),
                 _ => "no clock-to-Q".to_string(),
             };
@@ -251,6 +253,82 @@ fn the_written_value_passes_and_one_step_further_fails_in_the_same_session() {
     }
     std::fs::write(root.join("trials.log"), session.log_lines().join("\n") + "\n").unwrap();
     assert!(failures.is_empty(), "{}", failures.join("\n"));
+}
+
+/// Whether a setup or hold trial passed, read from its whole transient: after the last clock
+/// rise Q crosses 50 % towards the captured value no later than the push-out past the settled
+/// delay, and ends within 10 % of the swing of its rail. A hold also never moves back by more
+/// than 10 % of the swing from the furthest it has come.
+fn data_check_passes(wave: &Wave, kind: Kind, settled: f64, vdd: f64) -> bool {
+    let (setup, data_rise) = kind.data_check().unwrap();
+    let captured = if setup { data_rise } else { !data_rise };
+    let Some(clock) = last_crossing(wave, 2, 0.5 * vdd, true) else { return false };
+    let after: Vec<&[f64; 4]> = wave.iter().filter(|s| s[0] >= clock).collect();
+    let towards = |v: f64| if captured { v } else { vdd - v };
+    let Some(k) = after.windows(2).position(|w| towards(w[0][1]) < 0.5 * vdd && towards(w[1][1]) >= 0.5 * vdd) else { return false };
+    let (a, b) = (after[k], after[k + 1]);
+    let crossed = a[0] + (0.5 * vdd - towards(a[1])) / (towards(b[1]) - towards(a[1])) * (b[0] - a[0]);
+    let settles = vdd - towards(after.last().unwrap()[1]) <= 0.1 * vdd;
+    let mut furthest = 0.0f64;
+    let mut glitch = false;
+    for sample in &after[k + 1..] {
+        furthest = furthest.max(towards(sample[1]));
+        glitch |= furthest - towards(sample[1]) > 0.1 * vdd;
+    }
+    crossed - clock <= 1.1 * settled && settles && (setup || !glitch)
+}
+
+/// Setup and hold of dfrtp_1 with D rising and D falling at tt_125C_1v80 with the kit's full
+/// models, each against a sweep of the offset in 0.25 ps steps in the ngspice command-line
+/// program, whole transients with no early stop. The change from pass to fail must lie within
+/// 0.5 ps of the search, and the two edges of D must come out apart, each on its own sweep.
+#[test]
+fn setup_and_hold_agree_with_a_fine_sweep_in_batch_ngspice() {
+    let config = Config::default_run().unwrap();
+    let root = folder("data_sweep");
+    let corner = config.corner("tt_125C_1v80").unwrap();
+    let bench = bench_on(&config, corner, &characterise::full_models(&config, corner).unwrap());
+    let (related, constrained) = (0.01e-9, 0.5e-9);
+    let kinds = [Kind::SetupRise, Kind::SetupFall, Kind::HoldRise, Kind::HoldFall];
+    let requests: Vec<Request> = kinds.iter().map(|&kind| Request { kind, related, constrained, state: State::Any }).collect();
+    let found = search(&pool(&root, &config), requests.iter().map(|r| (r.key(), bench.clone(), *r)).collect());
+    let vdd = bench.vdd;
+    let edges: Vec<f64> = std::thread::scope(|scope| {
+        let handles: Vec<_> = requests
+            .iter()
+            .zip(&found)
+            .map(|(request, value)| {
+                let bench = &bench;
+                let root = &root;
+                scope.spawn(move || {
+                    let folder = root.join(request.key());
+                    std::fs::create_dir_all(&folder).unwrap();
+                    // from the passing side of the value to its failing side, then the bracket's passing end
+                    let sense = if request.kind.passes_early() { 1.0 } else { -1.0 };
+                    let points: Vec<f64> = (-8..=8).map(|k| value.pass + sense * k as f64 * 0.25e-12).collect();
+                    let [early, late] = bench.recovery_bracket;
+                    let mut all = points.clone();
+                    all.push(if request.kind.passes_early() { early } else { late });
+                    let waves = sweep(bench, request, &all, &folder);
+                    let last = &waves[points.len()];
+                    let (setup, data_rise) = request.kind.data_check().unwrap();
+                    let captured = if setup { data_rise } else { !data_rise };
+                    let clock = last_crossing(last, 2, 0.5 * vdd, true).unwrap();
+                    let settled = last_crossing(last, 1, 0.5 * vdd, captured).unwrap() - clock;
+                    let passes: Vec<bool> = waves[..points.len()].iter().map(|w| data_check_passes(w, request.kind, settled, vdd)).collect();
+                    let sweep_edge = edge(&points, &passes);
+                    eprintln!("{}: search {:.4} ps ({} trials), sweep {:.4} ps, settled clock-to-Q {:.3} ps", request.kind.name(), value.pass * 1e12, value.trials, sweep_edge * 1e12, settled * 1e12);
+                    assert!((sweep_edge - value.pass).abs() <= 0.5e-12, "{}: the search gives {:e} s and the sweep {:e} s", request.kind.name(), value.pass, sweep_edge);
+                    sweep_edge
+                })
+            })
+            .collect();
+        handles.into_iter().map(|h| h.join().unwrap()).collect()
+    });
+    // a swapped edge or sense would give D rising and D falling the same offset
+    for (pair, name) in [(&edges[0..2], "setup"), (&edges[2..4], "hold")] {
+        assert!((pair[0] - pair[1]).abs() > 5e-12, "{name}: D rising and D falling give {:e} and {:e} s", pair[0], pair[1]);
+    }
 }
 
 /// The last crossing of a level in either sense, interpolated.

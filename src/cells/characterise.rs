@@ -20,8 +20,10 @@ use crate::spice::pool::{Pool, Task, keep_loaded};
 #[derive(Clone, Debug, Serialize, Deserialize)]
 pub enum Job {
     Cell { bench: Box<Bench>, points: Vec<Point> },
-    /// searches, each with the passing end that the other card set found there where it is known
-    Constraint { bench: Box<constraint::Bench>, requests: Vec<constraint::Request>, hints: Vec<Option<f64>> },
+    /// searches, each with the passing end that the other card set found there where it is known;
+    /// with `follow`, a search without one starts from the passing ends of its table row found
+    /// before it in the same job
+    Constraint { bench: Box<constraint::Bench>, requests: Vec<constraint::Request>, hints: Vec<Option<f64>>, follow: bool },
 }
 
 #[derive(Clone, Debug, Serialize, Deserialize)]
@@ -41,10 +43,14 @@ impl Task for Job {
                 let results = points.iter().map(|point| bench.run(session, point)).collect::<Result<Vec<_>>>()?;
                 Ok(Reply::Cell(results))
             }
-            Job::Constraint { bench, requests, hints } => {
+            Job::Constraint { bench, requests, hints, follow } => {
                 keep_loaded(session, &bench.deck, loaded)?;
                 bench.prepare(session)?;
-                let values = requests.iter().enumerate().map(|(k, request)| bench.search(session, request, hints.get(k).copied().flatten())).collect::<Result<Vec<_>>>()?;
+                let mut values = Vec::new();
+                for (k, request) in requests.iter().enumerate() {
+                    let hint = hints.get(k).copied().flatten().or_else(|| if *follow { constraint::foreseen(&values, request) } else { None });
+                    values.push(bench.search(session, request, hint)?);
+                }
                 Ok(Reply::Constraint(values))
             }
         }
@@ -277,7 +283,7 @@ pub fn search_one(config: &Config, cards: &Path, build: &Path, corner: &str, cel
     let scale = header.time.scale;
     let request = constraint::Request { kind, related: related * scale, constrained: constrained * scale, state };
     let pool = Pool::new(std::env::current_exe()?, 1, build.join("runs"));
-    match pool.run(vec![(format!("{cell} {} {label} {}", corner.name, kind.key()), Job::Constraint { bench: Box::new(bench), requests: vec![request], hints: Vec::new() })])?.pop() {
+    match pool.run(vec![(format!("{cell} {} {label} {}", corner.name, kind.key()), Job::Constraint { bench: Box::new(bench), requests: vec![request], hints: Vec::new(), follow: false })])?.pop() {
         Some(Reply::Constraint(mut values)) if values.len() == 1 => Ok(values.remove(0)),
         _ => bail!("the search came back as another kind of reply"),
     }
@@ -323,6 +329,20 @@ pub fn describe(value: &constraint::Value) -> String {
     }
     text.push_str(&format!(", {:.1} s", value.seconds));
     text
+}
+
+/// The fitted-card searches of a cell, one job a table row: the consecutive searches of one kind,
+/// state and related transition, in their order, so that each starts from the row's passing ends
+/// before it. A pulse width is searched alone.
+pub fn rows(requests: &[constraint::Request]) -> Vec<Vec<constraint::Request>> {
+    let mut out: Vec<Vec<constraint::Request>> = Vec::new();
+    for request in requests {
+        match out.last_mut() {
+            Some(row) if !request.kind.is_pulse() && row[0].kind == request.kind && row[0].state == request.state && same(row[0].related, request.related) => row.push(*request),
+            _ => out.push(vec![*request]),
+        }
+    }
+    out
 }
 
 /// Delay and transition of one output and arc at one point: the largest of the measured side
@@ -716,7 +736,7 @@ pub fn run(config: &Config, pool: &Pool, options: &Options) -> Result<Vec<CellRe
         let constraint_load = smallest_load(&view)? * header.capacitance.scale;
 
         let between = between_points(&slews_s, &loads_f);
-        let added = &config.liberty.constraint_points;
+        let added = &compare::Points::of(config);
         let requests = compare::requests(&view, &flop, header.time.scale, added)?;
         // the whole run also searches between the index points; the sample reads those runs back
         let between_requests = if options.sample { Vec::new() } else { compare::between_requests(&view, &flop, header.time.scale, added)? };
@@ -734,9 +754,9 @@ pub fn run(config: &Config, pool: &Pool, options: &Options) -> Result<Vec<CellRe
             let full = full_models(config, corner)?;
             // the fitted cards first; the full models then start from their values
             let fitted_bench = constraint_bench_for(config, &header, &view, corner, &models, &netlist, "fitted cards", constraint_load)?;
-            for request in requests.iter().chain(&between_requests) {
-                let name = format!("{cell} {} fitted cards {} {:e} {:e}", corner.name, request.key(), request.related, request.constrained);
-                constraint_jobs.push((name, Job::Constraint { bench: Box::new(fitted_bench.clone()), requests: vec![*request], hints: Vec::new() }));
+            for row in rows(&requests).into_iter().chain(rows(&between_requests)) {
+                let name = format!("{cell} {} fitted cards {} {:e} from {:e}", corner.name, row[0].key(), row[0].related, row[0].constrained);
+                constraint_jobs.push((name, Job::Constraint { bench: Box::new(fitted_bench.clone()), requests: row, hints: Vec::new(), follow: true }));
             }
             full_benches.push(constraint_bench_for(config, &header, &view, corner, &full, &netlist, "full models", constraint_load)?);
             for &slew in &slews_s {
@@ -761,7 +781,13 @@ pub fn run(config: &Config, pool: &Pool, options: &Options) -> Result<Vec<CellRe
             Reply::Constraint(mut values) if values.len() == 1 => Ok(values.remove(0)),
             _ => Err(anyhow!("a constraint job of {cell} came back as another kind")),
         };
-        let fitted_values = replies.split_off(delay_jobs).into_iter().map(single).collect::<Result<Vec<_>>>()?;
+        let mut fitted_values = Vec::new();
+        for reply in replies.split_off(delay_jobs) {
+            match reply {
+                Reply::Constraint(values) => fitted_values.extend(values),
+                _ => bail!("a constraint job of {cell} came back as another kind"),
+            }
+        }
         let searches = requests.len() + between_requests.len();
         if fitted_values.len() != corners.len() * searches {
             bail!("the fitted-card searches of {cell} came back short");
@@ -771,7 +797,7 @@ pub fn run(config: &Config, pool: &Pool, options: &Options) -> Result<Vec<CellRe
             for value in values {
                 let request = value.request;
                 let name = format!("{cell} {} full models {} {:e} {:e}", corner.name, request.key(), request.related, request.constrained);
-                full_jobs.push((name, Job::Constraint { bench: Box::new(bench.clone()), requests: vec![request], hints: vec![Some(value.pass)] }));
+                full_jobs.push((name, Job::Constraint { bench: Box::new(bench.clone()), requests: vec![request], hints: vec![Some(value.pass)], follow: false }));
             }
         }
         let full_values = pool.run(full_jobs)?.into_iter().map(single).collect::<Result<Vec<_>>>()?;
@@ -1403,6 +1429,27 @@ mod tests {
         }
         header.time.text = "100ps".into();
         assert!(check_transition(&header, "--related", 5.0).unwrap_err().to_string().ends_with("0.02 to 1.2 x 100ps"));
+    }
+
+    #[test]
+    fn the_fitted_searches_run_a_table_row_a_job_in_order() {
+        use constraint::{Kind, Request, State};
+        let at = |kind: Kind, related: f64, constrained: f64, state: State| Request { kind, related, constrained, state };
+        let requests = vec![
+            at(Kind::Recovery, 0.01e-9, 0.01e-9, State::Any),
+            at(Kind::Recovery, 0.01e-9, 0.5e-9, State::Any),
+            at(Kind::Recovery, 0.5e-9, 0.01e-9, State::Any),
+            at(Kind::SetupRise, 0.5e-9, 0.01e-9, State::Any),
+            at(Kind::SetupFall, 0.5e-9, 0.01e-9, State::Any),
+            at(Kind::SetupFall, 0.5e-9, 0.5e-9, State::Any),
+            at(Kind::ClockHigh, 0.01e-9, 0.01e-9, State::Captures(true)),
+            at(Kind::ClockHigh, 0.01e-9, 0.01e-9, State::Captures(false)),
+        ];
+        let grouped = rows(&requests);
+        assert_eq!(grouped.iter().map(Vec::len).collect::<Vec<_>>(), vec![2, 1, 1, 2, 1, 1]);
+        // nothing is lost or reordered
+        assert_eq!(grouped.concat(), requests);
+        assert!(rows(&[]).is_empty());
     }
 
     #[test]

@@ -9,6 +9,7 @@ use crate::spice::ngspice::{Session, Table};
 pub const TEMPLATE: &str = include_str!("../../decks/constraint.sp");
 
 /// The constraints of a flop with an active-low clear, each with the Liberty group that holds it.
+/// Setup and hold are of D against the rising CLK, for a rising and for a falling D.
 #[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord, Hash, Serialize, Deserialize)]
 pub enum Kind {
     Recovery,
@@ -16,10 +17,14 @@ pub enum Kind {
     ClockHigh,
     ClockLow,
     ClearLow,
+    SetupRise,
+    SetupFall,
+    HoldRise,
+    HoldFall,
 }
 
 impl Kind {
-    pub const ALL: [Kind; 5] = [Kind::Recovery, Kind::Removal, Kind::ClockHigh, Kind::ClockLow, Kind::ClearLow];
+    pub const ALL: [Kind; 9] = [Kind::Recovery, Kind::Removal, Kind::ClockHigh, Kind::ClockLow, Kind::ClearLow, Kind::SetupRise, Kind::SetupFall, Kind::HoldRise, Kind::HoldFall];
 
     pub fn name(self) -> &'static str {
         match self {
@@ -28,6 +33,38 @@ impl Kind {
             Kind::ClockHigh => "clock high pulse",
             Kind::ClockLow => "clock low pulse",
             Kind::ClearLow => "clear low pulse",
+            Kind::SetupRise => "setup, D rising",
+            Kind::SetupFall => "setup, D falling",
+            Kind::HoldRise => "hold, D rising",
+            Kind::HoldFall => "hold, D falling",
+        }
+    }
+
+    /// For setup and hold: (a setup, D rises at the tested edge).
+    pub fn data_check(self) -> Option<(bool, bool)> {
+        match self {
+            Kind::SetupRise => Some((true, true)),
+            Kind::SetupFall => Some((true, false)),
+            Kind::HoldRise => Some((false, true)),
+            Kind::HoldFall => Some((false, false)),
+            _ => None,
+        }
+    }
+
+    /// A kind searched on an offset that passes early and fails late, whose Liberty value is
+    /// the offset's negative: recovery and setup. Removal and hold pass late and fail early,
+    /// and their value is the offset.
+    pub fn passes_early(self) -> bool {
+        matches!(self, Kind::Recovery | Kind::SetupRise | Kind::SetupFall)
+    }
+
+    /// The key of the kind's index in `liberty.constraint_points`: the rise and fall tables of
+    /// one Liberty group share one index.
+    pub fn index_key(self) -> &'static str {
+        match self {
+            Kind::SetupRise | Kind::SetupFall => "setup",
+            Kind::HoldRise | Kind::HoldFall => "hold",
+            _ => self.key(),
         }
     }
 
@@ -39,6 +76,10 @@ impl Kind {
             Kind::ClockHigh => "clock_high",
             Kind::ClockLow => "clock_low",
             Kind::ClearLow => "clear_low",
+            Kind::SetupRise => "setup_rise",
+            Kind::SetupFall => "setup_fall",
+            Kind::HoldRise => "hold_rise",
+            Kind::HoldFall => "hold_fall",
         }
     }
 
@@ -50,7 +91,7 @@ impl Kind {
     /// side, and its Liberty value is the largest of them.
     pub fn states(self) -> &'static [State] {
         match self {
-            Kind::Recovery | Kind::Removal => &[State::Any],
+            Kind::Recovery | Kind::Removal | Kind::SetupRise | Kind::SetupFall | Kind::HoldRise | Kind::HoldFall => &[State::Any],
             Kind::ClockHigh | Kind::ClockLow => &[State::Captures(true), State::Captures(false)],
             Kind::ClearLow => &[State::Clock(true), State::Clock(false)],
         }
@@ -64,6 +105,10 @@ impl Kind {
             Kind::ClockHigh => ("min_pulse_width", "rise_constraint"),
             Kind::ClockLow => ("min_pulse_width", "fall_constraint"),
             Kind::ClearLow => ("min_pulse_width", "fall_constraint"),
+            Kind::SetupRise => ("setup_rising", "rise_constraint"),
+            Kind::SetupFall => ("setup_rising", "fall_constraint"),
+            Kind::HoldRise => ("hold_rising", "rise_constraint"),
+            Kind::HoldFall => ("hold_rising", "fall_constraint"),
         }
     }
 }
@@ -125,11 +170,22 @@ pub struct Found {
     pub trials: usize,
 }
 
+/// A start for a bisection: an offset or width expected near the edge, and the half-width of the
+/// first bracket tried around it.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Guess {
+    pub at: f64,
+    pub margin: f64,
+}
+
 /// Bisects between a passing and a failing end until they lie `resolution` apart, with at most
 /// `limit` halvings after the bracket. With `check` the bracket is tried first, and an end that
-/// does not give its outcome is an error. Each hint inside the bracket is tried before the
-/// halvings and narrows the bracket by its outcome, whatever that is.
-pub fn bisect(pass: f64, fail: f64, resolution: f64, limit: usize, check: bool, hints: &[f64], trial: &mut dyn FnMut(f64) -> Result<bool>) -> Result<Found> {
+/// does not give its outcome is an error. A guess is tried before the halvings: first its
+/// margin on the passing side, then on the failing side, and where both give the same outcome
+/// the trials step outwards from it, each step twice the last, until the outcome changes or the
+/// next step would leave the bracket. Every one of these trials narrows the bracket by its
+/// outcome, whatever that is, so a poor guess costs trials and changes nothing else.
+pub fn bisect(pass: f64, fail: f64, resolution: f64, limit: usize, check: bool, guess: Option<Guess>, trial: &mut dyn FnMut(f64) -> Result<bool>) -> Result<Found> {
     let mut trials = 0;
     if check {
         if !trial(pass).with_context(|| format!("bracket does not hold: {pass:e} must pass and gives no verdict"))? {
@@ -141,15 +197,40 @@ pub fn bisect(pass: f64, fail: f64, resolution: f64, limit: usize, check: bool, 
         trials += 2;
     }
     let (mut pass, mut fail) = (pass, fail);
-    for &hint in hints {
-        if (hint - pass) * (fail - hint) <= 0.0 || (fail - pass).abs() <= resolution {
-            continue;
-        }
-        trials += 1;
-        if trial(hint)? {
-            pass = hint;
-        } else {
-            fail = hint;
+    if let Some(Guess { at, margin }) = guess {
+        // towards the failing end
+        let sense = (fail - pass).signum();
+        // one trial inside the bracket, or none where the point lies outside it
+        let mut probe = |x: f64, pass: &mut f64, fail: &mut f64| -> Result<Option<bool>> {
+            if (x - *pass) * (*fail - x) <= 0.0 || (*fail - *pass).abs() <= resolution {
+                return Ok(None);
+            }
+            trials += 1;
+            let outcome = trial(x)?;
+            if outcome {
+                *pass = x;
+            } else {
+                *fail = x;
+            }
+            Ok(Some(outcome))
+        };
+        let low = at - sense * margin;
+        match probe(low, &mut pass, &mut fail)? {
+            Some(true) => {
+                let (mut x, mut step) = (at + sense * margin, 2.0 * margin);
+                while probe(x, &mut pass, &mut fail)? == Some(true) {
+                    x += sense * step;
+                    step *= 2.0;
+                }
+            }
+            Some(false) => {
+                let (mut x, mut step) = (low - sense * 2.0 * margin, 4.0 * margin);
+                while probe(x, &mut pass, &mut fail)? == Some(false) {
+                    x -= sense * step;
+                    step *= 2.0;
+                }
+            }
+            None => {}
         }
     }
     let mut halvings = 0;
@@ -170,14 +251,14 @@ pub fn bisect(pass: f64, fail: f64, resolution: f64, limit: usize, check: bool, 
 
 /// The larger of the push-out width and the full swing time. The wide pulse must pass; where a
 /// pulse of the full swing time passes too, that time is the value and no bisection runs.
-pub fn pulse_search(swing: f64, wide: f64, resolution: f64, limit: usize, hints: &[f64], trial: &mut dyn FnMut(f64) -> Result<bool>) -> Result<(Found, bool)> {
+pub fn pulse_search(swing: f64, wide: f64, resolution: f64, limit: usize, guess: Option<Guess>, trial: &mut dyn FnMut(f64) -> Result<bool>) -> Result<(Found, bool)> {
     if !trial(wide).with_context(|| format!("bracket does not hold: a pulse of {wide:e} s must pass and gives no verdict"))? {
         bail!("bracket does not hold: a pulse of {wide:e} s must pass and fails");
     }
     if trial(swing)? {
         return Ok((Found { pass: swing, fail: swing, trials: 2 }, false));
     }
-    let mut found = bisect(wide, swing, resolution, limit, false, hints, trial)?;
+    let mut found = bisect(wide, swing, resolution, limit, false, guess, trial)?;
     found.trials += 2;
     Ok((found, true))
 }
@@ -328,6 +409,10 @@ pub enum Rule {
     /// sits at the other rail at `ready`, then moves through the output threshold in the sense
     /// `rise` after `clock` and no later than `deadline`
     Capture { clock: f64, deadline: f64, rise: bool, ready: f64 },
+    /// a capture as above, after which the output never moves back by more than `band` (V)
+    /// from the furthest it has reached towards its new rail, and ends within `band` of that
+    /// rail at `until`
+    Keep { clock: f64, deadline: f64, rise: bool, ready: f64, band: f64, until: f64 },
     /// stays below `limit` (V) until `until`
     Stay { limit: f64, until: f64 },
     /// is high at `ready`, then falls below `low` (V) and stays there until `until`
@@ -353,12 +438,15 @@ pub struct Judge {
     last: Option<(f64, f64)>,
     fallen: bool,
     checked: bool,
+    /// for a capture that must keep its value: the crossing, and the furthest the output has
+    /// come towards its new rail since (V from the old rail)
+    kept: Option<(f64, f64)>,
     pub verdict: Verdict,
 }
 
 impl Judge {
     pub fn new(rule: Rule, vdd: f64, threshold_pct: f64) -> Judge {
-        Judge { rule, vdd, level: threshold_pct / 100.0 * vdd, last: None, fallen: false, checked: false, verdict: Verdict::Pending }
+        Judge { rule, vdd, level: threshold_pct / 100.0 * vdd, last: None, fallen: false, checked: false, kept: None, verdict: Verdict::Pending }
     }
 
     pub fn feed(&mut self, t: f64, v: f64) -> &Verdict {
@@ -367,29 +455,8 @@ impl Judge {
         }
         let previous = self.last.replace((t, v));
         self.verdict = match self.rule.clone() {
-            Rule::Capture { clock, deadline, rise, ready } => {
-                let from = if rise { 0.0 } else { self.vdd };
-                let through = |a: f64, b: f64| if rise { a < self.level && b >= self.level } else { a > self.level && b <= self.level };
-                if t < ready {
-                    self.last = None;
-                    Verdict::Pending
-                } else if previous.is_none() && (v - from).abs() > 0.1 * self.vdd {
-                    Verdict::Broken(format!("the output is at {v:.3} V when the trial's clock pulse is due, not at {from} V"))
-                } else if let Some((t0, v0)) = previous.filter(|(_, v0)| through(*v0, v)) {
-                    let crossed = t0 + (self.level - v0) / (v - v0) * (t - t0);
-                    if crossed < clock {
-                        Verdict::Broken(format!("the output {} at {crossed:e} s, before the clock edge at {clock:e} s", if rise { "rises" } else { "falls" }))
-                    } else if crossed <= deadline {
-                        Verdict::Pass(Some(crossed))
-                    } else {
-                        Verdict::Fail
-                    }
-                } else if t > deadline {
-                    Verdict::Fail
-                } else {
-                    Verdict::Pending
-                }
-            }
+            Rule::Capture { clock, deadline, rise, ready } => self.capture(t, v, previous, clock, deadline, rise, ready, None),
+            Rule::Keep { clock, deadline, rise, ready, band, until } => self.capture(t, v, previous, clock, deadline, rise, ready, Some((band, until))),
             Rule::Stay { limit, until } => {
                 if v > limit {
                     Verdict::Fail
@@ -422,6 +489,49 @@ impl Judge {
         &self.verdict
     }
 
+    /// A capture through the output threshold by the deadline, and where `keep` gives a band and
+    /// an end, the value kept from the crossing to that end.
+    #[allow(clippy::too_many_arguments)]
+    fn capture(&mut self, t: f64, v: f64, previous: Option<(f64, f64)>, clock: f64, deadline: f64, rise: bool, ready: f64, keep: Option<(f64, f64)>) -> Verdict {
+        let from = if rise { 0.0 } else { self.vdd };
+        // how far the output has come from its old rail towards the new one
+        let towards = if rise { v } else { self.vdd - v };
+        if let (Some((crossed, furthest)), Some((band, until))) = (self.kept, keep) {
+            let furthest = furthest.max(towards);
+            self.kept = Some((crossed, furthest));
+            return if furthest - towards > band {
+                Verdict::Fail
+            } else if t >= until {
+                if self.vdd - towards <= band { Verdict::Pass(Some(crossed)) } else { Verdict::Fail }
+            } else {
+                Verdict::Pending
+            };
+        }
+        let through = |a: f64, b: f64| if rise { a < self.level && b >= self.level } else { a > self.level && b <= self.level };
+        if t < ready {
+            self.last = None;
+            Verdict::Pending
+        } else if previous.is_none() && (v - from).abs() > 0.1 * self.vdd {
+            Verdict::Broken(format!("the output is at {v:.3} V when the trial's clock edge is due, not at {from} V: the bench does not start from the opposite value"))
+        } else if let Some((t0, v0)) = previous.filter(|(_, v0)| through(*v0, v)) {
+            let crossed = t0 + (self.level - v0) / (v - v0) * (t - t0);
+            if crossed < clock {
+                Verdict::Broken(format!("the output {} at {crossed:e} s, before the clock edge at {clock:e} s", if rise { "rises" } else { "falls" }))
+            } else if crossed > deadline {
+                Verdict::Fail
+            } else if keep.is_some() {
+                self.kept = Some((crossed, towards));
+                Verdict::Pending
+            } else {
+                Verdict::Pass(Some(crossed))
+            }
+        } else if t > deadline {
+            Verdict::Fail
+        } else {
+            Verdict::Pending
+        }
+    }
+
     /// The verdict over a whole run; a run that ends before its rule can decide is an error.
     pub fn over(mut self, time: &[f64], output: &[f64]) -> Result<Verdict> {
         for (t, v) in time.iter().zip(output) {
@@ -440,7 +550,7 @@ impl Judge {
     pub fn end(&self) -> f64 {
         match self.rule {
             Rule::Capture { deadline, .. } => deadline,
-            Rule::Stay { until, .. } | Rule::Clear { until, .. } => until,
+            Rule::Keep { until, .. } | Rule::Stay { until, .. } | Rule::Clear { until, .. } => until,
         }
     }
 }
@@ -501,6 +611,25 @@ pub fn merged(values: &[Value]) -> Result<Vec<(Request, f64, State)>> {
         }
     }
     Ok(out)
+}
+
+/// The passing end foreseen for a search from the searches before it in the same job: those of
+/// its kind, state and related transition, that is of its table row. With two of them it is
+/// their straight line in the constrained transition, with one that search's passing end, and
+/// with none there is no guess. A pulse width is not foreseen.
+pub fn foreseen(before: &[Value], request: &Request) -> Option<f64> {
+    if request.kind.is_pulse() {
+        return None;
+    }
+    let row: Vec<&Value> = before.iter().filter(|v| v.request.kind == request.kind && v.request.state == request.state && same(v.request.related, request.related)).collect();
+    match row.as_slice() {
+        [] => None,
+        [only] => Some(only.pass),
+        [.., a, b] => {
+            let run = b.request.constrained - a.request.constrained;
+            if run == 0.0 { Some(b.pass) } else { Some(b.pass + (b.pass - a.pass) / run * (request.constrained - b.request.constrained)) }
+        }
+    }
 }
 
 /// One constraint value, with the search that found it.
@@ -569,15 +698,35 @@ pub struct Bench {
 /// One trial: the inputs' edges, its rule and its run.
 pub struct Trial {
     pub sources: Vec<(String, Vec<(f64, f64)>)>,
+    /// the rule of the output that the flop's state drives without inversion
     pub rule: Rule,
+    /// the rules of the other outputs that the trial watches: a setup or hold holds only where
+    /// every output takes the value
+    pub others: Vec<(String, Rule)>,
     pub stop: f64,
     pub step: f64,
 }
 
 pub struct Outcome {
     pub pass: bool,
-    pub crossed: Option<f64>,
+    /// where each watched output crossed its threshold, the true output first
+    pub crossed: Vec<Option<f64>>,
     pub halted: bool,
+}
+
+/// The verdict of a trial from the verdicts of its outputs: a broken one or a failing one
+/// decides it, and it passes once every output has passed.
+pub fn combined(verdicts: &[&Verdict]) -> Verdict {
+    if let Some(Verdict::Broken(why)) = verdicts.iter().find(|v| matches!(v, Verdict::Broken(_))) {
+        return Verdict::Broken(why.clone());
+    }
+    if verdicts.iter().any(|v| **v == Verdict::Fail) {
+        return Verdict::Fail;
+    }
+    if verdicts.iter().all(|v| matches!(v, Verdict::Pass(_))) {
+        return verdicts.first().map(|v| (*v).clone()).unwrap_or(Verdict::Pending);
+    }
+    Verdict::Pending
 }
 
 impl Bench {
@@ -599,15 +748,42 @@ impl Bench {
         self.driver.full_swing(slew)
     }
 
+    /// The outputs that a search of this kind watches, the true output first: every output for
+    /// setup and hold, the true output alone otherwise.
+    pub fn outputs_of(&self, kind: Kind) -> Result<Vec<(String, bool)>> {
+        let first = self.watched()?.to_string();
+        let mut out = vec![(first.clone(), false)];
+        if kind.data_check().is_some() {
+            out.extend(self.flop.outputs.iter().filter(|(pin, _)| *pin != first).cloned());
+        }
+        Ok(out)
+    }
+
     /// The edges and rule of one trial at offset or width `x`. `reference` is the settled delay
-    /// of a capture; without it the trial is the bracket's passing one and gives that delay.
+    /// of a capture, taken for every watched output; without it the trial is the bracket's
+    /// passing one and gives that delay.
     pub fn trial(&self, request: &Request, x: f64, reference: Option<f64>) -> Result<Trial> {
+        let count = self.outputs_of(request.kind)?.len();
+        self.trial_with(request, x, reference.map(|r| vec![r; count]).as_deref())
+    }
+
+    /// A trial with each watched output's own settled delay, in the order of `outputs_of`.
+    pub fn trial_with(&self, request: &Request, x: f64, references: Option<&[f64]>) -> Result<Trial> {
         let (clock, data, clear) = (&self.flop.clock, &self.flop.data, &self.flop.clear);
         let push = 1.0 + self.degrade_pct / 100.0;
+        let outputs = self.outputs_of(request.kind)?;
+        if let Some(list) = references
+            && list.len() != outputs.len()
+        {
+            bail!("{} settled delays for {} watched outputs", list.len(), outputs.len());
+        }
+        let reference = references.map(|list| list[0]);
         let capture = |clock_at: f64, last: f64, rise: bool, ready: f64| match reference {
             Some(delay) => Rule::Capture { clock: clock_at, deadline: clock_at + push * delay, rise, ready },
             None => Rule::Capture { clock: clock_at, deadline: last + self.settle, rise, ready },
         };
+        let mut data_start_high = true;
+        let mut others = Vec::new();
         let mut data_edges = Vec::new();
         let mut levels: Vec<(String, bool, Vec<Edge>)> = Vec::new();
         let slews = [request.related, request.constrained];
@@ -680,9 +856,64 @@ impl Bench {
                 levels.push((clear.clone(), false, vec![release, fall, rise]));
                 Rule::Clear { ready, low: 0.1 * self.vdd, until }
             }
+            Kind::SetupRise | Kind::SetupFall | Kind::HoldRise | Kind::HoldFall => {
+                let Some((setup, data_rise)) = request.kind.data_check() else { unreachable!("setup and hold are data checks") };
+                let (clock_slew, data_slew) = (request.related, request.constrained);
+                // a setup captures the new value of D, a hold the value before its edge; Q starts
+                // from the opposite of what the clock edge captures
+                let captured = if setup { data_rise } else { !data_rise };
+                // the edges that only set the state up take the library's fastest transition, so
+                // that a trial at slow transitions does not spend most of its run on them; each is
+                // followed by the settling time
+                let quick = self.driver.table.x[0];
+                let release = Edge { at: self.lead + self.to_threshold(true, quick)?, rise: true, slew: quick };
+                let mut free = self.ends(&release)?.1 + self.settle;
+                let mut clock_edges = Vec::new();
+                // D before its tested edge
+                data_start_high = !data_rise;
+                if !captured {
+                    // the flop takes 1 first, with D high, so that the clock edge must bring Q down
+                    data_start_high = true;
+                    let rise = Edge { at: free + self.to_threshold(true, quick)?, rise: true, slew: quick };
+                    let fall = Edge { at: self.ends(&rise)?.1 + self.settle + self.to_threshold(false, quick)?, rise: false, slew: quick };
+                    clock_edges.extend([rise, fall]);
+                    free = self.ends(&fall)?.1 + self.settle;
+                    if data_rise {
+                        // the hold of a rising D: D falls first, so that the clock captures 0
+                        let fall = Edge { at: free + self.to_threshold(false, quick)?, rise: false, slew: quick };
+                        data_edges.push(fall);
+                        free = self.ends(&fall)?.1 + self.settle;
+                    }
+                }
+                let ready = free;
+                let to_clock = self.to_threshold(true, clock_slew)?;
+                let to_data = self.to_threshold(data_rise, data_slew)?;
+                let clock_at = ready + to_clock.max(to_data - x);
+                let clock_edge = Edge { at: clock_at, rise: true, slew: clock_slew };
+                let data_edge = Edge { at: clock_at + x, rise: data_rise, slew: data_slew };
+                data_edges.push(data_edge);
+                let both_done = self.ends(&clock_edge)?.1.max(self.ends(&data_edge)?.1);
+                levels.push((clock.clone(), false, clock_edges.into_iter().chain([clock_edge]).collect()));
+                levels.push((clear.clone(), false, vec![release]));
+                let rule_for = |rise: bool, delay: Option<f64>| {
+                    let deadline = match delay {
+                        Some(delay) => clock_at + push * delay,
+                        None => both_done + self.settle,
+                    };
+                    if setup {
+                        Rule::Capture { clock: clock_at, deadline, rise, ready }
+                    } else {
+                        Rule::Keep { clock: clock_at, deadline, rise, ready, band: 0.1 * self.vdd, until: both_done + self.settle }
+                    }
+                };
+                for (k, (pin, inverted)) in outputs.iter().enumerate().skip(1) {
+                    others.push((pin.clone(), rule_for(captured != *inverted, references.map(|list| list[k]))));
+                }
+                rule_for(captured, reference)
+            }
         };
-        levels.insert(0, (data.clone(), true, data_edges));
-        let stop = self.judge_of(&rule).end();
+        levels.insert(0, (data.clone(), data_start_high, data_edges));
+        let stop = others.iter().map(|(_, rule)| self.judge_of(rule).end()).fold(self.judge_of(&rule).end(), f64::max);
         let fastest = slews.iter().map(|s| self.swing(*s)).collect::<Result<Vec<_>>>()?.into_iter().fold(f64::INFINITY, f64::min);
         let step = (fastest / self.steps_per_edge).min(self.max_step);
         let stop = grid_time(stop + 2.0 * step);
@@ -690,7 +921,7 @@ impl Bench {
         for (pin, start_high, edges) in levels {
             sources.push((pin, pwl(&self.driver, &self.thresholds, self.vdd, start_high, &edges, stop)?));
         }
-        Ok(Trial { sources, rule, stop, step })
+        Ok(Trial { sources, rule, others, stop, step })
     }
 
     /// Runs one trial in the background and stops it once the output has decided it.
@@ -704,10 +935,12 @@ impl Bench {
         let mut step = trial.step;
         for attempt in 1..=2 {
             let line = format!("tran {step:e} {:e} 0 {step:e}", trial.stop);
-            match session.analyse_watched(&line, self.watch(&trial.rule)?) {
+            match session.analyse_watched(&line, self.watch(trial)?) {
                 Ok((table, halted)) => {
-                    let verdict = self.judge(&table, trial)?;
-                    return Ok(Outcome { pass: matches!(verdict, Verdict::Pass(_)), crossed: if let Verdict::Pass(c) = verdict { c } else { None }, halted });
+                    let judges = self.judges(&table, trial)?;
+                    let verdict = combined(&judges.iter().map(|j| &j.verdict).collect::<Vec<_>>());
+                    let crossed = judges.iter().map(|j| if let Verdict::Pass(c) = j.verdict { c } else { None }).collect();
+                    return Ok(Outcome { pass: matches!(verdict, Verdict::Pass(_)), crossed, halted });
                 }
                 Err(error) if attempt == 1 && too_small(&format!("{error:#}")) => step *= 0.9,
                 Err(error) => return Err(error),
@@ -716,37 +949,61 @@ impl Bench {
         unreachable!("the second attempt returns")
     }
 
-    /// The data callback's judge of one trial: it reads the watched output row by row and says
-    /// once the rule has decided.
-    fn watch(&self, rule: &Rule) -> Result<crate::spice::ngspice::Watch> {
-        let output = format!("v({})", node(self.watched()?));
-        let bare = node(self.watched()?);
-        let mut judge = self.judge_of(rule);
-        let mut columns: Option<(usize, usize)> = None;
+    /// Each watched output's name and rule, the true output first.
+    fn watched_rules<'a>(&self, trial: &'a Trial) -> Result<Vec<(String, &'a Rule)>> {
+        let mut out = vec![(self.watched()?.to_string(), &trial.rule)];
+        out.extend(trial.others.iter().map(|(pin, rule)| (pin.clone(), rule)));
+        Ok(out)
+    }
+
+    /// The data callback's judge of one trial: it reads the watched outputs row by row and says
+    /// once the rules have decided.
+    fn watch(&self, trial: &Trial) -> Result<crate::spice::ngspice::Watch> {
+        let outputs: Vec<(String, String, Judge)> = self.watched_rules(trial)?.into_iter().map(|(pin, rule)| (format!("v({})", node(&pin)), node(&pin), self.judge_of(rule))).collect();
+        let (names_of, mut judges): (Vec<(String, String)>, Vec<Judge>) = outputs.into_iter().map(|(a, b, j)| ((a, b), j)).unzip();
+        let mut columns: Option<(usize, Vec<usize>)> = None;
         Ok(Box::new(move |names: &[String], row: &[(f64, f64)]| {
             if columns.is_none() {
                 let time = names.iter().position(|n| n == "time");
-                let out = names.iter().position(|n| *n == output || *n == bare);
-                if let (Some(t), Some(o)) = (time, out) {
+                let outs: Option<Vec<usize>> = names_of.iter().map(|(full, bare)| names.iter().position(|n| n == full || n == bare)).collect();
+                if let (Some(t), Some(o)) = (time, outs) {
                     columns = Some((t, o));
                 }
             }
-            match columns {
-                Some((t, o)) if t < row.len() && o < row.len() => judge.feed(row[t].0, row[o].0) != &Verdict::Pending,
+            match &columns {
+                Some((t, outs)) if *t < row.len() && outs.iter().all(|o| *o < row.len()) => {
+                    for (judge, o) in judges.iter_mut().zip(outs) {
+                        judge.feed(row[*t].0, row[*o].0);
+                    }
+                    combined(&judges.iter().map(|j| &j.verdict).collect::<Vec<_>>()) != Verdict::Pending
+                }
                 _ => false,
             }
         }))
     }
 
-    pub fn judge(&self, table: &Table, trial: &Trial) -> Result<Verdict> {
+    /// The judges of every watched output over a finished run, fed row by row until the trial is
+    /// decided. A run that ends undecided, or a bench that is broken, is an error.
+    pub fn judges(&self, table: &Table, trial: &Trial) -> Result<Vec<Judge>> {
         let time = table.column("time")?;
-        let output = table.column(&format!("v({})", node(self.watched()?)))?;
-        self.judge_of(&trial.rule).over(&time, &output)
+        let mut columns = Vec::new();
+        let mut judges = Vec::new();
+        for (pin, rule) in self.watched_rules(trial)? {
+            columns.push(table.column(&format!("v({})", node(&pin)))?);
+            judges.push(self.judge_of(rule));
+        }
+        decide(&mut judges, &time, &columns)?;
+        Ok(judges)
+    }
+
+    pub fn judge(&self, table: &Table, trial: &Trial) -> Result<Verdict> {
+        let judges = self.judges(table, trial)?;
+        Ok(combined(&judges.iter().map(|j| &j.verdict).collect::<Vec<_>>()))
     }
 
     /// A judge of the rule at the output threshold of the sense that the rule watches.
     pub fn judge_of(&self, rule: &Rule) -> Judge {
-        let falls = matches!(rule, Rule::Capture { rise: false, .. });
+        let falls = matches!(rule, Rule::Capture { rise: false, .. } | Rule::Keep { rise: false, .. });
         Judge::new(rule.clone(), self.vdd, if falls { self.thresholds.output.fall } else { self.thresholds.output.rise })
     }
 
@@ -758,17 +1015,11 @@ impl Bench {
         Ok(())
     }
 
-    /// Trials that bracket a hint, the passing end of a search of the same point with the other
-    /// card set, so that the bisection starts from a few picoseconds. The outcomes of these
-    /// trials only narrow the bracket, so a poor hint costs two trials and changes nothing else.
-    pub fn hints(&self, request: &Request, hint: Option<f64>) -> Vec<f64> {
-        let Some(hint) = hint else { return Vec::new() };
-        // towards the failing side of the search
-        let sense = match request.kind {
-            Kind::Recovery => 1.0,
-            _ => -1.0,
-        };
-        vec![hint - sense * self.hint_margin, hint + sense * self.hint_margin]
+    /// The guess that a hint gives, a passing end expected near the edge: the other card set's
+    /// at the same point, or one foreseen from the earlier points of the same table row. Its
+    /// first bracket is the hint margin either side.
+    pub fn guess(&self, hint: Option<f64>) -> Option<Guess> {
+        hint.map(|at| Guess { at, margin: self.hint_margin })
     }
 
     /// The value of one request, from its bracket and bisection.
@@ -776,42 +1027,48 @@ impl Bench {
         let started = Instant::now();
         let state = if request.state == State::Any { String::new() } else { format!(" {}", request.state.describe()) };
         let what = format!("{} {}{state} at related transition {:e} s, constrained {:e} s", self.title, request.kind.name(), request.related, request.constrained);
-        let mut reference: Option<f64> = None;
+        // the settled delay of each watched output, from the bracket's passing trial
+        let mut references: Option<Vec<f64>> = None;
         let mut halted = 0;
         let mut tried = Vec::new();
         let mut trial = |x: f64| -> Result<bool> {
-            let built = self.trial(request, x, reference)?;
+            let built = self.trial_with(request, x, references.as_deref())?;
             let outcome = self.run(session, &built).with_context(|| format!("trial at {x:e} s"))?;
             halted += outcome.halted as usize;
-            let clock_to_q = match (&built.rule, outcome.crossed) {
-                (Rule::Capture { clock, .. }, Some(crossed)) => Some(crossed - clock),
-                _ => None,
-            };
-            if reference.is_none() {
-                reference = clock_to_q;
+            let delays: Vec<Option<f64>> = std::iter::once(&built.rule)
+                .chain(built.others.iter().map(|(_, rule)| rule))
+                .zip(&outcome.crossed)
+                .map(|(rule, crossed)| match (rule, crossed) {
+                    (Rule::Capture { clock, .. } | Rule::Keep { clock, .. }, Some(crossed)) => Some(crossed - clock),
+                    _ => None,
+                })
+                .collect();
+            if references.is_none() && outcome.pass && !delays.is_empty() && delays.iter().all(Option::is_some) {
+                references = Some(delays.iter().flatten().copied().collect());
             }
-            tried.push(Tried { x, pass: outcome.pass, clock_to_q });
+            tried.push(Tried { x, pass: outcome.pass, clock_to_q: delays.first().copied().flatten() });
             Ok(outcome.pass)
         };
         let swing = self.swing(request.related)?;
         let wide = swing + self.pulse_margin;
         let [early, late] = self.recovery_bracket;
-        let hints = self.hints(request, hint);
+        let guess = self.guess(hint);
         let (found, pushout) = match request.kind {
-            Kind::Recovery => (bisect(early, late, self.resolution, self.trial_limit, true, &hints, &mut trial).context(what.clone())?, false),
-            Kind::Removal => (bisect(late, early, self.resolution, self.trial_limit, true, &hints, &mut trial).context(what.clone())?, false),
-            _ => pulse_search(swing, wide, self.resolution, self.trial_limit, &hints, &mut trial).context(what.clone())?,
+            kind if kind.is_pulse() => pulse_search(swing, wide, self.resolution, self.trial_limit, guess, &mut trial).context(what.clone())?,
+            kind if kind.passes_early() => (bisect(early, late, self.resolution, self.trial_limit, true, guess, &mut trial).context(what.clone())?, false),
+            _ => (bisect(late, early, self.resolution, self.trial_limit, true, guess, &mut trial).context(what.clone())?, false),
         };
 
         // a result at an end of its bracket means that the bisection never left it
         let ends: &[f64] = match request.kind {
-            Kind::Recovery | Kind::Removal => &[early, late],
+            kind if !kind.is_pulse() => &[early, late],
             _ if pushout => &[wide],
             _ => &[],
         };
         inside_bracket(found.pass, ends, self.resolution).context(what)?;
 
-        let value = if request.kind == Kind::Recovery { -found.pass } else { found.pass };
+        let value = if request.kind.passes_early() { -found.pass } else { found.pass };
+        let reference = references.as_ref().and_then(|list| list.first().copied());
         Ok(Value {
             request: *request,
             value,
@@ -827,6 +1084,26 @@ impl Bench {
             tried,
         })
     }
+}
+
+/// Feeds the judges of one trial's outputs sample by sample until the trial is decided: a
+/// broken or failing output decides it at once, and it passes once every output has passed.
+pub fn decide(judges: &mut [Judge], time: &[f64], columns: &[Vec<f64>]) -> Result<Verdict> {
+    if judges.len() != columns.len() {
+        bail!("{} judges for {} output columns", judges.len(), columns.len());
+    }
+    for (row, t) in time.iter().enumerate() {
+        for (judge, column) in judges.iter_mut().zip(columns) {
+            let v = *column.get(row).ok_or_else(|| anyhow!("an output column is shorter than the time column"))?;
+            judge.feed(*t, v);
+        }
+        match combined(&judges.iter().map(|j| &j.verdict).collect::<Vec<_>>()) {
+            Verdict::Pending => {}
+            Verdict::Broken(why) => bail!("{why}"),
+            verdict => return Ok(verdict),
+        }
+    }
+    bail!("the run ended at {:e} s, before the trial was decided", time.last().copied().unwrap_or(0.0))
 }
 
 /// A search's passing end must lie more than one resolution step inside every end of its
@@ -893,14 +1170,14 @@ mod tests {
             count += 1;
             Ok(x <= 0.2e-9)
         };
-        let found = bisect(-3e-9, 1.5e-9, 0.25e-12, 16, true, &[], &mut trial).unwrap();
+        let found = bisect(-3e-9, 1.5e-9, 0.25e-12, 16, true, None, &mut trial).unwrap();
         assert!(found.pass <= 0.2e-9 && 0.2e-9 - found.pass <= 0.25e-12, "{found:?}");
         assert!(found.fail > 0.2e-9 && found.fail - found.pass <= 0.25e-12);
         // 4.5 ns to 0.25 ps takes 15 halvings, after the two trials of the bracket
         assert_eq!(found.trials, 17);
         assert_eq!(count, 17);
         // the reverse sense, as removal searches it
-        let found = bisect(1.5e-9, -3e-9, 0.25e-12, 16, true, &[], &mut |x| Ok(x >= 0.3e-9)).unwrap();
+        let found = bisect(1.5e-9, -3e-9, 0.25e-12, 16, true, None, &mut |x| Ok(x >= 0.3e-9)).unwrap();
         assert!(found.pass >= 0.3e-9 && found.pass - 0.3e-9 <= 0.25e-12, "{found:?}");
     }
 
@@ -925,68 +1202,109 @@ mod tests {
     }
 
     #[test]
-    fn hints_narrow_the_bracket_whichever_way_they_fall() {
-        // good hints around the edge: 2 bracket trials, 2 hints and 4 ps halved to 0.25 ps
-        let found = bisect(-3e-9, 1.5e-9, 0.25e-12, 16, true, &[0.2e-9 - 2e-12, 0.2e-9 + 2e-12], &mut cell(0.2001e-9)).unwrap();
+    fn a_guess_narrows_the_bracket_whichever_way_it_falls() {
+        let guess = |at: f64| Some(Guess { at, margin: 2e-12 });
+        // a good guess: 2 bracket trials, its two sides and 4 ps halved to 0.25 ps
+        let found = bisect(-3e-9, 1.5e-9, 0.25e-12, 16, true, guess(0.2e-9), &mut cell(0.2001e-9)).unwrap();
         assert!(found.pass <= 0.2001e-9 && 0.2001e-9 - found.pass <= 0.25e-12, "{found:?}");
         assert_eq!(found.trials, 2 + 2 + 4);
-        // hints that both lie on the passing side, or both on the failing side, still find the edge
-        for edge in [0.21e-9, 0.19e-9] {
-            let found = bisect(-3e-9, 1.5e-9, 0.25e-12, 20, true, &[0.2e-9 - 2e-12, 0.2e-9 + 2e-12], &mut cell(edge)).unwrap();
+        // an edge beyond either side of the guess is found by steps outwards, each twice the last
+        for edge in [0.21e-9, 0.19e-9, 0.2025e-9, 0.1975e-9, 0.9e-9, -2.5e-9] {
+            let mut tried = Vec::new();
+            let found = bisect(-3e-9, 1.5e-9, 0.25e-12, 16, true, guess(0.2e-9), &mut |x| {
+                tried.push(x);
+                Ok(x <= edge)
+            })
+            .unwrap();
             assert!(found.pass <= edge && edge - found.pass <= 0.25e-12, "{edge:e}: {found:?}");
+            assert_eq!(found.trials, tried.len());
         }
-        // in the removal sense too, and a hint outside the bracket is not tried
+        // 10 ps above the guess: its sides, then 2 + 4 and 2 + 4 + 8 ps past the failing side
+        let mut tried = Vec::new();
+        let found = bisect(-3e-9, 1.5e-9, 0.25e-12, 16, true, guess(0.2e-9), &mut |x| {
+            tried.push(x);
+            Ok(x <= 0.21e-9)
+        })
+        .unwrap();
+        let ps: Vec<f64> = tried[2..6].iter().map(|x| ((x - 0.2e-9) * 1e12 * 1000.0).round() / 1000.0).collect();
+        assert_eq!(ps, vec![-2.0, 2.0, 6.0, 14.0]);
+        // an 8 ps bracket takes 5 halvings
+        assert_eq!(found.trials, 2 + 4 + 5);
+        // in the removal sense too, where a guess outside the bracket is not tried
         let mut count = 0;
-        let found = bisect(1.5e-9, -3e-9, 0.25e-12, 16, true, &[0.3e-9 + 2e-12, 0.3e-9 - 2e-12, 2e-9], &mut |x| {
+        let found = bisect(1.5e-9, -3e-9, 0.25e-12, 16, true, guess(0.3e-9), &mut |x| {
             count += 1;
             Ok(x >= 0.3e-9)
         })
         .unwrap();
         assert!(found.pass >= 0.3e-9 && found.pass - 0.3e-9 <= 0.25e-12, "{found:?}");
         assert_eq!((found.trials, count), (8, 8));
-        let bench = bench();
-        let recovery = Request { kind: Kind::Recovery, related: 0.01e-9, constrained: 0.01e-9, state: State::Any };
-        assert_eq!(bench.hints(&recovery, Some(0.2e-9)), vec![0.2e-9 - 2e-12, 0.2e-9 + 2e-12]);
-        assert_eq!(bench.hints(&Request { kind: Kind::Removal, ..recovery }, Some(0.3e-9)), vec![0.3e-9 + 2e-12, 0.3e-9 - 2e-12]);
-        assert!(bench.hints(&recovery, None).is_empty());
+        let outside = bisect(1.5e-9, -3e-9, 0.25e-12, 16, true, guess(2e-9), &mut |x| Ok(x >= 0.3e-9)).unwrap();
+        assert!(outside.pass >= 0.3e-9 && outside.pass - 0.3e-9 <= 0.25e-12);
+        assert_eq!(bench().guess(Some(0.2e-9)), guess(0.2e-9));
+        assert!(bench().guess(None).is_none());
+    }
+
+    fn found(request: Request, pass: f64) -> Value {
+        Value { request, value: pass, pass, fail: pass, swing: 0.0, pushout: false, reference: None, trials: 17, halted: 0, seconds: 0.0, loaded: Vec::new(), tried: Vec::new() }
+    }
+
+    #[test]
+    fn a_row_foresees_its_next_passing_end_on_its_straight_line() {
+        let at = |kind: Kind, related: f64, constrained: f64| Request { kind, related, constrained, state: State::Any };
+        let next = at(Kind::Removal, 0.5e-9, 0.4e-9);
+        // none before it, one, and two on the same row in either spacing
+        assert_eq!(foreseen(&[], &next), None);
+        let first = found(at(Kind::Removal, 0.5e-9, 0.1e-9), 300e-12);
+        assert_eq!(foreseen(std::slice::from_ref(&first), &next), Some(300e-12));
+        let second = found(at(Kind::Removal, 0.5e-9, 0.2e-9), 320e-12);
+        let line = foreseen(&[first.clone(), second.clone()], &next).unwrap();
+        assert!((line - 360e-12).abs() < 1e-18, "{line:e}");
+        // searches of another row, kind or state are not its row
+        let others = [found(at(Kind::Removal, 0.6e-9, 0.3e-9), 900e-12), found(at(Kind::Recovery, 0.5e-9, 0.3e-9), -900e-12)];
+        let mixed = [first.clone(), others[0].clone(), second.clone(), others[1].clone()];
+        assert!((foreseen(&mixed, &next).unwrap() - 360e-12).abs() < 1e-18);
+        // a pulse width is never foreseen
+        let pulse = Request { kind: Kind::ClockHigh, related: 0.5e-9, constrained: 0.5e-9, state: State::Captures(true) };
+        assert_eq!(foreseen(&[found(pulse, 200e-12)], &Request { related: 0.6e-9, constrained: 0.6e-9, ..pulse }), None);
     }
 
     #[test]
     fn a_bracket_that_does_not_hold_is_an_error() {
-        let error = bisect(-3e-9, 1.5e-9, 0.25e-12, 16, true, &[], &mut cell(-4e-9)).unwrap_err().to_string();
+        let error = bisect(-3e-9, 1.5e-9, 0.25e-12, 16, true, None, &mut cell(-4e-9)).unwrap_err().to_string();
         assert!(error.contains("bracket does not hold") && error.contains("must pass"), "{error}");
-        let error = bisect(-3e-9, 1.5e-9, 0.25e-12, 16, true, &[], &mut cell(2e-9)).unwrap_err().to_string();
+        let error = bisect(-3e-9, 1.5e-9, 0.25e-12, 16, true, None, &mut cell(2e-9)).unwrap_err().to_string();
         assert!(error.contains("bracket does not hold") && error.contains("must fail"), "{error}");
-        let error = format!("{:#}", bisect(-3e-9, 1.5e-9, 0.25e-12, 16, true, &[], &mut |_| Err(anyhow!("the trial crashed"))).unwrap_err());
+        let error = format!("{:#}", bisect(-3e-9, 1.5e-9, 0.25e-12, 16, true, None, &mut |_| Err(anyhow!("the trial crashed"))).unwrap_err());
         assert!(error.contains("bracket does not hold") && error.contains("crashed"), "{error}");
     }
 
     #[test]
     fn bisection_stops_at_the_resolution_and_the_limit_is_an_error() {
         // a bracket just inside the resolution needs no halving, one just past it needs one
-        let found = bisect(0.0, 0.25e-12, 0.25e-12, 16, false, &[], &mut cell(0.1e-12)).unwrap();
+        let found = bisect(0.0, 0.25e-12, 0.25e-12, 16, false, None, &mut cell(0.1e-12)).unwrap();
         assert_eq!((found.pass, found.trials), (0.0, 0));
-        let found = bisect(0.0, 0.2501e-12, 0.25e-12, 16, false, &[], &mut cell(0.1e-12)).unwrap();
+        let found = bisect(0.0, 0.2501e-12, 0.25e-12, 16, false, None, &mut cell(0.1e-12)).unwrap();
         assert_eq!(found.trials, 1);
         assert_eq!(found.fail, 0.5 * 0.2501e-12);
         // a bracket that 16 halvings cannot bring to 0.25 ps gives no value
-        let error = bisect(-30e-9, 15e-9, 0.25e-12, 16, true, &[], &mut cell(0.2e-9)).unwrap_err().to_string();
+        let error = bisect(-30e-9, 15e-9, 0.25e-12, 16, true, None, &mut cell(0.2e-9)).unwrap_err().to_string();
         assert!(error.contains("after 16 trials"), "{error}");
-        assert!(bisect(-30e-9, 15e-9, 0.25e-12, 18, true, &[], &mut cell(0.2e-9)).is_ok());
+        assert!(bisect(-30e-9, 15e-9, 0.25e-12, 18, true, None, &mut cell(0.2e-9)).is_ok());
     }
 
     #[test]
     fn pulse_width_is_the_larger_of_push_out_width_and_full_swing() {
         let swing = 0.833e-9;
         // push-out width above the swing time: bisected
-        let (found, pushout) = pulse_search(swing, swing + 3e-9, 0.25e-12, 16, &[], &mut |w| Ok(w >= 1.2e-9)).unwrap();
+        let (found, pushout) = pulse_search(swing, swing + 3e-9, 0.25e-12, 16, None, &mut |w| Ok(w >= 1.2e-9)).unwrap();
         assert!(pushout && found.pass >= 1.2e-9 && found.pass - 1.2e-9 <= 0.25e-12, "{found:?}");
         // below it: the swing time, from two trials
-        let (found, pushout) = pulse_search(swing, swing + 3e-9, 0.25e-12, 16, &[], &mut |w| Ok(w >= 0.32e-9)).unwrap();
+        let (found, pushout) = pulse_search(swing, swing + 3e-9, 0.25e-12, 16, None, &mut |w| Ok(w >= 0.32e-9)).unwrap();
         assert!(!pushout);
         assert_eq!((found.pass, found.trials), (swing, 2));
         // a wide pulse that fails is an error
-        assert!(pulse_search(swing, swing + 3e-9, 0.25e-12, 16, &[], &mut |w| Ok(w >= 5e-9)).unwrap_err().to_string().contains("bracket does not hold"));
+        assert!(pulse_search(swing, swing + 3e-9, 0.25e-12, 16, None, &mut |w| Ok(w >= 5e-9)).unwrap_err().to_string().contains("bracket does not hold"));
     }
 
     #[test]
@@ -1041,7 +1359,7 @@ mod tests {
         }
         // the Liberty value of recovery is -t, so it is positive where the clear must rise first
         let mut session_free = |x: f64| Ok(x <= -0.2e-9);
-        let found = bisect(-3e-9, 1.5e-9, 0.25e-12, 16, true, &[], &mut session_free).unwrap();
+        let found = bisect(-3e-9, 1.5e-9, 0.25e-12, 16, true, None, &mut session_free).unwrap();
         assert!(-found.pass > 0.0);
     }
 
@@ -1228,6 +1546,145 @@ mod tests {
         assert_eq!(judged(rule.clone(), &[(0.0, 0.0), (1.0, 0.179), (3.0, 0.0)]).unwrap(), Verdict::Pass(None));
         assert_eq!(judged(rule.clone(), &[(0.0, 0.0), (1.0, 0.181), (3.0, 0.0)]).unwrap(), Verdict::Fail);
         assert!(judged(rule, &[(0.0, 0.0), (2.0, 0.0)]).is_err());
+    }
+
+    /// A bench of a flop with Q and Q_N, for the data checks that watch both.
+    fn two_outputs() -> Bench {
+        Bench { flop: Flop { outputs: vec![("QO".into(), false), ("QN".into(), true)], ..bench().flop }, ..bench() }
+    }
+
+    #[test]
+    fn setup_and_hold_offsets_put_d_against_the_clock_from_the_opposite_q() {
+        let bench = two_outputs();
+        for kind in [Kind::SetupRise, Kind::SetupFall, Kind::HoldRise, Kind::HoldFall] {
+            let (setup, data_rise) = kind.data_check().unwrap();
+            for offset in [-0.2e-9, 0.15e-9] {
+                let request = Request { kind, related: 0.01e-9, constrained: 0.5e-9, state: State::Any };
+                let trial = bench.trial_with(&request, offset, Some(&[0.3e-9, 0.35e-9])).unwrap();
+                let clock = edges(pin(&trial, "CK"));
+                let data = edges(pin(&trial, "DIN"));
+                let clear = edges(pin(&trial, "RB"));
+                // the tested edges are the last of each input, D at the offset from CLK
+                let (tested_clock, tested_data) = (clock.last().unwrap(), data.last().unwrap());
+                assert!(tested_clock.1 && tested_data.1 == data_rise, "{kind:?}: {clock:?} {data:?}");
+                assert!((tested_data.0 - tested_clock.0 - offset).abs() < 2e-15, "{kind:?} at {offset:e}");
+                assert_eq!(clear.len(), 1);
+                assert!(clear[0].1 && clear[0].0 < clock[0].0);
+                // D starts at the level before its tested edge; a run that must start from Q high
+                // takes 1 with D high first, and the hold of a rising D then lowers D
+                let captured = if setup { data_rise } else { !data_rise };
+                assert_eq!(pin(&trial, "DIN")[0].1, if captured { if data_rise { 0.0 } else { 1.8 } } else { 1.8 });
+                assert_eq!(clock.len(), if captured { 1 } else { 3 }, "{kind:?}");
+                assert_eq!(data.len(), if !captured && data_rise { 2 } else { 1 }, "{kind:?}");
+                // Q moves to the captured value and Q_N the other way, each to its own deadline
+                let (Rule::Capture { clock: at, deadline, rise, ready } | Rule::Keep { clock: at, deadline, rise, ready, .. }) = trial.rule else { panic!("{kind:?} is a capture") };
+                assert_eq!(rise, captured);
+                assert!((at - tested_clock.0).abs() < 2e-15 && (deadline - at - 1.1 * 0.3e-9).abs() < 1e-15);
+                assert!(ready < tested_clock.0.min(tested_data.0) && ready > clear[0].0);
+                let [(name, other)] = trial.others.as_slice() else { panic!("{kind:?} watches both outputs") };
+                assert_eq!(name, "QN");
+                let (Rule::Capture { rise: other_rise, deadline: other_deadline, .. } | Rule::Keep { rise: other_rise, deadline: other_deadline, .. }) = *other else { panic!() };
+                assert!(other_rise != rise && (other_deadline - at - 1.1 * 0.35e-9).abs() < 1e-15);
+                // a hold keeps its value to the end of the run, a setup only captures
+                assert_eq!(matches!(trial.rule, Rule::Keep { band, .. } if (band - 0.18).abs() < 1e-12), !setup, "{kind:?}");
+            }
+        }
+        // recovery watches the true output alone, and a count of delays that is not one an output fails
+        let recovery = Request { kind: Kind::Recovery, related: 0.01e-9, constrained: 0.01e-9, state: State::Any };
+        assert!(bench.trial(&recovery, 0.0, Some(0.3e-9)).unwrap().others.is_empty());
+        let setup = Request { kind: Kind::SetupRise, ..recovery };
+        assert!(bench.trial_with(&setup, 0.0, Some(&[0.3e-9])).is_err());
+    }
+
+    #[test]
+    fn setup_and_hold_take_the_kits_sign() {
+        // setup passes early and is the lead of D, hold passes late and is the lag of D
+        assert!(Kind::SetupRise.passes_early() && Kind::SetupFall.passes_early());
+        assert!(!Kind::HoldRise.passes_early() && !Kind::HoldFall.passes_early());
+        assert_eq!(Kind::SetupRise.liberty(), ("setup_rising", "rise_constraint"));
+        assert_eq!(Kind::HoldFall.liberty(), ("hold_rising", "fall_constraint"));
+        assert_eq!((Kind::SetupFall.index_key(), Kind::HoldRise.index_key(), Kind::Recovery.index_key()), ("setup", "hold", "recovery"));
+    }
+
+    #[test]
+    fn a_setup_capture_passes_just_inside_10_percent_push_out_and_fails_just_past_it() {
+        let bench = bench();
+        let request = Request { kind: Kind::SetupRise, related: 0.01e-9, constrained: 0.01e-9, state: State::Any };
+        let settled = 0.3e-9;
+        let trial = bench.trial(&request, -0.1e-9, Some(settled)).unwrap();
+        let Rule::Capture { clock, ready, .. } = trial.rule else { panic!("setup is a capture") };
+        for (factor, passes) in [(1.099, true), (1.101, false)] {
+            let at = clock + factor * settled;
+            let wave = [(ready, 0.0), (at - 1e-12, 0.0), (at + 1e-12, 1.8), (trial.stop, 1.8)];
+            let verdict = judged(trial.rule.clone(), &wave).unwrap();
+            assert_eq!(matches!(verdict, Verdict::Pass(_)), passes, "{factor}: {verdict:?}");
+        }
+    }
+
+    /// A hold's run: Q falls from high through 50 % at 1.25, then does what `after` says.
+    fn hold_wave(after: &[(f64, f64)]) -> Vec<(f64, f64)> {
+        let mut wave = vec![(0.0, 1.8), (0.5, 1.8), (1.0, 1.8), (1.5, 0.0)];
+        wave.extend_from_slice(after);
+        wave
+    }
+
+    #[test]
+    fn a_hold_keeps_its_value_within_10_percent_of_the_swing() {
+        let rule = Rule::Keep { clock: 1.0, deadline: 1.5, rise: false, ready: 0.5, band: 0.18, until: 3.0 };
+        // settled low: passes, with the crossing as its time
+        assert_eq!(judged(rule.clone(), &hold_wave(&[(3.0, 0.0)])).unwrap(), Verdict::Pass(Some(1.25)));
+        // a glitch back up just inside and just past 10 % of the swing
+        assert_eq!(judged(rule.clone(), &hold_wave(&[(2.0, 0.179), (2.2, 0.0), (3.0, 0.0)])).unwrap(), Verdict::Pass(Some(1.25)));
+        assert_eq!(judged(rule.clone(), &hold_wave(&[(2.0, 0.181), (2.2, 0.0), (3.0, 0.0)])).unwrap(), Verdict::Fail);
+        // a glitch measured from where the output had got to, not from the rail
+        assert_eq!(judged(rule.clone(), &[(0.0, 1.8), (0.5, 1.8), (1.0, 1.8), (1.5, 0.6), (1.6, 0.79), (1.7, 0.0), (3.0, 0.0)]).unwrap(), Verdict::Fail);
+        // an output that never settles within 10 % of its rail fails
+        assert_eq!(judged(rule.clone(), &[(0.0, 1.8), (0.5, 1.8), (1.0, 1.8), (1.5, 0.5), (3.0, 0.5)]).unwrap(), Verdict::Fail);
+        assert_eq!(judged(rule.clone(), &[(0.0, 1.8), (0.5, 1.8), (1.0, 1.8), (1.5, 0.6), (2.0, 0.19), (3.0, 0.19)]).unwrap(), Verdict::Fail);
+        // late past the push-out fails; from the wrong starting value is a broken bench
+        assert_eq!(judged(rule.clone(), &[(0.0, 1.8), (0.5, 1.8), (1.5, 1.8), (1.52, 0.0), (3.0, 0.0)]).unwrap(), Verdict::Fail);
+        let error = judged(rule.clone(), &[(0.0, 0.0), (0.5, 0.0), (3.0, 0.0)]).unwrap_err().to_string();
+        assert!(error.contains("does not start from the opposite value"), "{error}");
+        // a run that ends before the end of the hold is undecided, and an error
+        assert!(judged(rule, &hold_wave(&[(2.5, 0.0)])).is_err());
+    }
+
+    #[test]
+    fn a_setup_from_q_already_at_the_new_value_is_refused_not_measured_as_zero() {
+        let bench = bench();
+        let request = Request { kind: Kind::SetupRise, related: 0.01e-9, constrained: 0.01e-9, state: State::Any };
+        let trial = bench.trial(&request, 0.0, None).unwrap();
+        let Rule::Capture { ready, .. } = trial.rule else { panic!("setup is a capture") };
+        let error = judged(trial.rule.clone(), &[(0.0, 1.8), (ready, 1.8), (trial.stop, 1.8)]).unwrap_err().to_string();
+        assert!(error.contains("does not start from the opposite value"), "{error}");
+    }
+
+    #[test]
+    fn a_trial_passes_when_every_output_passes_and_fails_when_either_fails() {
+        let pass = Verdict::Pass(Some(1.25));
+        let other = Verdict::Pass(Some(1.25));
+        assert_eq!(combined(&[&pass, &other]), pass);
+        for (a, b) in [(&pass, &Verdict::Fail), (&Verdict::Fail, &pass)] {
+            assert_eq!(combined(&[a, b]), Verdict::Fail);
+        }
+        for (a, b) in [(&pass, &Verdict::Pending), (&Verdict::Pending, &pass)] {
+            assert_eq!(combined(&[a, b]), Verdict::Pending);
+        }
+        let broken = Verdict::Broken("the output is at 0 V".into());
+        for (a, b) in [(&Verdict::Fail, &broken), (&broken, &Verdict::Fail)] {
+            assert_eq!(combined(&[a, b]), broken);
+        }
+        // Q passes and Q_N fails in the same run: the trial fails as soon as Q_N does
+        let q = Judge::new(Rule::Capture { clock: 1.0, deadline: 1.5, rise: true, ready: 0.5 }, 1.8, 50.0);
+        let q_n = Judge::new(Rule::Capture { clock: 1.0, deadline: 1.5, rise: false, ready: 0.5 }, 1.8, 50.0);
+        let time = vec![0.0, 0.5, 1.0, 1.5, 1.6, 2.0];
+        let columns = vec![vec![0.0, 0.0, 0.0, 1.8, 1.8, 1.8], vec![1.8, 1.8, 1.8, 1.8, 1.8, 0.0]];
+        assert_eq!(decide(&mut [q.clone(), q_n.clone()], &time, &columns).unwrap(), Verdict::Fail);
+        let together = vec![columns[0].clone(), vec![1.8, 1.8, 1.8, 0.0, 0.0, 0.0]];
+        assert_eq!(decide(&mut [q.clone(), q_n.clone()], &time, &together).unwrap(), Verdict::Pass(Some(1.25)));
+        // a short column or a missing judge is an error, not a verdict
+        assert!(decide(&mut [q.clone(), q_n.clone()], &time, &[columns[0].clone(), vec![1.8, 1.8]]).is_err());
+        assert!(decide(&mut [q], &time, &columns).is_err());
     }
 
     #[test]

@@ -661,8 +661,11 @@ pub struct ConstraintOut {
 }
 
 impl ConstraintOut {
-    fn template(&self) -> String {
-        if self.constrained_slews.is_empty() { format!("constraint_{}", self.related_slews.len()) } else { format!("constraint_{}x{}", self.related_slews.len(), self.constrained_slews.len()) }
+    /// The template's name in the kit's scheme: `vio_3_3_1` for the shipped 3 by 3 index of
+    /// recovery, removal, setup and hold, `constraint_3_0_1` for a pulse width's 3 points, with
+    /// the counts of the written index.
+    pub fn template(&self) -> String {
+        if self.constrained_slews.is_empty() { format!("constraint_{}_0_1", self.related_slews.len()) } else { format!("vio_{}_{}_1", self.related_slews.len(), self.constrained_slews.len()) }
     }
 }
 
@@ -1043,7 +1046,11 @@ mod tests {
     #[test]
     fn constraint_groups_give_their_pins_and_indices() {
         let view = shipped(CASE).unwrap().cell("case_dff").unwrap();
-        assert_eq!(view.constraints.len(), 4);
+        assert_eq!(view.constraints.len(), 6);
+        let setup = view.constraint("DIN", "setup_rising", "CK").unwrap();
+        assert_eq!((setup.related_slews.clone(), setup.constrained_slews.clone()), (vec![0.02, 1.2], vec![0.05, 1.3]));
+        assert!(setup.rise && setup.fall);
+        assert!(view.constraint("DIN", "hold_rising", "CK").unwrap().fall);
         let recovery = view.constraint("RB", "recovery_rising", "CK").unwrap();
         assert_eq!((recovery.related_slews.clone(), recovery.constrained_slews.clone()), (vec![0.02, 1.2], vec![0.03, 1.1]));
         assert!(recovery.rise && !recovery.fall);
@@ -1057,7 +1064,8 @@ mod tests {
         let swapped = CASE.replacen("variable_1 : \"related_pin_transition\";\n        variable_2 : \"constrained_pin_transition\";", "variable_1 : \"constrained_pin_transition\";\n        variable_2 : \"related_pin_transition\";", 1);
         assert_ne!(swapped, CASE);
         let error = format!("{:#}", shipped(&swapped).unwrap().cell("case_dff").unwrap_err());
-        assert!(error.contains("recovery_rising") && error.contains("variables"), "{error}");
+        // a group of D is the first read on the template
+        assert!(error.contains("of pin DIN") && error.contains("variables"), "{error}");
         // rise and fall tables on different indices are refused
         let uneven = CASE.replacen("index_1 (\"0.02, 1.2\");\n                    values (\"0.35, 2.0\");", "index_1 (\"0.02, 1.1\");\n                    values (\"0.35, 2.0\");", 1);
         assert_ne!(uneven, CASE);

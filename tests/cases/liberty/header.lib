@@ -93,6 +93,36 @@ library ("header_case") {
             direction : "input";
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
+            timing () {
+                related_pin : "CK";
+                timing_type : "setup_rising";
+                violation_delay_degrade_pct : 10.0;
+                rise_constraint ("check_2x2") {
+                    index_1 ("0.02, 1.2");
+                    index_2 ("0.05, 1.3");
+                    values ("0.06, 0.17", "-0.02, 0.1");
+                }
+                fall_constraint ("check_2x2") {
+                    index_1 ("0.02, 1.2");
+                    index_2 ("0.05, 1.3");
+                    values ("0.11, 0.32", "-0.09, 0.41");
+                }
+            }
+            timing () {
+                related_pin : "CK";
+                timing_type : "hold_rising";
+                violation_delay_degrade_pct : 10.0;
+                rise_constraint ("check_2x2") {
+                    index_1 ("0.02, 1.2");
+                    index_2 ("0.05, 1.3");
+                    values ("-0.03, -0.13", "0.03, -0.08");
+                }
+                fall_constraint ("check_2x2") {
+                    index_1 ("0.02, 1.2");
+                    index_2 ("0.05, 1.3");
+                    values ("-0.04, -0.24", "0.07, -0.31");
+                }
+            }
         }
         pin ("RB") {
             direction : "input";

@@ -112,11 +112,21 @@ compare_pulse_pct = 5   # pulse width: this share or the next, whichever is larg
 compare_pulse_ps = 2
 compare_capacitance_pct = 5   # pin capacitance: this share or the next, whichever is larger
 compare_capacitance_ff = 0.05
+compare_setup_pct = 5   # setup and hold: this share or the next, whichever is larger, and never more than the third
+compare_setup_ps = 2
+compare_setup_max_ps = 3
 # Between index points the tables are held to the bounds above against the full models, and
 # interpolation to this share of them against the fitted cards' own runs there
 share_ps = 1
 share_pulse_pct = 2
 share_pulse_ps = 0.8
+share_setup_pct = 1.667   # setup and hold: a third of their bound
+share_setup_ps = 0.667
+share_setup_max_ps = 1
+
+# The constraint groups characterised and written. Setup and hold wait for an index that the CI
+# sample can rebuild (doc/characterisation.md).
+constraints = ["recovery", "removal", "clock_high", "clock_low", "clear_low"]
 
 # Points added to the shipped 3 by 3 and 3-point constraint indices (ns). They were sized from
 # fitted-card searches of dfrtp_1 at the three corners, on a 13 by 13 grid and at the midpoints

@@ -137,7 +137,12 @@ A recovery search first runs its bracket. The trial at t = -3 ns must pass, and 
 
 A pulse width is the larger of the push-out width and the full swing time of the driver edge (the transition over 0.6 for the library's ramp). A pulse of the full swing time plus 3 ns must pass first, and it gives the settled clock-to-Q. If a pulse of the full swing time passes too, that time is the value after two trials. Otherwise the width is bisected between the two. At the 0.5 and 1.5 ns indices every pulse width is the full swing time, 0.8333 and 2.5 ns, with both card sets.
 
-The full-model search of a point starts from the fitted cards' value there. After its own bracket it tries the fitted passing end 2 ps to either side (`hint_ps`), and each outcome narrows the bracket whichever way it falls, so a poor hint costs two trials and changes no result beyond the 0.25 ps resolution. A full-model recovery or removal then takes 8 or 9 trials instead of 17. The fitted-card searches therefore run first, in a pool of their own, and the full-model searches follow in a second.
+A search can start from a guess. After its own bracket it tries the guess 2 ps to either side (`hint_ps`), and where both trials give the same outcome it steps on outwards from the guess, each step twice the last (2, 6, 14, 30 ps and so on past the guess), until the outcome changes or the next step would leave the bracket. Every one of these trials narrows the bracket by its outcome, whichever way it falls, so a poor guess costs trials and changes no result beyond the 0.25 ps resolution. The guesses are of two kinds:
+
+- The full-model search of a point starts from the fitted cards' passing end there. A full-model recovery or removal then takes 8 or 9 trials instead of 17, so the fitted-card searches run first, in a pool of their own, and the full-model searches follow in a second.
+- The fitted-card searches of recovery, removal, setup and hold run one job a table row, in the order of the constrained transition. The first point of a row has no guess, the second starts from the first one's passing end, and each later one from the straight line through the two before it in the constrained transition. A pulse width is searched alone, as before.
+
+A search's value depends on its guess only within the resolution, so a rebuilt sample equals the committed one as long as both come from the same jobs. The rows cut the fitted-card searches of recovery and removal from 17 trials to about 9 (`make lib` of this issue, below).
 
 The corners of every PWL source lie on a 1 fs grid. Without it, ngspice stopped one recovery trial of the new index (dfrtp_1 at tt_025C_1v80, CLK 1.375 ns, RESET_B 0.35 ns, the bracket's t = -3 ns) with "Timestep too small" at the clock edge's first corner, which lay 312.5 steps of 5 ps plus 1.1e-19 s after the clear edge's last corner. On the grid the same search gives -362.1 ps.
 
@@ -168,14 +173,14 @@ The first is the gate, and the second measures the index against the runs that m
 
 | Corner | Flop | Recovery, full / fitted | Removal, full / fitted | Pulse widths, full / fitted | Points past the share |
 | --- | --- | --- | --- | --- | --- |
-| tt_025C_1v80 | dfrtp_1 | +1.00 ps (0.35, 0.35 ns) / +1.03 ps (1.125, 1.25 ns) | -1.17 ps (0.425, 0.5625 ns) / -1.17 ps (0.425, 0.5625 ns) | +3.20 ps of 8.75 (CLK high, 0.105 ns) / +3.20 ps of 3.50 (CLK high, 0.105 ns) | 6 of 849 |
-| tt_025C_1v80 | dfrbp_2 | +1.27 ps (0.115, 0.225 ns) / +1.27 ps (0.115, 0.225 ns) | -1.17 ps (0.425, 0.5625 ns) / -1.17 ps (0.425, 0.5625 ns) | +2.56 ps of 10.42 (CLK high, 0.125 ns) / +2.56 ps of 4.17 (CLK high, 0.125 ns) | 15 of 849 |
-| tt_n40C_1v80 | dfrtp_1 | -1.15 ps (0.045, 0.05 ns) / +1.00 ps (1.125, 1.25 ns) | +1.32 ps (1, 0.0725 ns) / -1.06 ps (0.875, 0.8125 ns) | +8.97 ps of 27.08 (RESET_B low, 0.325 ns) / +8.97 ps of 10.83 (RESET_B low, 0.325 ns) | 4 of 849 |
-| tt_n40C_1v80 | dfrbp_2 | -1.32 ps (0.01, 0.05 ns) / +1.44 ps (0.35, 0.225 ns) | +1.26 ps (0.75, 0.15 ns) / -1.06 ps (0.425, 0.6875 ns) | +3.43 ps of 18.17 (RESET_B low, 0.095 ns) / +2.93 ps of 7.28 (RESET_B low, 0.095 ns) | 21 of 849 |
-| tt_125C_1v80 | dfrtp_1 | +1.09 ps (0.35, 1.5 ns) / +1.00 ps (1.125, 0.35 ns) | -1.32 ps (0.1275, 0.8125 ns) / -1.06 ps (0.1275, 0.5625 ns) | +3.66 ps of 20.83 (RESET_B low, 0.25 ns) / +3.66 ps of 8.33 (RESET_B low, 0.25 ns) | 1 of 849 |
-| tt_125C_1v80 | dfrbp_2 | +1.79 ps (0.01, 0.225 ns) / +1.79 ps (0.01, 0.225 ns) | -1.31 ps (0.1275, 0.5625 ns) / -1.06 ps (0.1275, 0.5625 ns) | +6.50 ps of 10.42 (CLK high, 0.125 ns) / +6.50 ps of 4.17 (CLK high, 0.125 ns) | 21 of 849 |
+| tt_025C_1v80 | dfrtp_1 | +1.06 ps (0.35, 0.35 ns) / +1.08 ps (0.35, 1.25 ns) | -1.11 ps (0.425, 0.5625 ns) / -1.11 ps (0.425, 0.5625 ns) | +3.20 ps of 8.75 (CLK high, 0.105 ns) / +3.20 ps of 3.50 (CLK high, 0.105 ns) | 9 of 849 |
+| tt_025C_1v80 | dfrbp_2 | +1.36 ps (0.01, 0.225 ns) / +1.50 ps (0.115, 0.225 ns) | -1.09 ps (0.425, 0.5625 ns) / -1.09 ps (0.425, 0.5625 ns) | +2.56 ps of 10.42 (CLK high, 0.125 ns) / +2.56 ps of 4.17 (CLK high, 0.125 ns) | 27 of 849 |
+| tt_n40C_1v80 | dfrtp_1 | -1.17 ps (0.08, 0.05 ns) / +1.02 ps (1.125, 1.25 ns) | +1.44 ps (0.5, 0.0725 ns) / -1.17 ps (0.875, 0.6875 ns) | +8.97 ps of 27.08 (RESET_B low, 0.325 ns) / +8.97 ps of 10.83 (RESET_B low, 0.325 ns) | 6 of 849 |
+| tt_n40C_1v80 | dfrbp_2 | +1.07 ps (0.115, 0.225 ns) / +1.43 ps (1.125, 0.225 ns) | +1.31 ps (0.75, 0.0725 ns) / -1.02 ps (0.425, 0.45 ns) | +3.43 ps of 18.17 (RESET_B low, 0.095 ns) / +2.93 ps of 7.28 (RESET_B low, 0.095 ns) | 23 of 849 |
+| tt_125C_1v80 | dfrtp_1 | +1.20 ps (0.35, 0.625 ns) / +1.03 ps (1.125, 0.35 ns) | -1.33 ps (0.1275, 0.5625 ns) / -1.06 ps (0.425, 0.8125 ns) | +3.66 ps of 20.83 (RESET_B low, 0.25 ns) / +3.66 ps of 8.33 (RESET_B low, 0.25 ns) | 4 of 849 |
+| tt_125C_1v80 | dfrbp_2 | +1.94 ps (0.01, 0.225 ns) / +1.69 ps (0.01, 0.225 ns) | -1.33 ps (0.425, 0.6875 ns) / -1.02 ps (0.1275, 0.6875 ns) | +6.50 ps of 10.42 (CLK high, 0.125 ns) / +6.50 ps of 4.17 (CLK high, 0.125 ns) | 20 of 849 |
 
-Figures from the `ifcard liberty` runs of this issue, and `ifcard compare` on their records (5094 points). Each cell gives the worst point against the full models and against the fitted cards, with the table's value minus the run's, at (CLK, RESET_B) transitions. Every point holds its bound against the full models. Interpolation takes more than its share at 68 points, at most +1.79 ps for recovery, -1.17 ps for removal and +6.50 ps of 4.17 ps for the CLK high width, mostly on dfrbp_2, for which the indices were not probed. They stand on `signoff/pending` as `ifcard:constraints_between_points`. `ifcard compare` judges every committed fragment against its committed between record, whose fitted-card runs must have loaded the corner's committed cards and whose full-model runs the kit's models. The CI sample does not search between its index points, and judges its fresh fragment against the committed between record.
+Figures from `ifcard liberty --jobs 6` of the setup and hold issue, all three corners in one run on the committed cards, and `ifcard compare` on its records (5094 points). Each cell gives the worst point against the full models and against the fitted cards, with the table's value minus the run's, at (CLK, RESET_B) transitions. Every point holds its bound against the full models. Interpolation takes more than its share at 89 points, at most +1.69 ps for recovery, -1.17 ps for removal and +6.50 ps of 4.17 ps for the CLK high width, mostly on dfrbp_2, for which the indices were not probed. They stand on `signoff/pending` as `ifcard:constraints_between_points`. `ifcard compare` judges every committed fragment against its committed between record, whose fitted-card runs must have loaded the corner's committed cards and whose full-model runs the kit's models. The CI sample does not search between its index points, and judges its fresh fragment against the committed between record.
 
 ### Fitted cards against full models
 
@@ -185,14 +190,14 @@ Each record states the files that its searches loaded: every `.lib` and `.includ
 
 | Corner | Flop | Recovery, worst difference | Removal, worst difference | Pulse widths, worst difference | Points | Written |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt_025C_1v80 | dfrtp_1 | -0.25 ps (0.3, 0.4 ns) | +0.13 ps (0.5, 0.02 ns) | +0.12 ps (RESET_B low, 0.01 ns) | 340 | every table |
-| tt_025C_1v80 | dfrbp_2 | -0.25 ps (1.25, 0.01 ns) | +0.13 ps (0.08, 0.4 ns) | +0.13 ps (CLK low, 0.1 ns) | 340 | every table |
-| tt_n40C_1v80 | dfrtp_1 | -0.50 ps (1.5, 0.01 ns) | +0.63 ps (0.75, 1 ns) | +0.50 ps (CLK low, 0.01 ns) | 340 | every table |
-| tt_n40C_1v80 | dfrbp_2 | -0.50 ps (1.5, 0.01 ns) | +0.75 ps (1.25, 1.5 ns) | +0.50 ps (RESET_B low, 0.23 ns) | 340 | every table |
-| tt_125C_1v80 | dfrtp_1 | +0.25 ps (0.15, 0.01 ns) | -0.50 ps (0.25, 1.5 ns) | -0.25 ps (CLK high, 0.01 ns) | 340 | every table |
-| tt_125C_1v80 | dfrbp_2 | +0.25 ps (0.75, 0.01 ns) | -0.50 ps (0.08, 0.875 ns) | -0.25 ps (CLK low, 0.1 ns) | 340 | every table |
+| tt_025C_1v80 | dfrtp_1 | -0.25 ps (0.25, 0.08 ns) | +0.25 ps (1, 1.375 ns) | +0.12 ps (RESET_B low, 0.01 ns) | 340 | every table |
+| tt_025C_1v80 | dfrbp_2 | -0.25 ps (1.25, 0.01 ns) | +0.25 ps (0.75, 0.2 ns) | +0.13 ps (CLK low, 0.1 ns) | 340 | every table |
+| tt_n40C_1v80 | dfrtp_1 | -0.50 ps (1.5, 0.01 ns) | +0.75 ps (1, 1.25 ns) | +0.50 ps (CLK low, 0.01 ns) | 340 | every table |
+| tt_n40C_1v80 | dfrbp_2 | -0.50 ps (1.5, 0.01 ns) | +0.75 ps (0.625, 1.375 ns) | +0.50 ps (RESET_B low, 0.23 ns) | 340 | every table |
+| tt_125C_1v80 | dfrtp_1 | +0.38 ps (0.4, 0.02 ns) | -0.50 ps (0.25, 1.25 ns) | -0.25 ps (CLK high, 0.01 ns) | 340 | every table |
+| tt_125C_1v80 | dfrbp_2 | +0.25 ps (0.75, 0.01 ns) | -0.50 ps (0.25, 0.5 ns) | -0.25 ps (CLK low, 0.1 ns) | 340 | every table |
 
-Figures from `ifcard liberty --corner <corner> --jobs 8`, one corner after another, on the code and cards of this issue's first commit, which wrote the committed fragments and records, and `ifcard compare` on them (2040 points). Every difference lies within the 2 ps that the cards and numerics may take of the 3 ps bound at the index points. The full-model value is found from the fitted one to 0.25 ps, so most differences are a whole number of bisection steps. At the 0.01 ns transitions the fitted cards give these values (full models in parentheses).
+Figures from the same `ifcard liberty --jobs 6` run, which wrote the committed fragments and records, and `ifcard compare` on them (2040 points). Every difference lies within the 2 ps that the cards and numerics may take of the 3 ps bound at the index points. The full-model value is found from the fitted one to 0.25 ps, so most differences are a whole number of bisection steps. At the 0.01 ns transitions the fitted cards give these values (full models in parentheses).
 
 | Corner | Flop | Recovery | Removal | CLK high | CLK low | RESET_B low |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -244,6 +249,42 @@ Recovery at slow RESET_B depends most on the pfet_01v8_hvt card, and the two mai
 ### Against the kit
 
 At tt_025C_1v80 signoff's reference check puts the constraints of both flops 6.32 % from the kit's tables at the median (goal 25 %), on the fragments of this issue. For dfrtp_1 on the shipped index (the run at 0ee4bfb), recovery lay 9 to 15 % from the kit where RESET_B is fast and 35 to 56 % where it is slow (0.264 ns against 0.169 ns at CLK 0.01 ns and RESET_B 1.5 ns), and removal within 10 %. At 0.01 ns the written CLK high width of dfrtp_1 is 159.12 ps against the kit's 154.41 ps, and the CLK low width 236.94 ps, set by the pulse that captures 0, against 210.43 ps. The RESET_B low width is 302.13 ps against 180.77 ps, because the written value is the larger of its states and with CLK high the master holding 1 must clear as well. With CLK low our search gives 180.00 ps, the kit's figure within 0.8 ps.
+
+## Setup and hold
+
+Setup and hold of D against the rising CLK are searched on the same constraint deck, for a rising D (`rise_constraint`) and a falling D (`fall_constraint`), with RESET_B high. The offset t is the D edge minus the CLK edge, both at 50 %. Setup is -t, the lead of D, and hold is t, its lag, as the kit takes them, so a negative hold lets D change before CLK.
+
+| Search | Edges of one trial | Passes when |
+| --- | --- | --- |
+| Setup, D rising | D starts low; RESET_B rises; 1 ns later CLK rises and D rises t after it | Q rises through 50 % no later than 1.1 times the settled clock-to-Q after CLK |
+| Setup, D falling | D starts high; RESET_B rises; CLK rises and falls, capturing 1; 1 ns later CLK rises and D falls t after it | Q is high when the edge is due, and falls through 50 % no later than 1.1 times the settled clock-to-Q |
+| Hold, D rising | D starts high; RESET_B rises; CLK rises and falls, capturing 1; D falls; 1 ns later CLK rises and D rises t after it | Q is high when the edge is due, falls through 50 % no later than 1.1 times the settled clock-to-Q, never moves back up by more than 10 % of the supply from its lowest point, and is within 10 % of ground 1 ns after both edges have ended |
+| Hold, D falling | D starts high; RESET_B rises; 1 ns later CLK rises and D falls t after it | Q rises the same way and stays within 10 % of the supply of its highest point, ending within 10 % of the supply |
+
+Each starts from the settled opposite Q, so that the clock edge must move it, and a trial in which Q is already at the new value when the clock edge is due is a broken bench and an error, not a zero setup. The edges that only set up that state (RESET_B, the clock pulse that captures 1, D's first fall) take the library's fastest transition, 0.01 ns, and are each followed by the 1 ns settling time. On dfrbp_2 both outputs are watched, Q_N with the opposite sense and its own settled delay, and a trial passes only where both do. Setup searches as recovery does, passing at t = -3 ns and failing at +1.5 ns, and hold as removal does.
+
+`tests/constraints.rs` holds one search of each kind against whole transients in the ngspice command-line program with the kit's full models, dfrtp_1 at tt_125C_1v80 with CLK at 0.01 ns and D at 0.5 ns, 17 offsets 0.25 ps apart around the searched value. The change from pass to fail lies at the searched value for all four: setup 177.06 ps (D rising) and 292.42 ps (D falling), hold -128.86 ps (D rising) and -185.30 ps (D falling), with settled clock-to-Q of 301.19 ps (Q rising) and 341.87 ps (Q falling) (`cargo test --release --test constraints setup_and_hold -- --nocapture` on this issue's tree). A swapped edge or sense would give D rising and D falling one value.
+
+`ifcard compare` holds a setup or hold value to 5 % of the full models' value or 2 ps, whichever is larger, and never more than 3 ps (`compare_setup_*`). Between the index points interpolation's share is a third of that (`share_setup_*`).
+
+### Why the tables are not written yet
+
+The kit's 3 by 3 index is far too coarse for these tables. `examples/constraint_grid` searched every kind on a 5 by 5 grid of CLK and D transitions (0.01, 0.25, 0.5, 1.0 and 1.5 ns) on both flops at all three corners, with the fitted cards in table rows and then with the full models from the fitted values. The fitted cards hold the full models within 0.5 ps at all 600 points, well inside the bound. The table that the fitted values at the shipped points make, read at the other 16 points of each grid as OpenSTA reads it, is up to 24.3 ps from the full models, and misses the bound at 56 to 59 of the 64 points of each flop and corner.
+
+| Corner | Flop | Fitted against full, worst of 100 points | Shipped 3 by 3 table against full, worst between its points | Points past the bound |
+| --- | --- | --- | --- | --- |
+| tt_025C_1v80 | dfrtp_1 | -0.12 ps (setup, D rising, 0.25, 0.25 ns, 87.1 ps) | +24.33 ps (setup, D rising, 0.25, 1.5 ns, 194.6 ps) | 59 of 64 |
+| tt_025C_1v80 | dfrbp_2 | +0.25 ps (hold, D rising, 1.0, 0.25 ns, -32.2 ps) | +23.93 ps (setup, D rising, 0.25, 1.5 ns, 192.9 ps) | 59 of 64 |
+| tt_n40C_1v80 | dfrtp_1 | -0.25 ps (setup, D rising, 0.5, 0.01 ns, -8.2 ps) | +24.13 ps (setup, D rising, 0.25, 1.5 ns, 227.8 ps) | 56 of 64 |
+| tt_n40C_1v80 | dfrbp_2 | +0.50 ps (hold, D rising, 1.5, 1.0 ns, -96.5 ps) | +23.60 ps (setup, D rising, 0.25, 1.5 ns, 226.4 ps) | 56 of 64 |
+| tt_125C_1v80 | dfrtp_1 | +0.25 ps (setup, D rising, 0.01, 1.0 ns, 215.9 ps) | +22.65 ps (setup, D rising, 0.25, 1.5 ns, 167.7 ps) | 56 of 64 |
+| tt_125C_1v80 | dfrbp_2 | +0.25 ps (setup, D rising, 0.25, 1.5 ns, 165.6 ps) | +22.45 ps (setup, D rising, 0.25, 1.5 ns, 165.6 ps) | 56 of 64 |
+
+Figures from `cargo run --release --example constraint_grid -- --out build/studies/grid5.txt --axis 0.01,0.25,0.5,1.0,1.5 --jobs 2` on this issue's tree, each at (CLK, D) transitions with the full models' value. At tt_025C_1v80 the fitted values at the shipped points lie 15.0 % from the kit's setup and hold tables at the median over both flops (72 entries), which is inside the 25 % goal that holds the other constraints, but no part of signoff's figure, because the tables are not written.
+
+A finer probe sizes the index that the bound needs. The same example searched dfrtp_1 with the fitted cards on an 11 by 11 grid (0.01, 0.05, 0.1, 0.175, 0.25, 0.375, 0.5, 0.75, 1.0, 1.25 and 1.5 ns in both transitions) at tt_n40C_1v80 and tt_125C_1v80 (`cargo run --release --example constraint_grid -- --out build/studies/grid11.txt --axis 0.01,0.05,0.1,0.175,0.25,0.375,0.5,0.75,1.0,1.25,1.5 --cells sky130_fd_sc_hd__dfrtp_1 --corners tt_n40C_1v80,tt_125C_1v80 --fitted-only --jobs 2`, 968 searches in 23 min 16 s on two workers, 10.1 trials a search). Index points were then added one at a time, each where it cut the worst interpolation error at the probe's other points most. With 8 by 9 points interpolation alone still takes 1.33 times the bound, with 9 by 11 points 1.00 times and with 10 by 11 points 0.93 times, which leaves no room for the cards. The tables are smooth but curved over the whole range: the hold of a falling D at tt_n40C_1v80 and CLK 0.175 ns runs from +23.2 ps at 0.01 ns to -512.2 ps at 1.5 ns, its slope falling from -0.46 to -0.26 ps per ps, so that even the 0.5 ns interval from 1.0 to 1.5 ns is 4 ps off at its middle, past the 3 ps cap. A table that holds the bound needs about 11 by 11 points, as recovery and removal needed 14 by 10 and 11 by 15.
+
+The CI sample cannot rebuild such an index. A setup or hold point costs about 17.6 trials with both card sets (9.4 with the fitted cards in table rows, 8.2 with the full models) at 0.285 s a trial for dfrtp_1 and about 1.3 times that for dfrbp_2, so four tables of 11 by 11 points on both sample flops would add about 46 min to `.ci/run` on two cores, against the 60 minute bound, where the plan reckoned 3.6 min for the shipped 3 by 3 index. `liberty.constraints` therefore leaves setup and hold out of every fragment, and `ifcard:setup_hold` stands on `signoff/pending` with these figures. One way out is a sample whose committed fragments keep the shipped 3 by 3 setup and hold index, rebuilt in CI, beside written fragments on the fine index that `make lib` makes and `ifcard compare` judges from their records, as it judges every corner outside the sample. That changes what `[[rebuilt]]` holds, and it is left to a decision on the plan. `tests/sta.rs` times a two-flop netlist of dfrtp_1 and dfrbp_2 in OpenSTA at each corner and holds the fragments to the row: while it stands, OpenSTA reads every fragment with no warning and finds no check on D, and the SDF holds RECOVERY and REMOVAL but no SETUP or HOLD.
 
 ## Cells left out of a corner
 
@@ -309,7 +350,9 @@ The kit's own clock-to-Q rise table of dfrtp_1 lies up to 17 % below these runs 
 | Both flops at one corner, 56 grid and 139 between points, constraints at 340 index points and 849 between points with both card sets, pin capacitance and output limits | 22 min 42 s, 23 min 14 s and 22 min 31 s wall on 8 workers at tt_025C_1v80, tt_125C_1v80 and tt_n40C_1v80, of which dfrtp_1 9 min 28 s to 10 min 28 s and dfrbp_2 12 min 11 s to 13 min 39 s | `ifcard liberty --corner <corner> --jobs 8`, one corner after another, this issue |
 | Constraint searches of one flop and corner | 375 with each card set at the index points (140 recovery, 165 removal, and 13, 13 and 9 points of the three pulse widths in two states each) and 881 between them; the shipped indices took 27 | the same runs |
 | One trial | 0.09 s (recovery at the 0.01 ns transitions, 17 trials in 1.5 s) to 0.28 s (CLK 0.01 ns, RESET_B 1.5 ns, 17 trials in 4.7 s) | `ifcard search` on one core |
-| Trials a value | 17 for recovery and removal with the fitted cards (the bracket and 15 halvings) and 8 or 9 with the full models (the bracket, two trials around the fitted value and 4 halvings), 2 for a pulse width that is the full swing time, 16 for one that is bisected (2 and 14 halvings) | `make lib` |
+| Trials a value | 9.1 to 9.6 on average for recovery and removal with the fitted cards, from the rows' guesses (17 for the first point of a row, the bracket and 15 halvings), against 17 for every point before, and 8 or 9 with the full models (the bracket, two trials around the fitted value and 4 halvings), 2 for a pulse width that is the full swing time, 16 for one that is bisected (2 and 14 halvings) | `ifcard liberty --jobs 6` of the setup and hold issue, and `make lib` before it |
+| Both flops at all three corners, everything, in one run with the fitted searches in table rows | 78 min 6 s wall on 6 workers | `taskset -c 2-7 ifcard liberty --jobs 6`, the setup and hold issue |
+| Setup and hold searches | 0.285 s a trial with the fitted cards for dfrtp_1 (968 searches on an 11 by 11 grid at two corners in 23 min 16 s on two workers, 10.1 trials a search in table rows) | `examples/constraint_grid`, the setup and hold issue |
 | Constraint tests (`tests/constraints.rs`, `tests/halt.rs`) | 56 s wall on 8 cores, the per-flavour test included | `cargo test --release --locked` at 8ca9914 |
 | Step-halving test | 34 s wall on 8 cores | `cargo test --release --test liberty` |
 | `signoff run`, whole, with both faults | about 11 min 11 s on two cores by its checks' times, of which the fault check 575 s | the `signoff run` of the clean-clone `.ci/run` at 5df0bbe |
