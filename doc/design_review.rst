@@ -242,8 +242,8 @@ Review of the change to setup and hold, the 77 K option and SG13G2
      - budgets
      - serious
      - With setup and hold of both sample cells, dfrbp_2, finer indices and the between points in CI, the growth sums to about 58 min on two cores, past the 50 min cap.
-     - Between-point constraint runs are made by ``make lib`` and committed as records that ``ifcard compare`` judges in CI, and CI reruns the sample's constraints at the index points only. Built for recovery, removal and the pulse widths. For setup and hold the plan's figures do not hold, and the tables are not written yet. A search costs 0.285 s a trial, not 3 s a search, and the shipped 3 by 3 index misses the bound between its points by up to 24.3 ps, so a written table needs about 11 by 11 points, which would add about 46 min to the CI sample on two cores (``characterisation.md``). ``liberty.constraints`` leaves them out and ``ifcard:setup_hold`` stands. The fitted-card searches now run a table row a job, each from the row's values before it, which cut recovery and removal from 17 trials to 9.1 to 9.6.
-     - ``examples/constraint_grid`` (the 5 by 5 grid of both flops at three corners with both card sets, and the 11 by 11 grid of dfrtp_1 at tt_n40C_1v80 and tt_125C_1v80), ``make lib`` of this issue (trials a value), and the CI time of this issue's clean-clone run with its split (``ifcard:ci_budget``), in the budget table of ``characterisation.md``.
+     - Between-point constraint runs are made by ``make lib`` and committed as records that ``ifcard compare`` judges in CI, and CI reruns the sample's constraints at the index points only. Built for recovery, removal and the pulse widths. For setup and hold the plan's index does not hold, and the tables are not written yet. A search costs about 2.6 s of CPU, close to the plan's 3 s, but the shipped 3 by 3 index misses the bound between its points by up to 24.3 ps, so a written table needs about 11 by 11 points (which held the bound at all 1280 points between them for dfrtp_1 at tt_n40C_1v80), and that would add about 48 min to the CI sample on two cores (``characterisation.md``). ``liberty.constraints`` leaves them out and ``ifcard:setup_hold`` stands. The fitted-card searches now run a table row a job, each from the row's values before it, which cut recovery and removal from 17 trials to 9.1 to 9.6.
+     - ``examples/constraint_grid`` (the 5 by 5 grid of both flops at three corners with both card sets, the 11 by 11 grid of dfrtp_1 at tt_n40C_1v80 and tt_125C_1v80 with the fitted cards, and the 21 by 21 grid of dfrtp_1 at tt_n40C_1v80 with both card sets that tried the 11 by 11 index), ``make lib`` of this issue (trials a value), and the CI time of this issue's clean-clone run with its split (``ifcard:ci_budget``): 55 min 22 s at 075460c, of which the sample's Liberty 32 min 44 s, with other runs on the machine's other cores.
    * - 25
      - limits
      - moderate

@@ -1,10 +1,3 @@
-//! Setup and hold of the configured cells on a grid of transitions, with the fitted cards and,
-//! unless `--fitted-only`, with the kit's full models from the fitted passing ends. It sizes the
-//! constraint indices: `doc/characterisation.md` quotes its reports.
-//!
-//! cargo run --release --example constraint_grid -- --out FILE --axis 0.01,0.25,0.5,1.0,1.5
-//!     [--cells A,B] [--corners X,Y] [--jobs N] [--fitted-only]
-
 use std::path::PathBuf;
 
 use anyhow::{Context, Result, anyhow, bail};

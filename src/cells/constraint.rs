@@ -532,20 +532,6 @@ impl Judge {
         }
     }
 
-    /// The verdict over a whole run; a run that ends before its rule can decide is an error.
-    pub fn over(mut self, time: &[f64], output: &[f64]) -> Result<Verdict> {
-        for (t, v) in time.iter().zip(output) {
-            if self.feed(*t, *v) != &Verdict::Pending {
-                break;
-            }
-        }
-        match self.verdict {
-            Verdict::Pending => bail!("the run ended at {:e} s, before the trial was decided", time.last().copied().unwrap_or(0.0)),
-            Verdict::Broken(why) => bail!("{why}"),
-            verdict => Ok(verdict),
-        }
-    }
-
     /// Time by which the rule has decided every trial.
     pub fn end(&self) -> f64 {
         match self.rule {
@@ -994,11 +980,6 @@ impl Bench {
         }
         decide(&mut judges, &time, &columns)?;
         Ok(judges)
-    }
-
-    pub fn judge(&self, table: &Table, trial: &Trial) -> Result<Verdict> {
-        let judges = self.judges(table, trial)?;
-        Ok(combined(&judges.iter().map(|j| &j.verdict).collect::<Vec<_>>()))
     }
 
     /// A judge of the rule at the output threshold of the sense that the rule watches.
@@ -1523,7 +1504,7 @@ mod tests {
 
     fn judged(rule: Rule, samples: &[(f64, f64)]) -> Result<Verdict> {
         let (time, v): (Vec<f64>, Vec<f64>) = samples.iter().copied().unzip();
-        Judge::new(rule, 1.8, 50.0).over(&time, &v)
+        decide(&mut [Judge::new(rule, 1.8, 50.0)], &time, &[v])
     }
 
     #[test]

@@ -282,9 +282,9 @@ The kit's 3 by 3 index is far too coarse for these tables. `examples/constraint_
 
 Figures from `cargo run --release --example constraint_grid -- --out build/studies/grid5.txt --axis 0.01,0.25,0.5,1.0,1.5 --jobs 2` on this issue's tree, each at (CLK, D) transitions with the full models' value. At tt_025C_1v80 the fitted values at the shipped points lie 15.0 % from the kit's setup and hold tables at the median over both flops (72 entries), which is inside the 25 % goal that holds the other constraints, but no part of signoff's figure, because the tables are not written.
 
-A finer probe sizes the index that the bound needs. The same example searched dfrtp_1 with the fitted cards on an 11 by 11 grid (0.01, 0.05, 0.1, 0.175, 0.25, 0.375, 0.5, 0.75, 1.0, 1.25 and 1.5 ns in both transitions) at tt_n40C_1v80 and tt_125C_1v80 (`cargo run --release --example constraint_grid -- --out build/studies/grid11.txt --axis 0.01,0.05,0.1,0.175,0.25,0.375,0.5,0.75,1.0,1.25,1.5 --cells sky130_fd_sc_hd__dfrtp_1 --corners tt_n40C_1v80,tt_125C_1v80 --fitted-only --jobs 2`, 968 searches in 23 min 16 s on two workers, 10.1 trials a search). Index points were then added one at a time, each where it cut the worst interpolation error at the probe's other points most. With 8 by 9 points interpolation alone still takes 1.33 times the bound, with 9 by 11 points 1.00 times and with 10 by 11 points 0.93 times, which leaves no room for the cards. The tables are smooth but curved over the whole range: the hold of a falling D at tt_n40C_1v80 and CLK 0.175 ns runs from +23.2 ps at 0.01 ns to -512.2 ps at 1.5 ns, its slope falling from -0.46 to -0.26 ps per ps, so that even the 0.5 ns interval from 1.0 to 1.5 ns is 4 ps off at its middle, past the 3 ps cap. A table that holds the bound needs about 11 by 11 points, as recovery and removal needed 14 by 10 and 11 by 15.
+A finer probe sizes the index that the bound needs. The same example searched dfrtp_1 with the fitted cards on an 11 by 11 grid (0.01, 0.05, 0.1, 0.175, 0.25, 0.375, 0.5, 0.75, 1.0, 1.25 and 1.5 ns in both transitions) at tt_n40C_1v80 and tt_125C_1v80 (`cargo run --release --example constraint_grid -- --out build/studies/grid11.txt --axis 0.01,0.05,0.1,0.175,0.25,0.375,0.5,0.75,1.0,1.25,1.5 --cells sky130_fd_sc_hd__dfrtp_1 --corners tt_n40C_1v80,tt_125C_1v80 --fitted-only --jobs 2`, 968 searches in 23 min 16 s on two workers, 10.1 trials a search). Index points were then added one at a time, each where it cut the worst interpolation error at the probe's other points most. With 8 by 9 points interpolation alone still takes 1.33 times the bound, with 9 by 11 points 1.00 times and with 10 by 11 points 0.93 times, which leaves no room for the cards. The tables are smooth but curved over the whole range: the hold of a falling D at tt_n40C_1v80 and CLK 0.175 ns runs from +23.2 ps at 0.01 ns to -512.2 ps at 1.5 ns, its slope falling from -0.46 to -0.26 ps per ps, so that even the 0.5 ns interval from 1.0 to 1.5 ns is 4 ps off at its middle, past the 3 ps cap. A table that holds the bound needs about 11 by 11 points, as recovery and removal needed 14 by 10 and 11 by 15. That index was then tried with both card sets on dfrtp_1 at tt_n40C_1v80, the corner with the largest values, on a 21 by 21 grid of its points and every midpoint between them (`cargo run --release --example constraint_grid -- --out build/studies/grid21.txt --axis 0.01,0.03,0.05,0.075,0.1,0.1375,0.175,0.2125,0.25,0.3125,0.375,0.4375,0.5,0.625,0.75,0.875,1.0,1.125,1.25,1.375,1.5 --cells sky130_fd_sc_hd__dfrtp_1 --corners tt_n40C_1v80 --jobs 6`, 3528 searches in 25 min 33 s on six workers). The table of the fitted values at the 11 by 11 points holds the bound against the full models at all 1280 points between them, the worst at 0.73 of it (+1.47 ps on a setup of a falling D of 1.2 ps, CLK 0.625 ns, D 0.03 ns), and the fitted cards hold the full models within 0.5 ps at the 484 index points. Interpolation takes more than its third of the bound against the fitted cards' own runs at 132 of the 1280 points, at most 2.2 times the share.
 
-The CI sample cannot rebuild such an index. A setup or hold point costs about 17.6 trials with both card sets (9.4 with the fitted cards in table rows, 8.2 with the full models) at 0.285 s a trial for dfrtp_1 and about 1.3 times that for dfrbp_2, so four tables of 11 by 11 points on both sample flops would add about 46 min to `.ci/run` on two cores, against the 60 minute bound, where the plan reckoned 3.6 min for the shipped 3 by 3 index. `liberty.constraints` therefore leaves setup and hold out of every fragment, and `ifcard:setup_hold` stands on `signoff/pending` with these figures. One way out is a sample whose committed fragments keep the shipped 3 by 3 setup and hold index, rebuilt in CI, beside written fragments on the fine index that `make lib` makes and `ifcard compare` judges from their records, as it judges every corner outside the sample. That changes what `[[rebuilt]]` holds, and it is left to a decision on the plan. `tests/sta.rs` times a two-flop netlist of dfrtp_1 and dfrbp_2 in OpenSTA at each corner and holds the fragments to the row: while it stands, OpenSTA reads every fragment with no warning and finds no check on D, and the SDF holds RECOVERY and REMOVAL but no SETUP or HOLD.
+The CI sample cannot rebuild such an index. A setup or hold point costs 17.0 trials with both card sets on that grid (8.8 with the fitted cards in table rows, 8.2 with the full models), 5.2 s of CPU for dfrtp_1, and the 5 by 5 grid found dfrbp_2 1.3 times as dear, so four tables of 11 by 11 points on both sample flops would add about 48 min to `.ci/run` on two cores, against the 60 minute bound, where the plan reckoned 3.6 min for the shipped 3 by 3 index. `liberty.constraints` therefore leaves setup and hold out of every fragment, and `ifcard:setup_hold` stands on `signoff/pending` with these figures. One way out is a sample whose committed fragments keep the shipped 3 by 3 setup and hold index, rebuilt in CI, beside written fragments on the fine index that `make lib` makes and `ifcard compare` judges from their records, as it judges every corner outside the sample. That changes what `[[rebuilt]]` holds, and it is left to a decision on the plan. `tests/sta.rs` times a two-flop netlist of dfrtp_1 and dfrbp_2 in OpenSTA at each corner and holds the fragments to the row: while it stands, OpenSTA reads every fragment with no warning and finds no check on D, and the SDF holds RECOVERY and REMOVAL but no SETUP or HOLD.
 
 ## Cells left out of a corner
 
@@ -363,5 +363,6 @@ The kit's own clock-to-Q rise table of dfrtp_1 lies up to 17 % below these runs 
 | `.ci/run` on a clean clone, empty HOME, two cores, the fixed sample (dfrtp_1 at tt_025C_1v80) | 22 min 24 s: build and tests 8 min 26 s, cards 1 min 50 s, sample Liberty of one corner with its full-model record 5 min 29 s, both `ifcard compare` runs under 1 s (81 committed and 27 fresh points), `signoff run` 6 min 38 s (faults 374 s) | `taskset -c 0,1 bash .ci/run` at 6e423fa, timed by its output lines |
 | `.ci/run` on a clean clone, empty HOME, two cores, both flops in the sample (dfrtp_1 at tt_025C_1v80, dfrbp_2 at tt_125C_1v80) with the added indices | 52 min 34 s: build and tests 8 min 49 s, cards 1 min 41 s, sample Liberty with its full-model records 35 min 21 s, both `ifcard compare` runs 5 s (2040 committed and 680 fresh points), `signoff run` 6 min 37 s (faults 359 s), `SIGNOFF PASS` | `taskset -c 0,1 bash .ci/run` at 9be87f2, timed by its output lines |
 | The same, with the checks before the first simulation and the in-session search test | 54 min 47 s: build and tests 8 min 37 s, cards 1 min 36 s, sample Liberty 36 min 49 s, both `ifcard compare` runs 6 s, `signoff run` 7 min 39 s (faults 427 s), `SIGNOFF PASS` | `taskset -c 0,1 bash .ci/run` at 73c6e14, timed by its output lines |
+| The same, with the fitted searches in table rows and the setup and hold tests | 55 min 22 s, with study runs on the other six cores for most of it: build and tests 12 min 49 s, cards 2 min 6 s, sample Liberty 32 min 44 s (dfrtp_1 902 s, dfrbp_2 1059 s), both `ifcard compare` runs 5 s, `signoff run` 7 min 37 s (faults 430 s), `SIGNOFF PASS` | `taskset -c 0,1 bash .ci/run` at 075460c, timed by its output lines |
 
 In the `make lib` run at 0ee4bfb a grid point of dfrtp_1 took 1.4 to 17.7 s of wall time, with every core busy. Each corner ran 21 or 22 transients more than its 49 grid points, where an output edge was faster than the input's. The 120 points between the grid cost about twice the grid. The points at the smallest transitions and largest loads cost most, because the input rule keeps the step at 1.67 ps over slots that grow with the load.
