@@ -5,7 +5,9 @@
 use std::path::{Path, PathBuf};
 
 use ifcard::cells::bench::Flop;
-use ifcard::cells::compare::{self, Options, Record, between_path, read_record, record_path};
+use ifcard::cells::compare::{self, Options};
+use ifcard::cells::{index, record};
+use ifcard::cells::record::{Record, between_path, read_record, record_path};
 use ifcard::cells::constraint::Kind;
 use ifcard::cells::liberty::Shipped;
 use ifcard::config::{Config, pdk_root};
@@ -75,7 +77,7 @@ fn committed_records_judge_the_committed_fragments() {
     assert!(error.contains("between.txt"), "{error}");
     let folder = copy("between_swapped", "");
     let path = between_path(&folder.join("lib"), CORNER, CELL);
-    let mut between = compare::read_between(&path).unwrap();
+    let mut between = record::read_between(&path).unwrap();
     between.fitted_loaded = between.full_loaded.clone();
     std::fs::write(&path, between.render()).unwrap();
     assert!(run(&folder, false).is_err());
@@ -84,11 +86,11 @@ fn committed_records_judge_the_committed_fragments() {
     for (apart, passes) in [(3.1e-12, false), (2.9e-12, true)] {
         let folder = copy(&format!("between_{}", (apart * 1e13) as i64), "");
         let path = between_path(&folder.join("lib"), CORNER, CELL);
-        let mut between = compare::read_between(&path).unwrap();
+        let mut between = record::read_between(&path).unwrap();
         let written = written_here(&folder);
         let first = between.full.iter().position(|v| v.request.kind == Kind::Removal).unwrap();
         let request = between.full[first].request;
-        let table = compare::table_of(Kind::Removal, &written).unwrap().at(request.related, request.constrained).unwrap();
+        let table = index::table_of(Kind::Removal, &written).unwrap().at(request.related, request.constrained).unwrap();
         between.full[first].value = table - apart;
         between.fitted[first].value = table;
         std::fs::write(&path, between.render()).unwrap();
@@ -129,7 +131,7 @@ fn written_here(folder: &Path) -> Vec<(ifcard::cells::constraint::Request, f64)>
     let scale = shipped.header().unwrap().time.scale;
     let flop = Flop::of(&shipped.cell(CELL).unwrap()).unwrap();
     let text = std::fs::read_to_string(folder.join("lib").join(CORNER).join(format!("{CELL}.lib"))).unwrap();
-    compare::written(&text, CELL, &flop, scale).unwrap()
+    index::written(&text, CELL, &flop, scale).unwrap()
 }
 
 /// The fresh sample is held to the 3 ps of recovery itself, not to the 1 % of signoff's
@@ -142,7 +144,7 @@ fn a_fresh_pair_3_1_ps_apart_fails() {
     let scale = shipped.header().unwrap().time.scale;
     let flop = Flop::of(&shipped.cell(CELL).unwrap()).unwrap();
     let text = std::fs::read_to_string(root().join("lib").join(CORNER).join(format!("{CELL}.lib"))).unwrap();
-    let written = compare::written(&text, CELL, &flop, scale).unwrap();
+    let written = index::written(&text, CELL, &flop, scale).unwrap();
     // the committed pair agrees
     let committed = read_record(&record_path(&root().join("lib"), CORNER, CELL)).unwrap();
     let pairs = compare::compare(&written, &committed.values, &compare::Bounds::of(&config)).unwrap();

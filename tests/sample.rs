@@ -5,7 +5,7 @@
 use std::collections::BTreeSet;
 use std::path::Path;
 
-use ifcard::cells::compare::record_path;
+use ifcard::cells::record::record_path;
 use ifcard::config::Config;
 
 /// (committed, built) of every [[rebuilt]] entry of a signoff configuration.

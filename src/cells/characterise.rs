@@ -7,6 +7,8 @@ use serde::{Deserialize, Serialize};
 use crate::cards::card;
 use crate::cells::bench::{self, Bench, Driver, EDGE, Flop, Point, PointResult, Thresholds, same};
 use crate::cells::compare;
+use crate::cells::index;
+use crate::cells::record;
 use crate::cells::constraint;
 use crate::cells::liberty::{self, Arc2, CellView, Header, InputPin, OutputPin, Shipped, Timing, Written};
 use crate::config::{Config, Corner, pdk_root};
@@ -149,7 +151,7 @@ pub fn smallest_load(view: &CellView) -> Result<f64> {
 /// Runs the configured extraction into a fresh folder beside the netlist, and renames its netlist
 /// into place only once it is written, so that a failed extraction leaves the last one whole.
 pub fn extract(config: &Config, cell: &str) -> Result<PathBuf> {
-    let path = compare::netlist_path(config, cell);
+    let path = record::netlist_path(config, cell);
     let folder = path.parent().filter(|f| !f.as_os_str().is_empty()).unwrap_or(Path::new("."));
     let name = path.file_name().ok_or_else(|| anyhow!("liberty.netlist {} names no file", path.display()))?;
     std::fs::create_dir_all(folder).with_context(|| format!("cannot make the netlist folder {}", folder.display()))?;
@@ -231,7 +233,7 @@ pub fn bench_for(config: &Config, header: &Header, view: &CellView, corner: &Cor
 
 /// The kit's own models at the corner's process, for the direct runs.
 pub fn full_models(config: &Config, corner: &Corner) -> Result<String> {
-    compare::kit_models(config, corner)
+    record::kit_models(config, corner)
 }
 
 /// The constraint bench of one corner and card set, loaded with the smallest load of the grid.
@@ -331,20 +333,6 @@ pub fn describe(value: &constraint::Value) -> String {
     text
 }
 
-/// The fitted-card searches of a cell, one job a table row: the consecutive searches of one kind,
-/// state and related transition, in their order, so that each starts from the row's passing ends
-/// before it. A pulse width is searched alone.
-pub fn rows(requests: &[constraint::Request]) -> Vec<Vec<constraint::Request>> {
-    let mut out: Vec<Vec<constraint::Request>> = Vec::new();
-    for request in requests {
-        match out.last_mut() {
-            Some(row) if !request.kind.is_pulse() && row[0].kind == request.kind && row[0].state == request.state && same(row[0].related, request.related) => row.push(*request),
-            _ => out.push(vec![*request]),
-        }
-    }
-    out
-}
-
 /// Delay and transition of one output and arc at one point: the largest of the measured side
 /// states, each on its own. The transition of the slowest state alone jumps where another
 /// state becomes the slowest (6.2 % between grid points at -40 C), while the largest one is
@@ -384,7 +372,7 @@ pub fn tables(points: &[PointResult], slews: &[f64], loads: &[f64], position: us
 /// Every point halfway between neighbouring indices, in either axis or both, that is not on the
 /// grid. Each output takes the same position in its own load index.
 pub fn between_points(slews: &[f64], loads: &[(String, Vec<f64>)]) -> Vec<Point> {
-    let fine = compare::fine;
+    let fine = index::fine;
     let columns: Vec<Vec<(f64, bool)>> = loads.iter().map(|(_, l)| fine(l)).collect();
     let mut points = Vec::new();
     for (slew, slew_on_grid) in fine(slews) {
@@ -665,14 +653,14 @@ fn preflight(config: &Config, options: &Options, shipped: &Shipped, lef: &str) -
             crate::config::check_writable(&options.build.join("liberty").join(&corner.name))?;
             let mut targets = vec![
                 options.out.join(&corner.name).join(format!("{cell}.lib")),
-                compare::record_path(&options.out, &corner.name, cell),
+                record::record_path(&options.out, &corner.name, cell),
                 options.build.join("liberty").join(&corner.name).join(format!("{cell}.json")),
             ];
             if options.sample {
-                let path = compare::between_path(&config.liberty.out, &corner.name, cell);
-                compare::read_between(&path).context("the sample is judged between the index points by the whole run's record")?;
+                let path = record::between_path(&config.liberty.out, &corner.name, cell);
+                record::read_between(&path).context("the sample is judged between the index points by the whole run's record")?;
             } else {
-                targets.push(compare::between_path(&options.out, &corner.name, cell));
+                targets.push(record::between_path(&options.out, &corner.name, cell));
             }
             for path in &targets {
                 check_replaceable(path)?;
@@ -736,10 +724,10 @@ pub fn run(config: &Config, pool: &Pool, options: &Options) -> Result<Vec<CellRe
         let constraint_load = smallest_load(&view)? * header.capacitance.scale;
 
         let between = between_points(&slews_s, &loads_f);
-        let added = &compare::Points::of(config);
-        let requests = compare::requests(&view, &flop, header.time.scale, added)?;
+        let added = &index::Points::of(config);
+        let requests = index::requests(&view, &flop, header.time.scale, added)?;
         // the whole run also searches between the index points; the sample reads those runs back
-        let between_requests = if options.sample { Vec::new() } else { compare::between_requests(&view, &flop, header.time.scale, added)? };
+        let between_requests = if options.sample { Vec::new() } else { index::between_requests(&view, &flop, header.time.scale, added)? };
         let cap_slew = *slews_s
             .iter()
             .min_by(|a, b| (*a - config.liberty.capacitance_slew_ns * 1e-9).abs().total_cmp(&(*b - config.liberty.capacitance_slew_ns * 1e-9).abs()))
@@ -754,7 +742,7 @@ pub fn run(config: &Config, pool: &Pool, options: &Options) -> Result<Vec<CellRe
             let full = full_models(config, corner)?;
             // the fitted cards first; the full models then start from their values
             let fitted_bench = constraint_bench_for(config, &header, &view, corner, &models, &netlist, "fitted cards", constraint_load)?;
-            for row in rows(&requests).into_iter().chain(rows(&between_requests)) {
+            for row in index::rows(&requests).into_iter().chain(index::rows(&between_requests)) {
                 let name = format!("{cell} {} fitted cards {} {:e} from {:e}", corner.name, row[0].key(), row[0].related, row[0].constrained);
                 constraint_jobs.push((name, Job::Constraint { bench: Box::new(fitted_bench.clone()), requests: row, hints: Vec::new(), follow: true }));
             }
@@ -844,19 +832,19 @@ pub fn run(config: &Config, pool: &Pool, options: &Options) -> Result<Vec<CellRe
             let full_between = take(&mut full_searched, between_requests.len())?;
             // the record beside the fragment, written with it and also where the fragment is left out
             let (root, here) = (std::path::absolute(pdk_root()?)?, std::env::current_dir()?);
-            let record = compare::Record::of(cell, &corner.name, direct.clone(), full_capacitance, &root, &here)?;
-            let mut records = vec![(compare::record_path(&options.out, &corner.name, cell), record.render())];
+            let record = record::Record::of(cell, &corner.name, direct.clone(), full_capacitance, &root, &here)?;
+            let mut records = vec![(record::record_path(&options.out, &corner.name, cell), record.render())];
             let pairs: Vec<(constraint::Request, f64)> = constraint::merged(&fitted)?.into_iter().map(|(r, v, _)| (r, v)).collect();
             let bounds = compare::Bounds::of(config);
             let comparisons = compare::compare(&pairs, &direct, &bounds)?;
 
             // BETWEEN THE INDEX POINTS
             let between_record = if options.sample {
-                let path = compare::between_path(&config.liberty.out, &corner.name, cell);
-                compare::read_between(&path).context("the sample is judged between the index points by the whole run's record")?
+                let path = record::between_path(&config.liberty.out, &corner.name, cell);
+                record::read_between(&path).context("the sample is judged between the index points by the whole run's record")?
             } else {
-                let made = compare::BetweenRecord::of(cell, &corner.name, fitted_between, full_between, &root, &here)?;
-                records.push((compare::between_path(&options.out, &corner.name, cell), made.render()));
+                let made = record::BetweenRecord::of(cell, &corner.name, fitted_between, full_between, &root, &here)?;
+                records.push((record::between_path(&options.out, &corner.name, cell), made.render()));
                 made
             };
             let between_constraints = compare::judge_between(&pairs, &between_record, &bounds, &compare::Bounds::share_of(config))?;
@@ -913,7 +901,7 @@ pub fn run(config: &Config, pool: &Pool, options: &Options) -> Result<Vec<CellRe
             std::fs::write(folder.join(format!("{cell}.json")), serde_json::to_string_pretty(&report)?)?;
             let path = options.out.join(&corner.name).join(format!("{cell}.lib"));
             place(&path, &compare::absent_row(cell, &corner.name), &report.misses, &run.records, || {
-                let groups = compare::groups(&view, &flop, &pairs, header.time.scale, added)?;
+                let groups = index::groups(&view, &flop, &pairs, header.time.scale, added)?;
                 render(&report, &header, &view, &variables, area, corner, &slews, &loads, &options.generator, groups)
             })?;
             reports.push(report);
@@ -1429,27 +1417,6 @@ mod tests {
         }
         header.time.text = "100ps".into();
         assert!(check_transition(&header, "--related", 5.0).unwrap_err().to_string().ends_with("0.02 to 1.2 x 100ps"));
-    }
-
-    #[test]
-    fn the_fitted_searches_run_a_table_row_a_job_in_order() {
-        use constraint::{Kind, Request, State};
-        let at = |kind: Kind, related: f64, constrained: f64, state: State| Request { kind, related, constrained, state };
-        let requests = vec![
-            at(Kind::Recovery, 0.01e-9, 0.01e-9, State::Any),
-            at(Kind::Recovery, 0.01e-9, 0.5e-9, State::Any),
-            at(Kind::Recovery, 0.5e-9, 0.01e-9, State::Any),
-            at(Kind::SetupRise, 0.5e-9, 0.01e-9, State::Any),
-            at(Kind::SetupFall, 0.5e-9, 0.01e-9, State::Any),
-            at(Kind::SetupFall, 0.5e-9, 0.5e-9, State::Any),
-            at(Kind::ClockHigh, 0.01e-9, 0.01e-9, State::Captures(true)),
-            at(Kind::ClockHigh, 0.01e-9, 0.01e-9, State::Captures(false)),
-        ];
-        let grouped = rows(&requests);
-        assert_eq!(grouped.iter().map(Vec::len).collect::<Vec<_>>(), vec![2, 1, 1, 2, 1, 1]);
-        // nothing is lost or reordered
-        assert_eq!(grouped.concat(), requests);
-        assert!(rows(&[]).is_empty());
     }
 
     #[test]
