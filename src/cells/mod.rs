@@ -4,4 +4,5 @@ pub mod bench;
 pub mod characterise;
 pub mod compare;
 pub mod constraint;
+pub mod digest;
 pub mod liberty;
