@@ -29,14 +29,16 @@ search: $(IFCARD)
 # TESTS
 test:
 	$(CARGO) test --release --locked
+	$(CARGO) build --release --locked --examples
 
-# every card, and the fixed sample of ifcard.toml (one corner of each cell) with its full-model records
+# every card, and the fixed sample of ifcard.toml (one corner of each cell, its constraint tables at
+# the kit's related transitions) into views of its fragments and full-model records
 sample: $(IFCARD)
 	$(IFCARD) run --out build/cards $(job_args)
 	$(IFCARD) liberty --sample --cards build/cards --out build/lib $(job_args)
 
-# every committed fragment against the full-model record committed beside it, then the fresh
-# sample against its fresh full-model runs
+# every committed fragment against the records committed beside it, its digests and its sample
+# views, then the fresh views against the committed ones and against their fresh full-model runs
 compare: $(IFCARD)
 	$(IFCARD) compare
 	$(IFCARD) compare --sample --lib build/lib

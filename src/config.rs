@@ -33,6 +33,11 @@ pub struct Liberty {
     pub cells: Vec<String>,
     /// the fixed sample that `make check` characterises afresh: one corner of each cell
     pub sample: Vec<Sample>,
+    /// the related transitions (ns) of the constraint table rows that the sample rebuilds
+    pub sample_related: Vec<f64>,
+    /// a fresh sample view's capacitances may lie this far from the committed view's (fF); its
+    /// times one search resolution
+    pub sample_capacitance_ff: f64,
     #[serde(default)]
     pub extra_slews: Vec<f64>,
     #[serde(default)]
@@ -315,6 +320,20 @@ impl Config {
                 bail!("liberty.sample names {count} corners of {cell}, where it takes one corner of each cell");
             }
         }
+        let rows = &self.liberty.sample_related;
+        if rows.is_empty() {
+            bail!("liberty.sample_related names no related transition");
+        }
+        if rows.iter().any(|r| !(r.is_finite() && *r > 0.0)) {
+            bail!("liberty.sample_related holds a transition that is not a positive number");
+        }
+        if rows.windows(2).any(|pair| pair[1] <= pair[0]) {
+            bail!("liberty.sample_related must rise, each transition once");
+        }
+        let capacitance = self.liberty.sample_capacitance_ff;
+        if !(capacitance.is_finite() && capacitance > 0.0) {
+            bail!("liberty.sample_capacitance_ff must be a positive number, not {capacitance}");
+        }
         Ok(())
     }
 
@@ -365,6 +384,11 @@ impl Config {
         }
         let entry = self.liberty.sample.iter().find(|s| s.cell == cell).ok_or_else(|| anyhow!("liberty.sample holds no corner of {cell}"))?;
         Ok(vec![self.corner(&entry.corner)?])
+    }
+
+    /// Whether the fixed sample holds this cell at this corner.
+    pub fn is_sampled(&self, cell: &str, corner: &str) -> bool {
+        self.liberty.sample.iter().any(|s| s.cell == cell && s.corner == corner)
     }
 
     pub fn device(&self, flavour: &str) -> Result<&Device> {
@@ -511,6 +535,15 @@ mod tests {
         // a garbled entry fails
         assert!(Config::parse(&default().replace(LINE, "sample = [{ cell = \"sky130_fd_sc_hd__dfrtp_1\" }]"), "test").is_err());
         assert!(Config::parse(&default().replace(LINE, "sample = [{ cell = \"sky130_fd_sc_hd__dfrtp_1\", corner = \"tt_025C_1v80\", seed = 1 }]"), "test").is_err());
+
+        // the sampled rows rise, each once, and are positive
+        const ROWS: &str = "sample_related = [0.01, 0.5, 1.5]";
+        assert!(default().contains(ROWS));
+        assert_eq!(config.liberty.sample_related, [0.01, 0.5, 1.5]);
+        for bad in ["sample_related = []", "sample_related = [0.5, 0.01, 1.5]", "sample_related = [0.01, 0.5, 0.5]", "sample_related = [0.0, 0.5]", "sample_related = [-0.01, 0.5]"] {
+            assert!(Config::parse(&default().replace(ROWS, bad), "test").is_err(), "{bad}");
+        }
+        assert!(Config::parse(&default().replace(ROWS, "sample_related = [0.01, 0.5]"), "test").is_ok());
     }
 
     #[test]

@@ -46,7 +46,8 @@ enum Action {
         /// Corners to characterise, repeated or comma-separated; every corner when absent
         #[arg(long = "corner", value_name = "NAME", value_delimiter = ',', conflicts_with = "sample")]
         corners: Vec<String>,
-        /// Only the fixed sample of the configuration, one corner of each cell
+        /// Only the fixed sample of the configuration, one corner of each cell with its constraint
+        /// tables at liberty.sample_related, written as views into <out>/sample
         #[arg(long)]
         sample: bool,
         /// Folder of the cards, one subfolder a corner; the configuration's when absent
@@ -64,12 +65,14 @@ enum Action {
     },
     /// Play the cards back against the kit (a signoff bench)
     Playback,
-    /// Compare the written constraints with the full-model records beside them, point by point
+    /// Compare the written constraints with the full-model records beside them, point by point,
+    /// and tie the fragments to the digests of what made them and to their sample views
     Compare {
         /// Corners to compare, repeated or comma-separated; every corner when absent
         #[arg(long = "corner", value_name = "NAME", value_delimiter = ',', conflicts_with = "sample")]
         corners: Vec<String>,
-        /// Only the fixed sample of the configuration, one corner of each cell
+        /// The fresh sample views under <lib>/sample, against the committed views and against
+        /// their fresh full-model records
         #[arg(long)]
         sample: bool,
         /// Folder of the Liberty fragments and their records; the configuration's when absent

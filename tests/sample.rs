@@ -1,6 +1,6 @@
 //! The fixed sample of ifcard.toml is what signoff's [[rebuilt]] holds equal to the committed
-//! files: for each sample cell and corner its full-model record, and its fragment where one is
-//! committed; and no other Liberty or record. The cards are held whole.
+//! files: for each sample cell and corner the views of its full-model record, and of its fragment
+//! where one is committed; and no other Liberty or record. The cards are held whole.
 
 use std::collections::BTreeSet;
 use std::path::Path;
@@ -21,13 +21,13 @@ fn rebuilt(text: &str) -> BTreeSet<(String, String)> {
         .collect()
 }
 
-/// The entries that the sample asks for, the fragment only where it is committed.
+/// The entries that the sample asks for, the fragment's view only where it is committed.
 fn wanted(config: &Config, root: &Path) -> BTreeSet<(String, String)> {
     let mut out = BTreeSet::from([("cards/*/*.spice".to_string(), "build/cards/*/*.spice".to_string())]);
     for entry in &config.liberty.sample {
-        let record = record_path(Path::new("lib"), &entry.corner, &entry.cell).display().to_string();
+        let record = record_path(Path::new("lib/sample"), &entry.corner, &entry.cell).display().to_string();
         out.insert((record.clone(), format!("build/{record}")));
-        let fragment = format!("lib/{}/{}.lib", entry.corner, entry.cell);
+        let fragment = format!("lib/sample/{}/{}.lib", entry.corner, entry.cell);
         if root.join(&fragment).is_file() {
             out.insert((fragment.clone(), format!("build/{fragment}")));
         }
@@ -50,7 +50,7 @@ fn a_rebuilt_list_that_differs_from_the_sample_is_seen() {
     let root = Path::new(env!("CARGO_MANIFEST_DIR"));
     let config = Config::load(&root.join("ifcard.toml")).unwrap();
     let text = std::fs::read_to_string(root.join("signoff/sky130_hd.toml")).unwrap();
-    let short = text.replace("committed = \"lib/tt_025C_1v80/sky130_fd_sc_hd__dfrtp_1.full_models.txt\"", "committed = \"lib/tt_125C_1v80/sky130_fd_sc_hd__dfrtp_1.full_models.txt\"");
+    let short = text.replace("committed = \"lib/sample/tt_025C_1v80/sky130_fd_sc_hd__dfrtp_1.full_models.txt\"", "committed = \"lib/sample/tt_125C_1v80/sky130_fd_sc_hd__dfrtp_1.full_models.txt\"");
     assert_ne!(short, text);
     assert_ne!(rebuilt(&short), wanted(&config, root));
     let whole = format!("{text}\n[[rebuilt]]\ncommitted = \"lib/*/*.lib\"\nbuilt = \"build/lib/*/*.lib\"\n");

@@ -573,13 +573,16 @@ pub fn between_misses(points: &[compare::BetweenPoint], flop: &Flop) -> Vec<Stri
     worst.values().map(|p| p.describe(flop)).collect()
 }
 
-/// Writes the fragment where no arc misses, together with its records. Otherwise a stale
-/// fragment is removed as the records are written, and the row that the corner needs on the
+/// Writes the fragment, and a sample pair's fragment view cut to the rows given with it, where no
+/// arc misses, together with the records. Otherwise a stale fragment or view is removed as the
+/// records are written, and the row that the corner needs on the
 /// pending list comes back, followed by the misses.
-pub fn place(path: &Path, row: &str, misses: &[String], records: &[(PathBuf, String)], render: impl FnOnce() -> Result<String>) -> Result<Option<String>> {
-    let fragment = if misses.is_empty() { Some(render()?) } else { None };
+pub fn place(fragments: &[(PathBuf, Option<&Vec<f64>>)], row: &str, misses: &[String], records: &[(PathBuf, String)], render: impl Fn(Option<&Vec<f64>>) -> Result<String>) -> Result<Option<String>> {
     let mut files: Vec<(PathBuf, Option<String>)> = records.iter().map(|(p, text)| (p.clone(), Some(text.clone()))).collect();
-    files.push((path.to_path_buf(), fragment));
+    for (path, rows) in fragments {
+        let fragment = if misses.is_empty() { Some(render(*rows)?) } else { None };
+        files.push((path.clone(), fragment));
+    }
     write_together(&files)?;
     Ok((!misses.is_empty()).then(|| absent_line(row, misses)))
 }
@@ -649,19 +652,18 @@ fn preflight(config: &Config, options: &Options, shipped: &Shipped, lef: &str) -
         grid(&view, &config.liberty.extra_slews, &config.liberty.extra_loads).with_context(|| cell.clone())?;
         for corner in config.corners_of(cell, &options.corners, options.sample)? {
             card_models(&options.cards.join(&corner.name), config, corner.temp).with_context(|| format!("cards of {}", corner.name))?;
-            crate::config::check_writable(&options.out.join(&corner.name))?;
             crate::config::check_writable(&options.build.join("liberty").join(&corner.name))?;
-            let mut targets = vec![
-                options.out.join(&corner.name).join(format!("{cell}.lib")),
-                record::record_path(&options.out, &corner.name, cell),
-                options.build.join("liberty").join(&corner.name).join(format!("{cell}.json")),
-            ];
-            if options.sample {
-                let path = record::between_path(&config.liberty.out, &corner.name, cell);
-                record::read_between(&path).context("the sample is judged between the index points by the whole run's record")?;
-            } else {
-                targets.push(record::between_path(&options.out, &corner.name, cell));
+            let mut targets = vec![options.build.join("liberty").join(&corner.name).join(format!("{cell}.json"))];
+            if !options.sample {
+                crate::config::check_writable(&options.out.join(&corner.name))?;
+                targets.extend([options.out.join(&corner.name).join(format!("{cell}.lib")), record::record_path(&options.out, &corner.name, cell), record::between_path(&options.out, &corner.name, cell)]);
             }
+            if config.is_sampled(cell, &corner.name) {
+                let views = options.out.join(record::SAMPLE);
+                crate::config::check_writable(&views.join(&corner.name))?;
+                targets.extend([views.join(&corner.name).join(format!("{cell}.lib")), record::record_path(&views, &corner.name, cell)]);
+            }
+            index::sampled_indices(&view, &Flop::of(&view)?, &index::Points::of(config), &index::sample_rows(config, shipped.header()?.time.scale)).with_context(|| format!("{cell}: liberty.sample_related"))?;
             for path in &targets {
                 check_replaceable(path)?;
             }
@@ -687,8 +689,11 @@ struct CornerRun {
     capacitance_comparisons: Vec<compare::PinComparison>,
     between_constraints: Vec<compare::BetweenPoint>,
     limits: Vec<Limit>,
-    /// the full-model record and the whole run's between record, with their paths
+    /// the full-model record and the whole run's between record, and a sample pair's record view,
+    /// with their paths
     records: Vec<(PathBuf, String)>,
+    /// the digest lines of what made the fragment and its records
+    provenance: Vec<String>,
 }
 
 pub fn run(config: &Config, pool: &Pool, options: &Options) -> Result<Vec<CellReport>> {
@@ -725,8 +730,10 @@ pub fn run(config: &Config, pool: &Pool, options: &Options) -> Result<Vec<CellRe
 
         let between = between_points(&slews_s, &loads_f);
         let added = &index::Points::of(config);
-        let requests = index::requests(&view, &flop, header.time.scale, added)?;
-        // the whole run also searches between the index points; the sample reads those runs back
+        let rows = index::sample_rows(config, header.time.scale);
+        // the sample rebuilds the rows at the kit's related transitions, and only the whole run
+        // searches between the index points
+        let requests = if options.sample { index::sampled_requests(&view, &flop, header.time.scale, added, &rows)? } else { index::requests(&view, &flop, header.time.scale, added)? };
         let between_requests = if options.sample { Vec::new() } else { index::between_requests(&view, &flop, header.time.scale, added)? };
         let cap_slew = *slews_s
             .iter()
@@ -833,26 +840,35 @@ pub fn run(config: &Config, pool: &Pool, options: &Options) -> Result<Vec<CellRe
             // the record beside the fragment, written with it and also where the fragment is left out
             let (root, here) = (std::path::absolute(pdk_root()?)?, std::env::current_dir()?);
             let record = record::Record::of(cell, &corner.name, direct.clone(), full_capacitance, &root, &here)?;
-            let mut records = vec![(record::record_path(&options.out, &corner.name, cell), record.render())];
+            let provenance = record::digest::made(config, corner, cell, &options.cards, &netlist)?.lines();
+            let mut records = Vec::new();
+            if !options.sample {
+                records.push((record::record_path(&options.out, &corner.name, cell), record::noted(&record.render(), &provenance)));
+            }
+            if config.is_sampled(cell, &corner.name) {
+                let view = record::Record { values: record::sampled_values(&direct, &rows, header.time.scale), ..record.clone() };
+                let note = record::view_note(&record::record_path(&config.liberty.out, &corner.name, cell), &config.liberty.sample_related);
+                records.push((record::record_path(&options.out.join(record::SAMPLE), &corner.name, cell), record::noted(&view.render(), &[format!("# {note}")])));
+            }
             let pairs: Vec<(constraint::Request, f64)> = constraint::merged(&fitted)?.into_iter().map(|(r, v, _)| (r, v)).collect();
             let bounds = compare::Bounds::of(config);
             let comparisons = compare::compare(&pairs, &direct, &bounds)?;
 
             // BETWEEN THE INDEX POINTS
-            let between_record = if options.sample {
-                let path = record::between_path(&config.liberty.out, &corner.name, cell);
-                record::read_between(&path).context("the sample is judged between the index points by the whole run's record")?
+            // the sample's rows are judged between the index points through the committed
+            // fragment, which ifcard compare holds to the committed between record
+            let between_constraints = if options.sample {
+                Vec::new()
             } else {
                 let made = record::BetweenRecord::of(cell, &corner.name, fitted_between, full_between, &root, &here)?;
-                records.push((record::between_path(&options.out, &corner.name, cell), made.render()));
-                made
+                records.push((record::between_path(&options.out, &corner.name, cell), record::noted(&made.render(), &provenance)));
+                compare::judge_between(&pairs, &made, &bounds, &compare::Bounds::share_of(config))?
             };
-            let between_constraints = compare::judge_between(&pairs, &between_record, &bounds, &compare::Bounds::share_of(config))?;
 
             // OUTPUT LIMITS
             let max_transition = header.max_transition * header.time.scale;
             let limits = bench.flop.outputs.iter().zip(&loads_f).map(|((output, _), (_, own))| max_capacitance(&arc_tables, output, &slews_s, own, max_transition)).collect::<Result<Vec<_>>>()?;
-            measured.push(CornerRun { points, tables: arc_tables, capacitance, between, fitted, comparisons, capacitance_comparisons, between_constraints, limits, records });
+            measured.push(CornerRun { points, tables: arc_tables, capacitance, between, fitted, comparisons, capacitance_comparisons, between_constraints, limits, records, provenance });
         }
 
         // one transient at every output's max_capacitance
@@ -899,10 +915,23 @@ pub fn run(config: &Config, pool: &Pool, options: &Options) -> Result<Vec<CellRe
             let folder = options.build.join("liberty").join(&corner.name);
             std::fs::create_dir_all(&folder)?;
             std::fs::write(folder.join(format!("{cell}.json")), serde_json::to_string_pretty(&report)?)?;
-            let path = options.out.join(&corner.name).join(format!("{cell}.lib"));
-            place(&path, &compare::absent_row(cell, &corner.name), &report.misses, &run.records, || {
-                let groups = index::groups(&view, &flop, &pairs, header.time.scale, added)?;
-                render(&report, &header, &view, &variables, area, corner, &slews, &loads, &options.generator, groups)
+            // the fragment and its records, and a sample pair's views, are written together
+            let mut fragments = Vec::new();
+            if !options.sample {
+                fragments.push((options.out.join(&corner.name).join(format!("{cell}.lib")), None));
+            }
+            if config.is_sampled(cell, &corner.name) {
+                fragments.push((options.out.join(record::SAMPLE).join(&corner.name).join(format!("{cell}.lib")), Some(&rows)));
+            }
+            place(&fragments, &compare::absent_row(cell, &corner.name), &report.misses, &run.records, |rows| {
+                let (groups, notes) = match rows {
+                    None => (index::groups(&view, &flop, &pairs, header.time.scale, added)?, run.provenance.clone()),
+                    Some(rows) => {
+                        let whole = config.liberty.out.join(&corner.name).join(format!("{cell}.lib"));
+                        (index::sampled_groups(&view, &flop, &pairs, header.time.scale, added, rows)?, vec![record::view_note(&whole, &config.liberty.sample_related)])
+                    }
+                };
+                render(&report, &header, &view, &variables, area, corner, &slews, &loads, &options.generator, notes, groups)
             })?;
             reports.push(report);
         }
@@ -911,7 +940,7 @@ pub fn run(config: &Config, pool: &Pool, options: &Options) -> Result<Vec<CellRe
 }
 
 #[allow(clippy::too_many_arguments)]
-pub fn render(report: &CellReport, header: &Header, view: &CellView, variables: &[String; 2], area: f64, corner: &Corner, slews: &[f64], loads: &[(String, Vec<f64>)], generator: &str, constraints: Vec<liberty::ConstraintOut>) -> Result<String> {
+pub fn render(report: &CellReport, header: &Header, view: &CellView, variables: &[String; 2], area: f64, corner: &Corner, slews: &[f64], loads: &[(String, Vec<f64>)], generator: &str, notes: Vec<String>, constraints: Vec<liberty::ConstraintOut>) -> Result<String> {
     let time = header.time.scale;
     let in_time = |t: &Vec<Vec<f64>>| -> Vec<Vec<f64>> { t.iter().map(|row| row.iter().map(|v| v / time).collect()).collect() };
     let mut outputs: BTreeMap<String, Vec<Timing>> = BTreeMap::new();
@@ -951,6 +980,7 @@ pub fn render(report: &CellReport, header: &Header, view: &CellView, variables: 
     }
     let written = Written {
         generator,
+        notes,
         header,
         corner: liberty::Corner { name: &corner.name, vdd: corner.vdd, temp: corner.temp },
         view,
@@ -1308,7 +1338,7 @@ mod tests {
         // every arc holds: the fragment is written
         let misses = arc_misses(&fine_between, bound, &fine_comparisons, &flop, &fine_limits, 2.0).unwrap();
         assert!(misses.is_empty(), "{misses:?}");
-        assert_eq!(place(&path, &row, &misses, &[], || Ok("library".into())).unwrap(), None);
+        assert_eq!(place(&[(path.clone(), None)], &row, &misses, &[], |_| Ok("library".into())).unwrap(), None);
         assert_eq!(std::fs::read_to_string(&path).unwrap(), "library");
 
         // one arc of each kind that misses: no fragment, the stale one goes, and the row is given
@@ -1327,7 +1357,7 @@ mod tests {
             let misses = arc_misses(&between, bound, &comparisons, &flop, &limits, 2.0).unwrap();
             assert_eq!(misses.len(), 1, "{misses:?}");
             assert!(misses[0].starts_with(text), "{}", misses[0]);
-            let line = place(&path, &row, &misses, &[], || panic!("a fragment with a missing arc is rendered")).unwrap().unwrap();
+            let line = place(&[(path.clone(), None)], &row, &misses, &[], |_| panic!("a fragment with a missing arc is rendered")).unwrap().unwrap();
             assert!(line.starts_with("sky130_hd:liberty:case_dff/tt_n40C_1v80/present   "), "{line}");
             assert!(line.contains(text), "{line}");
             assert!(!path.exists());
@@ -1341,7 +1371,7 @@ mod tests {
         assert_eq!(misses.len(), 3, "{misses:?}");
         assert!(misses[1].starts_with("removal -7.28 ps"), "{}", misses[1]);
         assert!(misses[2].contains("the grid's last load") && misses[2].ends_with("bound: at most the limit"), "{}", misses[2]);
-        assert!(place(&path, &row, &misses, &[], || panic!("rendered")).unwrap().is_some());
+        assert!(place(&[(path.clone(), None)], &row, &misses, &[], |_| panic!("rendered")).unwrap().is_some());
         assert!(!path.exists());
 
         // a limit whose transient did not run cannot pass
@@ -1377,7 +1407,7 @@ mod tests {
         write_together(&[(record.clone(), Some("new record".into())), (fragment.clone(), Some("new library".into()))]).unwrap();
         assert_eq!(std::fs::read_to_string(&fragment).unwrap(), "new library");
         assert_eq!(std::fs::read_to_string(&record).unwrap(), "new record");
-        let line = place(&fragment, "row", &["recovery +3.85 ps".into()], &[(record.clone(), "third record".into())], || panic!("rendered")).unwrap();
+        let line = place(&[(fragment.clone(), None)], "row", &["recovery +3.85 ps".into()], &[(record.clone(), "third record".into())], |_| panic!("rendered")).unwrap();
         assert_eq!(line.as_deref(), Some("row   recovery +3.85 ps"));
         assert!(!fragment.exists());
         assert_eq!(std::fs::read_to_string(&record).unwrap(), "third record");

@@ -6,11 +6,11 @@ use serde::{Deserialize, Serialize};
 
 use crate::cells::bench::{Flop, same};
 use crate::cells::constraint::{Kind, Request, Value, merged};
-use crate::cells::index::{Points, between_requests, complete, pins, same_request, table_of, table_points, written};
+use crate::cells::index::{Points, between_requests, complete, pins, points_of, same_request, sample_rows, sampled_requests, table_of, table_points, written};
 use crate::cells::liberty::Shipped;
 use crate::cells::record::{BetweenRecord, Record, between_path, expected_card_loaded, expected_loaded, read_between, read_record, record_path, written_capacitance};
-use crate::cells::record::covers;
-use crate::config::{Config, pdk_root};
+use crate::cells::record::{SAMPLE, against_committed, covers, digest, entries, netlist_path, record_entries, tie_view};
+use crate::config::{Config, Corner, pdk_root};
 
 /// How far the fitted cards' constraints may lie from the full models'.
 #[derive(Clone, Copy, Debug, PartialEq)]
@@ -351,6 +351,102 @@ pub fn unmatched(record: &Record, written: &[(Request, f64)]) -> Option<String> 
     if left.is_empty() { None } else { Some(format!("{} values of the record match no written table: {}", left.len(), left.join("; "))) }
 }
 
+// TIES TO WHAT MADE THE FILES AND TO THE SAMPLE
+
+/// The digest lines of a committed fragment, full-model record and between record against those
+/// of what would make them now; each file that differs is named with the inputs that changed.
+pub fn provenance(config: &Config, corner: &Corner, cell: &str, lib: &Path, between: &Path, failures: &mut Vec<String>) {
+    let now = match digest::made(config, corner, cell, &config.cards, &netlist_path(config, cell)) {
+        Ok(now) => now,
+        Err(error) => {
+            failures.push(format!("{cell} at {}: what makes its files cannot be digested: {error:#}", corner.name));
+            return;
+        }
+    };
+    let fragment = lib.join(&corner.name).join(format!("{cell}.lib"));
+    let files = [(fragment.clone(), fragment.exists()), (record_path(lib, &corner.name, cell), true), (between_path(between, &corner.name, cell), true)];
+    for (path, wanted) in files {
+        if !wanted {
+            continue;
+        }
+        let read = std::fs::read_to_string(&path).with_context(|| format!("cannot read {}", path.display())).and_then(|text| digest::read(&text));
+        match read {
+            Ok(committed) => {
+                let stale = digest::stale(&committed, &now);
+                if !stale.is_empty() {
+                    failures.push(format!("{} is stale, remake it with make lib: {}", path.display(), stale.join("; ")));
+                }
+            }
+            Err(error) => failures.push(format!("{}: {error:#}", path.display())),
+        }
+    }
+}
+
+/// The committed views of a sample pair against the committed fragment and record they were cut
+/// from. A record view is needed always, a fragment view exactly where the fragment is written.
+pub fn tie_views(cell: &str, corner: &str, lib: &Path, rows: &[f64], time_scale: f64, failures: &mut Vec<String>) {
+    let views = lib.join(SAMPLE);
+    let (fragment, fragment_view) = (lib.join(corner).join(format!("{cell}.lib")), views.join(corner).join(format!("{cell}.lib")));
+    match (fragment.exists(), fragment_view.exists()) {
+        (true, true) => {
+            let pair = (|| -> Result<Vec<String>> {
+                let whole = entries(&std::fs::read_to_string(&fragment)?, cell).with_context(|| fragment.display().to_string())?;
+                let cut = entries(&std::fs::read_to_string(&fragment_view)?, cell).with_context(|| fragment_view.display().to_string())?;
+                Ok(tie_view(&cut, &whole, rows))
+            })();
+            match pair {
+                Ok(misses) => failures.extend(misses.into_iter().map(|m| format!("{} against {}: {m}", fragment_view.display(), fragment.display()))),
+                Err(error) => failures.push(format!("{error:#}")),
+            }
+        }
+        (true, false) => failures.push(format!("{} is written and its sample view {} is missing", fragment.display(), fragment_view.display())),
+        (false, true) => failures.push(format!("{} is a view of a fragment that is left out", fragment_view.display())),
+        (false, false) => {}
+    }
+    let (record, record_view) = (record_path(lib, corner, cell), record_path(&views, corner, cell));
+    // a record names its transitions in ns
+    let rows_ns: Vec<f64> = rows.iter().map(|r| r * time_scale / 1e-9).collect();
+    let pair = read_record(&record).and_then(|whole| Ok((whole, read_record(&record_view)?)));
+    match pair {
+        Ok((whole, cut)) => {
+            let misses = tie_view(&record_entries(&cut), &record_entries(&whole), &rows_ns);
+            failures.extend(misses.into_iter().map(|m| format!("{} against {}: {m}", record_view.display(), record.display())));
+        }
+        Err(error) => failures.push(format!("{error:#}")),
+    }
+}
+
+/// The fresh views of a sample pair against the committed ones: every time within `time` and
+/// every capacitance within `capacitance` (in the library's units, the record's in ps and fF).
+#[allow(clippy::too_many_arguments)]
+pub fn against_committed_views(cell: &str, corner: &str, fresh: &Path, committed: &Path, time: f64, capacitance: f64, listed: bool, failures: &mut Vec<String>) {
+    let (fresh, committed) = (fresh.join(SAMPLE), committed.join(SAMPLE));
+    let fragment = |folder: &Path| folder.join(corner).join(format!("{cell}.lib"));
+    match (fragment(&fresh).exists(), fragment(&committed).exists()) {
+        (true, true) => {
+            let pair = (|| -> Result<Vec<String>> {
+                let new = entries(&std::fs::read_to_string(fragment(&fresh))?, cell).with_context(|| fragment(&fresh).display().to_string())?;
+                let old = entries(&std::fs::read_to_string(fragment(&committed))?, cell).with_context(|| fragment(&committed).display().to_string())?;
+                Ok(against_committed(&new, &old, time, capacitance))
+            })();
+            match pair {
+                Ok(misses) => failures.extend(misses.into_iter().map(|m| format!("{}: {m}", fragment(&fresh).display()))),
+                Err(error) => failures.push(format!("{error:#}")),
+            }
+        }
+        (false, false) if listed => {}
+        (new, old) => failures.push(format!("the fresh view {} {} and the committed view {} {}", fragment(&fresh).display(), if new { "is written" } else { "is missing" }, fragment(&committed).display(), if old { "is written" } else { "is missing" })),
+    }
+    let (new, old) = (record_path(&fresh, corner, cell), record_path(&committed, corner, cell));
+    match read_record(&new).and_then(|a| Ok((a, read_record(&old)?))) {
+        Ok((a, b)) => {
+            let misses = against_committed(&record_entries(&a), &record_entries(&b), time * 1e3, capacitance * 1e3);
+            failures.extend(misses.into_iter().map(|m| format!("{}: {m}", new.display())));
+        }
+        Err(error) => failures.push(format!("{error:#}")),
+    }
+}
+
 /// Compares every written constraint and pin capacitance with the full-model record beside its
 /// fragment, and every table between its index points with the between record of the whole run,
 /// and prints every point. A written point that misses fails, and so do a missing, garbled or
@@ -383,13 +479,31 @@ pub fn run(config: &Config, options: &Options) -> Result<()> {
     let mut over_share = Vec::new();
     let (mut points, mut pins, mut between_points) = (0, 0, 0);
     println!("{HEADING}");
+    let sample_rows = sample_rows(config, scale);
+    let view_time = config.liberty.resolution_ps * 1e-12 / scale;
+    let view_capacitance = config.liberty.sample_capacitance_ff * 1e-15 / header.capacitance.scale;
     for cell in &config.liberty.cells {
         let view = shipped.cell(cell)?;
         let flop = Flop::of(&view)?;
-        let table_points = table_points(&view, &flop, scale, added)?;
+        // the sample judges its fresh views, cut to the sampled rows
+        let table_points = if options.sample { points_of(sampled_requests(&view, &flop, scale, added, &sample_rows)?) } else { table_points(&view, &flop, scale, added)? };
         let between_wanted = between_requests(&view, &flop, scale, added)?;
         for corner in config.corners_of(cell, &options.corners, options.sample)? {
-            let record_path = record_path(&options.lib, &corner.name, cell);
+            let folder = if options.sample { options.lib.join(SAMPLE) } else { options.lib.clone() };
+            let absent = absent_row(cell, &corner.name);
+            let listed = rows.iter().any(|r| stands_for(r, &absent));
+            // a sample pair left out of its corner is still rebuilt and printed, but not judged
+            let mut failures_here = Vec::new();
+            let failures = if options.sample && listed { &mut failures_here } else { &mut failures };
+            if !options.sample {
+                provenance(config, corner, cell, &options.lib, &options.between, failures);
+                if config.is_sampled(cell, &corner.name) {
+                    tie_views(cell, &corner.name, &options.lib, &sample_rows, scale, failures);
+                }
+            } else {
+                against_committed_views(cell, &corner.name, &options.lib, &config.liberty.out, view_time, view_capacitance, listed, failures);
+            }
+            let record_path = record_path(&folder, &corner.name, cell);
             let record = read_record(&record_path).and_then(|record| {
                 record.check(cell, &corner.name, &expected_loaded(config, corner, cell)?).with_context(|| record_path.display().to_string())?;
                 Ok(record)
@@ -401,9 +515,13 @@ pub fn run(config: &Config, options: &Options) -> Result<()> {
                     None
                 }
             };
-            let path = options.lib.join(&corner.name).join(format!("{cell}.lib"));
+            let path = folder.join(&corner.name).join(format!("{cell}.lib"));
             let present = path.try_exists().with_context(|| format!("cannot look for {}", path.display()))?;
-            if let Some(failure) = presence(cell, &corner.name, present, &rows, &options.pending) {
+            if options.sample && listed {
+                let reason = pending.lines().find(|l| l.split_whitespace().next().is_some_and(|key| stands_for(key, &absent))).unwrap_or_default();
+                println!("{:<14} {cell} is listed as left out: {}", corner.name, reason.split_once(char::is_whitespace).map(|(_, r)| r.trim()).unwrap_or(""));
+                println!("{:<14} the fresh view of {cell} {}; what follows is printed beside the listed error and not judged", corner.name, if present { "is written" } else { "is left out too" });
+            } else if let Some(failure) = presence(cell, &corner.name, present, &rows, &options.pending) {
                 failures.push(failure);
             }
             if !present {
@@ -458,6 +576,13 @@ pub fn run(config: &Config, options: &Options) -> Result<()> {
             }
 
             // BETWEEN THE INDEX POINTS
+            // the fresh sample's rows are judged there through the committed fragment
+            if options.sample {
+                for failure in &failures_here {
+                    println!("{:<14} not judged: {failure}", corner.name);
+                }
+                continue;
+            }
             let between_path = between_path(&options.between, &corner.name, cell);
             let judged = read_between(&between_path).and_then(|between| {
                 between.check(cell, &corner.name, &expected_loaded(config, corner, cell)?, &expected_card_loaded(config, corner, cell)?).with_context(|| between_path.display().to_string())?;

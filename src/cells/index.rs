@@ -138,8 +138,57 @@ pub fn between_requests(view: &CellView, flop: &Flop, time_scale: f64, points: &
 
 /// The Liberty groups of the values, in the library's time unit.
 pub fn groups(view: &CellView, flop: &Flop, values: &[(Request, f64)], time_scale: f64, points: &Points) -> Result<Vec<ConstraintOut>> {
+    groups_on(view, flop, indices(view, flop, points)?, values, time_scale)
+}
+
+/// The Liberty groups of a sample view: every table cut to the rows at the sampled related
+/// transitions (in the library's time unit).
+pub fn sampled_groups(view: &CellView, flop: &Flop, values: &[(Request, f64)], time_scale: f64, points: &Points, rows: &[f64]) -> Result<Vec<ConstraintOut>> {
+    groups_on(view, flop, sampled_indices(view, flop, points, rows)?, values, time_scale)
+}
+
+/// The related transitions of the sample's rows, in the library's time unit.
+pub fn sample_rows(config: &Config, time_scale: f64) -> Vec<f64> {
+    config.liberty.sample_related.iter().map(|ns| ns * 1e-9 / time_scale).collect()
+}
+
+/// One request a table point, in the order first met.
+pub fn points_of(requests: Vec<Request>) -> Vec<Request> {
+    let mut out: Vec<Request> = Vec::new();
+    for request in requests {
+        if !out.iter().any(|r| r.same_point(&request)) {
+            out.push(request.point());
+        }
+    }
+    out
+}
+
+/// Each index cut to the sampled related transitions, every one of which it must hold.
+pub fn sampled_indices(view: &CellView, flop: &Flop, points: &Points, rows: &[f64]) -> Result<Vec<Index>> {
+    let mut out = Vec::new();
+    for mut index in indices(view, flop, points)? {
+        if let Some(row) = rows.iter().find(|row| !index.related.iter().any(|a| same(*a, **row))) {
+            bail!("{}: the {} index has no related transition {row}, which the sample rebuilds", view.name, index.kind.name());
+        }
+        index.related.retain(|a| rows.iter().any(|row| same(*a, *row)));
+        out.push(index);
+    }
+    Ok(out)
+}
+
+/// The searches of a sample view: those at the sampled related transitions (in the library's
+/// time unit), every one of which each index must hold.
+pub fn sampled_requests(view: &CellView, flop: &Flop, time_scale: f64, points: &Points, rows: &[f64]) -> Result<Vec<Request>> {
+    let mut out = Vec::new();
+    for index in sampled_indices(view, flop, points, rows)? {
+        requests_on(&index, &index.related, &index.constrained, time_scale, &mut out);
+    }
+    Ok(out)
+}
+
+fn groups_on(view: &CellView, flop: &Flop, indices: Vec<Index>, values: &[(Request, f64)], time_scale: f64) -> Result<Vec<ConstraintOut>> {
     let mut out: Vec<ConstraintOut> = Vec::new();
-    for index in indices(view, flop, points)? {
+    for index in indices {
         let kind = index.kind;
         let (pin, related, related_output) = pins(kind, flop);
         let (timing_type, table) = kind.liberty();
@@ -323,6 +372,7 @@ mod tests {
         let fragment = |constraints: Vec<ConstraintOut>| {
             crate::cells::liberty::Written {
                 generator: "test",
+                notes: Vec::new(),
                 header: &header,
                 corner: crate::cells::liberty::Corner { name: "tt_025C_1v80", vdd: 1.8, temp: 25.0 },
                 view: &view,
@@ -484,5 +534,36 @@ mod tests {
         // nothing is lost or reordered
         assert_eq!(grouped.concat(), requests);
         assert!(rows(&[]).is_empty());
+    }
+
+    #[test]
+    fn a_sample_keeps_the_rows_at_its_related_transitions_and_refuses_one_an_index_lacks() {
+        let (_, view, flop) = case();
+        let every = Points::every();
+        // 1.2 ns is on every shipped index of the case
+        let rows = [1.2];
+        let sampled = sampled_requests(&view, &flop, 1e-9, &every, &rows).unwrap();
+        let all = requests(&view, &flop, 1e-9, &every).unwrap();
+        let kept: Vec<Request> = all.iter().copied().filter(|r| same(r.related, 1.2e-9)).collect();
+        assert_eq!(sampled, kept);
+        assert!(sampled.iter().any(|r| r.kind == Kind::ClearLow) && sampled.iter().any(|r| r.kind == Kind::Recovery && same(r.constrained, 1.1e-9)));
+        assert_eq!(points_of(sampled.clone()).len(), sampled.iter().filter(|r| r.state == r.kind.states()[0]).count());
+        // 0.02 ns is on the clock's and the data's indices but not on the clear pulse's
+        let error = format!("{:#}", sampled_indices(&view, &flop, &every, &[0.02]).unwrap_err());
+        assert!(error.contains("clear low pulse") && error.contains("0.02"), "{error}");
+        assert!(sampled_requests(&view, &flop, 1e-9, &every, &[0.5]).is_err());
+        // both rows in either order of the index
+        let both = sampled_indices(&view, &flop, &every, &[1.2, 0.02]);
+        assert!(both.is_err());
+        let cut = sampled_indices(&view, &flop, &Points { written: vec!["recovery".into()], added: BTreeMap::new() }, &[0.02, 1.2]).unwrap();
+        assert_eq!(cut[0].related, vec![0.02, 1.2]);
+        // the groups of a view hold only the sampled rows, and a missing value fails
+        let values: Vec<(Request, f64)> = points_of(all.clone()).into_iter().enumerate().map(|(k, r)| (r, k as f64 * 1e-12)).collect();
+        let groups = sampled_groups(&view, &flop, &values, 1e-9, &every, &rows).unwrap();
+        assert!(groups.iter().all(|g| g.related_slews == vec![1.2]));
+        assert!(groups.iter().all(|g| g.tables.iter().all(|(_, table)| table.len() == 1)));
+        let short: Vec<(Request, f64)> = values.iter().copied().filter(|(r, _)| !(r.kind == Kind::Removal && same(r.related, 1.2e-9))).collect();
+        assert!(sampled_groups(&view, &flop, &short, 1e-9, &every, &rows).is_err());
+        sampled_groups(&view, &flop, &short, 1e-9, &Points { written: vec!["recovery".into()], added: BTreeMap::new() }, &rows).unwrap();
     }
 }

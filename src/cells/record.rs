@@ -72,6 +72,185 @@ pub fn netlist_path(config: &Config, cell: &str) -> PathBuf {
     PathBuf::from(config.liberty.netlist.replace("{cell}", cell))
 }
 
+// SAMPLE VIEWS
+
+/// The folder under the library folder that holds the sample's views.
+pub const SAMPLE: &str = "sample";
+
+/// A generated text with lines put after its title line: what made it, or what a view holds.
+pub fn noted(text: &str, notes: &[String]) -> String {
+    let (title, rest) = text.split_once('\n').unwrap_or((text, ""));
+    let mut out = format!("{title}\n");
+    for note in notes {
+        out.push_str(note);
+        out.push('\n');
+    }
+    out.push_str(rest);
+    out
+}
+
+/// What a sample view holds, as its opening comment says it: a fragment's view holds every table
+/// whole but the constraints, a record's view the searches of the sampled rows.
+pub fn view_note(whole: &Path, rows: &[f64]) -> String {
+    let rows: Vec<String> = rows.iter().map(|r| r.to_string()).collect();
+    let held = if whole.extension().is_some_and(|e| e == "lib") { "every table whole but the constraints, which are cut to the rows" } else { "the searches of the rows" };
+    format!("Sample view of {}: {held} at related transitions {} ns", whole.display(), rows.join(", "))
+}
+
+/// The values of a record at the sampled related transitions (in the library's time unit).
+pub fn sampled_values(values: &[Value], rows: &[f64], time_scale: f64) -> Vec<Value> {
+    values.iter().filter(|v| rows.iter().any(|row| crate::cells::bench::same(v.request.related, row * time_scale))).cloned().collect()
+}
+
+/// One number of a written fragment, named by where it sits, and whether it is a time or a
+/// capacitance (in the library's units).
+#[derive(Clone, Debug, PartialEq)]
+pub struct Entry {
+    pub name: String,
+    pub value: f64,
+    pub time: bool,
+    /// for a constraint table entry, its related transition
+    pub row: Option<f64>,
+}
+
+/// Every number of a cell's pins and timing tables in a written fragment: pin capacitances and
+/// limits, and each table entry named by its group, related pin, table and index values. A table
+/// whose values do not fill its index fails.
+pub fn entries(text: &str, cell: &str) -> Result<Vec<Entry>> {
+    let library = Library::<DefaultCtx>::parse_lib(text, None).map_err(|e| anyhow!("the fragment does not parse: {e}"))?;
+    let found = library.cell.iter().find(|c| c.name.as_str() == cell).ok_or_else(|| anyhow!("the fragment has no cell {cell}"))?;
+    let mut out = Vec::new();
+    for pin in found.pin.iter() {
+        let name = pin.name.to_string();
+        for (attribute, value, time) in [
+            ("capacitance", pin.capacitance, false),
+            ("rise_capacitance", pin.rise_capacitance, false),
+            ("fall_capacitance", pin.fall_capacitance, false),
+            ("max_capacitance", pin.max_capacitance, false),
+            ("max_transition", pin.max_transition, true),
+        ] {
+            if let Some(value) = value {
+                out.push(Entry { name: format!("{name} {attribute}"), value, time, row: None });
+            }
+        }
+        for timing in pin.timing.iter() {
+            let timing_type = timing.timing_type.map(|t| t.to_string()).unwrap_or_default();
+            let related = timing.related_pin.to_string();
+            let constraint = crate::cells::liberty::CONSTRAINTS.contains(&timing_type.as_str());
+            let tables = [
+                ("cell_rise", &timing.cell_rise),
+                ("cell_fall", &timing.cell_fall),
+                ("rise_transition", &timing.rise_transition),
+                ("fall_transition", &timing.fall_transition),
+                ("rise_constraint", &timing.rise_constraint),
+                ("fall_constraint", &timing.fall_constraint),
+            ];
+            for (table_name, table) in tables {
+                let Some(table) = table else { continue };
+                let columns = table.index_2.len().max(1);
+                if table.index_1.is_empty() || table.values.len() != table.index_1.len() * columns {
+                    bail!("{cell}: {table_name} of {timing_type} on {name} related to {} holds {} values over its {} by {columns} index", related.trim(), table.values.len(), table.index_1.len());
+                }
+                for (i, a) in table.index_1.iter().enumerate() {
+                    for j in 0..columns {
+                        let at = match table.index_2.get(j) {
+                            Some(b) => format!("{a}, {b}"),
+                            None => format!("{a}"),
+                        };
+                        let value = table.values[i * columns + j];
+                        out.push(Entry { name: format!("{name} {timing_type} of {} {table_name} at ({at})", related.trim()), value, time: true, row: constraint.then_some(*a) });
+                    }
+                }
+            }
+        }
+    }
+    if out.iter().any(|e| !e.value.is_finite()) {
+        bail!("{cell}: the fragment holds a number that is not finite");
+    }
+    Ok(out)
+}
+
+/// A committed view against the committed fragment or record that it was cut from: every entry
+/// equal as written, and every entry of the whole file at a sampled row present in the view, with
+/// every sampled row present in each constraint table of the whole file.
+pub fn tie_view(view: &[Entry], whole: &[Entry], rows: &[f64]) -> Vec<String> {
+    let mut out = Vec::new();
+    let sampled = |e: &Entry| e.row.is_none_or(|r| rows.iter().any(|row| crate::cells::bench::same(r, *row)));
+    for entry in view {
+        match whole.iter().find(|w| w.name == entry.name) {
+            Some(w) if w.value == entry.value => {}
+            Some(w) => out.push(format!("{}: {} in the view, {} in the whole file", entry.name, entry.value, w.value)),
+            None => out.push(format!("{}: in the view, not in the whole file", entry.name)),
+        }
+        if !sampled(entry) {
+            out.push(format!("{}: in the view, outside the sampled rows", entry.name));
+        }
+    }
+    for entry in whole.iter().filter(|e| sampled(e)) {
+        if !view.iter().any(|v| v.name == entry.name) {
+            out.push(format!("{}: in the whole file, missing from the view", entry.name));
+        }
+    }
+    // each constraint table of the whole file must hold every sampled row
+    let mut tables: Vec<String> = Vec::new();
+    for entry in whole.iter().filter(|e| e.row.is_some()) {
+        let table = entry.name.split(" at (").next().unwrap_or("").to_string();
+        if !tables.contains(&table) {
+            tables.push(table);
+        }
+    }
+    for table in &tables {
+        for row in rows {
+            if !whole.iter().any(|e| e.name.starts_with(&format!("{table} at (")) && e.row.is_some_and(|r| crate::cells::bench::same(r, *row))) {
+                out.push(format!("{table}: the whole file has no row at related transition {row}"));
+            }
+        }
+    }
+    out
+}
+
+/// A fresh view against the committed one: the same entries, each time within `time` and each
+/// capacitance within `capacitance` (in the library's units).
+pub fn against_committed(fresh: &[Entry], committed: &[Entry], time: f64, capacitance: f64) -> Vec<String> {
+    let mut out = Vec::new();
+    for entry in fresh {
+        let Some(old) = committed.iter().find(|c| c.name == entry.name) else {
+            out.push(format!("{}: in the fresh view, not in the committed one", entry.name));
+            continue;
+        };
+        let allowed = if entry.time { time } else { capacitance };
+        if (entry.value - old.value).abs() > allowed {
+            out.push(format!("{}: {} fresh against {} committed, more than {allowed} apart", entry.name, entry.value, old.value));
+        }
+    }
+    for entry in committed {
+        if !fresh.iter().any(|f| f.name == entry.name) {
+            out.push(format!("{}: in the committed view, missing from the fresh one", entry.name));
+        }
+    }
+    out
+}
+
+/// The numbers of a full-model record as entries (times in ps, capacitances in fF), each search
+/// by its key and point.
+pub fn record_entries(record: &Record) -> Vec<Entry> {
+    let mut out = Vec::new();
+    for (pin, rise, fall) in &record.capacitance {
+        out.push(Entry { name: format!("capacitance {pin} rise"), value: rise * 1e15, time: false, row: None });
+        out.push(Entry { name: format!("capacitance {pin} fall"), value: fall * 1e15, time: false, row: None });
+    }
+    for v in &record.values {
+        let at = format!("{} at ({}, {})", v.request.key(), v.request.related * 1e9, v.request.constrained * 1e9);
+        let row = Some(v.request.related * 1e9);
+        for (what, value) in [("value", Some(v.value)), ("pass", Some(v.pass)), ("fail", Some(v.fail)), ("swing", Some(v.swing)), ("settled", v.reference)] {
+            if let Some(value) = value {
+                out.push(Entry { name: format!("{at} {what}"), value: value * 1e12, time: true, row });
+            }
+        }
+    }
+    out
+}
+
 impl Record {
     /// The record of one cell at one corner from its searches, which must all have loaded the
     /// same files.
@@ -129,6 +308,8 @@ impl Record {
             }
             let (key, rest) = line.split_once(' ').unwrap_or((line, ""));
             match key {
+                // what made the record, which digest::read takes
+                "digest" if cell.is_none() => {}
                 "cell" if cell.is_none() && !rest.trim().is_empty() => cell = Some(rest.trim().to_string()),
                 "corner" if corner.is_none() && !rest.trim().is_empty() => corner = Some(rest.trim().to_string()),
                 "loaded" if !rest.trim().is_empty() && values.is_empty() => loaded.push(rest.trim().to_string()),
@@ -278,6 +459,7 @@ impl BetweenRecord {
             let (key, rest) = line.split_once(' ').unwrap_or((line, ""));
             let rest = rest.trim();
             match key {
+                "digest" if cell.is_none() => {}
                 "cell" if cell.is_none() && !rest.is_empty() => cell = Some(rest.to_string()),
                 "corner" if corner.is_none() && !rest.is_empty() => corner = Some(rest.to_string()),
                 "fitted" if !rest.is_empty() && fitted.is_empty() => fitted_loaded.push(rest.to_string()),
@@ -561,6 +743,117 @@ mod tests {
         assert!(Record::of("case_dff", "tt_025C_1v80", mixed, Vec::new(), root, here).is_err());
         assert!(Record::of("case_dff", "tt_025C_1v80", Vec::new(), Vec::new(), root, here).is_err());
     }
+
+    /// A small fragment of the case cell: every constraint at its index points with values that
+    /// all differ, and one output with a delay table.
+    fn fragment(rows: Option<&[f64]>) -> String {
+        use crate::cells::bench::Flop;
+        use crate::cells::index::{Points, groups, points_of, requests, sampled_groups};
+        use crate::cells::liberty::{Arc2, Corner, OutputPin, Shipped, Timing, Written};
+        let shipped = Shipped::parse(include_str!("../../tests/cases/liberty/header.lib"), Path::new("header.lib")).unwrap();
+        let header = shipped.header().unwrap();
+        let view = shipped.cell("case_dff").unwrap();
+        let flop = Flop::of(&view).unwrap();
+        let variables = shipped.template_variables("case_dff").unwrap();
+        let every = Points::every();
+        let values: Vec<(Request, f64)> = points_of(requests(&view, &flop, 1e-9, &every).unwrap()).into_iter().enumerate().map(|(k, r)| (r, (k as f64 + 1.0) * 1.25e-12)).collect();
+        let constraints = match rows {
+            Some(rows) => sampled_groups(&view, &flop, &values, 1e-9, &every, rows).unwrap(),
+            None => groups(&view, &flop, &values, 1e-9, &every).unwrap(),
+        };
+        let timing = Timing { related_pin: "CK".into(), timing_type: "rising_edge".into(), timing_sense: "non_unate".into(), tables: vec![Arc2 { name: "cell_rise", values: vec![vec![0.1, 0.2], vec![0.3, 0.4]] }] };
+        Written {
+            generator: "test",
+            notes: Vec::new(),
+            header: &header,
+            corner: Corner { name: "tt_025C_1v80", vdd: 1.8, temp: 25.0 },
+            view: &view,
+            variables: &variables,
+            area: 1.0,
+            slews: &[0.02, 1.2],
+            loads: &[("QO".to_string(), vec![0.001, 0.1])],
+            inputs: Vec::new(),
+            outputs: vec![OutputPin { name: "QO".into(), max_transition: 1.5, max_capacitance: 0.1, timings: vec![timing] }],
+            constraints,
+        }
+        .render()
+        .unwrap()
+    }
+
+    #[test]
+    fn a_view_ties_to_its_whole_fragment_entry_for_entry() {
+        let (whole, view) = (entries(&fragment(None), "case_dff").unwrap(), entries(&fragment(Some(&[1.2])), "case_dff").unwrap());
+        assert!(whole.iter().any(|e| e.name.starts_with("QO rising_edge of CK cell_rise at (0.02, 0.001)") && e.time));
+        assert!(whole.iter().any(|e| e.name == "QO max_capacitance" && !e.time));
+        assert_eq!(tie_view(&view, &whole, &[1.2]), Vec::<String>::new());
+        // the view holds the delay table whole and the constraint rows at 1.2 ns only
+        assert!(view.iter().filter(|e| e.row.is_some()).all(|e| e.row == Some(1.2)));
+        assert_eq!(view.iter().filter(|e| e.row.is_none()).count(), whole.iter().filter(|e| e.row.is_none()).count());
+        // an entry that differs by the last written digit, either way, fails
+        for sign in [1.0, -1.0] {
+            let mut moved = view.clone();
+            let k = moved.iter().position(|e| e.row.is_some()).unwrap();
+            moved[k].value += sign * 1e-10;
+            let misses = tie_view(&moved, &whole, &[1.2]);
+            assert_eq!(misses.len(), 1, "{misses:?}");
+            assert!(misses[0].contains("in the view"), "{misses:?}");
+        }
+        // a sampled row missing from the view, or from the whole file, fails
+        let short: Vec<Entry> = view.iter().filter(|e| !e.name.starts_with("RB removal_rising")).cloned().collect();
+        assert!(tie_view(&short, &whole, &[1.2]).iter().any(|m| m.contains("missing from the view")));
+        let whole_short: Vec<Entry> = whole.iter().filter(|e| !(e.name.starts_with("RB removal_rising") && e.row == Some(1.2))).cloned().collect();
+        assert!(tie_view(&view, &whole_short, &[1.2]).iter().any(|m| m.contains("no row at related transition 1.2")));
+        // a view that holds a row outside the sample fails
+        assert!(tie_view(&whole, &whole, &[1.2]).iter().any(|m| m.contains("outside the sampled rows")));
+        // a garbled fragment or one of another cell fails
+        let text = fragment(None);
+        assert!(entries(&text[..text.len() / 2], "case_dff").is_err());
+        assert!(entries(&text, "nokit_dff").is_err());
+        let short_table = text.replacen("values (\"0.1, 0.2\", \\\n                        \"0.3, 0.4\");", "values (\"0.1, 0.2\", \\\n                        \"0.3\");", 1);
+        assert_ne!(short_table, text);
+        assert!(entries(&short_table, "case_dff").is_err());
+    }
+
+    #[test]
+    fn a_fresh_view_holds_one_resolution_step_in_times_and_its_own_bound_in_capacitance() {
+        let committed = entries(&fragment(Some(&[1.2])), "case_dff").unwrap();
+        let step = 0.25e-3;
+        let capacitance = 1e-5;
+        assert!(against_committed(&committed, &committed, step, capacitance).is_empty());
+        let time = committed.iter().position(|e| e.time && e.row.is_some()).unwrap();
+        let cap = committed.iter().position(|e| !e.time).unwrap();
+        for (k, apart, passes) in [(time, 0.2e-3, true), (time, 0.3e-3, false), (time, -0.3e-3, false), (cap, 0.9e-5, true), (cap, 1.1e-5, false), (cap, -1.1e-5, false)] {
+            let mut fresh = committed.clone();
+            fresh[k].value += apart;
+            assert_eq!(against_committed(&fresh, &committed, step, capacitance).is_empty(), passes, "{} by {apart:e}", fresh[k].name);
+            // the committed side moved instead gives the same verdict
+            assert_eq!(against_committed(&committed, &fresh, step, capacitance).is_empty(), passes, "{} by {apart:e}, committed", fresh[k].name);
+        }
+        // an entry that one side lacks fails, either way
+        assert!(!against_committed(&committed[1..], &committed, step, capacitance).is_empty());
+        assert!(!against_committed(&committed, &committed[1..], step, capacitance).is_empty());
+    }
+
+    #[test]
+    fn a_record_view_reads_as_entries_and_its_notes_stand_after_the_title() {
+        let record = record();
+        let text = noted(&record.render(), &["# Sample view of lib/x/y.full_models.txt".to_string()]);
+        assert!(text.lines().nth(1).unwrap().starts_with("# Sample view"));
+        let back = Record::parse(&text).unwrap();
+        let (a, b) = (record_entries(&back), record_entries(&record));
+        assert_eq!(a.len(), b.len());
+        assert!(a.iter().zip(&b).all(|(x, y)| x.name == y.name && (x.value - y.value).abs() < 1e-9));
+        // digest lines after the title read as the record's own
+        let digests = noted(&record.render(), &[format!("digest card nfet_01v8 {}", "0".repeat(64))]);
+        assert_eq!(Record::parse(&digests).unwrap().values.len(), record.values.len());
+        // the sampled values are those of the rows, in their order
+        let rows = sampled_values(&record.values, &[0.01], 1e-9);
+        assert_eq!(rows.len(), 1);
+        assert_eq!(rows[0].request.kind, Kind::Recovery);
+        assert!(sampled_values(&record.values, &[0.5], 1e-9).is_empty());
+        assert!(view_note(Path::new("lib/a/b.lib"), &[0.01, 0.5]).contains("every table whole but the constraints"));
+        assert!(view_note(Path::new("lib/a/b.full_models.txt"), &[0.01, 0.5]).contains("searches of the rows at related transitions 0.01, 0.5 ns"));
+    }
 }
 
 // PROVENANCE
@@ -659,6 +952,8 @@ pub mod digest {
             out: _,
             cells: _,
             sample: _,
+            sample_related: _,
+            sample_capacitance_ff: _,
             extra_slews,
             extra_loads,
             options,

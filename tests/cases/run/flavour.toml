@@ -87,6 +87,8 @@ out = "lib"
 cells = ["sky130_fd_sc_hd__dfrtp_1", "sky130_fd_sc_hd__dfrbp_2"]
 # the fixed sample that make check characterises afresh, one corner of each cell; make characterises every corner
 sample = [{ cell = "sky130_fd_sc_hd__dfrtp_1", corner = "tt_025C_1v80" }, { cell = "sky130_fd_sc_hd__dfrbp_2", corner = "tt_125C_1v80" }]
+sample_related = [0.01, 0.5, 1.5]   # the kit's own related transitions: the constraint rows that the sample rebuilds
+sample_capacitance_ff = 0.01        # a fresh view's capacitances against the committed view's; its times take resolution_ps
 extra_slews = [0.466527]   # halfway between the 0.2823 and 0.6507 ns indices, where dfrbp_2's clear transition missed 5 % (+5.55 % at 0.5 fF, tt_025C_1v80)
 options = "reltol=1e-3"
 steps_per_edge = 10     # largest step: the fastest edge over this (input full swing, output transition)

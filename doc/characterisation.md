@@ -305,7 +305,7 @@ The run then removes a stale fragment and goes on, and at its end prints the row
 - each cell's roles (clock, data, an active-low clear, a state on each output), its templates, its LEF area and its index
 - the cards of each corner, at the corner's temperature and stamped with the version of the kit under PDK_ROOT (`nodeinfo.json`); `search`, `compare` and `playback` refuse cards of another stamp the same way, and `make cards` remakes them
 - each output folder, and each fragment and record that the run will replace, which must not be read-only or a folder
-- for `--sample`, the whole run's between records that the sample is judged by
+- for `--sample`, that every constraint index holds the sampled related transitions
 
 Every cell is then extracted before the first job. The extraction writes into a fresh folder beside the netlist (`{to}` in `liberty.extract`), with PDK_ROOT made absolute, and the netlist is renamed into place only once it is written, so a failed extraction leaves the last netlist whole and quotes the last lines of both of the extractor's streams. A fragment and its records are written as a set: each to a temporary file beside it, and all renamed into place once every one is written, so that a failed write leaves the old set as it was.
 
@@ -313,11 +313,25 @@ Every cell is then extracted before the first job. The extraction writes into a 
 
 ## The CI sample
 
-`make` characterises every cell at every corner. `make check` refits every card but characterises only a fixed sample, `liberty.sample` in `ifcard.toml`, one corner of each cell: dfrtp_1 at tt_025C_1v80, the corner of the kit-median gate, where a cell is always written, and dfrbp_2 at tt_125C_1v80, an edge. The sample searches its constraints at the index points only, and its fresh fragment is judged between them against the committed between record. The configuration reader refuses a sample that names a cell outside `liberty.cells` or a corner outside the configuration, or that gives a cell no corner or two. Nothing of the sample depends on the commit.
+`make` characterises every cell at every corner. `make check` refits every card but characterises only a fixed sample, named in `ifcard.toml`: the cells and corners of `liberty.sample` (dfrtp_1 at tt_025C_1v80, the corner of the kit-median gate, where a cell is always written, and dfrbp_2 at tt_125C_1v80, an edge) and the related transitions of `liberty.sample_related` (0.01, 0.5 and 1.5 ns, the kit's own index). Of each sample cell every delay and transition table is rebuilt whole, with pin capacitance and the output limits, and of every constraint table the whole row at each sampled related transition, with both card sets. A pulse width is rebuilt at those three points in both states. The rows run as the same jobs that `make lib` runs, one row a job, each search guessed only from the searches before it in its row, so a row run alone gives the values that it has in the whole table. The configuration reader refuses a sample that names a cell outside `liberty.cells` or a corner outside the configuration, that gives a cell no corner or two, or whose related transitions do not rise, and the run refuses a sampled transition that some constraint index lacks. Nothing of the sample depends on the commit.
 
-`ifcard liberty --sample` writes the sample's fragments and their full-model records into `build/lib`, the record also where the fragment is left out. signoff's `[[rebuilt]]` holds each record equal to the committed one, and each fragment within its 1 % (`tests/sample.rs` holds those entries to the sample). Because 1 % of a removal is 2.7 to 10.2 ps, more than the 3 ps bound, `make check` runs `ifcard compare` twice: on every committed fragment against the record committed beside it, which judges all three corners without running them again, and on the fresh sample in `build/lib` against its fresh record. signoff's own checks still simulate every committed fragment at every corner.
+The sample writes views, not fragments: `build/lib/sample/<corner>/<cell>.lib`, the fragment with each constraint table cut to its sampled rows, and `build/lib/sample/<corner>/<cell>.full_models.txt`, the full-model record cut the same way. A view is still a Liberty library that OpenSTA and Yosys read, and its opening comment names the file that it is cut from. `make lib` writes the same views of the sample pairs into `lib/sample/`, cut from the tables that it has just written, and they are committed with the library.
 
-At 5605cf1 `ifcard liberty --sample` on the committed cards rebuilt the fragment and the record of dfrtp_1 at tt_025C_1v80 byte for byte, in 4 min 58 s of wall time and 9 min 40 s of CPU on two cores (`taskset -c 2,3 ifcard liberty --sample --jobs 2`). The same full-model runs made with the fitted cards, a bug planted into a copy, were refused by `ifcard compare --sample`: the record named the six cards where the kit's combined models belong.
+Three checks tie the committed library to what CI rebuilds:
+
+| Check | What fails | Who judges |
+| --- | --- | --- |
+| Sample | a fresh view whose times lie more than one resolution step (0.25 ps) from the committed view, or whose capacitances lie more than 0.01 fF from it (`sample_capacitance_ff`); a fresh view whose constraints miss their bounds against its fresh full-model record; Liberty figures more than 1 % apart | `ifcard compare --sample --lib build/lib`, and signoff's `[[rebuilt]]` on the four views |
+| Views | a committed view's entry that differs from the same entry of the committed fragment or record, as written; a sampled row missing from either; a view missing beside a written fragment, or one beside a fragment that is left out | `ifcard compare` |
+| Provenance | a fragment, full-model record or between record whose digests differ from those of what would make it now, each file named with the inputs that changed | `ifcard compare` |
+
+Every fragment, full-model record and between record names in its first lines the SHA-256 of each input that made it (`digest <kind> <name> <hex>`, inside the opening comment of a fragment): each card of its corner, the two deck templates as compiled in, the cell's extracted netlist, and four groups of the configuration's entries, serialised so that spacing, order and the spelling of a number do not move them. The groups are the corner (the kit and the corner's name, process, supply and temperature), the indices (the shipped library and LEF, the added slews and loads, the written constraint groups and their added points), the bench settings (simulator options, steps, settling, brackets, resolution, trial limit, guess margin) and the bounds (every `between_*`, `compare_*` and `share_*`, and `output_limit_pct`). The digests are of file contents, never of the commit, so a card, deck or index change that lands without `make lib` fails `ifcard compare` at every corner that it touches, and a card digest can be checked with `sha256sum`. The netlist is the one that `signoff extract` writes at run time, so `ifcard compare` needs the extraction that `make lib` or the sample runs first.
+
+A sample pair that is left out of its corner (`sky130_hd:liberty:<cell>/<corner>/present` on `signoff/pending`) still rebuilds its rows and its record view. `ifcard compare --sample` then prints the fresh view's figures beside the listed error without gating on them, and fails only where a pair is neither written nor listed. `ifcard compare` also judges every committed fragment against the full-model and between records committed beside it, so every corner and every point between the indices is judged in CI against committed records, and signoff's own checks still simulate every committed fragment at every corner.
+
+| Rerun by CI | Judged by CI against committed records only |
+| --- | --- |
+| every card; of each sample pair every delay and transition table, pin capacitance and output limit, and the constraint rows at 0.01, 0.5 and 1.5 ns with both card sets | every other row of the sample pairs' constraint tables, every fragment at the other corners, and every between record |
 
 ## Results
 
