@@ -206,3 +206,51 @@ fn setup_and_hold_time_at_tt_n40c_1v80() {
 fn setup_and_hold_time_at_tt_125c_1v80() {
     time_corner("tt_125C_1v80");
 }
+
+// SAMPLE VIEWS
+
+/// Every committed sample view, which signoff's liberty check does not read: OpenSTA reads each
+/// with no warning, and so does Yosys.
+#[test]
+fn every_sample_view_reads_in_opensta_and_yosys_with_no_warning() {
+    let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+    let mut views = Vec::new();
+    for corner in std::fs::read_dir(root.join("lib/sample")).expect("no lib/sample") {
+        for file in std::fs::read_dir(corner.unwrap().path()).unwrap() {
+            let path = file.unwrap().path();
+            if path.extension().is_some_and(|e| e == "lib") {
+                views.push(path);
+            }
+        }
+    }
+    views.sort();
+    assert!(!views.is_empty(), "no sample view under lib/sample");
+    let folder = folder("views");
+    for view in &views {
+        let output = Command::new("sta")
+            .args(["-no_init", "-no_splash", "-exit"])
+            .arg(root.join("tests/cases/sta/read_view.tcl"))
+            .env("VIEW", view)
+            .current_dir(&folder)
+            .output()
+            .expect("cannot run sta, OpenSTA must be on PATH");
+        let text = format!("{}{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr));
+        assert!(output.status.success(), "sta exited with {} on {}:\n{text}", output.status, view.display());
+        let messages: Vec<&str> = text.lines().filter(|line| line.trim_start().starts_with("Warning") || line.trim_start().starts_with("Error")).collect();
+        assert!(messages.is_empty(), "sta printed messages on {}:\n{}", view.display(), messages.join("\n"));
+        assert!(text.contains("read "), "sta read no library from {}:\n{text}", view.display());
+
+        let output = Command::new("yosys")
+            .args(["-p", &format!("read_liberty -lib {}", view.display())])
+            .env("TMPDIR", "/tmp")
+            .current_dir(&folder)
+            .output()
+            .expect("cannot run yosys, Yosys must be on PATH");
+        let text = format!("{}{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr));
+        assert!(output.status.success(), "yosys exited with {} on {}:\n{text}", output.status, view.display());
+        let messages: Vec<&str> = text.lines().filter(|line| line.contains("Warning") || line.contains("ERROR")).collect();
+        assert!(messages.is_empty(), "yosys printed messages on {}:\n{}", view.display(), messages.join("\n"));
+        assert!(text.contains("Imported 1 cell types from liberty file."), "yosys did not read one cell from {}:\n{text}", view.display());
+        eprintln!("{}: read by OpenSTA and Yosys with no warning", view.display());
+    }
+}
