@@ -2,7 +2,7 @@ use std::path::PathBuf;
 
 use anyhow::{Context, Result, anyhow, bail};
 use ifcard::cells::characterise::{self, Job, Reply};
-use ifcard::cells::constraint::{Kind, Request, State, Value};
+use ifcard::cells::constraint::{self, Kind, Request, State, Value};
 use ifcard::cells::liberty::Shipped;
 use ifcard::config::{Config, pdk_root};
 use ifcard::spice::pool::Pool;
@@ -62,7 +62,7 @@ fn main() -> Result<()> {
         let mut jobs = Vec::new();
         for (k, value) in fitted.iter().enumerate() {
             let bench = &full_benches[k / per_bench];
-            jobs.push((format!("full {k}"), Job::Constraint { bench: Box::new(bench.clone()), requests: vec![value.request], hints: vec![Some(value.pass)], follow: false }));
+            jobs.push((format!("full {k}"), Job::Constraint { bench: Box::new(bench.clone()), requests: vec![value.request], hints: vec![Some(constraint::Hint::of(value))], follow: false }));
         }
         for (k, reply) in pool.run(jobs)?.into_iter().enumerate() {
             let Reply::Constraint(mut values) = reply else { bail!("a search came back as another kind of reply") };

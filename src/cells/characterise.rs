@@ -20,10 +20,10 @@ use crate::spice::pool::{Pool, Task, keep_loaded};
 #[derive(Clone, Debug, Serialize, Deserialize)]
 pub enum Job {
     Cell { bench: Box<Bench>, points: Vec<Point> },
-    /// searches, each with the passing end that the other card set found there where it is known;
-    /// with `follow`, a search without one starts from the passing ends of its table row found
+    /// searches, each with the hint of the other card set's search there where it is known;
+    /// with `follow`, a search without one starts from the searches of its table row found
     /// before it in the same job
-    Constraint { bench: Box<constraint::Bench>, requests: Vec<constraint::Request>, hints: Vec<Option<f64>>, follow: bool },
+    Constraint { bench: Box<constraint::Bench>, requests: Vec<constraint::Request>, hints: Vec<Option<constraint::Hint>>, follow: bool },
 }
 
 #[derive(Clone, Debug, Serialize, Deserialize)]
@@ -312,7 +312,8 @@ pub fn describe(value: &constraint::Value) -> String {
     let x = if r.kind.is_pulse() { "width" } else { "offset" };
     for (index, tried) in value.tried.iter().enumerate() {
         let delay = tried.clock_to_q.map(|d| format!("{:.3} ps", d * 1e12)).unwrap_or_else(|| "-".into());
-        text.push_str(&format!("trial {:>2}: {x} {:>10.6} ns, {}, clock-to-Q {delay}\n", index + 1, tried.x * 1e9, if tried.pass { "pass" } else { "fail" }));
+        let margin = tried.margin.map(|m| format!("{m:.4}")).unwrap_or_else(|| "-".into());
+        text.push_str(&format!("trial {:>2}: {x} {:>10.6} ns, {}, clock-to-Q {delay}, margin {margin}\n", index + 1, tried.x * 1e9, if tried.pass { "pass" } else { "fail" }));
     }
 
     // SUMMARY
@@ -797,7 +798,7 @@ pub fn run(config: &Config, pool: &Pool, options: &Options) -> Result<Vec<CellRe
             for value in values {
                 let request = value.request;
                 let name = format!("{cell} {} full models {} {:e} {:e}", corner.name, request.key(), request.related, request.constrained);
-                full_jobs.push((name, Job::Constraint { bench: Box::new(bench.clone()), requests: vec![request], hints: vec![Some(value.pass)], follow: false }));
+                full_jobs.push((name, Job::Constraint { bench: Box::new(bench.clone()), requests: vec![request], hints: vec![Some(constraint::Hint::of(value))], follow: false }));
             }
         }
         let full_values = pool.run(full_jobs)?.into_iter().map(single).collect::<Result<Vec<_>>>()?;
@@ -1479,7 +1480,7 @@ mod tests {
     #[test]
     fn a_search_prints_each_trial_then_its_value() {
         use constraint::{Kind, Request, State, Tried, Value};
-        let tried = |x: f64, pass: bool, clock_to_q: Option<f64>| Tried { x, pass, clock_to_q };
+        let tried = |x: f64, pass: bool, clock_to_q: Option<f64>, margin: Option<f64>| Tried { x, pass, clock_to_q, margin };
         let mut value = Value {
             request: Request { kind: Kind::Recovery, related: 0.01e-9, constrained: 0.01e-9, state: State::Any },
             value: -201.75e-12,
@@ -1492,24 +1493,24 @@ mod tests {
             halted: 3,
             seconds: 2.04,
             loaded: Vec::new(),
-            tried: vec![tried(-3e-9, true, Some(300.578e-12)), tried(1.5e-9, false, None), tried(201.75e-12, true, Some(329.9e-12)), tried(202e-12, false, None)],
+            tried: vec![tried(-3e-9, true, Some(300.578e-12), None), tried(1.5e-9, false, None, None), tried(201.75e-12, true, Some(329.9e-12), Some(0.97552)), tried(202e-12, false, None, None)],
         };
         let expected = "\
-trial  1: offset  -3.000000 ns, pass, clock-to-Q 300.578 ps
-trial  2: offset   1.500000 ns, fail, clock-to-Q -
-trial  3: offset   0.201750 ns, pass, clock-to-Q 329.900 ps
-trial  4: offset   0.202000 ns, fail, clock-to-Q -
+trial  1: offset  -3.000000 ns, pass, clock-to-Q 300.578 ps, margin -
+trial  2: offset   1.500000 ns, fail, clock-to-Q -, margin -
+trial  3: offset   0.201750 ns, pass, clock-to-Q 329.900 ps, margin 0.9755
+trial  4: offset   0.202000 ns, fail, clock-to-Q -, margin -
 recovery at related 0.0100 ns, constrained 0.0100 ns: -0.2018 ns (0.2018 ns passes, 0.2020 ns fails), 4 trials, 3 halted early, settled clock-to-output 0.3006 ns, 2.0 s";
         assert_eq!(describe(&value), expected);
 
         // a clear pulse has no clock-to-Q, and its search runs over widths
         value.request = Request { kind: Kind::ClearLow, related: 0.5e-9, constrained: 0.5e-9, state: State::Clock(false) };
-        value.tried = vec![tried(3.833e-9, true, None), tried(0.833e-9, true, None)];
+        value.tried = vec![tried(3.833e-9, true, None, None), tried(0.833e-9, true, None, None)];
         (value.value, value.pass, value.fail, value.reference, value.trials) = (0.833e-9, 0.833e-9, 0.833e-9, None, 2);
         let text = describe(&value);
         let lines: Vec<&str> = text.lines().collect();
         assert_eq!(lines.len(), 3, "{text}");
-        assert_eq!(lines[0], "trial  1: width   3.833000 ns, pass, clock-to-Q -");
+        assert_eq!(lines[0], "trial  1: width   3.833000 ns, pass, clock-to-Q -, margin -");
         assert!(lines[2].starts_with("clear low pulse with the clock low at related 0.5000 ns, constrained 0.5000 ns: 0.8330 ns (the full swing time"), "{text}");
     }
 }

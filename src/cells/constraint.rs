@@ -162,7 +162,7 @@ pub fn parse_key(key: &str) -> Result<(Kind, State)> {
 
 // SEARCH
 
-/// A bracketed bisection that ended: the passing end is the value.
+/// A bracketed search that ended: the passing end is the value.
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
 pub struct Found {
     pub pass: f64,
@@ -170,62 +170,221 @@ pub struct Found {
     pub trials: usize,
 }
 
-/// A start for a bisection: an offset or width expected near the edge, and the half-width of the
-/// first bracket tried around it.
+/// What a search learns from one trial: its outcome, and for a pass how near it came to failing,
+/// 0 far from the limit and 1 at it.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Reading {
+    pub pass: bool,
+    pub margin: Option<f64>,
+}
+
+impl From<bool> for Reading {
+    fn from(pass: bool) -> Reading {
+        Reading { pass, margin: None }
+    }
+}
+
+/// A start for a search from an earlier one nearby: the passing end expected near the edge, how
+/// far to its passing side the first trial goes, and the scale of the margin's hyperbola that the
+/// earlier search measured near its own edge, where known.
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct Guess {
     pub at: f64,
-    pub margin: f64,
+    pub reach: f64,
+    pub scale: Option<f64>,
 }
 
-/// Bisects between a passing and a failing end until they lie `resolution` apart, with at most
-/// `limit` halvings after the bracket. With `check` the bracket is tried first, and an end that
-/// does not give its outcome is an error. A guess is tried before the halvings: first its
-/// margin on the passing side, then on the failing side, and where both give the same outcome
-/// the trials step outwards from it, each step twice the last, until the outcome changes or the
-/// next step would leave the bracket. Every one of these trials narrows the bracket by its
-/// outcome, whatever that is, so a poor guess costs trials and changes nothing else.
-pub fn bisect(pass: f64, fail: f64, resolution: f64, limit: usize, check: bool, guess: Option<Guess>, trial: &mut dyn FnMut(f64) -> Result<bool>) -> Result<Found> {
+/// What an earlier search tells a later one: a passing end, found or foreseen, and the scale of
+/// the margin's hyperbola near it, where known.
+#[derive(Clone, Copy, Debug, PartialEq, Serialize, Deserialize)]
+pub struct Hint {
+    pub pass: f64,
+    pub scale: Option<f64>,
+}
+
+impl Hint {
+    /// The hint of a finished search, for the same point with the other card set.
+    pub fn of(value: &Value) -> Hint {
+        Hint { pass: value.pass, scale: value.scale() }
+    }
+}
+
+// MARGIN MODEL
+// Towards the failing end a passing trial's margin follows a hyperbola m = a / (x0 - x), with x
+// measured towards failing, so that 1/m falls on a straight line and a, the scale, is its slope
+// turned over. On the push-out curves of the flops 1/m flattens towards the crossing, so the line
+// through two trials lands a little short of it, on the passing side.
+
+/// Margins below this are too far from the limit to place a trial by: from them the hyperbola
+/// misses the crossing by tens of ps.
+const USABLE: f64 = 0.5;
+
+/// A search guided by a guess places at most this many trials by the model before it steps
+/// outwards towards the failing end.
+const CHASED: usize = 4;
+
+/// Passing trials (offset or width, margin) with a usable margin, nearest the failing end first.
+fn nearest_first(points: &[(f64, f64)], sense: f64) -> Vec<(f64, f64)> {
+    let mut usable: Vec<(f64, f64)> = points.iter().copied().filter(|(x, m)| x.is_finite() && m.is_finite() && *m >= USABLE).collect();
+    usable.sort_by(|a, b| (sense * b.0).total_cmp(&(sense * a.0)));
+    usable
+}
+
+/// The scale of the hyperbola through a passing trial and one farther from the failing end, or
+/// none where the margin does not grow towards the failing end.
+pub fn scale_between(near: (f64, f64), far: (f64, f64), sense: f64) -> Option<f64> {
+    let run = sense * (near.0 - far.0);
+    if !(run > 0.0 && far.1 > 0.0 && near.1 > far.1) {
+        return None;
+    }
+    let scale = run / (1.0 / far.1 - 1.0 / near.1);
+    (scale.is_finite() && scale > 0.0).then_some(scale)
+}
+
+/// Where the hyperbola of this scale through a passing trial reaches the limit.
+pub fn limit_from(point: (f64, f64), scale: f64, sense: f64) -> f64 {
+    point.0 + sense * scale * (1.0 / point.1 - 1.0)
+}
+
+/// Where the passing trials' margins, extrapolated, reach the limit: on the hyperbola through
+/// the two usable trials nearest the failing end, or through the only one with the carried
+/// scale. None where those two margins do not grow towards the failing end, or where no usable
+/// trial or no scale is known.
+pub fn predicted(points: &[(f64, f64)], sense: f64, carried: Option<f64>) -> Option<f64> {
+    let usable = nearest_first(points, sense);
+    let scale = match usable.as_slice() {
+        [near, far, ..] => scale_between(*near, *far, sense),
+        [_] => carried,
+        [] => None,
+    }?;
+    Some(limit_from(usable[0], scale, sense))
+}
+
+/// The passing and failing ends of a search, with its passing trials' margins.
+struct Bracket<'a> {
+    pass: f64,
+    fail: f64,
+    sense: f64,
+    resolution: f64,
+    points: Vec<(f64, f64)>,
+    trials: usize,
+    trial: &'a mut dyn FnMut(f64) -> Result<Reading>,
+}
+
+impl Bracket<'_> {
+    fn width(&self) -> f64 {
+        (self.fail - self.pass).abs()
+    }
+
+    /// Ends one resolution step apart, give or take the rounding of the sums that placed them.
+    fn narrow(&self) -> bool {
+        self.width() <= self.resolution * (1.0 + 1e-9)
+    }
+
+    fn inside(&self, x: f64) -> bool {
+        self.sense * (x - self.pass) > 0.0 && self.sense * (self.fail - x) > 0.0
+    }
+
+    fn run(&mut self, x: f64) -> Result<bool> {
+        let reading = (self.trial)(x)?;
+        self.trials += 1;
+        if reading.pass {
+            self.pass = x;
+            self.points.extend(reading.margin.map(|m| (x, m)));
+        } else {
+            self.fail = x;
+        }
+        Ok(reading.pass)
+    }
+
+    /// One trial strictly inside the bracket, or none where the point is not or the bracket is
+    /// already narrow enough.
+    fn probe(&mut self, x: f64) -> Result<Option<bool>> {
+        if !self.inside(x) || self.narrow() {
+            return Ok(None);
+        }
+        self.run(x).map(Some)
+    }
+
+    /// The predicted crossing, where it lies at or past the passing end and short of the
+    /// failing end.
+    fn crossing(&self, carried: Option<f64>) -> Option<f64> {
+        predicted(&self.points, self.sense, carried).filter(|c| self.sense * (c - self.pass) >= 0.0 && self.sense * (self.fail - c) > 0.0)
+    }
+
+    /// The trial that a predicted crossing asks for: half a step to its passing side, or where
+    /// it lies within a step of the passing end, half a step past it and no more than a step
+    /// past that end, so that a good prediction closes the bracket with its next trial.
+    fn aim(&self, crossing: f64) -> Option<f64> {
+        let half = 0.5 * self.resolution;
+        let ahead = self.sense * (crossing - self.pass);
+        let x = if ahead <= self.resolution { self.pass + self.sense * (ahead + half).min(self.resolution) } else { crossing - self.sense * half };
+        self.inside(x).then_some(x)
+    }
+}
+
+/// Searches between a passing and a failing end until they lie `resolution` apart. Each trial
+/// goes where the passing trials' margins, extrapolated, reach the limit, and the search halves
+/// the bracket instead after a model step that did not halve it, where the model places no
+/// trial strictly inside it, and once the steps left equal the halvings still needed, so that it
+/// never runs out of its `limit` of steps where bisection would have finished. With `check` the
+/// bracket is tried first, and an end that does not give its outcome is an error.
+///
+/// A guess brackets the edge before the counted steps. Its first trial lies `reach` to its
+/// passing side. Where that passes, the next go just past the crossing that the margins predict
+/// (at most a few times), and otherwise outwards from `reach` past the guess, each step twice
+/// the last, until one fails. Where it fails, trials step outwards on the passing side until one
+/// passes. Every trial narrows the bracket by its outcome, so a poor guess costs trials and
+/// changes nothing else.
+pub fn search(pass: f64, fail: f64, resolution: f64, limit: usize, check: bool, guess: Option<Guess>, trial: &mut dyn FnMut(f64) -> Result<Reading>) -> Result<Found> {
+    let mut points = Vec::new();
     let mut trials = 0;
     if check {
-        if !trial(pass).with_context(|| format!("bracket does not hold: {pass:e} must pass and gives no verdict"))? {
+        let first = trial(pass).with_context(|| format!("bracket does not hold: {pass:e} must pass and gives no verdict"))?;
+        if !first.pass {
             bail!("bracket does not hold: {pass:e} must pass and fails");
         }
-        if trial(fail).with_context(|| format!("bracket does not hold: {fail:e} must fail and gives no verdict"))? {
+        points.extend(first.margin.map(|m| (pass, m)));
+        if trial(fail).with_context(|| format!("bracket does not hold: {fail:e} must fail and gives no verdict"))?.pass {
             bail!("bracket does not hold: {fail:e} must fail and passes");
         }
         trials += 2;
     }
-    let (mut pass, mut fail) = (pass, fail);
-    if let Some(Guess { at, margin }) = guess {
-        // towards the failing end
-        let sense = (fail - pass).signum();
-        // one trial inside the bracket, or none where the point lies outside it
-        let mut probe = |x: f64, pass: &mut f64, fail: &mut f64| -> Result<Option<bool>> {
-            if (x - *pass) * (*fail - x) <= 0.0 || (*fail - *pass).abs() <= resolution {
-                return Ok(None);
-            }
-            trials += 1;
-            let outcome = trial(x)?;
-            if outcome {
-                *pass = x;
-            } else {
-                *fail = x;
-            }
-            Ok(Some(outcome))
-        };
-        let low = at - sense * margin;
-        match probe(low, &mut pass, &mut fail)? {
+    let sense = (fail - pass).signum();
+    let half = 0.5 * resolution;
+    let mut bracket = Bracket { pass, fail, sense, resolution, points, trials, trial };
+    let scale = guess.and_then(|g| g.scale);
+
+    // GUESS
+    if let Some(Guess { at, reach, .. }) = guess {
+        let low = at - sense * reach;
+        match bracket.probe(low)? {
             Some(true) => {
-                let (mut x, mut step) = (at + sense * margin, 2.0 * margin);
-                while probe(x, &mut pass, &mut fail)? == Some(true) {
-                    x += sense * step;
-                    step *= 2.0;
+                let (mut x, mut step) = (at + sense * reach, 2.0 * reach);
+                let mut chased = 0;
+                loop {
+                    let past = if chased < CHASED { bracket.crossing(scale).map(|c| c + sense * half) } else { None };
+                    let next = match past {
+                        Some(past) => {
+                            chased += 1;
+                            past
+                        }
+                        None => {
+                            while sense * (x - bracket.pass) <= 0.0 {
+                                x += sense * step;
+                                step *= 2.0;
+                            }
+                            x
+                        }
+                    };
+                    if bracket.probe(next)? != Some(true) {
+                        break;
+                    }
                 }
             }
             Some(false) => {
-                let (mut x, mut step) = (low - sense * 2.0 * margin, 4.0 * margin);
-                while probe(x, &mut pass, &mut fail)? == Some(false) {
+                let (mut x, mut step) = (low - sense * 2.0 * reach, 4.0 * reach);
+                while bracket.probe(x)? == Some(false) {
                     x -= sense * step;
                     step *= 2.0;
                 }
@@ -233,32 +392,34 @@ pub fn bisect(pass: f64, fail: f64, resolution: f64, limit: usize, check: bool, 
             None => {}
         }
     }
-    let mut halvings = 0;
-    while (fail - pass).abs() > resolution {
-        if halvings == limit {
-            bail!("no value within {resolution:e} after {limit} trials: {pass:e} passes and {fail:e} fails");
+
+    // COUNTED STEPS
+    let mut steps = 0;
+    let mut halve = false;
+    while !bracket.narrow() {
+        if steps == limit {
+            bail!("no value within {resolution:e} after {limit} trials: {:e} passes and {:e} fails", bracket.pass, bracket.fail);
         }
-        let middle = 0.5 * (pass + fail);
-        if trial(middle)? {
-            pass = middle;
-        } else {
-            fail = middle;
-        }
-        halvings += 1;
+        let width = bracket.width();
+        let needed = ((width / resolution).log2() - 1e-9).ceil().max(0.0) as usize;
+        let modelled = if halve || limit - steps <= needed { None } else { bracket.crossing(scale).and_then(|c| bracket.aim(c)) };
+        bracket.run(modelled.unwrap_or(0.5 * (bracket.pass + bracket.fail)))?;
+        steps += 1;
+        halve = modelled.is_some() && bracket.width() > 0.5 * width;
     }
-    Ok(Found { pass, fail, trials: trials + halvings })
+    Ok(Found { pass: bracket.pass, fail: bracket.fail, trials: bracket.trials })
 }
 
 /// The larger of the push-out width and the full swing time. The wide pulse must pass; where a
-/// pulse of the full swing time passes too, that time is the value and no bisection runs.
-pub fn pulse_search(swing: f64, wide: f64, resolution: f64, limit: usize, guess: Option<Guess>, trial: &mut dyn FnMut(f64) -> Result<bool>) -> Result<(Found, bool)> {
-    if !trial(wide).with_context(|| format!("bracket does not hold: a pulse of {wide:e} s must pass and gives no verdict"))? {
+/// pulse of the full swing time passes too, that time is the value and no search runs.
+pub fn pulse_search(swing: f64, wide: f64, resolution: f64, limit: usize, guess: Option<Guess>, trial: &mut dyn FnMut(f64) -> Result<Reading>) -> Result<(Found, bool)> {
+    if !trial(wide).with_context(|| format!("bracket does not hold: a pulse of {wide:e} s must pass and gives no verdict"))?.pass {
         bail!("bracket does not hold: a pulse of {wide:e} s must pass and fails");
     }
-    if trial(swing)? {
+    if trial(swing)?.pass {
         return Ok((Found { pass: swing, fail: swing, trials: 2 }, false));
     }
-    let mut found = bisect(wide, swing, resolution, limit, false, guess, trial)?;
+    let mut found = search(wide, swing, resolution, limit, false, guess, trial)?;
     found.trials += 2;
     Ok((found, true))
 }
@@ -441,12 +602,36 @@ pub struct Judge {
     /// for a capture that must keep its value: the crossing, and the furthest the output has
     /// come towards its new rail since (V from the old rail)
     kept: Option<(f64, f64)>,
+    /// the highest level of an output that must stay low, and for a hold the largest move back
+    /// from the furthest point and the gap to the new rail at the end (V)
+    peak: f64,
+    glitch: f64,
+    gap: f64,
     pub verdict: Verdict,
 }
 
 impl Judge {
     pub fn new(rule: Rule, vdd: f64, threshold_pct: f64) -> Judge {
-        Judge { rule, vdd, level: threshold_pct / 100.0 * vdd, last: None, fallen: false, checked: false, kept: None, verdict: Verdict::Pending }
+        Judge { rule, vdd, level: threshold_pct / 100.0 * vdd, last: None, fallen: false, checked: false, kept: None, peak: f64::NEG_INFINITY, glitch: 0.0, gap: 0.0, verdict: Verdict::Pending }
+    }
+
+    /// How near a passed output came to failing, 1 at its limit. A capture gives its push-out
+    /// above `settled`, the delay that its deadline was set from, over the push-out allowed; an
+    /// output that must stay low its highest level over the limit; a hold the largest of its
+    /// push-out, its glitch and its end gap, the last two over the band. A clear pulse, an output
+    /// that has not passed and a capture without its settled delay have none.
+    pub fn margin(&self, settled: Option<f64>) -> Option<f64> {
+        let Verdict::Pass(crossed) = self.verdict else { return None };
+        let pushout = |clock: f64, deadline: f64| match (crossed, settled) {
+            (Some(crossed), Some(settled)) if deadline - clock > settled && settled > 0.0 => Some((crossed - clock - settled) / (deadline - clock - settled)),
+            _ => None,
+        };
+        match self.rule {
+            Rule::Capture { clock, deadline, .. } => pushout(clock, deadline),
+            Rule::Keep { clock, deadline, band, .. } => pushout(clock, deadline).map(|m| m.max(self.glitch / band).max(self.gap / band)),
+            Rule::Stay { limit, .. } => Some(self.peak / limit),
+            Rule::Clear { .. } => None,
+        }
     }
 
     pub fn feed(&mut self, t: f64, v: f64) -> &Verdict {
@@ -458,6 +643,7 @@ impl Judge {
             Rule::Capture { clock, deadline, rise, ready } => self.capture(t, v, previous, clock, deadline, rise, ready, None),
             Rule::Keep { clock, deadline, rise, ready, band, until } => self.capture(t, v, previous, clock, deadline, rise, ready, Some((band, until))),
             Rule::Stay { limit, until } => {
+                self.peak = self.peak.max(v);
                 if v > limit {
                     Verdict::Fail
                 } else if t >= until {
@@ -499,10 +685,12 @@ impl Judge {
         if let (Some((crossed, furthest)), Some((band, until))) = (self.kept, keep) {
             let furthest = furthest.max(towards);
             self.kept = Some((crossed, furthest));
+            self.glitch = self.glitch.max(furthest - towards);
             return if furthest - towards > band {
                 Verdict::Fail
             } else if t >= until {
-                if self.vdd - towards <= band { Verdict::Pass(Some(crossed)) } else { Verdict::Fail }
+                self.gap = self.vdd - towards;
+                if self.gap <= band { Verdict::Pass(Some(crossed)) } else { Verdict::Fail }
             } else {
                 Verdict::Pending
             };
@@ -599,23 +787,25 @@ pub fn merged(values: &[Value]) -> Result<Vec<(Request, f64, State)>> {
     Ok(out)
 }
 
-/// The passing end foreseen for a search from the searches before it in the same job: those of
-/// its kind, state and related transition, that is of its table row. With two of them it is
-/// their straight line in the constrained transition, with one that search's passing end, and
-/// with none there is no guess. A pulse width is not foreseen.
-pub fn foreseen(before: &[Value], request: &Request) -> Option<f64> {
+/// The hint foreseen for a search from the searches before it in the same job: those of its
+/// kind, state and related transition, that is of its table row. With two of them its passing end
+/// is their straight line in the constrained transition, with one that search's passing end, and
+/// with none there is no hint. Its scale is that of the latest of them that measured one. A pulse
+/// width is not foreseen.
+pub fn foreseen(before: &[Value], request: &Request) -> Option<Hint> {
     if request.kind.is_pulse() {
         return None;
     }
     let row: Vec<&Value> = before.iter().filter(|v| v.request.kind == request.kind && v.request.state == request.state && same(v.request.related, request.related)).collect();
-    match row.as_slice() {
-        [] => None,
-        [only] => Some(only.pass),
+    let pass = match row.as_slice() {
+        [] => return None,
+        [only] => only.pass,
         [.., a, b] => {
             let run = b.request.constrained - a.request.constrained;
-            if run == 0.0 { Some(b.pass) } else { Some(b.pass + (b.pass - a.pass) / run * (request.constrained - b.request.constrained)) }
+            if run == 0.0 { b.pass } else { b.pass + (b.pass - a.pass) / run * (request.constrained - b.request.constrained) }
         }
-    }
+    };
+    Some(Hint { pass, scale: row.iter().rev().find_map(|v| v.scale()) })
 }
 
 /// One constraint value, with the search that found it.
@@ -644,6 +834,21 @@ pub struct Value {
     pub tried: Vec<Tried>,
 }
 
+impl Value {
+    /// The scale of the margin's hyperbola through the passing trial nearest the failing end and
+    /// the farthest one with a usable margin, where the margin grows between them. A search from
+    /// a guess starts some ps from its edge, so the scale is taken over that range rather than at
+    /// the edge, where the push-out curves steepen and a scale would overshoot from farther out.
+    pub fn scale(&self) -> Option<f64> {
+        let sense = (self.fail - self.pass).signum();
+        let points: Vec<(f64, f64)> = self.tried.iter().filter(|t| t.pass).filter_map(|t| t.margin.map(|m| (t.x, m))).collect();
+        match nearest_first(&points, sense).as_slice() {
+            [near, .., far] if sense != 0.0 => scale_between(*near, *far, sense),
+            _ => None,
+        }
+    }
+}
+
 /// One trial of a search.
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
 pub struct Tried {
@@ -652,6 +857,9 @@ pub struct Tried {
     pub pass: bool,
     /// from the clock edge to the output's crossing (s), where the trial captures and passes
     pub clock_to_q: Option<f64>,
+    /// how near a pass came to failing, 1 at the limit
+    #[serde(default)]
+    pub margin: Option<f64>,
 }
 
 #[derive(Clone, Debug, Serialize, Deserialize)]
@@ -677,7 +885,7 @@ pub struct Bench {
     pub pulse_margin: f64,
     pub resolution: f64,
     pub trial_limit: usize,
-    /// half the bracket that a hint opens (s)
+    /// how far to the passing side of a hint the first trial goes (s)
     pub hint_margin: f64,
 }
 
@@ -689,6 +897,8 @@ pub struct Trial {
     /// the rules of the other outputs that the trial watches: a setup or hold holds only where
     /// every output takes the value
     pub others: Vec<(String, Rule)>,
+    /// the settled delay of each watched output that the deadlines were set from, where set
+    pub references: Option<Vec<f64>>,
     pub stop: f64,
     pub step: f64,
 }
@@ -697,7 +907,15 @@ pub struct Outcome {
     pub pass: bool,
     /// where each watched output crossed its threshold, the true output first
     pub crossed: Vec<Option<f64>>,
+    /// how near a pass came to failing, 1 at the limit
+    pub margin: Option<f64>,
     pub halted: bool,
+}
+
+/// The margin of a trial from those of its outputs: the largest, and none where an output has
+/// none.
+pub fn largest_margin(margins: &[Option<f64>]) -> Option<f64> {
+    margins.iter().copied().collect::<Option<Vec<f64>>>().filter(|list| !list.is_empty()).map(|list| list.into_iter().fold(f64::NEG_INFINITY, f64::max))
 }
 
 /// The verdict of a trial from the verdicts of its outputs: a broken one or a failing one
@@ -907,7 +1125,7 @@ impl Bench {
         for (pin, start_high, edges) in levels {
             sources.push((pin, pwl(&self.driver, &self.thresholds, self.vdd, start_high, &edges, stop)?));
         }
-        Ok(Trial { sources, rule, others, stop, step })
+        Ok(Trial { sources, rule, others, references: references.map(<[f64]>::to_vec), stop, step })
     }
 
     /// Runs one trial in the background and stops it once the output has decided it.
@@ -926,7 +1144,11 @@ impl Bench {
                     let judges = self.judges(&table, trial)?;
                     let verdict = combined(&judges.iter().map(|j| &j.verdict).collect::<Vec<_>>());
                     let crossed = judges.iter().map(|j| if let Verdict::Pass(c) = j.verdict { c } else { None }).collect();
-                    return Ok(Outcome { pass: matches!(verdict, Verdict::Pass(_)), crossed, halted });
+                    let pass = matches!(verdict, Verdict::Pass(_));
+                    let settled = |k: usize| trial.references.as_ref().and_then(|list| list.get(k).copied());
+                    let margins: Vec<Option<f64>> = judges.iter().enumerate().map(|(k, judge)| judge.margin(settled(k))).collect();
+                    let margin = if pass { largest_margin(&margins) } else { None };
+                    return Ok(Outcome { pass, crossed, margin, halted });
                 }
                 Err(error) if attempt == 1 && too_small(&format!("{error:#}")) => step *= 0.9,
                 Err(error) => return Err(error),
@@ -996,15 +1218,15 @@ impl Bench {
         Ok(())
     }
 
-    /// The guess that a hint gives, a passing end expected near the edge: the other card set's
-    /// at the same point, or one foreseen from the earlier points of the same table row. Its
-    /// first bracket is the hint margin either side.
-    pub fn guess(&self, hint: Option<f64>) -> Option<Guess> {
-        hint.map(|at| Guess { at, margin: self.hint_margin })
+    /// The guess that a hint gives, a passing end expected near the edge with its scale: the
+    /// other card set's at the same point, or one foreseen from the earlier points of the same
+    /// table row. Its first trial lies the hint margin to its passing side.
+    pub fn guess(&self, hint: Option<Hint>) -> Option<Guess> {
+        hint.map(|hint| Guess { at: hint.pass, reach: self.hint_margin, scale: hint.scale })
     }
 
-    /// The value of one request, from its bracket and bisection.
-    pub fn search(&self, session: &Session, request: &Request, hint: Option<f64>) -> Result<Value> {
+    /// The value of one request, from its bracket and search.
+    pub fn search(&self, session: &Session, request: &Request, hint: Option<Hint>) -> Result<Value> {
         let started = Instant::now();
         let state = if request.state == State::Any { String::new() } else { format!(" {}", request.state.describe()) };
         let what = format!("{} {}{state} at related transition {:e} s, constrained {:e} s", self.title, request.kind.name(), request.related, request.constrained);
@@ -1012,7 +1234,7 @@ impl Bench {
         let mut references: Option<Vec<f64>> = None;
         let mut halted = 0;
         let mut tried = Vec::new();
-        let mut trial = |x: f64| -> Result<bool> {
+        let mut trial = |x: f64| -> Result<Reading> {
             let built = self.trial_with(request, x, references.as_deref())?;
             let outcome = self.run(session, &built).with_context(|| format!("trial at {x:e} s"))?;
             halted += outcome.halted as usize;
@@ -1027,8 +1249,8 @@ impl Bench {
             if references.is_none() && outcome.pass && !delays.is_empty() && delays.iter().all(Option::is_some) {
                 references = Some(delays.iter().flatten().copied().collect());
             }
-            tried.push(Tried { x, pass: outcome.pass, clock_to_q: delays.first().copied().flatten() });
-            Ok(outcome.pass)
+            tried.push(Tried { x, pass: outcome.pass, clock_to_q: delays.first().copied().flatten(), margin: outcome.margin });
+            Ok(Reading { pass: outcome.pass, margin: outcome.margin })
         };
         let swing = self.swing(request.related)?;
         let wide = swing + self.pulse_margin;
@@ -1036,11 +1258,11 @@ impl Bench {
         let guess = self.guess(hint);
         let (found, pushout) = match request.kind {
             kind if kind.is_pulse() => pulse_search(swing, wide, self.resolution, self.trial_limit, guess, &mut trial).context(what.clone())?,
-            kind if kind.passes_early() => (bisect(early, late, self.resolution, self.trial_limit, true, guess, &mut trial).context(what.clone())?, false),
-            _ => (bisect(late, early, self.resolution, self.trial_limit, true, guess, &mut trial).context(what.clone())?, false),
+            kind if kind.passes_early() => (search(early, late, self.resolution, self.trial_limit, true, guess, &mut trial).context(what.clone())?, false),
+            _ => (search(late, early, self.resolution, self.trial_limit, true, guess, &mut trial).context(what.clone())?, false),
         };
 
-        // a result at an end of its bracket means that the bisection never left it
+        // a result at an end of its bracket means that the search never left it
         let ends: &[f64] = match request.kind {
             kind if !kind.is_pulse() => &[early, late],
             _ if pushout => &[wide],
@@ -1093,7 +1315,7 @@ pub fn decide(judges: &mut [Judge], time: &[f64], columns: &[Vec<f64>]) -> Resul
 pub fn inside_bracket(pass: f64, ends: &[f64], resolution: f64) -> Result<()> {
     for &end in ends {
         if (pass - end).abs() <= resolution {
-            bail!("the search ended at {pass:e} s, within {resolution:e} s of its bracket's end at {end:e} s, so the bisection never left that end");
+            bail!("the search ended at {pass:e} s, within {resolution:e} s of its bracket's end at {end:e} s, so the search never left that end");
         }
     }
     Ok(())
@@ -1140,8 +1362,8 @@ mod tests {
     }
 
     /// A cell whose trials pass at or below `edge` (recovery sense), counting its trials.
-    fn cell(edge: f64) -> impl FnMut(f64) -> Result<bool> {
-        move |x: f64| Ok(x <= edge)
+    fn cell(edge: f64) -> impl FnMut(f64) -> Result<Reading> {
+        move |x: f64| Ok((x <= edge).into())
     }
 
     #[test]
@@ -1149,16 +1371,16 @@ mod tests {
         let mut count = 0;
         let mut trial = |x: f64| {
             count += 1;
-            Ok(x <= 0.2e-9)
+            Ok((x <= 0.2e-9).into())
         };
-        let found = bisect(-3e-9, 1.5e-9, 0.25e-12, 16, true, None, &mut trial).unwrap();
+        let found = search(-3e-9, 1.5e-9, 0.25e-12, 16, true, None, &mut trial).unwrap();
         assert!(found.pass <= 0.2e-9 && 0.2e-9 - found.pass <= 0.25e-12, "{found:?}");
         assert!(found.fail > 0.2e-9 && found.fail - found.pass <= 0.25e-12);
         // 4.5 ns to 0.25 ps takes 15 halvings, after the two trials of the bracket
         assert_eq!(found.trials, 17);
         assert_eq!(count, 17);
         // the reverse sense, as removal searches it
-        let found = bisect(1.5e-9, -3e-9, 0.25e-12, 16, true, None, &mut |x| Ok(x >= 0.3e-9)).unwrap();
+        let found = search(1.5e-9, -3e-9, 0.25e-12, 16, true, None, &mut |x| Ok((x >= 0.3e-9).into())).unwrap();
         assert!(found.pass >= 0.3e-9 && found.pass - 0.3e-9 <= 0.25e-12, "{found:?}");
     }
 
@@ -1184,17 +1406,17 @@ mod tests {
 
     #[test]
     fn a_guess_narrows_the_bracket_whichever_way_it_falls() {
-        let guess = |at: f64| Some(Guess { at, margin: 2e-12 });
+        let guess = |at: f64| Some(Guess { at, reach: 2e-12, scale: None });
         // a good guess: 2 bracket trials, its two sides and 4 ps halved to 0.25 ps
-        let found = bisect(-3e-9, 1.5e-9, 0.25e-12, 16, true, guess(0.2e-9), &mut cell(0.2001e-9)).unwrap();
+        let found = search(-3e-9, 1.5e-9, 0.25e-12, 16, true, guess(0.2e-9), &mut cell(0.2001e-9)).unwrap();
         assert!(found.pass <= 0.2001e-9 && 0.2001e-9 - found.pass <= 0.25e-12, "{found:?}");
         assert_eq!(found.trials, 2 + 2 + 4);
         // an edge beyond either side of the guess is found by steps outwards, each twice the last
         for edge in [0.21e-9, 0.19e-9, 0.2025e-9, 0.1975e-9, 0.9e-9, -2.5e-9] {
             let mut tried = Vec::new();
-            let found = bisect(-3e-9, 1.5e-9, 0.25e-12, 16, true, guess(0.2e-9), &mut |x| {
+            let found = search(-3e-9, 1.5e-9, 0.25e-12, 16, true, guess(0.2e-9), &mut |x| {
                 tried.push(x);
-                Ok(x <= edge)
+                Ok((x <= edge).into())
             })
             .unwrap();
             assert!(found.pass <= edge && edge - found.pass <= 0.25e-12, "{edge:e}: {found:?}");
@@ -1202,9 +1424,9 @@ mod tests {
         }
         // 10 ps above the guess: its sides, then 2 + 4 and 2 + 4 + 8 ps past the failing side
         let mut tried = Vec::new();
-        let found = bisect(-3e-9, 1.5e-9, 0.25e-12, 16, true, guess(0.2e-9), &mut |x| {
+        let found = search(-3e-9, 1.5e-9, 0.25e-12, 16, true, guess(0.2e-9), &mut |x| {
             tried.push(x);
-            Ok(x <= 0.21e-9)
+            Ok((x <= 0.21e-9).into())
         })
         .unwrap();
         let ps: Vec<f64> = tried[2..6].iter().map(|x| ((x - 0.2e-9) * 1e12 * 1000.0).round() / 1000.0).collect();
@@ -1213,17 +1435,232 @@ mod tests {
         assert_eq!(found.trials, 2 + 4 + 5);
         // in the removal sense too, where a guess outside the bracket is not tried
         let mut count = 0;
-        let found = bisect(1.5e-9, -3e-9, 0.25e-12, 16, true, guess(0.3e-9), &mut |x| {
+        let found = search(1.5e-9, -3e-9, 0.25e-12, 16, true, guess(0.3e-9), &mut |x| {
             count += 1;
-            Ok(x >= 0.3e-9)
+            Ok((x >= 0.3e-9).into())
         })
         .unwrap();
         assert!(found.pass >= 0.3e-9 && found.pass - 0.3e-9 <= 0.25e-12, "{found:?}");
         assert_eq!((found.trials, count), (8, 8));
-        let outside = bisect(1.5e-9, -3e-9, 0.25e-12, 16, true, guess(2e-9), &mut |x| Ok(x >= 0.3e-9)).unwrap();
+        let outside = search(1.5e-9, -3e-9, 0.25e-12, 16, true, guess(2e-9), &mut |x| Ok((x >= 0.3e-9).into())).unwrap();
         assert!(outside.pass >= 0.3e-9 && outside.pass - 0.3e-9 <= 0.25e-12);
-        assert_eq!(bench().guess(Some(0.2e-9)), guess(0.2e-9));
+        assert_eq!(bench().guess(Some(Hint { pass: 0.2e-9, scale: None })), guess(0.2e-9));
         assert!(bench().guess(None).is_none());
+    }
+
+    /// A made cell that passes on the passing side of `edge`, with a margin given by `margin`
+    /// of the distance from the edge (s).
+    fn made(edge: f64, sense: f64, margin: impl Fn(f64) -> f64) -> impl FnMut(f64) -> Result<Reading> {
+        move |x: f64| {
+            let distance = sense * (edge - x);
+            Ok(if distance >= 0.0 { Reading { pass: true, margin: Some(margin(distance)) } } else { Reading { pass: false, margin: None } })
+        }
+    }
+
+    /// A push-out that grows as 1 / (t0 - t) towards the failing end, at the limit at the edge.
+    fn hyperbola(scale: f64) -> impl Fn(f64) -> f64 {
+        move |distance| scale / (scale + distance)
+    }
+
+    /// A push-out that grows in a straight line, at the limit at the edge.
+    fn straight(length: f64) -> impl Fn(f64) -> f64 {
+        move |distance| 1.0 - distance / length
+    }
+
+    #[test]
+    fn a_search_on_made_margin_curves_lands_on_the_crossing_from_its_passing_side() {
+        let resolution = 0.25e-12;
+        // recovery and setup pass early, removal and hold pass late
+        for (early, late, sense) in [(-3e-9, 1.5e-9, 1.0), (1.5e-9, -3e-9, -1.0)] {
+            for edge in [0.2e-9, -0.1234567e-9, 0.9876e-9] {
+                for shape in 0..4 {
+                    let margin: Box<dyn Fn(f64) -> f64> = match shape {
+                        0 => Box::new(hyperbola(30e-12)),
+                        1 => Box::new(hyperbola(3e-12)),
+                        2 => Box::new(straight(40e-12)),
+                        _ => Box::new(straight(8e-12)),
+                    };
+                    let scale = [Some(30e-12), Some(3e-12), Some(20e-12), None][shape];
+                    // no guess, a guess on the passing side with a scale, one past the edge without
+                    let guesses = [None, Some(Guess { at: edge - sense * 1.3e-12, reach: 2e-12, scale }), Some(Guess { at: edge + sense * 2.7e-12, reach: 2e-12, scale: None })];
+                    for guess in guesses {
+                        let mut cell = made(edge, sense, &margin);
+                        let mut tried = Vec::new();
+                        let found = search(early, late, resolution, 16, true, guess, &mut |x| {
+                            tried.push(x);
+                            cell(x)
+                        })
+                        .unwrap();
+                        let inside = sense * (edge - found.pass);
+                        assert!((0.0..=resolution).contains(&inside), "{shape} at {edge:e} from {guess:?}: {found:?}");
+                        assert!(sense * (found.fail - edge) > 0.0 && (found.fail - found.pass).abs() <= resolution * (1.0 + 1e-9), "{found:?}");
+                        assert_eq!(found.trials, tried.len());
+                    }
+                }
+            }
+        }
+    }
+
+    #[test]
+    fn a_good_prediction_ends_the_search_in_a_few_trials() {
+        let resolution = 0.25e-12;
+        let edge = 0.2e-9;
+        // the bracket's two trials, the guess's passing side, just past the predicted crossing
+        // and just inside it
+        let guess = Some(Guess { at: edge - 0.7e-12, reach: 2e-12, scale: Some(30e-12) });
+        let found = search(-3e-9, 1.5e-9, resolution, 16, true, guess, &mut made(edge, 1.0, hyperbola(30e-12))).unwrap();
+        assert_eq!(found.trials, 5, "{found:?}");
+        // without margins the same guess takes its two sides and four halvings
+        let found = search(-3e-9, 1.5e-9, resolution, 16, true, guess, &mut cell(edge)).unwrap();
+        assert_eq!(found.trials, 2 + 2 + 4, "{found:?}");
+        // a straight push-out in the removal sense, with the scale that a search of the same
+        // curve carries
+        let edge = 0.3e-9;
+        let mut first = made(edge, -1.0, straight(12e-12));
+        let mut tried = Vec::new();
+        let found = search(1.5e-9, -3e-9, resolution, 16, true, None, &mut |x| {
+            let reading = first(x)?;
+            tried.push(Tried { x, pass: reading.pass, clock_to_q: None, margin: reading.margin });
+            Ok(reading)
+        })
+        .unwrap();
+        let before = Value { pass: found.pass, fail: found.fail, tried, ..self::found(Request { kind: Kind::Removal, related: 0.5e-9, constrained: 0.5e-9, state: State::Any }, found.pass) };
+        let guess = bench().guess(Some(Hint { pass: edge + 1.1e-12, scale: before.scale() }));
+        let found = search(1.5e-9, -3e-9, resolution, 16, true, guess, &mut made(edge, -1.0, straight(12e-12))).unwrap();
+        assert!(found.trials <= 6, "{found:?} from {guess:?}");
+    }
+
+    #[test]
+    fn an_extrapolation_past_the_bracket_falls_back_to_bisection() {
+        let resolution = 0.25e-12;
+        // margins that grow slowly, so that the hyperbola reaches the limit far past the failing
+        // end, on a cell that fails abruptly at 6 ps
+        let slow = |x: f64| Ok(if x <= 6e-12 { Reading { pass: true, margin: Some(0.5 + 0.3 * x / 10e-12) } } else { Reading::from(false) });
+        let mut modelled = Vec::new();
+        let found = search(0.0, 10e-12, resolution, 16, false, None, &mut |x| {
+            modelled.push(x);
+            slow(x)
+        })
+        .unwrap();
+        let mut halved = Vec::new();
+        let plain = search(0.0, 10e-12, resolution, 16, false, None, &mut |x| {
+            halved.push(x);
+            Ok((x <= 6e-12).into())
+        })
+        .unwrap();
+        assert_eq!(modelled, halved);
+        assert_eq!(found, plain);
+        assert!(found.pass <= 6e-12 && 6e-12 - found.pass <= resolution);
+        // the prediction from the two passing trials nearest the failing end lies past it
+        let points = [(5e-12, 0.65), (5.625e-12, 0.66875)];
+        assert!(predicted(&points, 1.0, None).unwrap() > 10e-12);
+    }
+
+    #[test]
+    fn a_failing_trial_inside_the_first_extrapolated_step_still_ends_at_the_right_value() {
+        let resolution = 0.25e-12;
+        // the margins follow a hyperbola that reaches the limit at 8 ps, but the cell fails from
+        // 6 ps on
+        let curve = hyperbola(20e-12);
+        let mut tried = Vec::new();
+        let found = search(-3e-9, 1.5e-9, resolution, 16, true, Some(Guess { at: 7e-12, reach: 2e-12, scale: Some(20e-12) }), &mut |x| {
+            let reading = if x <= 6e-12 { Reading { pass: true, margin: Some(curve(8e-12 - x)) } } else { Reading::from(false) };
+            tried.push((x, reading.pass));
+            Ok(reading)
+        })
+        .unwrap();
+        // the guess's passing side at 5 ps predicts 8 ps; just past it fails, and so does the
+        // first counted step, half a step short of it
+        let ps: Vec<(f64, bool)> = tried[2..5].iter().map(|(x, pass)| ((x * 1e15).round() / 1e3, *pass)).collect();
+        assert_eq!(ps, vec![(5.0, true), (8.125, false), (7.875, false)]);
+        assert!(found.pass <= 6e-12 && 6e-12 - found.pass <= resolution, "{found:?}");
+        assert_eq!(found.trials, tried.len());
+    }
+
+    /// A cell whose margins always put the crossing a tenth of a picosecond past its passing end,
+    /// wherever that is, so that every model step creeps.
+    fn creeping(edge: f64) -> impl FnMut(f64) -> Result<Reading> {
+        let mut last: Option<(f64, f64)> = None;
+        move |x: f64| {
+            if x > edge {
+                return Ok(Reading::from(false));
+            }
+            let margin = match last {
+                Some((before, margin)) if x > before => {
+                    let run = (x - before) / 1e-12;
+                    1.0 / ((0.1 / margin + run) / (run + 0.1))
+                }
+                Some((_, margin)) => margin,
+                None => 0.6,
+            };
+            last = Some((x, margin));
+            Ok(Reading { pass: true, margin: Some(margin) })
+        }
+    }
+
+    #[test]
+    fn a_trial_limit_just_reached_passes_and_one_just_past_fails() {
+        let resolution = 0.25e-12;
+        // 4.5 ns to 0.25 ps takes 15 halvings, which the search must never need more than,
+        // whatever the margins say
+        for edge in [0.2e-9, 0.2001e-9] {
+            let found = search(-3e-9, 1.5e-9, resolution, 15, true, None, &mut cell(edge)).unwrap();
+            assert_eq!(found.trials, 2 + 15);
+            let error = search(-3e-9, 1.5e-9, resolution, 14, true, None, &mut cell(edge)).unwrap_err().to_string();
+            assert!(error.contains("no value within") && error.contains("after 14 trials"), "{error}");
+            for limit in [15, 16, 20] {
+                let found = search(-3e-9, 1.5e-9, resolution, limit, true, None, &mut creeping(edge)).unwrap();
+                assert!(found.pass <= edge && edge - found.pass <= resolution, "{limit}: {found:?}");
+                assert!(found.trials <= 2 + limit);
+            }
+            assert!(search(-3e-9, 1.5e-9, resolution, 14, true, None, &mut creeping(edge)).unwrap_err().to_string().contains("no value within"));
+        }
+        // the creeping margins predict the crossing a tenth of a picosecond ahead
+        let mut creep = creeping(1.0);
+        let first = creep(0.0).unwrap().margin.unwrap();
+        let second = creep(2e-12).unwrap().margin.unwrap();
+        let c = predicted(&[(0.0, first), (2e-12, second)], 1.0, None).unwrap();
+        assert!((c - 2.1e-12).abs() < 1e-18, "{c:e}");
+        // a bracket of 4 ps narrowed by an accurate model within its 4 halvings, and not within 3
+        let curve = hyperbola(10e-12);
+        assert!(search(0.0, 4e-12, resolution, 4, false, None, &mut made(2.6e-12, 1.0, &curve)).is_ok());
+        assert!(search(0.0, 4e-12, resolution, 3, false, None, &mut made(2.6e-12, 1.0, &curve)).unwrap_err().to_string().contains("no value within"));
+    }
+
+    #[test]
+    fn the_same_inputs_give_the_same_trials() {
+        let run = || {
+            let mut tried = Vec::new();
+            let guess = Some(Guess { at: 0.2013e-9, reach: 2e-12, scale: Some(25e-12) });
+            let mut curve = made(0.2e-9, 1.0, hyperbola(30e-12));
+            let found = search(-3e-9, 1.5e-9, 0.25e-12, 16, true, guess, &mut |x| {
+                tried.push(x);
+                curve(x)
+            })
+            .unwrap();
+            (found, tried)
+        };
+        assert_eq!(run(), run());
+    }
+
+    #[test]
+    fn the_model_takes_the_two_usable_trials_nearest_the_failing_end() {
+        // a hyperbola of 10 ps scale with its crossing at 20 ps, in both senses
+        let m = |x: f64| 10.0 / (30.0 - x);
+        let points: Vec<(f64, f64)> = [0.0, 12.0, 15.0, 18.0].iter().map(|x| (x * 1e-12, m(*x))).collect();
+        let c = predicted(&points, 1.0, None).unwrap();
+        assert!((c - 20e-12).abs() < 1e-18, "{c:e}");
+        let mirrored: Vec<(f64, f64)> = points.iter().rev().map(|(x, m)| (-x, *m)).collect();
+        assert!((predicted(&mirrored, -1.0, None).unwrap() + 20e-12).abs() < 1e-18);
+        // one usable trial takes the carried scale, and none without one
+        let one = [(0.0, 0.3), (15e-12, m(15.0))];
+        assert!((predicted(&one, 1.0, Some(10e-12)).unwrap() - 20e-12).abs() < 1e-18);
+        assert_eq!(predicted(&one, 1.0, None), None);
+        // margins that do not grow towards the failing end give nothing, whatever is carried
+        let flat = [(12e-12, 0.9), (15e-12, 0.8)];
+        assert_eq!(predicted(&flat, 1.0, Some(10e-12)), None);
+        assert_eq!(predicted(&[], 1.0, Some(10e-12)), None);
+        assert_eq!(scale_between((15e-12, 0.8), (15e-12, 0.7), 1.0), None);
     }
 
     fn found(request: Request, pass: f64) -> Value {
@@ -1237,55 +1674,104 @@ mod tests {
         // none before it, one, and two on the same row in either spacing
         assert_eq!(foreseen(&[], &next), None);
         let first = found(at(Kind::Removal, 0.5e-9, 0.1e-9), 300e-12);
-        assert_eq!(foreseen(std::slice::from_ref(&first), &next), Some(300e-12));
+        assert_eq!(foreseen(std::slice::from_ref(&first), &next), Some(Hint { pass: 300e-12, scale: None }));
         let second = found(at(Kind::Removal, 0.5e-9, 0.2e-9), 320e-12);
-        let line = foreseen(&[first.clone(), second.clone()], &next).unwrap();
+        let line = foreseen(&[first.clone(), second.clone()], &next).unwrap().pass;
         assert!((line - 360e-12).abs() < 1e-18, "{line:e}");
         // searches of another row, kind or state are not its row
         let others = [found(at(Kind::Removal, 0.6e-9, 0.3e-9), 900e-12), found(at(Kind::Recovery, 0.5e-9, 0.3e-9), -900e-12)];
         let mixed = [first.clone(), others[0].clone(), second.clone(), others[1].clone()];
-        assert!((foreseen(&mixed, &next).unwrap() - 360e-12).abs() < 1e-18);
+        assert!((foreseen(&mixed, &next).unwrap().pass - 360e-12).abs() < 1e-18);
         // a pulse width is never foreseen
         let pulse = Request { kind: Kind::ClockHigh, related: 0.5e-9, constrained: 0.5e-9, state: State::Captures(true) };
         assert_eq!(foreseen(&[found(pulse, 200e-12)], &Request { related: 0.6e-9, constrained: 0.6e-9, ..pulse }), None);
     }
 
     #[test]
+    fn a_search_carries_its_scale_over_its_usable_passing_trials() {
+        let request = Request { kind: Kind::Recovery, related: 0.5e-9, constrained: 0.5e-9, state: State::Any };
+        let tried = |x: f64, pass: bool, margin: Option<f64>| Tried { x, pass, clock_to_q: None, margin };
+        let mut value = found(request, 200e-12);
+        value.fail = 200.25e-12;
+        // far, usable, near; the failing trials and the far one do not count
+        value.tried = vec![tried(-3e-9, true, None), tried(1.5e-9, false, None), tried(150e-12, true, Some(0.3)), tried(190e-12, true, Some(0.8)), tried(201e-12, false, None), tried(198e-12, true, Some(0.95)), tried(200e-12, true, Some(0.99))];
+        let scale = value.scale().unwrap();
+        assert!((scale - 10e-12 / (1.0 / 0.8 - 1.0 / 0.99)).abs() < 1e-18, "{scale:e}");
+        assert_eq!(Hint::of(&value), Hint { pass: 200e-12, scale: Some(scale) });
+        // the same trials in another order
+        value.tried.reverse();
+        assert!((value.scale().unwrap() - scale).abs() < 1e-24);
+        // one usable trial, margins that fall towards the failing end, or a pulse that ended at
+        // its swing time give none
+        value.tried = vec![tried(190e-12, true, Some(0.3)), tried(200e-12, true, Some(0.99))];
+        assert_eq!(value.scale(), None);
+        value.tried = vec![tried(190e-12, true, Some(0.99)), tried(200e-12, true, Some(0.8))];
+        assert_eq!(value.scale(), None);
+        let mut swing = found(Request { kind: Kind::ClockHigh, state: State::Captures(true), ..request }, 833e-12);
+        swing.tried = vec![tried(3.833e-9, true, None), tried(833e-12, true, Some(0.9))];
+        assert_eq!(swing.scale(), None);
+        // in the removal sense, where the failing end lies below the passing one
+        let mut removal = found(Request { kind: Kind::Removal, ..request }, 300e-12);
+        removal.fail = 299.75e-12;
+        removal.tried = vec![tried(310e-12, true, Some(0.8)), tried(300e-12, true, Some(0.99))];
+        assert!((removal.scale().unwrap() - scale).abs() < 1e-24);
+    }
+
+    #[test]
+    fn a_row_carries_the_scale_of_its_latest_search_that_measured_one() {
+        let at = |constrained: f64| Request { kind: Kind::Recovery, related: 0.5e-9, constrained, state: State::Any };
+        let with = |constrained: f64, pass: f64, near: Option<f64>| {
+            let mut value = found(at(constrained), pass);
+            value.fail = pass + 0.25e-12;
+            value.tried = vec![Tried { x: pass - 10e-12, pass: true, clock_to_q: None, margin: Some(0.8) }, Tried { x: pass, pass: true, clock_to_q: None, margin: near }];
+            value
+        };
+        let scaled = with(0.1e-9, 200e-12, Some(0.99));
+        let bare = with(0.2e-9, 190e-12, None);
+        let scale = scaled.scale().unwrap();
+        let hint = foreseen(&[scaled.clone(), bare.clone()], &at(0.3e-9)).unwrap();
+        assert!((hint.pass - 180e-12).abs() < 1e-18 && hint.scale == Some(scale), "{hint:?}");
+        let other = with(0.2e-9, 190e-12, Some(0.95));
+        assert_eq!(foreseen(&[scaled.clone(), other.clone()], &at(0.3e-9)).unwrap().scale, other.scale());
+        assert_eq!(foreseen(std::slice::from_ref(&bare), &at(0.3e-9)).unwrap().scale, None);
+    }
+
+    #[test]
     fn a_bracket_that_does_not_hold_is_an_error() {
-        let error = bisect(-3e-9, 1.5e-9, 0.25e-12, 16, true, None, &mut cell(-4e-9)).unwrap_err().to_string();
+        let error = search(-3e-9, 1.5e-9, 0.25e-12, 16, true, None, &mut cell(-4e-9)).unwrap_err().to_string();
         assert!(error.contains("bracket does not hold") && error.contains("must pass"), "{error}");
-        let error = bisect(-3e-9, 1.5e-9, 0.25e-12, 16, true, None, &mut cell(2e-9)).unwrap_err().to_string();
+        let error = search(-3e-9, 1.5e-9, 0.25e-12, 16, true, None, &mut cell(2e-9)).unwrap_err().to_string();
         assert!(error.contains("bracket does not hold") && error.contains("must fail"), "{error}");
-        let error = format!("{:#}", bisect(-3e-9, 1.5e-9, 0.25e-12, 16, true, None, &mut |_| Err(anyhow!("the trial crashed"))).unwrap_err());
+        let error = format!("{:#}", search(-3e-9, 1.5e-9, 0.25e-12, 16, true, None, &mut |_| Err(anyhow!("the trial crashed"))).unwrap_err());
         assert!(error.contains("bracket does not hold") && error.contains("crashed"), "{error}");
     }
 
     #[test]
     fn bisection_stops_at_the_resolution_and_the_limit_is_an_error() {
         // a bracket just inside the resolution needs no halving, one just past it needs one
-        let found = bisect(0.0, 0.25e-12, 0.25e-12, 16, false, None, &mut cell(0.1e-12)).unwrap();
+        let found = search(0.0, 0.25e-12, 0.25e-12, 16, false, None, &mut cell(0.1e-12)).unwrap();
         assert_eq!((found.pass, found.trials), (0.0, 0));
-        let found = bisect(0.0, 0.2501e-12, 0.25e-12, 16, false, None, &mut cell(0.1e-12)).unwrap();
+        let found = search(0.0, 0.2501e-12, 0.25e-12, 16, false, None, &mut cell(0.1e-12)).unwrap();
         assert_eq!(found.trials, 1);
         assert_eq!(found.fail, 0.5 * 0.2501e-12);
         // a bracket that 16 halvings cannot bring to 0.25 ps gives no value
-        let error = bisect(-30e-9, 15e-9, 0.25e-12, 16, true, None, &mut cell(0.2e-9)).unwrap_err().to_string();
+        let error = search(-30e-9, 15e-9, 0.25e-12, 16, true, None, &mut cell(0.2e-9)).unwrap_err().to_string();
         assert!(error.contains("after 16 trials"), "{error}");
-        assert!(bisect(-30e-9, 15e-9, 0.25e-12, 18, true, None, &mut cell(0.2e-9)).is_ok());
+        assert!(search(-30e-9, 15e-9, 0.25e-12, 18, true, None, &mut cell(0.2e-9)).is_ok());
     }
 
     #[test]
     fn pulse_width_is_the_larger_of_push_out_width_and_full_swing() {
         let swing = 0.833e-9;
         // push-out width above the swing time: bisected
-        let (found, pushout) = pulse_search(swing, swing + 3e-9, 0.25e-12, 16, None, &mut |w| Ok(w >= 1.2e-9)).unwrap();
+        let (found, pushout) = pulse_search(swing, swing + 3e-9, 0.25e-12, 16, None, &mut |w| Ok((w >= 1.2e-9).into())).unwrap();
         assert!(pushout && found.pass >= 1.2e-9 && found.pass - 1.2e-9 <= 0.25e-12, "{found:?}");
         // below it: the swing time, from two trials
-        let (found, pushout) = pulse_search(swing, swing + 3e-9, 0.25e-12, 16, None, &mut |w| Ok(w >= 0.32e-9)).unwrap();
+        let (found, pushout) = pulse_search(swing, swing + 3e-9, 0.25e-12, 16, None, &mut |w| Ok((w >= 0.32e-9).into())).unwrap();
         assert!(!pushout);
         assert_eq!((found.pass, found.trials), (swing, 2));
         // a wide pulse that fails is an error
-        assert!(pulse_search(swing, swing + 3e-9, 0.25e-12, 16, None, &mut |w| Ok(w >= 5e-9)).unwrap_err().to_string().contains("bracket does not hold"));
+        assert!(pulse_search(swing, swing + 3e-9, 0.25e-12, 16, None, &mut |w| Ok((w >= 5e-9).into())).unwrap_err().to_string().contains("bracket does not hold"));
     }
 
     #[test]
@@ -1339,8 +1825,8 @@ mod tests {
             }
         }
         // the Liberty value of recovery is -t, so it is positive where the clear must rise first
-        let mut session_free = |x: f64| Ok(x <= -0.2e-9);
-        let found = bisect(-3e-9, 1.5e-9, 0.25e-12, 16, true, None, &mut session_free).unwrap();
+        let mut session_free = |x: f64| Ok((x <= -0.2e-9).into());
+        let found = search(-3e-9, 1.5e-9, 0.25e-12, 16, true, None, &mut session_free).unwrap();
         assert!(-found.pass > 0.0);
     }
 
@@ -1527,6 +2013,79 @@ mod tests {
         assert_eq!(judged(rule.clone(), &[(0.0, 0.0), (1.0, 0.179), (3.0, 0.0)]).unwrap(), Verdict::Pass(None));
         assert_eq!(judged(rule.clone(), &[(0.0, 0.0), (1.0, 0.181), (3.0, 0.0)]).unwrap(), Verdict::Fail);
         assert!(judged(rule, &[(0.0, 0.0), (2.0, 0.0)]).is_err());
+    }
+
+    /// The margin that a judge gives a run, with the settled delay that the deadline was set from.
+    fn margin_of(rule: Rule, samples: &[(f64, f64)], settled: Option<f64>) -> Option<f64> {
+        let (time, v): (Vec<f64>, Vec<f64>) = samples.iter().copied().unzip();
+        let mut judges = [Judge::new(rule, 1.8, 50.0)];
+        decide(&mut judges, &time, &[v]).unwrap();
+        judges[0].margin(settled)
+    }
+
+    fn close(margin: Option<f64>, expected: f64) -> bool {
+        margin.is_some_and(|m| (m - expected).abs() < 1e-9)
+    }
+
+    #[test]
+    fn a_capture_measures_its_push_out_over_the_push_out_allowed() {
+        // settled 0.5, deadline 10 % later: a crossing at 5 % push-out is halfway to the limit
+        let rule = Rule::Capture { clock: 1.0, deadline: 1.55, rise: true, ready: 0.0 };
+        let at = |crossing: f64| [(0.0, 0.0), (crossing - 0.01, 0.0), (crossing + 0.01, 1.8)];
+        assert!(close(margin_of(rule.clone(), &at(1.525), Some(0.5)), 0.5));
+        assert!(close(margin_of(rule.clone(), &at(1.549), Some(0.5)), 0.98));
+        // as fast as settled is 0, faster is below it
+        assert!(close(margin_of(rule.clone(), &at(1.5), Some(0.5)), 0.0));
+        assert!(margin_of(rule.clone(), &at(1.45), Some(0.5)).unwrap() < 0.0);
+        // the bracket's own passing trial has no settled delay, a failing trial no margin, and
+        // a settled delay that leaves no push-out before the deadline is refused
+        assert_eq!(margin_of(rule.clone(), &at(1.525), None), None);
+        assert_eq!(margin_of(rule.clone(), &[(0.0, 0.0), (1.56, 0.0), (1.58, 1.8)], Some(0.5)), None);
+        assert_eq!(margin_of(rule, &at(1.525), Some(0.6)), None);
+    }
+
+    #[test]
+    fn an_output_that_must_stay_low_measures_its_highest_level_over_the_limit() {
+        let rule = Rule::Stay { limit: 0.18, until: 3.0 };
+        // the larger of two bumps, in either order
+        for wave in [[(0.0, 0.0), (1.0, 0.09), (1.5, 0.0), (2.0, 0.045), (3.0, 0.0)], [(0.0, 0.0), (1.0, 0.045), (1.5, 0.0), (2.0, 0.09), (3.0, 0.0)]] {
+            assert!(close(margin_of(rule.clone(), &wave, None), 0.5));
+        }
+        // just inside the limit, and past it, where the trial fails
+        assert!(close(margin_of(rule.clone(), &[(0.0, 0.0), (1.0, 0.1791), (3.0, 0.0)], None), 0.1791 / 0.18));
+        assert_eq!(margin_of(rule, &[(0.0, 0.0), (1.0, 0.181), (3.0, 0.0)], None), None);
+    }
+
+    #[test]
+    fn a_hold_takes_the_largest_of_its_push_out_glitch_and_end_gap() {
+        // Q falls through 50 % after the clock; settled 0.5 and the deadline 10 % later
+        let rule = Rule::Keep { clock: 1.0, deadline: 1.55, rise: false, ready: 0.5, band: 0.18, until: 3.0 };
+        let wave = |crossing: f64, glitch: f64, end: f64| vec![(0.0, 1.8), (0.5, 1.8), (crossing - 0.01, 1.8), (crossing + 0.01, 0.0), (2.0, glitch), (2.2, 0.0), (3.0, end)];
+        // push-out 0.5, glitch 0.7, end gap 0.3 of the band; then each of the others largest
+        assert!(close(margin_of(rule.clone(), &wave(1.525, 0.126, 0.054), Some(0.5)), 0.7));
+        assert!(close(margin_of(rule.clone(), &wave(1.525, 0.036, 0.162), Some(0.5)), 0.9));
+        assert!(close(margin_of(rule.clone(), &wave(1.54, 0.036, 0.054), Some(0.5)), 0.8));
+        // without its settled delay a hold has no margin, and a glitch past the band fails
+        assert_eq!(margin_of(rule.clone(), &wave(1.525, 0.126, 0.054), None), None);
+        assert_eq!(margin_of(rule, &wave(1.525, 0.19, 0.054), Some(0.5)), None);
+    }
+
+    #[test]
+    fn a_clear_pulse_has_no_margin() {
+        let rule = Rule::Clear { ready: 1.0, low: 0.18, until: 3.0 };
+        assert_eq!(margin_of(rule, &[(0.0, 0.0), (1.0, 1.8), (1.5, 0.1), (3.0, 0.05)], Some(0.5)), None);
+    }
+
+    #[test]
+    fn a_trial_takes_the_largest_margin_of_its_outputs() {
+        for (a, b) in [(0.3, 0.8), (0.8, 0.3)] {
+            assert_eq!(largest_margin(&[Some(a), Some(b)]), Some(0.8));
+        }
+        assert_eq!(largest_margin(&[Some(0.3)]), Some(0.3));
+        // an output without one leaves the trial without one
+        assert_eq!(largest_margin(&[Some(0.3), None]), None);
+        assert_eq!(largest_margin(&[None, Some(0.3)]), None);
+        assert_eq!(largest_margin(&[]), None);
     }
 
     /// A bench of a flop with Q and Q_N, for the data checks that watch both.
