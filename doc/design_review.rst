@@ -250,3 +250,41 @@ Review of the change to setup and hold, the 77 K option and SG13G2
      - Setup and hold held to 3 ps absolute are looser than the general 5 % or 2 ps near zero (ten of dfrtp_1's 36 kit entries lie within 60 ps of it) and have no share behind them.
      - ``ifcard compare`` holds setup and hold to 5 % or 2 ps, whichever is larger, and never more than 3 ps (``compare_setup_pct``, ``compare_setup_ps``, ``compare_setup_max_ps``), and interpolation between the index points to a third of that (``share_setup_*``). The bound is built and tested; it judges no written table yet, because setup and hold are not written (row 22).
      - Unit tests ``cells::compare::tests::setup_and_hold_hold_5_percent_or_2_ps_and_never_more_than_3_ps`` (2.1 ps on a 30 ps value fails and 1.9 ps passes, 3.1 ps on 600 ps fails and 2.9 ps passes, either side and either sign, 2.4 ps on 48 ps, the worst setup and hold misses kept in both orders) and ``config::tests::the_written_constraints_name_known_indices_once_and_the_clock_together`` (a floor above its cap and a share above its bound are refused). ``examples/constraint_grid``: the fitted cards hold the full models within 0.5 ps at all 600 points of the 5 by 5 grid.
+
+Review of the change to the CI sample by rows
+---------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 12 8 30 26 26
+
+   * - #
+     - Kind
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - 27
+     - ordinary
+     - serious
+     - A tt_n40C_1v80 card refitted and landed without ``make lib`` leaves that corner's fragments made on the old cards; no sample pair is there, the full-model records do not depend on the cards, and signoff passes the old delay tables, so removal can be 3.75 ps off with CI green. The fresh view was also held only to ``[[rebuilt]]``'s 1 %.
+     - Every fragment, full-model record and between record carries the SHA-256 of each card of its corner, both deck templates, the extracted netlist and four groups of the configuration (corner, indices, bench settings, bounds), and ``ifcard compare`` recomputes them and names each stale file with the inputs that changed. ``ifcard compare --sample`` holds each fresh view within 0.25 ps a time and 0.01 fF a capacitance of the committed view.
+     - ``tests/compare.rs``: ``a_changed_card_or_index_names_the_stale_files`` (one VTH0 changed in a copy of tt_025C_1v80's nfet_01v8 card names all six fragments and records of that corner; one added removal index point names both fragments; a fragment without its digest lines fails) and ``sample_views_tie_to_their_fragment_and_to_the_committed_views`` (a fresh view 0.3 ps off fails and 0.2 ps passes, either sign, in the fragment view and in the record view). Unit tests of ``cells::record::digest`` (each input and group changes only its own digest, a reordered configuration none, a garbled, short, repeated or missing digest fails) and ``cells::record::tests::a_fresh_view_holds_one_resolution_step_in_times_and_its_own_bound_in_capacitance``.
+   * - 28
+     - limits
+     - serious
+     - dfrbp_2 left out of tt_125C_1v80 by a miss on any row: a miss on a sampled row turns the fresh compare red on every landing, though listed; a miss on an unsampled row makes the view's tie look for a fragment that does not exist.
+     - A listed sample pair still rebuilds its rows and its record view. ``ifcard compare --sample`` prints the fresh view's figures beside the listed error without gating on them, and fails only where a pair is neither written nor listed. The committed tie needs a record view always and a fragment view exactly where the fragment is written.
+     - ``tests/compare.rs``: ``sample_views_tie_to_their_fragment_and_to_the_committed_views`` (the pair listed with its fresh fragment view left out passes, and unlisted fails; a missing or garbled view fails in both compares).
+   * - 30
+     - ordinary
+     - moderate
+     - The kit median gate at tt_025C_1v80 reads the kit's 0.01, 0.5 and 1.5 ns related transitions, and a sample of the first and last rows leaves a third of those entries unrebuilt.
+     - ``liberty.sample_related`` is 0.01, 0.5 and 1.5 ns, and every constraint table's row at each, and each pulse width at those three points, is rebuilt with both card sets. The run refuses a sampled transition that an index lacks.
+     - Unit tests ``config::tests::the_sample_names_known_cells_and_corners_once_each`` and ``cells::index::tests::a_sample_keeps_the_rows_at_its_related_transitions_and_refuses_one_an_index_lacks``; ``tests/sample.rs`` holds ``[[rebuilt]]`` to the four views. FIGURE_GATE
+   * - 31
+     - budgets
+     - moderate
+     - At the upper measured figures (9.6 trials, 0.285 s a trial, ``signoff run`` 11 min) the sample by rows plus ``make sta``, 77 K and SG13G2 reaches about 53 min, past the 50 min cap.
+     - The sample rebuilds rows, not tables, and the search places its trials by the passing trials' margins. 77 K and SG13G2 are to be measured before they enter CI.
+     - FIGURE_BUDGET

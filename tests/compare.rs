@@ -5,6 +5,7 @@
 use std::path::{Path, PathBuf};
 
 use ifcard::cells::bench::Flop;
+use ifcard::cells::characterise;
 use ifcard::cells::compare::{self, Options};
 use ifcard::cells::{index, record};
 use ifcard::cells::record::{Record, between_path, read_record, record_path};
@@ -19,8 +20,17 @@ fn root() -> &'static Path {
     Path::new(env!("CARGO_MANIFEST_DIR"))
 }
 
+/// The configuration, with every cell's netlist extracted once: the digests that compare checks
+/// include the netlist, which a clean clone does not hold until an extraction has run.
 fn config() -> Config {
-    Config::load(&root().join("ifcard.toml")).unwrap()
+    static EXTRACTED: std::sync::OnceLock<()> = std::sync::OnceLock::new();
+    let config = Config::load(&root().join("ifcard.toml")).unwrap();
+    EXTRACTED.get_or_init(|| {
+        for cell in &config.liberty.cells {
+            characterise::extract(&config, cell).unwrap();
+        }
+    });
+    config
 }
 
 /// A folder holding a copy of the committed fragments, records and sample views of every cell and

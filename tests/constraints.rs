@@ -7,6 +7,7 @@ use ifcard::cards::kit;
 use ifcard::cells::bench::{load, node, source};
 use ifcard::cells::characterise::{Job, Reply};
 use ifcard::cells::characterise;
+use ifcard::cells::index;
 use ifcard::cells::constraint::{self, Kind, Request, Rule, State, Value};
 use ifcard::cells::liberty::Shipped;
 use ifcard::config::{Config, Corner, pdk_root};
@@ -778,4 +779,36 @@ fn halving_the_step_moves_recovery_and_removal_by_less_than_03_ps() {
         worst = worst.max(moved);
     }
     assert!(worst < 0.3e-12, "halving the step moved a constraint by {:.3} ps", worst * 1e12);
+}
+
+/// A table row run alone, as the CI sample runs it, gives the values that the committed fragment
+/// holds for that row, entry for entry to the written digits: one recovery row of dfrtp_1 at
+/// tt_025C_1v80 with the fitted cards, at a related transition that the sample does not rebuild.
+#[test]
+fn a_row_run_alone_equals_its_row_in_the_whole_table() {
+    let config = Config::default_run().unwrap();
+    let root = folder("row");
+    let corner = "tt_025C_1v80";
+    let related = 0.25e-9;
+    assert!(!config.liberty.sample_related.iter().any(|ns| (ns * 1e-9 - related).abs() < 1e-15));
+    let shipped = Shipped::open(&pdk_root().unwrap().join(&config.kit).join(&config.liberty.library)).unwrap();
+    let scale = shipped.header().unwrap().time.scale;
+    let view = shipped.cell(CELL).unwrap();
+    let flop = ifcard::cells::bench::Flop::of(&view).unwrap();
+    let row: Vec<Request> = index::requests(&view, &flop, scale, &index::Points::of(&config)).unwrap().into_iter().filter(|r| r.kind == Kind::Recovery && (r.related - related).abs() < 1e-15).collect();
+    assert!(row.len() > 2, "the recovery index has no row at {related:e} s");
+
+    let bench = bench(&config, corner, &config.cards.join(corner));
+    let pool = pool(&root, &config);
+    let job = Job::Constraint { bench: Box::new(bench), requests: row.clone(), hints: Vec::new(), follow: true };
+    let Reply::Constraint(values) = pool.run(vec![("row".into(), job)]).unwrap().remove(0) else { panic!("the row came back as another kind") };
+
+    let text = std::fs::read_to_string(Path::new(env!("CARGO_MANIFEST_DIR")).join("lib").join(corner).join(format!("{CELL}.lib"))).unwrap();
+    let written = index::written(&text, CELL, &flop, scale).unwrap();
+    assert_eq!(values.len(), row.len());
+    for value in &values {
+        let (_, table) = written.iter().find(|(r, _)| r.same_point(&value.request)).unwrap_or_else(|| panic!("the fragment has no recovery at {:e} s, {:e} s", value.request.related, value.request.constrained));
+        eprintln!("recovery at {:.4} ns, {:.4} ns: alone {:.4} ps, in the table {:.4} ps, {} trials", value.request.related * 1e9, value.request.constrained * 1e9, value.value * 1e12, table * 1e12, value.trials);
+        assert!((value.value - table).abs() < 1e-18, "alone {:e} s, in the table {table:e} s", value.value);
+    }
 }

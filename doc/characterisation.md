@@ -133,16 +133,31 @@ Each gap between edges is 1 ns after the earlier edge has ended. With CLK high t
 
 The Liberty value is -t for recovery, t for removal and w for a pulse, so recovery is negative where RESET_B may rise after CLK. Each pulse width is searched in both of its states, and the Liberty value is the larger of the two (`constraint::merged`, tested with the larger value in either order). The full-model record holds both states of every pulse point, and `ifcard compare` takes the larger of the record's two for the comparison. Two edges closer than their full swing overlap, and the later edge takes over from its start, so a narrow pulse turns before it reaches the rail.
 
-A recovery search first runs its bracket. The trial at t = -3 ns must pass, and it gives the settled clock-to-Q; the trial at t = +1.5 ns must fail. Removal takes the same two offsets the other way round. A bracket that does not hold, or a trial whose output is not where the sequence puts it (Q high before a capture, Q low before the clear pulse), stops the search with an error that names the bench, the search and the point. This is what catches a bench whose reset polarity is inverted. Bisection then halves the bracket until its ends lie within 0.25 ps, 15 halvings from 4.5 ns, and 16 halvings without reaching that resolution are an error. The value is the passing end. A search that ends within one step (0.25 ps) of either end of its recovery or removal bracket, or of the wide end of a pulse search, never left that end, and the run stops with an error that names the bench and the point. The swing end of a pulse search is not held to this, because a push-out width can lie within a step of the full swing time (333.481 ps against 333.333 ps for dfrtp_1's CLK low pulse capturing 1 at 0.2 ns in the committed tt_025C_1v80 record). `ifcard search` prints every trial, with its offset or width, its verdict and, where it captures, its clock-to-Q, ahead of the value.
+A recovery search first runs its bracket. The trial at t = -3 ns must pass, and it gives the settled clock-to-Q; the trial at t = +1.5 ns must fail. Removal takes the same two offsets the other way round. A bracket that does not hold, or a trial whose output is not where the sequence puts it (Q high before a capture, Q low before the clear pulse), stops the search with an error that names the bench, the search and the point. This is what catches a bench whose reset polarity is inverted. The search then narrows the bracket until its ends lie within 0.25 ps, and the value is the passing end, so both ends of the last bracket were simulated. A search that ends within one step (0.25 ps) of either end of its recovery or removal bracket, or of the wide end of a pulse search, never left that end, and the run stops with an error that names the bench and the point. The swing end of a pulse search is not held to this, because a push-out width can lie within a step of the full swing time (333.481 ps against 333.333 ps for dfrtp_1's CLK low pulse capturing 1 at 0.2 ns in the committed tt_025C_1v80 record). `ifcard search` prints every trial, with its offset or width, its verdict, its clock-to-Q where it captures and its margin where it passes, ahead of the value.
 
-A pulse width is the larger of the push-out width and the full swing time of the driver edge (the transition over 0.6 for the library's ramp). A pulse of the full swing time plus 3 ns must pass first, and it gives the settled clock-to-Q. If a pulse of the full swing time passes too, that time is the value after two trials. Otherwise the width is bisected between the two. At the 0.5 and 1.5 ns indices every pulse width is the full swing time, 0.8333 and 2.5 ns, with both card sets.
+### Margins
 
-A search can start from a guess. After its own bracket it tries the guess 2 ps to either side (`hint_ps`), and where both trials give the same outcome it steps on outwards from the guess, each step twice the last (2, 6, 14, 30 ps and so on past the guess), until the outcome changes or the next step would leave the bracket. Every one of these trials narrows the bracket by its outcome, whichever way it falls, so a poor guess costs trials and changes no result beyond the 0.25 ps resolution. The guesses are of two kinds:
+A passing trial also measures how close it came to failing, as a margin that is 0 far from the limit and 1 at it (`Judge::margin`):
 
-- The full-model search of a point starts from the fitted cards' passing end there. A full-model recovery or removal then takes 8 or 9 trials instead of 17, so the fitted-card searches run first, in a pool of their own, and the full-model searches follow in a second.
-- The fitted-card searches of recovery, removal, setup and hold run one job a table row, in the order of the constrained transition. The first point of a row has no guess, the second starts from the first one's passing end, and each later one from the straight line through the two before it in the constrained transition. A pulse width is searched alone, as before.
+| Rule | Margin |
+| --- | --- |
+| Capture (recovery, setup, the clock pulses) | the push-out of clock-to-Q above its settled value, over the 10 % that the rule allows |
+| Stay (removal) | the highest Q over the 10 % of the supply that the rule allows |
+| Keep (hold) | the largest of the push-out, the glitch back from the furthest point reached and the gap to the new rail at the end, each over its bound |
+| Clear (RESET_B low pulse) | none |
 
-A search's value depends on its guess only within the resolution, so a rebuilt sample equals the committed one as long as both come from the same jobs. The rows cut the fitted-card searches of recovery and removal from 17 trials to about 9 (`make lib` of this issue, below).
+A trial that watches several outputs takes the largest margin. The bracket's own passing trial has no settled delay yet and gives no margin. Towards the failing end the margin of a capture follows a hyperbola in the offset, m = a / (x0 - x), so 1/m falls on a straight line. On dfrtp_1's recovery at tt_025C_1v80 (CLK and RESET_B 0.5 ns, fitted cards) the push-out was 0.26, 0.52, 0.76, 0.93 and 0.99 of the limit at 93.8, 164.1, 199.2, 217.4 and 222.5 ps, and the limit lay at 223.4 ps. 1/m flattens towards the crossing, so the line through two trials lands a little short of it, on the passing side.
+
+### Placing the trials
+
+Each trial goes where the margins of the passing trials, extrapolated on that hyperbola, reach the limit (`constraint::search`). The hyperbola is taken through the two passing trials nearest the failing end whose margin is at least 0.5, or through the only one with the scale a that a guess carries. Margins below 0.5 miss the crossing by tens of picoseconds and are not used. A trial aims half a resolution step to the passing side of the predicted crossing. Where the prediction lies within a step of the passing end, the trial goes half a step past it, and never more than one step past the passing end, so that a good prediction closes the bracket with its next trial. The search halves the bracket instead after a model step that did not halve it, where the model places no trial strictly inside the bracket (no two usable margins, margins that do not grow towards the failing end, a prediction outside the bracket), and once the steps left equal the halvings still needed. It therefore never runs out of its 16 steps where bisection would have finished, and 16 steps without reaching the resolution are still an error. Removal's highest Q stays below 2 % of its limit until a trial fails outright (0.3 to 1.7 % in the full-model search at CLK and RESET_B 0.5 ns, tt_025C_1v80, `ifcard search --full`), and the RESET_B low pulse has no margin, so both are found by halving in practice. The method is tested on made curves (a push-out growing as 1/(t0 - t) and a linear one, in both senses, a curve whose prediction overshoots the bracket, a failing trial inside the first model step, and the step limit just reached and just past) in `cells::constraint::tests`.
+
+A search can start from a guess. Its first trial lies 2 ps (`hint_ps`) to the passing side of the guess. Where that passes, the next trials go just past the crossing that the margins predict, at most four times, and then outwards past the guess, each step twice the last, until one fails. Where it fails, trials step outwards on the passing side until one passes. Every one of these trials narrows the bracket by its outcome, whichever way it falls, so a poor guess costs trials and changes no result beyond the 0.25 ps resolution. The guesses are of two kinds:
+
+- The full-model search of a point starts from the fitted cards' passing end there, with the scale of the hyperbola that the fitted search measured (`constraint::Hint`). The fitted-card searches run first, in a pool of their own, and the full-model searches follow in a second.
+- The fitted-card searches of recovery, removal, setup and hold run one job a table row, in the order of the constrained transition. The first point of a row has no guess, the second starts from the first one's passing end, and each later one from the straight line through the two before it in the constrained transition, each with the scale of the search before it. A pulse width is searched alone.
+
+A search's value depends on its guess only within the resolution, so a rebuilt sample equals the committed one as long as both come from the same jobs.
 
 The corners of every PWL source lie on a 1 fs grid. Without it, ngspice stopped one recovery trial of the new index (dfrtp_1 at tt_025C_1v80, CLK 1.375 ns, RESET_B 0.35 ns, the bracket's t = -3 ns) with "Timestep too small" at the clock edge's first corner, which lay 312.5 steps of 5 ps plus 1.1e-19 s after the clear edge's last corner. On the grid the same search gives -362.1 ps.
 
