@@ -281,10 +281,10 @@ Review of the change to the CI sample by rows
      - moderate
      - The kit median gate at tt_025C_1v80 reads the kit's 0.01, 0.5 and 1.5 ns related transitions, and a sample of the first and last rows leaves a third of those entries unrebuilt.
      - ``liberty.sample_related`` is 0.01, 0.5 and 1.5 ns, and every constraint table's row at each, and each pulse width at those three points, is rebuilt with both card sets. The run refuses a sampled transition that an index lacks.
-     - Unit tests ``config::tests::the_sample_names_known_cells_and_corners_once_each`` and ``cells::index::tests::a_sample_keeps_the_rows_at_its_related_transitions_and_refuses_one_an_index_lacks``; ``tests/sample.rs`` holds ``[[rebuilt]]`` to the four views. FIGURE_GATE
+     - Unit tests ``config::tests::the_sample_names_known_cells_and_corners_once_each`` and ``cells::index::tests::a_sample_keeps_the_rows_at_its_related_transitions_and_refuses_one_an_index_lacks``; ``tests/sample.rs`` holds ``[[rebuilt]]`` to the four views.
    * - 31
      - budgets
      - moderate
      - At the upper measured figures (9.6 trials, 0.285 s a trial, ``signoff run`` 11 min) the sample by rows plus ``make sta``, 77 K and SG13G2 reaches about 53 min, past the 50 min cap.
      - The sample rebuilds rows, not tables, and the search places its trials by the passing trials' margins. 77 K and SG13G2 are to be measured before they enter CI.
-     - FIGURE_BUDGET
+     - ``make lib`` of this issue: 8.29 trials a value with the fitted cards (recovery 7.0 to 8.2, removal 8.8 to 9.1, against 9.1 to 9.6) and 6.22 with the full models (against 7.64), the largest change of a written value 0.243 ps. A row of recovery run alone in ``tests/constraints.rs`` took 5 to 7 trials a guessed point. The CI time on two cores is in the closing note of the issue on CI within its budget.

@@ -144,7 +144,7 @@ fn committed_records_judge_the_committed_fragments() {
         let table = index::table_of(Kind::Removal, &written).unwrap().at(request.related, request.constrained).unwrap();
         between.full[first].value = table - apart;
         between.fitted[first].value = table;
-        std::fs::write(&path, between.render()).unwrap();
+        std::fs::write(&path, with_digests(&path, between.render())).unwrap();
         assert_eq!(run(&folder, false).is_ok(), passes, "{apart:e}");
     }
 
@@ -160,6 +160,9 @@ fn committed_records_judge_the_committed_fragments() {
     let row = format!("sky130_hd:liberty:{CELL}/{CORNER}/present   removal +3.98 ps against the full models\n");
     let folder = copy("fragment_absent", &row);
     std::fs::remove_file(folder.join("lib").join(CORNER).join(format!("{CELL}.lib"))).unwrap();
+    // the fragment's sample view, which make lib leaves out with it, fails while it stands
+    assert!(run(&folder, false).unwrap_err().contains("a view of a fragment that is left out"));
+    std::fs::remove_file(view(&folder, &format!("{CELL}.lib"))).unwrap();
     run(&folder, false).unwrap();
     std::fs::write(folder.join("pending"), own_rows()).unwrap();
     assert!(run(&folder, false).is_err());
@@ -173,6 +176,13 @@ fn committed_records_judge_the_committed_fragments() {
     std::fs::write(&record, read.render()).unwrap();
     let error = run(&folder, false).unwrap_err();
     assert!(error.contains("nfet_01v8.spice"), "{error}");
+}
+
+/// A record's new text with the digest lines of the file it replaces, so that a case changes only
+/// what it names.
+fn with_digests(path: &Path, text: String) -> String {
+    let lines = record::digest::read(&std::fs::read_to_string(path).unwrap()).unwrap().lines();
+    record::noted(&text, &lines)
 }
 
 /// The constraints that the fragment in a copy holds.
@@ -340,8 +350,10 @@ fn a_changed_card_or_index_names_the_stale_files() {
     copy_tree(&root().join("cards"), &cards);
     let card = cards.join(CORNER).join("nfet_01v8.spice");
     let text = std::fs::read_to_string(&card).unwrap();
-    let at = text.find("+ vth0 = ").expect("the card has no vth0 line");
-    let changed = format!("{}+ vth0 = 0.1{}", &text[..at], &text[at + "+ vth0 = ".len()..]);
+    let at = text.find(" vth0 = ").expect("the card has no vth0") + " vth0 = ".len();
+    let end = at + text[at..].find(' ').unwrap();
+    let changed = format!("{}0.55{}", &text[..at], &text[end..]);
+    assert_ne!(changed, text);
     std::fs::write(&card, changed).unwrap();
     let error = run_with(&config_for(&folder, Some(&cards)), &folder, false).unwrap_err();
     for cell in ["sky130_fd_sc_hd__dfrtp_1", "sky130_fd_sc_hd__dfrbp_2"] {
@@ -365,7 +377,8 @@ fn a_changed_card_or_index_names_the_stale_files() {
     let folder = copy("no_digest", "");
     let path = folder.join("lib").join(CORNER).join(format!("{CELL}.lib"));
     let text = std::fs::read_to_string(&path).unwrap();
-    let kept: Vec<&str> = text.lines().filter(|line| !line.trim_start().starts_with("digest ")).collect();
+    // the comment closes on the last digest line, so the closing is kept
+    let kept: Vec<&str> = text.lines().map(|line| if line.trim_start().starts_with("digest ") { if line.ends_with("*/") { "*/" } else { "" } } else { line }).collect();
     std::fs::write(&path, kept.join("\n") + "\n").unwrap();
     let error = run(&folder, false).unwrap_err();
     assert!(error.contains("no digest lines"), "{error}");

@@ -381,6 +381,8 @@ The kit's own clock-to-Q rise table of dfrtp_1 lies up to 17 % below these runs 
 | One trial | 0.09 s (recovery at the 0.01 ns transitions, 17 trials in 1.5 s) to 0.28 s (CLK 0.01 ns, RESET_B 1.5 ns, 17 trials in 4.7 s) | `ifcard search` on one core |
 | Trials a value | 9.1 to 9.6 on average for recovery and removal with the fitted cards, from the rows' guesses (17 for the first point of a row, the bracket and 15 halvings), against 17 for every point before, and 8 or 9 with the full models (the bracket, two trials around the fitted value and 4 halvings), 2 for a pulse width that is the full swing time, 16 for one that is bisected (2 and 14 halvings) | `ifcard liberty --jobs 6` of the setup and hold issue, and `make lib` before it |
 | Both flops at all three corners, everything, in one run with the fitted searches in table rows | 78 min 6 s wall on 6 workers | `taskset -c 2-7 ifcard liberty --jobs 6`, the setup and hold issue |
+| Trials a value with the margin search | 8.29 with the fitted cards over the 2250 index-point searches of both flops at three corners (recovery 7.0 to 8.2, removal 8.8 to 9.1, CLK high 5.6 to 6.4, CLK low 8.7 to 11.8, RESET_B low 7.4 to 12.1), and 6.22 with the full models against 7.64 in the records of cbb98f6; 3.89 s a fitted value in its worker, with eleven to fourteen processes on eight cores | `ifcard liberty --jobs 8` of the issue on CI within its budget, its `build/liberty/*/*.json` and records |
+| Both flops at all three corners, everything, with the margin search and the sample views | 115 min 6 s wall, 570 min of CPU, on 8 workers sharing the machine with other runs (6 cores for the last hour) | the same run |
 | Setup and hold searches | 0.285 s a trial with the fitted cards for dfrtp_1 (968 searches on an 11 by 11 grid at two corners in 23 min 16 s on two workers, 10.1 trials a search in table rows) | `examples/constraint_grid`, the setup and hold issue |
 | Constraint tests (`tests/constraints.rs`, `tests/halt.rs`) | 56 s wall on 8 cores, the per-flavour test included | `cargo test --release --locked` at 8ca9914 |
 | Step-halving test | 34 s wall on 8 cores | `cargo test --release --test liberty` |
