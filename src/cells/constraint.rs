@@ -186,7 +186,7 @@ impl From<bool> for Reading {
 
 /// A start for a search from an earlier one nearby: the passing end expected near the edge, how
 /// far to its passing side the first trial goes, and the scale of the margin's hyperbola that the
-/// earlier search measured near its own edge, where known.
+/// earlier search measured, where known.
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct Guess {
     pub at: f64,
