@@ -1660,6 +1660,10 @@ mod tests {
         let flat = [(12e-12, 0.9), (15e-12, 0.8)];
         assert_eq!(predicted(&flat, 1.0, Some(10e-12)), None);
         assert_eq!(predicted(&[], 1.0, Some(10e-12)), None);
+        // a garbled margin is not a usable one
+        let garbled = [(12e-12, f64::NAN), (15e-12, m(15.0))];
+        assert!((predicted(&garbled, 1.0, Some(10e-12)).unwrap() - 20e-12).abs() < 1e-18);
+        assert_eq!(predicted(&[(15e-12, f64::INFINITY)], 1.0, Some(10e-12)), None);
         assert_eq!(scale_between((15e-12, 0.8), (15e-12, 0.7), 1.0), None);
     }
 
