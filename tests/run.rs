@@ -256,16 +256,23 @@ fn a_relative_kit_path_reaches_the_extraction_and_the_search_prints_its_trials()
     trials_printed(&text, "offset", true);
 }
 
-/// Every trial of the search is printed with its offset or width and verdict, as many as the
-/// summary counts; a search whose trials capture gives their clock-to-Q where they pass.
+/// Every trial of the search is printed with its offset or width, verdict and margin, as many as
+/// the summary counts; a search whose trials capture gives their clock-to-Q where they pass.
 fn trials_printed(text: &str, axis: &str, captures: bool) {
     let trials: Vec<&str> = text.lines().filter(|l| l.starts_with("trial ")).collect();
     let count: usize = text.lines().find_map(|l| l.split(" trials,").next().filter(|_| l.contains(" trials,"))?.rsplit(' ').next()?.parse().ok()).expect("no count of trials");
     assert_eq!(trials.len(), count, "{text}");
     for line in &trials {
         assert!(line.contains(&format!(": {axis} ")) && (line.contains(", pass, clock-to-Q") || line.contains(", fail, clock-to-Q -")), "{line}");
+        // each trial ends with its margin, a number where a trial passes with a settled delay to
+        // measure against (below zero where it settles early) and - otherwise
+        let (before, margin) = line.rsplit_once(", margin ").unwrap_or_else(|| panic!("no margin: {line}"));
+        assert!(margin == "-" || margin.parse::<f64>().is_ok_and(f64::is_finite), "{line}");
+        if line.contains(", fail,") {
+            assert_eq!(margin, "-", "{line}");
+        }
         if line.contains(", pass,") {
-            assert_eq!(line.ends_with("clock-to-Q -"), !captures, "{line}");
+            assert_eq!(before.ends_with("clock-to-Q -"), !captures, "{line}");
         }
     }
     assert!(trials.iter().any(|l| l.contains(", pass,")) && trials.iter().any(|l| l.contains(", fail,")), "{text}");

@@ -108,7 +108,7 @@ recovery_bracket_ns = [-3.0, 1.5]   # clear rise minus clock rise: recovery pass
 pulse_margin_ns = 3.0   # the wide pulse that must pass is this much longer than the full swing time
 resolution_ps = 0.25
 bisection_trials = 16   # halvings after the bracket
-hint_ps = 2             # a full-model search first brackets the fitted value by this much either side
+hint_ps = 2             # a guessed search first tries this far to the passing side of its guess
 compare_ps = 3          # recovery and removal, fitted cards against full models
 compare_pulse_pct = 5   # pulse width: this share or the next, whichever is larger
 compare_pulse_ps = 2
