@@ -410,8 +410,9 @@ fn resolve(from: &Path, target: &str) -> PathBuf {
 
 // BINS
 
-/// ngspice 45 accepts a size up to 1 nm outside a bin's edges (w = 0.421 um selects a bin whose
-/// wmax is 0.42 um, 0.4211 um does not), and searches the bins from the last one defined.
+/// Without `ngbehavior` hs or hsa, ngspice 45 accepts a size up to 1 nm outside a bin's edges
+/// (w = 0.421 um selects a bin whose wmax is 0.42 um, 0.4211 um does not), and searches the bins
+/// from the last one defined. Under hs or hsa it accepts no size past an edge.
 pub const BIN_TOLERANCE_M: f64 = 1e-9;
 
 impl Model {

@@ -24,7 +24,7 @@ The project needs `signoff`, the workplace's sign-off command, configured in `si
 | Tool | Use |
 | --- | --- |
 | Rust (cargo) | the `ifcard` crate |
-| ngspice 45 with libngspice | every simulation; the library is loaded at run time (`IFCARD_LIBNGSPICE` overrides the name `libngspice.so.0`) |
+| ngspice 45 with libngspice | every simulation, run without `ngbehavior` hs or hsa; the library is loaded at run time (`IFCARD_LIBNGSPICE` overrides the name `libngspice.so.0`) |
 | sky130A under `$PDK_ROOT` | the kit's combined models, `libs.tech/combined/sky130.lib.spice` |
 | signoff | sign-off, the spec rows that judge the cards, and the extracted cell netlists (`signoff extract`) |
 | OpenSTA (`sta`) | `tests/sta.rs` times a two-flop netlist on each corner's fragments |

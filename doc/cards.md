@@ -7,7 +7,7 @@ A card is one flavour of the kit at one process corner, restated at the target t
 - The restatement sets TNOM to the target temperature and zeroes KT1, KT1L, KT2, UTE, UA1, UB1, UC1, AT, PRT, TVOFF, XTIS, TPB, TPBSW, TPBSWG, TCJ, TCJSW and TCJSWG, with their L, W and P terms. It also zeroes every other parameter of ngspice's BSIM4v5 table that acts only through the temperature equations (UD1, XTID, TVFBSDOFF, the XTS and TNJTS families and TKU0) where the kit's bin sets it.
 - It then writes into each bin what BSIM4's temperature routine makes of the kit's bin at the target temperature, in the parameters that carry it (next section), so that the restated card already behaves as the kit does there.
 - The fit starts from the restated card. The targets are ngspice sweeps of the kit's own model (`libs.tech/combined`) at the target temperature. The fit never sees a held-out curve or size (`cards::flow::tests`), and the configuration reader refuses a bias curve that is both fitted and held out.
-- The card file keeps the kit's wrapper subcircuit (`sky130_fd_pr__nfet_01v8` and so on) with the corner's global parameters folded in. It holds every bin that a cell size or listed fit size selects, and no other. ngspice 45 accepts a size up to 1 nm past a bin edge and takes the last bin defined that covers it, and the planner selects bins by the same rule.
+- The card file keeps the kit's wrapper subcircuit (`sky130_fd_pr__nfet_01v8` and so on) with the corner's global parameters folded in. It holds every bin that a cell size or listed fit size selects, and no other. Without `ngbehavior` hs or hsa, ngspice 45 accepts a size up to 1 nm past a bin edge and takes the last bin defined that covers it, and the planner selects bins by the same rule. Under hsa, which the kit's spinit sets, the cards refuse the flops' W = 1.0 um devices, so decks that use the cards run without hs or hsa.
 - A parameter that neither the restatement nor the fit moves is written with the shortest text that reads back as the kit's folded double, so that it equals the kit's value exactly. Some bins' ETA0 terms cancel to about 1e-15 at a corner of the bin (nshort_model.48 at 0.42/0.15 um), and the earlier 11-digit cards turned that sum into -9.41e-11, which ngspice reported as a negative ETA0 on every load. `tests/cards.rs` compares 8355 values of the committed cards with the kit's value or its restated value to 1e-15 relative, 306 of them restated.
 - A deck that uses cards states `.temp` equal to their TNOM. The playback bench refuses any other temperature.
 
@@ -59,7 +59,7 @@ The planner (`plan.rs`) derives these for every written bin from the kit's range
 - A bin fitted at one length or one width, or whose fit sizes do not reach both edges of each axis, is refused.
 - A written bin without a held-out size strictly between its edge fit sizes in both W and L is refused.
 - A held-out size may be neither a cell size nor a fit size.
-- A fit size that no cell uses may not sit on an edge that two bins share, because ngspice would run it in the bin defined last. The message names the bin that ngspice selects. Cell sizes may sit there (dfrtp_1's W = 1.0 um devices run in the 0.55 to 1.0 um bins).
+- A fit size that no cell uses may not sit on an edge that two bins share, because ngspice would run it in the bin defined last. The message names the bin that ngspice selects. Cell sizes may sit there (the W = 1.0 um devices of both flops run in the 0.55 to 1.0 um bins without hs or hsa).
 - The playback bench reads every size of its cell's extracted netlist and fails when one is not listed in `cells`.
 
 Every fit, held-out and probe size is checked to run in the same bin in card and kit, from what ngspice reports for the instance. `showmod` cuts model names at 20 characters with the instance prefix (`x1:sky130_fd_pr__spec`), so the check takes the name as far as it is printed together with the bin's `lmin`, `lmax`, `wmin` and `wmax`. The flow checks the kit's targets, each fit deck and the probe of the finished cards, and the playback bench compares its kit and card decks.
