@@ -207,6 +207,159 @@ fn setup_and_hold_time_at_tt_125c_1v80() {
     time_corner("tt_125C_1v80");
 }
 
+// ARCS FROM RESET_B
+
+/// The group that opens at the first '{' at or after `from`, braces included.
+fn block(text: &str, from: usize) -> &str {
+    let open = from + text[from..].find('{').unwrap_or_else(|| panic!("no group opens after byte {from}"));
+    let mut depth = 0;
+    for (offset, c) in text[open..].char_indices() {
+        match c {
+            '{' => depth += 1,
+            '}' => {
+                depth -= 1;
+                if depth == 0 {
+                    return &text[open..=open + offset];
+                }
+            }
+            _ => {}
+        }
+    }
+    panic!("the group at byte {open} is not closed")
+}
+
+fn numbers(quoted: &str, what: &str) -> Vec<f64> {
+    quoted.split(',').map(|word| word.trim().parse().unwrap_or_else(|_| panic!("'{word}' of {what} is not a number"))).collect()
+}
+
+/// One delay table of a written fragment: index_1, index_2 and the rows of values.
+struct Table {
+    slews: Vec<f64>,
+    loads: Vec<f64>,
+    values: Vec<Vec<f64>>,
+}
+
+fn table(fragment: &str, pin: &str, related: &str, name: &str) -> Table {
+    let what = format!("{name} of {related} -> {pin}");
+    let at = fragment.find(&format!("pin (\"{pin}\")")).unwrap_or_else(|| panic!("no pin {pin} in the fragment"));
+    let pin_group = block(fragment, at);
+    let timing = pin_group
+        .match_indices("timing ()")
+        .map(|(start, _)| block(pin_group, start))
+        .find(|group| group.contains(&format!("related_pin : \"{related}\";")))
+        .unwrap_or_else(|| panic!("no timing of {related} -> {pin} in the fragment"));
+    let start = timing.find(&format!("{name} (")).unwrap_or_else(|| panic!("no {what}"));
+    let group = block(timing, start);
+    let quoted = |key: &str| -> Vec<String> {
+        let start = group.find(&format!("{key} (")).unwrap_or_else(|| panic!("no {key} in the {what}")) + key.len() + 2;
+        let end = start + group[start..].find(");").unwrap_or_else(|| panic!("{key} of the {what} is not closed"));
+        group[start..end].split('"').skip(1).step_by(2).map(String::from).collect()
+    };
+    let slews = numbers(&quoted("index_1")[0], &what);
+    let loads = numbers(&quoted("index_2")[0], &what);
+    let values: Vec<Vec<f64>> = quoted("values").iter().map(|row| numbers(row, &what)).collect();
+    assert!(values.len() == slews.len() && values.iter().all(|row| row.len() == loads.len()), "the {what} is not {} by {}", slews.len(), loads.len());
+    Table { slews, loads, values }
+}
+
+/// The arrival at an output port and the edge there, from the flop's line of one reported path.
+fn arrival(report: &str, pin: &str) -> (f64, char) {
+    let line = report
+        .lines()
+        .map(str::trim)
+        .find(|line| line.ends_with(&format!("flop/{pin} (sky130_fd_sc_hd__dfrbp_2)")))
+        .unwrap_or_else(|| panic!("no line of flop/{pin} in the path\n{report}"));
+    let words: Vec<&str> = line.split_whitespace().collect();
+    let delay = words[0].parse().unwrap_or_else(|_| panic!("no delay leads '{line}'"));
+    let edge = words[2].chars().next().filter(|c| *c == '^' || *c == 'v').unwrap_or_else(|| panic!("no edge in '{line}'"));
+    (delay, edge)
+}
+
+/// OpenSTA must build both arcs from RESET_B of a dfrbp_2 library, as a clear arc to Q (falling)
+/// and a preset arc to Q_N (rising), and time a path through each with the delay that the
+/// fragment writes at the third point of its slew and load indices.
+fn reset_arcs(library: &Path) {
+    let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+    let script = root.join("tests/cases/sta/reset_arcs.tcl");
+    let text = std::fs::read_to_string(library).unwrap_or_else(|e| panic!("cannot read {}: {e}", library.display()));
+    let name = library.strip_prefix(root).unwrap_or(library).display().to_string();
+
+    // (port, pin, edge at the pin, table, arc in report_lib_cell)
+    let outputs = [("q", "Q", 'v', "cell_fall", "v -> v"), ("q_n", "Q_N", '^', "cell_rise", "v -> ^")];
+    let tables: Vec<Table> = outputs.iter().map(|(_, pin, _, delay, _)| table(&text, pin, "RESET_B", delay)).collect();
+    let slew = tables[1].slews[2];
+    assert_eq!(tables[0].slews[2], slew, "Q and Q_N of {name} take different slew indices");
+
+    let folder = folder(&name.replace('/', "_"));
+    let output = Command::new("sta")
+        .args(["-no_init", "-no_splash", "-exit"])
+        .arg(&script)
+        .env("LIB", library)
+        .env("SLEW", slew.to_string())
+        .env("LOAD_Q", tables[0].loads[2].to_string())
+        .env("LOAD_Q_N", tables[1].loads[2].to_string())
+        .current_dir(&folder)
+        .output()
+        .expect("cannot run sta, OpenSTA must be on PATH");
+    let stdout = String::from_utf8_lossy(&output.stdout);
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    std::fs::write(folder.join("sta.log"), format!("{stdout}{stderr}")).unwrap();
+    assert!(output.status.success(), "sta exited with {} on {name}:\n{stdout}{stderr}", output.status);
+    let messages: Vec<&str> = stdout.lines().chain(stderr.lines()).filter(|line| line.trim_start().starts_with("Warning") || line.trim_start().starts_with("Error")).collect();
+    assert!(messages.is_empty(), "sta printed messages on {name}:\n{}", messages.join("\n"));
+
+    let (cell, paths) = stdout.split_once("PATH q\n").unwrap_or_else(|| panic!("no paths reported on {name}:\n{stdout}"));
+    let (to_q, to_q_n) = paths.split_once("PATH q_n\n").unwrap_or_else(|| panic!("no path to q_n reported on {name}:\n{stdout}"));
+    let lines: Vec<&str> = cell.lines().map(str::trim).collect();
+    for ((port, pin, edge, delay_name, arc), (table, report)) in outputs.iter().zip(tables.iter().zip([to_q, to_q_n])) {
+        let heading = format!("RESET_B -> {pin}");
+        let at = lines.iter().position(|line| *line == heading).unwrap_or_else(|| panic!("OpenSTA built no {heading} arc from {name}:\n{cell}"));
+        assert_eq!(lines.get(at + 1), Some(&"Reg Set/Clr"), "{heading} of {name} is not a set or clear arc:\n{cell}");
+        assert_eq!(lines.get(at + 2), Some(arc), "{heading} of {name} is not {arc}:\n{cell}");
+
+        assert!(!report.contains("No paths found."), "no path from reset_b to {port} on {name}:\n{report}");
+        let (delay, seen) = arrival(report, pin);
+        let written = table.values[2][2];
+        assert_eq!(seen, *edge, "the path from reset_b to {port} on {name} ends on the wrong edge:\n{report}");
+        assert!((delay - written).abs() < 6e-5, "the path from reset_b to {port} on {name} takes {delay} ns, the fragment's {delay_name} is {written} ns at {slew} ns and {} pF:\n{report}", table.loads[2]);
+        eprintln!("{name}: {heading} {arc}, path {delay:.4} ns against {written:.6} ns written at {slew} ns and {} pF", table.loads[2]);
+    }
+}
+
+fn fragment(corner: &str) -> PathBuf {
+    Path::new(env!("CARGO_MANIFEST_DIR")).join("lib").join(corner).join("sky130_fd_sc_hd__dfrbp_2.lib")
+}
+
+#[test]
+fn reset_arcs_of_dfrbp_2_time_at_tt_025c_1v80() {
+    reset_arcs(&fragment("tt_025C_1v80"));
+}
+
+#[test]
+fn reset_arcs_of_dfrbp_2_time_at_tt_n40c_1v80() {
+    reset_arcs(&fragment("tt_n40C_1v80"));
+}
+
+#[test]
+fn reset_arcs_of_dfrbp_2_time_at_tt_125c_1v80() {
+    reset_arcs(&fragment("tt_125C_1v80"));
+}
+
+#[test]
+fn reset_arcs_of_every_dfrbp_2_sample_view_time() {
+    let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+    let mut views: Vec<PathBuf> = std::fs::read_dir(root.join("lib/sample"))
+        .expect("no lib/sample")
+        .map(|corner| corner.unwrap().path().join("sky130_fd_sc_hd__dfrbp_2.lib"))
+        .filter(|path| path.is_file())
+        .collect();
+    views.sort();
+    assert!(!views.is_empty(), "no sample view of sky130_fd_sc_hd__dfrbp_2 under lib/sample");
+    for view in &views {
+        reset_arcs(view);
+    }
+}
+
 // SAMPLE VIEWS
 
 /// Every committed sample view, which signoff's liberty check does not read: OpenSTA reads each
