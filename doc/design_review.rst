@@ -288,3 +288,23 @@ Review of the change to the CI sample by rows
      - At the upper measured figures (9.6 trials, 0.285 s a trial, ``signoff run`` 11 min) the sample by rows plus ``make sta``, 77 K and SG13G2 reaches about 53 min, past the 50 min cap.
      - The sample rebuilds rows, not tables, and the search places its trials by the passing trials' margins. 77 K and SG13G2 are to be measured before they enter CI.
      - ``make lib`` of this issue: 8.29 trials a value with the fitted cards (recovery 7.0 to 8.2, removal 8.8 to 9.1, against 9.1 to 9.6) and 6.22 with the full models (against 7.64), the largest change of a written value 0.243 ps. A row of recovery run alone in ``tests/constraints.rs`` took 5 to 7 trials a guessed point. The CI time on two cores is in the closing note of the issue on CI within its budget.
+
+Faults found after landing
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 12 8 30 26 26
+
+   * - #
+     - Kind
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - 32
+     - ordinary
+     - serious
+     - dfrbp_2's RESET_B to Q_N arc was a clear arc with rise tables, which OpenSTA drops, so that path went untimed.
+     - Written as a preset arc.
+     - ``tests/sta.rs``: ``reset_arcs_of_dfrbp_2_time_at_*`` and ``reset_arcs_of_every_dfrbp_2_sample_view_time``.

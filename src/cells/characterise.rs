@@ -940,6 +940,28 @@ pub fn run(config: &Config, pool: &Pool, options: &Options) -> Result<Vec<CellRe
     Ok(reports)
 }
 
+/// The arc from the clear pin to one output, named by the edge that it drives.
+#[derive(Debug, PartialEq)]
+pub struct ResetArc {
+    pub timing_type: &'static str,
+    pub sense: &'static str,
+    pub delay: &'static str,
+    pub transition: &'static str,
+}
+
+impl ResetArc {
+    /// Liberty's clear arc drives its pin low and its preset arc drives it high, so the clear of
+    /// an inverted output is written as a preset arc. OpenSTA builds no arc from a clear group
+    /// that holds only rise tables.
+    pub fn of(inverted: bool) -> ResetArc {
+        if inverted {
+            ResetArc { timing_type: "preset", sense: "negative_unate", delay: "cell_rise", transition: "rise_transition" }
+        } else {
+            ResetArc { timing_type: "clear", sense: "positive_unate", delay: "cell_fall", transition: "fall_transition" }
+        }
+    }
+}
+
 #[allow(clippy::too_many_arguments)]
 pub fn render(report: &CellReport, header: &Header, view: &CellView, variables: &[String; 2], area: f64, corner: &Corner, slews: &[f64], loads: &[(String, Vec<f64>)], generator: &str, notes: Vec<String>, constraints: Vec<liberty::ConstraintOut>) -> Result<String> {
     let time = header.time.scale;
@@ -964,12 +986,12 @@ pub fn render(report: &CellReport, header: &Header, view: &CellView, variables: 
             ],
         };
         let clear = find("clear", *inverted)?;
-        let (delay_name, transition_name, sense) = if *inverted { ("cell_rise", "rise_transition", "negative_unate") } else { ("cell_fall", "fall_transition", "positive_unate") };
+        let arc = ResetArc::of(*inverted);
         let clear = Timing {
             related_pin: flop.clear.clone(),
-            timing_type: "clear".into(),
-            timing_sense: sense.into(),
-            tables: vec![Arc2 { name: delay_name, values: in_time(&clear.delay) }, Arc2 { name: transition_name, values: in_time(&clear.transition) }],
+            timing_type: arc.timing_type.into(),
+            timing_sense: arc.sense.into(),
+            tables: vec![Arc2 { name: arc.delay, values: in_time(&clear.delay) }, Arc2 { name: arc.transition, values: in_time(&clear.transition) }],
         };
         outputs.insert(output.clone(), vec![edge, clear]);
     }
@@ -1124,6 +1146,14 @@ mod tests {
         assert!(tables(&points, &[1e-11], &[1e-15, 2e-15], 0, "Q", "clear", false).is_err());
         assert!(tables(&points, &[1e-11], &[1e-15], 0, "Q", EDGE, true).is_err());
         assert!(tables(&points, &[2e-11], &[1e-15], 0, "Q", "clear", false).is_err());
+    }
+
+    #[test]
+    fn the_clear_of_an_inverted_output_is_a_preset_arc_with_rise_tables() {
+        let q = ResetArc::of(false);
+        assert_eq!((q.timing_type, q.sense, q.delay, q.transition), ("clear", "positive_unate", "cell_fall", "fall_transition"));
+        let q_n = ResetArc::of(true);
+        assert_eq!((q_n.timing_type, q_n.sense, q_n.delay, q_n.transition), ("preset", "negative_unate", "cell_rise", "rise_transition"));
     }
 
     #[test]

@@ -37,7 +37,7 @@ Within one transient the inputs play a fixed sequence of 25 edges, each in its o
 | RESET_B rises, CLK falls, D rises, CLK rises and falls, RESET_B falls | clear with CLK = 0, D = 1 |
 | RESET_B rises, CLK rises and falls, D falls, RESET_B falls | clear with CLK = 0, D = 0 |
 
-Each clear edge measures Q falling and, on dfrbp_2, Q_N rising (`cell_rise` and `rise_transition` of a `negative_unate` clear arc). The `clear` arc has no `when`, so its delay table holds the slowest of the four side states at every point, and its transition table the largest transition of the four. At tt_025C_1v80 the slowest state is CLK = 1 at the two largest loads and CLK = 0, D = 0 at the others (`build/liberty/<corner>/<cell>.json` lists the state of every entry). The two data levels with CLK = 1 differ by about 0.01 ps. The transition of the slowest state alone was tried first. It jumps where another state becomes the slowest, and between the 24.8 and 65.9 fF indices at -40 C it was 6.2 % off the table. The sequence is checked in a unit test that plays it on a logical flop.
+Each clear edge measures Q falling (`cell_fall` and `fall_transition` of a `positive_unate` `clear` arc) and, on dfrbp_2, Q_N rising (`cell_rise` and `rise_transition` of a `negative_unate` `preset` arc). Liberty's clear arc drives its pin low and its preset arc drives it high, and OpenSTA builds no arc from a clear group that holds only rise tables. `tests/sta.rs` requires OpenSTA to build both arcs from RESET_B of every dfrbp_2 fragment and sample view and to time a path through each with the fragment's delay. Neither arc has a `when`, so each delay table holds the slowest of the four side states at every point, and its transition table the largest transition of the four. At tt_025C_1v80 the slowest state is CLK = 1 at the two largest loads and CLK = 0, D = 0 at the others (`build/liberty/<corner>/<cell>.json` lists the state of every entry). The two data levels with CLK = 1 differ by about 0.01 ps. The transition of the slowest state alone was tried first. It jumps where another state becomes the slowest, and between the 24.8 and 65.9 fF indices at -40 C it was 6.2 % off the table. The sequence is checked in a unit test that plays it on a logical flop.
 
 A slot lasts the input's full swing plus 1 ns, and an edge that moves the outputs adds 40 ns per pF of load. Each measurement requires the output to start within 10 % of the opposite rail, to cross every threshold inside its slot, and to have settled within 2 % of the rail when the slot ends. A point that fails any of these is an error naming the cell, corner, transition, load and edge.
 
