@@ -3,7 +3,8 @@ use std::path::PathBuf;
 use ifcard::cells::bench::{Bench, Point, PointResult};
 use ifcard::cells::characterise::{Job, Reply};
 use ifcard::cells::characterise;
-use ifcard::cells::liberty::Shipped;
+use ifcard::cells::liberty::{Shipped, Table2};
+use liberty_db::{DefaultCtx, Library};
 use ifcard::config::{Config, pdk_root};
 use ifcard::spice::pool::Pool;
 
@@ -71,4 +72,99 @@ fn halving_the_step_at_the_table_corners_moves_nothing_by_02_ps() {
     }
     eprintln!("largest move {:.4} ps: {}", worst.0 * 1e12, worst.1);
     assert!(worst.0 < 0.2e-12, "halving the step moved {}", worst.1);
+}
+
+// BETWEEN THE INDICES, AGAINST THE FULL MODELS
+
+/// One table of a written fragment (ns and pF), found by pin, related pin, timing type and name.
+fn written_table(text: &str, cell: &str, pin: &str, related: &str, timing_type: &str, name: &str) -> Table2 {
+    let library = Library::<DefaultCtx>::parse_lib(text, None).unwrap_or_else(|e| panic!("the fragment does not parse: {e}"));
+    let found = library.cell.iter().find(|c| c.name.as_str() == cell).unwrap_or_else(|| panic!("the fragment has no cell {cell}"));
+    let pin_group = found.pin.iter().find(|p| p.name.to_string() == pin).unwrap_or_else(|| panic!("{cell} has no pin {pin}"));
+    let timing = pin_group
+        .timing
+        .iter()
+        .find(|t| t.related_pin.to_string().trim() == related && t.timing_type.map(|k| k.to_string()).as_deref() == Some(timing_type))
+        .unwrap_or_else(|| panic!("{pin} has no {timing_type} timing related to {related}"));
+    let table = match name {
+        "fall_transition" => &timing.fall_transition,
+        "rise_transition" => &timing.rise_transition,
+        _ => panic!("no table {name} is read here"),
+    };
+    let table = table.as_ref().unwrap_or_else(|| panic!("the {timing_type} timing of {pin} has no {name}"));
+    let columns = table.index_2.len();
+    assert_eq!(table.values.len(), table.index_1.len() * columns, "{name} of {pin} does not fill its index");
+    let rows = table.values.chunks(columns).map(<[f64]>::to_vec).collect();
+    Table2::new(table.index_1.clone(), table.index_2.clone(), rows).unwrap()
+}
+
+/// The clear fall transition of dfrbp_2's Q at tt_n40C_1v80, inside the cell of its table
+/// between 0.6507 and 1.5 ns and between 31.8 and 89.8 fF, against the largest transition of the
+/// four side states run with the kit's full models there. Q_N takes the same position in its
+/// own load index. The slowest side state changes inside that interval, so the largest
+/// transition has a kink that a straight line across the interval overshoots.
+#[test]
+fn dfrbp_2_clear_fall_transition_between_indices_holds_against_the_full_models_at_n40c() {
+    const CELL: &str = "sky130_fd_sc_hd__dfrbp_2";
+    const CORNER: &str = "tt_n40C_1v80";
+    const SLEW_NS: f64 = 0.9905;
+    const Q_LOAD_PF: f64 = 0.0492;
+
+    let config = Config::default_run().unwrap();
+    let fragment = PathBuf::from(env!("CARGO_MANIFEST_DIR")).join(&config.liberty.out).join(CORNER).join(format!("{CELL}.lib"));
+    let text = std::fs::read_to_string(&fragment).unwrap_or_else(|e| panic!("cannot read {}: {e}", fragment.display()));
+    let q = written_table(&text, CELL, "Q", "RESET_B", "clear", "fall_transition");
+    let q_n = written_table(&text, CELL, "Q_N", "CLK", "rising_edge", "rise_transition");
+
+    // Q_N at the same position in its own index
+    let j = q.y.windows(2).position(|w| w[0] <= Q_LOAD_PF && Q_LOAD_PF <= w[1]).expect("49.2 fF lies outside Q's load index");
+    let share = (Q_LOAD_PF - q.y[j]) / (q.y[j + 1] - q.y[j]);
+    let q_n_load_pf = q_n.y[j] + share * (q_n.y[j + 1] - q_n.y[j]);
+
+    let kit = pdk_root().unwrap().join(&config.kit);
+    let shipped = Shipped::open(&kit.join(&config.liberty.library)).unwrap();
+    let header = shipped.header().unwrap();
+    let view = shipped.cell(CELL).unwrap();
+    let netlist = characterise::extract(&config, CELL).unwrap();
+    let corner = config.corner(CORNER).unwrap();
+    let models = characterise::full_models(&config, corner).unwrap();
+    let bench = characterise::bench_for(&config, &header, &view, corner, &models, &netlist, "between full").unwrap();
+    let loads = bench
+        .flop
+        .outputs
+        .iter()
+        .map(|(pin, _)| match pin.as_str() {
+            "Q" => Q_LOAD_PF * header.capacitance.scale,
+            "Q_N" => q_n_load_pf * header.capacitance.scale,
+            other => panic!("{CELL} has an output {other}"),
+        })
+        .collect();
+    let point = Point { slew: SLEW_NS * header.time.scale, loads };
+    eprintln!("{CELL} {CORNER}, full models: {}", point.describe());
+
+    let runs = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("between_full_runs");
+    let pool = Pool::new(PathBuf::from(env!("CARGO_BIN_EXE_ifcard")), 1, runs);
+    let result = match pool.run(vec![(format!("{CELL} {CORNER} between full"), Job::Cell { bench: Box::new(bench), points: vec![point] })]).unwrap().pop() {
+        Some(Reply::Cell(mut results)) if results.len() == 1 => results.remove(0),
+        _ => panic!("the job came back as another kind of reply"),
+    };
+    for m in result.measured.iter().filter(|m| m.output == "Q" && !m.rise && m.arc.starts_with("clear")) {
+        eprintln!("{}: Q fall transition {:.2} ps", m.arc, m.slew * 1e12);
+    }
+
+    let direct = characterise::worst_state(&result, "Q", "clear", false).unwrap().1;
+    let table = q.at(SLEW_NS, Q_LOAD_PF).unwrap() * header.time.scale;
+    let allowed = (config.liberty.between_pct / 100.0 * direct).max(config.liberty.between_ps * 1e-12);
+    let error = table - direct;
+    eprintln!(
+        "Q clear fall transition at {SLEW_NS} ns, {:.1} fF (Q_N {:.1} fF): table {:.2} ps, full models {:.2} ps, {:+.2} ps ({:+.2} %) against {:.2} ps allowed",
+        Q_LOAD_PF * 1e3,
+        q_n_load_pf * 1e3,
+        table * 1e12,
+        direct * 1e12,
+        error * 1e12,
+        100.0 * error / direct,
+        allowed * 1e12
+    );
+    assert!(error.abs() <= allowed, "the table misses the full models by {:+.2} ps ({:+.2} %), {:.2} ps allowed", error * 1e12, 100.0 * error / direct, allowed * 1e12);
 }
