@@ -308,3 +308,9 @@ Faults found after landing
      - dfrbp_2's RESET_B to Q_N arc was a clear arc with rise tables, which OpenSTA drops, so that path went untimed.
      - Written as a preset arc.
      - ``tests/sta.rs``: ``reset_arcs_of_dfrbp_2_time_at_*`` and ``reset_arcs_of_every_dfrbp_2_sample_view_time``.
+   * - 33
+     - limits
+     - moderate
+     - dfrbp_2's Q clear fall transition overshot between 0.6507 and 1.5 ns, where the slowest side state changes: +4.64 % of the full models at tt_n40C_1v80.
+     - A 1.0754 ns index.
+     - ``tests/liberty.rs``: +2.39 % at 0.9905 ns, 49.2 fF.

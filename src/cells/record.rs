@@ -1284,8 +1284,8 @@ pub mod digest {
             let scratch = Scratch::new("indices");
             let before = scratch.made(&Config::default_run().unwrap()).unwrap();
             for (from, to) in [
-                ("extra_slews = [0.466527]", "extra_slews = [0.466528]"),
-                ("extra_slews = [0.466527]", "extra_slews = [0.466527]\nextra_loads = [0.01]"),
+                ("extra_slews = [0.466527, 1.075372]", "extra_slews = [0.466527, 1.075373]"),
+                ("extra_slews = [0.466527, 1.075372]", "extra_slews = [0.466527, 1.075372]\nextra_loads = [0.01]"),
                 ("clear_low = [[0.04, 0.15, 0.23, 0.27, 0.3, 0.35]]", "clear_low = [[0.04, 0.15, 0.23, 0.27, 0.3, 0.36]]"),
                 ("constraints = [\"recovery\", \"removal\", \"clock_high\", \"clock_low\", \"clear_low\"]", "constraints = [\"recovery\", \"removal\", \"clock_high\", \"clock_low\"]"),
                 ("lib/sky130_fd_sc_hd__tt_025C_1v80.lib", "lib/sky130_fd_sc_hd__tt_100C_1v80.lib"),

@@ -89,7 +89,7 @@ cells = ["sky130_fd_sc_hd__dfrtp_1", "sky130_fd_sc_hd__dfrbp_2"]
 sample = [{ cell = "sky130_fd_sc_hd__dfrtp_1", corner = "tt_025C_1v80" }, { cell = "sky130_fd_sc_hd__dfrbp_2", corner = "tt_125C_1v80" }]
 sample_related = [0.01, 0.5, 1.5]   # the kit's own related transitions: the constraint rows that the sample rebuilds
 sample_capacitance_ff = 0.01        # a fresh view's capacitances against the committed view's; its times take resolution_ps
-extra_slews = [0.466527]   # halfway between the 0.2823 and 0.6507 ns indices, where dfrbp_2's clear transition missed 5 % (+5.55 % at 0.5 fF, tt_025C_1v80)
+extra_slews = [0.466527, 1.075372]   # halfway between the 0.2823, 0.6507 and 1.5 ns indices, where dfrbp_2's Q clear fall transition bends too far for one straight line (doc/characterisation.md)
 options = "reltol=1e-3"
 steps_per_edge = 10     # largest step: the fastest edge over this (input full swing, output transition)
 max_step_ps = 10        # and at most this

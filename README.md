@@ -13,7 +13,7 @@ On a fresh machine with the tools below, from the project root:
 
 Every run reads `ifcard.toml` from the working folder when it starts, so an edit takes effect without a rebuild, and `--config FILE` names another file. `PDK_ROOT` must name the folder that holds the kit, and a relative path is taken from the working folder. A run stops at once without it, and otherwise prints the kit's path and its open_pdks version stamp before any work. The same stamp, with the path written as `$PDK_ROOT`, is the third line of every card. `ifcard run` writes one PNG for each flavour and corner to `build/plots/<corner>/<flavour>.png`, with the kit's and the card's curves at every held-out size (Id-Vg on a log axis, Id-Vd on a linear one) and each panel's worst point error marked. Plots are not committed. The run ends with its table of bins (each column explained above it), the error at each flavour's held-out size, the folders of the cards and plots, and every worker death with its job and cause. `ifcard --help` and `ifcard <command> --help` describe every option, `--corner` takes a repeated flag or a comma list, and `-j N` sets the workers.
 
-`make lib` took 115 min 6 s of wall time and 570 min of CPU on eight workers for both flops at the three corners, with other runs sharing the machine for most of it (`ifcard liberty --jobs 8` of the issue on CI within its budget); `make cards` takes about 2 min on two cores. `make cards CORNER=tt_125C_1v80` remakes the cards of one corner and `make lib CORNER=tt_125C_1v80` its Liberty; `JOBS=N` sets the number of workers (one a core by default). `make lib` runs `signoff extract` for each cell first, so the benches use the very netlist that signoff simulates. `make search CORNER=tt_025C_1v80 KIND=removal RELATED=0.5` runs one constraint search on the committed cards and prints its value and trials (`ifcard search --help` gives the other arguments, `--full` for the kit's models); a pulse width takes its state in `KIND`, for example `KIND=clock_low.captures0`, and setup and hold of D take `KIND=setup_rise`, `setup_fall`, `hold_rise` or `hold_fall` (the edge of D), with `ifcard search --constrained` for D's transition. `cargo run --release --example constraint_grid -- --out FILE --axis 0.01,0.25,0.5,1.0,1.5` searches setup and hold on a grid of transitions with both card sets, which is how their index is being sized. `.ci/run` installs what it needs and runs `make check`.
+`make lib` took 64 min 15 s of wall time on eight workers for both flops at the three corners (`ifcard liberty --jobs 8` of the run that added the 1.0754 ns transition, with nothing else on the machine for all but its first minute); `make cards` takes about 2 min on two cores. `make cards CORNER=tt_125C_1v80` remakes the cards of one corner and `make lib CORNER=tt_125C_1v80` its Liberty; `JOBS=N` sets the number of workers (one a core by default). `make lib` runs `signoff extract` for each cell first, so the benches use the very netlist that signoff simulates. `make search CORNER=tt_025C_1v80 KIND=removal RELATED=0.5` runs one constraint search on the committed cards and prints its value and trials (`ifcard search --help` gives the other arguments, `--full` for the kit's models); a pulse width takes its state in `KIND`, for example `KIND=clock_low.captures0`, and setup and hold of D take `KIND=setup_rise`, `setup_fall`, `hold_rise` or `hold_fall` (the edge of D), with `ifcard search --constrained` for D's transition. `cargo run --release --example constraint_grid -- --out FILE --axis 0.01,0.25,0.5,1.0,1.5` searches setup and hold on a grid of transitions with both card sets, which is how their index is being sized. `.ci/run` installs what it needs and runs `make check`.
 
 ## Sign-off
 

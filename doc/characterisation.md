@@ -81,18 +81,18 @@ The largest step of a transient is a tenth of the fastest edge in it and at most
 
 ### Between the grid points
 
-Every run also measures each point halfway between neighbouring indices, in one axis or both (120 points for the 7 by 7 grid), and compares it with the table interpolated there, bilinearly as OpenSTA reads it. A table with a point that misses 5 % of the measured value or 2 ps, whichever is larger, is an arc that misses, and the cell's fragment at that corner is not written. The reference is the same fitted-card run as the table, so this gate judges the index and not the cards, which the spec rows and signoff's arcs check judge against the full models.
+Every run also measures each point halfway between neighbouring indices, in one axis or both (158 points for the 9 by 7 grid), and compares it with the table interpolated there, bilinearly as OpenSTA reads it. A table with a point that misses 5 % of the measured value or 2 ps, whichever is larger, is an arc that misses, and the cell's fragment at that corner is not written. The reference is the same fitted-card run as the table, so this gate judges the index and not the cards, which the spec rows and signoff's arcs check judge against the full models. The gate sees only the halfway points. `tests/liberty.rs` also holds dfrbp_2's Q clear fall transition at tt_n40C_1v80 to the same bound at 0.9905 ns and 49.2 fF (Q_N at 54.1 fF, the same position in its own index), against the largest transition of the four side states run on the full models.
 
 | Corner | Flop | Table nearest its bound | Error over bound | Largest error of any table |
 | --- | --- | --- | --- | --- |
-| tt_025C_1v80 | dfrtp_1 | Q clear fall transition at 1.0754 ns, 6.437 fF (83.60 ps against 86.51 ps) | 0.67 | 3.36 % (Q clear fall transition) |
-| tt_025C_1v80 | dfrbp_2 | Q clear fall transition at 1.0754 ns, 60.803 fF (177.37 ps against 170.97 ps) | 0.75 | 3.75 % (Q clear fall transition) |
+| tt_025C_1v80 | dfrtp_1 | Q clear fall transition at 1.5000 ns, 6.437 fF (96.02 ps against 99.01 ps) | 0.60 | 3.02 % (Q clear fall transition) |
+| tt_025C_1v80 | dfrbp_2 | Q clear fall transition at 0.8631 ns, 60.803 fF (173.46 ps against 167.50 ps) | 0.71 | 3.56 % (Q clear fall transition) |
 | tt_n40C_1v80 | dfrtp_1 | Q clear fall transition at 1.5000 ns, 17.086 fF (121.01 ps against 116.64 ps) | 0.75 | 3.75 % (Q clear fall transition) |
-| tt_n40C_1v80 | dfrbp_2 | Q clear fall transition at 1.0754 ns, 60.803 fF (164.22 ps against 157.07 ps) | 0.91 | 4.55 % (Q clear fall transition) |
-| tt_125C_1v80 | dfrtp_1 | Q clear fall transition at 1.0754 ns, 6.437 fF (90.34 ps against 93.75 ps) | 0.73 | 3.63 % (Q clear fall transition) |
+| tt_n40C_1v80 | dfrbp_2 | Q clear fall transition at 1.5000 ns, 21.531 fF (117.84 ps against 122.47 ps) | 0.76 | 3.78 % (Q clear fall transition) |
+| tt_125C_1v80 | dfrtp_1 | Q clear fall transition at 0.3744 ns, 17.086 fF (118.97 ps against 115.82 ps) | 0.54 | 2.72 % (Q clear fall transition) |
 | tt_125C_1v80 | dfrbp_2 | Q clear fall transition at 1.5000 ns, 60.803 fF (203.94 ps against 197.79 ps) | 0.62 | 3.11 % (Q clear fall transition) |
 
-Figures from the `ifcard liberty` runs of this issue (139 points a table, with the added 0.4665 ns transition). dfrbp_2's Q clear fall transition missed its bound at 0.4665 ns and 0.5 fF on the shipped grid (+5.55 %, 42.32 ps against 40.09 ps, at tt_025C_1v80), so `liberty.extra_slews` adds that transition to every cell's grid. The clock-to-output tables stay within 1.58 % between points. The clear arc still takes more than the 2 % share of the bound that the plan gives interpolation, up to 2.58 % in delay and 4.55 % in transition, and stands on `signoff/pending` as `ifcard:interpolation_share`.
+Figures from the `make lib` run that added the 1.0754 ns transition (`ifcard liberty --jobs 8`, 158 points a table). `liberty.extra_slews` adds two transitions to every cell's grid, each halfway between two shipped indices. At 0.4665 ns dfrbp_2's Q clear fall transition missed its bound on the shipped grid (+5.55 %, 42.32 ps against 40.09 ps, at 0.5 fF and tt_025C_1v80). Between 0.6507 and 1.5 ns the slowest side state of the clear changes (CLK = 1 at 0.6507 ns, CLK = 0 at 1.5 ns, at 31.8 fF and tt_n40C_1v80), so the largest transition has a kink that one straight line across that interval overshoots by about 5 %. With the 1.0754 ns transition the table reads 144.73 ps at the point of `tests/liberty.rs` against 141.36 ps from the full models (+2.39 %). The clock-to-output tables stay within 1.46 % between points, and the clear arc's delay within 1.44 %. The clear fall transition of Q still takes more than the 2 % share of the bound that the plan gives interpolation, up to 3.78 %, and stands on `signoff/pending` as `ifcard:interpolation_share`.
 
 ## Output limits
 
