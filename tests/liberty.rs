@@ -3,10 +3,12 @@ use std::path::PathBuf;
 use ifcard::cells::bench::{Bench, Point, PointResult};
 use ifcard::cells::characterise::{Job, Reply};
 use ifcard::cells::characterise;
-use ifcard::cells::liberty::{Shipped, Table2};
-use liberty_db::{DefaultCtx, Library};
+use ifcard::cells::liberty::Shipped;
 use ifcard::config::{Config, pdk_root};
 use ifcard::spice::pool::Pool;
+
+mod common;
+use common::written_table;
 
 const CELL: &str = "sky130_fd_sc_hd__dfrtp_1";
 const CORNER: &str = "tt_025C_1v80";
@@ -76,28 +78,6 @@ fn halving_the_step_at_the_table_corners_moves_nothing_by_02_ps() {
 
 // BETWEEN THE INDICES, AGAINST THE FULL MODELS
 
-/// One table of a written fragment (ns and pF), found by pin, related pin, timing type and name.
-fn written_table(text: &str, cell: &str, pin: &str, related: &str, timing_type: &str, name: &str) -> Table2 {
-    let library = Library::<DefaultCtx>::parse_lib(text, None).unwrap_or_else(|e| panic!("the fragment does not parse: {e}"));
-    let found = library.cell.iter().find(|c| c.name.as_str() == cell).unwrap_or_else(|| panic!("the fragment has no cell {cell}"));
-    let pin_group = found.pin.iter().find(|p| p.name.to_string() == pin).unwrap_or_else(|| panic!("{cell} has no pin {pin}"));
-    let timing = pin_group
-        .timing
-        .iter()
-        .find(|t| t.related_pin.to_string().trim() == related && t.timing_type.map(|k| k.to_string()).as_deref() == Some(timing_type))
-        .unwrap_or_else(|| panic!("{pin} has no {timing_type} timing related to {related}"));
-    let table = match name {
-        "fall_transition" => &timing.fall_transition,
-        "rise_transition" => &timing.rise_transition,
-        _ => panic!("no table {name} is read here"),
-    };
-    let table = table.as_ref().unwrap_or_else(|| panic!("the {timing_type} timing of {pin} has no {name}"));
-    let columns = table.index_2.len();
-    assert_eq!(table.values.len(), table.index_1.len() * columns, "{name} of {pin} does not fill its index");
-    let rows = table.values.chunks(columns).map(<[f64]>::to_vec).collect();
-    Table2::new(table.index_1.clone(), table.index_2.clone(), rows).unwrap()
-}
-
 /// The clear fall transition of dfrbp_2's Q at tt_n40C_1v80, inside the cell of its table
 /// between 0.6507 and 1.5 ns and between 31.8 and 89.8 fF, against the largest transition of the
 /// four side states run with the kit's full models there. Q_N takes the same position in its
@@ -113,8 +93,8 @@ fn dfrbp_2_clear_fall_transition_between_indices_holds_against_the_full_models_a
     let config = Config::default_run().unwrap();
     let fragment = PathBuf::from(env!("CARGO_MANIFEST_DIR")).join(&config.liberty.out).join(CORNER).join(format!("{CELL}.lib"));
     let text = std::fs::read_to_string(&fragment).unwrap_or_else(|e| panic!("cannot read {}: {e}", fragment.display()));
-    let q = written_table(&text, CELL, "Q", "RESET_B", "clear", "fall_transition");
-    let q_n = written_table(&text, CELL, "Q_N", "CLK", "rising_edge", "rise_transition");
+    let q = written_table(&text, CELL, "Q", "RESET_B", Some("clear"), "fall_transition");
+    let q_n = written_table(&text, CELL, "Q_N", "CLK", Some("rising_edge"), "rise_transition");
 
     // Q_N at the same position in its own index
     let j = q.y.windows(2).position(|w| w[0] <= Q_LOAD_PF && Q_LOAD_PF <= w[1]).expect("49.2 fF lies outside Q's load index");

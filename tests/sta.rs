@@ -1,6 +1,11 @@
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
+use ifcard::cells::liberty::Table2;
+
+mod common;
+use common::written_table;
+
 const FLOPS: [Flop; 2] = [
     Flop { instance: "first", cell: "sky130_fd_sc_hd__dfrtp_1", variable: "DFRTP_LIB" },
     Flop { instance: "second", cell: "sky130_fd_sc_hd__dfrbp_2", variable: "DFRBP_LIB" },
@@ -209,59 +214,6 @@ fn setup_and_hold_time_at_tt_125c_1v80() {
 
 // ARCS FROM RESET_B
 
-/// The group that opens at the first '{' at or after `from`, braces included.
-fn block(text: &str, from: usize) -> &str {
-    let open = from + text[from..].find('{').unwrap_or_else(|| panic!("no group opens after byte {from}"));
-    let mut depth = 0;
-    for (offset, c) in text[open..].char_indices() {
-        match c {
-            '{' => depth += 1,
-            '}' => {
-                depth -= 1;
-                if depth == 0 {
-                    return &text[open..=open + offset];
-                }
-            }
-            _ => {}
-        }
-    }
-    panic!("the group at byte {open} is not closed")
-}
-
-fn numbers(quoted: &str, what: &str) -> Vec<f64> {
-    quoted.split(',').map(|word| word.trim().parse().unwrap_or_else(|_| panic!("'{word}' of {what} is not a number"))).collect()
-}
-
-/// One delay table of a written fragment: index_1, index_2 and the rows of values.
-struct Table {
-    slews: Vec<f64>,
-    loads: Vec<f64>,
-    values: Vec<Vec<f64>>,
-}
-
-fn table(fragment: &str, pin: &str, related: &str, name: &str) -> Table {
-    let what = format!("{name} of {related} -> {pin}");
-    let at = fragment.find(&format!("pin (\"{pin}\")")).unwrap_or_else(|| panic!("no pin {pin} in the fragment"));
-    let pin_group = block(fragment, at);
-    let timing = pin_group
-        .match_indices("timing ()")
-        .map(|(start, _)| block(pin_group, start))
-        .find(|group| group.contains(&format!("related_pin : \"{related}\";")))
-        .unwrap_or_else(|| panic!("no timing of {related} -> {pin} in the fragment"));
-    let start = timing.find(&format!("{name} (")).unwrap_or_else(|| panic!("no {what}"));
-    let group = block(timing, start);
-    let quoted = |key: &str| -> Vec<String> {
-        let start = group.find(&format!("{key} (")).unwrap_or_else(|| panic!("no {key} in the {what}")) + key.len() + 2;
-        let end = start + group[start..].find(");").unwrap_or_else(|| panic!("{key} of the {what} is not closed"));
-        group[start..end].split('"').skip(1).step_by(2).map(String::from).collect()
-    };
-    let slews = numbers(&quoted("index_1")[0], &what);
-    let loads = numbers(&quoted("index_2")[0], &what);
-    let values: Vec<Vec<f64>> = quoted("values").iter().map(|row| numbers(row, &what)).collect();
-    assert!(values.len() == slews.len() && values.iter().all(|row| row.len() == loads.len()), "the {what} is not {} by {}", slews.len(), loads.len());
-    Table { slews, loads, values }
-}
-
 /// The arrival at an output port and the edge there, from the flop's line of one reported path.
 fn arrival(report: &str, pin: &str) -> (f64, char) {
     let line = report
@@ -286,9 +238,10 @@ fn reset_arcs(library: &Path) {
 
     // (port, pin, edge at the pin, table, arc in report_lib_cell)
     let outputs = [("q", "Q", 'v', "cell_fall", "v -> v"), ("q_n", "Q_N", '^', "cell_rise", "v -> ^")];
-    let tables: Vec<Table> = outputs.iter().map(|(_, pin, _, delay, _)| table(&text, pin, "RESET_B", delay)).collect();
-    let slew = tables[1].slews[2];
-    assert_eq!(tables[0].slews[2], slew, "Q and Q_N of {name} take different slew indices");
+    // by pin and related pin alone, so that an arc of the wrong type is found and OpenSTA judges it
+    let tables: Vec<Table2> = outputs.iter().map(|(_, pin, _, delay, _)| written_table(&text, "sky130_fd_sc_hd__dfrbp_2", pin, "RESET_B", None, delay)).collect();
+    let slew = tables[1].x[2];
+    assert_eq!(tables[0].x[2], slew, "Q and Q_N of {name} take different slew indices");
 
     let folder = folder(&name.replace('/', "_"));
     let output = Command::new("sta")
@@ -296,8 +249,8 @@ fn reset_arcs(library: &Path) {
         .arg(&script)
         .env("LIB", library)
         .env("SLEW", slew.to_string())
-        .env("LOAD_Q", tables[0].loads[2].to_string())
-        .env("LOAD_Q_N", tables[1].loads[2].to_string())
+        .env("LOAD_Q", tables[0].y[2].to_string())
+        .env("LOAD_Q_N", tables[1].y[2].to_string())
         .current_dir(&folder)
         .output()
         .expect("cannot run sta, OpenSTA must be on PATH");
@@ -321,8 +274,8 @@ fn reset_arcs(library: &Path) {
         let (delay, seen) = arrival(report, pin);
         let written = table.values[2][2];
         assert_eq!(seen, *edge, "the path from reset_b to {port} on {name} ends on the wrong edge:\n{report}");
-        assert!((delay - written).abs() < 6e-5, "the path from reset_b to {port} on {name} takes {delay} ns, the fragment's {delay_name} is {written} ns at {slew} ns and {} pF:\n{report}", table.loads[2]);
-        eprintln!("{name}: {heading} {arc}, path {delay:.4} ns against {written:.6} ns written at {slew} ns and {} pF", table.loads[2]);
+        assert!((delay - written).abs() < 6e-5, "the path from reset_b to {port} on {name} takes {delay} ns, the fragment's {delay_name} is {written} ns at {slew} ns and {} pF:\n{report}", table.y[2]);
+        eprintln!("{name}: {heading} {arc}, path {delay:.4} ns against {written:.6} ns written at {slew} ns and {} pF", table.y[2]);
     }
 }
 
