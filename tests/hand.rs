@@ -4,13 +4,12 @@ use std::sync::OnceLock;
 
 use ifcard::cards::kit;
 use ifcard::cells::bench::{Bench, EDGE, Point, PointResult};
-use ifcard::cells::characterise::{self, Job, Reply};
+use ifcard::cells::characterise;
 use ifcard::cells::liberty::Shipped;
 use ifcard::config::{Config, pdk_root};
-use ifcard::spice::pool::Pool;
 
 mod common;
-use common::bin_value;
+use common::{bin_value, one_point};
 
 const CELL: &str = "sky130_fd_sc_hd__dfrbp_2";
 const CORNER: &str = "tt_025C_1v80";
@@ -191,12 +190,8 @@ fn run_point(config: &Config, slew_ns: f64, label: &str) -> (Bench, PointResult)
     let point = Point { slew, loads };
     eprintln!("{label}: {}", point.describe());
 
-    let pool = Pool::new(PathBuf::from(env!("CARGO_BIN_EXE_ifcard")), 1, scratch(label).join("runs"));
-    let job = Job::Cell { bench: Box::new(bench.clone()), points: vec![point] };
-    match pool.run(vec![(format!("{CELL} {CORNER} {label}"), job)]).unwrap().pop() {
-        Some(Reply::Cell(mut results)) if results.len() == 1 => (bench, results.remove(0)),
-        _ => panic!("the {label} job came back as another kind of reply"),
-    }
+    let result = one_point(bench.clone(), point, &format!("{CELL} {CORNER} {label}"), &scratch(label).join("runs"));
+    (bench, result)
 }
 
 // TESTS

@@ -8,7 +8,7 @@ use ifcard::config::{Config, pdk_root};
 use ifcard::spice::pool::Pool;
 
 mod common;
-use common::written_table;
+use common::{one_point, written_table};
 
 const CELL: &str = "sky130_fd_sc_hd__dfrtp_1";
 const CORNER: &str = "tt_025C_1v80";
@@ -123,11 +123,7 @@ fn dfrbp_2_clear_fall_transition_between_indices_holds_against_the_full_models_a
     eprintln!("{CELL} {CORNER}, full models: {}", point.describe());
 
     let runs = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("between_full_runs");
-    let pool = Pool::new(PathBuf::from(env!("CARGO_BIN_EXE_ifcard")), 1, runs);
-    let result = match pool.run(vec![(format!("{CELL} {CORNER} between full"), Job::Cell { bench: Box::new(bench), points: vec![point] })]).unwrap().pop() {
-        Some(Reply::Cell(mut results)) if results.len() == 1 => results.remove(0),
-        _ => panic!("the job came back as another kind of reply"),
-    };
+    let result = one_point(bench, point, &format!("{CELL} {CORNER} between full"), &runs);
     for m in result.measured.iter().filter(|m| m.output == "Q" && !m.rise && m.arc.starts_with("clear")) {
         eprintln!("{}: Q fall transition {:.2} ps", m.arc, m.slew * 1e12);
     }

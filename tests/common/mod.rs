@@ -1,8 +1,13 @@
 // Each test file uses some of these helpers and not others.
 #![allow(dead_code)]
 
+use std::path::{Path, PathBuf};
+
 use ifcard::cards::kit;
+use ifcard::cells::bench::{Bench, Point, PointResult};
+use ifcard::cells::characterise::{Job, Reply};
 use ifcard::cells::liberty::Table2;
+use ifcard::spice::pool::Pool;
 use liberty_db::{DefaultCtx, Library};
 
 /// One value of a parameter in the bin of a card that holds a size (um).
@@ -45,4 +50,13 @@ pub fn written_table(text: &str, cell: &str, pin: &str, related: &str, timing_ty
     assert!(columns > 0 && table.values.len() == table.index_1.len() * columns, "{name} of {pin} does not fill its index");
     let rows = table.values.chunks(columns).map(<[f64]>::to_vec).collect();
     Table2::new(table.index_1.clone(), table.index_2.clone(), rows).unwrap()
+}
+
+/// One point of a delay bench, run by a pool of one worker in `runs`.
+pub fn one_point(bench: Bench, point: Point, label: &str, runs: &Path) -> PointResult {
+    let pool = Pool::new(PathBuf::from(env!("CARGO_BIN_EXE_ifcard")), 1, runs.to_path_buf());
+    match pool.run(vec![(label.to_string(), Job::Cell { bench: Box::new(bench), points: vec![point] })]).unwrap().pop() {
+        Some(Reply::Cell(mut results)) if results.len() == 1 => results.remove(0),
+        _ => panic!("the {label} job came back as another kind of reply"),
+    }
 }
