@@ -314,3 +314,9 @@ Faults found after landing
      - dfrbp_2's Q clear fall transition overshot between 0.6507 and 1.5 ns, where the slowest side state changes: +4.64 % of the full models at tt_n40C_1v80.
      - A 1.0754 ns index.
      - ``tests/liberty.rs``: +2.39 % at 0.9905 ns, 49.2 fF.
+   * - 34
+     - ordinary
+     - moderate
+     - The kill tests of the pool killed their worker a fixed 1.5 s after it started, so on a machine where the RC job ends sooner the kill found no worker and both tests failed.
+     - The pool keeps the last progress report of each worker, and the tests kill at the worker's first report of the transient.
+     - ``tests/pool.rs``: ``killed_worker_of_an_eighth_as_long_job_is_restarted_and_job_completes``, an eighth of the points, stands for a machine eight times as fast.

@@ -1,6 +1,7 @@
+use std::collections::HashMap;
 use std::path::PathBuf;
 use std::process::Command;
-use std::sync::{Arc, Mutex};
+use std::sync::Mutex;
 use std::thread;
 use std::time::Duration;
 
@@ -10,10 +11,12 @@ use ifcard::spice::pool::{Deck, Pool};
 
 const STOP: f64 = 5e-3;
 const MAXIMUM_STEP: f64 = 10e-9;
+// an eighth of the points, which stands for a machine eight times as fast
+const SHORT_STEP: f64 = 80e-9;
 
-// The tiny maximum step stretches the run to a few seconds, so the worker can be killed while
-// ngspice is still inside the transient.
-fn rc_job() -> Deck {
+// The tiny maximum step stretches the transient to at least STOP / maximum_step points, over which
+// ngspice reports its progress many times; the worker is killed at its first report.
+fn rc_job(maximum_step: f64) -> Deck {
     let deck = "\
 * rc step for the worker pool
 vin in 0 pwl(0 0 1n 1)
@@ -24,7 +27,7 @@ c1 out 0 1u
 ";
     Deck {
         deck: deck.to_string(),
-        analyses: vec![format!("tran 1u {STOP} 0 {MAXIMUM_STEP}")],
+        analyses: vec![format!("tran 1u {STOP} 0 {maximum_step}")],
         vectors: vec!["time".to_string(), "v(out)".to_string()],
     }
 }
@@ -37,43 +40,47 @@ fn pool(name: &str) -> Pool {
 
 // KILL HELPERS
 
-const POLLS: usize = 400;
-const POLL_PERIOD: Duration = Duration::from_millis(25);
-const SETTLE: Duration = Duration::from_millis(1500);
+// Waits are bounded by a count of polls, long enough for a worker to start and load
+// libngspice on a loaded machine.
+const POLLS: usize = 2000;
+const POLL_PERIOD: Duration = Duration::from_millis(5);
 
-fn wait_for_pid(pids: &Arc<Mutex<Vec<u32>>>, count: usize) -> u32 {
+fn wait_for<T>(what: &str, mut found: impl FnMut() -> Option<T>) -> T {
     for _ in 0..POLLS {
-        if let Some(&pid) = pids.lock().unwrap().get(count - 1) {
-            return pid;
+        if let Some(value) = found() {
+            return value;
         }
         thread::sleep(POLL_PERIOD);
     }
-    panic!("worker {count} was not started within {:?}", POLL_PERIOD * POLLS as u32);
+    panic!("{what} within {POLLS} polls {POLL_PERIOD:?} apart");
 }
 
-// The settle time covers the worker opening libngspice and loading the deck. A kill that finds
-// the process already gone means the job ended before the kill, which would void the test.
-fn kill_worker(pids: &Arc<Mutex<Vec<u32>>>, count: usize) -> u32 {
-    let pid = wait_for_pid(pids, count);
-    thread::sleep(SETTLE);
-    let status = Command::new("kill").arg("-9").arg(pid.to_string()).status().expect("cannot run kill");
-    assert!(status.success(), "kill -9 {pid} failed, so worker {count} had already exited");
+// The kill waits for the worker's first progress report of the transient. That report comes a
+// few percent into the run, and the rest lasts many polls, so the kill lands inside ngspice's run
+// even on a much faster machine. A kill that finds the process already gone means the job ended
+// first, which would void the test.
+fn kill_worker(pids: &Mutex<Vec<u32>>, statuses: &Mutex<HashMap<u32, String>>, count: usize) -> u32 {
+    let pid = wait_for(&format!("no worker {count} was started"), || pids.lock().unwrap().get(count - 1).copied());
+    let status = wait_for(&format!("worker {count} (pid {pid}) reported no progress of the transient"), || {
+        statuses.lock().unwrap().get(&pid).filter(|text| text.starts_with("tran:")).cloned()
+    });
+    let killed = Command::new("kill").arg("-9").arg(pid.to_string()).status().expect("cannot run kill");
+    assert!(killed.success(), "kill -9 {pid} failed, so worker {count} had exited after reporting '{status}'");
     pid
 }
 
 fn killer(pool: &Pool, deaths: usize) -> thread::JoinHandle<Vec<u32>> {
-    let pids = pool.pids.clone();
-    thread::spawn(move || (1..=deaths).map(|count| kill_worker(&pids, count)).collect())
+    let (pids, statuses) = (pool.pids.clone(), pool.statuses.clone());
+    thread::spawn(move || (1..=deaths).map(|count| kill_worker(&pids, &statuses, count)).collect())
 }
 
 // TESTS
 
-#[test]
-fn killed_worker_is_restarted_and_job_completes() {
-    let pool = pool("restart");
+fn restart_case(name: &str, maximum_step: f64) {
+    let pool = pool(name);
     let helper = killer(&pool, 1);
 
-    let replies = pool.run(vec![("rc_step".to_string(), rc_job())]).expect("job failed after one worker death");
+    let replies = pool.run(vec![("rc_step".to_string(), rc_job(maximum_step))]).expect("job failed after one worker death");
     let killed = helper.join().expect("kill helper failed");
 
     let pids = pool.pids.lock().unwrap().clone();
@@ -95,7 +102,7 @@ fn killed_worker_is_restarted_and_job_completes() {
     assert_eq!(vectors.len(), 2);
     let (time, out) = (&vectors[0], &vectors[1]);
     assert_eq!(time.len(), out.len());
-    let minimum_points = (STOP / MAXIMUM_STEP) as usize;
+    let minimum_points = (STOP / maximum_step) as usize;
     assert!(time.len() >= minimum_points, "only {} points, expected at least {minimum_points}", time.len());
     let last_time = *time.last().unwrap();
     assert!((last_time - STOP).abs() < 1e-9, "transient stopped at {last_time}");
@@ -107,11 +114,21 @@ fn killed_worker_is_restarted_and_job_completes() {
 }
 
 #[test]
+fn killed_worker_is_restarted_and_job_completes() {
+    restart_case("restart", MAXIMUM_STEP);
+}
+
+#[test]
+fn killed_worker_of_an_eighth_as_long_job_is_restarted_and_job_completes() {
+    restart_case("restart_short", SHORT_STEP);
+}
+
+#[test]
 fn second_death_fails_the_job() {
     let pool = pool("twice");
     let helper = killer(&pool, 2);
 
-    let outcome = pool.run(vec![("rc_twice".to_string(), rc_job())]);
+    let outcome = pool.run(vec![("rc_twice".to_string(), rc_job(MAXIMUM_STEP))]);
     helper.join().expect("kill helper failed");
 
     let error = match outcome {

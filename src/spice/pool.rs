@@ -1,4 +1,4 @@
-use std::collections::VecDeque;
+use std::collections::{HashMap, VecDeque};
 use std::io::{BufRead, BufReader, Write};
 use std::path::{Path, PathBuf};
 use std::process::{Child, ChildStdin, ChildStdout, Command, Stdio};
@@ -149,6 +149,9 @@ pub struct Pool {
     pub pids: Arc<Mutex<Vec<u32>>>,
     /// every worker death of the pool's runs, with its job and cause
     pub deaths: Arc<Mutex<Vec<String>>>,
+    /// the last status line that each worker has sent (ngspice's progress, such as
+    /// `tran: 15.9%`), by process id
+    pub statuses: Arc<Mutex<HashMap<u32, String>>>,
 }
 
 enum Attempt<R> {
@@ -160,7 +163,14 @@ enum Attempt<R> {
 
 impl Pool {
     pub fn new(exe: PathBuf, jobs: usize, runs: PathBuf) -> Pool {
-        Pool { exe, jobs: jobs.max(1), runs, pids: Arc::new(Mutex::new(Vec::new())), deaths: Arc::new(Mutex::new(Vec::new())) }
+        Pool {
+            exe,
+            jobs: jobs.max(1),
+            runs,
+            pids: Arc::new(Mutex::new(Vec::new())),
+            deaths: Arc::new(Mutex::new(Vec::new())),
+            statuses: Arc::new(Mutex::new(HashMap::new())),
+        }
     }
 
     fn folder(&self, index: usize) -> PathBuf {
@@ -195,7 +205,7 @@ impl Pool {
         Ok(Worker { child, input, output })
     }
 
-    fn attempt<T: Task>(worker: &mut Worker, name: &str, job: &T, bar: &ProgressBar) -> Result<Attempt<T::Reply>> {
+    fn attempt<T: Task>(&self, worker: &mut Worker, name: &str, job: &T, bar: &ProgressBar) -> Result<Attempt<T::Reply>> {
         let line = serde_json::to_string(&(name, job))?;
         let exit = |worker: &mut Worker| match worker.child.wait() {
             Ok(status) => status.to_string(),
@@ -210,7 +220,10 @@ impl Pool {
                 return Ok(Attempt::Died(exit(worker)));
             }
             match serde_json::from_str::<Message<T::Reply>>(&text) {
-                Ok(Message::Status { text }) => bar.set_message(format!("{name}: {text}")),
+                Ok(Message::Status { text }) => {
+                    bar.set_message(format!("{name}: {text}"));
+                    self.statuses.lock().unwrap().insert(worker.child.id(), text);
+                }
                 Ok(Message::Done(reply)) => return Ok(Attempt::Reply(reply)),
                 Ok(Message::Failed { error }) => return Ok(Attempt::Failed(error)),
                 Err(_) => bail!("worker printed a line that is not a message: {}", text.trim()),
@@ -255,7 +268,7 @@ impl Pool {
                                     }
                                 }
                             }
-                            match Pool::attempt(worker.as_mut().unwrap(), &name, &job, &bar) {
+                            match self.attempt(worker.as_mut().unwrap(), &name, &job, &bar) {
                                 Ok(Attempt::Reply(reply)) => {
                                     results.lock().unwrap()[slot] = Some(reply);
                                     bar.inc(1);
